@@ -1,0 +1,74 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+OUTPUT_SENSES = ("follows", "inverts")
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    storage: str
+    delay_template: str
+    pins: dict
+    ff: dict
+    clock_to_output: dict
+    charge_states: dict
+    verify_delay: list
+    source: Path = field(default=None)
+
+    @property
+    def inputs(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
+
+    @property
+    def outputs(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
+
+
+def load_cell(name, folder=CELLS):
+    path = Path(folder) / f"{name}.toml"
+    if not path.is_file():
+        raise CellError(f"no cell description {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+    try:
+        cell = Cell(data["cell"], data["storage"], data["delay_template"], data["pins"], data.get("ff", {}),
+                    data["clock_to_output"], data["charge"]["states"], data["verify"]["delay"], path)
+    except KeyError as missing:
+        raise CellError(f"{path}: missing {missing}") from None
+    check_cell(cell)
+    return cell
+
+
+def check_cell(cell):
+    where = cell.source or cell.name
+    if cell.name != (cell.source.stem if cell.source else cell.name):
+        raise CellError(f"{where}: cell {cell.name} is described in a file of another name")
+    for name, pin in cell.pins.items():
+        if pin.get("direction") not in ("input", "output"):
+            raise CellError(f"{where}: pin {name} has no direction input or output")
+    arcs = cell.clock_to_output
+    for key in ("related_pin", "data", "clear"):
+        if arcs.get(key) not in cell.inputs:
+            raise CellError(f"{where}: clock_to_output.{key} names no input pin")
+    for output, sense in arcs.get("outputs", {}).items():
+        if output not in cell.outputs or sense not in OUTPUT_SENSES:
+            raise CellError(f"{where}: clock_to_output output {output} = {sense!r} is not an output and one of {OUTPUT_SENSES}")
+    for pin, states in cell.charge_states.items():
+        if pin not in cell.inputs:
+            raise CellError(f"{where}: charge states for {pin}, which is not an input")
+        others = sorted(set(cell.inputs) - {pin})
+        for state in states:
+            if sorted(state) != others or any(value not in (0, 1) for value in state.values()):
+                raise CellError(f"{where}: charge state {state} of {pin} must set each of {others} to 0 or 1")
+    for point in cell.verify_delay:
+        if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
+            raise CellError(f"{where}: verify point {point} is not a positive slew and load")

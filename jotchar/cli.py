@@ -1,0 +1,193 @@
+import argparse
+import json
+import os
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cache as results_cache
+from .assemble import assemble
+from .corners import CornerError, corner_table, find_corner, shipped_corners
+from .ngspice import SessionError, run_deck
+from .plan import plan_cell
+
+DEFAULT_CELLS = ["sg13g2_dfrbp_1"]
+DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
+
+
+class Progress:
+    """One bar on standard error: sessions done and results (searches) done."""
+
+    def __init__(self, sessions, searches, stream=sys.stderr):
+        self.sessions, self.searches = sessions, searches
+        self.sessions_done = self.searches_done = 0
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.interactive = stream.isatty()
+        self.last = -1
+
+    def draw(self, force=False):
+        share = self.searches_done / self.searches if self.searches else 1.0
+        step = int(share * 40)
+        if not force and not self.interactive and step == self.last:
+            return
+        self.last = step
+        bar = "#" * step + "." * (40 - step)
+        text = f"[{bar}] sessions {self.sessions_done}/{self.sessions}, searches {self.searches_done}/{self.searches}"
+        self.stream.write(("\r" + text) if self.interactive else text + "\n")
+        self.stream.flush()
+
+    def result(self):
+        with self.lock:
+            self.searches_done += 1
+            self.draw()
+
+    def session(self, searches):
+        with self.lock:
+            self.sessions_done += 1
+            self.draw(force=True)
+
+    def close(self):
+        if self.interactive:
+            self.stream.write("\n")
+
+
+def corner_arguments(parser):
+    parser.add_argument("--corner", help="a shipped corner by name (typ_1p20V_25C or tt_1p20v_25c) or a new one's name")
+    parser.add_argument("--process", choices=["tt", "ss", "ff"])
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+
+
+def corners_from(arguments):
+    names = arguments.corner.split(",") if arguments.corner else []
+    if arguments.process or arguments.vdd is not None or arguments.temp is not None:
+        return [find_corner(process=arguments.process, vdd=arguments.vdd, temp=arguments.temp)] + [find_corner(n) for n in names]
+    if names:
+        return [find_corner(name) for name in names]
+    return [find_corner(**DEFAULT_CORNER)]
+
+
+def cells_from(arguments):
+    return arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
+
+
+def run_folders(folders, cache, jobs):
+    """Run each folder's deck unless its results are cached; every finished session is stored at once."""
+    plans = {folder: json.loads((Path(folder) / "plan.json").read_text()) for folder in folders}
+    keys = {folder: results_cache.cache_key(folder) for folder in folders}
+    todo = [folder for folder in folders if results_cache.load(cache, keys[folder]) is None]
+    progress = Progress(len(todo), sum(len(plans[folder]["expected"]) for folder in todo))
+    failures = []
+    report = []
+
+    def one(folder):
+        def on_line(line):
+            if line.startswith("RESULT"):
+                progress.result()
+        try:
+            session = run_deck(folder, expected=plans[folder]["expected"], on_line=on_line)
+        except SessionError as error:
+            failures.append(f"{folder}: {error}")
+            progress.session(0)
+            return
+        results_cache.store(cache, keys[folder], session, {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
+        report.append((folder, session.transients, session.seconds))
+        progress.session(len(session.results))
+
+    if todo:
+        progress.draw(force=True)
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            list(pool.map(one, todo))
+        progress.close()
+    for folder in folders:
+        if folder not in todo:
+            print(f"cached: {folder}")
+    for folder, transients, seconds in sorted(report):
+        print(f"session {folder}: {transients} transients, {seconds:.1f} s")
+    if failures:
+        raise SessionError("\n".join(failures))
+
+
+def command_corners(arguments):
+    corners = shipped_corners()
+    if arguments.process or arguments.vdd is not None or arguments.corner:
+        corners = corners + [one for one in corners_from(arguments) if not one.shipped]
+    print(corner_table(corners))
+
+
+def command_plan(arguments):
+    folders = [plan_cell(cell, corner, arguments.build) for corner in corners_from(arguments) for cell in cells_from(arguments)]
+    for folder in folders:
+        print(folder)
+    return folders
+
+
+def command_run(arguments):
+    run_folders([Path(folder) for folder in arguments.folders], arguments.cache, arguments.jobs)
+
+
+def command_assemble(arguments):
+    for corner in corners_from(arguments):
+        print(assemble(corner, cells_from(arguments), arguments.build, arguments.cache, load_misses(arguments.build, corner)))
+
+
+def command_characterise(arguments):
+    folders = command_plan(arguments)
+    run_folders(folders, arguments.cache, arguments.jobs)
+    command_assemble(arguments)
+
+
+def command_verify(arguments):
+    from .verify import verify_corner
+    failed = False
+    for corner in corners_from(arguments):
+        failed |= not verify_corner(corner, cells_from(arguments), arguments.build, arguments.cache, arguments.jobs)
+    return 1 if failed else 0
+
+
+def load_misses(build, corner):
+    from .verify import load_misses as read
+    return read(build, corner)
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--build", default="build", help="build folder (default: build)")
+    common.add_argument("--cache", help="results cache (default: BUILD/cache)")
+    common.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at a time (default: the cores)")
+    top = argparse.ArgumentParser(prog="jotchar", description="Liberty for IHP SG13G2 sequential cells from ngspice")
+    commands = top.add_subparsers(dest="command", required=True)
+    for name, function, help_text in (
+            ("corners", command_corners, "list the shipped corners, and a new one if given"),
+            ("plan", command_plan, "render one deck per cell and corner"),
+            ("assemble", command_assemble, "write Liberty from cached results"),
+            ("characterise", command_characterise, "plan, run and assemble"),
+            ("verify", command_verify, "direct runs at unseen points and the timed path")):
+        command = commands.add_parser(name, help=help_text, parents=[common])
+        corner_arguments(command)
+        command.add_argument("--cells", help="comma-separated cell names (default: sg13g2_dfrbp_1)")
+        command.set_defaults(function=function)
+    run = commands.add_parser("run", help="run planned decks", parents=[common])
+    run.add_argument("folders", nargs="+")
+    run.set_defaults(function=command_run)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if arguments.cache is None:
+        arguments.cache = str(Path(arguments.build) / "cache")
+    try:
+        status = arguments.function(arguments)
+    except (CornerError, SessionError) as error:
+        print(f"jotchar: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        name = type(error).__name__
+        if name.endswith("Error") and type(error).__module__.startswith("jotchar"):
+            print(f"jotchar: {error}", file=sys.stderr)
+            return 1
+        raise
+    return status if isinstance(status, int) else 0

@@ -1,0 +1,151 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}
+LIBRARY_NAME = re.compile(r"^(?P<kit>\w+?)_(?P<label>typ|slow|fast)_(?P<vdd>\d+p\d+)V_(?P<temp>m?\d+)C$")
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str  # tt, ss or ff, as in cornerMOSlv.lib's sections mos_tt and so on
+    vdd: float
+    temp: float
+    shipped: Path | None = None  # the kit Liberty file when the point is shipped
+
+    @property
+    def label(self):
+        return {value: key for key, value in PROCESSES.items()}[self.process]
+
+    @property
+    def name(self):
+        return f"{self.label}_{volts_text(self.vdd)}V_{temp_text(self.temp)}C"
+
+    @property
+    def signoff_name(self):
+        return f"{self.process}_{volts_text(self.vdd).lower()}v_{temp_text(self.temp).lower()}c"
+
+    @property
+    def library_name(self):
+        return f"jotchar_{self.name}"
+
+
+def volts_text(vdd):
+    text = f"{vdd:.3f}".rstrip("0")
+    whole, fraction = text.split(".")
+    return f"{whole}p{fraction.ljust(2, '0')}"
+
+
+def temp_text(temp):
+    if temp != int(temp):
+        raise CornerError(f"temperature {temp} C is not a whole number of degrees")
+    return f"m{-int(temp)}" if temp < 0 else f"{int(temp)}"
+
+
+def kit_root(kit="ihp-sg13g2"):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CornerError("PDK_ROOT is not set")
+    folder = Path(root) / kit
+    if not folder.is_dir():
+        raise CornerError(f"no kit named {kit} under {root}")
+    return folder
+
+
+def liberty_folder(kit="ihp-sg13g2"):
+    folder = kit_root(kit) / "libs.ref" / "sg13g2_stdcell" / "lib"
+    if not folder.is_dir():
+        raise CornerError(f"kit {kit} has no sg13g2_stdcell Liberty folder at {folder}")
+    return folder
+
+
+def header_text(path):
+    """The library group of a Liberty file up to its first cell, closed again."""
+    text = Path(path).read_text()
+    start = re.search(r"^\s*library\s*\(", text, re.M)
+    if not start:
+        raise CornerError(f"{path}: no library group")
+    cell = re.search(r"^\s*cell\s*\(", text[start.start():], re.M)
+    body = text[start.start():start.start() + cell.start()] if cell else text[start.start():].rstrip().rstrip("}")
+    return body.rstrip() + "\n}\n"
+
+
+def read_header(path):
+    try:
+        return parse_liberty(header_text(path))
+    except CornerError:
+        raise
+    except Exception as error:
+        raise CornerError(f"{path}: the library header cannot be parsed ({type(error).__name__}: {error})") from None
+
+
+def corner_from_header(path):
+    library = read_header(path)
+    name = str(library.args[0]).strip('"') if library.args else ""
+    match = LIBRARY_NAME.match(name)
+    if not match:
+        raise CornerError(f"{path}: library name {name!r} does not give a process, supply and temperature")
+    values = {}
+    for key in ("nom_voltage", "nom_temperature"):
+        value = library.get(key)
+        try:
+            values[key] = float(value)
+        except (TypeError, ValueError):
+            raise CornerError(f"{path}: {key} is missing or not a number ({value!r})") from None
+    named_vdd = float(match["vdd"].replace("p", "."))
+    named_temp = -float(match["temp"][1:]) if match["temp"].startswith("m") else float(match["temp"])
+    if abs(named_vdd - values["nom_voltage"]) > 1e-9 or named_temp != values["nom_temperature"]:
+        raise CornerError(f"{path}: library name {name} disagrees with nom_voltage {values['nom_voltage']} "
+                          f"and nom_temperature {values['nom_temperature']}")
+    return Corner(PROCESSES[match["label"]], values["nom_voltage"], values["nom_temperature"], Path(path))
+
+
+def shipped_corners(kit="ihp-sg13g2"):
+    files = sorted(liberty_folder(kit).glob("sg13g2_stdcell_*.lib"))
+    if not files:
+        raise CornerError(f"kit {kit} ships no sg13g2_stdcell Liberty files")
+    return [corner_from_header(path) for path in files]
+
+
+def find_corner(name=None, process=None, vdd=None, temp=None, kit="ihp-sg13g2"):
+    """A shipped corner by its name (typ_1p20V_25C or tt_1p20v_25c), or a new point."""
+    shipped = shipped_corners(kit)
+    if name:
+        for corner in shipped:
+            if name in (corner.name, corner.signoff_name):
+                return corner
+        new = re.match(r"^(typ|slow|fast)_(\d+p\d+)V_(m?\d+)C$", name, re.I)
+        if not new:
+            known = ", ".join(corner.name for corner in shipped)
+            raise CornerError(f"no corner named {name}; shipped: {known}; give a new one as --process --vdd --temp")
+        label, volts, degrees = new.groups()
+        process = PROCESSES[label.lower()]
+        vdd = float(volts.replace("p", "."))
+        temp = -float(degrees[1:]) if degrees.lower().startswith("m") else float(degrees)
+    if process not in PROCESSES.values() or vdd is None or temp is None:
+        raise CornerError("a corner needs a name, or --process (tt, ss, ff), --vdd and --temp")
+    for corner in shipped:
+        if (corner.process, corner.vdd, corner.temp) == (process, vdd, temp):
+            return corner
+    return Corner(process, float(vdd), float(temp))
+
+
+def nearest_shipped(corner, kit="ihp-sg13g2"):
+    """The shipped corner whose header a new corner copies: same process, nearest supply, then temperature."""
+    shipped = [one for one in shipped_corners(kit) if one.process == corner.process] or shipped_corners(kit)
+    return min(shipped, key=lambda one: (abs(one.vdd - corner.vdd), abs(one.temp - corner.temp)))
+
+
+def corner_table(corners):
+    rows = [("name", "signoff name", "process", "vdd (V)", "temp (C)", "shipped")]
+    rows += [(one.name, one.signoff_name, one.process, f"{one.vdd:g}", f"{one.temp:g}", "yes" if one.shipped else "no")
+             for one in corners]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)

@@ -1,0 +1,118 @@
+from dataclasses import dataclass, field
+
+from liberty.types import Attribute, EscapedString, Group
+
+# Kit header attributes that describe the kit's own release or its wire loads, not units or thresholds
+DROPPED_ATTRIBUTES = {"comment", "date", "revision", "default_operating_conditions", "default_wire_load",
+                      "default_wire_load_selection", "default_wire_load_area", "default_wire_load_capacitance",
+                      "default_wire_load_mode", "default_wire_load_resistance", "nom_process", "nom_temperature",
+                      "nom_voltage"}
+# liberty-parser writes unquoted names such as 50k back as 50.0k, which OpenSTA warns about
+DROPPED_GROUPS = {"operating_conditions", "wire_load", "wire_load_selection"}
+
+
+@dataclass
+class Table:
+    template: str
+    index_1: list
+    index_2: list
+    values: list  # rows belong to index_1
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    tables: dict  # cell_rise, rise_transition, cell_fall, fall_transition
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    attributes: dict = field(default_factory=dict)  # function, clock, capacitance and the like, in order
+    arcs: list = field(default_factory=list)
+
+
+@dataclass
+class CellView:
+    name: str
+    area: float
+    ff: dict
+    pins: list
+
+
+def number(value):
+    return float(f"{value:.6g}")
+
+
+def quoted(items):
+    return EscapedString(", ".join(f"{number(value):g}" for value in items))
+
+
+def table_group(kind, table):
+    return Group(kind, args=[table.template], attributes=[
+        Attribute("index_1", [quoted(table.index_1)]),
+        Attribute("index_2", [quoted(table.index_2)]),
+        Attribute("values", [quoted(row) for row in table.values])])
+
+
+def attribute_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, float):
+        return number(value)
+    if isinstance(value, str) and not value.replace("_", "").isalnum():
+        return EscapedString(value)
+    return value
+
+
+def pin_group(pin):
+    attributes = [Attribute("direction", pin.direction)]
+    attributes += [Attribute(key, attribute_value(value)) for key, value in pin.attributes.items()]
+    attributes += [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
+    groups = []
+    for arc in pin.arcs:
+        timing = Group("timing", attributes=[
+            Attribute("related_pin", EscapedString(arc.related_pin)),
+            Attribute("timing_type", arc.timing_type),
+            Attribute("timing_sense", arc.timing_sense)])
+        timing.groups = [table_group(kind, table) for kind, table in arc.tables.items()]
+        groups.append(timing)
+    return Group("pin", args=[pin.name], attributes=attributes, groups=groups)
+
+
+def cell_group(cell):
+    groups = [Group("pg_pin", args=["VDD"], attributes=[Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
+              Group("pg_pin", args=["VSS"], attributes=[Attribute("pg_type", "primary_ground"), Attribute("voltage_name", "VSS")])]
+    if cell.ff:
+        state = cell.ff["state"]
+        groups.append(Group("ff", args=state, attributes=[Attribute(key, EscapedString(cell.ff[key]))
+                                                           for key in ("clocked_on", "next_state", "clear", "preset")
+                                                           if key in cell.ff]))
+    groups += [pin_group(pin) for pin in cell.pins]
+    return Group("cell", args=[cell.name], attributes=[Attribute("area", number(cell.area))], groups=groups)
+
+
+def library_group(header, name, corner, cells, comment):
+    """A library with the kit header's units, thresholds and templates, at the corner's conditions."""
+    attributes = [Attribute("comment", EscapedString(comment))]
+    attributes += [attribute for attribute in header.attributes if attribute.name not in DROPPED_ATTRIBUTES]
+    attributes += [Attribute("nom_process", 1), Attribute("nom_temperature", number(corner.temp)),
+                   Attribute("nom_voltage", number(corner.vdd)),
+                   Attribute("default_operating_conditions", name),
+                   Attribute("voltage_map", ["VDD", number(corner.vdd)]),
+                   Attribute("voltage_map", ["VSS", 0])]
+    conditions = Group("operating_conditions", args=[name], attributes=[
+        Attribute("process", 1), Attribute("temperature", number(corner.temp)), Attribute("voltage", number(corner.vdd))])
+    groups = [conditions] + [group for group in header.groups if group.group_name not in DROPPED_GROUPS]
+    groups += [cell_group(cell) for cell in cells]
+    return Group("library", args=[name], attributes=attributes, groups=groups)
+
+
+def write_library(path, header, name, corner, cells, comment):
+    text = str(library_group(header, name, corner, cells, comment)) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+    return text

@@ -1,0 +1,126 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FIELDS = ("arc", "table", "i1", "i2", "criterion", "value", "transients")
+ERROR_LINE = re.compile(r"\berror\b|timestep too small|singular matrix|simulation interrupted|\baborted\b|\bfatal\b"
+                        r"|(upper|lower) limit .* should be", re.I)
+
+
+class SessionError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    arc: str
+    table: str
+    i1: int
+    i2: int
+    criterion: str
+    value: float
+    transients: int
+
+    @property
+    def key(self):
+        return (self.arc, self.table, self.i1, self.i2)
+
+
+@dataclass
+class Session:
+    results: list = field(default_factory=list)
+    transients: int = 0
+    seconds: float = 0.0
+    errors: list = field(default_factory=list)
+
+
+def parse_result(line):
+    words = line.split()
+    if not words or words[0] != "RESULT":
+        raise SessionError(f"not a RESULT line: {line!r}")
+    pairs = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not value or name in pairs:
+            raise SessionError(f"garbled field {word!r} in {line!r}")
+        pairs[name] = value
+    if sorted(pairs) != sorted(FIELDS):
+        missing = sorted(set(FIELDS) - set(pairs))
+        extra = sorted(set(pairs) - set(FIELDS))
+        raise SessionError(f"RESULT line with missing {missing} or unknown {extra} fields: {line!r}")
+    try:
+        value = float(pairs["value"])
+        indices = int(pairs["i1"]), int(pairs["i2"])
+        transients = int(pairs["transients"])
+    except ValueError:
+        raise SessionError(f"RESULT line with a value that is not a number: {line!r}") from None
+    if not math.isfinite(value):
+        raise SessionError(f"RESULT line with a value that is not finite: {line!r}")
+    return Result(pairs["arc"], pairs["table"], *indices, pairs["criterion"], value, transients)
+
+
+def read_output(lines, expected=None):
+    """RESULT lines, TRANSIENT markers and error lines of one session's output."""
+    session = Session()
+    done = False
+    for line in lines:
+        text = line.rstrip("\n")
+        if text.startswith("RESULT"):
+            session.results.append(parse_result(text))
+        elif text.startswith("TRANSIENT"):
+            session.transients += 1
+        elif text.strip() == "SESSION DONE":
+            done = True
+        elif ERROR_LINE.search(text):
+            session.errors.append(text.strip())
+    if session.errors:
+        raise SessionError("ngspice reported: " + "; ".join(session.errors[:5]))
+    if not done:
+        raise SessionError("the session ended before its last line")
+    keys = [result.key for result in session.results]
+    if len(set(keys)) != len(keys):
+        raise SessionError("the session gave some result twice")
+    if expected is not None:
+        wanted = {tuple(key) for key in expected}
+        missing = wanted - set(keys)
+        if missing:
+            raise SessionError(f"{len(missing)} RESULT lines missing, for example {sorted(missing)[0]}")
+        extra = set(keys) - wanted
+        if extra:
+            raise SessionError(f"unplanned RESULT lines, for example {sorted(extra)[0]}")
+    return session
+
+
+def ngspice_binary():
+    path = shutil.which("ngspice")
+    if not path:
+        raise SessionError("ngspice is not on PATH")
+    return Path(path).resolve()
+
+
+def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g2"):
+    """Run one deck in its folder with one thread, and read its results."""
+    folder = Path(folder)
+    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    lines = []
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen([str(ngspice_binary()), "-b", deck], cwd=folder, env=environment, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        for line in process.stdout:
+            log.write(line)
+            lines.append(line)
+            if on_line:
+                on_line(line)
+        status = process.wait()
+    seconds = time.monotonic() - start
+    session = read_output(lines, expected)
+    if status != 0:
+        raise SessionError(f"ngspice exited with status {status}")
+    session.seconds = seconds
+    return session

@@ -1,0 +1,186 @@
+import json
+import shutil
+from pathlib import Path
+
+import jinja2
+
+from .cells import load_cell
+from .corners import kit_root, nearest_shipped, read_header
+from .netlists import copy_cell, kit_netlist, ports
+
+DECKS = Path(__file__).resolve().parent / "decks"
+SIDE_LOAD = 1e-15  # the kit's min_capacitance, on every output not measured
+REFERENCE_CAPACITANCE = 2e-15
+STEP = "5p"
+SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
+CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
+
+
+class PlanError(Exception):
+    pass
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def spiceinit(kit="ihp-sg13g2"):
+    path = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise PlanError(f"kit {kit} has no ngspice .spiceinit at {path}")
+    return path
+
+
+def template_index(header, name):
+    for group in header.groups:
+        if group.group_name == "lu_table_template" and str(group.args[0]).strip('"') == name:
+            return [float(value) for value in str(group["index_1"][0]).strip('"').split(",")], \
+                   [float(value) for value in str(group["index_2"][0]).strip('"').split(",")]
+    raise PlanError(f"the kit header has no lu_table_template {name}")
+
+
+def ramp(start, duration, low, high):
+    return [(start, low), (start + duration, high)]
+
+
+def wave(points):
+    """A PWL list in seconds and volts, held from time 0."""
+    points = sorted(points)
+    if points[0][0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def window(load_pf, vdd):
+    """Time after a clock ramp for the output to settle, generous at low supply and large load."""
+    return 1.5e-9 + 20e-9 * load_pf * (1.2 / vdd) ** 2
+
+
+def delay_blocks(cell, corner, slews, loads):
+    arcs = cell.clock_to_output
+    clock, data, clear = arcs["related_pin"], arcs["data"], arcs["clear"]
+    vdd = corner.vdd
+    fast = slews[0] * 1e-9 / 0.6
+    blocks = []
+    for output, sense in arcs["outputs"].items():
+        for i1, slew in enumerate(slews):
+            for i2, load in enumerate(loads):
+                ramp_time = slew * 1e-9 / 0.6
+                tail = window(load, vdd)
+                first_start = 1.0e-9
+                first_end = first_start + ramp_time + tail
+                data_fall = first_start + ramp_time + tail / 2
+                second_start = first_end + ramp_time + 1.0e-9
+                stop = second_start + ramp_time + tail
+                sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs}
+                sources[clear] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd)])
+                sources[data] = wave([(0.0, vdd), (data_fall, vdd), (data_fall + fast, 0.0)])
+                sources[clock] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(first_end, ramp_time, vdd, 0.0)
+                                      + ramp(second_start, ramp_time, 0.0, vdd))
+                sources["CREF"] = wave([(0.0, 0.0)])
+                loads_now = {pin: SIDE_LOAD for pin in cell.outputs}
+                loads_now[output] = load * 1e-12
+                senses = ("rise", "fall") if sense == "follows" else ("fall", "rise")
+                edges = []
+                for start, end, edge_sense in ((first_start, first_end, senses[0]), (second_start, stop, senses[1])):
+                    rising = edge_sense == "rise"
+                    edges.append({
+                        "sense": edge_sense, "start": f"{start:.6g}", "window_end": f"{end:.6g}",
+                        "fifty": f"{start + ramp_time / 2:.6g}", "mid": f"{0.5 * vdd:.6g}",
+                        "first": f"{(0.2 if rising else 0.8) * vdd:.6g}", "second": f"{(0.8 if rising else 0.2) * vdd:.6g}",
+                        "rail": f"{vdd if rising else 0.0:.6g}", "tolerance": f"{SETTLE_TOLERANCE * vdd:.6g}",
+                        "delay_table": "cell_rise" if rising else "cell_fall",
+                        "slew_table": "rise_transition" if rising else "fall_transition"})
+                blocks.append({"arc": f"{clock}:{output}", "signal": f"v({output.lower()})", "i1": i1, "i2": i2,
+                               "slew": slew, "load": load, "sources": sources, "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
+                               "stop": f"{stop:.6g}", "edges": edges})
+    return blocks
+
+
+def charge_blocks(cell, corner, slew):
+    arcs = cell.clock_to_output
+    clock, clear = arcs["related_pin"], arcs["clear"]
+    vdd = corner.vdd
+    ramp_time = slew * 1e-9 / 0.6
+    fast = ramp_time
+    rise_start = 3e-9
+    fall_start = rise_start + CHARGE_PHASE
+    stop = fall_start + CHARGE_PHASE
+    measured = ramp(rise_start, ramp_time, 0.0, vdd) + ramp(fall_start, ramp_time, vdd, 0.0)
+    blocks = []
+    jobs = [(pin, index, state) for pin, states in cell.charge_states.items() for index, state in enumerate(states)]
+    jobs.append(("CREF", 0, {}))
+    for pin, index, state in jobs:
+        sources = {}
+        for other in cell.inputs:
+            if other == pin:
+                points = list(measured)
+                if other == clock:
+                    points = ramp(0.5e-9, fast, 0.0, vdd) + ramp(1.5e-9, fast, vdd, 0.0) + points
+                sources[other] = wave(points)
+            elif pin == "CREF":
+                sources[other] = wave([(0.0, 0.0)])
+            elif other == clear:
+                sources[other] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd * state[other])])
+            else:
+                sources[other] = wave([(0.0, vdd * state[other])])
+        sources["CREF"] = wave(measured if pin == "CREF" else [(0.0, 0.0)])
+        blocks.append({"pin": pin, "state": index, "state_text": " ".join(f"{k}={v}" for k, v in state.items()) or "alone",
+                       "sources": sources, "branch": f"i(v_{pin.lower()})", "stop": f"{stop:.6g}",
+                       "rise_start": f"{rise_start:.6g}", "rise_end": f"{rise_start + ramp_time:.6g}", "rise_window": f"{fall_start:.6g}",
+                       "fall_start": f"{fall_start:.6g}", "fall_end": f"{fall_start + ramp_time:.6g}", "fall_window": f"{stop:.6g}"})
+    return blocks
+
+
+def expected_results(delay, charge):
+    keys = []
+    for block in delay:
+        for edge in block["edges"]:
+            keys += [[block["arc"], edge["delay_table"], block["i1"], block["i2"]],
+                     [block["arc"], edge["slew_table"], block["i1"], block["i2"]]]
+    for block in charge:
+        keys += [[block["pin"], "rise_capacitance", block["state"], 0], [block["pin"], "fall_capacitance", block["state"], 0]]
+    return keys
+
+
+def refuse_unseen(cell, slews, loads):
+    for slew, load in cell.verify_delay:
+        if any(abs(slew - value) < 1e-9 for value in slews) or any(abs(load - value) < 1e-9 for value in loads):
+            raise PlanError(f"{cell.name}: verify point ({slew} ns, {load} pF) lies on the characterisation grid; "
+                            "the characteriser does not simulate unseen points")
+
+
+def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None):
+    """One deck for the cell and corner; parts, points and tag render a smaller deck in its own folder."""
+    cell = load_cell(name)
+    build = Path(build).resolve()
+    netlist = copy_cell(name, build, kit)
+    header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
+    slews, loads = template_index(header, cell.delay_template)
+    refuse_unseen(cell, slews, loads)
+    order = ports(kit_netlist(kit).read_text(), name)
+    if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
+        raise PlanError(f"{name}: the kit subcircuit ports {order} differ from the description's pins")
+
+    delay = delay_blocks(cell, corner, slews, loads) if "delay" in parts else []
+    if points is not None:
+        delay = [block for block in delay if (block["i1"], block["i2"]) in set(map(tuple, points))]
+    charge = charge_blocks(cell, corner, slews[0]) if "charge" in parts else []
+    deck = environment().get_template("delay.sp").render(
+        cell=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        netlist=netlist, inputs=cell.inputs, outputs=cell.outputs, ports=[port.lower() for port in order],
+        side_load=f"{SIDE_LOAD:g}", reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=STEP,
+        delay_blocks=delay, charge_blocks=charge)
+
+    folder = build / "runs" / corner.name / name
+    if tag:
+        folder = folder / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
+    plan = {"cell": name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+            "slews": slews, "loads": loads, "reference_capacitance": REFERENCE_CAPACITANCE,
+            "expected": expected_results(delay, charge)}
+    (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    return folder

@@ -1,0 +1,78 @@
+from pathlib import Path
+
+import pytest
+
+from jotchar.cache import CacheError, cache_key, included_files, spiceinit_parts
+
+
+@pytest.fixture
+def tree(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "corner.lib").write_text(".LIB mos_tt\n  .include mod.lib\n.ENDL mos_tt\n")
+    (models / "mod.lib").write_text(".include parm.lib\n.model n nmos\n")
+    (models / "parm.lib").write_text(".param toxo = 2.2e-9\n")
+    (tmp_path / "unrelated.lib").write_text("* not included\n")
+    (tmp_path / "device.osdi").write_bytes(b"\x7fELF one")
+    (tmp_path / "ngspice").write_bytes(b"\x7fELF binary")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / ".spiceinit").write_text(
+        "* comment with $NOT_SET\n"
+        "setcs sourcepath = ( $sourcepath $TREE/models )\n"
+        "osdi '$TREE/device.osdi'\n")
+    (run / "deck.sp").write_text("* deck\n.lib corner.lib mos_tt\n.include cell.sp\n.end\n")
+    (run / "cell.sp").write_text(".subckt cell a b\n.ends\n")
+    return tmp_path
+
+
+def key(tree):
+    return cache_key(tree / "run", environment={"TREE": str(tree)}, binary=tree / "ngspice")
+
+
+def test_includes_are_found_at_any_depth(tree):
+    _, osdi, folders = spiceinit_parts((tree / "run" / ".spiceinit").read_text(), {"TREE": str(tree)})
+    assert osdi == [tree / "device.osdi"]
+    names = [path.name for path in included_files(tree / "run" / "deck.sp", folders)]
+    assert sorted(names) == ["cell.sp", "corner.lib", "mod.lib", "parm.lib"]
+
+
+@pytest.mark.parametrize("changed", ["models/parm.lib", "models/mod.lib", "run/cell.sp", "device.osdi", "ngspice", "run/deck.sp"])
+def test_key_follows_every_input(tree, changed):
+    before = key(tree)
+    path = tree / changed
+    path.write_bytes(path.read_bytes() + b"\n* changed\n")
+    assert key(tree) != before
+
+
+def test_key_ignores_files_not_pulled_in(tree):
+    before = key(tree)
+    (tree / "unrelated.lib").write_text("* changed\n")
+    (tree / "run" / "ngspice.log").write_text("a log\n")
+    assert key(tree) == before
+
+
+def test_key_follows_the_expanded_spiceinit(tree):
+    before = key(tree)
+    other = tree / "other"
+    (tree / "models").rename(other)
+    other.mkdir(exist_ok=True)
+    (tree / "run" / ".spiceinit").write_text((tree / "run" / ".spiceinit").read_text().replace("/models", "/other"))
+    assert key(tree) != before
+
+
+def test_missing_include_or_osdi_fails(tree):
+    (tree / "models" / "parm.lib").unlink()
+    with pytest.raises(CacheError, match="parm.lib"):
+        key(tree)
+
+
+def test_missing_osdi_fails(tree):
+    (tree / "device.osdi").unlink()
+    with pytest.raises(CacheError, match="OSDI"):
+        key(tree)
+
+
+def test_unset_variable_fails(tree):
+    with pytest.raises(CacheError, match="TREE"):
+        cache_key(tree / "run", environment={}, binary=tree / "ngspice")

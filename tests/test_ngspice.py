@@ -1,0 +1,69 @@
+import pytest
+
+from jotchar.ngspice import SessionError, parse_result, read_output
+
+GOOD = "RESULT arc=CLK:Q table=cell_rise i1=2 i2=5 criterion=delay value=3.84044E-10 transients=1"
+
+
+def test_good_line():
+    result = parse_result(GOOD)
+    assert result.key == ("CLK:Q", "cell_rise", 2, 5)
+    assert result.value == pytest.approx(3.84044e-10)
+    assert (result.criterion, result.transients) == ("delay", 1)
+
+
+@pytest.mark.parametrize("line", [
+    GOOD.replace(" i2=5", ""),
+    GOOD.replace("value=3.84044E-10", "value="),
+    GOOD.replace("value=3.84044E-10", "3.84044E-10"),
+    GOOD + " extra=1",
+    GOOD.replace("i1=2", "i1=2 i1=3"),
+])
+def test_missing_or_garbled_field_fails(line):
+    with pytest.raises(SessionError):
+        parse_result(line)
+
+
+@pytest.mark.parametrize("value", ["nan", "NaN", "inf", "-inf", "1.2.3"])
+def test_value_that_is_not_a_finite_number_fails(value):
+    with pytest.raises(SessionError):
+        parse_result(GOOD.replace("3.84044E-10", value))
+
+
+def session(*lines, done=True):
+    return [*lines, "SESSION DONE"] if done else list(lines)
+
+
+def test_clean_session():
+    output = read_output(session("TRANSIENT CLK:Q 2 5", GOOD), expected=[["CLK:Q", "cell_rise", 2, 5]])
+    assert output.transients == 1
+    assert [result.key for result in output.results] == [("CLK:Q", "cell_rise", 2, 5)]
+
+
+@pytest.mark.parametrize("line", [
+    "Error: jotchar no rise crossing of v(q) at 0.486 for CLK:Q",
+    "Error on line 12 : unknown parameter",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    "Warning: upper limit -2147483648 should be 0",
+])
+def test_session_with_an_error_line_fails(line):
+    with pytest.raises(SessionError, match="ngspice reported"):
+        read_output(session(GOOD, line))
+
+
+def test_session_without_its_last_line_fails():
+    with pytest.raises(SessionError, match="before its last line"):
+        read_output(session(GOOD, done=False))
+
+
+def test_session_missing_a_planned_result_fails():
+    expected = [["CLK:Q", "cell_rise", 2, 5], ["CLK:Q", "cell_rise", 2, 6]]
+    with pytest.raises(SessionError, match="missing"):
+        read_output(session(GOOD), expected=expected)
+
+
+def test_session_with_an_unplanned_or_repeated_result_fails():
+    with pytest.raises(SessionError, match="unplanned"):
+        read_output(session(GOOD), expected=[])
+    with pytest.raises(SessionError, match="twice"):
+        read_output(session(GOOD, GOOD))

@@ -1,0 +1,40 @@
+# jotchar
+
+jotchar re-characterises IHP SG13G2 flip-flops, latches and a clock gate with ngspice and writes Liberty that OpenSTA and Yosys read. It is for timing at process, voltage and temperature points that the kit's Liberty set does not ship. Every number in a written library comes from our own ngspice runs on the kit's transistor netlists, and each table is checked against direct transistor-level runs at points it was not built from.
+
+The first cell is sg13g2_dfrbp_1: CLK to Q and Q_N delay and output slew tables on the kit's 7 by 7 grid, and the capacitance of CLK, D and RESET_B from charge. Everything else in the plan is listed in `signoff/pending`.
+
+## On a fresh machine
+
+The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+The main job, the default new corner (typical process, 0.972 V, 85 C):
+
+    make characterise
+
+The tests, which characterise the CI sample at both locked corners, run verify and the timed path, then pytest:
+
+    make check
+
+Both install the package into `.venv` first. The library is written to `build/lib/jotchar_typ_0p972V_85C.lib`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `jotchar corners` | lists the shipped corners read from the kit's Liberty headers (add `--process tt --vdd 0.972 --temp 85` to show a new one) |
+| `jotchar plan` | renders one ngspice deck per cell and corner under `build/runs/CORNER/CELL/`, with the kit's .spiceinit beside it |
+| `jotchar run FOLDER...` | runs planned decks, one thread each, `--jobs N` at a time, unless the cache already holds their results |
+| `jotchar assemble` | writes one Liberty file per corner from the cache |
+| `jotchar characterise` | plan, run and assemble |
+| `jotchar verify` | direct runs at the unseen points and the timed path; a table that misses is left out of the library and named with its error |
+
+A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
+
+A cluster user runs `jotchar plan`, hands each run folder to a batch task that calls `jotchar run FOLDER` on a shared `--cache`, and then runs `jotchar assemble`.
+
+## Sign-off
+
+`.ci/run` installs the package, runs `make check`, prints `signoff/pending`, fails if an accuracy gate stands on it, and runs `signoff run signoff/jotchar.toml`. The locked file `signoff/jotchar.limits.toml` is a copy of the shared lock and is changed only by copying it again.
+
+Method notes are in `doc/`, and the runs behind the committed libraries in `reports/`.
