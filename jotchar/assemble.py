@@ -85,7 +85,9 @@ def assemble(corner, cells, build, cache, left_out=None, kit="ihp-sg13g2"):
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
     lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
              "delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured",
-             "pin capacitance from charge, the largest over the other pins' static states"]
+             "pin capacitance from charge, the largest over the other pins' static states",
+             "not characterised yet: setup and hold, RESET_B clear and preset arcs, recovery, removal and",
+             "minimum pulse width (each is a row of signoff/pending)"]
     if left_out:
         lines.append("left out after missing their bound at unseen points:")
         lines += [f"  {cell} {arc} {table}: {miss}" for (cell, arc, table), miss in sorted(left_out.items())]

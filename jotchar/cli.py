@@ -140,11 +140,31 @@ def command_characterise(arguments):
 
 
 def command_verify(arguments):
+    from .assemble import library_path
+    from .paths import PathError, check_paths, require_bound
     from .verify import verify_corner
     failed = False
     for corner in corners_from(arguments):
         failed |= not verify_corner(corner, cells_from(arguments), arguments.build, arguments.cache, arguments.jobs)
+        records = check_paths(corner, arguments.build, library_path(arguments.build, corner))
+        folder = Path(arguments.build) / "verify" / corner.name
+        (folder / "paths.json").write_text(json.dumps([dict(vars(record), error_pct=record.error_pct) for record in records],
+                                                      indent=1) + "\n")
+        for record in records:
+            print(f"path {corner.name} {record.edge}: OpenSTA {record.sta_ns:.4f} ns, ngspice {record.spice_ns:.4f} ns, "
+                  f"error {record.error_pct:+.2f}%")
+        try:
+            require_bound(records)
+        except PathError as error:
+            print(f"jotchar: {error}", file=sys.stderr)
+            failed = True
     return 1 if failed else 0
+
+
+def command_report(arguments):
+    from .report import write_report
+    print(write_report(corners_from(arguments), cells_from(arguments), arguments.build, arguments.cache,
+                       arguments.signoff, arguments.run, arguments.out))
 
 
 def load_misses(build, corner):
@@ -164,11 +184,16 @@ def parser():
             ("plan", command_plan, "render one deck per cell and corner"),
             ("assemble", command_assemble, "write Liberty from cached results"),
             ("characterise", command_characterise, "plan, run and assemble"),
-            ("verify", command_verify, "direct runs at unseen points and the timed path")):
+            ("verify", command_verify, "direct runs at unseen points and the timed path"),
+            ("report", command_report, "the short Markdown report of a finished run")):
         command = commands.add_parser(name, help=help_text, parents=[common])
         corner_arguments(command)
         command.add_argument("--cells", help="comma-separated cell names (default: sg13g2_dfrbp_1)")
         command.set_defaults(function=function)
+        if name == "report":
+            command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
+            command.add_argument("--run", required=True, help="the command whose run the report describes")
+            command.add_argument("--out", default="reports/characterisation.md")
     run = commands.add_parser("run", help="run planned decks", parents=[common])
     run.add_argument("folders", nargs="+")
     run.set_defaults(function=command_run)

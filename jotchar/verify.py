@@ -1,0 +1,363 @@
+import json
+import math
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import jinja2
+import numpy
+from liberty.parser import parse_liberty
+from liberty.types import select_cell, select_pin
+
+from . import assemble as assembly
+from .cells import load_cell
+from .interpolate import lookup
+from .netlists import kit_netlist, ports
+from .ngspice import SessionError, run_deck
+from .plan import spiceinit
+
+DECKS = Path(__file__).resolve().parent / "decks"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+STEP = "5p"
+SIDE_LOAD = 1e-15
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND_PS = 2.0
+
+# STIMULUS
+# Fixed times in seconds, long enough for a 300 fF output at 0.972 V after a
+# 2.5 ns clock slew to settle before the next event.
+RESET_RELEASE = 1e-9
+FAST_RAMP = 100e-12  # reset and data edges
+CAPTURE_ONE = 3e-9
+DATA_FALL = 16e-9
+CLOCK_FALL = 17e-9
+CAPTURE_ZERO = 27e-9
+STOP = 45e-9
+SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
+
+
+class VerifyError(Exception):
+    pass
+
+
+def misses_path(build, corner):
+    return Path(build) / "verify" / f"{corner.name}.misses.json"
+
+
+def load_misses(build, corner):
+    path = misses_path(build, corner)
+    if not path.is_file():
+        return {}
+    return {tuple(entry["key"]): entry["miss"] for entry in json.loads(path.read_text())}
+
+
+# BOUND
+
+@dataclass
+class Comparison:
+    cell: str
+    arc: str
+    table: str
+    point: int
+    slew: float  # ns
+    load: float  # pF
+    spice_ns: float
+    liberty_ns: float
+    error_ps: float  # Liberty less SPICE
+    error_pct: float
+    bound_ps: float
+    passed: bool
+
+    @property
+    def margin_ps(self):
+        return self.bound_ps - abs(self.error_ps)
+
+    @property
+    def miss_text(self):
+        return f"{self.error_ps:+.2f} ps ({self.error_pct:+.2f}%) at slew {self.slew:g} ns, load {self.load:g} pF"
+
+
+def delay_bound_ps(spice_ps):
+    return max(RELATIVE_BOUND * abs(spice_ps), ABSOLUTE_BOUND_PS)
+
+
+def compare(cell, arc, table, point, slew, load, spice_ns, liberty_ns):
+    if not math.isfinite(spice_ns) or spice_ns <= 0:
+        raise VerifyError(f"{cell} {arc} {table} point {point}: SPICE gave {spice_ns!r} ns, which is not a positive time")
+    if not math.isfinite(liberty_ns):
+        raise VerifyError(f"{cell} {arc} {table} point {point}: the library gives {liberty_ns!r} ns")
+    error_ps = (liberty_ns - spice_ns) * 1e3
+    bound_ps = delay_bound_ps(spice_ns * 1e3)
+    return Comparison(cell, arc, table, point, slew, load, spice_ns, liberty_ns, error_ps,
+                      100.0 * (liberty_ns - spice_ns) / spice_ns, bound_ps, abs(error_ps) <= bound_ps)
+
+
+def worst(comparisons):
+    """The comparison with the least margin to its bound; ties go to the larger error, then the lower point."""
+    if not comparisons:
+        raise VerifyError("no comparisons to pick the worst from")
+    return min(comparisons, key=lambda one: (one.margin_ps, -abs(one.error_ps), one.point))
+
+
+# LIBERTY TABLES
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise VerifyError(f"no library at {path} (assemble it first)")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise VerifyError(f"{path}: cannot be parsed ({type(error).__name__}: {error})") from None
+
+
+def table_arrays(group, where):
+    try:
+        index_1 = numpy.asarray(group.get_array("index_1"), dtype=float).ravel()
+        index_2 = numpy.asarray(group.get_array("index_2"), dtype=float).ravel()
+        values = numpy.asarray(group.get_array("values"), dtype=float)
+    except Exception as error:
+        raise VerifyError(f"{where}: the table cannot be read ({type(error).__name__}: {error})") from None
+    if values.shape != (index_1.size, index_2.size):
+        raise VerifyError(f"{where}: values have shape {values.shape}, the indices need {(index_1.size, index_2.size)}")
+    return index_1.tolist(), index_2.tolist(), values.tolist()
+
+
+def library_tables(library, cell, related_pin, outputs):
+    """The delay tables of a cell in a parsed library, by (arc, table); a table not in the file is not in the result."""
+    try:
+        cell_group = select_cell(library, cell)
+    except KeyError:
+        raise VerifyError(f"the library has no cell {cell}") from None
+    tables = {}
+    for output in outputs:
+        try:
+            pin = select_pin(cell_group, output)
+        except KeyError:
+            raise VerifyError(f"the library has no pin {output} on {cell}") from None
+        arc = f"{related_pin}:{output}"
+        timings = [group for group in pin.get_groups("timing") if str(group.get("related_pin", "")).strip('"') == related_pin]
+        if len(timings) > 1:
+            raise VerifyError(f"{cell} {arc} has {len(timings)} timing groups, one was expected")
+        for timing in timings:
+            for table in TABLES:
+                found = timing.get_groups(table)
+                if len(found) > 1:
+                    raise VerifyError(f"{cell} {arc} has {table} {len(found)} times")
+                if found:
+                    tables[(arc, table)] = table_arrays(found[0], f"{cell} {arc} {table}")
+    return tables
+
+
+def reference_tables(cell, arcs, in_library, left_out, rebuild):
+    """Every table to compare and whether it is in the library; a left-out table is rebuilt from the cache."""
+    tables = {}
+    for arc in arcs:
+        for table in TABLES:
+            if (arc, table) in in_library:
+                tables[(arc, table)] = (in_library[(arc, table)], True)
+            elif (cell, arc, table) in left_out:
+                tables[(arc, table)] = (rebuild(arc, table), False)
+            else:
+                raise VerifyError(f"the library has no {table} for {cell} {arc}, and it is not listed as left out")
+    return tables
+
+
+def cached_table(corner, cell, build, cache):
+    def rebuild(arc, table):
+        folder = Path(build) / "runs" / corner.name / cell.name
+        try:
+            plan, data = assembly.cached_session(folder, cache)
+            built = assembly.delay_table(data["results"], arc, table, plan["slews"], plan["loads"], cell.delay_template)
+        except assembly.AssembleError as error:
+            raise VerifyError(f"{cell.name} {arc} {table} is left out and cannot be rebuilt: {error}") from None
+        return built.index_1, built.index_2, built.values
+    return rebuild
+
+
+# COMPARISON
+
+def compare_cell(cell, points, results, tables):
+    """One comparison per table and point, from the RESULT lines of every session of the cell."""
+    by_key = {}
+    for result in results:
+        if result.key in by_key:
+            raise VerifyError(f"{cell}: RESULT {result.key} came twice")
+        by_key[result.key] = result
+    comparisons = []
+    for (arc, table), (index_1, index_2, values) in sorted(tables.items()):
+        for point, (slew, load) in enumerate(points):
+            result = by_key.get((arc, table, point, 0))
+            if result is None:
+                raise VerifyError(f"{cell}: no RESULT for {arc} {table} at point {point} (slew {slew:g} ns, load {load:g} pF)")
+            try:
+                liberty_ns = lookup(index_1, index_2, values, slew, load)
+            except ValueError as error:
+                raise VerifyError(f"{cell} {arc} {table}: the table cannot be interpolated ({error})") from None
+            comparisons.append(compare(cell, arc, table, point, slew, load, result.value * 1e9, liberty_ns))
+    return comparisons
+
+
+# DECKS
+
+def ramp(start, duration, low, high):
+    return [(start, low), (start + duration, high)]
+
+
+def wave(points):
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def deck_text(cell, corner, point, output, kit="ihp-sg13g2"):
+    arcs = cell.clock_to_output
+    clock, data, clear = arcs["related_pin"], arcs["data"], arcs["clear"]
+    slew, load = cell.verify_delay[point]
+    vdd = corner.vdd
+    ramp_time = slew * 1e-9 / 0.6
+    if CAPTURE_ONE + ramp_time > DATA_FALL or CLOCK_FALL + ramp_time > CAPTURE_ZERO:
+        raise VerifyError(f"{cell.name}: a clock slew of {slew:g} ns does not fit the verify stimulus")
+
+    netlist = kit_netlist(kit)
+    order = ports(netlist.read_text(), cell.name)
+    if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
+        raise VerifyError(f"{cell.name}: the kit subcircuit ports {order} differ from the description's pins")
+
+    sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs}
+    sources[clear] = wave([(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd))
+    sources[data] = wave([(0.0, vdd)] + ramp(DATA_FALL, FAST_RAMP, vdd, 0.0))
+    sources[clock] = wave([(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + ramp(CLOCK_FALL, ramp_time, vdd, 0.0)
+                          + ramp(CAPTURE_ZERO, ramp_time, 0.0, vdd))
+    loads = {pin: f"{SIDE_LOAD:g}" for pin in cell.outputs}
+    loads[output] = f"{load * 1e-12:.6g}"
+
+    senses = ("rise", "fall") if arcs["outputs"][output] == "follows" else ("fall", "rise")
+    edges = []
+    for start, end, sense in ((CAPTURE_ONE, DATA_FALL, senses[0]), (CAPTURE_ZERO, STOP, senses[1])):
+        rising = sense == "rise"
+        edges.append({"sense": sense, "start": f"{start:.6g}", "end": f"{end:.6g}",
+                      "first": f"{(0.2 if rising else 0.8) * vdd:.6g}", "second": f"{(0.8 if rising else 0.2) * vdd:.6g}",
+                      "rail": f"{vdd if rising else 0.0:.6g}",
+                      "table_delay": "cell_rise" if rising else "cell_fall",
+                      "table_slew": "rise_transition" if rising else "fall_transition"})
+
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template("verify_delay.sp").render(
+        cell=cell.name, arc=f"{clock}:{output}", corner=corner.name, point=point, slew=f"{slew:g}", load=f"{load:g}",
+        process=corner.process, netlist=netlist, temp=f"{corner.temp:g}", vdd=f"{vdd:g}", sources=sources, loads=loads,
+        ports=[port.lower() for port in order], clock=clock.lower(), output=output.lower(), mid=f"{0.5 * vdd:.6g}",
+        tolerance=f"{SETTLE_TOLERANCE * vdd:.6g}", step=STEP, stop=f"{STOP:.6g}", edges=edges)
+
+
+def expected_results(arc, point):
+    return [[arc, table, point, 0] for table in TABLES]
+
+
+def write_deck(cell, corner, point, output, build, kit="ihp-sg13g2"):
+    folder = Path(build) / "verify" / corner.name / cell.name / f"p{point}_{output}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text(cell, corner, point, output, kit))
+    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
+    return folder
+
+
+def run_decks(runs, jobs):
+    """Run (folder, expected) pairs a few at a time and give each one's results; every failure is raised together."""
+    failures = []
+
+    def one(run):
+        folder, expected = run
+        try:
+            return run_deck(folder, deck="deck.sp", expected=expected).results
+        except SessionError as error:
+            failures.append(f"{folder}: {error}")
+            return []
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
+        results = list(pool.map(one, runs))
+    if failures:
+        raise VerifyError("verify sessions failed:\n" + "\n".join(sorted(failures)))
+    return results
+
+
+# REPORT
+
+def summary_rows(comparisons, in_library):
+    groups = {}
+    for one in comparisons:
+        groups.setdefault((one.cell, one.arc, one.table), []).append(one)
+    rows = []
+    for key, members in groups.items():
+        picked = worst(members)
+        verdict = "pass" if all(one.passed for one in members) else "miss"
+        if not in_library[key]:
+            verdict += " (left out)"
+        rows.append((key, picked, verdict))
+    return rows
+
+
+def print_summary(corner, rows):
+    lines = [("cell", "arc", "table", "error ps", "error %", "bound ps", "point", "slew ns", "load pF", "verdict")]
+    for (cell, arc, table), picked, verdict in rows:
+        lines.append((cell, arc, table, f"{picked.error_ps:+.2f}", f"{picked.error_pct:+.2f}", f"{picked.bound_ps:.2f}",
+                      f"p{picked.point}", f"{picked.slew:g}", f"{picked.load:g}", verdict))
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    print(f"verify {corner.name}: worst error of each table, Liberty less SPICE")
+    for line in lines:
+        print("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
+
+
+# CORNER
+
+def verify_corner(corner, cells, build, cache, jobs):
+    """Compare every delay table of the cells with direct runs at unseen points; True when none misses."""
+    build = Path(build)
+    library = read_library(assembly.library_path(build, corner))
+    previous = load_misses(build, corner)
+
+    descriptions = [load_cell(name) for name in cells]
+    tables = {}
+    in_library = {}
+    runs = []
+    for cell in descriptions:
+        related_pin = cell.clock_to_output["related_pin"]
+        outputs = list(cell.clock_to_output["outputs"])
+        arcs = [f"{related_pin}:{output}" for output in outputs]
+        found = library_tables(library, cell.name, related_pin, outputs)
+        tables[cell.name] = reference_tables(cell.name, arcs, found, previous, cached_table(corner, cell, build, cache))
+        for (arc, table), (_, present) in tables[cell.name].items():
+            in_library[(cell.name, arc, table)] = present
+        for point in range(len(cell.verify_delay)):
+            for output in outputs:
+                folder = write_deck(cell, corner, point, output, build)
+                runs.append((cell.name, folder, expected_results(f"{related_pin}:{output}", point)))
+
+    results = run_decks([(folder, expected) for _, folder, expected in runs], jobs)
+    comparisons = []
+    for cell in descriptions:
+        mine = [result for (name, _, _), batch in zip(runs, results) if name == cell.name for result in batch]
+        arrays = {key: table for key, (table, _) in tables[cell.name].items()}
+        comparisons += compare_cell(cell.name, cell.verify_delay, mine, arrays)
+
+    # RECORD
+    folder = build / "verify" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "delay.json").write_text(json.dumps([asdict(one) for one in comparisons], indent=1) + "\n")
+    rows = summary_rows(comparisons, in_library)
+    print_summary(corner, rows)
+
+    # LEAVE OUT MISSES
+    left_out = {key: picked.miss_text for key, picked, verdict in rows if verdict.startswith("miss")}
+    absent = {key for key, present in in_library.items() if not present}
+    path = misses_path(build, corner)
+    if left_out:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps([{"key": list(key), "miss": text} for key, text in sorted(left_out.items())], indent=1) + "\n")
+    elif path.exists():
+        path.unlink()
+    if left_out or absent:
+        print(f"verify {corner.name}: library rewritten at {assembly.assemble(corner, cells, build, cache, left_out)}")
+    for (cell, arc, table), text in sorted(left_out.items()):
+        print(f"verify {corner.name}: miss {cell} {arc} {table}: {text}")
+    return not left_out
