@@ -77,15 +77,21 @@ def library_path(build, corner):
 def assemble(corner, cells, build, cache, left_out=None, kit="ihp-sg13g2"):
     """One Liberty file for the corner from cached sessions; left_out maps (cell, arc, table) to its miss."""
     left_out = left_out or {}
-    views = []
+    views, plans = [], []
     for name in cells:
         folder = Path(build) / "runs" / corner.name / name
         plan, data = cached_session(folder, cache)
+        plans.append(plan)
         views.append(cell_view(load_cell(name), plan, data["results"], left_out, kit))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
+    added = sorted({(name, value) for plan in plans for name, kit_name in (("slews", "kit_slews"), ("loads", "kit_loads"))
+                    for value in plan[name] if value not in plan[kit_name]})
     lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
              "delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured",
              "pin capacitance from charge, the largest over the other pins' static states",
+             "delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:",
+             "  input slew (ns) " + (", ".join(f"{value:g}" for name, value in added if name == "slews") or "none")
+             + ", load (pF) " + (", ".join(f"{value:g}" for name, value in added if name == "loads") or "none"),
              "not characterised yet: setup and hold, RESET_B clear and preset arcs, recovery, removal and",
              "minimum pulse width (each is a row of signoff/pending)"]
     if left_out:

@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -14,6 +15,7 @@ REFERENCE_CAPACITANCE = 2e-15
 STEP = "5p"
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
 CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
+INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
 
 
 class PlanError(Exception):
@@ -38,6 +40,18 @@ def template_index(header, name):
             return [float(value) for value in str(group["index_1"][0]).strip('"').split(",")], \
                    [float(value) for value in str(group["index_2"][0]).strip('"').split(",")]
     raise PlanError(f"the kit header has no lu_table_template {name}")
+
+
+def refine(index, ratio=INTERVAL_RATIO):
+    """The index with every interval wider than ratio split into equal-ratio parts, values to 3 digits."""
+    if len(index) < 2 or any(not 0 < low < high for low, high in zip(index, index[1:])):
+        raise PlanError(f"index {index} is not positive and strictly increasing")
+    refined = [index[0]]
+    for low, high in zip(index, index[1:]):
+        parts = math.ceil(math.log(high / low) / math.log(ratio) - 1e-9)
+        refined += [float(f"{low * (high / low) ** (step / parts):.3g}") for step in range(1, parts)]
+        refined.append(high)
+    return refined
 
 
 def ramp(start, duration, low, high):
@@ -157,7 +171,8 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    slews, loads = template_index(header, cell.delay_template)
+    kit_slews, kit_loads = template_index(header, cell.delay_template)
+    slews, loads = refine(kit_slews), refine(kit_loads)
     refuse_unseen(cell, slews, loads)
     order = ports(kit_netlist(kit).read_text(), name)
     if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
@@ -180,7 +195,8 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
     plan = {"cell": name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
-            "slews": slews, "loads": loads, "reference_capacitance": REFERENCE_CAPACITANCE,
+            "slews": slews, "loads": loads, "kit_slews": kit_slews, "kit_loads": kit_loads,
+            "reference_capacitance": REFERENCE_CAPACITANCE,
             "expected": expected_results(delay, charge)}
     (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     return folder

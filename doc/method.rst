@@ -1,0 +1,91 @@
+Method
+======
+
+Each cell and corner is characterised in one ngspice session. The deck is
+rendered from ``jotchar/decks/delay.sp``, loads the kit's models once
+(``.lib cornerMOSlv.lib mos_tt`` and so on), includes the cell's subcircuit
+copied from the kit's ``sg13g2_stdcell.spice`` into ``build/netlists/``, and
+runs every transient of the cell from its ``.control`` block with
+``set num_threads=1``. Python only renders the deck and reads back the lines
+that the session echoes.
+
+Clock to output
+---------------
+
+One transient is run for each grid point and each output. The measured output
+carries the load of the grid point, and the other output carries 1 fF. The
+clear pin is held low for 0.2 ns, which stores a 0, and the data pin is high.
+Two clock edges with the grid point's slew then capture a 1 and, after the data
+pin has fallen while the clock is high, a 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured
+   * - cell_rise, cell_fall
+     - from the clock's 50% point to the output's 50% point
+   * - rise_transition, fall_transition
+     - from 20% to 80% of the supply (80% to 20% falling)
+
+Every edge of the input is a straight ramp whose 20% to 80% time is the index
+slew, so the full ramp lasts slew / 0.6. Each measurement is made by vector
+indexing on the saved waveforms: the first sample past the threshold after the
+clock ramp starts, interpolated linearly with the sample before it. A missing
+crossing, an output that was already past its threshold, or an output that is
+not within 1% of its rail at the end of its window prints an error line, and
+any error line fails the session.
+
+The delay index is the kit's template with every interval wider than a factor
+of 3 split in equal ratios (``doc/delay_grid.rst``).
+
+Pin capacitance
+---------------
+
+In the same session each input is ramped up and down at the smallest index
+slew, once for every legal static state of the other inputs. The states are
+listed in the cell description. A state is set up by the clear pin and, when
+the clock is measured, by one clock pulse that stores the data value. This
+ensures that the output does not switch while the pin is measured.
+
+The pin current, less its value at the start of the ramp, is integrated until
+it has settled, that is at least 1 ns past the ramp and below 0.1% of its peak.
+The charge divided by the swing gives the capacitance of that edge.
+rise_capacitance and fall_capacitance are the largest over the states, and
+capacitance is their mean. The integral runs past the ramp because the
+internal inverters finish switching after a fast edge, and their Miller
+charge still flows through the pin (Transistor model with variable gate
+capacitance (forum thread), replies 2 and 4).
+
+A 2 fF capacitor on its own source is measured the same way in every session.
+The assemble stage refuses a session in which it reads more than 1% off.
+
+Results and cache
+-----------------
+
+Every result is echoed as one line of name=value fields::
+
+    RESULT arc=CLK:Q table=cell_rise i1=2 i2=5 criterion=delay value=3.84044E-10 transients=1
+
+The planner writes the list of results it expects. A session fails on an
+ngspice error line, a value that is not a finite number, a line with a missing
+or unknown field, a result that is missing, repeated or unplanned, or a
+missing last line. Only a clean session is stored in the cache. The cache key
+is the SHA-256 of the deck, the expanded .spiceinit, every OSDI file it loads,
+every file the deck includes at any depth and the ngspice binary.
+
+Verification
+------------
+
+``jotchar verify`` renders its own decks from ``jotchar/decks/verify_delay.sp``
+with fixed stimulus times and ``meas`` statements, and includes the kit's
+``sg13g2_stdcell.spice`` directly. At each fixed unseen point of the cell
+description it compares the direct run with the written table, interpolated
+bilinearly as OpenSTA does. The worst error of a table must be at most 5% or
+2 ps, whichever is larger. A table that misses is left out of the library and
+named in its header comment.
+
+The timed path of ``tests/cases/paths.v`` (two flip-flops, the first one's Q on
+the second one's D) is timed by ``sta/paths.tcl`` on the written library and
+simulated by ``jotchar/decks/paths.sp`` on the kit netlist. The arrival at the
+second D must agree within 10% on each edge.
