@@ -63,7 +63,8 @@ def write_report(corners, cells, build, cache, signoff_report, command, out):
     for corner in corners:
         for cell, transients, seconds in sessions(build, cache, corner, cells):
             lines.append(f"| {corner.name} | {cell} | {transients} | {seconds:.0f} |")
-    lines += ["", "Each session is one ngspice process with one thread, models loaded once."]
+    lines += ["", "Each session is one ngspice process with one thread, models loaded once. The wall time is the one "
+              "measured when the session ran, beside the other sessions of its run."]
 
     lines += ["", "## Unseen points", "",
               "Worst error of each table over its fixed off-grid points, against a direct run of the kit netlist. "
