@@ -129,3 +129,72 @@ Cases from the second review
        added with the constraint tables.
      - The reference check in every CI run; the constraint goal is listed on
        ``signoff/pending``.
+
+Review of the refined delay grid
+--------------------------------
+
+The change in ``doc/delay_grid.rst`` was reviewed before it was kept. The
+review ran 914 direct transients of the kit netlist at both locked corners
+(all 72 refined grid points, the geometric and linear centres of all 56 grid
+cells, and points beyond the grid), for both outputs, and found no cell
+centre over the bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 3.1
+     - No fixed unseen point lay in the new intervals (18.6 to 42.4 ps, 1 to
+       2.86 fF) or in 329.4 to 640.8 ps, 23.4 to 39 fF and 64.8 to 108 fF,
+       where the sweep's worst errors sit (-8.34 ps at 0.972 V, Q_N
+       cell_rise, 1780 ps, 1.69 fF).
+     - medium
+     - Every interval of both axes must hold an unseen point, and the
+       planner refuses a cell whose points leave one bare. Three points were
+       added at the log-centres of the bare intervals.
+     - ``tests/test_plan.py``; ``jotchar verify`` at nine points per table
+       in every CI run.
+   * - 3.2
+     - The 42.4 ps slew point adds 18 of 157 transients and no accuracy at
+       this cell; the plan blamed the first slew interval for misses that
+       all came from the first load interval.
+     - low
+     - The note now says so. The point is kept, because the ratio rule is the
+       same for every template and needs no simulation; an error-driven rule
+       would need a second session per cell.
+     - ``doc/delay_grid.rst``
+   * - 3.3
+     - The planner refused only an unseen point equal to a grid value, so a
+       grid value a hair away would weaken the test unnoticed.
+     - low
+     - An unseen point must lie at least a tenth of its interval (in log
+       terms) from any grid value, and inside the index.
+     - ``tests/test_plan.py``
+   * - 3.4
+     - Grid values from the characterisation deck and from the verify deck
+       differ by up to 0.51 ps (0.972 V, Q_N cell_rise, 18.6 ps, 64.8 fF),
+       not 0.13 ps as the plan said.
+     - low
+     - The number is corrected. The cause is probably the different stimulus
+       history of the two decks (1 ns of clock low before the second edge
+       against 10 ns); it was not investigated further.
+     - ``tests/test_delay_deck.py`` compares one grid point within 1%.
+   * - 3.5
+     - The architecture still says delay tables use the kit's 7 by 7 grid.
+     - low
+     - The shared architecture is read-only here, so the conflict stands on
+       ``signoff/pending``.
+     - Row ``plan:doc:architecture_delay_grid``.
+   * - 3.6
+     - The 8 by 9 tables were written under the kit's ``TIMING_DELAY_7x7ds1``
+       template.
+     - low
+     - A table whose index differs from its kit template is written under a
+       template of its own name and size.
+     - ``tests/test_liberty.py``; signoff's liberty check (OpenSTA and Yosys
+       read the file with no complaint).

@@ -62,8 +62,13 @@ def cell_view(cell, plan, results, left_out, kit="ihp-sg13g2"):
                       "max_capacitance": max(plan["loads"])}
         pin = Pin(name, "output", attributes)
         arc = f"{arcs['related_pin']}:{name}"
-        tables = {kind: delay_table(results, arc, kind, plan["slews"], plan["loads"], cell.delay_template)
+        template = cell.delay_template
+        if (plan["slews"], plan["loads"]) != (plan["kit_slews"], plan["kit_loads"]):
+            template = f"jotchar_delay_{len(plan['slews'])}x{len(plan['loads'])}"
+        tables = {kind: delay_table(results, arc, kind, plan["slews"], plan["loads"], template)
                   for kind in DELAY_TABLES if (cell.name, arc, kind) not in left_out}
+        for table in tables.values():
+            table.base = cell.delay_template
         if tables:
             pin.arcs.append(Arc(arcs["related_pin"], arcs["timing_type"], arcs["timing_sense"], tables))
         pins.append(pin)

@@ -17,6 +17,7 @@ class Table:
     index_1: list
     index_2: list
     values: list  # rows belong to index_1
+    base: str = None  # the kit template a derived template copies its variables from
 
 
 @dataclass
@@ -95,6 +96,24 @@ def cell_group(cell):
     return Group("cell", args=[cell.name], attributes=[Attribute("area", number(cell.area))], groups=groups)
 
 
+def derived_templates(header, cells):
+    """A template of the right name and size for every table whose index differs from its kit template."""
+    kit = {str(group.args[0]).strip('"'): group for group in header.groups if group.group_name == "lu_table_template"}
+    made = {}
+    for cell in cells:
+        for pin in cell.pins:
+            for arc in pin.arcs:
+                for table in arc.tables.values():
+                    if table.template in kit or table.template in made:
+                        continue
+                    if table.base not in kit:
+                        raise ValueError(f"table template {table.template} is derived from {table.base}, which the kit header lacks")
+                    variables = [attribute for attribute in kit[table.base].attributes if attribute.name.startswith("variable_")]
+                    made[table.template] = Group("lu_table_template", args=[table.template], attributes=variables + [
+                        Attribute("index_1", [quoted(table.index_1)]), Attribute("index_2", [quoted(table.index_2)])])
+    return list(made.values())
+
+
 def library_group(header, name, corner, cells, comment):
     """A library with the kit header's units, thresholds and templates, at the corner's conditions."""
     attributes = [Attribute("comment", EscapedString(comment))]
@@ -107,6 +126,7 @@ def library_group(header, name, corner, cells, comment):
     conditions = Group("operating_conditions", args=[name], attributes=[
         Attribute("process", 1), Attribute("temperature", number(corner.temp)), Attribute("voltage", number(corner.vdd))])
     groups = [conditions] + [group for group in header.groups if group.group_name not in DROPPED_GROUPS]
+    groups += derived_templates(header, cells)
     groups += [cell_group(cell) for cell in cells]
     return Group("library", args=[name], attributes=attributes, groups=groups)
 

@@ -16,6 +16,7 @@ STEP = "5p"
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
 CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
 INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
+UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a share of its interval in log terms
 
 
 class PlanError(Exception):
@@ -158,11 +159,30 @@ def expected_results(delay, charge):
     return keys
 
 
-def refuse_unseen(cell, slews, loads):
+def position(value, index):
+    """Which interval of the index holds the value, and how far into it in log terms (None beyond the ends)."""
+    for number, (low, high) in enumerate(zip(index, index[1:])):
+        if low <= value <= high:
+            return number, math.log(value / low) / math.log(high / low)
+    return None, None
+
+
+def check_unseen(cell, slews, loads):
+    """Unseen points lie well inside the grid's intervals, and every interval of both axes holds one."""
+    covered = {"slew": set(), "load": set()}
     for slew, load in cell.verify_delay:
-        if any(abs(slew - value) < 1e-9 for value in slews) or any(abs(load - value) < 1e-9 for value in loads):
-            raise PlanError(f"{cell.name}: verify point ({slew} ns, {load} pF) lies on the characterisation grid; "
-                            "the characteriser does not simulate unseen points")
+        for axis, value, index in (("slew", slew, slews), ("load", load, loads)):
+            interval, share = position(value, index)
+            if interval is None:
+                raise PlanError(f"{cell.name}: verify point ({slew} ns, {load} pF) lies beyond the {axis} index")
+            if not UNSEEN_MARGIN <= share <= 1 - UNSEEN_MARGIN:
+                raise PlanError(f"{cell.name}: verify point ({slew} ns, {load} pF) lies within {UNSEEN_MARGIN:.0%} of its "
+                                f"{axis} interval of a grid value; the characteriser does not simulate unseen points")
+            covered[axis].add(interval)
+    for axis, index in (("slew", slews), ("load", loads)):
+        bare = [f"{low:g} to {high:g}" for number, (low, high) in enumerate(zip(index, index[1:])) if number not in covered[axis]]
+        if bare:
+            raise PlanError(f"{cell.name}: no verify point in the {axis} intervals {', '.join(bare)}")
 
 
 def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None):
@@ -173,7 +193,7 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
     kit_slews, kit_loads = template_index(header, cell.delay_template)
     slews, loads = refine(kit_slews), refine(kit_loads)
-    refuse_unseen(cell, slews, loads)
+    check_unseen(cell, slews, loads)
     order = ports(kit_netlist(kit).read_text(), name)
     if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
         raise PlanError(f"{name}: the kit subcircuit ports {order} differ from the description's pins")

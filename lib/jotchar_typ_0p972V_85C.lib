@@ -89,6 +89,16 @@ library (jotchar_typ_0p972V_85C) {
       "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
     );
   }
+  lu_table_template (jotchar_delay_8x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+    );
+    index_2 ( \
+      "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+    );
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -144,7 +154,7 @@ library (jotchar_typ_0p972V_85C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -162,7 +172,7 @@ library (jotchar_typ_0p972V_85C) {
             "0.805845, 0.816927, 0.841834, 0.906931, 0.972683, 1.08098, 1.26208, 1.56379, 2.06658" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -180,7 +190,7 @@ library (jotchar_typ_0p972V_85C) {
             "0.0310366, 0.0392097, 0.0663647, 0.154302, 0.246967, 0.400862, 0.659046, 1.08971, 1.80765" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -198,7 +208,7 @@ library (jotchar_typ_0p972V_85C) {
             "0.738406, 0.748179, 0.770433, 0.826271, 0.881776, 0.973009, 1.12551, 1.37955, 1.80289" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -229,7 +239,7 @@ library (jotchar_typ_0p972V_85C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -247,7 +257,7 @@ library (jotchar_typ_0p972V_85C) {
             "0.678503, 0.694757, 0.730695, 0.806854, 0.874681, 0.983637, 1.16507, 1.46706, 1.97007" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -265,7 +275,7 @@ library (jotchar_typ_0p972V_85C) {
             "0.0400268, 0.0536342, 0.0862017, 0.168686, 0.255861, 0.40542, 0.662065, 1.09253, 1.81046" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -283,7 +293,7 @@ library (jotchar_typ_0p972V_85C) {
             "0.7353, 0.756113, 0.798989, 0.878755, 0.941494, 1.03632, 1.19016, 1.44475, 1.86846" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );

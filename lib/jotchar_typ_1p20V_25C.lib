@@ -89,6 +89,16 @@ library (jotchar_typ_1p20V_25C) {
       "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
     );
   }
+  lu_table_template (jotchar_delay_8x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+    );
+    index_2 ( \
+      "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+    );
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -144,7 +154,7 @@ library (jotchar_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -162,7 +172,7 @@ library (jotchar_typ_1p20V_25C) {
             "0.527059, 0.534394, 0.550693, 0.593426, 0.636654, 0.707834, 0.826833, 1.02504, 1.35533" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -180,7 +190,7 @@ library (jotchar_typ_1p20V_25C) {
             "0.0207904, 0.0260907, 0.0439541, 0.102664, 0.164582, 0.267391, 0.439824, 0.727464, 1.207" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -198,7 +208,7 @@ library (jotchar_typ_1p20V_25C) {
             "0.469408, 0.475591, 0.489626, 0.524488, 0.558991, 0.615668, 0.710385, 0.868157, 1.13106" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -229,7 +239,7 @@ library (jotchar_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -247,7 +257,7 @@ library (jotchar_typ_1p20V_25C) {
             "0.433315, 0.443369, 0.465746, 0.514662, 0.559019, 0.630546, 0.749713, 0.948072, 1.27848" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -265,7 +275,7 @@ library (jotchar_typ_1p20V_25C) {
             "0.0250331, 0.0333967, 0.054535, 0.110428, 0.169319, 0.269722, 0.44136, 0.728921, 1.20846" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );
@@ -283,7 +293,7 @@ library (jotchar_typ_1p20V_25C) {
             "0.481076, 0.495001, 0.523263, 0.57496, 0.614886, 0.674504, 0.77037, 0.928533, 1.19164" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (jotchar_delay_8x9) {
           index_1 ( \
             "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
           );

@@ -1,6 +1,6 @@
 import pytest
 
-from jotchar.plan import PlanError, refine
+from jotchar.plan import PlanError, check_unseen, refine
 
 
 def test_kit_delay_index_gains_points_only_in_wide_intervals():
@@ -28,11 +28,41 @@ class Described:
         self.verify_delay = points
 
 
-@pytest.mark.parametrize("point", [[0.0186, 0.012], [0.05, 0.0234], [0.0424, 0.00818]])
-def test_planner_refuses_a_verify_point_on_the_grid(point):
-    from jotchar.plan import refuse_unseen
-    slews = refine([0.0186, 0.0966, 0.174])
-    loads = refine([0.001, 0.0234, 0.039])
-    with pytest.raises(PlanError, match="verify point"):
-        refuse_unseen(Described([[0.05, 0.012], point]), slews, loads)
-    refuse_unseen(Described([[0.05, 0.012]]), slews, loads)
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+COVERING = [[0.0316, 0.00316], [0.316, 0.0316]]
+
+
+def test_unseen_points_covering_every_interval_pass():
+    check_unseen(Described(COVERING), SLEWS, LOADS)
+
+
+# A decade is one interval here: 0.0126 and 0.0079 sit 10.0% and 10.2% of it from 0.01, 0.0124 and 0.0081 only 9.3% and 9.1%
+@pytest.mark.parametrize("point", [[0.0126, 0.00316], [0.0316, 0.0079], [0.079, 0.00316], [0.0316, 0.00126]])
+def test_unseen_point_just_outside_a_tenth_of_a_grid_value_passes(point):
+    check_unseen(Described(COVERING + [point]), SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("point", [[0.0124, 0.00316], [0.0316, 0.0081], [0.081, 0.00316], [0.0316, 0.00124], [0.1, 0.00316]])
+def test_unseen_point_within_a_tenth_of_a_grid_value_fails(point):
+    with pytest.raises(PlanError, match="within 10%"):
+        check_unseen(Described(COVERING + [point]), SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("point", [[0.005, 0.00316], [0.0316, 0.2]])
+def test_unseen_point_beyond_the_grid_fails(point):
+    with pytest.raises(PlanError, match="beyond"):
+        check_unseen(Described(COVERING + [point]), SLEWS, LOADS)
+
+
+def test_interval_without_an_unseen_point_fails():
+    with pytest.raises(PlanError, match="no verify point in the slew intervals 0.1 to 1"):
+        check_unseen(Described([[0.0316, 0.00316], [0.0316, 0.0316]]), SLEWS, LOADS)
+    with pytest.raises(PlanError, match="no verify point in the load intervals 0.001 to 0.01"):
+        check_unseen(Described([[0.0316, 0.0316], [0.316, 0.0316]]), SLEWS, LOADS)
+
+
+def test_dfrbp_1_points_cover_its_refined_grid():
+    from jotchar.cells import load_cell
+    check_unseen(load_cell("sg13g2_dfrbp_1"), refine([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]),
+                 refine([0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]))
