@@ -36,6 +36,14 @@ crossing, an output that was already past its threshold, or an output that is
 not within 1% of its rail at the end of its window prints an error line, and
 any error line fails the session.
 
+The delay of Q depends on the load of Q_N, because the Q_N inverter couples
+back onto the slave node that also drives Q. At 1.2 V, 18.6 ps and 39 fF on Q,
+cell_rise is 288.3 ps with 1 fF on Q_N and 280.2 ps with 39 fF on Q_N (single
+transients of the characterisation deck). Our tables follow the rule of 1 fF
+on the output not measured. Signoff's arcs check loads both outputs equally,
+so its ngspice values for CLK to Q lie 1% to 3% below our tables at the same
+points, inside its 5% bound. CLK to Q_N is not affected.
+
 The delay index is the kit's template with every interval wider than a factor
 of 3 split in equal ratios (``doc/delay_grid.rst``).
 
