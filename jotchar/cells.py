@@ -20,6 +20,8 @@ class Cell:
     clock_to_output: dict
     charge_states: dict
     verify_delay: list
+    constraint: dict = field(default_factory=dict)
+    verify_constraint: list = field(default_factory=list)
     source: Path = field(default=None)
 
     @property
@@ -41,7 +43,8 @@ def load_cell(name, folder=CELLS):
         raise CellError(f"{path}: {error}") from None
     try:
         cell = Cell(data["cell"], data["storage"], data["delay_template"], data["pins"], data.get("ff", {}),
-                    data["clock_to_output"], data["charge"]["states"], data["verify"]["delay"], path)
+                    data["clock_to_output"], data["charge"]["states"], data["verify"]["delay"],
+                    data.get("constraint", {}), data["verify"].get("constraint", []), path)
     except KeyError as missing:
         raise CellError(f"{path}: missing {missing}") from None
     check_cell(cell)
@@ -69,6 +72,15 @@ def check_cell(cell):
         for state in states:
             if sorted(state) != others or any(value not in (0, 1) for value in state.values()):
                 raise CellError(f"{where}: charge state {state} of {pin} must set each of {others} to 0 or 1")
+    if cell.constraint:
+        for key in ("data", "related_pin"):
+            if cell.constraint.get(key) not in cell.inputs:
+                raise CellError(f"{where}: constraint.{key} names no input pin")
+        for timing_type, table in cell.constraint.get("arcs", []):
+            if timing_type not in ("setup_rising", "hold_rising") or table not in ("rise_constraint", "fall_constraint"):
+                raise CellError(f"{where}: constraint arc {timing_type} {table} is not one the deck can search")
+        if not cell.verify_constraint:
+            raise CellError(f"{where}: constraint arcs need [verify] constraint points")
     for point in cell.verify_delay:
         if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
             raise CellError(f"{where}: verify point {point} is not a positive slew and load")

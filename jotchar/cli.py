@@ -10,7 +10,7 @@ from . import cache as results_cache
 from .assemble import assemble
 from .corners import CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
-from .plan import plan_cell
+from .plan import arcs_tag, parse_arcs, plan_cell
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1"]
 DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
@@ -118,7 +118,12 @@ def command_corners(arguments):
 
 
 def command_plan(arguments):
-    folders = [plan_cell(cell, corner, arguments.build) for corner in corners_from(arguments) for cell in cells_from(arguments)]
+    if getattr(arguments, "arcs", None):
+        chosen = parse_arcs(arguments.arcs)
+        folders = [plan_cell(cell, corner, arguments.build, parts=("constraint",), arcs=chosen, tag=arcs_tag(chosen))
+                   for corner in corners_from(arguments) for cell in cells_from(arguments)]
+    else:
+        folders = [plan_cell(cell, corner, arguments.build) for corner in corners_from(arguments) for cell in cells_from(arguments)]
     for folder in folders:
         print(folder)
     return folders
@@ -136,7 +141,22 @@ def command_assemble(arguments):
 def command_characterise(arguments):
     folders = command_plan(arguments)
     run_folders(folders, arguments.cache, arguments.jobs)
-    command_assemble(arguments)
+    if getattr(arguments, "arcs", None):
+        print_searches(folders, arguments.cache)
+    else:
+        command_assemble(arguments)
+
+
+def print_searches(folders, cache):
+    """Constraint values of an --arcs run; the written library does not carry constraint tables yet."""
+    for folder in folders:
+        data = results_cache.load(cache, results_cache.cache_key(folder))
+        counts = [result.transients for result in data["results"]]
+        print(f"{folder}: {len(counts)} searches, {sum(counts) / len(counts):.1f} transients a search on average, "
+              f"{max(counts)} at most")
+        for result in data["results"]:
+            print(f"  {result.arc} {result.table} i1={result.i1} i2={result.i2}: {result.value * 1e12:+.2f} ps "
+                  f"({result.transients} transients)")
 
 
 def command_verify(arguments):
@@ -190,6 +210,9 @@ def parser():
         corner_arguments(command)
         command.add_argument("--cells", help="comma-separated cell names (default: sg13g2_dfrbp_1)")
         command.set_defaults(function=function)
+        if name in ("plan", "characterise"):
+            command.add_argument("--arcs", help="constraint searches alone, as PIN:TIMING_TYPE:rise|fall, comma-separated "
+                                                "(for example D:setup_rising:rise), in a deck of their own")
         if name == "report":
             command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
             command.add_argument("--run", required=True, help="the command whose run the report describes")

@@ -1,5 +1,3 @@
-from .plan import SIDE_LOAD, STEP, environment
-
 HALF_BRACKET = 16e-12
 DOUBLINGS = 8
 HALVINGS = 14
@@ -58,13 +56,17 @@ def searches(data_pin, data_slews, clock_slews, arcs, vdd, predict):
 
 
 def render(cell, corner_name, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output,
-           relaxed, found, models=True, reltol="1e-4", step=STEP):
+           relaxed, found, models=True, reltol="1e-4", step=None, resolution=RESOLUTION, halvings=HALVINGS,
+           abstol="1e-12", chgtol="1e-16"):
+    """A deck of searches alone, for a stand-in or a cell."""
+    from .plan import SIDE_LOAD, STEP, environment
+    step = step or STEP
     return environment().get_template("constraint.sp").render(
         cell=cell, corner=corner_name, models=models, process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", netlist=netlist,
-        reltol=reltol, inputs=inputs, outputs=outputs, ports=ports, side_load=f"{SIDE_LOAD:g}", clock=clock, data=data,
+        reltol=reltol, abstol=abstol, chgtol=chgtol, inputs=inputs, outputs=outputs, ports=ports, side_load=f"{SIDE_LOAD:g}", clock=clock, data=data,
         clear=clear, output=output.lower(), mid=f"{0.5 * vdd:.6g}", fast=min(search["data_ramp"] for search in found),
         step=step, relaxed=relaxed, searches=found, half_bracket=f"{HALF_BRACKET:g}", doublings=DOUBLINGS,
-        halvings=HALVINGS, resolution=f"{RESOLUTION:g}")
+        halvings=halvings, resolution=f"{resolution:g}")
 
 
 def expected(found):

@@ -3,10 +3,15 @@ import math
 import shutil
 from pathlib import Path
 
-import jinja2
+import re
 
+import jinja2
+from liberty.parser import parse_liberty
+
+from . import constraint as constraints
 from .cells import load_cell
 from .corners import kit_root, nearest_shipped, read_header
+from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -53,6 +58,45 @@ def refine(index, ratio=INTERVAL_RATIO):
         refined += [float(f"{low * (high / low) ** (step / parts):.3g}") for step in range(1, parts)]
         refined.append(high)
     return refined
+
+
+def kit_cell(path, cell):
+    """The cell group of a shipped Liberty file, parsed alone."""
+    text = Path(path).read_text()
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text, re.M)
+    if not start:
+        raise PlanError(f"{path} has no cell {cell}")
+    depth, position = 0, start.end() - 1
+    for position in range(start.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            break
+    return parse_liberty("library (kit) {\n" + text[start.start():position + 1] + "\n}\n").groups[0]
+
+
+def kit_predictor(corner, cell, kit="ihp-sg13g2"):
+    """A cold start for each search: the kit's own table at the nearest shipped corner, looked up as OpenSTA does."""
+    shipped = corner.shipped or nearest_shipped(corner, kit).shipped
+    group = kit_cell(shipped, cell.name)
+    pin = next(one for one in group.groups if one.group_name == "pin" and str(one.args[0]).strip('"') == cell.constraint["data"])
+    tables = {}
+    for timing in (one for one in pin.groups if one.group_name == "timing"):
+        for table in timing.groups:
+            values = [[float(value) for value in str(row).strip('"').split(",")] for row in table["values"]]
+            index = [[float(value) for value in str(table[name][0]).strip('"').split(",")] for name in ("index_1", "index_2")]
+            tables[(str(timing["timing_type"]), table.group_name)] = (index, values)
+
+    def predict(timing_type, table, data_slew, clock_slew):
+        if (timing_type, table) not in tables:
+            raise PlanError(f"{shipped} has no {timing_type} {table} for {cell.name} to start its search from")
+        (index_1, index_2), values = tables[(timing_type, table)]
+        return lookup(index_1, index_2, values, data_slew, clock_slew) * 1e-9
+    return predict
+
+
+def constraint_index(header, cell):
+    kit_index, _ = template_index(header, cell.constraint["template"])
+    return sorted(set(kit_index) | set(cell.constraint.get("added", [])))
 
 
 def ramp(start, duration, low, high):
@@ -185,8 +229,33 @@ def check_unseen(cell, slews, loads):
             raise PlanError(f"{cell.name}: no verify point in the {axis} intervals {', '.join(bare)}")
 
 
-def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None):
-    """One deck for the cell and corner; parts, points and tag render a smaller deck in its own folder."""
+def check_constraint_unseen(cell, index):
+    """Constraint verify points lie inside the grid, a tenth of an interval or more from every grid value."""
+    for point in cell.verify_constraint:
+        for value in point:
+            interval, share = position(value, index)
+            if interval is None or not UNSEEN_MARGIN <= share <= 1 - UNSEEN_MARGIN:
+                raise PlanError(f"{cell.name}: constraint verify point {point} lies beyond the grid or within "
+                                f"{UNSEEN_MARGIN:.0%} of its interval of a grid value")
+
+
+def parse_arcs(text):
+    """--arcs D:setup_rising:rise,D:hold_rising:fall as (timing_type, table) pairs of one data pin."""
+    chosen = set()
+    for item in text.split(","):
+        words = item.strip().split(":")
+        if len(words) != 3 or words[1] not in constraints.ARCS or words[2] not in ("rise", "fall"):
+            raise PlanError(f"--arcs item {item!r} is not PIN:setup_rising|hold_rising:rise|fall")
+        chosen.add((words[0], words[1], f"{words[2]}_constraint"))
+    return chosen
+
+
+def arcs_tag(chosen):
+    return "arcs_" + "_".join(f"{pin}_{timing_type}_{table.split('_')[0]}" for pin, timing_type, table in sorted(chosen))
+
+
+def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, arcs=None):
+    """One deck for the cell and corner; parts, points, arcs and tag render a smaller deck in its own folder."""
     cell = load_cell(name)
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
@@ -202,11 +271,26 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
     if points is not None:
         delay = [block for block in delay if (block["i1"], block["i2"]) in set(map(tuple, points))]
     charge = charge_blocks(cell, corner, slews[0]) if "charge" in parts else []
+    relaxed, searches, constraint_slews = [], [], []
+    if "constraint" in parts and cell.constraint:
+        constraint_slews = constraint_index(header, cell)
+        check_constraint_unseen(cell, constraint_slews)
+        pin = cell.constraint["data"]
+        chosen = [tuple(arc) for arc in cell.constraint["arcs"] if arcs is None or (pin, *arc) in arcs]
+        if arcs is not None and len(chosen) != len(arcs):
+            raise PlanError(f"{name}: none of the arcs {sorted(arcs)} is searched for this cell")
+        relaxed, searches = constraints.searches(cell.constraint["data"], constraint_slews, constraint_slews, chosen,
+                                                 corner.vdd, kit_predictor(corner, cell, kit))
     deck = environment().get_template("delay.sp").render(
         cell=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         netlist=netlist, inputs=cell.inputs, outputs=cell.outputs, ports=[port.lower() for port in order],
         side_load=f"{SIDE_LOAD:g}", reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=STEP,
-        delay_blocks=delay, charge_blocks=charge)
+        delay_blocks=delay, charge_blocks=charge, relaxed=relaxed, searches=searches,
+        clock=cell.constraint.get("related_pin", ""), data=cell.constraint.get("data", ""),
+        clear=cell.clock_to_output["clear"], output=cell.clock_to_output["outputs"] and next(
+            pin for pin, sense in cell.clock_to_output["outputs"].items() if sense == "follows").lower(),
+        mid=f"{0.5 * corner.vdd:.6g}", fast=slews[0] * 1e-9 / 0.6, half_bracket=f"{constraints.HALF_BRACKET:g}",
+        doublings=constraints.DOUBLINGS, halvings=constraints.HALVINGS, resolution=f"{constraints.RESOLUTION:g}")
 
     folder = build / "runs" / corner.name / name
     if tag:
@@ -216,7 +300,7 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
     shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
     plan = {"cell": name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
             "slews": slews, "loads": loads, "kit_slews": kit_slews, "kit_loads": kit_loads,
-            "reference_capacitance": REFERENCE_CAPACITANCE,
-            "expected": expected_results(delay, charge)}
+            "constraint_slews": constraint_slews, "reference_capacitance": REFERENCE_CAPACITANCE,
+            "expected": expected_results(delay, charge) + constraints.expected(searches)}
     (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     return folder

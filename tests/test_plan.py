@@ -66,3 +66,29 @@ def test_dfrbp_1_points_cover_its_refined_grid():
     from jotchar.cells import load_cell
     check_unseen(load_cell("sg13g2_dfrbp_1"), refine([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]),
                  refine([0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]))
+
+
+def test_arcs_name_pin_timing_type_and_edge():
+    from jotchar.plan import arcs_tag, parse_arcs
+    chosen = parse_arcs("D:setup_rising:rise,D:hold_rising:fall")
+    assert chosen == {("D", "setup_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint")}
+    assert arcs_tag(chosen) == "arcs_D_hold_rising_fall_D_setup_rising_rise"
+    for garbled in ("D:setup_rising", "D:setup_falling:rise", "D:setup_rising:up", ""):
+        with pytest.raises(PlanError):
+            parse_arcs(garbled)
+
+
+def test_arcs_deck_holds_only_its_searches(tmp_path):
+    import json
+    from jotchar.corners import find_corner
+    from jotchar.plan import arcs_tag, parse_arcs, plan_cell
+    chosen = parse_arcs("D:setup_rising:rise")
+    folder = plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), tmp_path, parts=("constraint",), arcs=chosen,
+                       tag=arcs_tag(chosen))
+    expected = json.loads((folder / "plan.json").read_text())["expected"]
+    assert len(expected) == 49
+    assert {(arc, table) for arc, table, _, _ in expected} == {("D:setup_rising", "rise_constraint")}
+    assert folder.name == "arcs_D_setup_rising_rise"
+    with pytest.raises(PlanError):
+        plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), tmp_path, parts=("constraint",),
+                  arcs=parse_arcs("Q:setup_rising:rise"), tag="wrong")
