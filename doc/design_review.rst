@@ -198,3 +198,64 @@ centre over the bound.
        template of its own name and size.
      - ``tests/test_liberty.py``; signoff's liberty check (OpenSTA and Yosys
        read the file with no complaint).
+
+Findings while building the constraint search
+---------------------------------------------
+
+These came up while the search, the fit and the constraint verify were
+written and run on sg13g2_dfrbp_1. Constraint tables are not written to the
+library until they are settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 4.1
+     - Under the capture criterion, setup and hold of one data edge find the
+       same sampling instant, so hold comes out as minus setup (at 1.2 V,
+       50 ps data and clock slew, setup of D rising 93.0 to 93.75 ps and hold
+       -93.75 to -93.0 ps by direct runs). The kit's own tables hold a window
+       of about 50 ps there, so a constraint median against the kit will
+       miss its 25% goal on the hold tables.
+     - high
+     - None yet. Choosing the pushout criterion for the written library, or
+       a hold criterion with its own margin, changes the architecture and
+       needs its own review.
+     - ``tests/test_verify_constraint.py`` (direct runs on both sides of
+       setup and hold); rows ``plan:arc:sg13g2_dfrbp_1:D:hold_rising`` and
+       ``plan:arc:sg13g2_dfrbp_1:D:setup_rising`` on ``signoff/pending``.
+   * - 4.2
+     - Leave-one-out in log slew condemns smooth, steep intervals that
+       bilinear interpolation reproduces exactly: a table linear in slew with
+       a slope above about 8 ps per ns misses by over 1 ps at 1.263 ns.
+     - medium
+     - An interval needs a simulated point only where it needs a point at
+       all, so the flow should condemn an interval only when its centre
+       difference also exceeds the budget. ``jotchar/fit.py`` reports both
+       figures for each interval, and the flow that uses them is not built.
+     - ``tests/test_fit.py``
+   * - 4.3
+     - Setup of D rising is concave in slew at large slews (the slope falls
+       from about 0.16 to 0.095 ps per ps between 0.5 and 2.5 ns at 1.2 V), so
+       bilinear interpolation on the base grid misses the centre of the last
+       interval by about 12 ps, far beyond the ±3 ps budget.
+     - high
+     - The last intervals of both axes need simulated centre points, which
+       grows the session; see 4.4.
+     - Not built yet; the covering run is verify at the unseen constraint
+       points.
+   * - 4.4
+     - One corner's D searches (4 tables of 49 entries) take 20 to 40 minutes
+       on one core at about 11 transients a search, before any centre points
+       are added, which leaves no room in the CI hour for both corners and
+       the faults.
+     - high
+     - The search needs fewer transients (a tighter prediction from both
+       solved neighbours, or a secant step) before constraints join the CI
+       sample.
+     - Row ``plan:method:search_cost`` on ``signoff/pending``.

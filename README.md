@@ -28,6 +28,8 @@ Both install the package into `.venv` first. The library is written to `build/li
 | `jotchar assemble` | writes one Liberty file per corner from the cache |
 | `jotchar characterise` | plan, run and assemble |
 | `jotchar verify` | direct runs at the unseen points and the timed path; a table that misses is left out of the library and named with its error |
+| `jotchar characterise --arcs D:setup_rising:rise` | setup and hold searches alone, in a deck and cache entry of their own; their values are printed, not yet written to Liberty |
+| `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit median |
 
 A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
