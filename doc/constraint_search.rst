@@ -60,3 +60,42 @@ The search is tested on stand-in flip-flops in ``tests/cases/standin_ff.sp``,
 ideal sample switches whose boundaries follow from the clock slew, for both
 signs of setup and hold. The convergence test reruns one search and one delay
 point with ten times tighter tolerances and a 0.5 ps maximum step.
+
+Measured
+--------
+
+All four D tables on the 7 by 7 base grid were searched at both locked
+corners by ``jotchar characterise --arcs
+D:setup_rising:rise,D:setup_rising:fall,D:hold_rising:rise,D:hold_rising:fall
+--corner typ_1p20V_25C,typ_0p972V_85C`` at commit 95a7539, with two sessions
+at a time on an 8-core machine that was running three more ngspice processes.
+The results are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - searches
+     - transients a search (mean, worst)
+     - session transients
+     - wall time
+   * - typ_1p20V_25C
+     - 196
+     - 11.1, 14
+     - 2194
+     - 2334 s
+   * - typ_0p972V_85C
+     - 196
+     - 11.3, 16
+     - 2236
+     - 2369 s
+
+The architecture's target is 6 transients a search. No cold-bracket run was
+made for comparison.
+
+At typ_1p20V_25C, on the 16 grid points that the kit's 4 by 4 tables share
+with ours, the median error against the kit's tables is 4.9% (setup, D
+rising), 8.4% (setup, D falling), 30.6% (hold, D rising) and 40.7% (hold, D
+falling), every one of them below the kit's value, and 21.7% over all 64
+entries. Setup plus hold of the same entry is 0.24 ps (median) and at most
+0.51 ps over both grids, which is finding 4.1 of ``doc/design_review.rst``.

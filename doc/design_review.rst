@@ -219,9 +219,11 @@ library until they are settled.
      - Under the capture criterion, setup and hold of one data edge find the
        same sampling instant, so hold comes out as minus setup (at 1.2 V,
        50 ps data and clock slew, setup of D rising 93.0 to 93.75 ps and hold
-       -93.75 to -93.0 ps by direct runs). The kit's own tables hold a window
-       of about 50 ps there, so a constraint median against the kit will
-       miss its 25% goal on the hold tables.
+       -93.75 to -93.0 ps by direct runs). Over the whole searched grid at
+       both corners, setup plus hold is 0.24 ps (median). The kit's own
+       tables hold a window of about 50 ps there, and our hold tables lie
+       30.6% and 40.7% (median) below them at 1.2 V (run named in
+       ``doc/constraint_search.rst``).
      - high
      - None yet. Choosing the pushout criterion for the written library, or
        a hold criterion with its own margin, changes the architecture and
@@ -250,10 +252,10 @@ library until they are settled.
      - Not built yet; the covering run is verify at the unseen constraint
        points.
    * - 4.4
-     - One corner's D searches (4 tables of 49 entries) take 20 to 40 minutes
-       on one core at about 11 transients a search, before any centre points
-       are added, which leaves no room in the CI hour for both corners and
-       the faults.
+     - One corner's D searches (4 tables of 49 entries) took about 2200
+       transients, 11.1 to 11.3 a search, and 39 minutes beside other runs
+       (``doc/constraint_search.rst``), before any centre points are added.
+       That leaves no room in the CI hour for both corners and the faults.
      - high
      - The search needs fewer transients (a tighter prediction from both
        solved neighbours, or a secant step) before constraints join the CI
