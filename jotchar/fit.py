@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy
 
+from .interpolate import increasing_axis, number_table
+
 BUDGET = 0.00075  # ns, half of the 1.5 ps interpolation share, per axis
 LOO_LIMIT = 0.001  # ns
 LEVELS = 2
@@ -61,37 +63,11 @@ def _vector(data, name):
     return vector
 
 
-def _increasing(x, name):
-    x = _vector(x, name)
-    if x.size < 2:
-        raise ValueError(f"{name} needs at least 2 entries, got {x.size}")
-    steps = numpy.diff(x)
-    if not numpy.all(steps > 0):
-        position = int(numpy.argmin(steps > 0))
-        raise ValueError(
-            f"{name} is not strictly increasing at entries {position} and "
-            f"{position + 1}: {x[position]!r} then {x[position + 1]!r}"
-        )
-    return x
-
-
 def _index(index, name):
-    axis = _increasing(index, name)
+    axis = increasing_axis(index, name)
     if axis[0] <= 0:
         raise ValueError(f"{name} must be positive to be fitted in log slew, starts at {axis[0]!r}")
     return axis
-
-
-def _table(values, shape, name):
-    try:
-        table = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a table of numbers: {error}") from None
-    if table.shape != shape:
-        raise ValueError(f"{name} has shape {table.shape}, the index needs {shape}")
-    if not numpy.all(numpy.isfinite(table)):
-        raise ValueError(f"{name} holds NaN or inf")
-    return table
 
 
 # MONOTONE CUBIC
@@ -127,7 +103,7 @@ def _slopes(x, y):
 
 
 def pchip(x, y, x_new):
-    x = _increasing(x, "x")
+    x = increasing_axis(x, "x")
     y = _vector(y, "y")
     if y.size != x.size:
         raise ValueError(f"x has {x.size} entries and y has {y.size}")
@@ -198,7 +174,7 @@ def refine_axis(index, lines, axis=1, budget=BUDGET, loo_limit=LOO_LIMIT, levels
     count = len(lines) if numpy.ndim(lines) == 2 else 0
     if count < 1:
         raise ValueError(f"lines along {name} must be a non-empty 2-D table")
-    lines = _table(lines, (count, simulated.size), f"lines along {name}")
+    lines = number_table(lines, (count, simulated.size), f"lines along {name}")
     logs = numpy.log(simulated)
 
     # intervals next to a bad prediction
@@ -236,7 +212,7 @@ def refine_axis(index, lines, axis=1, budget=BUDGET, loo_limit=LOO_LIMIT, levels
 def refine_table(index_1, index_2, values, budget=BUDGET, loo_limit=LOO_LIMIT):
     axis_1 = _index(index_1, "index_1")
     axis_2 = _index(index_2, "index_2")
-    table = _table(values, (axis_1.size, axis_2.size), "values")
+    table = number_table(values, (axis_1.size, axis_2.size), "values")
     first = refine_axis(axis_1, table.T, 1, budget, loo_limit)
     second = refine_axis(axis_2, table, 2, budget, loo_limit)
     rows = numpy.array(first.index)

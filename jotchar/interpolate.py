@@ -3,7 +3,7 @@ import math
 import numpy
 
 
-def _axis(index, name):
+def increasing_axis(index, name):
     try:
         axis = numpy.asarray(index, dtype=float)
     except (TypeError, ValueError) as error:
@@ -24,7 +24,7 @@ def _axis(index, name):
     return axis
 
 
-def _table(values, shape, name):
+def number_table(values, shape, name):
     try:
         table = numpy.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -56,9 +56,9 @@ def _interval(axis, x):
 
 
 def lookup(index_1, index_2, values, x1, x2):
-    axis_1 = _axis(index_1, "index_1")
-    axis_2 = _axis(index_2, "index_2")
-    table = _table(values, (axis_1.size, axis_2.size), "values")
+    axis_1 = increasing_axis(index_1, "index_1")
+    axis_2 = increasing_axis(index_2, "index_2")
+    table = number_table(values, (axis_1.size, axis_2.size), "values")
     x1 = _query(x1, "x1")
     x2 = _query(x2, "x2")
     row, weight_1 = _interval(axis_1, x1)
@@ -76,8 +76,8 @@ def lookup(index_1, index_2, values, x1, x2):
 
 
 def lookup_1d(index, values, x):
-    axis = _axis(index, "index")
-    table = _table(values, (axis.size,), "values")
+    axis = increasing_axis(index, "index")
+    table = number_table(values, (axis.size,), "values")
     x = _query(x, "x")
     lower, weight = _interval(axis, x)
     return (1 - weight) * float(table[lower]) + weight * float(table[lower + 1])
