@@ -78,7 +78,10 @@ def kit_predictor(corner, cell, kit="ihp-sg13g2"):
     """A cold start for each search: the kit's own table at the nearest shipped corner, looked up as OpenSTA does."""
     shipped = corner.shipped or nearest_shipped(corner, kit).shipped
     group = kit_cell(shipped, cell.name)
-    pin = next(one for one in group.groups if one.group_name == "pin" and str(one.args[0]).strip('"') == cell.constraint["data"])
+    pin = next((one for one in group.groups if one.group_name == "pin" and str(one.args[0]).strip('"') == cell.constraint["data"]),
+               None)
+    if pin is None:
+        raise PlanError(f"{shipped}: cell {cell.name} has no pin {cell.constraint['data']} to start its searches from")
     tables = {}
     for timing in (one for one in pin.groups if one.group_name == "timing"):
         for table in timing.groups:
