@@ -11,6 +11,7 @@ from .assemble import assemble
 from .corners import CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
 from .plan import arcs_tag, parse_arcs, plan_cell
+from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1"]
 DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
@@ -43,7 +44,7 @@ class Progress:
             self.searches_done += 1
             self.draw()
 
-    def session(self, searches):
+    def session(self):
         with self.lock:
             self.sessions_done += 1
             self.draw(force=True)
@@ -90,11 +91,11 @@ def run_folders(folders, cache, jobs):
             session = run_deck(folder, expected=plans[folder]["expected"], on_line=on_line)
         except SessionError as error:
             failures.append(f"{folder}: {error}")
-            progress.session(0)
+            progress.session()
             return
         results_cache.store(cache, keys[folder], session, {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
         report.append((folder, session.transients, session.seconds))
-        progress.session(len(session.results))
+        progress.session()
 
     if todo:
         progress.draw(force=True)
@@ -185,11 +186,6 @@ def command_report(arguments):
     from .report import write_report
     print(write_report(corners_from(arguments), cells_from(arguments), arguments.build, arguments.cache,
                        arguments.signoff, arguments.run, arguments.out))
-
-
-def load_misses(build, corner):
-    from .verify import load_misses as read
-    return read(build, corner)
 
 
 def parser():

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from .interpolate import increasing_axis, number_table
+from .interpolate import increasing_axis, number_table, number_vector
 
 BUDGET = 0.00075  # ns, half of the 1.5 ps interpolation share, per axis
 LOO_LIMIT = 0.001  # ns
@@ -51,18 +51,6 @@ class Refinement:
 
 # INPUT CHECKS
 
-def _vector(data, name):
-    try:
-        vector = numpy.asarray(data, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a list of numbers: {error}") from None
-    if vector.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {vector.shape}")
-    if not numpy.all(numpy.isfinite(vector)):
-        raise ValueError(f"{name} holds NaN or inf: {vector.tolist()}")
-    return vector
-
-
 def _index(index, name):
     axis = increasing_axis(index, name)
     if axis[0] <= 0:
@@ -104,7 +92,7 @@ def _slopes(x, y):
 
 def pchip(x, y, x_new):
     x = increasing_axis(x, "x")
-    y = _vector(y, "y")
+    y = number_vector(y, "y")
     if y.size != x.size:
         raise ValueError(f"x has {x.size} entries and y has {y.size}")
     scalar = numpy.ndim(x_new) == 0
@@ -141,7 +129,7 @@ def centre(low, high):
 
 def leave_one_out(index, values):
     axis = _index(index, "index")
-    line = _vector(values, "values")
+    line = number_vector(values, "values")
     if line.size != axis.size:
         raise ValueError(f"index has {axis.size} entries and values has {line.size}")
     logs = numpy.log(axis)

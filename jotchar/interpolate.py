@@ -3,17 +3,22 @@ import math
 import numpy
 
 
-def increasing_axis(index, name):
+def number_vector(data, name):
     try:
-        axis = numpy.asarray(index, dtype=float)
+        vector = numpy.asarray(data, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"{name} is not a list of numbers: {error}") from None
-    if axis.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {axis.shape}")
+    if vector.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {vector.shape}")
+    if not numpy.all(numpy.isfinite(vector)):
+        raise ValueError(f"{name} holds NaN or inf: {vector.tolist()}")
+    return vector
+
+
+def increasing_axis(index, name):
+    axis = number_vector(index, name)
     if axis.size < 2:
         raise ValueError(f"{name} needs at least 2 entries, got {axis.size}")
-    if not numpy.all(numpy.isfinite(axis)):
-        raise ValueError(f"{name} holds NaN or inf: {axis.tolist()}")
     steps = numpy.diff(axis)
     if not numpy.all(steps > 0):
         position = int(numpy.argmin(steps > 0))

@@ -232,6 +232,14 @@ def check_unseen(cell, slews, loads):
             raise PlanError(f"{cell.name}: no verify point in the {axis} intervals {', '.join(bare)}")
 
 
+def followed_output(cell):
+    """The output that follows the data pin, on which every search is judged."""
+    for pin, sense in cell.clock_to_output["outputs"].items():
+        if sense == "follows":
+            return pin
+    raise PlanError(f"{cell.name}: no output follows the data pin")
+
+
 def check_constraint_unseen(cell, index):
     """Constraint verify points lie inside the grid, a tenth of an interval or more from every grid value."""
     for point in cell.verify_constraint:
@@ -290,8 +298,7 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
         side_load=f"{SIDE_LOAD:g}", reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=STEP,
         delay_blocks=delay, charge_blocks=charge, relaxed=relaxed, searches=searches,
         clock=cell.constraint.get("related_pin", ""), data=cell.constraint.get("data", ""),
-        clear=cell.clock_to_output["clear"], output=cell.clock_to_output["outputs"] and next(
-            pin for pin, sense in cell.clock_to_output["outputs"].items() if sense == "follows").lower(),
+        clear=cell.clock_to_output["clear"], output=followed_output(cell).lower(),
         mid=f"{0.5 * corner.vdd:.6g}", fast=slews[0] * 1e-9 / 0.6, half_bracket=f"{constraints.HALF_BRACKET:g}",
         doublings=constraints.DOUBLINGS, halvings=constraints.HALVINGS, resolution=f"{constraints.RESOLUTION:g}")
 

@@ -3,7 +3,10 @@ import json
 import subprocess
 from pathlib import Path
 
+from dataclasses import asdict
+
 from . import cache as results_cache
+from .verify import Comparison, worst
 
 
 class ReportError(Exception):
@@ -37,13 +40,11 @@ def sessions(build, cache, corner, cells):
 
 
 def worst_by_table(comparisons):
-    worst = {}
+    """verify's worst comparison of each table, from the records it wrote."""
+    groups = {}
     for entry in comparisons:
-        key = (entry["cell"], entry["arc"], entry["table"])
-        margin = abs(entry["error_ps"]) - entry["bound_ps"]
-        if key not in worst or margin > worst[key][0]:
-            worst[key] = (margin, entry)
-    return [entry for _, entry in (worst[key] for key in sorted(worst))]
+        groups.setdefault((entry["cell"], entry["arc"], entry["table"]), []).append(Comparison(**entry))
+    return [asdict(worst(groups[key])) for key in sorted(groups)]
 
 
 def kit_median(signoff_report):

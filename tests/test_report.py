@@ -4,7 +4,10 @@ from jotchar.report import ReportError, kit_median, worst_by_table
 
 
 def entry(table, error_ps, bound_ps=2.0, slew=0.05):
-    return {"cell": "sg13g2_dfrbp_1", "arc": "CLK:Q", "table": table, "error_ps": error_ps, "bound_ps": bound_ps, "slew": slew}
+    """A record as verify writes it to delay.json."""
+    return {"cell": "sg13g2_dfrbp_1", "arc": "CLK:Q", "table": table, "point": 0, "slew": slew, "load": 0.012,
+            "spice_ns": 0.2, "liberty_ns": 0.2 + error_ps * 1e-3, "error_ps": error_ps, "error_pct": error_ps / 2,
+            "bound_ps": bound_ps, "passed": abs(error_ps) <= bound_ps}
 
 
 def test_worst_by_table_in_both_orders():
