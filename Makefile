@@ -2,9 +2,15 @@ PYTHON ?= python3.11
 VENV ?= .venv
 JOBS ?= $(shell nproc)
 CI_CORNERS = typ_1p20V_25C,typ_0p972V_85C
-JOTCHAR = $(VENV)/bin/jotchar
+CAPTURE = --corner typ_0p972V_85C --arcs D:setup_rising:rise --pushout off
+FEEDBACK = --corner typ_0p972V_85C --arcs D:setup_rising:rise
+FEEDBACK_RUNS = build/runs/typ_0p972V_85C/sg13g2_dfrbp_1
+SWAPPED = --corner typ_1p20V_25C --arcs D:setup_rising:rise,D:hold_rising:rise
+# The checkout's own sources come first, so that a copied tree runs its own code
+# even when its environment was installed from another folder.
+JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
 
-.PHONY: venv characterise check library clean
+.PHONY: venv characterise check assemble feedback-check swap-check clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,11 +26,40 @@ characterise: venv
 	$(JOTCHAR) verify --jobs $(JOBS)
 
 # TESTS
-# The CI sample at both locked corners, its gates, then pytest
+# The CI sample at both locked corners and the capture table at the new one,
+# their gates, then pytest
 check: venv
-	$(JOTCHAR) characterise --corner $(CI_CORNERS) --jobs $(JOBS)
+	mkdir -p build
+	$(JOTCHAR) plan --corner $(CI_CORNERS) > build/check_folders
+	$(JOTCHAR) plan $(CAPTURE) >> build/check_folders
+	$(JOTCHAR) run --jobs $(JOBS) $$(cat build/check_folders)
+	$(JOTCHAR) assemble --corner $(CI_CORNERS)
+	$(JOTCHAR) assemble $(CAPTURE)
 	$(JOTCHAR) verify --corner $(CI_CORNERS) --jobs $(JOBS)
+	$(JOTCHAR) verify $(CAPTURE) --jobs $(JOBS)
 	$(VENV)/bin/python -m pytest -q
+
+# FAULT COMMANDS
+# Run by signoff's fault step in a copy of the project and its build
+
+# Liberty of both locked corners again, from the cached sessions
+assemble: venv
+	$(JOTCHAR) assemble --corner $(CI_CORNERS)
+
+# D setup_rising rise_constraint at the new corner again, under the default
+# criterion and capture alone, and verify of both. The decks are the ones that
+# make check planned; planning again would copy the kit's netlist over the build's.
+feedback-check: venv
+	$(JOTCHAR) run --jobs $(JOBS) $(FEEDBACK_RUNS)/D_setup_rising_rise_pushout20 $(FEEDBACK_RUNS)/D_setup_rising_rise_capture
+	$(JOTCHAR) assemble $(FEEDBACK)
+	$(JOTCHAR) assemble $(FEEDBACK) --pushout off
+	$(JOTCHAR) verify $(FEEDBACK) --jobs $(JOBS)
+	$(JOTCHAR) verify $(FEEDBACK) --pushout off --jobs $(JOBS)
+
+# Both rise tables of D at the typical corner, written apart and verified
+swap-check: venv
+	$(JOTCHAR) characterise $(SWAPPED) --jobs $(JOBS)
+	$(JOTCHAR) verify $(SWAPPED) --jobs $(JOBS)
 
 clean:
 	rm -rf build

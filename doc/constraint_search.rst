@@ -1,101 +1,164 @@
 Constraint search
 =================
 
-Setup and hold of D to CLK are searched inside the cell's ngspice session, one
-search per table entry, and the session echoes one ``RESULT`` line per search.
-The searches are rendered only when ``--arcs`` asks for them, for example::
+Setup and hold of D to CLK are searched in ngspice, one deck a table, and
+written to the corner's library on their own index. Each deck holds the
+relaxed trials of its stored value and one search per table entry, and it
+echoes one ``RESULT`` line per search. The full flow plans the four D tables
+of sg13g2_dfrbp_1 beside its delay deck; ``--arcs`` plans the same decks
+alone, so that one table can be made again in minutes and both runs share
+a cache entry::
 
     jotchar characterise --corner typ_0p972V_85C --arcs D:setup_rising:rise
+    jotchar characterise --corner typ_0p972V_85C --arcs D:setup_rising:rise --pushout off
 
-The deck then holds those searches alone, in a run folder and cache entry of
-its own. The written library does not carry constraint tables yet (see
-``signoff/pending``).
+A run with ``--arcs`` writes its tables to a library of their own under
+``build/lib/arcs/``, which ``jotchar verify`` with the same options checks.
+The corner's library carries one criterion, the default.
 
-Offsets and criterion
----------------------
+Trial
+-----
 
 A setup value is how far the data edge's 50% point leads the clock's 50%
-point, and a hold value how far it lags it. Both may be negative. A trial
-places the data edge at the offset, runs one transient and decides it by
-vector indexing on Q:
+point, and a hold value how far it lags it. Both are signed, and a larger
+offset is always the passing side. Q starts at the complement of the value
+that the clock edge must store, so that a passing trial is an output
+transition.
 
 .. list-table::
    :header-rows: 1
 
-   * - search
-     - Q before the edge
-     - the trial passes when
-   * - setup, D rising
-     - 0, from the clear pin
-     - Q reaches 90% of the supply and does not drop below it again before the window ends
-   * - setup, D falling
-     - 1, from a clock pulse with D high
-     - Q reaches 10% and does not rise above it again
-   * - hold, D rising
-     - 0
-     - Q stays below 10% from the clock ramp to the window's end
-   * - hold, D falling
-     - 1
-     - Q stays above 90%
+   * - table
+     - stored value
+     - Q before the edge is set by
+     - D
+   * - setup_rising rise_constraint
+     - 1, the new value
+     - RESET_B low, then released
+     - 0, rising at the offset
+   * - setup_rising fall_constraint
+     - 0, the new value
+     - a clock pulse with D high
+     - 1, falling at the offset
+   * - hold_rising rise_constraint
+     - 0, the old value
+     - a clock pulse with D high
+     - falls to 0 after the pulse, rises at the offset
+   * - hold_rising fall_constraint
+     - 1, the old value
+     - RESET_B low, then released
+     - 1, falling at the offset
 
-The window ends at the later of 1 ns and three relaxed clock-to-Q delays after
-the clock's 50% point. The relaxed delay is measured in the same session,
-once per clock slew and data sense, with the data edge a whole data ramp
-(of the largest data slew) plus 1 ns ahead of the clock.
+Reset is released at 0.2 ns, the pulse lasts from 0.5 to 1.0 ns and D falls
+to the old 0 at 1.1 ns, all with 18.6 ps edges. From 1.5 ns only the searched
+data edge and the clock edge move. A trial passes when
+
+* Q reaches within 10% of the stored value's rail after the clock ramp
+  starts and does not come back past that level before the window ends, the
+  window ending at the later of 1 ns and three relaxed delays after the
+  clock's 50% point, and
+* under ``--pushout f`` (default 0.2), the delay from the clock's 50% point to
+  Q's last 50% crossing before it reached the rail is at most (1 + f) times
+  the relaxed delay.
+
+The relaxed delay is measured in the same deck for every clock slew, with
+the data edge 1 ns plus a whole fast ramp away on the side that does not
+disturb. ``--pushout off`` judges capture alone, and ``--pushout`` refuses a
+fraction that is not above 0 and below 1.
 
 Search
 ------
 
-Each search starts from a prediction. The first entry of a table uses the
-kit's own table at the nearest shipped corner, and every other entry uses the
-neighbour solved before it in its row, or else in its column. The bracket is
-the prediction ±16 ps. While both ends pass, or both fail, the bracket moves
-towards the boundary and doubles, at most 8 times. It is then halved until it
-is 0.25 ps wide, and the passing end is reported. A search that does not
-straddle its boundary after 8 doublings, that finds the passing end below the
-failing one, or that does not reach its resolution in 14 halvings prints an
-error line, and the session fails.
+Entries are searched row by row (data slew, then clock slew). The first trial
+of an entry is at a prediction: a linear extrapolation in the square root of
+the clock slew from the two solved entries before it in its row, or the one
+there is, or down the first column in the square root of the data slew. The
+first entry of a table has no neighbour, so five trials spread over one
+relaxed delay around the kit's value at the nearest shipped corner give its
+first bracket.
+
+From the first trial the search steps towards the side that its verdict
+points to by 4 ps, then 8, 16 and so on, each step from the last trial, until
+the two ends differ. Inside the bracket it steps by false position (Illinois)
+on the delay less its pushout limit while both ends captured, and by halving
+when the failing end did not capture or under capture alone. It ends when
+the bracket is 0.25 ps wide and reports the passing end. A search that does
+not straddle in 10 widenings, or would need a 25th transient, prints an
+error line naming its entry, and the session fails.
 
 The search is tested on stand-in flip-flops in ``tests/cases/standin_ff.sp``,
 ideal sample switches whose boundaries follow from the clock slew, for both
-signs of setup and hold. The convergence test reruns one search and one delay
-point with ten times tighter tolerances and a 0.5 ps maximum step.
+signs of setup and hold, with predictions 80 ps off on either side and with
+searches that must fail by name. ``tests/test_constraint_deck.py`` checks
+searched values of the kit cell against verify's plain transients.
 
-Measured
---------
+Index and fit
+-------------
 
-All four D tables on the 7 by 7 base grid were searched at both locked
-corners by ``jotchar characterise --arcs
-D:setup_rising:rise,D:setup_rising:fall,D:hold_rising:rise,D:hold_rising:fall
---corner typ_1p20V_25C,typ_0p972V_85C`` at commit 95a7539, with two sessions
-at a time on an 8-core machine that was running three more ngspice processes.
-The results are not committed.
+The searched grid is the same on both axes: the kit's four index values,
+50, 143 and 267 ps below its second value, 333 and 414 ps, which split the
+267 to 516.36 ps interval in three equal steps in log slew, 696 and 938 ps,
+which split the 516.36 to 1263 ps interval the same way, and 1780 ps, the
+log-centre of the last interval. That is 12 points an axis and 144 searches
+a table. The written index adds 30.5 ps, the log-centre of the first
+interval, on both axes. Its 25 entries are PCHIP in log slew through the
+searched values, first down each searched column and then along each row,
+and the library's header comment lists them.
+
+The two middle intervals were split after runs of the whole flow whose tables
+missed verify's off-grid bound at (0.81, 2.1) and (0.37, 0.81) ns
+(``doc/design_review.rst``, rows 5.1 and 5.2). Setup grows about as the
+square root of the data slew, so bilinear interpolation in slew misses the
+middle of a wide interval there by several ps, and near-zero hold values are
+held to the 2 ps floor of the bound.
+
+Criterion
+---------
+
+The architecture's table at 1.2 V, 25 C and 18.6 ps on both slews was made
+again with our own search at that entry, in ps, by::
+
+    for f in off 0.05 0.1 0.2; do
+      jotchar characterise --corner typ_1p20V_25C --at 0.0186,0.0186 --pushout $f \
+        --arcs D:setup_rising:rise,D:setup_rising:fall,D:hold_rising:rise,D:hold_rising:fall
+    done
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - searches
-     - transients a search (mean, worst)
-     - session transients
-     - wall time
-   * - typ_1p20V_25C
-     - 196
-     - 11.1, 14
-     - 2194
-     - 2334 s
-   * - typ_0p972V_85C
-     - 196
-     - 11.3, 16
-     - 2236
-     - 2369 s
+   * - table
+     - capture
+     - f = 0.05
+     - f = 0.10
+     - f = 0.20
+     - kit
+   * - setup, D rising
+     - 92.39
+     - 136.15
+     - 120.18
+     - 106.41
+     - 112.5
+   * - setup, D falling
+     - 97.53
+     - 127.20
+     - 119.28
+     - 112.11
+     - 114.9
+   * - hold, D rising
+     - -69.59
+     - -18.67
+     - -41.97
+     - -55.29
+     - -56.2
+   * - hold, D falling
+     - -52.58
+     - -10.51
+     - -20.85
+     - -32.41
+     - -31.8
 
-The architecture's target is 6 transients a search. No cold-bracket run was
-made for comparison.
-
-At typ_1p20V_25C, on the 16 grid points that the kit's 4 by 4 tables share
-with ours, the median error against the kit's tables is 4.9% (setup, D
-rising), 8.4% (setup, D falling), 30.6% (hold, D rising) and 40.7% (hold, D
-falling), every one of them below the kit's value, and 21.7% over all 64
-entries. Setup plus hold of the same entry is 0.24 ps (median) and at most
-0.51 ps over both grids, which is finding 4.1 of ``doc/design_review.rst``.
+Every entry lies within 2 ps of the architecture's table, which was made
+with 2 ps steps. Under f = 0.20 the four tables lie 6.1, 2.8, 0.9 and 0.6 ps
+from the kit. Under capture alone, setup plus hold of D rising is 22.8 ps and
+of D falling 45.0 ps, where the old hold trial, starting from the stored
+value, gave minus setup (design review, row 4.1).

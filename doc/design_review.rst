@@ -27,15 +27,15 @@ Findings on the plan
        explicit error line, and every ``RESULT`` line carries name=value fields
        whose names and count are checked.
      - ``tests/test_ngspice.py`` (missing field, NaN, error line, missing
-       result). The search that must see failing trials is not built yet
-       (constraint search).
+       result); ``tests/test_search.py`` (searches that see failing trials on
+       stand-in flip-flops).
    * - 2
      - Hold of dfrbp_1 is negative (down to about -700 ps at large data slew),
        so a bracket of [0, 1.1 ns] passes at both ends.
      - high
-     - Signed offset, predicted bracket, widening by doubling.
-     - Not built yet (constraint search): an all-negative hold table and a
-       search whose first bracket does not straddle.
+     - Signed offset, predicted first trial, one-sided widening.
+     - ``tests/test_search.py`` (all-negative hold of a stand-in, predictions
+       80 ps off on either side).
    * - 3
      - Pushout of a latch judged on clock-to-output is negative and can never
        pass.
@@ -47,15 +47,15 @@ Findings on the plan
      - Refining the 4 by 4 constraint grid and running both criteria takes
        over an hour per corner of dfrbp_1.
      - high
-     - Base grid with geometric points, fitted centre points checked by
-       leave-one-out, capture only unless pushout is asked for, warm starts.
-     - Not built yet (constraint grid). The CI time on 2 cores of the delay
-       pipeline is given in ``reports/characterisation.md``.
+     - Base grid with geometric points, fitted first-interval centres, warm
+       starts from solved neighbours, one deck a table (rows 4.4 and 5.1).
+     - The CI time on 2 cores in ``reports/characterisation.md``.
    * - 5
      - The XN6 fault reruns the whole cell inside signoff's fault step.
      - high
-     - ``--arcs`` renders a deck for one table with its own hash.
-     - Not built yet (``--arcs`` and the fault entry).
+     - ``--arcs`` plans the same one-table deck as the full flow, which has
+       its own hash.
+     - The ``xn6_double_length`` fault in every signoff run.
    * - 6
      - With dfrbp_1 alone in the sample, the wrong-edge latch fault changes
        nothing that signoff reads.
@@ -83,8 +83,8 @@ Findings on the plan
        which uses the whole ±3 ps.
      - medium
      - Geometric base points and a 1.5 ps budget at each grid cell centre.
-     - Not built yet (constraint grid); the covering run is verify at the
-       unseen constraint points.
+     - ``jotchar verify`` at the fixed off-grid constraint points in every CI
+       run.
    * - 10
      - Each added cell costs far more CI time than planned.
      - medium
@@ -125,10 +125,10 @@ Cases from the second review
      - high
      - For delays and slews, signoff's reference check applies its own bar of
        25% (plain netlists) with no entry, as ``signoff help limits`` states
-       and the CI run reports. For constraints no bar exists until the goal is
-       added with the constraint tables.
-     - The reference check in every CI run; the constraint goal is listed on
-       ``signoff/pending``.
+       and the CI run reports. For constraints the goal
+       kit_median_error_tt_1p20v_25c_constraints_pct (at most 25) came with
+       the constraint tables, in ``signoff/jotchar.toml``.
+     - The reference check and the goal in every CI run.
 
 Review of the refined delay grid
 --------------------------------
@@ -202,9 +202,9 @@ centre over the bound.
 Findings while building the constraint search
 ---------------------------------------------
 
-These came up while the search, the fit and the constraint verify were
-written and run on sg13g2_dfrbp_1. Constraint tables are not written to the
-library until they are settled.
+These came up while the first search, fit and constraint verify were written
+and run on sg13g2_dfrbp_1, before constraint tables were written to the
+library.
 
 .. list-table::
    :header-rows: 1
@@ -219,45 +219,216 @@ library until they are settled.
      - Under the capture criterion, setup and hold of one data edge find the
        same sampling instant, so hold comes out as minus setup (at 1.2 V,
        50 ps data and clock slew, setup of D rising 93.0 to 93.75 ps and hold
-       -93.75 to -93.0 ps by direct runs). Over the whole searched grid at
-       both corners, setup plus hold is 0.24 ps (median). The kit's own
-       tables hold a window of about 50 ps there, and our hold tables lie
-       30.6% and 40.7% (median) below them at 1.2 V (run named in
-       ``doc/constraint_search.rst``).
+       -93.75 to -93.0 ps by direct runs). The kit's own tables hold a window
+       of about 50 ps there.
      - high
-     - None yet. Choosing the pushout criterion for the written library, or
-       a hold criterion with its own margin, changes the architecture and
-       needs its own review.
-     - ``tests/test_verify_constraint.py`` (direct runs on both sides of
-       setup and hold); rows ``plan:arc:sg13g2_dfrbp_1:D:hold_rising`` and
-       ``plan:arc:sg13g2_dfrbp_1:D:setup_rising`` on ``signoff/pending``.
+     - Every trial starts with Q at the complement of the value that the clock
+       edge must store, and the written library uses a 20% clock-to-output
+       pushout, as the architecture now says. Under capture alone, setup plus
+       hold at 1.2 V and 18.6 ps slews is now 22.8 ps (D rising) and 45.0 ps
+       (D falling).
+     - ``tests/test_constraint_deck.py`` (plain transients on both sides of
+       hold, and setup plus hold of at least 20 ps); the criterion table in
+       ``doc/constraint_search.rst``.
    * - 4.2
      - Leave-one-out in log slew condemns smooth, steep intervals that
-       bilinear interpolation reproduces exactly: a table linear in slew with
-       a slope above about 8 ps per ns misses by over 1 ps at 1.263 ns.
+       bilinear interpolation reproduces exactly.
      - medium
-     - An interval needs a simulated point only where it needs a point at
-       all, so the flow should condemn an interval only when its centre
-       difference also exceeds the budget. ``jotchar/fit.py`` reports both
-       figures for each interval, and the flow that uses them is not built.
-     - ``tests/test_fit.py``
+     - Leave-one-out is gone. The fitted entries are fixed by the grid and
+       each one is checked by direct runs at plus and minus 3 ps.
+     - ``jotchar verify`` in every CI run, all 25 fitted entries a table.
    * - 4.3
-     - Setup of D rising is concave in slew at large slews (the slope falls
-       from about 0.16 to 0.095 ps per ps between 0.5 and 2.5 ns at 1.2 V), so
-       bilinear interpolation on the base grid misses the centre of the last
-       interval by about 12 ps, far beyond the ±3 ps budget.
+     - Setup of D rising is concave in slew at large slews, so bilinear
+       interpolation on the base grid misses the centre of the last interval
+       by about 12 ps.
      - high
-     - The last intervals of both axes need simulated centre points, which
-       grows the session; see 4.4.
-     - Not built yet; the covering run is verify at the unseen constraint
-       points.
+     - The log-centre of the last interval (1780 ps) is searched on both
+       axes. Rows 5.1 and 5.2 add four more searched values.
+     - ``jotchar verify`` at the fixed off-grid points, which include the last
+       interval of both axes.
    * - 4.4
-     - One corner's D searches (4 tables of 49 entries) took about 2200
-       transients, 11.1 to 11.3 a search, and 39 minutes beside other runs
-       (``doc/constraint_search.rst``), before any centre points are added.
-       That leaves no room in the CI hour for both corners and the faults.
+     - One corner's D searches took about 2200 transients, 11.1 to 11.3 a
+       search, too many for the CI hour.
      - high
-     - The search needs fewer transients (a tighter prediction from both
-       solved neighbours, or a secant step) before constraints join the CI
-       sample.
-     - Row ``plan:method:search_cost`` on ``signoff/pending``.
+     - One-sided widening and false position on the delay less its pushout
+       limit, predictions in the square root of slew, one deck a table so
+       that two cores share the work. The measured figures are in
+       ``reports/characterisation.md``.
+     - The CI run on 2 cores named in ``reports/characterisation.md``; row
+       ``plan:ci:time`` on ``signoff/pending`` while it is over the hour.
+
+Review of the constraint criterion
+----------------------------------
+
+These are the findings of the shared design review that changed the
+constraint design (its section "Review of the constraint criterion").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 11
+     - A fitted entry in the last interval misses plus or minus 3 ps.
+     - high
+     - The last interval's centre (1780 ps) is searched, and only the first
+       interval's centre (30.5 ps) is fitted, in log slew.
+     - ``jotchar verify`` at all 25 fitted entries of every table in every CI
+       run; ``tests/test_fit.py`` (a fitted entry against a hand calculation).
+   * - 12
+     - A 16-transient limit fails whole sessions at a new corner.
+     - high
+     - One-sided widening keeping the inner end, extrapolation in the square
+       root of slew, a coarse scan before a table's first search, limits of
+       10 widenings and 24 transients.
+     - ``tests/test_search.py`` (predictions 80 ps off on either side, a
+       search that never straddles and one that needs a 25th transient, each
+       failing by name).
+   * - 13
+     - CI passes the hour when dlhq_1 joins.
+     - high
+     - dlhq_1 has not joined; it is the next issue. The CI sum is measured on
+       2 cores with every change of the sample.
+     - The CI time in ``reports/characterisation.md``.
+   * - 14
+     - Under the default criterion the run at value minus 3 ps still
+       captures.
+     - medium
+     - Every CI run also characterises D setup_rising rise_constraint with
+       ``--pushout off`` at the new corner, and verify applies the literal
+       capture check at its 25 fitted entries.
+     - ``make check`` (``jotchar verify --corner typ_0p972V_85C --arcs
+       D:setup_rising:rise --pushout off``).
+   * - 15
+     - The initial-state rule cannot hold for lgcp_1 storing a 0.
+     - low
+     - The rule covers flip-flops and lgcp_1 storing a 1; a stored 0 is judged
+       by the glitch rule.
+     - Not built yet (lgcp_1); listed on ``signoff/pending``.
+
+Review of the constraint plan
+-----------------------------
+
+The implementation plan for the constraint tables (one deck a table, a
+maximum step that followed the slowest ramp, a netlist copy kept when
+edited, the search and verify rows) was reviewed before it was kept. The
+review ran about 1,000 transients of the kit netlist at 0.972 V and 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - A maximum step that follows the slowest ramp (20 ps at 2507 ps clock
+       slew) moves setup of D rising at 18.6 ps data and 2507 ps clock slew
+       by 0.87 ps against tight settings. Even the architecture's 5 ps is
+       0.34 ps off there (-46.39 against -46.04 ps), over the 0.2 ps of the
+       convergence test, which sits at small slews.
+     - high
+     - Every deck uses the fixed 5 ps step again. The 0.34 ps at 5 ps is not
+       fixed: a 2 ps step would cost over twice the transient time. It stays
+       within the 3 ps check's budget with about 1 ps to spare, and it is a
+       row of ``signoff/pending``.
+     - ``tests/test_convergence.py`` (small slews, tight against default);
+       row ``plan:method:convergence_large_clock_slew``.
+   * - R2
+     - An aborted transient ("Timestep too small", then "tran
+       simulation(s) aborted") is followed by the next command, so its
+       trial could read as a failed capture.
+     - medium
+     - Both messages are error lines that fail the session, and every trial
+       of the search and verify decks checks that its last time point reached
+       the stop time.
+     - ``tests/test_ngspice.py`` (both messages fail a session).
+   * - R3
+     - A netlist copy written only when absent keeps a stale cell after a kit
+       update, and a faulted copy after a fault run.
+     - high
+     - The planner writes the copy from the kit at every plan again. The XN6
+       fault edits the copy after ``make check`` has planned, and its command
+       runs, assembles and verifies the planned decks without planning.
+     - ``tests/test_faults.py`` (the script changes XN6 alone); the
+       ``xn6_double_length`` fault in every signoff run.
+   * - R4
+     - Verify's relaxed delays at the clock slews that the table decks never
+       search (30.5 ps and the off-grid points) are not stated.
+     - medium
+     - Verify measures its own relaxed delay on the kit netlist for every
+       clock slew, data edge and timing type that it checks.
+     - ``tests/test_verify_constraint.py`` (a failed relaxed run fails its
+       checks).
+   * - R5
+     - The fault step costs more than the 5 minutes counted in the CI sum.
+     - low
+     - The XN6 command runs its two tables on the two cores at once. The
+       fault step is timed in the CI run.
+     - The CI time in ``reports/characterisation.md``.
+
+Review of the constraint index
+------------------------------
+
+The first run of the whole flow searched the architecture's grid of 8 values
+an axis. Its tables missed verify's off-grid bound on 5 of 8 tables, and the
+index was refined in two steps, the second after a review that had no part in
+the first. The review ran 3295 transients (341 boundaries) at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 5.1
+     - On the 8-value grid, bilinear interpolation missed the direct boundary
+       at the fixed off-grid points (0.81, 2.1) and (0.37, 0.81) ns by up to
+       9.0 ps (setup of D falling, 0.972 V, bound 3.4 ps), on 5 of 8 tables.
+       Single-entry searches placed the error in the 516.36 to 1263 ps
+       interval of both axes, 8 to 12 ps along the data axis and 6 to 9 ps
+       along the clock axis.
+     - high
+     - That interval is split in three equal steps in log slew (696 and
+       938 ps), searched on both axes.
+     - ``jotchar verify`` at the fixed off-grid points in every CI run.
+   * - 5.2
+     - With the 516.36 to 1263 ps interval split, hold of D falling still
+       missed at (0.37, 0.81) ns: +2.00 ps at both corners against a bound of
+       2.00 ps (our run), +2.15 ps at 1.2 V (the review's). The 267 to
+       516.36 ps interval of the data axis carries 2.6 to 3.0 ps of it.
+     - high
+     - That interval is split in three as well (333 and 414 ps), searched on
+       both axes, so the grid has 12 values an axis.
+     - ``jotchar verify`` at the fixed off-grid points in every CI run.
+   * - 5.3
+     - The fixed off-grid points sit at log-centres on both axes, where the
+       data-axis and clock-axis errors, of opposite sign in every measured
+       cell, cancel. Errors of 2.0 to 2.2 ps against the 2 ps floor remain at
+       points that no fixed point samples: hold of D falling at (0.143,
+       0.371) ns, -2.18 ps at 0.972 V, and setup of D falling at (0.516,
+       2.1) ns, +2.01 ps.
+     - high
+     - None yet. Off-grid points generated from the final index, one axis
+       near a grid value, and an index refined by a stated rule from the
+       searched values (the interval's largest linear less PCHIP difference)
+       would each cost more searches or runs than CI has left. Both are rows
+       of ``signoff/pending``.
+     - Rows ``plan:verify:generated_points`` and
+       ``plan:method:constraint_index_rule``.
+   * - 5.4
+     - The amendment understated its cost: the searches a table grow with the
+       square of the values an axis, from 64 to 144.
+     - medium
+     - The CI sum is measured on 2 cores on the final grid.
+     - The CI time in ``reports/characterisation.md``; row ``plan:ci:time``
+       while it is over the hour.

@@ -1,13 +1,18 @@
 Method
 ======
 
-Each cell and corner is characterised in one ngspice session. The deck is
-rendered from ``jotchar/decks/delay.sp``, loads the kit's models once
-(``.lib cornerMOSlv.lib mos_tt`` and so on), includes the cell's subcircuit
-copied from the kit's ``sg13g2_stdcell.spice`` into ``build/netlists/``, and
-runs every transient of the cell from its ``.control`` block with
-``set num_threads=1``. Python only renders the deck and reads back the lines
-that the session echoes.
+Each cell and corner is characterised in one ngspice session for its delays
+and pin charge, and one session for each setup or hold table. The decks are
+rendered from ``jotchar/decks/delay.sp`` and ``jotchar/decks/constraint.sp``,
+load the kit's models once (``.lib cornerMOSlv.lib mos_tt`` and so on),
+include the cell's subcircuit copied from the kit's ``sg13g2_stdcell.spice``
+into ``build/netlists/``, and run every transient from their ``.control``
+block with ``set num_threads=1`` and a 5 ps maximum step. Python only renders
+the decks and reads back the lines that the sessions echo.
+
+Each deck names the netlist copy by its path relative to the run folder, so a
+copy of the build gives the same decks. The planner writes the copy from the
+kit every time it plans, so a stale or edited copy never survives a plan.
 
 Clock to output
 ---------------
@@ -68,6 +73,13 @@ capacitance (forum thread), replies 2 and 4).
 A 2 fF capacitor on its own source is measured the same way in every session.
 The assemble stage refuses a session in which it reads more than 1% off.
 
+Setup and hold
+--------------
+
+The four D tables are searched under a 20% clock-to-output pushout criterion
+and written on their own 13 by 13 index, as described in
+``doc/constraint_search.rst``.
+
 Results and cache
 -----------------
 
@@ -80,7 +92,9 @@ ngspice error line, a value that is not a finite number, a line with a missing
 or unknown field, a result that is missing, repeated or unplanned, or a
 missing last line. Only a clean session is stored in the cache. The cache key
 is the SHA-256 of the deck, the expanded .spiceinit, every OSDI file it loads,
-every file the deck includes at any depth and the ngspice binary.
+every file the deck includes at any depth (by the name the deck gives it and
+its content) and the ngspice binary, so a copy of the build hits the same
+entries.
 
 Verification
 ------------
@@ -92,6 +106,35 @@ description it compares the direct run with the written table, interpolated
 bilinearly as OpenSTA does. The worst error of a table must be at most 5% or
 2 ps, whichever is larger. A table that misses is left out of the library and
 named in its header comment.
+
+Setup and hold tables are checked by plain transients of the kit netlist from
+``jotchar/decks/verify_constraint.sp``, several to a deck, decided in Python
+under the criterion that the library's header names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - checks
+     - where
+     - pass
+   * - fitted entries
+     - all 25 of each table
+     - the trial fails at the value less 3 ps and passes at the value plus 3 ps
+   * - searched entries
+     - the 4 corners of the searched grid
+     - the same
+   * - off-grid points
+     - the 6 points of the cell description, interpolated bilinearly
+     - the trial fails at the value less b and passes at the value plus b, b
+       the larger of 5% and 2 ps; the direct boundary is then bisected to
+       0.5 ps and the error reported
+   * - capture table
+     - the 25 fitted entries of the ``--pushout off`` table at the new corner
+     - no capture at the value less 3 ps, capture at the value plus 3 ps
+
+``--margins`` bisects the 3 ps checks too, so that their margins can be
+reported. A table with any miss is left out of the library and named with
+its worst check.
 
 The timed path of ``tests/cases/paths.v`` (two flip-flops, the first one's Q on
 the second one's D) is timed by ``sta/paths.tcl`` on the written library and

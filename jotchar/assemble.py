@@ -4,9 +4,12 @@ from pathlib import Path
 from . import cache as results_cache
 from .cells import load_cell
 from .charge import check_reference, pin_capacitance
+from .constraint import criterion_text
 from .corners import nearest_shipped, read_header
+from .fit import written_table
 from .liberty import Arc, CellView, Pin, Table, write_library
 from .netlists import cell_area
+from .plan import arcs_tag, cell_tables, table_tag
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SECONDS_PER_UNIT = 1e-9  # time_unit 1ns
@@ -36,6 +39,15 @@ def delay_table(results, arc, table, slews, loads, template):
     return Table(template, slews, loads, values)
 
 
+def constraint_table(plan, results, template):
+    """The searched table of one session, with its fitted rows and columns on the written index."""
+    searched = delay_table(results, plan["arc"], plan["table"], plan["data_slews"], plan["clock_slews"], template)
+    written = plan["written_slews"]
+    values, fitted = written_table(searched.index_1, searched.index_2, searched.values, written, written)
+    table = Table(template, written, written, values)
+    return table, [(written[i1], written[i2]) for i1, i2 in fitted]
+
+
 def capacitances(results, pin):
     by_table = {"rise_capacitance": {}, "fall_capacitance": {}}
     for result in results:
@@ -44,7 +56,7 @@ def capacitances(results, pin):
     return pin_capacitance(by_table["rise_capacitance"], by_table["fall_capacitance"])
 
 
-def cell_view(cell, plan, results, left_out, kit="ihp-sg13g2"):
+def delay_pins(cell, plan, results, left_out):
     check_reference({result.table: result.value for result in results if result.arc == "CREF"}, plan["reference_capacitance"])
     arcs = cell.clock_to_output
     pins = []
@@ -72,40 +84,114 @@ def cell_view(cell, plan, results, left_out, kit="ihp-sg13g2"):
         if tables:
             pin.arcs.append(Arc(arcs["related_pin"], arcs["timing_type"], arcs["timing_sense"], tables))
         pins.append(pin)
-    return CellView(cell.name, cell_area(cell.name, kit), cell.ff, pins)
+    return pins
 
 
-def library_path(build, corner):
-    return Path(build) / "lib" / f"{corner.library_name}.lib"
+def bare_pins(cell):
+    """Pins with direction and function alone, for a library of constraint tables only."""
+    return [Pin(name, pin["direction"], {"function": pin["function"]} if "function" in pin else {})
+            for name, pin in cell.pins.items()]
 
 
-def assemble(corner, cells, build, cache, left_out=None, kit="ihp-sg13g2"):
-    """One Liberty file for the corner from cached sessions; left_out maps (cell, arc, table) to its miss."""
-    left_out = left_out or {}
-    views, plans = [], []
-    for name in cells:
-        folder = Path(build) / "runs" / corner.name / name
-        plan, data = cached_session(folder, cache)
-        plans.append(plan)
-        views.append(cell_view(load_cell(name), plan, data["results"], left_out, kit))
-    header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    added = sorted({(name, value) for plan in plans for name, kit_name in (("slews", "kit_slews"), ("loads", "kit_loads"))
-                    for value in plan[name] if value not in plan[kit_name]})
-    lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
-             "delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured",
-             "pin capacitance from charge, the largest over the other pins' static states",
-             "delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:",
-             "  input slew (ns) " + (", ".join(f"{value:g}" for name, value in added if name == "slews") or "none")
-             + ", load (pF) " + (", ".join(f"{value:g}" for name, value in added if name == "loads") or "none"),
-             "not characterised yet: setup and hold, RESET_B clear and preset arcs, recovery, removal and",
-             "minimum pulse width (each is a row of signoff/pending)"]
+def constraint_arcs(cell, sessions, left_out):
+    """Setup and hold timing groups from the table sessions, by timing type, and the fitted entries of each."""
+    by_type, fitted = {}, {}
+    for plan, results in sessions:
+        if (cell.name, plan["arc"], plan["table"]) in left_out:
+            continue
+        template = f"jotchar_constraint_{len(plan['written_slews'])}x{len(plan['written_slews'])}"
+        table, entries = constraint_table(plan, results, template)
+        table.base = cell.constraint["template"]
+        timing_type = plan["arc"].split(":")[1]
+        by_type.setdefault(timing_type, {})[plan["table"]] = table
+        fitted[(plan["arc"], plan["table"])] = entries
+    arcs = [Arc(cell.constraint["related_pin"], timing_type, None, dict(sorted(tables.items(), reverse=True)))
+            for timing_type, tables in sorted(by_type.items(), reverse=True)]
+    return arcs, fitted
+
+
+def library_path(build, corner, arcs=None, pushout=None):
+    if arcs is None:
+        return Path(build) / "lib" / f"{corner.library_name}.lib"
+    return Path(build) / "lib" / "arcs" / arcs_tag(arcs, pushout) / f"{corner.library_name}.lib"
+
+
+def header_lines(corner, plans, fitted, pushout, partial, left_out):
+    delay_plans = [plan for plan in plans if plan["part"] == "delay"]
+    lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"]
+    if partial:
+        lines.append("constraint tables of --arcs alone; the corner's library is written by a run without --arcs")
+    if delay_plans:
+        added = sorted({(name, value) for plan in delay_plans
+                        for name, kit_name in (("slews", "kit_slews"), ("loads", "kit_loads"))
+                        for value in plan[name] if value not in plan[kit_name]})
+        lines += ["delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured",
+                  "pin capacitance from charge, the largest over the other pins' static states",
+                  "delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:",
+                  "  input slew (ns) " + (", ".join(f"{value:g}" for name, value in added if name == "slews") or "none")
+                  + ", load (pF) " + (", ".join(f"{value:g}" for name, value in added if name == "loads") or "none")]
+    if fitted:
+        lines += [f"setup and hold criterion: {criterion_text(pushout)}",
+                  "constraint offsets 50% to 50%, signed, the output starting at the complement of the stored value",
+                  "fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):"]
+        for (arc, table), entries in sorted(fitted.items()):
+            text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
+            lines.append(f"  {arc} {table}: {text}")
+    if not partial:
+        lines += ["not characterised yet: RESET_B clear and preset arcs, recovery, removal and minimum pulse width",
+                  "(each is a row of signoff/pending)"]
     if left_out:
         lines.append("left out after missing their bound at unseen points:")
         lines += [f"  {cell} {arc} {table}: {miss}" for (cell, arc, table), miss in sorted(left_out.items())]
     else:
         lines.append("left out: nothing")
-    path = library_path(build, corner)
+    return lines
+
+
+def assemble(corner, cells, build, cache, left_out=None, pushout=None, arcs=None, kit="ihp-sg13g2"):
+    """One Liberty file for the corner from cached sessions; left_out maps (cell, arc, table) to its miss.
+
+    With arcs, the file holds those constraint tables alone and is written apart from the corner's library."""
+    left_out = left_out or {}
+    views, plans, fitted = [], [], {}
+    for name in cells:
+        cell = load_cell(name)
+        folder = Path(build) / "runs" / corner.name / name
+        if arcs is None:
+            plan, data = cached_session(folder, cache)
+            plans.append(plan)
+            pins = delay_pins(cell, plan, data["results"], left_out)
+        else:
+            pins = bare_pins(cell)
+        sessions = []
+        for arc in cell_tables(cell, arcs):
+            plan, data = cached_session(folder / table_tag(*arc, pushout), cache)
+            plans.append(plan)
+            sessions.append((plan, data["results"]))
+        found, entries = constraint_arcs(cell, sessions, left_out)
+        fitted.update(entries)
+        pin = next(one for one in pins if one.name == cell.constraint.get("data")) if found else None
+        if pin is not None:
+            pin.arcs += found
+        views.append(CellView(cell.name, cell_area(cell.name, kit), cell.ff, pins))
+    header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
+    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out)
+    path = library_path(build, corner, arcs, pushout)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = write_library(path, header, corner.library_name, corner, views, "jotchar " + corner.name)
     path.write_text("/*\n" + "\n".join(f" {line}" for line in lines) + "\n*/\n" + text)
     return path
+
+
+def cached_constraint(corner, build, cache, pushout):
+    """rebuild(cell, arc, table): the arrays of a constraint table from its cached session, or why there are none."""
+    def rebuild(cell, arc, table):
+        pin, timing_type = arc.split(":")
+        folder = Path(build) / "runs" / corner.name / cell / table_tag(pin, timing_type, table, pushout)
+        try:
+            plan, data = cached_session(folder, cache)
+            built, _ = constraint_table(plan, data["results"], "rebuilt")
+        except (AssembleError, results_cache.CacheError, ValueError, OSError) as error:
+            return f"left out, and its cached session cannot be read: {error}"
+        return built.index_1, built.index_2, built.values
+    return rebuild

@@ -54,8 +54,8 @@ def resolve(name, here, folders):
 
 
 def included_files(deck, folders):
-    """Every file a deck pulls in with .lib and .include, at any depth."""
-    seen = []
+    """Every file a deck pulls in with .lib and .include, at any depth, as (name as written, path) pairs."""
+    seen = {}
     pending = [Path(deck).resolve()]
     while pending:
         current = pending.pop()
@@ -67,9 +67,9 @@ def included_files(deck, folders):
             if found is None:
                 raise CacheError(f"{current}: cannot find {name} in its folder or the source path")
             if found not in seen:
-                seen.append(found)
+                seen[found] = name
                 pending.append(found)
-    return sorted(seen)
+    return sorted((name, path) for path, name in seen.items())
 
 
 def file_digest(path):
@@ -97,8 +97,10 @@ def cache_key(folder, deck="deck.sp", environment=None, binary=None, kit="ihp-sg
         if not path.is_file():
             raise CacheError(f"OSDI file {path} is missing")
         digest.update(f"osdi\0{path}\0{file_digest(path)}".encode())
-    for path in included_files(folder / deck, folders):
-        digest.update(f"include\0{path}\0{file_digest(path)}".encode())
+    # Included files count by the name the deck gives them and by content, not by where the build lies, so that
+    # copies of a build and folders that share a cache find each other's results.
+    for name, path in included_files(folder / deck, folders):
+        digest.update(f"include\0{name}\0{file_digest(path)}".encode())
     binary = Path(binary) if binary else ngspice_binary()
     digest.update(f"ngspice\0{file_digest(binary)}".encode())
     return digest.hexdigest()

@@ -79,6 +79,11 @@ def check_cell(cell):
         for timing_type, table in cell.constraint.get("arcs", []):
             if timing_type not in ("setup_rising", "hold_rising") or table not in ("rise_constraint", "fall_constraint"):
                 raise CellError(f"{where}: constraint arc {timing_type} {table} is not one the deck can search")
+        for key in ("added", "fitted"):
+            values = cell.constraint.get(key, [])
+            if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                       and value > 0 for value in values):
+                raise CellError(f"{where}: constraint.{key} must be a list of positive slews in ns")
         if not cell.verify_constraint:
             raise CellError(f"{where}: constraint arcs need [verify] constraint points")
     for point in cell.verify_delay:

@@ -8,9 +8,10 @@ from pathlib import Path
 
 from . import cache as results_cache
 from .assemble import assemble
+from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
 from .corners import CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
-from .plan import arcs_tag, parse_arcs, plan_cell
+from .plan import parse_arcs, plan_cell, plan_table
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1"]
@@ -78,7 +79,9 @@ def run_folders(folders, cache, jobs):
     """Run each folder's deck unless its results are cached; every finished session is stored at once."""
     plans = {folder: json.loads((Path(folder) / "plan.json").read_text()) for folder in folders}
     keys = {folder: results_cache.cache_key(folder) for folder in folders}
-    todo = [folder for folder in folders if results_cache.load(cache, keys[folder]) is None]
+    # longest sessions first, so that two cores finish together
+    todo = sorted((folder for folder in folders if results_cache.load(cache, keys[folder]) is None),
+                  key=lambda folder: -len(plans[folder]["expected"]))
     progress = Progress(len(todo), sum(len(plans[folder]["expected"]) for folder in todo))
     failures = []
     report = []
@@ -118,13 +121,38 @@ def command_corners(arguments):
     print(corner_table(corners))
 
 
+def criterion_from(arguments):
+    return parse_pushout(arguments.pushout)
+
+
+def arcs_from(arguments):
+    return parse_arcs(arguments.arcs) if getattr(arguments, "arcs", None) else None
+
+
+def entry_from(arguments):
+    """--at DATA,CLOCK in ns, for one constraint entry alone."""
+    if not getattr(arguments, "at", None):
+        return None
+    try:
+        data, clock = (float(value) for value in arguments.at.split(","))
+    except ValueError:
+        raise CriterionError(f"--at {arguments.at!r} is not DATA_SLEW,CLOCK_SLEW in ns") from None
+    if not (data > 0 and clock > 0):
+        raise CriterionError(f"--at {arguments.at!r} needs two positive slews in ns")
+    if arcs_from(arguments) is None:
+        raise CriterionError("--at searches one entry of the tables that --arcs names")
+    return data, clock
+
+
 def command_plan(arguments):
-    if getattr(arguments, "arcs", None):
-        chosen = parse_arcs(arguments.arcs)
-        folders = [plan_cell(cell, corner, arguments.build, parts=("constraint",), arcs=chosen, tag=arcs_tag(chosen))
-                   for corner in corners_from(arguments) for cell in cells_from(arguments)]
-    else:
-        folders = [plan_cell(cell, corner, arguments.build) for corner in corners_from(arguments) for cell in cells_from(arguments)]
+    pushout, arcs, entry = criterion_from(arguments), arcs_from(arguments), entry_from(arguments)
+    folders = []
+    for corner in corners_from(arguments):
+        for cell in cells_from(arguments):
+            if entry is not None:
+                folders += [plan_table(cell, corner, arguments.build, arc, pushout, at=entry) for arc in sorted(arcs)]
+            else:
+                folders += plan_cell(cell, corner, arguments.build, arcs=arcs, pushout=pushout)
     for folder in folders:
         print(folder)
     return folders
@@ -135,38 +163,52 @@ def command_run(arguments):
 
 
 def command_assemble(arguments):
+    pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     for corner in corners_from(arguments):
-        print(assemble(corner, cells_from(arguments), arguments.build, arguments.cache, load_misses(arguments.build, corner)))
+        left_out = load_misses(arguments.build, corner, arcs, pushout)
+        print(assemble(corner, cells_from(arguments), arguments.build, arguments.cache, left_out, pushout, arcs))
 
 
 def command_characterise(arguments):
     folders = command_plan(arguments)
     run_folders(folders, arguments.cache, arguments.jobs)
-    if getattr(arguments, "arcs", None):
+    if entry_from(arguments) is not None:
         print_searches(folders, arguments.cache)
     else:
         command_assemble(arguments)
 
 
 def print_searches(folders, cache):
-    """Constraint values of an --arcs run; the written library does not carry constraint tables yet."""
+    """The values of single-entry searches, which no library carries."""
     for folder in folders:
         data = results_cache.load(cache, results_cache.cache_key(folder))
-        counts = [result.transients for result in data["results"]]
-        print(f"{folder}: {len(counts)} searches, {sum(counts) / len(counts):.1f} transients a search on average, "
-              f"{max(counts)} at most")
         for result in data["results"]:
-            print(f"  {result.arc} {result.table} i1={result.i1} i2={result.i2}: {result.value * 1e12:+.2f} ps "
+            print(f"{folder.name}: {result.arc} {result.table} {result.value * 1e12:+.2f} ps "
                   f"({result.transients} transients)")
 
 
 def command_verify(arguments):
-    from .assemble import library_path
+    from .assemble import cached_constraint, library_path
     from .paths import PathError, check_paths, require_bound
-    from .verify import verify_corner
+    from .verify import settle, verify_corner
+    from .verify_constraint import verify_constraints
+    pushout, arcs = criterion_from(arguments), arcs_from(arguments)
+    cells = cells_from(arguments)
     failed = False
     for corner in corners_from(arguments):
-        failed |= not verify_corner(corner, cells_from(arguments), arguments.build, arguments.cache, arguments.jobs)
+        previous = load_misses(arguments.build, corner, arcs, pushout)
+        left_out, absent = {}, set()
+        if arcs is None:
+            left_out, absent = verify_corner(corner, cells, arguments.build, arguments.cache, arguments.jobs)
+        _, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
+                                             library_path(arguments.build, corner, arcs, pushout), pushout, arcs,
+                                             arguments.margins, previous,
+                                             cached_constraint(corner, arguments.build, arguments.cache, pushout))
+        left_out.update(missed)
+        absent |= gone
+        failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs)
+        if arcs is not None:
+            continue
         records = check_paths(corner, arguments.build, library_path(arguments.build, corner))
         folder = Path(arguments.build) / "verify" / corner.name
         (folder / "paths.json").write_text(json.dumps([dict(vars(record), error_pct=record.error_pct) for record in records],
@@ -180,6 +222,26 @@ def command_verify(arguments):
             print(f"jotchar: {error}", file=sys.stderr)
             failed = True
     return 1 if failed else 0
+
+
+def command_benchmark(arguments):
+    """Each table's searches against a cold bisection of the same table, as transients a search and seconds."""
+    from .report import benchmark_rows
+    pushout, arcs = criterion_from(arguments), arcs_from(arguments)
+    if not arcs:
+        raise CriterionError("benchmark needs --arcs")
+    pairs = [(plan_table(cell, corner, arguments.build, arc, pushout),
+              plan_table(cell, corner, arguments.build, arc, pushout, cold=True))
+             for corner in corners_from(arguments) for cell in cells_from(arguments) for arc in sorted(arcs)]
+    run_folders([folder for pair in pairs for folder in pair], arguments.cache, arguments.jobs)
+    rows = benchmark_rows(pairs, arguments.cache)
+    out = Path(arguments.build) / "benchmark.json"
+    out.write_text(json.dumps(rows, indent=1) + "\n")
+    for row in rows:
+        print(f"{row['corner']} {row['table']}: {row['searches']} searches, {row['mean']:.2f} transients a search "
+              f"({row['worst']} at most), cold bisection {row['cold_mean']:.2f} ({row['cold_worst']}), ratio "
+              f"{row['ratio']:.2f}; {row['seconds_per_transient']:.2f} s a transient, session {row['seconds']:.0f} s")
+    print(f"benchmark written to {out}")
 
 
 def command_report(arguments):
@@ -201,14 +263,26 @@ def parser():
             ("assemble", command_assemble, "write Liberty from cached results"),
             ("characterise", command_characterise, "plan, run and assemble"),
             ("verify", command_verify, "direct runs at unseen points and the timed path"),
+            ("benchmark", command_benchmark, "searches against a cold bisection of the same tables"),
             ("report", command_report, "the short Markdown report of a finished run")):
         command = commands.add_parser(name, help=help_text, parents=[common])
         corner_arguments(command)
         command.add_argument("--cells", help="comma-separated cell names (default: sg13g2_dfrbp_1)")
         command.set_defaults(function=function)
+        if name != "corners":
+            command.add_argument("--pushout", default=f"{DEFAULT_PUSHOUT:g}",
+                                 help="setup and hold criterion: the largest clock-to-output pushout as a fraction of the "
+                                      f"relaxed delay (default {DEFAULT_PUSHOUT:g}), or 'off' for capture alone")
+        if name in ("plan", "characterise", "assemble", "verify", "benchmark"):
+            command.add_argument("--arcs", help="constraint tables alone, as PIN:TIMING_TYPE:rise|fall, comma-separated "
+                                                "(for example D:setup_rising:rise); their library is written apart from "
+                                                "the corner's")
         if name in ("plan", "characterise"):
-            command.add_argument("--arcs", help="constraint searches alone, as PIN:TIMING_TYPE:rise|fall, comma-separated "
-                                                "(for example D:setup_rising:rise), in a deck of their own")
+            command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and "
+                                              "print it")
+        if name == "verify":
+            command.add_argument("--margins", action="store_true",
+                                 help="also bisect the +-3 ps checks to 0.5 ps, so that their margins are reported")
         if name == "report":
             command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
             command.add_argument("--run", required=True, help="the command whose run the report describes")
@@ -225,7 +299,7 @@ def main(argv=None):
         arguments.cache = str(Path(arguments.build) / "cache")
     try:
         status = arguments.function(arguments)
-    except (CornerError, SessionError) as error:
+    except (CornerError, CriterionError, SessionError) as error:
         print(f"jotchar: {error}", file=sys.stderr)
         return 1
     except Exception as error:

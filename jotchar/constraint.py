@@ -1,72 +1,162 @@
-HALF_BRACKET = 16e-12
-DOUBLINGS = 8
-HALVINGS = 14
-RESOLUTION = 0.25e-12
-RELAXED_WINDOW = 5e-9  # long enough for any relaxed output edge of the grid
-NEAR = 0.1  # of the swing: within this of the new rail captures, beyond it from the old rail disturbs
+import math
+
+from .templates import SIDE_LOAD, STEP, environment, step_text
+
 ARCS = {"setup_rising": "setup", "hold_rising": "hold"}
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
+DEFAULT_PUSHOUT = 0.20
+
+# STIMULUS
+# Times in seconds. Reset and the pre-capture pulse set the output to the
+# complement of the value to be stored; after QUIET only the searched data
+# edge and the clock edge move.
+RESET_RELEASE = 0.2e-9
+PULSE_RISE = 0.5e-9
+PULSE_FALL = 1.0e-9
+OLD_VALUE = 1.1e-9  # hold of D rising: D falls to the old 0 after the pulse
+QUIET = 1.5e-9
+RELAXED_GAP = 1e-9  # beyond a whole data ramp, on the side that does not disturb
+RELAXED_WINDOW = 5e-9
+LEAST_WINDOW = 1e-9
+WINDOW_DELAYS = 3
+NEAR = 0.1  # of the swing
+
+# SEARCH
+FIRST_STEP = 4e-12
+WIDENINGS = 10
+TRANSIENTS = 24
+RESOLUTION = 0.25e-12
+INSIDE = 0.1e-12  # least distance of a trial from a bracket end
+NUDGE = 0.05e-12  # towards the end that did not move last, so that both ends close in
+SCAN = (-0.5, -0.25, 0.0, 0.25, 0.5)  # relaxed delays around the kit's value
+COLD_HALF_BRACKET = 550e-12  # the benchmark's cold 1.1 ns bracket around the kit's value
 
 
-def precapture(vdd, fast):
-    """A clock pulse that stores a 1 before the searched edge."""
-    return f"0 0 5e-10 0 {5e-10 + fast:.6g} {vdd:g} 1e-9 {vdd:g} {1e-9 + fast:.6g} 0"
+class CriterionError(Exception):
+    pass
 
 
-def stimulus(kind, sense, data_ramp, clock_ramp, vdd, fast):
+def parse_pushout(text):
+    """The pushout fraction f of --pushout, or None for 'off' (capture alone)."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        value = float(text)
+    elif str(text).strip().lower() == "off":
+        return None
+    else:
+        try:
+            value = float(str(text))
+        except ValueError:
+            raise CriterionError(f"--pushout {text!r} is neither a fraction nor 'off'") from None
+    if not math.isfinite(value) or not 0 < value < 1:
+        raise CriterionError(f"--pushout {text!r} must be a fraction above 0 and below 1 (0.2 allows 20% pushout), "
+                             "or 'off' for capture alone")
+    return value
+
+
+def criterion_tag(pushout):
+    return "capture" if pushout is None else f"pushout{pushout * 100:g}"
+
+
+def criterion_text(pushout):
+    if pushout is None:
+        return "capture alone (--pushout off)"
+    return f"capture with clock-to-output pushout of at most {pushout:g} of the relaxed delay (f = {pushout:g})"
+
+
+def stored_one(kind, sense):
+    """True when the clock edge must store a 1: the new value for setup, the old one for hold."""
+    return (kind == "setup") == (sense == "rise")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def table_waves(kind, sense, vdd, fast):
+    """The fixed start of the clock and data waves, and the data levels around the searched edge."""
     rising = sense == "rise"
-    return {
-        "kind": kind, "sense": sense, "data_ramp": data_ramp, "clock_ramp": clock_ramp,
-        "base": 1.3e-9 + max(data_ramp, clock_ramp) / 2,
-        "clock_prefix": "0 0" if rising else precapture(vdd, fast),
-        "data_from": f"{0 if rising else vdd:g}", "data_to": f"{vdd if rising else 0:g}",
-        "near_new": f"{(1 - NEAR if rising else NEAR) * vdd:.6g}",
-        "near_old": f"{(NEAR if rising else 1 - NEAR) * vdd:.6g}"}
+    one = stored_one(kind, sense)
+    clock = [(0.0, 0.0)]
+    if not one:
+        clock += [(PULSE_RISE, 0.0), (PULSE_RISE + fast, vdd), (PULSE_FALL, vdd), (PULSE_FALL + fast, 0.0)]
+    if kind == "setup":
+        data = [(0.0, 0.0 if rising else vdd)]
+    else:
+        data = [(0.0, vdd)]
+        if rising:
+            data += [(OLD_VALUE, vdd), (OLD_VALUE + fast, 0.0)]
+    return {"clock_prefix": " ".join(f"{number(t)} {number(v)}" for t, v in clock),
+            "data_prefix": " ".join(f"{number(t)} {number(v)}" for t, v in data),
+            "data_before": number(0.0 if rising else vdd), "data_after": number(vdd if rising else 0.0)}
 
 
-def searches(data_pin, data_slews, clock_slews, arcs, vdd, predict):
-    """Relaxed trials and searches in grid order, each predicted from its solved neighbour where there is one.
+def trial_block(kind, sense, vdd, fast, data_ramp, clock_ramp):
+    one = stored_one(kind, sense)
+    return dict(table_waves(kind, sense, vdd, fast), kind=kind, sense=sense, stored=int(one),
+                data_ramp=number(data_ramp), data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2),
+                quiet=number(QUIET), step=step_text(STEP),
+                near=number((1 - NEAR) * vdd if one else NEAR * vdd),
+                start_bound=number(NEAR * vdd if one else (1 - NEAR) * vdd))
 
-    arcs lists (timing_type, table) pairs; predict(timing_type, table, data_slew, clock_slew) gives a cold start in seconds."""
-    fast = data_slews[0] * 1e-9 / 0.6
-    largest_data_ramp = max(data_slews) * 1e-9 / 0.6
-    relaxed, found = {}, []
-    for timing_type, table in arcs:
-        kind, sense = ARCS[timing_type], TABLES[table]
+
+def prediction(i1, i2, data_slews, clock_slews):
+    """A linear extrapolation in the square root of slew from the two solved neighbours, or the one there is."""
+    def line(slews, here, near, far, name_near, name_far):
+        t = (math.sqrt(slews[here]) - math.sqrt(slews[near])) / (math.sqrt(slews[near]) - math.sqrt(slews[far]))
+        return f"m_v_{name_near} + {t:.9g} * (m_v_{name_near} - m_v_{name_far})"
+    if i2 >= 2:
+        return line(clock_slews, i2, i2 - 1, i2 - 2, f"{i1}_{i2 - 1}", f"{i1}_{i2 - 2}")
+    if i2 == 1:
+        return f"m_v_{i1}_0"
+    if i1 >= 2:
+        return line(data_slews, i1, i1 - 1, i1 - 2, f"{i1 - 1}_0", f"{i1 - 2}_0")
+    if i1 == 1:
+        return "m_v_0_0"
+    return None
+
+
+def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew):
+    """Relaxed trials and the searches of one table, in grid order.
+
+    Slews are in ns, and fast_slew sets the reset, pre-capture and relaxed data edges. kit_value(data, clock) is the
+    kit's value in seconds, where the coarse scan of the first entry centres (and the benchmark's cold brackets)."""
+    kind, sense = ARCS[timing_type], TABLES[table]
+    fast = fast_slew * 1e-9 / 0.6
+    arc = f"{pin}:{timing_type}"
+    relaxed = []
+    for i2, clock_slew in enumerate(clock_slews):
+        clock_ramp = clock_slew * 1e-9 / 0.6
+        block = trial_block(kind, sense, vdd, fast, fast, clock_ramp)
+        relaxed.append(dict(block, name=f"relaxed_{i2}", i2=i2, offset=number(fast + RELAXED_GAP),
+                            window=number(RELAXED_WINDOW), arc=arc, table=table, i1="relaxed"))
+    found = []
+    for i1, data_slew in enumerate(data_slews):
         for i2, clock_slew in enumerate(clock_slews):
-            clock_ramp = clock_slew * 1e-9 / 0.6
-            name = f"relaxed_{sense}_{i2}"
-            if name not in relaxed:
-                block = stimulus("setup", sense, largest_data_ramp, clock_ramp, vdd, fast)
-                relaxed[name] = dict(block, name=name, relaxed=True, window=RELAXED_WINDOW, lead=largest_data_ramp + 1e-9,
-                                     arc="relaxed", i1=0, i2=i2)
-            for i1, data_slew in enumerate(data_slews):
-                data_ramp = data_slew * 1e-9 / 0.6
-                name = f"{kind}_{sense}_{i1}_{i2}"
-                if i2 > 0:
-                    start = f"m_{kind}_{sense}_{i1}_{i2 - 1}"
-                elif i1 > 0:
-                    start = f"m_{kind}_{sense}_{i1 - 1}_{i2}"
-                else:
-                    start = f"{predict(timing_type, table, data_slew, clock_slew):.6g}"
-                found.append(dict(stimulus(kind, sense, data_ramp, clock_ramp, vdd, fast), name=name, relaxed=False,
-                                  window=f"m_window_relaxed_{sense}_{i2}", arc=f"{data_pin}:{timing_type}", table=table,
-                                  i1=i1, i2=i2, predict=start))
-    return list(relaxed.values()), found
+            block = trial_block(kind, sense, vdd, fast, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6)
+            found.append(dict(block, name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2,
+                              window=f"m_window_{i2}", limit=f"m_limit_{i2}",
+                              predict=prediction(i1, i2, data_slews, clock_slews),
+                              centre=number(kit_value(data_slew, clock_slew))))
+    return relaxed, found
 
 
-def render(cell, corner_name, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output,
-           relaxed, found, models=True, reltol="1e-4", step=None, resolution=RESOLUTION, halvings=HALVINGS,
-           abstol="1e-12", chgtol="1e-16"):
-    """A deck of searches alone, for a stand-in or a cell."""
-    from .plan import SIDE_LOAD, STEP, environment
-    step = step or STEP
+def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output, relaxed, found,
+           pushout, models=True, reltol="1e-4", abstol="1e-12", chgtol="1e-16", step=None, resolution=RESOLUTION,
+           transients=TRANSIENTS, cold=False):
+    """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step."""
+    if step is not None:
+        relaxed = [dict(block, step=step) for block in relaxed]
+        found = [dict(block, step=step) for block in found]
     return environment().get_template("constraint.sp").render(
-        cell=cell, corner=corner_name, models=models, process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", netlist=netlist,
-        reltol=reltol, abstol=abstol, chgtol=chgtol, inputs=inputs, outputs=outputs, ports=ports, side_load=f"{SIDE_LOAD:g}", clock=clock, data=data,
-        clear=clear, output=output.lower(), mid=f"{0.5 * vdd:.6g}", fast=min(search["data_ramp"] for search in found),
-        step=step, relaxed=relaxed, searches=found, half_bracket=f"{HALF_BRACKET:g}", doublings=DOUBLINGS,
-        halvings=halvings, resolution=f"{resolution:g}")
+        cell=cell, title=title, corner=corner, models=models, process=process, temp=f"{temp:g}", vdd=number(vdd), netlist=netlist,
+        reltol=reltol, abstol=abstol, chgtol=chgtol, inputs=inputs, outputs=outputs, ports=ports,
+        side_load=f"{SIDE_LOAD:g}", clock=clock.lower(), data=data.lower(), clear=clear.lower(), output=output.lower(),
+        mid=number(0.5 * vdd), fast=relaxed[0]["data_ramp"],
+        reset_release=number(RESET_RELEASE), relaxed=relaxed, searches=found,
+        pushout=None if pushout is None else number(1 + pushout), least_window=number(LEAST_WINDOW),
+        window_delays=WINDOW_DELAYS, scan=[number(share) for share in SCAN], first_step=number(FIRST_STEP),
+        widenings=WIDENINGS, transients=transients, resolution=number(resolution), inside=number(INSIDE),
+        nudge=number(NUDGE), cold=cold, half_bracket=number(COLD_HALF_BRACKET))
 
 
 def expected(found):

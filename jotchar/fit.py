@@ -1,52 +1,6 @@
-import math
-from dataclasses import dataclass
-
 import numpy
 
 from .interpolate import increasing_axis, number_table, number_vector
-
-BUDGET = 0.00075  # ns, half of the 1.5 ps interpolation share, per axis
-LOO_LIMIT = 0.001  # ns
-LEVELS = 2
-
-
-@dataclass
-class Fitted:
-    axis: int
-    value: float  # the added index value, ns
-    low: float
-    high: float
-    level: int  # 1 halves a simulated interval, 2 halves a half
-    difference: float  # largest PCHIP less linear at the centre, ns
-
-
-@dataclass
-class Condemned:
-    axis: int
-    low: float
-    high: float
-    error: float  # worst leave-one-out error at either end, ns
-    difference: float  # what the fit would have given as PCHIP less linear at the centre, ns
-
-    @property
-    def centre(self):
-        return centre(self.low, self.high)
-
-
-@dataclass
-class AxisRefinement:
-    index: list
-    fitted: list
-    condemned: list
-
-
-@dataclass
-class Refinement:
-    index_1: list
-    index_2: list
-    values: list  # rows belong to index_1
-    fitted: list
-    condemned: list
 
 
 # INPUT CHECKS
@@ -119,106 +73,37 @@ def pchip(x, y, x_new):
     return float(result[0]) if scalar else result
 
 
-def centre(low, high):
-    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
-        raise ValueError(f"an interval needs 0 < low < high, got {low!r} and {high!r}")
-    return math.sqrt(low * high)
+# WRITTEN TABLE
 
+def written_table(searched_1, searched_2, values, written_1, written_2):
+    """The table on the written index, and the (i1, i2) positions of its fitted entries.
 
-# LEAVE ONE OUT
-
-def leave_one_out(index, values):
-    axis = _index(index, "index")
-    line = number_vector(values, "values")
-    if line.size != axis.size:
-        raise ValueError(f"index has {axis.size} entries and values has {line.size}")
-    logs = numpy.log(axis)
-    errors = []
-    for position in range(1, axis.size - 1):
-        keep = numpy.arange(axis.size) != position
-        predicted = pchip(logs[keep], line[keep], logs[position])
-        errors.append((position, predicted - float(line[position])))
-    return errors
-
-
-# REFINEMENT
-
-def _bend(logs, lines, low, high):
-    """Largest gap over the lines between PCHIP and the straight line in slew, at the centre of low..high."""
-    middle = centre(low, high)
-    weight = (middle - low) / (high - low)
-    where = numpy.log([low, middle, high])
-    worst = 0.0
-    for line in lines:
-        at_low, fitted, at_high = pchip(logs, line, where)
-        worst = max(worst, abs(fitted - (at_low + weight * (at_high - at_low))))
-    return float(worst)
-
-
-def refine_axis(index, lines, axis=1, budget=BUDGET, loo_limit=LOO_LIMIT, levels=LEVELS):
-    """Fitted centre points of one axis; every row of lines is a curve along it."""
-    name = f"index_{axis}"
-    simulated = _index(index, name)
-    count = len(lines) if numpy.ndim(lines) == 2 else 0
-    if count < 1:
-        raise ValueError(f"lines along {name} must be a non-empty 2-D table")
-    lines = number_table(lines, (count, simulated.size), f"lines along {name}")
-    logs = numpy.log(simulated)
-
-    # intervals next to a bad prediction
-    worst = {}
-    for line in lines:
-        for position, error in leave_one_out(simulated, line):
-            if abs(error) <= loo_limit:
-                continue
-            for lower in (position - 1, position):
-                if lower not in worst or abs(error) > abs(worst[lower]):
-                    worst[lower] = error
-    condemned = []
-    for lower in sorted(worst):
-        low, high = float(simulated[lower]), float(simulated[lower + 1])
-        condemned.append(Condemned(axis, low, high, worst[lower], _bend(logs, lines, low, high)))
-
-    # halving
-    fitted = []
-    intervals = [(float(simulated[lower]), float(simulated[lower + 1]))
-                 for lower in range(simulated.size - 1) if lower not in worst]
-    for level in range(1, levels + 1):
-        halves = []
-        for low, high in intervals:
-            difference = _bend(logs, lines, low, high)
-            if difference > budget:
-                middle = centre(low, high)
-                fitted.append(Fitted(axis, middle, low, high, level, difference))
-                halves += [(low, middle), (middle, high)]
-        intervals = halves
-
-    refined = sorted(simulated.tolist() + [entry.value for entry in fitted])
-    return AxisRefinement(refined, fitted, condemned)
-
-
-def refine_table(index_1, index_2, values, budget=BUDGET, loo_limit=LOO_LIMIT):
-    axis_1 = _index(index_1, "index_1")
-    axis_2 = _index(index_2, "index_2")
+    Searched entries are kept as they are. Added rows are PCHIP in log slew down each searched column, and added
+    columns, crossings included, are PCHIP in log slew along each row."""
+    axis_1 = _index(searched_1, "searched index_1")
+    axis_2 = _index(searched_2, "searched index_2")
     table = number_table(values, (axis_1.size, axis_2.size), "values")
-    first = refine_axis(axis_1, table.T, 1, budget, loo_limit)
-    second = refine_axis(axis_2, table, 2, budget, loo_limit)
-    rows = numpy.array(first.index)
-    columns = numpy.array(second.index)
-    simulated_rows = numpy.isin(rows, axis_1)
-    simulated_columns = numpy.isin(columns, axis_2)
+    rows = _index(written_1, "written index_1")
+    columns = _index(written_2, "written index_2")
+    for axis, written, name in ((axis_1, rows, "index_1"), (axis_2, columns, "index_2")):
+        missing = sorted(set(axis.tolist()) - set(written.tolist()))
+        if missing:
+            raise ValueError(f"the written {name} lacks the searched values {missing}")
+    searched_rows = numpy.isin(rows, axis_1)
+    searched_columns = numpy.isin(columns, axis_2)
 
-    # new rows along axis 1
+    # added rows, down each searched column
     partial = numpy.empty((rows.size, axis_2.size))
     for column in range(axis_2.size):
         partial[:, column] = pchip(numpy.log(axis_1), table[:, column], numpy.log(rows))
-    partial[simulated_rows] = table
+    partial[searched_rows] = table
 
-    # new columns and crossings along axis 2
+    # added columns and crossings, along each row
     full = numpy.empty((rows.size, columns.size))
     for row in range(rows.size):
         full[row] = pchip(numpy.log(axis_2), partial[row], numpy.log(columns))
-    full[:, simulated_columns] = partial
+    full[:, searched_columns] = partial
 
-    return Refinement(first.index, second.index, full.tolist(), first.fitted + second.fitted,
-                      first.condemned + second.condemned)
+    fitted = [(i1, i2) for i1 in range(rows.size) for i2 in range(columns.size)
+              if not (searched_rows[i1] and searched_columns[i2])]
+    return full.tolist(), fitted

@@ -24,8 +24,8 @@ class Table:
 class Arc:
     related_pin: str
     timing_type: str
-    timing_sense: str
-    tables: dict  # cell_rise, rise_transition, cell_fall, fall_transition
+    timing_sense: str | None  # None for constraint arcs
+    tables: dict  # cell_rise, rise_transition, cell_fall, fall_transition, or rise_constraint, fall_constraint
 
 
 @dataclass
@@ -75,10 +75,11 @@ def pin_group(pin):
     attributes += [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
     groups = []
     for arc in pin.arcs:
-        timing = Group("timing", attributes=[
-            Attribute("related_pin", EscapedString(arc.related_pin)),
-            Attribute("timing_type", arc.timing_type),
-            Attribute("timing_sense", arc.timing_sense)])
+        attributes_of_arc = [Attribute("related_pin", EscapedString(arc.related_pin)),
+                             Attribute("timing_type", arc.timing_type)]
+        if arc.timing_sense:
+            attributes_of_arc.append(Attribute("timing_sense", arc.timing_sense))
+        timing = Group("timing", attributes=attributes_of_arc)
         timing.groups = [table_group(kind, table) for kind, table in arc.tables.items()]
         groups.append(timing)
     return Group("pin", args=[pin.name], attributes=attributes, groups=groups)

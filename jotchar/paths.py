@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .netlists import kit_netlist
 from .ngspice import run_deck
-from .plan import environment, spiceinit
+from .plan import spiceinit
+from .templates import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "paths.tcl"

@@ -1,11 +1,10 @@
 import json
 import math
+import os
+import re
 import shutil
 from pathlib import Path
 
-import re
-
-import jinja2
 from liberty.parser import parse_liberty
 
 from . import constraint as constraints
@@ -13,11 +12,9 @@ from .cells import load_cell
 from .corners import kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
+from .templates import SIDE_LOAD, STEP, environment, step_text
 
-DECKS = Path(__file__).resolve().parent / "decks"
-SIDE_LOAD = 1e-15  # the kit's min_capacitance, on every output not measured
 REFERENCE_CAPACITANCE = 2e-15
-STEP = "5p"
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
 CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
 INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
@@ -26,11 +23,6 @@ UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a
 
 class PlanError(Exception):
     pass
-
-
-def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True)
 
 
 def spiceinit(kit="ihp-sg13g2"):
@@ -98,8 +90,11 @@ def kit_predictor(corner, cell, kit="ihp-sg13g2"):
 
 
 def constraint_index(header, cell):
+    """The searched base grid and the written index of the cell's constraint tables, in ns."""
     kit_index, _ = template_index(header, cell.constraint["template"])
-    return sorted(set(kit_index) | set(cell.constraint.get("added", [])))
+    searched = sorted(set(kit_index) | set(cell.constraint.get("added", [])))
+    written = sorted(set(searched) | set(cell.constraint.get("fitted", [])))
+    return searched, written
 
 
 def ramp(start, duration, low, high):
@@ -251,9 +246,9 @@ def check_constraint_unseen(cell, index):
 
 
 def parse_arcs(text):
-    """--arcs D:setup_rising:rise,D:hold_rising:fall as (timing_type, table) pairs of one data pin."""
+    """--arcs D:setup_rising:rise,D:hold_rising:fall as (pin, timing_type, table) triples."""
     chosen = set()
-    for item in text.split(","):
+    for item in str(text).split(","):
         words = item.strip().split(":")
         if len(words) != 3 or words[1] not in constraints.ARCS or words[2] not in ("rise", "fall"):
             raise PlanError(f"--arcs item {item!r} is not PIN:setup_rising|hold_rising:rise|fall")
@@ -261,12 +256,45 @@ def parse_arcs(text):
     return chosen
 
 
-def arcs_tag(chosen):
-    return "arcs_" + "_".join(f"{pin}_{timing_type}_{table.split('_')[0]}" for pin, timing_type, table in sorted(chosen))
+def table_tag(pin, timing_type, table, pushout):
+    return f"{pin}_{timing_type}_{table.split('_')[0]}_{constraints.criterion_tag(pushout)}"
 
 
-def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, arcs=None):
-    """One deck for the cell and corner; parts, points, arcs and tag render a smaller deck in its own folder."""
+def arcs_tag(chosen, pushout):
+    return "_".join(table_tag(*arc, pushout) for arc in sorted(chosen))
+
+
+def cell_tables(cell, arcs=None):
+    """The (pin, timing_type, table) triples of the cell's constraint tables, or those of arcs."""
+    if not cell.constraint:
+        if arcs:
+            raise PlanError(f"{cell.name}: the cell has no constraint tables, so --arcs cannot pick any")
+        return []
+    pin = cell.constraint["data"]
+    tables = [(pin, *arc) for arc in cell.constraint["arcs"]]
+    if arcs is None:
+        return tables
+    unknown = sorted(set(arcs) - set(tables))
+    if unknown:
+        raise PlanError(f"{cell.name}: no constraint table {', '.join(':'.join(arc) for arc in unknown)} is searched "
+                        f"for this cell; it has {', '.join(':'.join(arc) for arc in tables)}")
+    return sorted(arcs)
+
+
+def write_folder(folder, deck, plan, kit):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
+    (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    return folder
+
+
+def corner_plan(cell, corner):
+    return {"cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+
+
+def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None):
+    """The delay and pin-charge deck of the cell and corner; parts, points and tag render a smaller deck."""
     cell = load_cell(name)
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
@@ -282,35 +310,59 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), 
     if points is not None:
         delay = [block for block in delay if (block["i1"], block["i2"]) in set(map(tuple, points))]
     charge = charge_blocks(cell, corner, slews[0]) if "charge" in parts else []
-    relaxed, searches, constraint_slews = [], [], []
-    if "constraint" in parts and cell.constraint:
-        constraint_slews = constraint_index(header, cell)
-        check_constraint_unseen(cell, constraint_slews)
-        pin = cell.constraint["data"]
-        chosen = [tuple(arc) for arc in cell.constraint["arcs"] if arcs is None or (pin, *arc) in arcs]
-        if arcs is not None and len(chosen) != len(arcs):
-            raise PlanError(f"{name}: none of the arcs {sorted(arcs)} is searched for this cell")
-        relaxed, searches = constraints.searches(cell.constraint["data"], constraint_slews, constraint_slews, chosen,
-                                                 corner.vdd, kit_predictor(corner, cell, kit))
-    deck = environment().get_template("delay.sp").render(
-        cell=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
-        netlist=netlist, inputs=cell.inputs, outputs=cell.outputs, ports=[port.lower() for port in order],
-        side_load=f"{SIDE_LOAD:g}", reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=STEP,
-        delay_blocks=delay, charge_blocks=charge, relaxed=relaxed, searches=searches,
-        clock=cell.constraint.get("related_pin", ""), data=cell.constraint.get("data", ""),
-        clear=cell.clock_to_output["clear"], output=followed_output(cell).lower(),
-        mid=f"{0.5 * corner.vdd:.6g}", fast=slews[0] * 1e-9 / 0.6, half_bracket=f"{constraints.HALF_BRACKET:g}",
-        doublings=constraints.DOUBLINGS, halvings=constraints.HALVINGS, resolution=f"{constraints.RESOLUTION:g}")
-
     folder = build / "runs" / corner.name / name
     if tag:
         folder = folder / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
-    plan = {"cell": name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
-            "slews": slews, "loads": loads, "kit_slews": kit_slews, "kit_loads": kit_loads,
-            "constraint_slews": constraint_slews, "reference_capacitance": REFERENCE_CAPACITANCE,
-            "expected": expected_results(delay, charge) + constraints.expected(searches)}
-    (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
-    return folder
+    deck = environment().get_template("delay.sp").render(
+        cell=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        netlist=os.path.relpath(netlist, folder), inputs=cell.inputs, outputs=cell.outputs,
+        ports=[port.lower() for port in order], side_load=f"{SIDE_LOAD:g}",
+        reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=step_text(STEP), delay_blocks=delay,
+        charge_blocks=charge)
+    plan = dict(corner_plan(cell, corner), part="delay", slews=slews, loads=loads, kit_slews=kit_slews,
+                kit_loads=kit_loads, reference_capacitance=REFERENCE_CAPACITANCE, expected=expected_results(delay, charge))
+    return write_folder(folder, deck, plan, kit)
+
+
+def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, cold=False):
+    """The deck of one constraint table, (pin, timing_type, table), under the criterion; at=(data, clock) in ns
+    searches that one entry alone, and cold makes every search the benchmark's cold bisection."""
+    cell = load_cell(name)
+    build = Path(build).resolve()
+    netlist = copy_cell(name, build, kit)
+    header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
+    searched, written = constraint_index(header, cell)
+    check_constraint_unseen(cell, written)
+    order = ports(kit_netlist(kit).read_text(), name)
+    if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
+        raise PlanError(f"{name}: the kit subcircuit ports {order} differ from the description's pins")
+
+    pin, timing_type, table = arc
+    data_slews = clock_slews = searched
+    folder = build / "runs" / corner.name / name / table_tag(pin, timing_type, table, pushout)
+    if at is not None:
+        data_slews, clock_slews = [at[0]], [at[1]]
+        folder = folder.with_name(folder.name + f"_at_{at[0]:g}_{at[1]:g}")
+    if cold:
+        folder = folder.with_name(folder.name + "_cold")
+    predict = kit_predictor(corner, cell, kit)
+    relaxed, found = constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd,
+                                          lambda data, clock: predict(timing_type, table, data, clock), pushout,
+                                          searched[0])
+    deck = constraints.render(
+        name, f"{pin}:{timing_type} {table}, {constraints.criterion_tag(pushout)}", corner.name, corner.process,
+        corner.temp, corner.vdd, os.path.relpath(netlist, folder), cell.inputs, cell.outputs,
+        [port.lower() for port in order], cell.constraint["related_pin"], pin, cell.clock_to_output["clear"],
+        followed_output(cell), relaxed, found, pushout, cold=cold)
+    plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
+                pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
+                fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found))
+    return write_folder(folder, deck, plan, kit)
+
+
+def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constraints.DEFAULT_PUSHOUT):
+    """Every deck of the cell and corner, or only the constraint tables that arcs names."""
+    cell = load_cell(name)
+    folders = [] if arcs is not None else [plan_delay(name, corner, build, kit)]
+    folders += [plan_table(name, corner, build, arc, pushout, kit) for arc in cell_tables(cell, arcs)]
+    return folders

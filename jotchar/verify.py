@@ -41,12 +41,14 @@ class VerifyError(Exception):
     pass
 
 
-def misses_path(build, corner):
-    return Path(build) / "verify" / f"{corner.name}.misses.json"
+def misses_path(build, corner, arcs=None, pushout=None):
+    if arcs is None:
+        return Path(build) / "verify" / f"{corner.name}.misses.json"
+    return Path(build) / "verify" / f"{corner.name}.{assembly.arcs_tag(arcs, pushout)}.misses.json"
 
 
-def load_misses(build, corner):
-    path = misses_path(build, corner)
+def load_misses(build, corner, arcs=None, pushout=None):
+    path = misses_path(build, corner, arcs, pushout)
     if not path.is_file():
         return {}
     return {tuple(entry["key"]): entry["miss"] for entry in json.loads(path.read_text())}
@@ -311,7 +313,8 @@ def print_summary(corner, rows):
 # CORNER
 
 def verify_corner(corner, cells, build, cache, jobs):
-    """Compare every delay table of the cells with direct runs at unseen points; True when none misses."""
+    """Compare every delay table of the cells with direct runs at unseen points; the tables that miss, with their
+    miss, and the tables that were not in the library."""
     build = Path(build)
     library = read_library(assembly.library_path(build, corner))
     previous = load_misses(build, corner)
@@ -347,17 +350,24 @@ def verify_corner(corner, cells, build, cache, jobs):
     rows = summary_rows(comparisons, in_library)
     print_summary(corner, rows)
 
-    # LEAVE OUT MISSES
+    # MISSES
     left_out = {key: picked.miss_text for key, picked, verdict in rows if verdict.startswith("miss")}
     absent = {key for key, present in in_library.items() if not present}
-    path = misses_path(build, corner)
+    return left_out, absent
+
+
+def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None):
+    """Record the misses and rewrite the library without them when anything changed; True when nothing missed."""
+    path = misses_path(build, corner, arcs, pushout)
     if left_out:
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps([{"key": list(key), "miss": text} for key, text in sorted(left_out.items())], indent=1) + "\n")
+        path.write_text(json.dumps([{"key": list(key), "miss": text} for key, text in sorted(left_out.items())],
+                                   indent=1) + "\n")
     elif path.exists():
         path.unlink()
     if left_out or absent:
-        print(f"verify {corner.name}: library rewritten at {assembly.assemble(corner, cells, build, cache, left_out)}")
+        written = assembly.assemble(corner, cells, build, cache, left_out, pushout, arcs)
+        print(f"verify {corner.name}: library rewritten at {written}")
     for (cell, arc, table), text in sorted(left_out.items()):
         print(f"verify {corner.name}: miss {cell} {arc} {table}: {text}")
     return not left_out

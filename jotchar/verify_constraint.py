@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,32 +12,38 @@ import numpy
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
-from . import assemble
 from .cells import load_cell
+from .constraint import criterion_text
 from .interpolate import lookup
 from .netlists import kit_netlist, ports
 from .ngspice import SessionError, run_deck
 from .plan import spiceinit
+from .templates import STEP, step_text
 
 DECKS = Path(__file__).resolve().parent / "decks"
 ARCS = {"setup_rising": "setup", "hold_rising": "hold"}
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
-SIDES = (-3e-12, 3e-12)  # i2 0 and 1, from the interpolated value
-STEP = "5p"
 OUTPUT_LOAD = 1e-15  # on Q and Q_N
 NEAR = 0.1  # of the supply
+FITTED_BOUND_PS = 3.0
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND_PS = 2.0
+RESOLUTION_PS = 0.5
+WIDENINGS = 6
 
 # STIMULUS
-# Times in seconds. The pre-capture pulse stores a 1 for the falling tables,
-# and every trial places its clock so that nothing but the data edge moves
-# after READY.
+# Times in seconds. Reset or a clock pulse with D high sets Q to the
+# complement of the value the searched edge must store; after READY only the
+# data edge and the clock edge move.
 RESET_RELEASE = 0.2e-9
 FAST_RAMP = 50e-12
 PULSE_RISE = 0.5e-9
 PULSE_FALL = 1.0e-9
+OLD_VALUE = 1.1e-9
 READY = 1.5e-9
 RELAXED_LEAD = 1e-9  # beyond a whole data ramp
+RELAXED_DATA_SLEW = 0.0186  # ns
 RELAXED_TAIL = 4e-9  # after the clock ramp, for the relaxed output edge
 LEAST_WINDOW = 1e-9
 WINDOW_DELAYS = 3
@@ -54,36 +61,56 @@ class Record:
     cell: str
     arc: str
     table: str
+    row: str  # fitted, corner, off-grid
     point: int
     data_slew: float  # ns
     clock_slew: float  # ns
-    value_ps: float | None  # interpolated from the library
-    minus_passes: bool | None  # capture at the value less 3 ps
-    plus_passes: bool | None  # capture at the value plus 3 ps
+    value_ps: float | None  # from the library, interpolated off the grid
+    bound_ps: float  # the trial offsets lie this far either side of the value
+    minus_passes: bool | None  # at the value less the bound
+    plus_passes: bool | None  # at the value plus the bound
+    boundary_ps: float | None  # direct passing boundary to 0.5 ps, where it was bisected
     passed: bool
     problem: str = ""
 
     @property
+    def error_ps(self):
+        """Library less the direct boundary."""
+        if self.value_ps is None or self.boundary_ps is None:
+            return None
+        return self.value_ps - self.boundary_ps
+
+    @property
+    def margin_ps(self):
+        return None if self.error_ps is None else self.bound_ps - abs(self.error_ps)
+
+    @property
     def miss_text(self):
-        where = f"point {self.point} (data slew {self.data_slew:g} ns, clock slew {self.clock_slew:g} ns)"
+        if self.row == "table":
+            return self.problem
+        where = f"{self.row} point {self.point} (data slew {self.data_slew:g} ns, clock slew {self.clock_slew:g} ns)"
         if self.problem:
             return f"{where}: {self.problem}"
         sides = []
         if self.minus_passes is not False:
-            sides.append("passes at the value less 3 ps")
+            sides.append(f"passes at the value less {self.bound_ps:.2f} ps")
         if self.plus_passes is not True:
-            sides.append("fails at the value plus 3 ps")
-        return f"{where}, {self.value_ps:+.2f} ps: the cell " + " and ".join(sides)
+            sides.append(f"fails at the value plus {self.bound_ps:.2f} ps")
+        text = f"{where}, {self.value_ps:+.2f} ps: the cell " + " and ".join(sides)
+        if self.error_ps is not None:
+            text += f"; error {self.error_ps:+.2f} ps"
+        return text
 
 
 def decide(minus_passes, plus_passes):
     return minus_passes is False and plus_passes is True
 
 
-def record(cell, arc, table, point, data_slew, clock_slew, value_ps=None, minus_passes=None, plus_passes=None,
-           problem=""):
+def record(cell, arc, table, row, point, data_slew, clock_slew, value_ps=None, bound_ps=FITTED_BOUND_PS,
+           minus_passes=None, plus_passes=None, boundary_ps=None, problem=""):
     passed = not problem and decide(minus_passes, plus_passes)
-    return Record(cell, arc, table, point, data_slew, clock_slew, value_ps, minus_passes, plus_passes, passed, problem)
+    return Record(cell, arc, table, row, point, data_slew, clock_slew, value_ps, bound_ps, minus_passes, plus_passes,
+                  boundary_ps, passed, problem)
 
 
 def table_verdicts(records):
@@ -96,6 +123,24 @@ def table_verdicts(records):
 
 def all_passed(records):
     return bool(records) and all(one.passed for one in records)
+
+
+def worst(records):
+    """The record nearest to missing: a miss first, then the least margin; ties go to the larger error, then the
+    earlier row and point."""
+    if not records:
+        raise ConstraintError("no records to pick the worst from")
+    order = {"fitted": 0, "corner": 1, "off-grid": 2}
+
+    def key(one):
+        margin = one.margin_ps if one.margin_ps is not None else math.inf
+        error = abs(one.error_ps) if one.error_ps is not None else 0.0
+        return (one.passed, margin, -error, order.get(one.row, 3), one.point)
+    return min(records, key=key)
+
+
+def bound_ps(value_ps):
+    return max(RELATIVE_BOUND * abs(value_ps), ABSOLUTE_BOUND_PS)
 
 
 # CELL POINTS
@@ -119,6 +164,16 @@ def constraint_points(cell):
     return [(float(data_slew), float(clock_slew)) for data_slew, clock_slew in points]
 
 
+def grid_points(index, fitted):
+    """The fitted entries of a written table and the four corners of its searched grid, as (row, (i1, i2)) pairs."""
+    near = [any(math.isclose(value, one, rel_tol=1e-6) for one in fitted) for value in index]
+    entries = [("fitted", (i1, i2)) for i1 in range(len(index)) for i2 in range(len(index)) if near[i1] or near[i2]]
+    searched = [position for position, is_fitted in enumerate(near) if not is_fitted]
+    ends = (searched[0], searched[-1])
+    entries += [("corner", (i1, i2)) for i1 in ends for i2 in ends]
+    return entries
+
+
 # LIBERTY TABLES
 
 def read_library(path):
@@ -126,9 +181,18 @@ def read_library(path):
     if not path.is_file():
         raise ConstraintError(f"no library at {path}")
     try:
-        return parse_liberty(path.read_text())
+        text = path.read_text()
+        return text, parse_liberty(text)
     except Exception as error:
         raise ConstraintError(f"{path}: cannot be parsed ({type(error).__name__}: {error})") from None
+
+
+def check_criterion(text, pushout, path):
+    found = re.search(r"setup and hold criterion: (.*)$", text, re.M)
+    if not found:
+        raise ConstraintError(f"{path} names no setup and hold criterion in its header comment")
+    if found[1].strip() != criterion_text(pushout):
+        raise ConstraintError(f"{path} was written under '{found[1].strip()}', not '{criterion_text(pushout)}'")
 
 
 def table_arrays(group):
@@ -140,9 +204,9 @@ def table_arrays(group):
     return index_1.tolist(), index_2.tolist(), values.tolist()
 
 
-def constraint_tables(library, cell, data="D", clock="CLK"):
-    """Each (arc, table) of the cell as its arrays, or as the text of why it cannot be checked."""
-    tables = {(f"{data}:{arc}", table): "not in the library" for arc in ARCS for table in TABLES}
+def constraint_tables(library, cell, wanted, data="D", clock="CLK"):
+    """Each wanted (arc, table) of the cell as its arrays, or as the text of why it cannot be checked."""
+    tables = {key: "not in the library" for key in wanted}
     try:
         pin = select_pin(select_cell(library, cell), data)
     except KeyError:
@@ -151,20 +215,18 @@ def constraint_tables(library, cell, data="D", clock="CLK"):
         timings = [group for group in pin.get_groups("timing")
                    if str(group.get("related_pin", "")).strip('"') == clock
                    and str(group.get("timing_type", "")).strip('"') == arc]
-        if len(timings) > 1:
-            for table in TABLES:
-                tables[(f"{data}:{arc}", table)] = f"{len(timings)} timing groups in the library"
-            continue
-        for timing in timings:
-            for table in TABLES:
-                found = timing.get_groups(table)
-                if len(found) > 1:
-                    tables[(f"{data}:{arc}", table)] = f"{len(found)} tables in the library"
-                elif found:
-                    try:
-                        tables[(f"{data}:{arc}", table)] = table_arrays(found[0])
-                    except Exception as error:
-                        tables[(f"{data}:{arc}", table)] = f"the table cannot be read ({type(error).__name__}: {error})"
+        for table in TABLES:
+            key = (f"{data}:{arc}", table)
+            if key not in tables:
+                continue
+            found = [group for timing in timings for group in timing.get_groups(table)]
+            if len(found) > 1:
+                tables[key] = f"{len(found)} tables in the library"
+            elif found:
+                try:
+                    tables[key] = table_arrays(found[0])
+                except Exception as error:
+                    tables[key] = f"the table cannot be read ({type(error).__name__}: {error})"
     return tables
 
 
@@ -178,7 +240,12 @@ def wave(points):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
-def stimulus(sense, lead, data_slew, clock_slew, vdd):
+def stores_one(kind, sense):
+    """Setup stores the new data value and hold the old one."""
+    return (kind == "setup") == (sense == "rise")
+
+
+def stimulus(kind, sense, lead, data_slew, clock_slew, vdd):
     """Sources and times of one transient, with the data edge's 50% point lead seconds ahead of the clock's."""
     data_ramp = data_slew * 1e-9 / 0.6
     clock_ramp = clock_slew * 1e-9 / 0.6
@@ -189,10 +256,14 @@ def stimulus(sense, lead, data_slew, clock_slew, vdd):
     old, new = (0.0, vdd) if rising else (vdd, 0.0)
 
     clock = [(0.0, 0.0)]
-    if not rising:
+    if not stores_one(kind, sense):
         clock += ramp(PULSE_RISE, FAST_RAMP, 0.0, vdd) + ramp(PULSE_FALL, FAST_RAMP, vdd, 0.0)
     clock += ramp(clock_start, clock_ramp, 0.0, vdd)
-    return {"clock_wave": wave(clock), "data_wave": wave([(0.0, old)] + ramp(data_start, data_ramp, old, new)),
+    data = [(0.0, old)]
+    if kind == "hold":
+        data = [(0.0, vdd)] + (ramp(OLD_VALUE, FAST_RAMP, vdd, 0.0) if rising else [])
+    data += ramp(data_start, data_ramp, old, new)
+    return {"clock_wave": wave(clock), "data_wave": wave(data),
             "reset_wave": wave([(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd)),
             "clock_mid": clock_mid, "clock_start": clock_start}
 
@@ -201,31 +272,33 @@ def observation_window(relaxed_delay):
     return max(LEAST_WINDOW, WINDOW_DELAYS * relaxed_delay)
 
 
-def deck_text(cell, corner, point, data_slew, clock_slew, sense, lead, title, relaxed, arc, table, side=0,
-              kind=None, window=None, kit="ihp-sg13g2"):
+def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, table, serial, window=None):
+    """One plain transient of a batch; window None makes it a relaxed run with a long tail."""
+    timing = stimulus(kind, sense, lead, data_slew, clock_slew, corner.vdd)
+    if window is None:
+        window_end = timing["clock_start"] + clock_slew * 1e-9 / 0.6 + RELAXED_TAIL
+    else:
+        window_end = timing["clock_mid"] + window
+    one = stores_one(kind, sense)
+    return {"cell": cell, "title": title, "data_slew": f"{data_slew:g}", "clock_slew": f"{clock_slew:g}",
+            "clock_wave": timing["clock_wave"], "data_wave": timing["data_wave"], "reset_wave": timing["reset_wave"],
+            "stop": f"{window_end + STOP_MARGIN:.6g}", "clock_start": f"{timing['clock_start']:.6g}",
+            "clock_mid": f"{timing['clock_mid']:.6g}", "window_end": f"{window_end:.6g}",
+            "edge": "rise" if one else "fall", "stores_one": one, "arc": arc, "table": table, "serial": serial}
+
+
+def batch_text(cell, corner, blocks, kit="ihp-sg13g2"):
     netlist = kit_netlist(kit)
     order = ports(netlist.read_text(), cell)
     if order != PORTS:
         raise ConstraintError(f"{cell}: the kit subcircuit ports {order} are not {PORTS}")
     vdd = corner.vdd
-    timing = stimulus(sense, lead, data_slew, clock_slew, vdd)
-    if relaxed:
-        stop = timing["clock_start"] + clock_slew * 1e-9 / 0.6 + RELAXED_TAIL
-        window_end = None
-    else:
-        window_end = timing["clock_mid"] + window
-        stop = window_end + STOP_MARGIN
-
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("verify_constraint.sp").render(
-        cell=cell, title=title, corner=corner.name, point=point, data_slew=f"{data_slew:g}", clock_slew=f"{clock_slew:g}",
-        process=corner.process, netlist=netlist, temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
-        clock_wave=timing["clock_wave"], data_wave=timing["data_wave"], reset_wave=timing["reset_wave"],
-        load=f"{OUTPUT_LOAD:g}", ports=[port.lower() for port in order], step=STEP, stop=f"{stop:.6g}",
-        clock_start=f"{timing['clock_start']:.6g}", clock_mid=f"{timing['clock_mid']:.6g}",
-        window_end=f"{window_end:.6g}" if window_end is not None else "", sense=sense, kind=kind, relaxed=relaxed,
-        arc=arc, table=table, side=side, low=f"{NEAR * vdd:.6g}", high=f"{(1 - NEAR) * vdd:.6g}", mid=f"{0.5 * vdd:.6g}")
+        cell=cell, corner=corner.name, process=corner.process, netlist=netlist, temp=f"{corner.temp:g}",
+        vdd=f"{vdd:g}", load=f"{OUTPUT_LOAD:g}", ports=[port.lower() for port in order], step=step_text(STEP), blocks=blocks,
+        low=f"{NEAR * vdd:.6g}", high=f"{(1 - NEAR) * vdd:.6g}", mid=f"{0.5 * vdd:.6g}")
 
 
 def place(folder, text, kit="ihp-sg13g2"):
@@ -236,71 +309,173 @@ def place(folder, text, kit="ihp-sg13g2"):
     return folder
 
 
-def relaxed_key(sense, point):
-    return ["CLK:Q", f"relaxed_{sense}", point, 0]
-
-
-def write_relaxed(folder, cell, corner, point, data_slew, clock_slew, sense):
-    """A deck whose RESULT is the clock to Q delay with the data edge far ahead of the clock."""
-    lead = data_slew * 1e-9 / 0.6 + RELAXED_LEAD
-    arc, table, _, _ = relaxed_key(sense, point)
-    text = deck_text(cell, corner, point, data_slew, clock_slew, sense, lead, f"relaxed {sense} delay", True, arc, table)
-    return place(folder, text), relaxed_key(sense, point)
-
-
-def write_trial(folder, cell, corner, point, data_slew, clock_slew, arc, table, side, offset, window):
-    """A deck whose RESULT is 1 when the cell captures as it should at the offset in seconds."""
-    kind, sense = ARCS[arc.split(":")[-1]], TABLES[table]
-    lead = offset if kind == "setup" else -offset
-    text = deck_text(cell, corner, point, data_slew, clock_slew, sense, lead,
-                     f"{arc} {table}, offset {offset * 1e12:+.3f} ps", False, arc, table, side, kind, window)
-    return place(folder, text), [arc, table, point, side]
+def expected(blocks):
+    keys = []
+    for one in blocks:
+        keys += [[one["arc"], one["table"], one["serial"], 0], [one["arc"], "delay", one["serial"], 0]]
+    return keys
 
 
 # RUNS
 
-def run_all(runs, jobs):
-    """Run (folder, key) pairs jobs at a time; each gives its Result, or the text of why it has none."""
-    def one(run):
-        folder, key = run
+def run_blocks(top, corner, blocks, jobs):
+    """Run the transients as jobs batches at a time; each block gives (captured, delay in s), or the text of why
+    it has none."""
+    groups = {}
+    for number, one in enumerate(blocks):
+        groups.setdefault((one["cell"], number % max(1, jobs or 1)), []).append(one)
+    runs = []
+    for (cell, number), members in sorted(groups.items()):
+        folder = place(Path(top) / f"{cell}_{number}", batch_text(cell, corner, members))
+        runs.append((folder, members))
+
+    def one_run(run):
+        folder, members = run
         try:
-            session = run_deck(folder, deck="deck.sp", expected=[key])
+            session = run_deck(folder, deck="deck.sp", expected=expected(members))
         except SessionError as error:
-            return f"{folder}: {error}"
-        return session.results[0]
+            return {member["serial"]: f"{folder}: {error}" for member in members}
+        answers = {}
+        for member in members:
+            mine = [result for result in session.results if result.i1 == member["serial"]]
+            try:
+                answers[member["serial"]] = outcome(mine)
+            except ConstraintError as error:
+                answers[member["serial"]] = str(error)
+        return answers
 
+    answers = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
-        return list(pool.map(one, runs))
+        for part in pool.map(one_run, runs):
+            answers.update(part)
+    return [answers[one["serial"]] for one in blocks]
 
 
-def relaxed_delay(outcome):
-    if isinstance(outcome, str):
-        raise ConstraintError(outcome)
-    if outcome.criterion != "delay" or not 0 < outcome.value < RELAXED_TAIL:
-        raise ConstraintError(f"relaxed delay {outcome.value!r} s ({outcome.criterion}) is not a delay inside its window")
-    return outcome.value
+def outcome(results):
+    """(captured, delay) from the two RESULT lines of one transient; anything else is an error."""
+    by_criterion = {result.criterion: result for result in results}
+    if sorted(by_criterion) != ["capture", "delay"] or len(results) != 2:
+        raise ConstraintError(f"a trial gave {[(one.criterion, one.value) for one in results]}, "
+                              "not one capture verdict and one delay")
+    capture, delay = by_criterion["capture"], by_criterion["delay"]
+    if capture.transients != 1 or capture.value not in (0.0, 1.0):
+        raise ConstraintError(f"RESULT {capture.key} gives capture={capture.value!r} from {capture.transients} "
+                              "transients, not a verdict of 0 or 1")
+    if capture.value == 1.0 and not 0 < delay.value < 1e-7:
+        raise ConstraintError(f"RESULT {delay.key} gives a delay of {delay.value!r} s for a captured trial")
+    return capture.value == 1.0, delay.value
 
 
-def capture_verdict(outcome):
-    """True when the cell captured as it should, False when it did not; anything else is an error."""
-    if isinstance(outcome, str):
-        raise ConstraintError(outcome)
-    if outcome.criterion != "capture" or outcome.transients != 1 or outcome.value not in (0.0, 1.0):
-        raise ConstraintError(f"RESULT {outcome.key} gives {outcome.criterion}={outcome.value!r} "
-                              f"from {outcome.transients} transients, not a capture verdict of 0 or 1")
-    return outcome.value == 1.0
+def passes(result, relaxed, pushout):
+    """The written criterion: capture, and under pushout a delay of at most (1 + f) times the relaxed one."""
+    if isinstance(result, str):
+        raise ConstraintError(result)
+    captured, delay = result
+    return captured and (pushout is None or delay <= (1 + pushout) * relaxed)
+
+
+def relaxed_delay(result):
+    if isinstance(result, str):
+        raise ConstraintError(result)
+    captured, delay = result
+    if not captured or not 0 < delay < RELAXED_TAIL:
+        raise ConstraintError(f"the relaxed run gave captured={captured}, delay {delay!r} s")
+    return delay
+
+
+# SEARCH OF THE DIRECT BOUNDARY
+
+@dataclass
+class Check:
+    cell: str
+    arc: str
+    table: str
+    row: str
+    point: int
+    data_slew: float
+    clock_slew: float
+    value_ps: float | None
+    bound_ps: float
+    bisect: bool
+    problem: str = ""
+    minus_passes: bool | None = None
+    plus_passes: bool | None = None
+    low_ps: float | None = None  # a failing offset
+    high_ps: float | None = None  # a passing offset
+    widenings: int = 0
+    trials: int = 0
+
+    @property
+    def kind(self):
+        return ARCS[self.arc.split(":")[1]]
+
+    @property
+    def sense(self):
+        return TABLES[self.table]
+
+    def next_offsets(self):
+        """Offsets in ps still to run; empty when the check is decided."""
+        if self.problem:
+            return []
+        if self.minus_passes is None:
+            return [self.value_ps - self.bound_ps, self.value_ps + self.bound_ps]
+        if not self.bisect:
+            return []
+        if self.low_ps is None or self.high_ps is None:
+            if self.widenings >= WIDENINGS:
+                return []
+            step = self.bound_ps * 2 ** (self.widenings + 1)
+            return [self.value_ps - step] if self.low_ps is None else [self.value_ps + step]
+        if self.high_ps - self.low_ps > RESOLUTION_PS:
+            return [(self.low_ps + self.high_ps) / 2]
+        return []
+
+    def take(self, offsets, verdicts):
+        self.trials += len(offsets)
+        if self.minus_passes is None:
+            self.minus_passes, self.plus_passes = verdicts
+            if self.minus_passes and not self.plus_passes:
+                self.problem = "the cell passes at the value less the bound and fails at the value plus it"
+            elif self.minus_passes:
+                self.high_ps = offsets[0]
+            elif self.plus_passes:
+                self.low_ps, self.high_ps = offsets
+            else:
+                self.low_ps = offsets[1]
+            return
+        [offset], [passed] = offsets, verdicts
+        if self.low_ps is None or self.high_ps is None:
+            self.widenings += 1
+        if passed:
+            self.high_ps = offset if self.high_ps is None else min(self.high_ps, offset)
+        else:
+            self.low_ps = offset if self.low_ps is None else max(self.low_ps, offset)
+
+    def finish(self):
+        boundary = None
+        if self.low_ps is not None and self.high_ps is not None and self.high_ps - self.low_ps <= RESOLUTION_PS:
+            boundary = self.high_ps
+        problem = self.problem
+        if not problem and self.bisect and boundary is None:
+            problem = f"the direct boundary was not bracketed within {WIDENINGS} widenings"
+        return record(self.cell, self.arc, self.table, self.row, self.point, self.data_slew, self.clock_slew,
+                      self.value_ps, self.bound_ps, self.minus_passes, self.plus_passes, boundary, problem)
 
 
 # REPORT
 
-def print_summary(corner, records):
-    lines = [("cell", "arc", "table", "points", "misses", "verdict")]
+def print_summary(corner, records, label):
+    lines = [("cell", "arc", "table", "checks", "misses", "worst", "error ps", "margin ps", "verdict")]
     for (cell, arc, table), passed in table_verdicts(records).items():
         mine = [one for one in records if (one.cell, one.arc, one.table) == (cell, arc, table)]
+        picked = worst(mine)
         misses = sum(not one.passed for one in mine)
-        lines.append((cell, arc, table, str(len(mine)), str(misses), "pass" if passed else "miss"))
+        error = "" if picked.error_ps is None else f"{picked.error_ps:+.2f}"
+        margin = "" if picked.margin_ps is None else f"{picked.margin_ps:.2f}"
+        lines.append((cell, arc, table, str(len(mine)), str(misses), f"{picked.row} {picked.point}", error, margin,
+                      "pass" if passed else "miss"))
     widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    print(f"constraint check {corner.name}: capture at the table value less and plus 3 ps")
+    print(f"constraint check {corner.name} ({label}): each table's worst check, library less the direct boundary")
     for line in lines:
         print("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
     for one in records:
@@ -310,73 +485,128 @@ def print_summary(corner, records):
 
 # CORNER
 
-def verify_constraints(corner, cells, build, jobs):
-    """Check every setup and hold table of the cells with direct runs at unseen points; (all passed, records)."""
-    build = Path(build)
-    library = read_library(assemble.library_path(build, corner))
-    top = build / "verify" / corner.name
-
-    # INTERPOLATE
-    checks = []  # cell, arc, table, point, data slew, clock slew, value in ns or why there is none
+def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild):
+    """The checks of every wanted table, and the tables that stood in the library."""
+    checks, in_library = [], {}
     for name in cells:
         cell = load_cell(name)
         points = constraint_points(cell)
-        for (arc, table), found in sorted(constraint_tables(library, cell.name).items()):
-            for point, (data_slew, clock_slew) in enumerate(points):
-                value = found
-                if not isinstance(found, str):
-                    try:
-                        value = lookup(*found, data_slew, clock_slew)
-                    except ValueError as error:
-                        value = f"the table cannot be interpolated ({error})"
-                checks.append((cell.name, arc, table, point, data_slew, clock_slew, value))
+        fitted = cell.constraint.get("fitted", [])
+        pin = cell.constraint["data"]
+        wanted = [(f"{pin}:{timing_type}", table) for timing_type, table in cell.constraint["arcs"]]
+        if wanted_arcs is not None:
+            wanted = [(f"{arc_pin}:{timing_type}", table) for arc_pin, timing_type, table in sorted(wanted_arcs)
+                      if arc_pin == pin]
+        for (arc, table), found in sorted(constraint_tables(library, cell.name, wanted, pin,
+                                                            cell.constraint["related_pin"]).items()):
+            in_library[(cell.name, arc, table)] = not isinstance(found, str)
+            if isinstance(found, str) and (cell.name, arc, table) in previous and rebuild is not None:
+                found = rebuild(cell.name, arc, table)
+            if isinstance(found, str):
+                checks.append(Check(cell.name, arc, table, "table", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False, found))
+                continue
+            index_1, index_2, values = found
+            rows = grid_points(index_1, fitted) if index_1 == index_2 else []
+            if not rows:
+                checks.append(Check(cell.name, arc, table, "table", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False,
+                                    "the table has no fitted entries on a square index"))
+                continue
+            counters = {}
+            for row, (i1, i2) in rows:
+                if pushout is None and row != "fitted":
+                    continue
+                number = counters[row] = counters.get(row, -1) + 1
+                checks.append(Check(cell.name, arc, table, row, number, index_1[i1], index_2[i2],
+                                    values[i1][i2] * 1e3, FITTED_BOUND_PS, margins))
+            if pushout is None:
+                continue
+            for number, (data_slew, clock_slew) in enumerate(points):
+                try:
+                    value = lookup(index_1, index_2, values, data_slew, clock_slew) * 1e3
+                except ValueError as error:
+                    checks.append(Check(cell.name, arc, table, "off-grid", number, data_slew, clock_slew, None,
+                                        FITTED_BOUND_PS, False, f"the table cannot be interpolated ({error})"))
+                    continue
+                checks.append(Check(cell.name, arc, table, "off-grid", number, data_slew, clock_slew, value,
+                                    bound_ps(value), True))
+    return checks, in_library
+
+
+def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=None, margins=False, previous=(),
+                       rebuild=None):
+    """Check the setup and hold tables of the cells in library_path against direct runs under the written criterion.
+
+    A table left out after an earlier miss (named in previous) is rebuilt by rebuild(cell, arc, table) and checked
+    again. Gives the records, the tables that miss with the text of their worst check, and the tables that were
+    not in the library."""
+    build = Path(build)
+    text, library = read_library(library_path)
+    check_criterion(text, pushout, library_path)
+    label = "capture" if pushout is None else f"pushout {pushout:g}"
+    top = build / "verify" / corner.name / ("constraint_" + label.replace(" ", ""))
+    if top.exists():
+        shutil.rmtree(top)
+    checks, in_library = plan_checks(library, cells, pushout, arcs, margins, previous, rebuild)
 
     # RELAXED DELAYS
-    wanted = sorted({(cell, point, data_slew, clock_slew, TABLES[table])
-                     for cell, _, table, point, data_slew, clock_slew, value in checks if not isinstance(value, str)})
-    runs = [write_relaxed(top / cell / "constraint" / f"p{point}_relaxed_{sense}", cell, corner, point, data_slew,
-                          clock_slew, sense) for cell, point, data_slew, clock_slew, sense in wanted]
-    windows = {}
-    for (cell, point, _, _, sense), outcome in zip(wanted, run_all(runs, jobs)):
+    # The data edge a whole fast ramp plus 1 ns away, ahead for setup and behind for hold
+    wanted = sorted({(check.cell, check.kind, check.sense, check.clock_slew) for check in checks if not check.problem})
+    serial = 0
+    blocks = []
+    for cell, kind, sense, clock_slew in wanted:
+        serial += 1
+        lead = RELAXED_DATA_SLEW * 1e-9 / 0.6 + RELAXED_LEAD
+        blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, clock_slew,
+                            f"relaxed {kind} {sense} delay", "relaxed", f"{kind}_{sense}", serial))
+    relaxed = {}
+    for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs)):
         try:
-            windows[(cell, point, sense)] = observation_window(relaxed_delay(outcome))
+            relaxed[item] = relaxed_delay(result)
         except ConstraintError as error:
-            windows[(cell, point, sense)] = f"no relaxed delay: {error}"
-
-    # TRIALS
-    trials, runs = [], []
+            relaxed[item] = f"no relaxed delay: {error}"
     for check in checks:
-        cell, arc, table, point, data_slew, clock_slew, value = check
-        window = windows.get((cell, point, TABLES[table]), value)
-        if isinstance(value, str) or isinstance(window, str):
-            continue
-        for side, shift in enumerate(SIDES):
-            label = f"p{point}_{ARCS[arc.split(':')[-1]]}_{TABLES[table]}_{('minus', 'plus')[side]}"
-            folder = top / cell / "constraint" / label
-            runs.append(write_trial(folder, cell, corner, point, data_slew, clock_slew, arc, table, side,
-                                    value * 1e-9 + shift, window))
-            trials.append((check, side))
-    verdicts = {}
-    for (check, side), outcome in zip(trials, run_all(runs, jobs)):
-        try:
-            verdicts[(check[:4], side)] = capture_verdict(outcome)
-        except ConstraintError as error:
-            verdicts[(check[:4], side)] = str(error)
+        delay = relaxed.get((check.cell, check.kind, check.sense, check.clock_slew))
+        if isinstance(delay, str):
+            check.problem = delay
 
-    # DECIDE
-    records = []
-    for cell, arc, table, point, data_slew, clock_slew, value in checks:
-        window = windows.get((cell, point, TABLES[table]), "")
-        sides = [verdicts.get(((cell, arc, table, point), side)) for side in range(len(SIDES))]
-        problems = [text for text in [value, window] + sides if isinstance(text, str) and text]
-        value_ps = None if isinstance(value, str) else value * 1e3
-        if problems:
-            records.append(record(cell, arc, table, point, data_slew, clock_slew, value_ps, problem="; ".join(problems)))
-        else:
-            records.append(record(cell, arc, table, point, data_slew, clock_slew, value_ps, *sides))
+    # ROUNDS OF TRIALS
+    rounds = 0
+    while True:
+        batch = [(check, check.next_offsets()) for check in checks]
+        batch = [(check, offsets) for check, offsets in batch if offsets]
+        if not batch:
+            break
+        rounds += 1
+        blocks = []
+        for check, offsets in batch:
+            delay = relaxed[(check.cell, check.kind, check.sense, check.clock_slew)]
+            for offset in offsets:
+                serial += 1
+                lead = offset * 1e-12 if check.kind == "setup" else -offset * 1e-12
+                blocks.append(block(check.cell, corner, check.kind, check.sense, lead, check.data_slew, check.clock_slew,
+                                    f"{check.arc} {check.table} {check.row} {check.point}, offset {offset:+.3f} ps",
+                                    check.arc, check.table, serial, observation_window(delay)))
+        results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs))
+        for check, offsets in batch:
+            delay = relaxed[(check.cell, check.kind, check.sense, check.clock_slew)]
+            verdicts = []
+            for _ in offsets:
+                try:
+                    verdicts.append(passes(next(results), delay, pushout))
+                except ConstraintError as error:
+                    check.problem = str(error)
+            if not check.problem:
+                check.take(offsets, verdicts)
+    records = [check.finish() for check in checks]
 
     # RECORD
     top.mkdir(parents=True, exist_ok=True)
-    (top / "constraint.json").write_text(json.dumps([asdict(one) for one in records], indent=1) + "\n")
-    print_summary(corner, records)
-    return all_passed(records), records
+    (top / "records.json").write_text(json.dumps([dict(asdict(one), error_ps=one.error_ps, margin_ps=one.margin_ps)
+                                                  for one in records], indent=1) + "\n")
+    print_summary(corner, records, label)
+    left_out = {}
+    for key, passed in table_verdicts(records).items():
+        if not passed:
+            left_out[key] = worst([one for one in records if (one.cell, one.arc, one.table) == key]).miss_text
+    absent = {key for key, present in in_library.items() if not present}
+    return records, left_out, absent

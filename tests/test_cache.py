@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -33,8 +34,9 @@ def key(tree):
 def test_includes_are_found_at_any_depth(tree):
     _, osdi, folders = spiceinit_parts((tree / "run" / ".spiceinit").read_text(), {"TREE": str(tree)})
     assert osdi == [tree / "device.osdi"]
-    names = [path.name for path in included_files(tree / "run" / "deck.sp", folders)]
-    assert sorted(names) == ["cell.sp", "corner.lib", "mod.lib", "parm.lib"]
+    found = included_files(tree / "run" / "deck.sp", folders)
+    assert sorted(path.name for _, path in found) == ["cell.sp", "corner.lib", "mod.lib", "parm.lib"]
+    assert sorted(name for name, _ in found) == ["cell.sp", "corner.lib", "mod.lib", "parm.lib"]
 
 
 @pytest.mark.parametrize("changed", ["models/parm.lib", "models/mod.lib", "run/cell.sp", "device.osdi", "ngspice", "run/deck.sp"])
@@ -76,3 +78,20 @@ def test_missing_osdi_fails(tree):
 def test_unset_variable_fails(tree):
     with pytest.raises(CacheError, match="TREE"):
         cache_key(tree / "run", environment={}, binary=tree / "ngspice")
+
+
+def test_copied_build_gives_the_same_key(tree, tmp_path):
+    # a deck naming its netlist relative to its folder hits the cache from a copy of the build
+    build = tree / "build"
+    (build / "netlists").mkdir(parents=True)
+    (build / "netlists" / "cell.sp").write_text(".subckt cell a b\n.ends\n")
+    run = build / "runs" / "one"
+    run.mkdir(parents=True)
+    (run / ".spiceinit").write_text((tree / "run" / ".spiceinit").read_text())
+    (run / "deck.sp").write_text("* deck\n.lib corner.lib mos_tt\n.include ../../netlists/cell.sp\n.end\n")
+    before = cache_key(run, environment={"TREE": str(tree)}, binary=tree / "ngspice")
+    copy = tmp_path / "elsewhere" / "build"
+    shutil.copytree(build, copy)
+    assert cache_key(copy / "runs" / "one", environment={"TREE": str(tree)}, binary=tree / "ngspice") == before
+    (copy / "netlists" / "cell.sp").write_text(".subckt cell a b c\n.ends\n")
+    assert cache_key(copy / "runs" / "one", environment={"TREE": str(tree)}, binary=tree / "ngspice") != before

@@ -4,13 +4,13 @@ import pytest
 
 from jotchar.corners import find_corner
 from jotchar.ngspice import run_deck
-from jotchar.plan import REFERENCE_CAPACITANCE, plan_cell
+from jotchar.plan import REFERENCE_CAPACITANCE, plan_delay
 
 
 @pytest.fixture(scope="module")
 def charge_session(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    folder = plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), build, parts=("charge",), tag="charge")
+    folder = plan_delay("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), build, parts=("charge",), tag="charge")
     plan = json.loads((folder / "plan.json").read_text())
     return run_deck(folder, expected=plan["expected"])
 

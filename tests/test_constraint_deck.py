@@ -1,60 +1,98 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
-from jotchar import constraint
-from jotchar.cells import load_cell
+from jotchar import cache as results_cache
+from jotchar.cli import run_folders
 from jotchar.corners import find_corner
-from jotchar.netlists import copy_cell, kit_netlist, ports
-from jotchar.ngspice import run_deck
-from jotchar.plan import kit_predictor, spiceinit
-from jotchar.verify_constraint import (capture_verdict, observation_window, relaxed_delay, run_all, write_relaxed,
-                                       write_trial)
+from jotchar.plan import plan_table
+from jotchar.verify_constraint import (block, observation_window, passes, relaxed_delay, run_blocks,
+                                       RELAXED_DATA_SLEW, RELAXED_LEAD)
 
-ARCS = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
-        ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
-DATA_SLEW, CLOCK_SLEW = 0.51636, 0.05
-MARGIN = 3e-12
+CELL = "sg13g2_dfrbp_1"
+DATA_SLEW, CLOCK_SLEW = 0.51636, 0.0186
+MARGIN_PS = 3.0
+PUSHOUT = 0.2
+TABLES = [("D", "setup_rising", "rise_constraint"), ("D", "setup_rising", "fall_constraint"),
+          ("D", "hold_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint")]
+KINDS = {"setup_rising": "setup", "hold_rising": "hold"}
+SENSES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 
 
 @pytest.fixture(scope="module")
 def searched(tmp_path_factory):
-    """One entry of each table from the characterisation deck's search."""
+    """One entry of each table from the characterisation decks at 1.2 V, under f = 0.2 and under capture alone."""
     build = tmp_path_factory.mktemp("build")
     corner = find_corner("typ_1p20V_25C")
-    cell = load_cell("sg13g2_dfrbp_1")
-    relaxed, found = constraint.searches("D", [DATA_SLEW], [CLOCK_SLEW], ARCS, corner.vdd, kit_predictor(corner, cell))
-    deck = constraint.render(cell.name, corner.name, corner.process, corner.temp, corner.vdd, copy_cell(cell.name, build),
-                             cell.inputs, cell.outputs, [port.lower() for port in ports(kit_netlist().read_text(), cell.name)],
-                             "CLK", "D", "RESET_B", "Q", relaxed, found)
-    folder = build / "search"
-    folder.mkdir()
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit().read_text())
-    values = {(result.arc, result.table): result.value for result in run_deck(folder, expected=constraint.expected(found)).results}
+    runs = [(arc, PUSHOUT) for arc in TABLES] + [(TABLES[0], None), (TABLES[2], None)]
+    folders = {(arc, pushout): plan_table(CELL, corner, build, arc, pushout, at=(DATA_SLEW, CLOCK_SLEW))
+               for arc, pushout in runs}
+    cache = build / "cache"
+    run_folders(list(folders.values()), cache, jobs=2)
+    values = {}
+    for key, folder in folders.items():
+        [result] = results_cache.load(cache, results_cache.cache_key(folder))["results"]
+        values[key] = result.value * 1e12
     return build, corner, values
+
+
+def plain(build, corner, trials):
+    """Plain transients from verify's own deck: (timing type, table, offset in ps) gives (captured, delay, relaxed)."""
+    kinds = sorted({(KINDS[timing_type], SENSES[table]) for timing_type, table, _ in trials})
+    lead = RELAXED_DATA_SLEW * 1e-9 / 0.6 + RELAXED_LEAD
+    blocks = [block(CELL, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, CLOCK_SLEW,
+                    f"relaxed {kind} {sense}", "relaxed", f"{kind}_{sense}", number)
+              for number, (kind, sense) in enumerate(kinds)]
+    relaxed = dict(zip(kinds, (relaxed_delay(one) for one in run_blocks(build / "relaxed", corner, blocks, 2))))
+    blocks = []
+    for number, (timing_type, table, offset) in enumerate(trials):
+        kind, sense = KINDS[timing_type], SENSES[table]
+        lead = offset * 1e-12 if kind == "setup" else -offset * 1e-12
+        blocks.append(block(CELL, corner, kind, sense, lead, DATA_SLEW, CLOCK_SLEW, f"trial {number}",
+                            f"D:{timing_type}", table, number, observation_window(relaxed[(kind, sense)])))
+    answers = run_blocks(build / f"trials_{len(trials)}", corner, blocks, 2)
+    return [(*answer, relaxed[(KINDS[t], SENSES[table])]) for answer, (t, table, _) in zip(answers, trials)]
 
 
 def test_plain_transients_fail_3_ps_short_and_pass_3_ps_over(searched):
     build, corner, values = searched
-    windows = {}
-    for sense in ("rise", "fall"):
-        folder, _ = write_relaxed(build / f"relaxed_{sense}", "sg13g2_dfrbp_1", corner, 0, DATA_SLEW, CLOCK_SLEW, sense)
-        windows[sense] = observation_window(relaxed_delay(run_all([(folder, ["CLK:Q", f"relaxed_{sense}", 0, 0])], 1)[0]))
-    runs, names = [], []
-    for (arc, table), value in values.items():
-        for side, offset in ((0, value - MARGIN), (1, value + MARGIN)):
-            sense = table.split("_")[0]
-            runs.append(write_trial(build / f"{arc.split(':')[1]}_{table}_{side}", "sg13g2_dfrbp_1", corner, 0, DATA_SLEW,
-                                    CLOCK_SLEW, arc, table, side, offset, windows[sense]))
-            names.append((arc, table, side))
-    verdicts = {name: capture_verdict(outcome) for name, outcome in zip(names, run_all(runs, 2))}
-    for (arc, table, side), captured in verdicts.items():
-        assert captured == (side == 1), (arc, table, "+3 ps" if side else "-3 ps", values[(arc, table)])
+    trials = [(timing_type, table, values[((pin, timing_type, table), PUSHOUT)] + side * MARGIN_PS)
+              for pin, timing_type, table in TABLES for side in (-1, 1)]
+    for (timing_type, table, offset), (captured, delay, relaxed) in zip(trials, plain(build, corner, trials)):
+        side = "+3 ps" if offset > values[(("D", timing_type, table), PUSHOUT)] else "-3 ps"
+        assert passes((captured, delay), relaxed, PUSHOUT) == (side == "+3 ps"), (timing_type, table, side)
 
 
 def test_swapped_edge_or_swapped_setup_and_hold_would_be_caught(searched):
-    # The +-3 ps check can only catch a swap if the swapped values lie more than 6 ps apart
+    # The +-3 ps check can only catch a swap if the swapped values lie more than 6 ps apart. Hold of the two data
+    # edges lies within about 1 ps here (as in the kit's tables), so an edge swap of hold cannot show at this point.
     _, _, values = searched
-    for timing_type in ("D:setup_rising", "D:hold_rising"):
-        assert abs(values[(timing_type, "rise_constraint")] - values[(timing_type, "fall_constraint")]) > 2 * MARGIN
+    pushout = {arc[1:]: value for (arc, pushout), value in values.items() if pushout == PUSHOUT}
+    assert abs(pushout[("setup_rising", "rise_constraint")] - pushout[("setup_rising", "fall_constraint")]) > 2 * MARGIN_PS
     for table in ("rise_constraint", "fall_constraint"):
-        assert abs(values[("D:setup_rising", table)] - values[("D:hold_rising", table)]) > 2 * MARGIN
+        assert abs(pushout[("setup_rising", table)] - pushout[("hold_rising", table)]) > 2 * MARGIN_PS
+
+
+def test_capture_alone_gives_the_capture_boundary_and_the_pushout_value_lies_past_it(searched):
+    build, corner, values = searched
+    capture = values[(TABLES[0], None)]
+    pushout = values[(TABLES[0], PUSHOUT)]
+    assert pushout > capture + MARGIN_PS
+    trials = [("setup_rising", "rise_constraint", capture - MARGIN_PS),
+              ("setup_rising", "rise_constraint", capture + MARGIN_PS),
+              ("setup_rising", "rise_constraint", pushout)]
+    (short, _, _), (over, _, _), (at_pushout, delay, relaxed) = plain(build, corner, trials)
+    assert (short, over, at_pushout) == (False, True, True)
+    # captured there, and within the pushout limit as well
+    assert delay <= (1 + PUSHOUT) * relaxed
+
+
+def test_hold_from_the_complement_is_not_minus_setup(searched):
+    # With Q starting at the complement of the stored value, the two experiments fail together over a window
+    build, corner, values = searched
+    setup = values[(TABLES[0], None)]
+    hold = values[(TABLES[2], None)]
+    assert setup + hold >= 20.0, (setup, hold)
+    trials = [("hold_rising", "rise_constraint", hold - MARGIN_PS), ("hold_rising", "rise_constraint", hold + MARGIN_PS)]
+    (short, _, _), (over, _, _) = plain(build, corner, trials)
+    assert (short, over) == (False, True)

@@ -5,7 +5,7 @@ import pytest
 from jotchar.cells import load_cell
 from jotchar.corners import find_corner
 from jotchar.ngspice import run_deck
-from jotchar.plan import plan_cell
+from jotchar.plan import plan_delay
 from jotchar.verify import expected_results, write_deck
 
 TOLERANCE = 0.01
@@ -16,7 +16,7 @@ def both(tmp_path_factory):
     """One grid point from the characterisation deck and the same point from the verify deck."""
     build = tmp_path_factory.mktemp("build")
     corner = find_corner("typ_1p20V_25C")
-    folder = plan_cell("sg13g2_dfrbp_1", corner, build, parts=("delay",), points=[(2, 3)], tag="point")
+    folder = plan_delay("sg13g2_dfrbp_1", corner, build, parts=("delay",), points=[(2, 3)], tag="point")
     plan = json.loads((folder / "plan.json").read_text())
     characterised = {(result.arc, result.table): result.value for result in run_deck(folder, expected=plan["expected"]).results}
 

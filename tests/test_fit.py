@@ -3,10 +3,12 @@ import math
 import numpy
 import pytest
 
-from jotchar.fit import BUDGET, LOO_LIMIT, centre, leave_one_out, pchip, refine_axis, refine_table
+from jotchar.fit import pchip, written_table
 
-# base grid of the constraint tables, ns
-SLEWS = [0.0186, 0.05, 0.143, 0.267, 0.51636, 1.263, 2.5074]
+# searched base grid of the constraint tables and the written index with 30.5 ps, ns
+SLEWS = [0.0186, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
+ADDED = 0.0305
+WRITTEN = [0.0186, ADDED] + SLEWS[1:]
 LOGS = numpy.log(SLEWS)
 
 EXACT = dict(abs=1e-12, rel=0)
@@ -19,15 +21,6 @@ def grid(function):
 def bent(data, clock):
     # setup that bends only below 50 ps of data slew
     return 0.05 + 0.005 * clock - 0.02 * math.exp(-data / 0.02)
-
-
-def saturating(data, clock):
-    # rises in log slew up to 267 ps of data slew, then flat
-    return 0.01 * min(math.log(data / SLEWS[3]), 0.0) + 0.004 * clock
-
-
-def inside(value, low, high):
-    return low < value < high
 
 
 # PCHIP
@@ -97,187 +90,74 @@ def test_pchip_refuses_garbled_input(x, y, x_new):
         pchip(x, y, x_new)
 
 
-def test_centre_is_the_geometric_mean():
-    assert centre(0.0186, 0.05) == pytest.approx(math.sqrt(0.0186 * 0.05), **EXACT)
-    assert math.log(centre(0.267, 0.51636)) == pytest.approx((math.log(0.267) + math.log(0.51636)) / 2, **EXACT)
-    with pytest.raises(ValueError):
-        centre(0.05, 0.0186)
-    with pytest.raises(ValueError):
-        centre(0.0, 0.05)
+# WRITTEN TABLE
+
+def test_fitted_entry_against_a_hand_calculation():
+    # PCHIP in log slew at 30.5 ps through the points at 18.6, 50 and 143 ps of one column, written out
+    column = [0.10, 0.15, 0.17]
+    x = [math.log(value) for value in (0.0186, 0.05, 0.143)]
+    h0, h1 = x[1] - x[0], x[2] - x[1]
+    d0, d1 = (column[1] - column[0]) / h0, (column[2] - column[1]) / h1
+    # slope at 18.6 ps: the three-point end formula, kept because it has the sign of d0 and the slopes agree
+    m0 = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+    # slope at 50 ps: the weighted harmonic mean of d0 and d1
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    m1 = (w1 + w2) / (w1 / d0 + w2 / d1)
+    t = (math.log(ADDED) - x[0]) / h0
+    hand = ((2 * t**3 - 3 * t**2 + 1) * column[0] + (t**3 - 2 * t**2 + t) * h0 * m0
+            + (-2 * t**3 + 3 * t**2) * column[1] + (t**3 - t**2) * h0 * m1)
+    assert m0 > 0 and m1 > 0
+    assert pchip(x, column, math.log(ADDED)) == pytest.approx(hand, **EXACT)
+    # far from the straight line in slew, so that a fit in linear slew would not pass for it
+    linear = column[0] + (ADDED - 0.0186) / (0.05 - 0.0186) * (column[1] - column[0])
+    assert abs(hand - linear) > 1e-3
+
+    table = numpy.array([[value] * 3 for value in column])
+    values, fitted = written_table([0.0186, 0.05, 0.143], [0.0186, 0.05, 0.143], table,
+                                   [0.0186, ADDED, 0.05, 0.143], [0.0186, 0.05, 0.143])
+    assert [values[1][column] for column in range(3)] == pytest.approx([hand] * 3, **EXACT)
+    assert fitted == [(1, 0), (1, 1), (1, 2)]
 
 
-# LEAVE ONE OUT
+def test_written_table_keeps_searched_entries_and_fits_17():
+    table = grid(lambda data, clock: 0.05 - 0.02 * math.exp(-data / 0.02) + 0.02 * math.exp(-clock / 0.02))
+    values, fitted = written_table(SLEWS, SLEWS, table, WRITTEN, WRITTEN)
+    values = numpy.array(values)
+    assert values.shape == (9, 9)
+    assert len(fitted) == 17
+    assert set(fitted) == {(1, column) for column in range(9)} | {(row, 1) for row in range(9)}
+    searched = [0] + list(range(2, 9))
+    assert values[numpy.ix_(searched, searched)] == pytest.approx(table, **EXACT)
 
-def line_with_bump(slope, bump):
-    """A line in log slew with the entry at 267 ps raised by bump, and its own leave-one-out error there."""
-    values = 0.01 + slope * LOGS
-    values[3] += bump
-    # the other six points stay on the line, which PCHIP keeps
-    expected = (0.01 + slope * math.log(SLEWS[3])) - values[3]
-    return values, expected
-
-
-@pytest.mark.parametrize("slope", [0.003, -0.003], ids=["rising", "falling"])
-@pytest.mark.parametrize("bump, missed", [(0.00101, True), (0.00099, False)], ids=["past", "inside"])
-def test_leave_one_out_at_the_limit(slope, bump, missed):
-    values, expected = line_with_bump(slope, bump)
-    assert abs(expected) == pytest.approx(bump, abs=1e-15)
-
-    errors = dict(leave_one_out(SLEWS, values))
-    assert sorted(errors) == [1, 2, 3, 4, 5]
-    assert errors[3] == pytest.approx(expected, abs=1e-15)
-    assert (abs(errors[3]) > LOO_LIMIT) == missed
-    assert all(abs(errors[position]) < LOO_LIMIT for position in (1, 2, 4, 5))
+    # the added row down each column, then the added column along each row, crossing included
+    new_row = [pchip(LOGS, table[:, column], math.log(ADDED)) for column in range(8)]
+    assert values[1, searched] == pytest.approx(new_row, **EXACT)
+    assert values[1, 1] == pytest.approx(pchip(LOGS, new_row, math.log(ADDED)), **EXACT)
+    for row, searched_row in zip(searched, table):
+        assert values[row, 1] == pytest.approx(pchip(LOGS, searched_row, math.log(ADDED)), **EXACT)
 
 
-@pytest.mark.parametrize("slope", [0.003, -0.003], ids=["rising", "falling"])
-@pytest.mark.parametrize("bump, missed", [(0.00101, True), (0.00099, False)], ids=["past", "inside"])
-@pytest.mark.parametrize("axis", [1, 2])
-def test_leave_one_out_limit_in_a_table(slope, bump, missed, axis):
-    values, _ = line_with_bump(slope, bump)
-    table = numpy.array([values + 0.001 * row for row in range(3)])  # curves along axis 2
-    other = [0.0186, 0.143, 2.5074]
-    if axis == 1:
-        table = table.T
-        refined = refine_table(SLEWS, other, table)
-    else:
-        refined = refine_table(other, SLEWS, table)
-
-    assert refined.fitted == []
-    if missed:
-        assert [(entry.axis, entry.low, entry.high) for entry in refined.condemned] == [
-            (axis, 0.143, 0.267), (axis, 0.267, 0.51636)]
-        assert all(abs(entry.error) == pytest.approx(bump, abs=1e-15) for entry in refined.condemned)
-    else:
-        assert refined.condemned == []
-
-
-def test_leave_one_out_needs_an_interior_point():
-    assert leave_one_out([0.0186, 0.05], [0.1, 0.2]) == []
-
-
-# REFINEMENT
-
-def test_bend_in_the_first_interval_gains_its_centre():
-    table = grid(bent)
-    refined = refine_table(SLEWS, SLEWS, table)
-    added = centre(0.0186, 0.05)
-
-    assert refined.index_1 == [0.0186, added] + SLEWS[1:]
-    assert refined.index_2 == SLEWS
-    assert [(entry.axis, entry.value, entry.level) for entry in refined.fitted] == [(1, added, 1)]
-    assert refined.fitted[0].difference > BUDGET
-    assert refined.condemned == []
-
-    # simulated rows kept, the new row fitted along axis 1
-    values = numpy.array(refined.values)
-    assert values.shape == (8, 7)
-    assert values[[0, 2, 3, 4, 5, 6, 7]] == pytest.approx(table, **EXACT)
-    for column in range(7):
-        assert values[1, column] == pytest.approx(pchip(LOGS, table[:, column], math.log(added)), **EXACT)
-
-    # the fit sits away from the straight line in slew
-    weight = (added - 0.0186) / (0.05 - 0.0186)
-    linear = table[0] + weight * (table[1] - table[0])
-    assert numpy.max(numpy.abs(values[1] - linear)) > BUDGET
-    assert numpy.all((values[1] > table[0]) & (values[1] < table[1]))
-
-
-def test_strong_bend_halves_twice_at_most():
-    line = [0.1 - 0.04 * math.exp(-slew / 0.025) for slew in SLEWS]
-    refined = refine_axis(SLEWS, [line])
-    first = centre(0.0186, 0.05)
-    second = centre(first, 0.05)
-
-    assert [(entry.value, entry.level) for entry in refined.fitted] == [
-        (first, 1), (centre(0.05, 0.143), 1), (second, 2)]
-    assert refined.index == sorted(SLEWS + [first, second, centre(0.05, 0.143)])
-    assert refine_axis(SLEWS, [line], levels=1).index == sorted(SLEWS + [first, centre(0.05, 0.143)])
-
-
-@pytest.mark.parametrize("function", [
-    lambda data, clock: 0.12,
-    lambda data, clock: 0.1 + 0.003 * data - 0.002 * clock + 0.001 * data * clock,
-], ids=["constant", "bilinear"])
-def test_flat_table_gains_nothing(function):
-    table = grid(function)
-    refined = refine_table(SLEWS, SLEWS, table)
-    assert refined.index_1 == SLEWS and refined.index_2 == SLEWS
-    assert refined.fitted == [] and refined.condemned == []
-    assert numpy.array(refined.values) == pytest.approx(table, **EXACT)
-
-
-def test_kink_condemns_its_intervals():
-    table = grid(saturating)
-    refined = refine_table(SLEWS, SLEWS, table)
-    condemned = [(entry.axis, entry.low, entry.high) for entry in refined.condemned]
-
-    # both intervals next to the kink at 267 ps
-    assert (1, 0.143, 0.267) in condemned
-    assert (1, 0.267, 0.51636) in condemned
-    assert all(entry.axis == 1 and abs(entry.error) > LOO_LIMIT for entry in refined.condemned)
-
-    # no fitted point inside, though the fit asked for one
-    assert any(entry.difference > BUDGET for entry in refined.condemned)
-    for entry in refined.condemned:
-        assert not any(inside(value, entry.low, entry.high) for value in refined.index_1)
-        assert not any(point.axis == 1 and inside(point.value, entry.low, entry.high) for point in refined.fitted)
-
-    # the first interval, away from the kink, is still fitted
-    assert centre(0.0186, 0.05) in refined.index_1
-
-
-@pytest.mark.parametrize("function", [bent, saturating], ids=["bent", "kink"])
 @pytest.mark.parametrize("shift, sign", [(-0.7, 1.0), (-0.1, -1.0)], ids=["shifted", "negated"])
-def test_negative_tables_behave_alike(function, shift, sign):
-    table = grid(function)
+def test_negative_tables_fit_alike(shift, sign):
+    table = grid(bent)
     hold = sign * table + shift
     assert numpy.all(hold < 0)
-
-    refined = refine_table(SLEWS, SLEWS, table)
-    negative = refine_table(SLEWS, SLEWS, hold)
-    assert negative.index_1 == refined.index_1
-    assert negative.index_2 == refined.index_2
-    assert [entry.value for entry in negative.fitted] == [entry.value for entry in refined.fitted]
-    assert [(entry.low, entry.high) for entry in negative.condemned] == [
-        (entry.low, entry.high) for entry in refined.condemned]
-    assert numpy.array(negative.values) == pytest.approx(sign * numpy.array(refined.values) + shift, abs=1e-12)
-
-
-def test_new_row_and_column_cross():
-    # bends along both axes
-    table = grid(lambda data, clock: 0.05 - 0.02 * math.exp(-data / 0.02) + 0.02 * math.exp(-clock / 0.02))
-    refined = refine_table(SLEWS, SLEWS, table)
-    added = centre(0.0186, 0.05)
-    assert refined.index_1 == [0.0186, added] + SLEWS[1:]
-    assert refined.index_2 == [0.0186, added] + SLEWS[1:]
-
-    values = numpy.array(refined.values)
-    new_row = [pchip(LOGS, table[:, column], math.log(added)) for column in range(7)]
-    assert values[1, [0, 2, 3, 4, 5, 6, 7]] == pytest.approx(new_row, **EXACT)
-    assert values[1, 1] == pytest.approx(pchip(LOGS, new_row, math.log(added)), **EXACT)
+    values, _ = written_table(SLEWS, SLEWS, table, WRITTEN, WRITTEN)
+    negative, _ = written_table(SLEWS, SLEWS, hold, WRITTEN, WRITTEN)
+    assert numpy.array(negative) == pytest.approx(sign * numpy.array(values) + shift, abs=1e-12)
 
 
 # GARBLED INPUT
 
-@pytest.mark.parametrize("index_1, index_2, values", [
-    (SLEWS, SLEWS, numpy.full((7, 6), 0.1)),
-    (SLEWS, SLEWS, numpy.full(7, 0.1)),
-    (SLEWS, SLEWS, numpy.where(numpy.eye(7) > 0, numpy.nan, 0.1)),
-    (SLEWS[::-1], SLEWS, numpy.full((7, 7), 0.1)),
-    (SLEWS, [0.0186, 0.05, 0.05, 0.267, 0.51636, 1.263, 2.5074], numpy.full((7, 7), 0.1)),
-    ([0.0, 0.05, 0.143, 0.267, 0.51636, 1.263, 2.5074], SLEWS, numpy.full((7, 7), 0.1)),
-    (SLEWS[:1], SLEWS, numpy.full((1, 7), 0.1)),
+@pytest.mark.parametrize("index_1, index_2, values, written", [
+    (SLEWS, SLEWS, numpy.full((8, 7), 0.1), WRITTEN),
+    (SLEWS, SLEWS, numpy.full(8, 0.1), WRITTEN),
+    (SLEWS, SLEWS, numpy.where(numpy.eye(8) > 0, numpy.nan, 0.1), WRITTEN),
+    (SLEWS[::-1], SLEWS, numpy.full((8, 8), 0.1), WRITTEN),
+    ([0.0] + SLEWS[1:], SLEWS, numpy.full((8, 8), 0.1), WRITTEN),
+    (SLEWS, SLEWS, numpy.full((8, 8), 0.1), [0.0186, ADDED, 0.05]),
+    (SLEWS, SLEWS, numpy.full((8, 8), 0.1), [0.01] + WRITTEN),
 ])
-def test_refine_table_refuses_garbled_input(index_1, index_2, values):
+def test_written_table_refuses_garbled_input(index_1, index_2, values, written):
     with pytest.raises(ValueError):
-        refine_table(index_1, index_2, values)
-
-
-def test_leave_one_out_refuses_garbled_input():
-    with pytest.raises(ValueError):
-        leave_one_out(SLEWS, [0.1] * 6)
-    with pytest.raises(ValueError):
-        leave_one_out(SLEWS[::-1], [0.1] * 7)
-    with pytest.raises(ValueError):
-        leave_one_out(SLEWS, [0.1, 0.1, float("nan"), 0.1, 0.1, 0.1, 0.1])
+        written_table(index_1, index_2, values, written, written)

@@ -351,3 +351,36 @@ def test_matches_opensta(tmp_path):
     assert used_slew == pytest.approx(slew, abs=1e-6)
     assert used_load == pytest.approx(load, abs=1e-6)
     assert delay == pytest.approx(lookup(index_1, index_2, values, slew, load), abs=1e-5)
+
+
+# CONSTRAINT TABLE ON THE WRITTEN 9 BY 9 INDEX
+
+INDEX_9 = [0.0186, 0.0305, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
+# setup-like values, ns: rows by data slew, every entry distinct, not a plane
+TABLE_9 = [[round(0.1 + 0.2 * data - 0.05 * clock + 0.01 * data * clock + 0.001 * row - 0.0003 * column * column, 6)
+            for column, clock in enumerate(INDEX_9)] for row, data in enumerate(INDEX_9)]
+
+
+def test_constraint_table_corners_all_differ():
+    table = numpy.array(TABLE_9)
+    assert len({table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]}) == 4
+    assert len(set(table.ravel())) == 81
+
+
+def test_constraint_table_off_grid_both_axes():
+    # data 0.2: cell 0.143..0.267, weight 0.057 / 0.124; clock 0.04: cell 0.0305..0.05, weight 0.0095 / 0.0195
+    w1, w2 = 0.057 / 0.124, 0.0095 / 0.0195
+    low = TABLE_9[3][1] + w2 * (TABLE_9[3][2] - TABLE_9[3][1])
+    high = TABLE_9[4][1] + w2 * (TABLE_9[4][2] - TABLE_9[4][1])
+    assert lookup(INDEX_9, INDEX_9, TABLE_9, 0.2, 0.04) == pytest.approx(low + w1 * (high - low), **EXACT)
+
+
+def test_constraint_table_last_interval_of_both_axes():
+    # data 2.1: cell 1.78..2.5074, weight 0.32 / 0.7274; clock 1.9: weight 0.12 / 0.7274
+    w1, w2 = 0.32 / 0.7274, 0.12 / 0.7274
+    low = TABLE_9[7][7] + w2 * (TABLE_9[7][8] - TABLE_9[7][7])
+    high = TABLE_9[8][7] + w2 * (TABLE_9[8][8] - TABLE_9[8][7])
+    expected = low + w1 * (high - low)
+    assert lookup(INDEX_9, INDEX_9, TABLE_9, 2.1, 1.9) == pytest.approx(expected, **EXACT)
+    # the axes swapped give another value, so a transposed table would show
+    assert lookup(INDEX_9, INDEX_9, TABLE_9, 1.9, 2.1) != pytest.approx(expected, abs=1e-6)

@@ -40,3 +40,24 @@ def test_derived_template_needs_its_kit_template():
     table = Table("jotchar_delay_2x2", [0.02, 0.2], [0.001, 0.01], [[1, 2], [3, 4]], base="NO_SUCH_TEMPLATE")
     with pytest.raises(ValueError, match="NO_SUCH_TEMPLATE"):
         library_group(read_header(HEADER), "jotchar_test", Point, [cell_with(table)], "test")
+
+
+def test_constraint_arcs_have_their_own_template_and_no_timing_sense():
+    index = [0.0186, 0.0305, 0.05]
+    setup = Table("jotchar_constraint_3x3", index, index, [[0.11, 0.1, 0.09], [0.12, 0.11, 0.1], [0.13, 0.12, 0.11]],
+                  base="CONSTRAINT_4x4")
+    hold = Table("jotchar_constraint_3x3", index, index, [[-0.05, -0.04, -0.03], [-0.06, -0.05, -0.04],
+                                                           [-0.07, -0.06, -0.05]], base="CONSTRAINT_4x4")
+    pin = Pin("D", "input", {}, [Arc("CLK", "setup_rising", None, {"rise_constraint": setup}),
+                                 Arc("CLK", "hold_rising", None, {"rise_constraint": hold})])
+    cell = CellView("sg13g2_dfrbp_1", 52.6176, {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}, [pin])
+    library = parse_liberty(str(library_group(read_header(HEADER), "jotchar_test", Point, [cell], "test")))
+    templates = {str(group.args[0]).strip('"'): group for group in library.groups if group.group_name == "lu_table_template"}
+    made = templates["jotchar_constraint_3x3"]
+    assert made["variable_1"] == "constrained_pin_transition"
+    assert made["variable_2"] == "related_pin_transition"
+    timings = library.get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")
+    assert [str(timing["timing_type"]) for timing in timings] == ["setup_rising", "hold_rising"]
+    assert all(timing.get("timing_sense") is None for timing in timings)
+    values = timings[1].get_groups("rise_constraint")[0].get_array("values")
+    assert values[2][0] == pytest.approx(-0.07)

@@ -67,3 +67,11 @@ def test_session_with_an_unplanned_or_repeated_result_fails():
         read_output(session(GOOD), expected=[])
     with pytest.raises(SessionError, match="twice"):
         read_output(session(GOOD, GOOD))
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 3.62e-09, timestep = 1.25e-20: trouble with node",
+                                  "tran simulation(s) aborted"])
+def test_aborted_transient_fails_the_session(line):
+    # ngspice goes on to the next command after an aborted tran, so these lines must fail the session themselves
+    with pytest.raises(SessionError, match="ngspice reported"):
+        read_output([line, "RESULT arc=A table=t i1=0 i2=0 criterion=capture value=0 transients=1", "SESSION DONE"])

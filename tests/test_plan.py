@@ -1,3 +1,6 @@
+import json
+import os
+
 import pytest
 
 from jotchar.plan import PlanError, check_unseen, refine
@@ -72,23 +75,61 @@ def test_arcs_name_pin_timing_type_and_edge():
     from jotchar.plan import arcs_tag, parse_arcs
     chosen = parse_arcs("D:setup_rising:rise,D:hold_rising:fall")
     assert chosen == {("D", "setup_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint")}
-    assert arcs_tag(chosen) == "arcs_D_hold_rising_fall_D_setup_rising_rise"
+    assert arcs_tag(chosen, 0.2) == "D_hold_rising_fall_pushout20_D_setup_rising_rise_pushout20"
+    assert arcs_tag(chosen, None) == "D_hold_rising_fall_capture_D_setup_rising_rise_capture"
     for garbled in ("D:setup_rising", "D:setup_falling:rise", "D:setup_rising:up", ""):
         with pytest.raises(PlanError):
             parse_arcs(garbled)
 
 
-def test_arcs_deck_holds_only_its_searches(tmp_path):
-    import json
+@pytest.fixture(scope="module")
+def planned(tmp_path_factory):
     from jotchar.corners import find_corner
-    from jotchar.plan import arcs_tag, parse_arcs, plan_cell
-    chosen = parse_arcs("D:setup_rising:rise")
-    folder = plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), tmp_path, parts=("constraint",), arcs=chosen,
-                       tag=arcs_tag(chosen))
-    expected = json.loads((folder / "plan.json").read_text())["expected"]
-    assert len(expected) == 49
-    assert {(arc, table) for arc, table, _, _ in expected} == {("D:setup_rising", "rise_constraint")}
-    assert folder.name == "arcs_D_setup_rising_rise"
-    with pytest.raises(PlanError):
-        plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), tmp_path, parts=("constraint",),
-                  arcs=parse_arcs("Q:setup_rising:rise"), tag="wrong")
+    from jotchar.plan import plan_cell
+    build = tmp_path_factory.mktemp("build")
+    return build, plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), build)
+
+
+def test_cell_plans_its_delay_deck_and_one_deck_a_table(planned):
+    build, folders = planned
+    names = sorted(folder.name for folder in folders)
+    assert names == ["D_hold_rising_fall_pushout20", "D_hold_rising_rise_pushout20", "D_setup_rising_fall_pushout20",
+                     "D_setup_rising_rise_pushout20", "sg13g2_dfrbp_1"]
+    for folder in folders:
+        assert (folder / ".spiceinit").is_file()
+        include = [line for line in (folder / "deck.sp").read_text().splitlines() if line.startswith(".include")]
+        # named relative to the run folder, so that a copied build gives the same deck
+        assert include == [f".include {os.path.relpath(build / 'netlists' / 'sg13g2_dfrbp_1.sp', folder)}"]
+        assert not include[0].split()[1].startswith("/")
+
+
+def test_table_deck_searches_the_12_by_12_base_grid(planned):
+    _, folders = planned
+    plan = json.loads((folders[-1] / "plan.json").read_text())
+    assert plan["data_slews"] == plan["clock_slews"] == [0.0186, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938,
+                                                         1.263, 1.78, 2.5074]
+    assert plan["written_slews"] == [0.0186, 0.0305] + plan["data_slews"][1:]
+    assert len(plan["expected"]) == 144
+    assert plan["pushout"] == 0.2
+
+
+def test_arcs_plan_the_same_deck_as_the_whole_cell(planned, tmp_path):
+    from jotchar.corners import find_corner
+    from jotchar.plan import parse_arcs, plan_cell
+    build, folders = planned
+    [alone] = plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), build, arcs=parse_arcs("D:setup_rising:rise"))
+    whole = next(folder for folder in folders if folder.name == alone.name)
+    assert (alone / "deck.sp").read_text() == (whole / "deck.sp").read_text()
+    with pytest.raises(PlanError, match="no constraint table Q:setup_rising:rise_constraint"):
+        plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), tmp_path, arcs=parse_arcs("Q:setup_rising:rise"))
+
+
+def test_capture_deck_is_its_own(planned):
+    from jotchar.corners import find_corner
+    from jotchar.plan import parse_arcs, plan_cell
+    build, folders = planned
+    [capture] = plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), build, arcs=parse_arcs("D:setup_rising:rise"),
+                          pushout=None)
+    assert capture.name == "D_setup_rising_rise_capture"
+    assert "criterion=capture" in (capture / "deck.sp").read_text()
+    assert "m_limit_" not in (capture / "deck.sp").read_text()

@@ -1,15 +1,13 @@
-import json
-
 import pytest
 
-from jotchar.constraint import DOUBLINGS, HALF_BRACKET, expected, render, searches
+from jotchar.constraint import FIRST_STEP, TRANSIENTS, WIDENINGS, expected, render, searches
 from jotchar.ngspice import SessionError, run_deck
 from jotchar.plan import spiceinit
 
 from conftest import CASES
 
-ARCS = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
-        ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
+TABLES = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
+          ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
 DATA_SLEWS = [0.0186, 0.1]
 CLOCK_SLEWS = [0.1, 0.3]
 # The stand-in's ideal switches change state within one time step, so it runs at 1 ps.
@@ -24,48 +22,56 @@ def boundary_ps(cell, timing_type, clock_slew):
     return -setup if timing_type == "setup_rising" else setup
 
 
-def session(tmp_path, cell, arcs=ARCS, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS, predict=0.0):
-    relaxed, found = searches("D", data_slews, clock_slews, arcs, 1.2, lambda *unused: predict)
-    deck = render(cell, "standin", "tt", 25, 1.2, CASES / "standin_ff.sp", ["CLK", "D", "RESET_B"], ["Q", "Q_N"],
-                  ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"], "CLK", "D", "RESET_B", "Q", relaxed, found,
-                  models=False, step=STEP)
-    folder = tmp_path / cell
+def session(tmp_path, cell, timing_type, table, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS, centre=0.0,
+            pushout=0.2, name=None):
+    relaxed, found = searches("D", timing_type, table, data_slews, clock_slews, 1.2, lambda data, clock: centre, pushout,
+                              0.0186)
+    deck = render(cell, "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_ff.sp", ["CLK", "D", "RESET_B"],
+                  ["Q", "Q_N"], ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"], "CLK", "D", "RESET_B", "Q", relaxed,
+                  found, pushout, models=False, step=STEP)
+    folder = tmp_path / (name or f"{cell}_{timing_type}_{table}")
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit().read_text())
     return run_deck(folder, expected=expected(found))
 
 
+@pytest.mark.parametrize("timing_type, table", TABLES)
 @pytest.mark.parametrize("cell", ["standin_late", "standin_early"])
-def test_searches_end_on_the_known_boundary(tmp_path, cell):
-    results = session(tmp_path, cell).results
-    assert len(results) == 16
+def test_searches_end_on_the_known_boundary(tmp_path, cell, timing_type, table):
+    results = session(tmp_path, cell, timing_type, table).results
+    assert len(results) == len(DATA_SLEWS) * len(CLOCK_SLEWS)
     for result in results:
-        timing_type = result.arc.split(":")[1]
         known = boundary_ps(cell, timing_type, CLOCK_SLEWS[result.i2])
-        assert result.value * 1e12 == pytest.approx(known, abs=TOLERANCE_PS), (result.arc, result.table, result.i1, result.i2)
-        # both bracket ends and at least one halving, so the search met a failing trial
-        assert result.transients >= 3
+        assert result.value * 1e12 == pytest.approx(known, abs=TOLERANCE_PS), (result.table, result.i1, result.i2)
+        assert result.transients <= TRANSIENTS
 
 
 def test_early_stand_in_has_negative_hold_and_late_one_negative_setup(tmp_path):
-    early = {(result.arc, result.table): result.value for result in session(tmp_path, "standin_early").results if result.i2 == 0}
-    assert all(value < 0 for (arc, _), value in early.items() if arc == "D:hold_rising")
-    assert all(value > 0 for (arc, _), value in early.items() if arc == "D:setup_rising")
+    early_hold = session(tmp_path, "standin_early", "hold_rising", "rise_constraint").results
+    late_setup = session(tmp_path, "standin_late", "setup_rising", "fall_constraint").results
+    assert all(result.value < 0 for result in early_hold)
+    assert all(result.value < 0 for result in late_setup)
 
 
-@pytest.mark.parametrize("predict, known", [(300e-12, -50.0), (-400e-12, -50.0)])
-def test_bracket_that_does_not_straddle_widens_towards_the_boundary(tmp_path, predict, known):
-    # both ends pass above the boundary and both fail below it
-    results = session(tmp_path, "standin_late", arcs=ARCS[:1], data_slews=[0.0186], clock_slews=[0.1], predict=predict).results
-    value = results[0].value * 1e12
-    assert value == pytest.approx(known, abs=TOLERANCE_PS)
-    assert abs(predict * 1e12 - known) > HALF_BRACKET * 1e12
-    assert results[0].transients > 2 + 7
+@pytest.mark.parametrize("off_ps", [80.0, -80.0])
+@pytest.mark.parametrize("pushout", [0.2, None])
+def test_prediction_80_ps_off_ends_on_the_boundary(tmp_path, off_ps, pushout):
+    known = boundary_ps("standin_late", "setup_rising", 0.1)
+    [result] = session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1],
+                       centre=(known + off_ps) * 1e-12, pushout=pushout).results
+    assert result.value * 1e12 == pytest.approx(known, abs=TOLERANCE_PS)
+    assert result.transients <= TRANSIENTS
 
 
 def test_search_that_never_straddles_fails_by_name(tmp_path):
-    # eight doublings of the 32 ps bracket reach about 16 ns, short of a boundary 20 ns away
-    assert 2 * HALF_BRACKET * (2 ** (DOUBLINGS + 1) - 1) < 20e-9
-    with pytest.raises(SessionError, match="did not straddle its boundary in 8 doublings"):
-        session(tmp_path, "standin_late", arcs=ARCS[:1], data_slews=[0.0186], clock_slews=[0.1], predict=-20e-9)
+    # ten widenings from 4 ps reach 4 ns, short of a boundary 20 ns away
+    assert FIRST_STEP * (2 ** WIDENINGS - 1) < 20e-9
+    with pytest.raises(SessionError, match=f"did not straddle its boundary in {WIDENINGS} widenings"):
+        session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1], centre=-20e-9)
+
+
+def test_search_that_needs_a_25th_transient_fails_by_name(tmp_path):
+    # 5 scan trials and 9 widenings straddle within a 1 ns step, and halving that to 0.25 ps takes 12 more
+    with pytest.raises(SessionError, match=f"within {TRANSIENTS} transients"):
+        session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1], centre=-1.5e-9)

@@ -1,5 +1,5 @@
 {%- import "search.sp" as search_blocks -%}
-* jotchar constraint searches: {{ cell }} at {{ corner }}
+* jotchar constraint searches: {{ cell }} {{ title }} at {{ corner }}
 {%- if models %}
 .lib cornerMOSlv.lib mos_{{ process }}
 {%- endif %}
@@ -24,7 +24,13 @@ xdut {{ ports|join(" ") }} {{ cell }}
 .control
 set num_threads=1
 set noaskquit
-{{ search_blocks.blocks(relaxed, searches, clock, data, clear, output, vdd, fast, mid, step, half_bracket, doublings, halvings, resolution) }}
+{%- if cold %}
+{{ search_blocks.cold_blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout,
+                             least_window, window_delays, half_bracket, transients, resolution) }}
+{%- else %}
+{{ search_blocks.blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout, least_window,
+                        window_delays, scan, first_step, widenings, transients, resolution, inside, nudge) }}
+{%- endif %}
 echo SESSION DONE
 quit
 .endc

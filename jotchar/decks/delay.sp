@@ -1,5 +1,4 @@
 {%- import "measure.sp" as measure -%}
-{%- import "search.sp" as search_blocks -%}
 * jotchar clock-to-output and pin charge: {{ cell }} at {{ corner }}
 .lib cornerMOSlv.lib mos_{{ process }}
 .include {{ netlist }}
@@ -66,15 +65,6 @@ echo RESULT arc={{ block.pin }} table=rise_capacitance i1={{ block.state }} i2=0
 echo RESULT arc={{ block.pin }} table=fall_capacitance i1={{ block.state }} i2=0 criterion=charge value=$&m_fall transients=1
 destroy all
 {%- endfor %}
-{%- if searches %}
-
-* SETUP AND HOLD
-{%- for pin in outputs %}
-alter c_{{ pin|lower }} = {{ side_load }}
-{%- endfor %}
-alter @v_cref[pwl] = [ 0 0 ]
-{{ search_blocks.blocks(relaxed, searches, clock, data, clear, output, vdd, fast, mid, step, half_bracket, doublings, halvings, resolution) }}
-{%- endif %}
 echo SESSION DONE
 quit
 .endc

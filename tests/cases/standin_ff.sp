@@ -1,7 +1,8 @@
 * Stand-in flip-flops whose constraint boundaries are known.
 * The master switch opens as CLK crosses the fraction open of the supply, so a data edge
 * captures when its 50% point leads that moment: setup is (open - 0.5) / 0.6 of the clock's
-* 20% to 80% slew, and hold is its negative.
+* 20% to 80% slew, and hold is its negative. The slave opens at 85% of the supply in both, so
+* that the clock-to-output delay is positive and fixed, and pushout and capture agree.
 .subckt standin_core q q_n clk d reset_b vdd vss open=0.8
 .param supply=1.2
 bclkb clkb vss v=v(vdd)-v(clk)
@@ -21,7 +22,7 @@ c_slave slave vss 1f
 bq q vss v=v(vdd)/2*(1+tanh(5000*(v(slave)-v(vdd)/2)))
 bqn q_n vss v=v(vdd)-v(q)
 .model master_switch sw vt={(1-open)*supply} vh=1m ron=10 roff=1e12
-.model slave_switch sw vt={(open+0.05)*supply} vh=1m ron=10 roff=1e12
+.model slave_switch sw vt={0.85*supply} vh=1m ron=10 roff=1e12
 .ends
 
 .subckt standin_late q q_n clk d reset_b vdd vss

@@ -1,0 +1,84 @@
+import json
+import math
+import re
+
+import pytest
+from liberty.parser import parse_liberty
+
+from jotchar import cache as results_cache
+from jotchar.assemble import AssembleError, assemble, cached_constraint, library_path
+from jotchar.constraint import criterion_text
+from jotchar.corners import find_corner
+from jotchar.fit import pchip
+from jotchar.ngspice import Result, Session
+from jotchar.plan import parse_arcs, plan_cell
+
+CORNER = "typ_1p20V_25C"
+
+
+def setup_ns(data, clock):
+    return 0.1 + 0.08 * math.sqrt(data) - 0.05 * clock
+
+
+@pytest.fixture
+def cached(tmp_path):
+    """The planned deck of D setup_rising rise_constraint, with a made-up finished session in the cache."""
+    corner = find_corner(CORNER)
+    arcs = parse_arcs("D:setup_rising:rise")
+    [folder] = plan_cell("sg13g2_dfrbp_1", corner, tmp_path, arcs=arcs)
+    plan = json.loads((folder / "plan.json").read_text())
+    results = [Result("D:setup_rising", "rise_constraint", i1, i2, "pushout", setup_ns(data, clock) * 1e-9, 5)
+               for i1, data in enumerate(plan["data_slews"]) for i2, clock in enumerate(plan["clock_slews"])]
+    cache = tmp_path / "cache"
+    results_cache.store(cache, results_cache.cache_key(folder), Session(results, 64 * 5, 10.0), {"cell": "x"})
+    return corner, arcs, tmp_path, cache, plan
+
+
+def test_part_library_holds_the_table_on_the_written_index(cached):
+    corner, arcs, build, cache, plan = cached
+    path = assemble(corner, ["sg13g2_dfrbp_1"], build, cache, pushout=0.2, arcs=arcs)
+    assert path == library_path(build, corner, arcs, 0.2)
+    assert path.parent.name == "D_setup_rising_rise_pushout20"
+    text = path.read_text()
+    assert f"setup and hold criterion: {criterion_text(0.2)}" in text
+    listed = re.search(r"D:setup_rising rise_constraint: (.*)$", text, re.M)[1]
+    assert listed.count("(") == 25
+    assert "(0.0305, 0.0186)" in listed and "(2.5074, 0.0305)" in listed
+
+    library = parse_liberty(text[text.index("*/") + 2:])
+    pin = library.get_groups("cell")[0].get_groups("pin")
+    [data] = [one for one in pin if str(one.args[0]).strip('"') == "D"]
+    [timing] = data.get_groups("timing")
+    assert str(timing["timing_type"]) == "setup_rising"
+    table = timing.get_groups("rise_constraint")[0]
+    values = table.get_array("values")
+    written = plan["written_slews"]
+    assert len(values) == 13 and all(len(row) == 13 for row in values)
+    # a searched entry as it was found, and a fitted one as PCHIP in log slew down its column
+    assert values[12][0] == pytest.approx(setup_ns(2.5074, 0.0186), abs=1e-6)
+    column = [setup_ns(data, 0.0186) for data in plan["data_slews"]]
+    fitted = pchip([math.log(value) for value in plan["data_slews"]], column, math.log(written[1]))
+    assert values[1][0] == pytest.approx(fitted, abs=1e-6)
+
+
+def test_capture_library_stands_apart_and_needs_its_own_session(cached):
+    corner, arcs, build, cache, _ = cached
+    plan_cell("sg13g2_dfrbp_1", corner, build, arcs=arcs, pushout=None)
+    with pytest.raises(AssembleError, match="no finished session"):
+        assemble(corner, ["sg13g2_dfrbp_1"], build, cache, pushout=None, arcs=arcs)
+
+
+def test_left_out_table_is_named_and_not_written(cached):
+    corner, arcs, build, cache, _ = cached
+    miss = {("sg13g2_dfrbp_1", "D:setup_rising", "rise_constraint"): "off-grid point 4: error -9.03 ps"}
+    text = assemble(corner, ["sg13g2_dfrbp_1"], build, cache, miss, pushout=0.2, arcs=arcs).read_text()
+    assert "rise_constraint (" not in text
+    assert "sg13g2_dfrbp_1 D:setup_rising rise_constraint: off-grid point 4: error -9.03 ps" in text
+
+
+def test_left_out_table_can_be_rebuilt_from_the_cache(cached):
+    corner, _, build, cache, plan = cached
+    rebuild = cached_constraint(corner, build, cache, 0.2)
+    index_1, index_2, values = rebuild("sg13g2_dfrbp_1", "D:setup_rising", "rise_constraint")
+    assert index_1 == index_2 == plan["written_slews"]
+    assert isinstance(rebuild("sg13g2_dfrbp_1", "D:hold_rising", "rise_constraint"), str)

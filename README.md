@@ -2,7 +2,7 @@
 
 jotchar re-characterises IHP SG13G2 flip-flops, latches and a clock gate with ngspice and writes Liberty that OpenSTA and Yosys read. It is for timing at process, voltage and temperature points that the kit's Liberty set does not ship. Every number in a written library comes from our own ngspice runs on the kit's transistor netlists, and each table is checked against direct transistor-level runs at points it was not built from.
 
-The first cell is sg13g2_dfrbp_1: CLK to Q and Q_N delay and output slew tables on the kit's 7 by 7 grid, and the capacitance of CLK, D and RESET_B from charge. Everything else in the plan is listed in `signoff/pending`.
+The first cell is sg13g2_dfrbp_1: CLK to Q and Q_N delay and output slew tables on a refined grid, the capacitance of CLK, D and RESET_B from charge, and the four setup and hold tables of D (setup_rising and hold_rising, rise_constraint and fall_constraint) under a 20% clock-to-output pushout criterion. Everything else in the plan is listed in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -12,7 +12,7 @@ The main job, the default new corner (typical process, 0.972 V, 85 C):
 
     make characterise
 
-The tests, which characterise the CI sample at both locked corners, run verify and the timed path, then pytest:
+The tests, which characterise the CI sample at both locked corners (and the capture-only setup table at the new corner), run verify and the timed path, then pytest:
 
     make check
 
@@ -23,13 +23,17 @@ Both install the package into `.venv` first. The library is written to `build/li
 | command | what it does |
 |---|---|
 | `jotchar corners` | lists the shipped corners read from the kit's Liberty headers (add `--process tt --vdd 0.972 --temp 85` to show a new one) |
-| `jotchar plan` | renders one ngspice deck per cell and corner under `build/runs/CORNER/CELL/`, with the kit's .spiceinit beside it |
-| `jotchar run FOLDER...` | runs planned decks, one thread each, `--jobs N` at a time, unless the cache already holds their results |
+| `jotchar plan` | renders the ngspice decks of each cell and corner under `build/runs/CORNER/CELL/`: one for delays and pin charge, and one for each setup or hold table, each with the kit's .spiceinit beside it |
+| `jotchar run FOLDER...` | runs planned decks, one thread each, `--jobs N` at a time, longest first, unless the cache already holds their results |
 | `jotchar assemble` | writes one Liberty file per corner from the cache |
 | `jotchar characterise` | plan, run and assemble |
-| `jotchar verify` | direct runs at the unseen points and the timed path; a table that misses is left out of the library and named with its error |
-| `jotchar characterise --arcs D:setup_rising:rise` | setup and hold searches alone, in a deck and cache entry of their own; their values are printed, not yet written to Liberty |
-| `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit median |
+| `jotchar verify` | direct runs at the unseen points, at every fitted setup and hold entry and the timed path; a table that misses is left out of the library and named with its error, and the command fails |
+| `jotchar characterise --arcs D:setup_rising:rise` | those setup and hold tables alone, written apart from the corner's library under `build/lib/arcs/` (`verify` with the same options checks them) |
+| `jotchar characterise --arcs D:setup_rising:rise --at 0.0186,0.0186` | one entry alone (data slew, clock slew in ns), printed |
+| `jotchar benchmark --arcs ...` | the tables' searches against a cold bisection of the same tables, written to `build/benchmark.json` |
+| `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians |
+
+Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. The library's header comment names the criterion and lists the entries that were fitted rather than searched.
 
 A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
