@@ -162,3 +162,29 @@ with 2 ps steps. Under f = 0.20 the four tables lie 6.1, 2.8, 0.9 and 0.6 ps
 from the kit. Under capture alone, setup plus hold of D rising is 22.8 ps and
 of D falling 45.0 ps, where the old hold trial, starting from the stored
 value, gave minus setup (design review, row 4.1).
+
+Measured
+--------
+
+The run behind ``reports/characterisation.md`` (commit a2cd3f4, both locked
+corners, eight sessions at a time on an 8-core machine) gave these figures.
+
+* Transients a search: 4.12 to 4.95 on average over the eight tables, 9 to
+  11 at worst, against 15 for a cold bisection of a 1.1 ns bracket of the
+  same table in the same run (ratios 0.29 to 0.33, four tables), and 6.88 on
+  average (14 at worst) for the capture table, where every step is a halving.
+* A transient took 0.77 to 1.09 s, and a table session 494 to 719 s.
+* Verify with ``--margins``: no table missed. The least margin to the 3 ps
+  checks was 1.50 ps (hold of D rising at 0.972 V, at the value plus 3 ps),
+  and the worst off-grid error -1.94 ps against a bound of 3.89 ps. The
+  least off-grid margin was 0.50 ps, hold of D falling at 0.972 V at (0.085,
+  0.195) ns (-1.50 ps against 2.00 ps).
+* Signoff's reference check put the four tables 5.05% from the kit's at
+  1.2 V (median over the shared entries).
+
+The planted XN6 fault (twice its length) was run by hand in a copy of that
+build with ``make feedback-check``. It moved the searched entries of D
+setup_rising rise_constraint at 0.972 V by -9.44 to +0.67 ps under f = 0.2
+(+0.62 ps at 18.6 ps on both slews, -5.44 ps at 18.6 ps data and 2507 ps
+clock slew) and by -9.48 to -3.27 ps under capture alone. Verify left the
+f = 0.2 table out on 9 of its 35 checks and the capture table on all 25.

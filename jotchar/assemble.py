@@ -118,7 +118,8 @@ def library_path(build, corner, arcs=None, pushout=None):
 
 def header_lines(corner, plans, fitted, pushout, partial, left_out):
     delay_plans = [plan for plan in plans if plan["part"] == "delay"]
-    lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"]
+    lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), written by "
+             "jotchar assemble (jotchar/assemble.py)"]
     if partial:
         lines.append("constraint tables of --arcs alone; the corner's library is written by a run without --arcs")
     if delay_plans:

@@ -1,11 +1,18 @@
 /*
- jotchar library at typ_0p972V_85C (tt, 0.972 V, 85 C)
+ jotchar library at typ_0p972V_85C (tt, 0.972 V, 85 C), written by jotchar assemble (jotchar/assemble.py)
  delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured
  pin capacitance from charge, the largest over the other pins' static states
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
- not characterised yet: setup and hold, RESET_B clear and preset arcs, recovery, removal and
- minimum pulse width (each is a row of signoff/pending)
+ setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
+ constraint offsets 50% to 50%, signed, the output starting at the complement of the stored value
+ fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
+   D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ not characterised yet: RESET_B clear and preset arcs, recovery, removal and minimum pulse width
+ (each is a row of signoff/pending)
  left out: nothing
 */
 library (jotchar_typ_0p972V_85C) {
@@ -89,6 +96,16 @@ library (jotchar_typ_0p972V_85C) {
       "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
     );
   }
+  lu_table_template (jotchar_constraint_13x13) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+    );
+  }
   lu_table_template (jotchar_delay_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -133,6 +150,106 @@ library (jotchar_typ_0p972V_85C) {
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "0.192146, 0.185716, 0.17617, 0.142989, 0.11849, 0.108719, 0.0980967, 0.0863882, 0.0684653, 0.0476678, 0.0236027, -0.00863617, -0.046211", \
+            "0.196189, 0.189762, 0.180217, 0.147033, 0.122559, 0.112779, 0.102178, 0.0904692, 0.0725451, 0.0517389, 0.0276565, -0.0045431, -0.0421755", \
+            "0.204566, 0.198143, 0.188601, 0.15542, 0.130938, 0.121128, 0.110522, 0.0987942, 0.080842, 0.0600106, 0.0359062, 0.00372888, -0.0339677", \
+            "0.242755, 0.236345, 0.22682, 0.193683, 0.168975, 0.158998, 0.148225, 0.136352, 0.118195, 0.0972273, 0.0730648, 0.0408116, 0.00298697", \
+            "0.29376, 0.287352, 0.277819, 0.24462, 0.219297, 0.208902, 0.197771, 0.185484, 0.166871, 0.145437, 0.120998, 0.0884147, 0.0503294", \
+            "0.319868, 0.313549, 0.304069, 0.270777, 0.244817, 0.234282, 0.222849, 0.210323, 0.191332, 0.169594, 0.144871, 0.112048, 0.0737632", \
+            "0.351084, 0.344789, 0.335286, 0.301719, 0.274914, 0.2639, 0.252116, 0.239163, 0.219679, 0.197467, 0.172342, 0.139148, 0.100436", \
+            "0.388617, 0.382467, 0.372929, 0.338367, 0.310278, 0.298744, 0.286469, 0.272993, 0.25284, 0.230012, 0.204336, 0.170481, 0.131554", \
+            "0.446954, 0.440909, 0.43127, 0.395429, 0.365341, 0.353047, 0.340056, 0.325754, 0.304571, 0.280757, 0.254208, 0.219468, 0.179835", \
+            "0.515668, 0.509675, 0.499868, 0.462553, 0.430268, 0.417029, 0.403043, 0.387793, 0.365257, 0.340132, 0.31235, 0.276376, 0.235846", \
+            "0.595278, 0.589304, 0.579318, 0.540609, 0.505798, 0.491588, 0.476506, 0.460146, 0.436058, 0.409381, 0.380101, 0.342556, 0.300669", \
+            "0.701757, 0.695624, 0.685281, 0.644896, 0.607563, 0.592027, 0.57562, 0.557823, 0.531749, 0.503009, 0.471743, 0.432217, 0.388296", \
+            "0.824629, 0.818251, 0.807486, 0.765416, 0.725638, 0.708859, 0.691088, 0.67179, 0.643593, 0.612636, 0.579161, 0.537214, 0.491308" \
+          );
+        }
+        fall_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "0.185319, 0.180406, 0.170042, 0.12223, 0.0719565, 0.0505918, 0.027439, 0.00171674, -0.0369932, -0.0808125, -0.130119, -0.194324, -0.267132", \
+            "0.189988, 0.185078, 0.174712, 0.12688, 0.0765927, 0.0552236, 0.0320828, 0.00638209, -0.0322767, -0.0760439, -0.12535, -0.18962, -0.262509", \
+            "0.199443, 0.194537, 0.184175, 0.136335, 0.0860841, 0.0647033, 0.0415677, 0.0158646, -0.0227893, -0.0665405, -0.115856, -0.180189, -0.253158", \
+            "0.241889, 0.237003, 0.226667, 0.178901, 0.129007, 0.107566, 0.0843942, 0.0585395, 0.0196056, -0.024346, -0.073736, -0.138135, -0.211213", \
+            "0.297321, 0.292399, 0.282079, 0.234664, 0.185123, 0.163703, 0.140461, 0.114362, 0.0748895, 0.0303183, -0.0195933, -0.0844857, -0.158046", \
+            "0.325459, 0.320502, 0.310187, 0.263031, 0.213478, 0.192115, 0.16877, 0.142546, 0.102797, 0.0579033, 0.00766499, -0.0575791, -0.131484", \
+            "0.35846, 0.353431, 0.34311, 0.296353, 0.246987, 0.22549, 0.202096, 0.175763, 0.135799, 0.090623, 0.0400552, -0.0256053, -0.0999772", \
+            "0.397852, 0.392838, 0.382598, 0.336365, 0.287254, 0.265763, 0.242378, 0.216008, 0.17591, 0.130481, 0.0795327, 0.0133183, -0.0616918", \
+            "0.461162, 0.456145, 0.446008, 0.400569, 0.351823, 0.330395, 0.307001, 0.280637, 0.240414, 0.19466, 0.143189, 0.0761484, 0.000141641", \
+            "0.534627, 0.529598, 0.519558, 0.474932, 0.426751, 0.405481, 0.382188, 0.35591, 0.315712, 0.269832, 0.218046, 0.150332, 0.073359", \
+            "0.618968, 0.61387, 0.603881, 0.560057, 0.512685, 0.491708, 0.468636, 0.442609, 0.402646, 0.356872, 0.30501, 0.236941, 0.15924", \
+            "0.731119, 0.725872, 0.715845, 0.672641, 0.626403, 0.605916, 0.583385, 0.557743, 0.518373, 0.473128, 0.421559, 0.353556, 0.275532", \
+            "0.860183, 0.854828, 0.844721, 0.801562, 0.756067, 0.736256, 0.714334, 0.689509, 0.651122, 0.606791, 0.556064, 0.488709, 0.411023" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "-0.085179, -0.0813533, -0.0759017, -0.0577216, -0.042994, -0.0361025, -0.0281968, -0.0191443, -0.00510988, 0.011304, 0.0308138, 0.0578356, 0.090511", \
+            "-0.0896794, -0.0859962, -0.0804988, -0.0612926, -0.0470919, -0.0401777, -0.0323015, -0.0232635, -0.00924272, 0.00723778, 0.0267381, 0.0537804, 0.0865463", \
+            "-0.098766, -0.0952096, -0.089635, -0.0692303, -0.0552662, -0.0484029, -0.0405771, -0.0315559, -0.0175403, -0.00099926, 0.0185031, 0.0455757, 0.0784371", \
+            "-0.139474, -0.135872, -0.130121, -0.108713, -0.0915833, -0.0852436, -0.0776151, -0.0686305, -0.0545702, -0.0379845, -0.0184078, 0.00876646, 0.0417869", \
+            "-0.190432, -0.186849, -0.181025, -0.158995, -0.140922, -0.133349, -0.12492, -0.116076, -0.101893, -0.0851201, -0.0653747, -0.0379643, -0.00467314", \
+            "-0.213656, -0.210101, -0.204329, -0.182513, -0.164656, -0.15709, -0.148662, -0.139246, -0.12509, -0.10822, -0.0884127, -0.060909, -0.0275169", \
+            "-0.238884, -0.23551, -0.229907, -0.208313, -0.190588, -0.183109, -0.174784, -0.165357, -0.151073, -0.134281, -0.114405, -0.0869149, -0.0534477", \
+            "-0.26718, -0.263951, -0.258523, -0.237384, -0.219916, -0.2125, -0.204179, -0.194757, -0.180372, -0.163679, -0.143964, -0.116533, -0.0831614", \
+            "-0.309176, -0.306351, -0.301433, -0.281718, -0.265012, -0.257637, -0.249425, -0.240127, -0.225713, -0.20879, -0.189109, -0.161805, -0.128626", \
+            "-0.355923, -0.353512, -0.349227, -0.331751, -0.316634, -0.30968, -0.301735, -0.292538, -0.278281, -0.261368, -0.241476, -0.21411, -0.180849", \
+            "-0.407028, -0.404928, -0.401338, -0.387156, -0.37471, -0.36843, -0.361043, -0.352308, -0.338422, -0.321716, -0.301877, -0.274309, -0.24101", \
+            "-0.471563, -0.469854, -0.467129, -0.456998, -0.449477, -0.444703, -0.438507, -0.430774, -0.417879, -0.40183, -0.382362, -0.354869, -0.321426", \
+            "-0.541301, -0.540168, -0.538443, -0.532299, -0.531416, -0.529125, -0.525034, -0.519101, -0.508153, -0.493504, -0.474986, -0.448167, -0.414881" \
+          );
+        }
+        fall_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "-0.0434371, -0.0389089, -0.0306889, 0.00338766, 0.040137, 0.0563778, 0.0743581, 0.0948189, 0.125928, 0.161549, 0.202221, 0.256771, 0.320652", \
+            "-0.0480769, -0.0435065, -0.0352587, -0.00122448, 0.0353464, 0.0515678, 0.0695141, 0.0899366, 0.121091, 0.156765, 0.197499, 0.2521, 0.316048", \
+            "-0.057594, -0.0530047, -0.044728, -0.0105913, 0.0259037, 0.0420994, 0.0600129, 0.0803982, 0.111574, 0.147281, 0.188067, 0.242728, 0.306767", \
+            "-0.10069, -0.0962206, -0.0878986, -0.0527226, -0.0157, 0.000422069, 0.0182958, 0.0386361, 0.0696908, 0.105323, 0.146128, 0.200926, 0.265239", \
+            "-0.154924, -0.150537, -0.142248, -0.106826, -0.0692603, -0.0528016, -0.0346993, -0.0143006, 0.0169659, 0.0527961, 0.0937928, 0.148904, 0.213893", \
+            "-0.180269, -0.176067, -0.167978, -0.132936, -0.0956591, -0.0791894, -0.060975, -0.0405131, -0.00914793, 0.0267953, 0.0679341, 0.123261, 0.188521", \
+            "-0.207969, -0.203929, -0.196069, -0.161764, -0.124924, -0.108733, -0.0907073, -0.0702947, -0.0390808, -0.00323983, 0.0379208, 0.0933797, 0.1589", \
+            "-0.239002, -0.23511, -0.227523, -0.194352, -0.158248, -0.142265, -0.124532, -0.104349, -0.0732799, -0.0377626, 0.00317021, 0.0584981, 0.124079", \
+            "-0.285409, -0.2818, -0.274766, -0.244016, -0.209483, -0.194045, -0.176839, -0.157125, -0.126649, -0.0914886, -0.0509252, 0.0041784, 0.0697538", \
+            "-0.33659, -0.333458, -0.327263, -0.299901, -0.267832, -0.253425, -0.237004, -0.218091, -0.188587, -0.154213, -0.114234, -0.0596406, 0.00576237", \
+            "-0.392025, -0.389509, -0.384456, -0.3619, -0.333497, -0.320299, -0.305097, -0.287337, -0.259293, -0.226259, -0.187294, -0.133573, -0.0687409", \
+            "-0.461372, -0.459682, -0.456274, -0.441013, -0.418272, -0.407031, -0.39371, -0.377821, -0.352249, -0.32152, -0.284577, -0.232535, -0.168927", \
+            "-0.536579, -0.535711, -0.53419, -0.528057, -0.512599, -0.503944, -0.493134, -0.47974, -0.457449, -0.429931, -0.395897, -0.346762, -0.285175" \
+          );
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;

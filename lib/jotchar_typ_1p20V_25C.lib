@@ -1,11 +1,18 @@
 /*
- jotchar library at typ_1p20V_25C (tt, 1.2 V, 25 C)
+ jotchar library at typ_1p20V_25C (tt, 1.2 V, 25 C), written by jotchar assemble (jotchar/assemble.py)
  delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured
  pin capacitance from charge, the largest over the other pins' static states
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
- not characterised yet: setup and hold, RESET_B clear and preset arcs, recovery, removal and
- minimum pulse width (each is a row of signoff/pending)
+ setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
+ constraint offsets 50% to 50%, signed, the output starting at the complement of the stored value
+ fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
+   D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ not characterised yet: RESET_B clear and preset arcs, recovery, removal and minimum pulse width
+ (each is a row of signoff/pending)
  left out: nothing
 */
 library (jotchar_typ_1p20V_25C) {
@@ -89,6 +96,16 @@ library (jotchar_typ_1p20V_25C) {
       "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
     );
   }
+  lu_table_template (jotchar_constraint_13x13) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+    );
+  }
   lu_table_template (jotchar_delay_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -133,6 +150,106 @@ library (jotchar_typ_1p20V_25C) {
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "0.10641, 0.100585, 0.0934243, 0.0731971, 0.0582492, 0.0522505, 0.0455527, 0.0383203, 0.0270875, 0.014583, 0.000213929, -0.0183492, -0.0395119", \
+            "0.110316, 0.104531, 0.0973835, 0.077068, 0.0621429, 0.056159, 0.0494777, 0.0422043, 0.0310184, 0.0184855, 0.00415639, -0.0144715, -0.0355773", \
+            "0.118278, 0.112534, 0.105396, 0.08497, 0.0699693, 0.0639644, 0.0572599, 0.0499284, 0.0387429, 0.0261494, 0.0118379, -0.00686601, -0.027969", \
+            "0.154177, 0.148492, 0.14135, 0.120637, 0.104924, 0.0986692, 0.0916895, 0.0841731, 0.0727031, 0.0598287, 0.0454053, 0.0265264, 0.00509804", \
+            "0.198166, 0.192621, 0.185321, 0.162968, 0.145808, 0.138925, 0.131455, 0.123441, 0.111398, 0.0980041, 0.0831601, 0.0639989, 0.0422681", \
+            "0.218339, 0.212799, 0.205363, 0.182099, 0.164388, 0.157031, 0.149452, 0.141025, 0.128712, 0.1151, 0.100034, 0.0807042, 0.0587915", \
+            "0.240627, 0.235017, 0.227403, 0.203293, 0.1846, 0.176935, 0.169039, 0.160409, 0.147818, 0.133699, 0.11846, 0.0988875, 0.076879", \
+            "0.265761, 0.260213, 0.252484, 0.227307, 0.207573, 0.199561, 0.191259, 0.182225, 0.169014, 0.154686, 0.139001, 0.119167, 0.0970156", \
+            "0.304172, 0.298623, 0.290657, 0.263889, 0.242734, 0.234238, 0.225334, 0.215798, 0.201983, 0.186767, 0.170556, 0.150074, 0.127542", \
+            "0.34766, 0.342036, 0.333797, 0.30554, 0.282944, 0.273895, 0.264393, 0.254251, 0.239636, 0.223635, 0.206689, 0.185504, 0.162293", \
+            "0.396178, 0.390473, 0.382007, 0.352592, 0.328409, 0.318733, 0.308664, 0.297859, 0.282392, 0.265568, 0.247837, 0.225846, 0.202107", \
+            "0.458846, 0.452987, 0.444234, 0.413625, 0.387744, 0.377456, 0.366631, 0.355123, 0.338625, 0.320858, 0.302204, 0.279276, 0.254629", \
+            "0.528852, 0.522795, 0.513712, 0.48183, 0.454478, 0.443509, 0.432063, 0.419837, 0.402394, 0.383724, 0.364236, 0.34059, 0.315041" \
+          );
+        }
+        fall_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "0.11211, 0.10656, 0.097184, 0.0605175, 0.0282774, 0.0146673, 0.000108882, -0.0159398, -0.0399202, -0.0668839, -0.0970235, -0.135727, -0.179016", \
+            "0.116468, 0.11094, 0.101578, 0.0648974, 0.0326828, 0.0190705, 0.00451389, -0.011518, -0.0354772, -0.0624384, -0.0925807, -0.131319, -0.174634", \
+            "0.125312, 0.119793, 0.110443, 0.0737891, 0.0416316, 0.0280025, 0.013429, -0.002635, -0.0266239, -0.0536218, -0.0837979, -0.122596, -0.165977", \
+            "0.165068, 0.159489, 0.150133, 0.113773, 0.0818884, 0.0681453, 0.0534338, 0.0370231, 0.0126804, -0.0146081, -0.0450219, -0.0840541, -0.127771", \
+            "0.213082, 0.2076, 0.198383, 0.162484, 0.130397, 0.116615, 0.101635, 0.0850099, 0.0601145, 0.0323328, 0.00137303, -0.0382557, -0.0826696", \
+            "0.236134, 0.230618, 0.221423, 0.185865, 0.153844, 0.140065, 0.125077, 0.108391, 0.0833571, 0.0553592, 0.0241491, -0.0158404, -0.0606442", \
+            "0.261387, 0.256075, 0.247064, 0.211701, 0.179836, 0.166077, 0.151123, 0.134396, 0.109303, 0.0811028, 0.0496645, 0.00933797, -0.0358436", \
+            "0.290087, 0.284826, 0.275903, 0.240892, 0.209194, 0.195491, 0.180555, 0.163867, 0.13872, 0.110423, 0.0789403, 0.0381669, -0.00747496", \
+            "0.333966, 0.328726, 0.319895, 0.285434, 0.254081, 0.240528, 0.225721, 0.209086, 0.184025, 0.15567, 0.124029, 0.0829047, 0.036785", \
+            "0.38416, 0.37885, 0.370057, 0.336253, 0.3054, 0.291965, 0.27741, 0.261029, 0.236113, 0.207932, 0.17629, 0.135018, 0.0886066", \
+            "0.441151, 0.435781, 0.427013, 0.393713, 0.363478, 0.350411, 0.33614, 0.319979, 0.295522, 0.267585, 0.236201, 0.195179, 0.148489", \
+            "0.516852, 0.51137, 0.502534, 0.469357, 0.439983, 0.427336, 0.413527, 0.397989, 0.374171, 0.346787, 0.315938, 0.275361, 0.229123", \
+            "0.605038, 0.599487, 0.59052, 0.556791, 0.528019, 0.515713, 0.502485, 0.487506, 0.464642, 0.438237, 0.408194, 0.368496, 0.322981" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "-0.0552942, -0.0521089, -0.0479305, -0.0351898, -0.0243651, -0.0198616, -0.0148083, -0.00898607, -2.38517e-05, 0.0103757, 0.0225093, 0.0388395, 0.0578958", \
+            "-0.0592384, -0.0560387, -0.0518465, -0.0390808, -0.0284001, -0.0237734, -0.0187216, -0.0129488, -0.00399428, 0.00646637, 0.0186021, 0.0349352, 0.0539819", \
+            "-0.0671942, -0.0639668, -0.0597378, -0.0468586, -0.0362117, -0.0314754, -0.0263967, -0.0206456, -0.0116718, -0.00115869, 0.0110061, 0.0273788, 0.0464555", \
+            "-0.102813, -0.099465, -0.0950442, -0.0814637, -0.0701915, -0.0653828, -0.0600939, -0.0542048, -0.0450397, -0.0345047, -0.0221348, -0.00548442, 0.0138752", \
+            "-0.13955, -0.136223, -0.131845, -0.118447, -0.10694, -0.10214, -0.0968599, -0.0908812, -0.0817782, -0.0711015, -0.0587474, -0.0420184, -0.0224486", \
+            "-0.154972, -0.151843, -0.147622, -0.134338, -0.122805, -0.117958, -0.112627, -0.10669, -0.0975509, -0.0869463, -0.0745755, -0.0579239, -0.0384514", \
+            "-0.17157, -0.168559, -0.164483, -0.151616, -0.140224, -0.135263, -0.129921, -0.123871, -0.11466, -0.103971, -0.0917026, -0.0750898, -0.0555547", \
+            "-0.189474, -0.186804, -0.183054, -0.170735, -0.15959, -0.154736, -0.149398, -0.143253, -0.133947, -0.123247, -0.110867, -0.0942028, -0.0748196", \
+            "-0.215631, -0.213276, -0.210009, -0.199421, -0.188715, -0.184053, -0.178688, -0.172612, -0.16326, -0.152507, -0.139965, -0.123208, -0.10368", \
+            "-0.243797, -0.241759, -0.239089, -0.230963, -0.221306, -0.216871, -0.211707, -0.205759, -0.196502, -0.185662, -0.173118, -0.156232, -0.136714", \
+            "-0.273737, -0.272068, -0.270115, -0.264928, -0.257182, -0.253096, -0.248368, -0.242713, -0.233715, -0.222991, -0.210474, -0.193526, -0.173866", \
+            "-0.310037, -0.308558, -0.307568, -0.306644, -0.30219, -0.29893, -0.294994, -0.289957, -0.281646, -0.271379, -0.259168, -0.242461, -0.222953", \
+            "-0.347538, -0.346328, -0.346063, -0.34955, -0.349639, -0.347922, -0.345287, -0.341429, -0.33437, -0.325133, -0.313663, -0.297577, -0.27861" \
+          );
+        }
+        fall_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "-0.0324109, -0.028195, -0.0212451, 0.00536926, 0.0300117, 0.040592, 0.052229, 0.0652633, 0.0850829, 0.107564, 0.133268, 0.167351, 0.206868", \
+            "-0.0368905, -0.0326435, -0.0256722, 0.000924401, 0.0255269, 0.0361043, 0.0477456, 0.0607638, 0.0805813, 0.103085, 0.128825, 0.162936, 0.20248", \
+            "-0.0458324, -0.0415533, -0.0345503, -0.00790204, 0.0167199, 0.0273114, 0.0389607, 0.051979, 0.0718105, 0.0943452, 0.120137, 0.154318, 0.193945", \
+            "-0.0855785, -0.0812504, -0.0741401, -0.0469931, -0.0219809, -0.0112661, 0.000416929, 0.013534, 0.0334829, 0.0561162, 0.082069, 0.11661, 0.156695", \
+            "-0.128544, -0.124536, -0.117742, -0.091097, -0.0664402, -0.055703, -0.0440454, -0.0308444, -0.0107718, 0.0122096, 0.0383351, 0.0732998, 0.114003", \
+            "-0.146941, -0.143112, -0.136531, -0.110417, -0.0861061, -0.0755195, -0.0638758, -0.0508492, -0.0309149, -0.00799555, 0.0181379, 0.0532184, 0.0940691", \
+            "-0.16675, -0.163082, -0.156742, -0.13147, -0.107777, -0.0973603, -0.0859029, -0.0729286, -0.0531151, -0.0302943, -0.00404452, 0.0311131, 0.0719292", \
+            "-0.188503, -0.185119, -0.179166, -0.1551, -0.132111, -0.121961, -0.110698, -0.0979428, -0.0783091, -0.0556931, -0.0295237, 0.00559923, 0.0465696", \
+            "-0.220584, -0.217709, -0.212467, -0.190665, -0.169012, -0.159333, -0.14852, -0.136176, -0.117075, -0.0947937, -0.0688923, -0.0338187, 0.00714747", \
+            "-0.256015, -0.253794, -0.249466, -0.230553, -0.210768, -0.201699, -0.191547, -0.179791, -0.161425, -0.139707, -0.114263, -0.0795896, -0.0386668", \
+            "-0.29496, -0.293329, -0.29, -0.274971, -0.257691, -0.249377, -0.240059, -0.229109, -0.21175, -0.190944, -0.166193, -0.132135, -0.091865", \
+            "-0.344771, -0.344012, -0.342281, -0.332599, -0.318808, -0.311844, -0.303697, -0.293994, -0.278162, -0.258817, -0.235328, -0.202563, -0.163133", \
+            "-0.400781, -0.401084, -0.401127, -0.397907, -0.388519, -0.383089, -0.376472, -0.368292, -0.354457, -0.336975, -0.315194, -0.284254, -0.246315" \
+          );
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
