@@ -47,13 +47,15 @@ assemble: venv
 	$(JOTCHAR) assemble --corner $(CI_CORNERS)
 
 # D setup_rising rise_constraint at the new corner again, under the default
-# criterion and capture alone, and verify of both. The decks are the ones that
-# make check planned; planning again would copy the kit's netlist over the build's.
+# criterion and then capture alone, each verified before the next runs. The
+# decks are the ones that make check planned; planning again would copy the
+# kit's netlist over the build's.
 feedback-check: venv
-	$(JOTCHAR) run --jobs $(JOBS) $(FEEDBACK_RUNS)/D_setup_rising_rise_pushout20 $(FEEDBACK_RUNS)/D_setup_rising_rise_capture
+	$(JOTCHAR) run --jobs $(JOBS) $(FEEDBACK_RUNS)/D_setup_rising_rise_pushout20
 	$(JOTCHAR) assemble $(FEEDBACK)
-	$(JOTCHAR) assemble $(FEEDBACK) --pushout off
 	$(JOTCHAR) verify $(FEEDBACK) --jobs $(JOBS)
+	$(JOTCHAR) run --jobs $(JOBS) $(FEEDBACK_RUNS)/D_setup_rising_rise_capture
+	$(JOTCHAR) assemble $(FEEDBACK) --pushout off
 	$(JOTCHAR) verify $(FEEDBACK) --pushout off --jobs $(JOBS)
 
 # Both rise tables of D at the typical corner, written apart and verified

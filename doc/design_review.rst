@@ -369,8 +369,10 @@ review ran about 1,000 transients of the kit netlist at 0.972 V and 1.2 V.
    * - R5
      - The fault step costs more than the 5 minutes counted in the CI sum.
      - low
-     - The XN6 command runs its two tables on the two cores at once. The
-       fault step is timed in the CI run.
+     - Signoff gives each fault copy one core. The XN6 command runs and
+       verifies the default table first and the capture table after it, so a
+       fault that the first verify catches ends the command there. The fault
+       step is timed in the CI run.
      - The CI time in ``reports/characterisation.md``.
 
 Review of the constraint index
