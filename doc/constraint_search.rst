@@ -116,7 +116,8 @@ Criterion
 ---------
 
 The architecture's table at 1.2 V, 25 C and 18.6 ps on both slews was made
-again with our own search at that entry, in ps, by::
+again with our own search at that entry, in ps, at commit 62e6119 on
+2026-12-20, by::
 
     for f in off 0.05 0.1 0.2; do
       jotchar characterise --corner typ_1p20V_25C --at 0.0186,0.0186 --pushout $f \

@@ -75,13 +75,16 @@ def cells_from(arguments):
     return arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
 
 
+def longest_first(folders, plans):
+    """Sessions by their planned transients, most first, so that the cores finish together; ties keep their order."""
+    return sorted(folders, key=lambda folder: -plans[folder]["transients"])
+
+
 def run_folders(folders, cache, jobs):
     """Run each folder's deck unless its results are cached; every finished session is stored at once."""
     plans = {folder: json.loads((Path(folder) / "plan.json").read_text()) for folder in folders}
     keys = {folder: results_cache.cache_key(folder) for folder in folders}
-    # longest sessions first, so that two cores finish together
-    todo = sorted((folder for folder in folders if results_cache.load(cache, keys[folder]) is None),
-                  key=lambda folder: -len(plans[folder]["expected"]))
+    todo = longest_first([folder for folder in folders if results_cache.load(cache, keys[folder]) is None], plans)
     progress = Progress(len(todo), sum(len(plans[folder]["expected"]) for folder in todo))
     failures = []
     report = []

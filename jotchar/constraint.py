@@ -30,6 +30,8 @@ INSIDE = 0.1e-12  # least distance of a trial from a bracket end
 NUDGE = 0.05e-12  # towards the end that did not move last, so that both ends close in
 SCAN = (-0.5, -0.25, 0.0, 0.25, 0.5)  # relaxed delays around the kit's value
 COLD_HALF_BRACKET = 550e-12  # the benchmark's cold 1.1 ns bracket around the kit's value
+MEASURED_PUSHOUT = 4.6  # transients a search, mean of the eight tables at commit a2cd3f4
+MEASURED_CAPTURE = 6.9
 
 
 class CriterionError(Exception):
@@ -157,6 +159,11 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         window_delays=WINDOW_DELAYS, scan=[number(share) for share in SCAN], first_step=number(FIRST_STEP),
         widenings=WIDENINGS, transients=transients, resolution=number(resolution), inside=number(INSIDE),
         nudge=number(NUDGE), cold=cold, half_bracket=number(COLD_HALF_BRACKET))
+
+
+def expected_transients(pushout):
+    """A search's transients on average, as measured (doc/constraint_search.rst), to order sessions by."""
+    return MEASURED_CAPTURE if pushout is None else MEASURED_PUSHOUT
 
 
 def expected(found):

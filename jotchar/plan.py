@@ -320,7 +320,8 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
         reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=step_text(STEP), delay_blocks=delay,
         charge_blocks=charge)
     plan = dict(corner_plan(cell, corner), part="delay", slews=slews, loads=loads, kit_slews=kit_slews,
-                kit_loads=kit_loads, reference_capacitance=REFERENCE_CAPACITANCE, expected=expected_results(delay, charge))
+                kit_loads=kit_loads, reference_capacitance=REFERENCE_CAPACITANCE, expected=expected_results(delay, charge),
+                transients=len(delay) + len(charge))
     return write_folder(folder, deck, plan, kit)
 
 
@@ -356,7 +357,8 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
         followed_output(cell), relaxed, found, pushout, cold=cold)
     plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
                 pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
-                fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found))
+                fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found),
+                transients=len(relaxed) + len(found) * constraints.expected_transients(pushout))
     return write_folder(folder, deck, plan, kit)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jotchar import cache as results_cache
-from jotchar.cli import run_folders
+from jotchar.cli import longest_first, run_folders
 from jotchar.ngspice import SessionError
 
 GOOD = "echo RESULT arc=A table=t i1=0 i2=0 criterion=c value=1e-12 transients=1"
@@ -15,7 +15,8 @@ def session_folder(root, name, lines):
     folder.mkdir()
     (folder / ".spiceinit").write_text("* none\n")
     (folder / "deck.sp").write_text(f"* {name}\nr1 a 0 1k\n.control\n" + "\n".join(lines) + "\necho SESSION DONE\nquit\n.endc\n.end\n")
-    (folder / "plan.json").write_text(json.dumps({"cell": name, "corner": "test", "expected": [["A", "t", 0, 0]]}))
+    (folder / "plan.json").write_text(json.dumps({"cell": name, "corner": "test", "expected": [["A", "t", 0, 0]],
+                                                  "transients": 1}))
     return folder
 
 
@@ -37,3 +38,10 @@ def test_cached_session_is_not_run_again(tmp_path, capsys):
     run_folders([good], cache, jobs=1)
     assert not (good / "ngspice.log").exists()
     assert "cached:" in capsys.readouterr().out
+
+
+def test_longest_planned_session_runs_first():
+    plans = {"delay": {"transients": 157}, "capture": {"transients": 1000}, "setup": {"transients": 670},
+             "hold": {"transients": 670}}
+    assert longest_first(["delay", "setup", "capture", "hold"], plans) == ["capture", "setup", "hold", "delay"]
+    assert longest_first(["hold", "delay", "setup", "capture"], plans) == ["capture", "hold", "setup", "delay"]
