@@ -162,7 +162,7 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
 
 
 def expected_transients(pushout):
-    """A search's transients on average, as measured (doc/constraint_search.rst), to order sessions by."""
+    """A search's transients on average, as measured, to order sessions by."""
     return MEASURED_CAPTURE if pushout is None else MEASURED_PUSHOUT
 
 
