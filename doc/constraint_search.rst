@@ -189,3 +189,33 @@ setup_rising rise_constraint at 0.972 V by -9.44 to +0.67 ps under f = 0.2
 (+0.62 ps at 18.6 ps on both slews, -5.44 ps at 18.6 ps data and 2507 ps
 clock slew) and by -9.48 to -3.27 ps under capture alone. Verify left the
 f = 0.2 table out on 9 of its 35 checks and the capture table on all 25.
+
+CI on 2 cores
+-------------
+
+``.ci/run`` on a fresh clone of commit a7c6786, with an empty HOME and
+``taskset -c 0,1``, on 2026-12-20, ended in SIGNOFF PASS after 6445 s
+(107 minutes), against the hour that CI is allowed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - minutes
+   * - virtual environment
+     - 1.5
+   * - characterisation, 11 sessions two at a time (8321 s of sessions)
+     - 70
+   * - verify of both corners and the capture table
+     - 13.5
+   * - pytest (330 tests)
+     - 4.3
+   * - signoff, of which its fault step 16.2
+     - 24.6
+
+A transient took 1.04 to 1.39 s there, against 0.77 to 1.09 s with eight
+sessions at a time on 8 cores. The table sessions alone hold about 69
+minutes of the two cores, so the sample fits the hour only with about four
+cores, or with searches that take fewer or shorter transients. No gate or
+table was taken out of the sample for time, and the shortfall is row
+``plan:ci:time`` of ``signoff/pending``.

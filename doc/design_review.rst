@@ -49,7 +49,7 @@ Findings on the plan
      - high
      - Base grid with geometric points, fitted first-interval centres, warm
        starts from solved neighbours, one deck a table (rows 4.4 and 5.1).
-     - The CI time on 2 cores in ``reports/characterisation.md``.
+     - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured).
    * - 5
      - The XN6 fault reruns the whole cell inside signoff's fault step.
      - high
@@ -90,7 +90,7 @@ Findings on the plan
      - medium
      - Budget of 15 to 20 minutes per added cell on 2 cores; the sample grows
        only as the search gets faster.
-     - The CI time on 2 cores in ``reports/characterisation.md``.
+     - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured).
 
 Cases from the second review
 ----------------------------
@@ -254,7 +254,7 @@ library.
        limit, predictions in the square root of slew, one deck a table so
        that two cores share the work. The measured figures are in
        ``reports/characterisation.md``.
-     - The CI run on 2 cores named in ``reports/characterisation.md``; row
+     - The CI run on 2 cores in ``doc/constraint_search.rst`` (Measured); row
        ``plan:ci:time`` on ``signoff/pending`` while it is over the hour.
 
 Review of the constraint criterion
@@ -293,7 +293,7 @@ constraint design (its section "Review of the constraint criterion").
      - high
      - dlhq_1 has not joined; it is the next issue. The CI sum is measured on
        2 cores with every change of the sample.
-     - The CI time in ``reports/characterisation.md``.
+     - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured).
    * - 14
      - Under the default criterion the run at value minus 3 ps still
        captures.
@@ -373,7 +373,7 @@ review ran about 1,000 transients of the kit netlist at 0.972 V and 1.2 V.
        verifies the default table first and the capture table after it, so a
        fault that the first verify catches ends the command there. The fault
        step is timed in the CI run.
-     - The CI time in ``reports/characterisation.md``.
+     - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured).
 
 Review of the constraint index
 ------------------------------
@@ -432,5 +432,5 @@ the first. The review ran 3295 transients (341 boundaries) at both corners.
        square of the values an axis, from 64 to 144.
      - medium
      - The CI sum is measured on 2 cores on the final grid.
-     - The CI time in ``reports/characterisation.md``; row ``plan:ci:time``
+     - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured); row ``plan:ci:time``
        while it is over the hour.
