@@ -434,3 +434,115 @@ the first. The review ran 3295 transients (341 boundaries) at both corners.
      - The CI sum is measured on 2 cores on the final grid.
      - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured); row ``plan:ci:time``
        while it is over the hour.
+
+Review of the input and cache repair
+------------------------------------
+
+The plan for refusing bad input, checking cache entries and naming the cache in
+each plan was reviewed before it was built. The review worked cases through the
+plan and ran small ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 8.1
+     - ``plan --cache SHARED``, then ``run`` and ``assemble`` without it: the
+       results go to one cache and are looked for in another.
+     - medium
+     - ``run``, ``assemble``, ``verify`` and ``report`` use the cache that
+       each plan names; ``run --cache`` naming another one is refused.
+     - ``tests/test_repair.py`` (run from another folder, a cache other than
+       the planned one).
+   * - 8.2
+     - A build copied elsewhere still names the old cache by its absolute
+       path, so runs in the copy write to the original.
+     - medium
+     - A cache inside the build is named relative to the run folder; only a
+       cache outside it is absolute. A missing cache folder is still made on
+       the first store, because a fresh build has none.
+     - ``tests/test_repair.py`` (cache named inside and outside the build).
+   * - 8.3
+     - Two workers with the same process number write the same partial file;
+       two folders with one key in one call run twice.
+     - medium
+     - Partial files are made by ``mkstemp`` beside the entry; a call runs
+       each key once.
+     - ``tests/test_repair.py`` (no partial file left).
+   * - 8.4
+     - A worker sets aside an entry that another worker has already replaced
+       with a good one.
+     - medium
+     - The entry is set aside under a unique name only while it is the file
+       that was read (same inode), and it is read again afterwards.
+     - ``tests/test_repair.py`` (entry replaced by another worker).
+   * - 8.5
+     - A byte 0xFF or a JSON list in an entry gives a traceback.
+     - medium
+     - Any decode error and any non-object is damage.
+     - ``tests/test_repair.py`` (damage kinds "bytes", "truncated").
+   * - 8.6
+     - Entries without a digest are called damaged; an older jotchar sets
+       aside a newer format's entry.
+     - medium
+     - An entry without a digest is named as written by an older jotchar and
+       runs again. A newer format is refused and left in place.
+     - ``tests/test_repair.py`` (damage kind "no digest", newer format).
+   * - 8.7
+     - A full disk while storing gives a traceback and loses the session.
+     - medium
+     - The error fails that session by name, with the others kept; the
+       results are not kept elsewhere, and its ngspice.log stays in the run
+       folder.
+     - Reasoned, not tested.
+   * - 8.8
+     - ngspice block-buffers its output through a pipe, so the first error
+       line arrives at the end; some error lines match no pattern.
+     - medium
+     - Not reproduced here: with standard error merged, as the runner reads
+       it, echo lines between three transients arrived at 0.01, 2.31, 4.63 and
+       7.59 s. "no such command", checkvalid's "not available" and a failed
+       ``meas`` now count as error lines. ngspice is killed at the first one.
+     - ``tests/test_repair.py`` (session stops at its first error line);
+       ``tests/test_ngspice.py`` (error lines).
+   * - 8.9
+     - Progress with every session cached, or under ten planned transients,
+       divides by zero.
+     - medium
+     - Progress is drawn only when a session runs, and its tenths are
+       counted without a division by the step.
+     - ``tests/test_repair.py`` (progress).
+   * - 8.10
+     - Three decimals counted in floating point refuse 1.005 V or name it
+       1p004V.
+     - high
+     - The millivolt check allows 1e-6 of rounding, and the name is formatted
+       to three decimals.
+     - ``tests/test_repair.py`` (every millivolt from 0.9 V to 1.65 V).
+   * - 8.11
+     - 0.9 V is neither the model range nor a shipped corner.
+     - low
+     - Kept. The model notes give no lower limit and the shipped corners end
+       at 1.08 V, above the default new corner, so the reason is written in
+       the README with the lowest verified supply, 0.972 V.
+     - README (input ranges).
+   * - 8.12
+     - ``storage = "FF"``, a clock pin named ``CK`` and a description edited
+       after planning escape a check made only at planning.
+     - high
+     - One loader for every command refuses an unknown storage, a missing
+       group or key, and pin names in its expressions that are not inputs.
+     - ``tests/test_repair.py`` (description without ``[ff]`` under
+       ``plan`` and ``assemble``).
+   * - 8.13
+     - The probe saw three keys for one corner under two builds.
+     - medium
+     - The absolute netlist path was the cause, and the decks name it
+       relative to the run folder since the setup and hold work.
+     - ``tests/test_repair.py`` (one corner under two builds from two
+       folders, five decks, equal keys).

@@ -90,11 +90,27 @@ Every result is echoed as one line of name=value fields::
 The planner writes the list of results it expects. A session fails on an
 ngspice error line, a value that is not a finite number, a line with a missing
 or unknown field, a result that is missing, repeated or unplanned, or a
-missing last line. Only a clean session is stored in the cache. The cache key
-is the SHA-256 of the deck, the expanded .spiceinit, every OSDI file it loads,
-every file the deck includes at any depth (by the name the deck gives it and
-its content) and the ngspice binary, so a copy of the build hits the same
-entries.
+missing last line. ngspice is stopped at the first error line, and the
+session fails with that line and its place in ``ngspice.log``. Only a clean
+session is stored in the cache. The cache key is the SHA-256 of the deck, the
+expanded .spiceinit, every OSDI file it loads, every file the deck includes at
+any depth (by the name the deck gives it and its content) and the ngspice
+binary, so a copy of the build hits the same entries.
+
+Each plan names its cache, relative to the run folder when the cache lies in
+the build and absolute otherwise, and ``run``, ``assemble``, ``verify`` and
+``report`` read that one. An entry is written to a temporary file beside it
+and renamed into place, and it carries a format number and the SHA-256 of its
+other fields. On reading, the digest, the field set, the key and the planned
+result keys are checked. ``run`` names an entry that fails, moves it aside as
+``KEY.json.*.damaged`` and runs its session again; ``assemble`` refuses it and
+leaves the last library in place, because a library is also written beside
+and renamed.
+
+A new corner is refused before anything is planned when its supply lies
+outside 0.9 to 1.65 V or has more than three decimals, or its temperature
+lies outside -40 to 125 C or is not a whole number. The README gives the
+reasons.
 
 Verification
 ------------

@@ -20,12 +20,26 @@ class AssembleError(Exception):
     pass
 
 
-def cached_session(folder, cache):
-    key = results_cache.cache_key(folder)
-    data = results_cache.load(cache, key)
+class NoSession(AssembleError):
+    pass
+
+
+def cached_session(folder, cache=None):
+    """The plan of a run folder and its cached session, from the cache that the plan names unless cache is given."""
+    folder = Path(folder)
+    try:
+        plan = json.loads((folder / "plan.json").read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise AssembleError(f"{folder}: its plan cannot be read ({error}); plan it first") from None
+    try:
+        cache = cache or results_cache.cache_of(folder, plan)
+        data = results_cache.load(cache, results_cache.cache_key(folder), plan.get("expected"))
+    except results_cache.CacheDamage as damage:
+        raise AssembleError(f"{damage}, for {folder}; `jotchar run {folder}` sets it aside and runs the session again") \
+            from None
     if data is None:
-        raise AssembleError(f"{folder}: no finished session in the cache (run it first)")
-    return json.loads((Path(folder) / "plan.json").read_text()), data
+        raise NoSession(f"{folder}: no finished session in the cache {cache} (run it first)")
+    return plan, data
 
 
 def delay_table(results, arc, table, slews, loads, template):
@@ -149,7 +163,7 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out):
     return lines
 
 
-def assemble(corner, cells, build, cache, left_out=None, pushout=None, arcs=None, kit="ihp-sg13g2"):
+def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs=None, kit="ihp-sg13g2"):
     """One Liberty file for the corner from cached sessions; left_out maps (cell, arc, table) to its miss.
 
     With arcs, the file holds those constraint tables alone and is written apart from the corner's library."""
@@ -179,8 +193,11 @@ def assemble(corner, cells, build, cache, left_out=None, pushout=None, arcs=None
     lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out)
     path = library_path(build, corner, arcs, pushout)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = write_library(path, header, corner.library_name, corner, views, "jotchar " + corner.name)
-    path.write_text("/*\n" + "\n".join(f" {line}" for line in lines) + "\n*/\n" + text)
+    # Written beside and renamed, so that a failure leaves the last good library in place
+    partial = path.with_name(path.name + ".partial")
+    text = write_library(partial, header, corner.library_name, corner, views, "jotchar " + corner.name)
+    partial.write_text("/*\n" + "\n".join(f" {line}" for line in lines) + "\n*/\n" + text)
+    partial.replace(path)
     return path
 
 

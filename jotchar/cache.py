@@ -1,10 +1,12 @@
 import hashlib
 import json
+import math
 import os
 import re
+import tempfile
 from pathlib import Path
 
-from .ngspice import Result, ngspice_binary
+from .ngspice import FIELDS, Result, ngspice_binary
 
 INCLUDE = re.compile(r"^[ \t]*\.(?:lib|include|inc)[ \t]+(?P<path>'[^']+'|\"[^\"]+\"|\S+)(?:[ \t]+(?P<section>\S+))?", re.I | re.M)
 OSDI = re.compile(r"^\s*(?:pre_)?osdi\s+(?P<path>'[^']+'|\"[^\"]+\"|\S+)", re.I | re.M)
@@ -106,25 +108,121 @@ def cache_key(folder, deck="deck.sp", environment=None, binary=None, kit="ihp-sg
     return digest.hexdigest()
 
 
+def cache_of(folder, plan):
+    """The cache that a run folder's plan names; a relative one lies inside the build and moves with it."""
+    named = plan.get("cache")
+    if not named:
+        raise CacheError(f"{folder}: its plan names no cache; plan it again")
+    return Path(named) if Path(named).is_absolute() else Path(os.path.normpath(Path(folder).absolute() / named))
+
+
 def cache_path(cache, key):
     return Path(cache) / key[:2] / f"{key}.json"
 
 
-def load(cache, key):
+ENTRY_FIELDS = ("cell", "corner", "digest", "format", "key", "results", "seconds", "transients")
+ENTRY_FORMAT = 1  # raised whenever the fields or the reading of results change, since the key does not cover them
+
+
+class CacheDamage(CacheError):
+    def __init__(self, path, reason, inode=None):
+        super().__init__(f"cache entry {path} is damaged ({reason})")
+        self.path, self.reason, self.inode = Path(path), reason, inode
+
+
+def content_digest(data):
+    """SHA-256 of every field but the digest, as compact JSON with sorted keys."""
+    body = {name: value for name, value in data.items() if name != "digest"}
+    return hashlib.sha256(json.dumps(body, sort_keys=True, separators=(",", ":")).encode()).hexdigest()
+
+
+def check_entry(data, key, expected=None):
+    """Why an entry read from the cache cannot be used, or None."""
+    if not isinstance(data, dict):
+        return f"a JSON {type(data).__name__}, not an object"
+    if "digest" not in data and "format" not in data:
+        return "written by a jotchar older than the digest"
+    if sorted(data) != sorted(ENTRY_FIELDS):
+        missing = sorted(set(ENTRY_FIELDS) - set(data))
+        extra = sorted(set(data) - set(ENTRY_FIELDS))
+        return f"fields missing {missing}, unknown {extra}"
+    if data["digest"] != content_digest(data):
+        return "its digest does not match its content"
+    if data["key"] != key:
+        return f"it holds the results of key {str(data['key'])[:12]}..., not its own"
+    if not isinstance(data["results"], list):
+        return "results is not a list"
+    for entry in data["results"]:
+        if not isinstance(entry, dict) or sorted(entry) != sorted(FIELDS):
+            return f"a result with fields {sorted(entry) if isinstance(entry, dict) else entry!r}, not {sorted(FIELDS)}"
+        if isinstance(entry["value"], bool) or not isinstance(entry["value"], (int, float)) \
+                or not math.isfinite(entry["value"]):
+            return f"a result value {entry['value']!r} that is not a finite number"
+    if expected is not None:
+        keys = [(entry["arc"], entry["table"], entry["i1"], entry["i2"]) for entry in data["results"]]
+        wanted = {tuple(one) for one in expected}
+        if len(set(keys)) != len(keys) or set(keys) != wanted:
+            missing, extra = sorted(wanted - set(keys)), sorted(set(keys) - wanted)
+            return (f"{len(missing)} planned results missing{', for example ' + str(missing[0]) if missing else ''}, "
+                    f"{len(extra)} unplanned{', for example ' + str(extra[0]) if extra else ''}, "
+                    f"{len(keys) - len(set(keys))} repeated")
+    return None
+
+
+def load(cache, key, expected=None):
+    """The entry of key, None when the cache has none, or CacheDamage when it cannot be used as it stands."""
     path = cache_path(cache, key)
-    if not path.is_file():
+    try:
+        raw = path.read_bytes()
+        inode = path.stat().st_ino
+    except FileNotFoundError:
         return None
-    data = json.loads(path.read_text())
+    try:
+        data = json.loads(raw.decode())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CacheDamage(path, f"not JSON: {error}", inode) from None
+    if isinstance(data, dict) and isinstance(data.get("format"), int) and data["format"] > ENTRY_FORMAT:
+        raise CacheError(f"cache entry {path} has format {data['format']}, written by a newer jotchar than this one "
+                         f"(format {ENTRY_FORMAT}); use that version or another cache")
+    reason = check_entry(data, key, expected)
+    if reason:
+        raise CacheDamage(path, reason, inode)
     return data | {"results": [Result(**entry) for entry in data["results"]]}
+
+
+def set_aside(damage):
+    """Move a damaged entry to a name of its own that no reader takes; None when another worker did so first."""
+    try:
+        if damage.inode is not None and damage.path.stat().st_ino != damage.inode:
+            return None
+    except FileNotFoundError:
+        return None
+    handle, target = tempfile.mkstemp(prefix=damage.path.name + ".", suffix=".damaged", dir=damage.path.parent)
+    os.close(handle)
+    try:
+        damage.path.replace(target)
+    except FileNotFoundError:
+        os.unlink(target)
+        return None
+    return Path(target)
 
 
 def store(cache, key, session, meta):
     """Only a finished, clean session reaches here; the file appears whole or not at all."""
     path = cache_path(cache, key)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = dict(meta, key=key, transients=session.transients, seconds=round(session.seconds, 3),
+    data = dict(meta, key=key, format=ENTRY_FORMAT, transients=session.transients, seconds=round(session.seconds, 3),
                 results=[vars(result) for result in session.results])
-    partial = path.with_suffix(f".{os.getpid()}.partial")
-    partial.write_text(json.dumps(data) + "\n")
-    partial.replace(path)
+    data["digest"] = content_digest(data)
+    handle, partial = tempfile.mkstemp(prefix=path.name + ".", suffix=".partial", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(json.dumps(data) + "\n")
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.chmod(partial, 0o644)
+        os.replace(partial, path)
+    except BaseException:
+        Path(partial).unlink(missing_ok=True)
+        raise
     return path

@@ -1,9 +1,11 @@
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 OUTPUT_SENSES = ("follows", "inverts")
+STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state")}
 
 
 class CellError(Exception):
@@ -33,10 +35,18 @@ class Cell:
         return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
 
 
-def load_cell(name, folder=CELLS):
+def described_cells(folder=None):
+    return sorted(path.stem for path in Path(folder or CELLS).glob("*.toml"))
+
+
+def load_cell(name, folder=None):
+    folder = folder or CELLS
+    if not name or not name.strip() or "/" in name:
+        raise CellError(f"cell name {name!r} is not a name; described cells: {', '.join(described_cells(folder))}")
     path = Path(folder) / f"{name}.toml"
     if not path.is_file():
-        raise CellError(f"no cell description {path}")
+        raise CellError(f"no cell description {path} for cell {name!r}; described cells: "
+                        f"{', '.join(described_cells(folder))}")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
@@ -55,6 +65,23 @@ def check_cell(cell):
     where = cell.source or cell.name
     if cell.name != (cell.source.stem if cell.source else cell.name):
         raise CellError(f"{where}: cell {cell.name} is described in a file of another name")
+    if cell.storage not in STORAGE_GROUPS:
+        raise CellError(f"{where}: storage {cell.storage!r} is not one of {', '.join(STORAGE_GROUPS)}")
+    group = getattr(cell, cell.storage)
+    if not group:
+        raise CellError(f"{where}: storage {cell.storage!r} needs a [{cell.storage}] group, and it is missing")
+    missing = [key for key in STORAGE_GROUPS[cell.storage] if key not in group]
+    if missing:
+        raise CellError(f"{where}: the [{cell.storage}] group lacks {', '.join(missing)}")
+    if len(group["state"]) != 2 or not all(isinstance(name, str) and name for name in group["state"]):
+        raise CellError(f"{where}: [{cell.storage}] state must name the two state variables")
+    for key in ("clocked_on", "next_state", "clear", "preset"):
+        if key in group:
+            names = re.findall(r"[A-Za-z_]\w*", str(group[key]))
+            strange = [name for name in names if name not in cell.inputs]
+            if not names or strange:
+                raise CellError(f"{where}: [{cell.storage}] {key} = {group[key]!r} names {', '.join(strange) or 'no pin'}, "
+                                f"not an input pin of the cell ({', '.join(cell.inputs)})")
     for name, pin in cell.pins.items():
         if pin.get("direction") not in ("input", "output"):
             raise CellError(f"{where}: pin {name} has no direction input or output")

@@ -1,17 +1,20 @@
 import argparse
 import json
+import math
 import os
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cache as results_cache
 from .assemble import assemble
 from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
-from .corners import CornerError, corner_table, find_corner, shipped_corners
+from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
-from .plan import parse_arcs, plan_cell, plan_table
+from .cells import CellError, load_cell
+from .plan import cell_ports, parse_arcs, plan_cell, plan_table
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1"]
@@ -19,40 +22,52 @@ DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
 
 
 class Progress:
-    """One bar on standard error: sessions done and results (searches) done."""
+    """Transients done against those planned, sessions done and failed, and the time since the start.
 
-    def __init__(self, sessions, searches, stream=sys.stderr):
-        self.sessions, self.searches = sessions, searches
-        self.sessions_done = self.searches_done = 0
-        self.stream = stream
+    On a terminal one line is redrawn in place; otherwise a plain line is printed at every tenth of the planned
+    transients and at the end of every session."""
+
+    def __init__(self, sessions, transients, stream=sys.stderr, clock=time.monotonic):
+        self.sessions, self.transients = sessions, math.ceil(transients)
+        self.done = self.failed = self.transients_done = 0
+        self.stream, self.clock = stream, clock
+        self.start = clock()
         self.lock = threading.Lock()
         self.interactive = stream.isatty()
-        self.last = -1
+        self.tenth = 0
+
+    def text(self):
+        elapsed = int(self.clock() - self.start)
+        failed = f", {self.failed} failed" if self.failed else ""
+        return (f"transients {self.transients_done}/{self.transients} planned, sessions {self.done}/{self.sessions} done{failed}, "
+                f"{elapsed // 60}:{elapsed % 60:02d} elapsed")
 
     def draw(self, force=False):
-        share = self.searches_done / self.searches if self.searches else 1.0
-        step = int(share * 40)
-        if not force and not self.interactive and step == self.last:
-            return
-        self.last = step
-        bar = "#" * step + "." * (40 - step)
-        text = f"[{bar}] sessions {self.sessions_done}/{self.sessions}, searches {self.searches_done}/{self.searches}"
-        self.stream.write(("\r" + text) if self.interactive else text + "\n")
+        tenth = min(10, 10 * self.transients_done // self.transients) if self.transients else 10
+        if self.interactive:
+            self.stream.write("\r" + self.text())
+        elif force or tenth > self.tenth:
+            self.stream.write(self.text() + "\n")
+        self.tenth = max(self.tenth, tenth)
         self.stream.flush()
 
-    def result(self):
+    def transient(self):
         with self.lock:
-            self.searches_done += 1
+            self.transients_done += 1
             self.draw()
 
-    def session(self):
+    def session(self, failed=False):
         with self.lock:
-            self.sessions_done += 1
+            if failed:
+                self.failed += 1
+            else:
+                self.done += 1
             self.draw(force=True)
 
     def close(self):
         if self.interactive:
             self.stream.write("\n")
+            self.stream.flush()
 
 
 def corner_arguments(parser):
@@ -72,7 +87,16 @@ def corners_from(arguments):
 
 
 def cells_from(arguments):
-    return arguments.cells.split(",") if arguments.cells else DEFAULT_CELLS
+    """The cells named by --cells, each loaded and matched to the kit subcircuit before anything is planned."""
+    if arguments.cells is None:
+        names = DEFAULT_CELLS
+    else:
+        names = [name.strip() for name in arguments.cells.split(",")]
+        if not all(names):
+            raise CellError(f"--cells {arguments.cells!r} holds an empty name; give cells as NAME[,NAME...]")
+    for name in names:
+        cell_ports(load_cell(name))
+    return names
 
 
 def longest_first(folders, plans):
@@ -80,41 +104,107 @@ def longest_first(folders, plans):
     return sorted(folders, key=lambda folder: -plans[folder]["transients"])
 
 
-def run_folders(folders, cache, jobs):
-    """Run each folder's deck unless its results are cached; every finished session is stored at once."""
-    plans = {folder: json.loads((Path(folder) / "plan.json").read_text()) for folder in folders}
+class RunError(Exception):
+    pass
+
+
+def read_plan(folder):
+    """The plan of a run folder, refused with a clear message when the folder is not one."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RunError(f"run folder {folder} does not exist" if not folder.exists() else f"{folder} is not a folder")
+    for name in ("deck.sp", ".spiceinit", "plan.json"):
+        if not (folder / name).is_file():
+            raise RunError(f"run folder {folder} has no {name}; plan it first with jotchar plan")
+    try:
+        plan = json.loads((folder / "plan.json").read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise RunError(f"{folder / 'plan.json'} cannot be read ({error}); plan the folder again") from None
+    missing = [name for name in ("cell", "corner", "expected", "transients") if name not in plan]
+    if missing:
+        raise RunError(f"{folder / 'plan.json'} lacks {', '.join(missing)}; plan the folder again")
+    return plan
+
+
+def folder_cache(folder, plan, cache):
+    """The plan's cache; a --cache that names another one is refused, because assemble reads the plan's."""
+    if not cache:
+        return results_cache.cache_of(folder, plan)
+    if plan.get("cache") and results_cache.cache_of(folder, plan).resolve() != Path(cache).resolve():
+        raise RunError(f"--cache {cache} is not the cache {results_cache.cache_of(folder, plan)} that the plan of "
+                       f"{folder} names; plan it again with --cache {cache}")
+    return Path(cache)
+
+
+def cached(cache, key, expected, folder):
+    """True when the cache holds a sound entry; a damaged one is set aside, named, and its session runs again."""
+    try:
+        return results_cache.load(cache, key, expected) is not None
+    except results_cache.CacheDamage as damage:
+        kept = results_cache.set_aside(damage)
+        if kept:
+            print(f"jotchar: {damage}; kept as {kept.name}, and the session of {folder} runs again", file=sys.stderr)
+    # another worker may have stored a fresh entry meanwhile
+    try:
+        return results_cache.load(cache, key, expected) is not None
+    except results_cache.CacheDamage:
+        return False
+
+
+def run_folders(folders, cache=None, jobs=1):
+    """Run each folder's deck unless its cache holds its results; every finished session is stored at once.
+
+    A folder's cache is the one its plan names; cache, when given, must be that one (or stand in for a plan that
+    names none)."""
+    if not folders:
+        raise RunError("no run folders given")
+    if jobs < 1:
+        raise RunError(f"--jobs {jobs} must be 1 or more")
+    folders = [Path(folder) for folder in folders]
+    plans = {folder: read_plan(folder) for folder in folders}
+    caches = {folder: folder_cache(folder, plans[folder], cache) for folder in folders}
     keys = {folder: results_cache.cache_key(folder) for folder in folders}
-    todo = longest_first([folder for folder in folders if results_cache.load(cache, keys[folder]) is None], plans)
-    progress = Progress(len(todo), sum(len(plans[folder]["expected"]) for folder in todo))
-    failures = []
-    report = []
+    todo, seen = [], set()
+    for folder in folders:
+        if (caches[folder], keys[folder]) in seen:
+            continue
+        seen.add((caches[folder], keys[folder]))
+        if not cached(caches[folder], keys[folder], plans[folder]["expected"], folder):
+            todo.append(folder)
+    todo = longest_first(todo, plans)
+    progress = Progress(len(todo), sum(plans[folder]["transients"] for folder in todo))
+    failures, report = [], []
 
     def one(folder):
         def on_line(line):
-            if line.startswith("RESULT"):
-                progress.result()
+            if line.startswith("TRANSIENT"):
+                progress.transient()
         try:
             session = run_deck(folder, expected=plans[folder]["expected"], on_line=on_line)
-        except SessionError as error:
+            results_cache.store(caches[folder], keys[folder], session,
+                                {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
+        except (SessionError, OSError) as error:
             failures.append(f"{folder}: {error}")
-            progress.session()
+            progress.session(failed=True)
             return
-        results_cache.store(cache, keys[folder], session, {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
         report.append((folder, session.transients, session.seconds))
         progress.session()
 
     if todo:
         progress.draw(force=True)
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             list(pool.map(one, todo))
         progress.close()
+    if not todo:
+        print(f"all {len(folders)} sessions are cached, none to run", file=sys.stderr)
     for folder in folders:
         if folder not in todo:
             print(f"cached: {folder}")
     for folder, transients, seconds in sorted(report):
         print(f"session {folder}: {transients} transients, {seconds:.1f} s")
     if failures:
-        raise SessionError("\n".join(failures))
+        raise SessionError(f"{len(failures)} of {len(todo)} sessions failed, and none of them was stored:\n"
+                           + "\n".join(failures))
 
 
 def command_corners(arguments):
@@ -153,23 +243,26 @@ def command_plan(arguments):
     for corner in corners_from(arguments):
         for cell in cells_from(arguments):
             if entry is not None:
-                folders += [plan_table(cell, corner, arguments.build, arc, pushout, at=entry) for arc in sorted(arcs)]
+                folders += [plan_table(cell, corner, arguments.build, arc, pushout, at=entry, cache=arguments.cache) for arc in sorted(arcs)]
             else:
-                folders += plan_cell(cell, corner, arguments.build, arcs=arcs, pushout=pushout)
+                folders += plan_cell(cell, corner, arguments.build, arcs=arcs, pushout=pushout, cache=arguments.cache)
     for folder in folders:
         print(folder)
     return folders
 
 
 def command_run(arguments):
-    run_folders([Path(folder) for folder in arguments.folders], arguments.cache, arguments.jobs)
+    run_folders(arguments.folders, arguments.cache, arguments.jobs)
 
 
 def command_assemble(arguments):
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
+    cells = cells_from(arguments)
+    written = []
     for corner in corners_from(arguments):
         left_out = load_misses(arguments.build, corner, arcs, pushout)
-        print(assemble(corner, cells_from(arguments), arguments.build, arguments.cache, left_out, pushout, arcs))
+        written.append(assemble(corner, cells, arguments.build, arguments.cache, left_out, pushout, arcs))
+    return written
 
 
 def command_characterise(arguments):
@@ -177,14 +270,17 @@ def command_characterise(arguments):
     run_folders(folders, arguments.cache, arguments.jobs)
     if entry_from(arguments) is not None:
         print_searches(folders, arguments.cache)
-    else:
-        command_assemble(arguments)
+        return
+    written = command_assemble(arguments)
+    print(f"jotchar characterise: wrote {', '.join(str(path) for path in written)} "
+          f"({len(cells_from(arguments))} cells; jotchar verify checks them)")
 
 
 def print_searches(folders, cache):
     """The values of single-entry searches, which no library carries."""
+    from .assemble import cached_session
     for folder in folders:
-        data = results_cache.load(cache, results_cache.cache_key(folder))
+        _, data = cached_session(folder, cache)
         for result in data["results"]:
             print(f"{folder.name}: {result.arc} {result.table} {result.value * 1e12:+.2f} ps "
                   f"({result.transients} transients)")
@@ -198,7 +294,9 @@ def command_verify(arguments):
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
     failed = False
+    libraries = []
     for corner in corners_from(arguments):
+        libraries.append(library_path(arguments.build, corner, arcs, pushout))
         previous = load_misses(arguments.build, corner, arcs, pushout)
         left_out, absent = {}, set()
         if arcs is None:
@@ -224,6 +322,9 @@ def command_verify(arguments):
         except PathError as error:
             print(f"jotchar: {error}", file=sys.stderr)
             failed = True
+    verdict = "a check missed, and the tables that missed are left out (named above)" if failed else "every check passed"
+    print(f"jotchar verify: {verdict}; libraries {', '.join(str(path) for path in libraries)}; "
+          f"records under {Path(arguments.build) / 'verify'}")
     return 1 if failed else 0
 
 
@@ -233,8 +334,8 @@ def command_benchmark(arguments):
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     if not arcs:
         raise CriterionError("benchmark needs --arcs")
-    pairs = [(plan_table(cell, corner, arguments.build, arc, pushout),
-              plan_table(cell, corner, arguments.build, arc, pushout, cold=True))
+    pairs = [(plan_table(cell, corner, arguments.build, arc, pushout, cache=arguments.cache),
+              plan_table(cell, corner, arguments.build, arc, pushout, cold=True, cache=arguments.cache))
              for corner in corners_from(arguments) for cell in cells_from(arguments) for arc in sorted(arcs)]
     run_folders([folder for pair in pairs for folder in pair], arguments.cache, arguments.jobs)
     rows = benchmark_rows(pairs, arguments.cache)
@@ -253,53 +354,80 @@ def command_report(arguments):
                        arguments.signoff, arguments.run, arguments.out))
 
 
+# Options of each command, so that no command takes one it ignores
+OPTIONS = {
+    "corners": ("corner",),
+    "plan": ("build", "cache", "corner", "cells", "pushout", "arcs", "at"),
+    "assemble": ("build", "cache", "corner", "cells", "pushout", "arcs"),
+    "characterise": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "at"),
+    "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "margins"),
+    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs"),
+    "report": ("build", "cache", "corner", "cells", "report"),
+    "run": ("cache", "jobs", "folders"),
+}
+
+
+def add_options(command, names):
+    if "build" in names:
+        command.add_argument("--build", default="build", help="build folder (default: build)")
+    if "cache" in names:
+        planned = "at" in names
+        command.add_argument("--cache", help="results cache, named in every plan (default: BUILD/cache)" if planned
+                             else "results cache (default: the one each run folder's plan names)")
+    if "jobs" in names:
+        command.add_argument("--jobs", type=int, default=os.cpu_count(),
+                             help=f"ngspice sessions at a time, one thread each (default: the cores, {os.cpu_count()} here)")
+    if "corner" in names:
+        command.add_argument("--corner", help="shipped corners by name (typ_1p20V_25C or tt_1p20v_25c), or a new one's "
+                                              "name, comma-separated")
+        command.add_argument("--process", choices=["tt", "ss", "ff"], help="process of a new corner")
+        command.add_argument("--vdd", type=float, help=f"supply of a new corner in V, {VDD_RANGE[0]:g} to {VDD_RANGE[1]:g} "
+                                                       "with at most three decimals")
+        command.add_argument("--temp", type=float, help=f"temperature of a new corner in C, whole degrees, "
+                                                        f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g}")
+    if "cells" in names:
+        command.add_argument("--cells", help="comma-separated cell names described under cells/ (default: sg13g2_dfrbp_1)")
+    if "pushout" in names:
+        command.add_argument("--pushout", default=f"{DEFAULT_PUSHOUT:g}",
+                             help="setup and hold criterion: the largest clock-to-output pushout as a fraction of the "
+                                  f"relaxed delay (default {DEFAULT_PUSHOUT:g}), or 'off' for capture alone")
+    if "arcs" in names:
+        command.add_argument("--arcs", help="constraint tables alone, as PIN:TIMING_TYPE:rise|fall, comma-separated "
+                                            "(for example D:setup_rising:rise); their library is written apart from the "
+                                            "corner's")
+    if "at" in names:
+        command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and print it")
+    if "margins" in names:
+        command.add_argument("--margins", action="store_true",
+                             help="also bisect the +-3 ps checks to 0.5 ps, so that their margins are reported")
+    if "report" in names:
+        command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
+        command.add_argument("--run", required=True, help="the command whose run the report describes")
+        command.add_argument("--out", default="reports/characterisation.md", help="the report (default: %(default)s)")
+    if "folders" in names:
+        command.add_argument("folders", nargs="+", help="run folders that jotchar plan wrote")
+
+
 def parser():
-    common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--build", default="build", help="build folder (default: build)")
-    common.add_argument("--cache", help="results cache (default: BUILD/cache)")
-    common.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at a time (default: the cores)")
     top = argparse.ArgumentParser(prog="jotchar", description="Liberty for IHP SG13G2 sequential cells from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
     for name, function, help_text in (
             ("corners", command_corners, "list the shipped corners, and a new one if given"),
-            ("plan", command_plan, "render one deck per cell and corner"),
+            ("plan", command_plan, "render the decks of each cell and corner, and print their folders"),
+            ("run", command_run, "run planned decks whose results the cache lacks"),
             ("assemble", command_assemble, "write Liberty from cached results"),
             ("characterise", command_characterise, "plan, run and assemble"),
             ("verify", command_verify, "direct runs at unseen points and the timed path"),
             ("benchmark", command_benchmark, "searches against a cold bisection of the same tables"),
             ("report", command_report, "the short Markdown report of a finished run")):
-        command = commands.add_parser(name, help=help_text, parents=[common])
-        corner_arguments(command)
-        command.add_argument("--cells", help="comma-separated cell names (default: sg13g2_dfrbp_1)")
+        command = commands.add_parser(name, help=help_text, description=help_text)
+        add_options(command, OPTIONS[name])
         command.set_defaults(function=function)
-        if name != "corners":
-            command.add_argument("--pushout", default=f"{DEFAULT_PUSHOUT:g}",
-                                 help="setup and hold criterion: the largest clock-to-output pushout as a fraction of the "
-                                      f"relaxed delay (default {DEFAULT_PUSHOUT:g}), or 'off' for capture alone")
-        if name in ("plan", "characterise", "assemble", "verify", "benchmark"):
-            command.add_argument("--arcs", help="constraint tables alone, as PIN:TIMING_TYPE:rise|fall, comma-separated "
-                                                "(for example D:setup_rising:rise); their library is written apart from "
-                                                "the corner's")
-        if name in ("plan", "characterise"):
-            command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and "
-                                              "print it")
-        if name == "verify":
-            command.add_argument("--margins", action="store_true",
-                                 help="also bisect the +-3 ps checks to 0.5 ps, so that their margins are reported")
-        if name == "report":
-            command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
-            command.add_argument("--run", required=True, help="the command whose run the report describes")
-            command.add_argument("--out", default="reports/characterisation.md")
-    run = commands.add_parser("run", help="run planned decks", parents=[common])
-    run.add_argument("folders", nargs="+")
-    run.set_defaults(function=command_run)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    if arguments.cache is None:
-        arguments.cache = str(Path(arguments.build) / "cache")
     try:
         status = arguments.function(arguments)
     except (CornerError, CriterionError, SessionError) as error:

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -6,6 +7,12 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}
+# The shipped corners reach 1.65 V (fast, -40 C); below 0.9 V, three quarters of the nominal 1.2 V, no run of
+# ours has been made, and the lowest verified one is 0.972 V. Temperatures span the shipped corners.
+VDD_RANGE = (0.9, 1.65)
+TEMP_RANGE = (-40.0, 125.0)
+RANGE_REASON = ("the shipped corners span 1.08 V to 1.65 V and -40 C to 125 C; new supplies may go down to 0.9 V, "
+                "three quarters of the nominal 1.2 V")
 LIBRARY_NAME = re.compile(r"^(?P<kit>\w+?)_(?P<label>typ|slow|fast)_(?P<vdd>\d+p\d+)V_(?P<temp>m?\d+)C$")
 
 
@@ -114,6 +121,23 @@ def shipped_corners(kit="ihp-sg13g2"):
     return [corner_from_header(path) for path in files]
 
 
+def check_point(vdd, temp):
+    """A new corner's supply and temperature, refused outside the stated ranges before anything is planned."""
+    try:
+        vdd, temp = float(vdd), float(temp)
+    except (TypeError, ValueError):
+        raise CornerError(f"--vdd {vdd!r} and --temp {temp!r} must be numbers") from None
+    if not math.isfinite(vdd) or not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        raise CornerError(f"--vdd {vdd:g} V is outside {VDD_RANGE[0]:g} V to {VDD_RANGE[1]:g} V ({RANGE_REASON})")
+    if abs(vdd * 1000 - round(vdd * 1000)) > 1e-6:
+        raise CornerError(f"--vdd {vdd:g} V has more than three decimals, and a corner's name carries millivolts")
+    if not math.isfinite(temp) or not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        raise CornerError(f"--temp {temp:g} C is outside {TEMP_RANGE[0]:g} C to {TEMP_RANGE[1]:g} C ({RANGE_REASON})")
+    if temp != int(temp):
+        raise CornerError(f"--temp {temp:g} C is not a whole number of degrees")
+    return vdd, temp
+
+
 def find_corner(name=None, process=None, vdd=None, temp=None, kit="ihp-sg13g2"):
     """A shipped corner by its name (typ_1p20V_25C or tt_1p20v_25c), or a new point."""
     shipped = shipped_corners(kit)
@@ -134,7 +158,8 @@ def find_corner(name=None, process=None, vdd=None, temp=None, kit="ihp-sg13g2"):
     for corner in shipped:
         if (corner.process, corner.vdd, corner.temp) == (process, vdd, temp):
             return corner
-    return Corner(process, float(vdd), float(temp))
+    vdd, temp = check_point(vdd, temp)
+    return Corner(process, vdd, temp)
 
 
 def nearest_shipped(corner, kit="ihp-sg13g2"):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 FIELDS = ("arc", "table", "i1", "i2", "criterion", "value", "transients")
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|singular matrix|simulation interrupted|\baborted\b|\bfatal\b"
-                        r"|(upper|lower) limit .* should be", re.I)
+                        r"|(upper|lower) limit .* should be|no such command|not available or has zero length"
+                        r"|\bfailed!", re.I)
 
 
 class SessionError(Exception):
@@ -109,16 +110,25 @@ def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     start = time.monotonic()
     lines = []
+    stopped = None
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen([str(ngspice_binary()), "-b", deck], cwd=folder, env=environment, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        for line in process.stdout:
+        for number, line in enumerate(process.stdout, 1):
             log.write(line)
             lines.append(line)
             if on_line:
                 on_line(line)
+            if not line.startswith(("RESULT", "TRANSIENT")) and ERROR_LINE.search(line):
+                stopped = number, line.strip()
+                process.kill()
+                break
+        process.stdout.close()
         status = process.wait()
     seconds = time.monotonic() - start
+    if stopped:
+        raise SessionError(f"stopped at its first error line, line {stopped[0]} of {folder / 'ngspice.log'}: "
+                           f"{stopped[1]}")
     session = read_output(lines, expected)
     if status != 0:
         raise SessionError(f"ngspice exited with status {status}")

@@ -281,6 +281,15 @@ def cell_tables(cell, arcs=None):
     return sorted(arcs)
 
 
+def planned_cache(build, cache, folder):
+    """The cache a plan names: relative to the run folder when it lies in the build, so that a copied build uses its
+    own copy, and absolute otherwise, so that a shared cache is found from any working directory."""
+    cache = Path(cache).resolve() if cache else (Path(build) / "cache").resolve()
+    if cache.is_relative_to(Path(build).resolve()):
+        return os.path.relpath(cache, folder)
+    return str(cache)
+
+
 def write_folder(folder, deck, plan, kit):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -289,11 +298,26 @@ def write_folder(folder, deck, plan, kit):
     return folder
 
 
+def cell_ports(cell, kit="ihp-sg13g2"):
+    """The kit subcircuit's ports in order, once every pin of the description is one of them and the reverse."""
+    order = ports(kit_netlist(kit).read_text(), cell.name)
+    described = set(cell.inputs + cell.outputs) | {"VDD", "VSS"}
+    extra = sorted(described - set(order))
+    if extra:
+        raise PlanError(f"{cell.source or cell.name}: pin {', '.join(extra)} of the description is not a port of the kit "
+                        f"subcircuit {cell.name} (ports {' '.join(order)})")
+    bare = sorted(set(order) - described)
+    if bare:
+        raise PlanError(f"{cell.source or cell.name}: port {', '.join(bare)} of the kit subcircuit {cell.name} has no pin "
+                        "in the description")
+    return order
+
+
 def corner_plan(cell, corner):
     return {"cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
 
 
-def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None):
+def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, cache=None):
     """The delay and pin-charge deck of the cell and corner; parts, points and tag render a smaller deck."""
     cell = load_cell(name)
     build = Path(build).resolve()
@@ -302,9 +326,7 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
     kit_slews, kit_loads = template_index(header, cell.delay_template)
     slews, loads = refine(kit_slews), refine(kit_loads)
     check_unseen(cell, slews, loads)
-    order = ports(kit_netlist(kit).read_text(), name)
-    if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
-        raise PlanError(f"{name}: the kit subcircuit ports {order} differ from the description's pins")
+    order = cell_ports(cell, kit)
 
     delay = delay_blocks(cell, corner, slews, loads) if "delay" in parts else []
     if points is not None:
@@ -321,11 +343,11 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
         charge_blocks=charge)
     plan = dict(corner_plan(cell, corner), part="delay", slews=slews, loads=loads, kit_slews=kit_slews,
                 kit_loads=kit_loads, reference_capacitance=REFERENCE_CAPACITANCE, expected=expected_results(delay, charge),
-                transients=len(delay) + len(charge))
+                transients=len(delay) + len(charge), cache=planned_cache(build, cache, folder))
     return write_folder(folder, deck, plan, kit)
 
 
-def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, cold=False):
+def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, cold=False, cache=None):
     """The deck of one constraint table, (pin, timing_type, table), under the criterion; at=(data, clock) in ns
     searches that one entry alone, and cold makes every search the benchmark's cold bisection."""
     cell = load_cell(name)
@@ -334,9 +356,7 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
     searched, written = constraint_index(header, cell)
     check_constraint_unseen(cell, written)
-    order = ports(kit_netlist(kit).read_text(), name)
-    if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
-        raise PlanError(f"{name}: the kit subcircuit ports {order} differ from the description's pins")
+    order = cell_ports(cell, kit)
 
     pin, timing_type, table = arc
     data_slews = clock_slews = searched
@@ -358,13 +378,14 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
     plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
                 pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
                 fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found),
-                transients=len(relaxed) + len(found) * constraints.expected_transients(pushout))
+                transients=len(relaxed) + len(found) * constraints.expected_transients(pushout),
+                cache=planned_cache(build, cache, folder))
     return write_folder(folder, deck, plan, kit)
 
 
-def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constraints.DEFAULT_PUSHOUT):
+def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constraints.DEFAULT_PUSHOUT, cache=None):
     """Every deck of the cell and corner, or only the constraint tables that arcs names."""
     cell = load_cell(name)
-    folders = [] if arcs is not None else [plan_delay(name, corner, build, kit)]
-    folders += [plan_table(name, corner, build, arc, pushout, kit) for arc in cell_tables(cell, arcs)]
+    folders = [] if arcs is not None else [plan_delay(name, corner, build, kit, cache=cache)]
+    folders += [plan_table(name, corner, build, arc, pushout, kit, cache=cache) for arc in cell_tables(cell, arcs)]
     return folders

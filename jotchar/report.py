@@ -5,7 +5,6 @@ from pathlib import Path
 
 from dataclasses import asdict
 
-from . import cache as results_cache
 from .verify import Comparison, worst
 
 
@@ -28,11 +27,18 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
 
 
+class NoSession(ReportError):
+    pass
+
+
 def session_of(folder, cache):
-    data = results_cache.load(cache, results_cache.cache_key(folder))
-    if data is None:
-        raise ReportError(f"no cached session for {folder}")
-    return data
+    from . import assemble
+    try:
+        return assemble.cached_session(folder, cache)[1]
+    except assemble.NoSession as error:
+        raise NoSession(str(error)) from None
+    except assemble.AssembleError as error:
+        raise ReportError(str(error)) from None
 
 
 def search_counts(data):
@@ -54,7 +60,7 @@ def sessions(build, cache, corner, cells):
                 continue
             try:
                 data = session_of(table, cache)
-            except ReportError:
+            except NoSession:
                 continue
             searches, mean, most = search_counts(data)
             rows.append((cell, table.name, data["transients"], searches, mean, most, data["seconds"]))

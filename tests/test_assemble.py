@@ -30,7 +30,8 @@ def cached(tmp_path):
     results = [Result("D:setup_rising", "rise_constraint", i1, i2, "pushout", setup_ns(data, clock) * 1e-9, 5)
                for i1, data in enumerate(plan["data_slews"]) for i2, clock in enumerate(plan["clock_slews"])]
     cache = tmp_path / "cache"
-    results_cache.store(cache, results_cache.cache_key(folder), Session(results, 64 * 5, 10.0), {"cell": "x"})
+    results_cache.store(cache, results_cache.cache_key(folder), Session(results, 64 * 5, 10.0),
+                        {"cell": "sg13g2_dfrbp_1", "corner": CORNER})
     return corner, arcs, tmp_path, cache, plan
 
 

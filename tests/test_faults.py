@@ -46,7 +46,8 @@ for folder in plan_cell("sg13g2_dfrbp_1", corner, build, arcs=arcs):
     value = 0.1e-9 if plan["arc"] == "D:setup_rising" else -0.05e-9
     results = [Result(plan["arc"], plan["table"], i1, i2, "pushout", value, 5)
                for i1 in range(len(plan["data_slews"])) for i2 in range(len(plan["clock_slews"]))]
-    results_cache.store(build / "cache", results_cache.cache_key(folder), Session(results, 1, 1.0), {})
+    results_cache.store(build / "cache", results_cache.cache_key(folder), Session(results, 1, 1.0),
+                        {"cell": "sg13g2_dfrbp_1", "corner": corner.name})
 print(assemble(corner, ["sg13g2_dfrbp_1"], build, build / "cache", pushout=0.2, arcs=arcs))
 """
 

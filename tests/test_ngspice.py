@@ -45,6 +45,9 @@ def test_clean_session():
     "Error on line 12 : unknown parameter",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
     "Warning: upper limit -2147483648 should be 0",
+    "foo: no such command available in ngspice",
+    "Warning from checkvalid: vector nosuchvec is not available or has zero length.",
+    " meas tran t1 when v(zz)=0.5 failed!",
 ])
 def test_session_with_an_error_line_fails(line):
     with pytest.raises(SessionError, match="ngspice reported"):

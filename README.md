@@ -6,17 +6,21 @@ The first cell is sg13g2_dfrbp_1: CLK to Q and Q_N delay and output slew tables 
 
 ## On a fresh machine
 
-The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. It rebuilds and re-simulates what we ship, compares it with the kit and the locked limits, and plants the faults of `signoff/jotchar.toml` to show that our checks catch them. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
-The main job, the default new corner (typical process, 0.972 V, 85 C):
+The main job characterises and verifies the default new corner (typical process, 0.972 V, 85 C):
 
     make characterise
 
-The tests, which characterise the CI sample at both locked corners (and the capture-only setup table at the new corner), run verify and the timed path, then pytest:
+The tests characterise the CI sample at both locked corners (and the capture-only setup table at the new corner), run verify and the timed path, then pytest:
 
     make check
 
-Both install the package into `.venv` first. The library is written to `build/lib/jotchar_typ_0p972V_85C.lib`.
+Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores (`make characterise JOBS=4`). In the CI run of commit a7c6786 on 2 cores of this machine, `make venv` took 1.5 minutes, `make check` 88 and the whole of `.ci/run` 107 (row `plan:ci:time` of `signoff/pending`).
+
+The main job writes its library to `build/lib/jotchar_typ_0p972V_85C.lib`, and its last line names it. Verify writes its records under `build/verify/CORNER/` (`delay.json` for the delay tables, `constraint_*/records.json` for setup and hold, `paths.json` for the timed path) and a list of left-out tables to `build/verify/CORNER.misses.json` when any table misses. Run folders lie under `build/runs/`, and finished sessions under `build/cache/`.
+
+To call the tool by hand, run `make venv` once and then `.venv/bin/python -m jotchar COMMAND` from the checkout (`.venv/bin/jotchar` works as well).
 
 ## Commands
 
@@ -37,7 +41,9 @@ Setup and hold are searched as signed offsets of the data edge from the clock ed
 
 A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
-A cluster user runs `jotchar plan`, hands each run folder to a batch task that calls `jotchar run FOLDER` on a shared `--cache`, and then runs `jotchar assemble`.
+A new corner's supply must lie between 0.9 V and 1.65 V, with at most three decimals because the corner's name carries millivolts, and its temperature between -40 C and 125 C in whole degrees. The top of the supply range and the temperature range are those of the shipped corners (1.08 V to 1.65 V, -40 C to 125 C). The kit's model notes for the low-voltage devices give a largest drain-source voltage of 1.5 V and no lower limit, so the bottom is ours: 0.9 V, three quarters of the nominal 1.2 V. The lowest supply at which our tables have passed verify is 0.972 V, and a corner from 0.9 V up to it is accepted because `jotchar verify` leaves out any table that misses there. Anything else is refused before a deck is written.
+
+A cluster user runs `jotchar plan --cache SHARED`, hands each run folder to a batch task that calls `jotchar run FOLDER`, and then runs `jotchar assemble`. Every plan names its cache (relative to the run folder when the cache lies in the build, so that a copied build uses its own), and `run` and `assemble` use that one from any working directory. The cache key does not depend on where the build lies, so folders planned under two builds share entries. Each cache entry carries a digest of its content. An entry that fails it, or lacks a planned result, is named, kept beside it as `KEY.json.*.damaged`, and its session runs again; `assemble` refuses it and leaves the last library in place.
 
 ## Sign-off
 
