@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from . import cache as results_cache
-from .cells import load_cell
+from .cells import delay_arcs, load_cell
 from .charge import check_reference, pin_capacitance
 from .constraint import criterion_text
 from .corners import nearest_shipped, read_header
@@ -72,7 +72,6 @@ def capacitances(results, pin):
 
 def delay_pins(cell, plan, results, left_out):
     check_reference({result.table: result.value for result in results if result.arc == "CREF"}, plan["reference_capacitance"])
-    arcs = cell.clock_to_output
     pins = []
     for name in cell.inputs:
         attributes = {}
@@ -83,20 +82,20 @@ def delay_pins(cell, plan, results, left_out):
         attributes.update(capacitances(results, name))
         attributes["max_transition"] = max(plan["slews"])
         pins.append(Pin(name, "input", attributes))
+    template = cell.delay_template
+    if (plan["slews"], plan["loads"]) != (plan["kit_slews"], plan["kit_loads"]):
+        template = f"jotchar_delay_{len(plan['slews'])}x{len(plan['loads'])}"
     for name in cell.outputs:
         attributes = {"function": cell.pins[name]["function"], "min_capacitance": min(plan["loads"]),
                       "max_capacitance": max(plan["loads"])}
         pin = Pin(name, "output", attributes)
-        arc = f"{arcs['related_pin']}:{name}"
-        template = cell.delay_template
-        if (plan["slews"], plan["loads"]) != (plan["kit_slews"], plan["kit_loads"]):
-            template = f"jotchar_delay_{len(plan['slews'])}x{len(plan['loads'])}"
-        tables = {kind: delay_table(results, arc, kind, plan["slews"], plan["loads"], template)
-                  for kind in DELAY_TABLES if (cell.name, arc, kind) not in left_out}
-        for table in tables.values():
-            table.base = cell.delay_template
-        if tables:
-            pin.arcs.append(Arc(arcs["related_pin"], arcs["timing_type"], arcs["timing_sense"], tables))
+        for arc in (one for one in delay_arcs(cell) if one.output == name):
+            tables = {kind: delay_table(results, arc.name, kind, plan["slews"], plan["loads"], template)
+                      for kind in DELAY_TABLES if kind in arc.tables and (cell.name, arc.name, kind) not in left_out}
+            for table in tables.values():
+                table.base = cell.delay_template
+            if tables:
+                pin.arcs.append(Arc(arc.related_pin, arc.timing_type, arc.timing_sense, tables))
         pins.append(pin)
     return pins
 
@@ -153,7 +152,7 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out):
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
             lines.append(f"  {arc} {table}: {text}")
     if not partial:
-        lines += ["not characterised yet: RESET_B clear and preset arcs, recovery, removal and minimum pulse width",
+        lines += ["not characterised yet: latch setup and hold, recovery, removal and minimum pulse width",
                   "(each is a row of signoff/pending)"]
     if left_out:
         lines.append("left out after missing their bound at unseen points:")
@@ -188,7 +187,7 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
         pin = next(one for one in pins if one.name == cell.constraint.get("data")) if found else None
         if pin is not None:
             pin.arcs += found
-        views.append(CellView(cell.name, cell_area(cell.name, kit), cell.ff, pins))
+        views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
     lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out)
     path = library_path(build, corner, arcs, pushout)

@@ -5,7 +5,11 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 OUTPUT_SENSES = ("follows", "inverts")
-STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state")}
+STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state"), "latch": ("state", "enable", "data_in")}
+# Delay sections of a description, and the keys each must have
+DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable_to_output": ("related_pin", "data", "outputs"),
+                  "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs")}
+CLEAR_ROLES = {"clear": ("clear", "positive_unate", ("fall",)), "preset": ("preset", "negative_unate", ("rise",))}
 
 
 class CellError(Exception):
@@ -25,6 +29,29 @@ class Cell:
     constraint: dict = field(default_factory=dict)
     verify_constraint: list = field(default_factory=list)
     source: Path = field(default=None)
+    latch: dict = field(default_factory=dict)
+    delay: dict = field(default_factory=dict)  # the delay sections other than clock_to_output, by name
+
+    @property
+    def storage_group(self):
+        return getattr(self, self.storage)
+
+    @property
+    def clock_pin(self):
+        """The pin whose edge stores: the flip-flop's clock or the latch's enable."""
+        if self.storage == "latch":
+            return enable_timing(self.latch["enable"])[0]
+        return pin_of(self.ff["clocked_on"])
+
+    @property
+    def clear_pin(self):
+        group = self.storage_group
+        return pin_of(group["clear"]) if "clear" in group else None
+
+    @property
+    def sections(self):
+        found = {"clock_to_output": self.clock_to_output} if self.clock_to_output else {}
+        return found | self.delay
 
     @property
     def inputs(self):
@@ -33,6 +60,61 @@ class Cell:
     @property
     def outputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    kind: str  # clock, enable, through or clear
+    related_pin: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    senses: tuple  # the output edges measured, in stimulus order
+
+    @property
+    def name(self):
+        return f"{self.related_pin}:{self.output}"
+
+    @property
+    def tables(self):
+        kinds = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+        return tuple(table for sense in ("rise", "fall") if sense in self.senses for table in kinds[sense])
+
+
+def pin_of(expression):
+    match = re.fullmatch(r"\s*!?\s*([A-Za-z_]\w*)\s*", str(expression))
+    if not match:
+        raise CellError(f"{expression!r} is not a pin or its inverse")
+    return match[1]
+
+
+def enable_timing(enable):
+    """The pin of a latch enable and the timing_type of its arc to the output: the edge that opens the latch."""
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", str(enable))
+    if not match:
+        raise CellError(f"latch enable {enable!r} is not a pin or its inverse")
+    return match[2], "falling_edge" if match[1] else "rising_edge"
+
+
+def delay_arcs(cell):
+    """Every delay arc of the cell, in description order."""
+    arcs = []
+    for section, spec in cell.sections.items():
+        for output, role in spec["outputs"].items():
+            if section == "clock_to_output":
+                arcs.append(DelayArc("clock", spec["related_pin"], output, spec["timing_type"], spec["timing_sense"],
+                                     ("rise", "fall") if role == "follows" else ("fall", "rise")))
+            elif section == "enable_to_output":
+                arcs.append(DelayArc("enable", spec["related_pin"], output, enable_timing(cell.latch["enable"])[1],
+                                     "non_unate", ("rise", "fall") if role == "follows" else ("fall", "rise")))
+            elif section == "data_to_output":
+                arcs.append(DelayArc("through", spec["related_pin"], output, "combinational",
+                                     "positive_unate" if role == "follows" else "negative_unate",
+                                     ("rise", "fall") if role == "follows" else ("fall", "rise")))
+            else:
+                timing_type, sense, senses = CLEAR_ROLES[role]
+                arcs.append(DelayArc("clear", spec["related_pin"], output, timing_type, sense, senses))
+    return arcs
 
 
 def described_cells(folder=None):
@@ -53,8 +135,9 @@ def load_cell(name, folder=None):
         raise CellError(f"{path}: {error}") from None
     try:
         cell = Cell(data["cell"], data["storage"], data["delay_template"], data["pins"], data.get("ff", {}),
-                    data["clock_to_output"], data["charge"]["states"], data["verify"]["delay"],
-                    data.get("constraint", {}), data["verify"].get("constraint", []), path)
+                    data.get("clock_to_output", {}), data["charge"]["states"], data["verify"]["delay"],
+                    data.get("constraint", {}), data["verify"].get("constraint", []), path, data.get("latch", {}),
+                    {name: data[name] for name in DELAY_SECTIONS if name != "clock_to_output" and name in data})
     except KeyError as missing:
         raise CellError(f"{path}: missing {missing}") from None
     check_cell(cell)
@@ -75,23 +158,44 @@ def check_cell(cell):
         raise CellError(f"{where}: the [{cell.storage}] group lacks {', '.join(missing)}")
     if len(group["state"]) != 2 or not all(isinstance(name, str) and name for name in group["state"]):
         raise CellError(f"{where}: [{cell.storage}] state must name the two state variables")
-    for key in ("clocked_on", "next_state", "clear", "preset"):
+    for key in ("clocked_on", "next_state", "clear", "preset", "enable", "data_in"):
         if key in group:
             names = re.findall(r"[A-Za-z_]\w*", str(group[key]))
             strange = [name for name in names if name not in cell.inputs]
             if not names or strange:
                 raise CellError(f"{where}: [{cell.storage}] {key} = {group[key]!r} names {', '.join(strange) or 'no pin'}, "
                                 f"not an input pin of the cell ({', '.join(cell.inputs)})")
+    if cell.storage == "latch":
+        try:
+            enable_timing(cell.latch["enable"])
+        except CellError as error:
+            raise CellError(f"{where}: {error}") from None
     for name, pin in cell.pins.items():
         if pin.get("direction") not in ("input", "output"):
             raise CellError(f"{where}: pin {name} has no direction input or output")
-    arcs = cell.clock_to_output
-    for key in ("related_pin", "data", "clear"):
-        if arcs.get(key) not in cell.inputs:
-            raise CellError(f"{where}: clock_to_output.{key} names no input pin")
-    for output, sense in arcs.get("outputs", {}).items():
-        if output not in cell.outputs or sense not in OUTPUT_SENSES:
-            raise CellError(f"{where}: clock_to_output output {output} = {sense!r} is not an output and one of {OUTPUT_SENSES}")
+    if cell.storage == "ff" and not cell.clock_to_output:
+        raise CellError(f"{where}: a flip-flop needs a [clock_to_output] section")
+    if cell.storage == "latch" and "enable_to_output" not in cell.delay:
+        raise CellError(f"{where}: a latch needs an [enable_to_output] section")
+    for section, spec in cell.sections.items():
+        if section not in DELAY_SECTIONS:
+            raise CellError(f"{where}: unknown delay section [{section}]")
+        missing = [key for key in DELAY_SECTIONS[section] if key not in spec]
+        if missing:
+            raise CellError(f"{where}: [{section}] lacks {', '.join(missing)}")
+        for key in ("related_pin", "data", "clear"):
+            if key in spec and spec[key] not in cell.inputs:
+                raise CellError(f"{where}: {section}.{key} names no input pin")
+        roles = tuple(CLEAR_ROLES) if section == "clear_to_output" else OUTPUT_SENSES
+        if not spec["outputs"]:
+            raise CellError(f"{where}: [{section}] names no output")
+        for output, role in spec["outputs"].items():
+            if output not in cell.outputs or role not in roles:
+                raise CellError(f"{where}: {section} output {output} = {role!r} is not an output and one of {roles}")
+    if "enable_to_output" in cell.delay and cell.delay["enable_to_output"]["related_pin"] != cell.clock_pin:
+        raise CellError(f"{where}: enable_to_output.related_pin is not the latch enable's pin {cell.clock_pin}")
+    if "clear_to_output" in cell.delay and cell.delay["clear_to_output"]["related_pin"] != cell.clear_pin:
+        raise CellError(f"{where}: clear_to_output.related_pin is not the pin of [{cell.storage}] clear")
     for pin, states in cell.charge_states.items():
         if pin not in cell.inputs:
             raise CellError(f"{where}: charge states for {pin}, which is not an input")

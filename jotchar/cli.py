@@ -17,7 +17,7 @@ from .cells import CellError, load_cell
 from .plan import cell_ports, parse_arcs, plan_cell, plan_table
 from .verify import load_misses
 
-DEFAULT_CELLS = ["sg13g2_dfrbp_1"]
+DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
 DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
 
 
@@ -386,7 +386,8 @@ def add_options(command, names):
         command.add_argument("--temp", type=float, help=f"temperature of a new corner in C, whole degrees, "
                                                         f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g}")
     if "cells" in names:
-        command.add_argument("--cells", help="comma-separated cell names described under cells/ (default: sg13g2_dfrbp_1)")
+        command.add_argument("--cells", help="comma-separated cell names described under cells/ (default: "
+                                                  + ",".join(DEFAULT_CELLS) + ")")
     if "pushout" in names:
         command.add_argument("--pushout", default=f"{DEFAULT_PUSHOUT:g}",
                              help="setup and hold criterion: the largest clock-to-output pushout as a fraction of the "

@@ -9,6 +9,8 @@ DROPPED_ATTRIBUTES = {"comment", "date", "revision", "default_operating_conditio
                       "nom_voltage"}
 # liberty-parser writes unquoted names such as 50k back as 50.0k, which OpenSTA warns about
 DROPPED_GROUPS = {"operating_conditions", "wire_load", "wire_load_selection"}
+STORAGE_ATTRIBUTES = {"ff": ("clocked_on", "next_state", "clear", "preset"),
+                      "latch": ("enable", "data_in", "clear", "preset")}
 
 
 @dataclass
@@ -40,7 +42,8 @@ class Pin:
 class CellView:
     name: str
     area: float
-    ff: dict
+    storage: str  # ff or latch
+    group: dict  # state and the storage group's attributes
     pins: list
 
 
@@ -88,11 +91,10 @@ def pin_group(pin):
 def cell_group(cell):
     groups = [Group("pg_pin", args=["VDD"], attributes=[Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
               Group("pg_pin", args=["VSS"], attributes=[Attribute("pg_type", "primary_ground"), Attribute("voltage_name", "VSS")])]
-    if cell.ff:
-        state = cell.ff["state"]
-        groups.append(Group("ff", args=state, attributes=[Attribute(key, EscapedString(cell.ff[key]))
-                                                           for key in ("clocked_on", "next_state", "clear", "preset")
-                                                           if key in cell.ff]))
+    if cell.group:
+        keys = STORAGE_ATTRIBUTES[cell.storage]
+        groups.append(Group(cell.storage, args=cell.group["state"],
+                            attributes=[Attribute(key, EscapedString(cell.group[key])) for key in keys if key in cell.group]))
     groups += [pin_group(pin) for pin in cell.pins]
     return Group("cell", args=[cell.name], attributes=[Attribute("area", number(cell.area))], groups=groups)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import constraint as constraints
-from .cells import load_cell
+from .cells import delay_arcs, enable_timing, load_cell
 from .corners import kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
@@ -114,33 +114,88 @@ def window(load_pf, vdd):
     return 1.5e-9 + 20e-9 * load_pf * (1.2 / vdd) ** 2
 
 
+def storing_one(cell, vdd, fast, by):
+    """Sources of the storage and clear pins that leave a 1 stored and the cell closed by time by."""
+    sources = {}
+    clear = cell.clear_pin
+    if clear:
+        sources[clear] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd)])
+    if cell.storage == "ff":
+        sources[cell.clock_pin] = wave(ramp(0.5e-9, fast, 0.0, vdd) + ramp(by - fast - 0.3e-9, fast, vdd, 0.0))
+        sources[cell.clock_to_output["data"]] = wave([(0.0, vdd)])
+    else:
+        opened, closed = gate_levels(cell, vdd)
+        sources[cell.clock_pin] = wave([(0.0, opened), (by - fast - 0.3e-9, opened), (by - 0.3e-9, closed)])
+        sources[cell.latch["data_in"]] = wave([(0.0, vdd)])
+    return sources
+
+
+def gate_levels(cell, vdd):
+    """The enable pin's levels that open and close the latch."""
+    _, timing_type = enable_timing(cell.latch["enable"])
+    return (vdd, 0.0) if timing_type == "rising_edge" else (0.0, vdd)
+
+
+def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast):
+    """Sources and the measured output edges, (start of the input ramp, end of its window, sense), of one transient."""
+    sources = {}
+    if cell.clear_pin and arc.kind != "clear":
+        sources[cell.clear_pin] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd)])
+    if arc.kind == "clock":
+        data = cell.clock_to_output["data"]
+        first_start = 1.0e-9
+        first_end = first_start + ramp_time + tail
+        data_fall = first_start + ramp_time + tail / 2
+        second_start = first_end + ramp_time + 1.0e-9
+        sources[data] = wave([(0.0, vdd), (data_fall, vdd), (data_fall + fast, 0.0)])
+        sources[arc.related_pin] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(first_end, ramp_time, vdd, 0.0)
+                                        + ramp(second_start, ramp_time, 0.0, vdd))
+    elif arc.kind == "enable":
+        # closed while D moves, then opened at the table's slew
+        data = cell.delay["enable_to_output"]["data"]
+        opened, closed = gate_levels(cell, vdd)
+        first_start = 1.5e-9
+        first_end = first_start + ramp_time + tail
+        close = first_end
+        data_fall = close + fast + 0.5e-9
+        second_start = data_fall + fast + 0.5e-9
+        sources[data] = wave([(0.0, 0.0), (1.0e-9, 0.0), (1.0e-9 + fast, vdd), (data_fall, vdd), (data_fall + fast, 0.0)])
+        sources[arc.related_pin] = wave([(0.0, opened), (0.5e-9, opened), (0.5e-9 + fast, closed)]
+                                        + ramp(first_start, ramp_time, closed, opened) + ramp(close, fast, opened, closed)
+                                        + ramp(second_start, ramp_time, closed, opened))
+    elif arc.kind == "through":
+        opened, _ = gate_levels(cell, vdd)
+        first_start = 1.0e-9
+        first_end = first_start + ramp_time + tail
+        second_start = first_end + 1.0e-9
+        sources[cell.clock_pin] = wave([(0.0, opened)])
+        sources[arc.related_pin] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(second_start, ramp_time, vdd, 0.0))
+    else:
+        first_start = 1.5e-9
+        first_end = first_start + ramp_time + tail
+        sources.update(storing_one(cell, vdd, fast, first_start))
+        sources[arc.related_pin] = wave([(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + fast, vdd)]
+                                        + ramp(first_start, ramp_time, vdd, 0.0))
+        return sources, [(first_start, first_end, arc.senses[0])]
+    second_end = second_start + ramp_time + tail
+    return sources, [(first_start, first_end, arc.senses[0]), (second_start, second_end, arc.senses[1])]
+
+
 def delay_blocks(cell, corner, slews, loads):
-    arcs = cell.clock_to_output
-    clock, data, clear = arcs["related_pin"], arcs["data"], arcs["clear"]
     vdd = corner.vdd
     fast = slews[0] * 1e-9 / 0.6
     blocks = []
-    for output, sense in arcs["outputs"].items():
+    for arc in delay_arcs(cell):
         for i1, slew in enumerate(slews):
             for i2, load in enumerate(loads):
                 ramp_time = slew * 1e-9 / 0.6
-                tail = window(load, vdd)
-                first_start = 1.0e-9
-                first_end = first_start + ramp_time + tail
-                data_fall = first_start + ramp_time + tail / 2
-                second_start = first_end + ramp_time + 1.0e-9
-                stop = second_start + ramp_time + tail
-                sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs}
-                sources[clear] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd)])
-                sources[data] = wave([(0.0, vdd), (data_fall, vdd), (data_fall + fast, 0.0)])
-                sources[clock] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(first_end, ramp_time, vdd, 0.0)
-                                      + ramp(second_start, ramp_time, 0.0, vdd))
+                arc_sources, spans = arc_stimulus(cell, arc, vdd, ramp_time, window(load, vdd), fast)
+                sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs} | arc_sources
                 sources["CREF"] = wave([(0.0, 0.0)])
                 loads_now = {pin: SIDE_LOAD for pin in cell.outputs}
-                loads_now[output] = load * 1e-12
-                senses = ("rise", "fall") if sense == "follows" else ("fall", "rise")
+                loads_now[arc.output] = load * 1e-12
                 edges = []
-                for start, end, edge_sense in ((first_start, first_end, senses[0]), (second_start, stop, senses[1])):
+                for start, end, edge_sense in spans:
                     rising = edge_sense == "rise"
                     edges.append({
                         "sense": edge_sense, "start": f"{start:.6g}", "window_end": f"{end:.6g}",
@@ -149,15 +204,15 @@ def delay_blocks(cell, corner, slews, loads):
                         "rail": f"{vdd if rising else 0.0:.6g}", "tolerance": f"{SETTLE_TOLERANCE * vdd:.6g}",
                         "delay_table": "cell_rise" if rising else "cell_fall",
                         "slew_table": "rise_transition" if rising else "fall_transition"})
-                blocks.append({"arc": f"{clock}:{output}", "signal": f"v({output.lower()})", "i1": i1, "i2": i2,
-                               "slew": slew, "load": load, "sources": sources, "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
-                               "stop": f"{stop:.6g}", "edges": edges})
+                blocks.append({"arc": arc.name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
+                               "slew": slew, "load": load, "sources": sources,
+                               "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
+                               "stop": f"{spans[-1][1]:.6g}", "edges": edges})
     return blocks
 
 
 def charge_blocks(cell, corner, slew):
-    arcs = cell.clock_to_output
-    clock, clear = arcs["related_pin"], arcs["clear"]
+    clock, clear = cell.clock_pin, cell.clear_pin
     vdd = corner.vdd
     ramp_time = slew * 1e-9 / 0.6
     fast = ramp_time

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from . import assemble as assembly
-from .cells import load_cell
+from .cells import delay_arcs, enable_timing, load_cell
 from .interpolate import lookup
 from .netlists import kit_netlist, ports
 from .ngspice import SessionError, run_deck
@@ -126,29 +126,30 @@ def table_arrays(group, where):
     return index_1.tolist(), index_2.tolist(), values.tolist()
 
 
-def library_tables(library, cell, related_pin, outputs):
-    """The delay tables of a cell in a parsed library, by (arc, table); a table not in the file is not in the result."""
+def library_tables(library, cell, arcs):
+    """The delay tables of a cell's arcs in a parsed library, by (arc, table); a table not in the file is not in the
+    result."""
     try:
         cell_group = select_cell(library, cell)
     except KeyError:
         raise VerifyError(f"the library has no cell {cell}") from None
     tables = {}
-    for output in outputs:
+    for arc in arcs:
         try:
-            pin = select_pin(cell_group, output)
+            pin = select_pin(cell_group, arc.output)
         except KeyError:
-            raise VerifyError(f"the library has no pin {output} on {cell}") from None
-        arc = f"{related_pin}:{output}"
-        timings = [group for group in pin.get_groups("timing") if str(group.get("related_pin", "")).strip('"') == related_pin]
+            raise VerifyError(f"the library has no pin {arc.output} on {cell}") from None
+        timings = [group for group in pin.get_groups("timing")
+                   if str(group.get("related_pin", "")).strip('"') == arc.related_pin]
         if len(timings) > 1:
-            raise VerifyError(f"{cell} {arc} has {len(timings)} timing groups, one was expected")
+            raise VerifyError(f"{cell} {arc.name} has {len(timings)} timing groups, one was expected")
         for timing in timings:
             for table in TABLES:
                 found = timing.get_groups(table)
                 if len(found) > 1:
-                    raise VerifyError(f"{cell} {arc} has {table} {len(found)} times")
+                    raise VerifyError(f"{cell} {arc.name} has {table} {len(found)} times")
                 if found:
-                    tables[(arc, table)] = table_arrays(found[0], f"{cell} {arc} {table}")
+                    tables[(arc.name, table)] = table_arrays(found[0], f"{cell} {arc.name} {table}")
     return tables
 
 
@@ -156,13 +157,14 @@ def reference_tables(cell, arcs, in_library, left_out, rebuild):
     """Every table to compare and whether it is in the library; a left-out table is rebuilt from the cache."""
     tables = {}
     for arc in arcs:
-        for table in TABLES:
-            if (arc, table) in in_library:
-                tables[(arc, table)] = (in_library[(arc, table)], True)
-            elif (cell, arc, table) in left_out:
-                tables[(arc, table)] = (rebuild(arc, table), False)
+        for table in arc.tables:
+            key = (arc.name, table)
+            if key in in_library:
+                tables[key] = (in_library[key], True)
+            elif (cell, arc.name, table) in left_out:
+                tables[key] = (rebuild(arc.name, table), False)
             else:
-                raise VerifyError(f"the library has no {table} for {cell} {arc}, and it is not listed as left out")
+                raise VerifyError(f"the library has no {table} for {cell} {arc.name}, and it is not listed as left out")
     return tables
 
 
@@ -211,33 +213,72 @@ def wave(points):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
-def deck_text(cell, corner, point, output, kit="ihp-sg13g2"):
-    arcs = cell.clock_to_output
-    clock, data, clear = arcs["related_pin"], arcs["data"], arcs["clear"]
+def arc_sources(cell, arc, vdd, ramp_time):
+    """Fixed-time sources of one verify run and its measured edges, (input edge start, window end, input sense,
+    output sense)."""
+    sources = {pin: [(0.0, 0.0)] for pin in cell.inputs}
+    clear = cell.clear_pin
+    if clear:
+        sources[clear] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd)
+    if cell.storage == "latch":
+        _, timing_type = enable_timing(cell.latch["enable"])
+        opened, closed = (vdd, 0.0) if timing_type == "rising_edge" else (0.0, vdd)
+        opening = "rise" if timing_type == "rising_edge" else "fall"
+    first, second = arc.senses[0], arc.senses[-1]
+    if arc.kind == "clock":
+        sources[cell.clock_to_output["data"]] = [(0.0, vdd)] + ramp(DATA_FALL, FAST_RAMP, vdd, 0.0)
+        sources[arc.related_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + \
+            ramp(CLOCK_FALL, ramp_time, vdd, 0.0) + ramp(CAPTURE_ZERO, ramp_time, 0.0, vdd)
+        edges = [(CAPTURE_ONE, DATA_FALL, "rise", first), (CAPTURE_ZERO, STOP, "rise", second)]
+    elif arc.kind == "enable":
+        # closed while D moves, opened at the point's slew
+        sources[cell.delay["enable_to_output"]["data"]] = [(0.0, 0.0)] + ramp(CAPTURE_ONE - 1e-9, FAST_RAMP, 0.0, vdd) \
+            + ramp(CLOCK_FALL, FAST_RAMP, vdd, 0.0)
+        sources[arc.related_pin] = [(0.0, opened)] + ramp(RESET_RELEASE + 0.5e-9, FAST_RAMP, opened, closed) + \
+            ramp(CAPTURE_ONE, ramp_time, closed, opened) + ramp(DATA_FALL, FAST_RAMP, opened, closed) + \
+            ramp(CAPTURE_ZERO, ramp_time, closed, opened)
+        edges = [(CAPTURE_ONE, DATA_FALL, opening, first), (CAPTURE_ZERO, STOP, opening, second)]
+    elif arc.kind == "through":
+        sources[cell.clock_pin] = [(0.0, opened)]
+        sources[arc.related_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + \
+            ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
+        edges = [(CAPTURE_ONE, DATA_FALL, "rise", first), (CAPTURE_ZERO, STOP, "fall", second)]
+    elif arc.kind == "clear":
+        # a 1 is stored and the cell closed long before the clear pin falls
+        if cell.storage == "ff":
+            sources[cell.clock_to_output["data"]] = [(0.0, vdd)]
+            sources[cell.clock_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, FAST_RAMP, 0.0, vdd) + \
+                ramp(CLOCK_FALL, FAST_RAMP, vdd, 0.0)
+        else:
+            sources[cell.latch["data_in"]] = [(0.0, vdd)]
+            sources[cell.clock_pin] = [(0.0, opened)] + ramp(DATA_FALL, FAST_RAMP, opened, closed)
+        sources[arc.related_pin] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd) + \
+            ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
+        edges = [(CAPTURE_ZERO, STOP, "fall", first)]
+    else:
+        raise VerifyError(f"{cell.name}: no verify stimulus for a {arc.kind} arc")
+    return {pin: wave(points) for pin, points in sources.items()}, edges
+
+
+def deck_text(cell, corner, point, arc, kit="ihp-sg13g2"):
     slew, load = cell.verify_delay[point]
     vdd = corner.vdd
     ramp_time = slew * 1e-9 / 0.6
     if CAPTURE_ONE + ramp_time > DATA_FALL or CLOCK_FALL + ramp_time > CAPTURE_ZERO:
-        raise VerifyError(f"{cell.name}: a clock slew of {slew:g} ns does not fit the verify stimulus")
+        raise VerifyError(f"{cell.name}: a slew of {slew:g} ns does not fit the verify stimulus")
 
     netlist = kit_netlist(kit)
     order = ports(netlist.read_text(), cell.name)
     if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
         raise VerifyError(f"{cell.name}: the kit subcircuit ports {order} differ from the description's pins")
 
-    sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs}
-    sources[clear] = wave([(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd))
-    sources[data] = wave([(0.0, vdd)] + ramp(DATA_FALL, FAST_RAMP, vdd, 0.0))
-    sources[clock] = wave([(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + ramp(CLOCK_FALL, ramp_time, vdd, 0.0)
-                          + ramp(CAPTURE_ZERO, ramp_time, 0.0, vdd))
+    sources, spans = arc_sources(cell, arc, vdd, ramp_time)
     loads = {pin: f"{SIDE_LOAD:g}" for pin in cell.outputs}
-    loads[output] = f"{load * 1e-12:.6g}"
-
-    senses = ("rise", "fall") if arcs["outputs"][output] == "follows" else ("fall", "rise")
+    loads[arc.output] = f"{load * 1e-12:.6g}"
     edges = []
-    for start, end, sense in ((CAPTURE_ONE, DATA_FALL, senses[0]), (CAPTURE_ZERO, STOP, senses[1])):
+    for start, end, trigger_sense, sense in spans:
         rising = sense == "rise"
-        edges.append({"sense": sense, "start": f"{start:.6g}", "end": f"{end:.6g}",
+        edges.append({"sense": sense, "trigger_sense": trigger_sense, "start": f"{start:.6g}", "end": f"{end:.6g}",
                       "first": f"{(0.2 if rising else 0.8) * vdd:.6g}", "second": f"{(0.8 if rising else 0.2) * vdd:.6g}",
                       "rail": f"{vdd if rising else 0.0:.6g}",
                       "table_delay": "cell_rise" if rising else "cell_fall",
@@ -246,20 +287,20 @@ def deck_text(cell, corner, point, output, kit="ihp-sg13g2"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("verify_delay.sp").render(
-        cell=cell.name, arc=f"{clock}:{output}", corner=corner.name, point=point, slew=f"{slew:g}", load=f"{load:g}",
+        cell=cell.name, arc=arc.name, corner=corner.name, point=point, slew=f"{slew:g}", load=f"{load:g}",
         process=corner.process, netlist=netlist, temp=f"{corner.temp:g}", vdd=f"{vdd:g}", sources=sources, loads=loads,
-        ports=[port.lower() for port in order], clock=clock.lower(), output=output.lower(), mid=f"{0.5 * vdd:.6g}",
-        tolerance=f"{SETTLE_TOLERANCE * vdd:.6g}", step=STEP, stop=f"{STOP:.6g}", edges=edges)
+        ports=[port.lower() for port in order], trigger=arc.related_pin.lower(), output=arc.output.lower(),
+        mid=f"{0.5 * vdd:.6g}", tolerance=f"{SETTLE_TOLERANCE * vdd:.6g}", step=STEP, stop=f"{STOP:.6g}", edges=edges)
 
 
 def expected_results(arc, point):
-    return [[arc, table, point, 0] for table in TABLES]
+    return [[arc.name, table, point, 0] for table in arc.tables]
 
 
-def write_deck(cell, corner, point, output, build, kit="ihp-sg13g2"):
-    folder = Path(build) / "verify" / corner.name / cell.name / f"p{point}_{output}"
+def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2"):
+    folder = Path(build) / "verify" / corner.name / cell.name / f"p{point}_{arc.related_pin}_{arc.output}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck_text(cell, corner, point, output, kit))
+    (folder / "deck.sp").write_text(deck_text(cell, corner, point, arc, kit))
     shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
     return folder
 
@@ -324,17 +365,15 @@ def verify_corner(corner, cells, build, cache, jobs):
     in_library = {}
     runs = []
     for cell in descriptions:
-        related_pin = cell.clock_to_output["related_pin"]
-        outputs = list(cell.clock_to_output["outputs"])
-        arcs = [f"{related_pin}:{output}" for output in outputs]
-        found = library_tables(library, cell.name, related_pin, outputs)
+        arcs = delay_arcs(cell)
+        found = library_tables(library, cell.name, arcs)
         tables[cell.name] = reference_tables(cell.name, arcs, found, previous, cached_table(corner, cell, build, cache))
         for (arc, table), (_, present) in tables[cell.name].items():
             in_library[(cell.name, arc, table)] = present
         for point in range(len(cell.verify_delay)):
-            for output in outputs:
-                folder = write_deck(cell, corner, point, output, build)
-                runs.append((cell.name, folder, expected_results(f"{related_pin}:{output}", point)))
+            for arc in arcs:
+                folder = write_deck(cell, corner, point, arc, build)
+                runs.append((cell.name, folder, expected_results(arc, point)))
 
     results = run_decks([(folder, expected) for _, folder, expected in runs], jobs)
     comparisons = []

@@ -15,7 +15,7 @@ class Point:
 
 def cell_with(table):
     pin = Pin("Q", "output", {"function": "IQ"}, [Arc("CLK", "rising_edge", "non_unate", {"cell_rise": table})])
-    return CellView("sg13g2_dfrbp_1", 52.6176, {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}, [pin])
+    return CellView("sg13g2_dfrbp_1", 52.6176, "ff", {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}, [pin])
 
 
 def test_table_of_another_size_gets_its_own_template():
@@ -50,7 +50,7 @@ def test_constraint_arcs_have_their_own_template_and_no_timing_sense():
                                                            [-0.07, -0.06, -0.05]], base="CONSTRAINT_4x4")
     pin = Pin("D", "input", {}, [Arc("CLK", "setup_rising", None, {"rise_constraint": setup}),
                                  Arc("CLK", "hold_rising", None, {"rise_constraint": hold})])
-    cell = CellView("sg13g2_dfrbp_1", 52.6176, {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}, [pin])
+    cell = CellView("sg13g2_dfrbp_1", 52.6176, "ff", {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}, [pin])
     library = parse_liberty(str(library_group(read_header(HEADER), "jotchar_test", Point, [cell], "test")))
     templates = {str(group.args[0]).strip('"'): group for group in library.groups if group.group_name == "lu_table_template"}
     made = templates["jotchar_constraint_3x3"]

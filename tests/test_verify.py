@@ -3,7 +3,7 @@ import time
 import pytest
 from liberty.parser import parse_liberty
 
-from jotchar.cells import load_cell
+from jotchar.cells import DelayArc, delay_arcs, load_cell
 from jotchar.corners import find_corner
 from jotchar.ngspice import Result, run_deck
 from jotchar.verify import (TABLES, VerifyError, compare, compare_cell, delay_bound_ps, expected_results,
@@ -141,8 +141,11 @@ def test_zero_spice_value_fails():
 
 # LIBRARY TABLES
 
+ARCS = [DelayArc("clock", "CLK", "Q", "rising_edge", "non_unate", ("rise", "fall")),
+        DelayArc("clock", "CLK", "Q_N", "rising_edge", "non_unate", ("fall", "rise"))]
+
 def test_library_tables_are_read_by_row_of_slew():
-    found = library_tables(parse_liberty(LIBRARY), CELL, "CLK", ["Q"])
+    found = library_tables(parse_liberty(LIBRARY), CELL, ARCS[:1])
     index_1, index_2, values = found[("CLK:Q", "cell_rise")]
     assert index_1 == [0.1, 1.0]
     assert index_2 == [0.01, 0.2]
@@ -150,20 +153,20 @@ def test_library_tables_are_read_by_row_of_slew():
 
 
 def test_library_missing_a_table_fails():
-    found = library_tables(parse_liberty(LIBRARY), CELL, "CLK", ["Q"])
+    found = library_tables(parse_liberty(LIBRARY), CELL, ARCS[:1])
     assert ("CLK:Q", "cell_fall") not in found
 
     def rebuild(arc, table):
         raise AssertionError("nothing is rebuilt for a table that is not left out")
 
     with pytest.raises(VerifyError, match="no cell_fall for sg13g2_dfrbp_1 CLK:Q"):
-        reference_tables(CELL, ["CLK:Q"], found, {}, rebuild)
+        reference_tables(CELL, ARCS[:1], found, {}, rebuild)
 
 
 def test_left_out_table_is_compared_from_the_cache():
-    found = library_tables(parse_liberty(LIBRARY), CELL, "CLK", ["Q"])
+    found = library_tables(parse_liberty(LIBRARY), CELL, ARCS[:1])
     cached = ([0.1, 1.0], [0.01, 0.2], [[0.2, 0.9], [0.4, 1.2]])
-    tables = reference_tables(CELL, ["CLK:Q"], found, {(CELL, "CLK:Q", "cell_fall"): "+9 ps"}, lambda arc, table: cached)
+    tables = reference_tables(CELL, ARCS[:1], found, {(CELL, "CLK:Q", "cell_fall"): "+9 ps"}, lambda arc, table: cached)
     assert tables[("CLK:Q", "cell_fall")] == (cached, False)
     assert tables[("CLK:Q", "cell_rise")][1] is True
 
@@ -175,7 +178,7 @@ def test_missing_library_file_fails(tmp_path):
 
 def test_library_without_the_pin_fails():
     with pytest.raises(VerifyError, match="no pin Q_N"):
-        library_tables(parse_liberty(LIBRARY), CELL, "CLK", ["Q", "Q_N"])
+        library_tables(parse_liberty(LIBRARY), CELL, ARCS)
 
 
 # ONE REAL DECK
@@ -185,10 +188,12 @@ def test_real_deck_at_an_unseen_point(tmp_path):
     point = 1
     slew, load = cell.verify_delay[point]
     assert (slew, load) == (0.25, 0.05)
-    folder = write_deck(cell, find_corner("typ_1p20V_25C"), point, "Q", tmp_path)
+    arc = delay_arcs(cell)[0]
+    assert arc.name == "CLK:Q"
+    folder = write_deck(cell, find_corner("typ_1p20V_25C"), point, arc, tmp_path)
 
     start = time.monotonic()
-    session = run_deck(folder, expected=expected_results("CLK:Q", point))
+    session = run_deck(folder, expected=expected_results(arc, point))
     assert time.monotonic() - start < 30
 
     values = {result.table: result.value for result in session.results}

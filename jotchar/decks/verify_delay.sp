@@ -24,8 +24,8 @@ set noaskquit
 tran {{ step }} {{ stop }}
 {%- for edge in edges %}
 
-* {{ edge.table_delay }} and {{ edge.table_slew }}, clock edge at {{ edge.start }}
-meas tran m_{{ edge.table_delay }} trig v({{ clock }}) val={{ mid }} td={{ edge.start }} rise=1 targ v({{ output }}) val={{ mid }} td={{ edge.start }} {{ edge.sense }}=1
+* {{ edge.table_delay }} and {{ edge.table_slew }}, input edge at {{ edge.start }}
+meas tran m_{{ edge.table_delay }} trig v({{ trigger }}) val={{ mid }} td={{ edge.start }} {{ edge.trigger_sense }}=1 targ v({{ output }}) val={{ mid }} td={{ edge.start }} {{ edge.sense }}=1
 meas tran m_{{ edge.table_slew }} trig v({{ output }}) val={{ edge.first }} td={{ edge.start }} {{ edge.sense }}=1 targ v({{ output }}) val={{ edge.second }} td={{ edge.start }} {{ edge.sense }}=1
 meas tran m_end_{{ edge.sense }} find v({{ output }}) at={{ edge.end }}
 if abs(m_end_{{ edge.sense }} - {{ edge.rail }}) > {{ tolerance }}
