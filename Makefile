@@ -2,10 +2,12 @@ PYTHON ?= python3.11
 VENV ?= .venv
 JOBS ?= $(shell nproc)
 CI_CORNERS = typ_1p20V_25C,typ_0p972V_85C
-CAPTURE = --corner typ_0p972V_85C --arcs D:setup_rising:rise --pushout off
-FEEDBACK = --corner typ_0p972V_85C --arcs D:setup_rising:rise
+CI_CELLS = sg13g2_dfrbp_1,sg13g2_dlhq_1
+SAMPLE = --corner $(CI_CORNERS) --cells $(CI_CELLS)
+CAPTURE = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise --pushout off
+FEEDBACK = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise
 FEEDBACK_RUNS = build/runs/typ_0p972V_85C/sg13g2_dfrbp_1
-SWAPPED = --corner typ_1p20V_25C --arcs D:setup_rising:rise,D:hold_rising:rise
+SWAPPED = --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise,D:hold_rising:rise
 # The checkout's own sources come first, so that a copied tree runs its own code
 # even when its environment was installed from another folder.
 JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
@@ -20,22 +22,23 @@ $(VENV)/installed: pyproject.toml
 venv: $(VENV)/installed
 
 # MAIN JOB
-# The default new corner: typical process, 0.972 V, 85 C
+# Every described cell at the default new corner: typical process, 0.972 V, 85 C
 characterise: venv
 	$(JOTCHAR) characterise --jobs $(JOBS)
 	$(JOTCHAR) verify --jobs $(JOBS)
 
 # TESTS
-# The CI sample at both locked corners and the capture table at the new one,
+# The CI sample (dfrbp_1 whole, dlhq_1's delay tables) at both locked corners
+# and the capture table at the new one,
 # their gates, then pytest
 check: venv
 	mkdir -p build
-	$(JOTCHAR) plan --corner $(CI_CORNERS) > build/check_folders
+	$(JOTCHAR) plan $(SAMPLE) > build/check_folders
 	$(JOTCHAR) plan $(CAPTURE) >> build/check_folders
 	$(JOTCHAR) run --jobs $(JOBS) $$(cat build/check_folders)
-	$(JOTCHAR) assemble --corner $(CI_CORNERS)
+	$(JOTCHAR) assemble $(SAMPLE)
 	$(JOTCHAR) assemble $(CAPTURE)
-	$(JOTCHAR) verify --corner $(CI_CORNERS) --jobs $(JOBS)
+	$(JOTCHAR) verify $(SAMPLE) --jobs $(JOBS)
 	$(JOTCHAR) verify $(CAPTURE) --jobs $(JOBS)
 	$(VENV)/bin/python -m pytest -q
 
@@ -44,7 +47,7 @@ check: venv
 
 # Liberty of both locked corners again, from the cached sessions
 assemble: venv
-	$(JOTCHAR) assemble --corner $(CI_CORNERS)
+	$(JOTCHAR) assemble $(SAMPLE)
 
 # D setup_rising rise_constraint at the new corner again, under the default
 # criterion and then capture alone, each verified before the next runs. The

@@ -42,7 +42,8 @@ Findings on the plan
      - high
      - Latch setup judged on D to Q, hold on a 10% glitch bound, the clock gate
        on GCLK.
-     - Not built yet (latches and pushout).
+     - Not built yet. The latches' delay tables are built, and their setup
+       and hold stand on ``signoff/pending`` (``plan:arc:latch_setup_hold``).
    * - 4
      - Refining the 4 by 4 constraint grid and running both criteria takes
        over an hour per corner of dfrbp_1.
@@ -60,8 +61,11 @@ Findings on the plan
      - With dfrbp_1 alone in the sample, the wrong-edge latch fault changes
        nothing that signoff reads.
      - high
-     - The fault lands together with dlhq_1, which joins the CI sample.
-     - Not built yet (latches).
+     - The fault lands together with dlhq_1, which joins the CI sample with
+       its delay tables.
+     - The ``latch_wrong_edge`` fault entry in ``signoff/jotchar.toml``;
+       ``tests/test_latch.py`` (the patch flips the enable arc of both
+       latches).
    * - 7
      - Pin charge integrated over the ramp alone reads about 30% low on CLK of
        dfrbp_1.

@@ -52,6 +52,44 @@ points, inside its 5% bound. CLK to Q_N is not affected.
 The delay index is the kit's template with every interval wider than a factor
 of 3 split in equal ratios (``doc/delay_grid.rst``).
 
+Latches and clear arcs
+----------------------
+
+Every other delay arc is measured the same way, one transient per grid point
+and output, from the 50% point of the arc's own input ramp. Only that input
+moves at the grid point's slew; every other edge is a ramp at the smallest
+index slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - timing_type
+     - stimulus
+   * - GATE to Q (dlhq_1), GATE_N to Q (dllrq_1)
+     - rising_edge, falling_edge
+     - the latch is closed, D moves, and the opening edge passes a 1 to Q;
+       it closes, D falls, and the next opening edge passes the 0
+   * - D to Q of both latches
+     - combinational, positive_unate
+     - the latch is held open while D rises and then falls
+   * - RESET_B to Q and Q_N (dfrbp_1), RESET_B to Q (dllrq_1)
+     - clear (positive_unate) on Q, preset (negative_unate) on Q_N
+     - a 1 is stored (one clock pulse, or the latch opened on D high and
+       closed), then RESET_B falls
+
+The timing_type of the enable arc is derived from the latch's enable
+function: ``GATE`` opens on the rising edge, ``!GATE_N`` on the falling one.
+The clear arcs carry only the edge that the clear makes (cell_fall and
+fall_transition on Q, cell_rise and rise_transition on Q_N).
+
+The stimulus of each arc was compared at one grid point with the kit's
+tables at 1.2 V (slew 96.6 ps, load 23.4 fF, one run of our characterisation
+deck against the kit's bilinear lookup). Every delay of the three cells lay
+2.5% to 7.0% below the kit, as CLK to Q of dfrbp_1 does, and every slew
+within 3%, except rise_transition of RESET_B to Q_N of dfrbp_1 (120.4 ps
+against the kit's 111.2 ps, 8.4% above).
+
 Pin capacitance
 ---------------
 

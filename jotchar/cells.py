@@ -40,7 +40,7 @@ class Cell:
     def clock_pin(self):
         """The pin whose edge stores: the flip-flop's clock or the latch's enable."""
         if self.storage == "latch":
-            return enable_timing(self.latch["enable"])[0]
+            return enable_pin(self.latch["enable"])[0]
         return pin_of(self.ff["clocked_on"])
 
     @property
@@ -88,12 +88,18 @@ def pin_of(expression):
     return match[1]
 
 
-def enable_timing(enable):
-    """The pin of a latch enable and the timing_type of its arc to the output: the edge that opens the latch."""
+def enable_pin(enable):
+    """The pin of a latch enable, and True when the latch is open while that pin is high."""
     match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", str(enable))
     if not match:
         raise CellError(f"latch enable {enable!r} is not a pin or its inverse")
-    return match[2], "falling_edge" if match[1] else "rising_edge"
+    return match[2], not match[1]
+
+
+def enable_timing_type(enable):
+    """The timing_type of a latch's enable arc to its output: the edge that opens the latch."""
+    _, open_high = enable_pin(enable)
+    return "rising_edge" if open_high else "falling_edge"
 
 
 def delay_arcs(cell):
@@ -105,7 +111,7 @@ def delay_arcs(cell):
                 arcs.append(DelayArc("clock", spec["related_pin"], output, spec["timing_type"], spec["timing_sense"],
                                      ("rise", "fall") if role == "follows" else ("fall", "rise")))
             elif section == "enable_to_output":
-                arcs.append(DelayArc("enable", spec["related_pin"], output, enable_timing(cell.latch["enable"])[1],
+                arcs.append(DelayArc("enable", spec["related_pin"], output, enable_timing_type(cell.latch["enable"]),
                                      "non_unate", ("rise", "fall") if role == "follows" else ("fall", "rise")))
             elif section == "data_to_output":
                 arcs.append(DelayArc("through", spec["related_pin"], output, "combinational",
@@ -167,7 +173,7 @@ def check_cell(cell):
                                 f"not an input pin of the cell ({', '.join(cell.inputs)})")
     if cell.storage == "latch":
         try:
-            enable_timing(cell.latch["enable"])
+            enable_timing_type(cell.latch["enable"])
         except CellError as error:
             raise CellError(f"{where}: {error}") from None
     for name, pin in cell.pins.items():

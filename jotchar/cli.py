@@ -90,6 +90,8 @@ def cells_from(arguments):
     """The cells named by --cells, each loaded and matched to the kit subcircuit before anything is planned."""
     if arguments.cells is None:
         names = DEFAULT_CELLS
+        if getattr(arguments, "arcs", None):
+            names = [name for name in names if load_cell(name).constraint]
     else:
         names = [name.strip() for name in arguments.cells.split(",")]
         if not all(names):

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import constraint as constraints
-from .cells import delay_arcs, enable_timing, load_cell
+from .cells import delay_arcs, enable_pin, load_cell
 from .corners import kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
@@ -132,8 +132,8 @@ def storing_one(cell, vdd, fast, by):
 
 def gate_levels(cell, vdd):
     """The enable pin's levels that open and close the latch."""
-    _, timing_type = enable_timing(cell.latch["enable"])
-    return (vdd, 0.0) if timing_type == "rising_edge" else (0.0, vdd)
+    _, open_high = enable_pin(cell.latch["enable"])
+    return (vdd, 0.0) if open_high else (0.0, vdd)
 
 
 def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast):

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from . import assemble as assembly
-from .cells import delay_arcs, enable_timing, load_cell
+from .cells import delay_arcs, enable_pin, load_cell
 from .interpolate import lookup
 from .netlists import kit_netlist, ports
 from .ngspice import SessionError, run_deck
@@ -221,9 +221,9 @@ def arc_sources(cell, arc, vdd, ramp_time):
     if clear:
         sources[clear] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd)
     if cell.storage == "latch":
-        _, timing_type = enable_timing(cell.latch["enable"])
-        opened, closed = (vdd, 0.0) if timing_type == "rising_edge" else (0.0, vdd)
-        opening = "rise" if timing_type == "rising_edge" else "fall"
+        _, open_high = enable_pin(cell.latch["enable"])
+        opened, closed = (vdd, 0.0) if open_high else (0.0, vdd)
+        opening = "rise" if open_high else "fall"
     first, second = arc.senses[0], arc.senses[-1]
     if arc.kind == "clock":
         sources[cell.clock_to_output["data"]] = [(0.0, vdd)] + ramp(DATA_FALL, FAST_RAMP, vdd, 0.0)

@@ -490,6 +490,8 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
     checks, in_library = [], {}
     for name in cells:
         cell = load_cell(name)
+        if not cell.constraint:
+            continue  # a latch's setup and hold are not built yet, and stand on the pending list
         points = constraint_points(cell)
         fitted = cell.constraint.get("fitted", [])
         pin = cell.constraint["data"]

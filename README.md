@@ -2,17 +2,25 @@
 
 jotchar re-characterises IHP SG13G2 flip-flops, latches and a clock gate with ngspice and writes Liberty that OpenSTA and Yosys read. It is for timing at process, voltage and temperature points that the kit's Liberty set does not ship. Every number in a written library comes from our own ngspice runs on the kit's transistor netlists, and each table is checked against direct transistor-level runs at points it was not built from.
 
-The first cell is sg13g2_dfrbp_1: CLK to Q and Q_N delay and output slew tables on a refined grid, the capacitance of CLK, D and RESET_B from charge, and the four setup and hold tables of D (setup_rising and hold_rising, rise_constraint and fall_constraint) under a 20% clock-to-output pushout criterion. Everything else in the plan is listed in `signoff/pending`.
+Three cells are described so far:
+
+| cell | storage | tables |
+|---|---|---|
+| sg13g2_dfrbp_1 | flip-flop, clear | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), the four setup and hold tables of D under a 20% clock-to-output pushout criterion, pin capacitance |
+| sg13g2_dlhq_1 | latch, open while GATE is high | GATE to Q, D to Q, pin capacitance |
+| sg13g2_dllrq_1 | latch, open while GATE_N is low, clear | GATE_N to Q, D to Q, RESET_B to Q (clear), pin capacitance |
+
+Delay and output slew tables lie on a refined grid. The latches' setup and hold, and everything else in the plan, are listed in `signoff/pending`.
 
 ## On a fresh machine
 
 The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. It rebuilds and re-simulates what we ship, compares it with the kit and the locked limits, and plants the faults of `signoff/jotchar.toml` to show that our checks catch them. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
-The main job characterises and verifies the default new corner (typical process, 0.972 V, 85 C):
+The main job characterises and verifies every described cell at the default new corner (typical process, 0.972 V, 85 C):
 
     make characterise
 
-The tests characterise the CI sample at both locked corners (and the capture-only setup table at the new corner), run verify and the timed path, then pytest:
+The tests characterise the CI sample (dfrbp_1 whole and the delay tables of dlhq_1) at both locked corners, and the capture-only setup table of dfrbp_1 at the new corner, run verify and the timed path, then pytest:
 
     make check
 
