@@ -171,7 +171,8 @@ def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast):
         sources[cell.clock_pin] = wave([(0.0, opened)])
         sources[arc.related_pin] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(second_start, ramp_time, vdd, 0.0))
     else:
-        first_start = 1.5e-9
+        # the stored 1 needs the output's whole window to settle at a large load
+        first_start = 1.5e-9 + tail
         first_end = first_start + ramp_time + tail
         sources.update(storing_one(cell, vdd, fast, first_start))
         sources[arc.related_pin] = wave([(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + fast, vdd)]

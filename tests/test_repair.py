@@ -301,7 +301,7 @@ def test_one_corner_planned_under_two_builds_from_two_folders_has_one_key_a_deck
         assert main(["plan", "--build", str(tmp_path / build), "--corner", CORNER]) == 0
         folders = sorted(path.parent for path in (tmp_path / build).rglob("plan.json"))
         keys.append([(folder.relative_to(tmp_path / build), results_cache.cache_key(folder)) for folder in folders])
-    assert len(keys[0]) == 5
+    assert len(keys[0]) == 7  # dfrbp_1's delay deck and four tables, and one delay deck of each latch
     assert keys[0] == keys[1]
 
 
