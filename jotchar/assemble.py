@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from .corners import nearest_shipped, read_header
 from .fit import written_table
 from .liberty import Arc, CellView, Pin, Table, write_library
 from .netlists import cell_area
-from .plan import arcs_tag, cell_tables, table_tag
+from .plan import arcs_tag, cell_tables, side_label, table_tag
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SECONDS_PER_UNIT = 1e-9  # time_unit 1ns
@@ -70,6 +71,23 @@ def capacitances(results, pin):
     return pin_capacitance(by_table["rise_capacitance"], by_table["fall_capacitance"])
 
 
+def slowest_side(results, arc, count):
+    """A clear arc's results at each grid point from the side state with the longest delay there."""
+    delay_kind = arc.tables[0]
+    labels = {side_label(arc, number): number for number in range(count)}
+    points = {}
+    for result in results:
+        if result.arc in labels:
+            points.setdefault((result.i1, result.i2), {}).setdefault(labels[result.arc], {})[result.table] = result
+    merged = []
+    for point, sides in sorted(points.items()):
+        if sorted(sides) != list(range(count)) or any(sorted(tables) != sorted(arc.tables) for tables in sides.values()):
+            raise AssembleError(f"{arc.name} at {point} lacks a side state's results")
+        slowest = max(sorted(sides), key=lambda number: sides[number][delay_kind].value)
+        merged += [dataclasses.replace(sides[slowest][kind], arc=arc.name) for kind in arc.tables]
+    return merged
+
+
 def delay_pins(cell, plan, results, left_out):
     check_reference({result.table: result.value for result in results if result.arc == "CREF"}, plan["reference_capacitance"])
     pins = []
@@ -90,7 +108,8 @@ def delay_pins(cell, plan, results, left_out):
                       "max_capacitance": max(plan["loads"])}
         pin = Pin(name, "output", attributes)
         for arc in (one for one in delay_arcs(cell) if one.output == name):
-            tables = {kind: delay_table(results, arc.name, kind, plan["slews"], plan["loads"], template)
+            found = slowest_side(results, arc, len(cell.clear_sides)) if arc.kind == "clear" else results
+            tables = {kind: delay_table(found, arc.name, kind, plan["slews"], plan["loads"], template)
                       for kind in DELAY_TABLES if kind in arc.tables and (cell.name, arc.name, kind) not in left_out}
             for table in tables.values():
                 table.base = cell.delay_template

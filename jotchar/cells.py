@@ -8,7 +8,7 @@ OUTPUT_SENSES = ("follows", "inverts")
 STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state"), "latch": ("state", "enable", "data_in")}
 # Delay sections of a description, and the keys each must have
 DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable_to_output": ("related_pin", "data", "outputs"),
-                  "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs")}
+                  "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs", "sides")}
 CLEAR_ROLES = {"clear": ("clear", "positive_unate", ("fall",)), "preset": ("preset", "negative_unate", ("rise",))}
 
 
@@ -47,6 +47,13 @@ class Cell:
     def clear_pin(self):
         group = self.storage_group
         return pin_of(group["clear"]) if "clear" in group else None
+
+    @property
+    def clear_sides(self):
+        """The side states tried on each clear arc, as (storage pin level, data pin level); a table holds the slowest."""
+        data = self.clock_to_output.get("data") if self.storage == "ff" else self.latch.get("data_in")
+        sides = self.delay.get("clear_to_output", {}).get("sides", [])
+        return [(int(side[self.clock_pin]), int(side[data])) for side in sides]
 
     @property
     def sections(self):
@@ -200,8 +207,17 @@ def check_cell(cell):
                 raise CellError(f"{where}: {section} output {output} = {role!r} is not an output and one of {roles}")
     if "enable_to_output" in cell.delay and cell.delay["enable_to_output"]["related_pin"] != cell.clock_pin:
         raise CellError(f"{where}: enable_to_output.related_pin is not the latch enable's pin {cell.clock_pin}")
-    if "clear_to_output" in cell.delay and cell.delay["clear_to_output"]["related_pin"] != cell.clear_pin:
-        raise CellError(f"{where}: clear_to_output.related_pin is not the pin of [{cell.storage}] clear")
+    if "clear_to_output" in cell.delay:
+        spec = cell.delay["clear_to_output"]
+        if spec["related_pin"] != cell.clear_pin:
+            raise CellError(f"{where}: clear_to_output.related_pin is not the pin of [{cell.storage}] clear")
+        data = cell.clock_to_output.get("data") if cell.storage == "ff" else cell.latch["data_in"]
+        sides = spec.get("sides")
+        if not isinstance(sides, list) or not sides or any(
+                not isinstance(side, dict) or sorted(side) != sorted([cell.clock_pin, data])
+                or any(value not in (0, 1) for value in side.values()) for side in sides):
+            raise CellError(f"{where}: clear_to_output.sides must list side states that set {cell.clock_pin} and "
+                            f"{data} to 0 or 1")
     for pin, states in cell.charge_states.items():
         if pin not in cell.inputs:
             raise CellError(f"{where}: charge states for {pin}, which is not an input")

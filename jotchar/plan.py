@@ -114,19 +114,29 @@ def window(load_pf, vdd):
     return 1.5e-9 + 20e-9 * load_pf * (1.2 / vdd) ** 2
 
 
-def storing_one(cell, vdd, fast, by):
-    """Sources of the storage and clear pins that leave a 1 stored and the cell closed by time by."""
+def storing_one(cell, vdd, fast, by, side):
+    """Sources of the storage, data and clear pins that leave a 1 stored by time by, in the side state
+    (storage pin level, data pin level) of a clear arc."""
     sources = {}
     clear = cell.clear_pin
     if clear:
         sources[clear] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd)])
+    clock_level, data_level = side
+    settle = by - fast - 0.3e-9
     if cell.storage == "ff":
-        sources[cell.clock_pin] = wave(ramp(0.5e-9, fast, 0.0, vdd) + ramp(by - fast - 0.3e-9, fast, vdd, 0.0))
-        sources[cell.clock_to_output["data"]] = wave([(0.0, vdd)])
+        data = cell.clock_to_output["data"]
+        clock = ramp(0.5e-9, fast, 0.0, vdd) + (ramp(settle, fast, vdd, 0.0) if clock_level == 0 else [])
+        sources[cell.clock_pin] = wave(clock)
     else:
+        data = cell.latch["data_in"]
         opened, closed = gate_levels(cell, vdd)
-        sources[cell.clock_pin] = wave([(0.0, opened), (by - fast - 0.3e-9, opened), (by - 0.3e-9, closed)])
-        sources[cell.latch["data_in"]] = wave([(0.0, vdd)])
+        level = vdd * clock_level
+        if level == opened and data_level == 0:
+            raise PlanError(f"{cell.name}: a clear side state with the latch open and the data low stores no 1")
+        sources[cell.clock_pin] = wave([(0.0, opened), (settle, opened), (settle + fast, level)])
+    # the data pin moves once the storage pin has closed the cell
+    moved = settle + fast + 0.1e-9
+    sources[data] = wave([(0.0, vdd), (moved, vdd), (moved + fast, vdd * data_level)])
     return sources
 
 
@@ -136,7 +146,7 @@ def gate_levels(cell, vdd):
     return (vdd, 0.0) if open_high else (0.0, vdd)
 
 
-def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast):
+def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast, side=None):
     """Sources and the measured output edges, (start of the input ramp, end of its window, sense), of one transient."""
     sources = {}
     if cell.clear_pin and arc.kind != "clear":
@@ -174,7 +184,7 @@ def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast):
         # the stored 1 needs the output's whole window to settle at a large load
         first_start = 1.5e-9 + tail
         first_end = first_start + ramp_time + tail
-        sources.update(storing_one(cell, vdd, fast, first_start))
+        sources.update(storing_one(cell, vdd, fast, first_start, side))
         sources[arc.related_pin] = wave([(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + fast, vdd)]
                                         + ramp(first_start, ramp_time, vdd, 0.0))
         return sources, [(first_start, first_end, arc.senses[0])]
@@ -182,33 +192,42 @@ def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast):
     return sources, [(first_start, first_end, arc.senses[0]), (second_start, second_end, arc.senses[1])]
 
 
+def side_label(arc, number):
+    """The arc name of one side state's transients in a deck; assemble keeps the slowest."""
+    return f"{arc.name}#side{number}"
+
+
 def delay_blocks(cell, corner, slews, loads):
     vdd = corner.vdd
     fast = slews[0] * 1e-9 / 0.6
     blocks = []
     for arc in delay_arcs(cell):
-        for i1, slew in enumerate(slews):
-            for i2, load in enumerate(loads):
-                ramp_time = slew * 1e-9 / 0.6
-                arc_sources, spans = arc_stimulus(cell, arc, vdd, ramp_time, window(load, vdd), fast)
-                sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs} | arc_sources
-                sources["CREF"] = wave([(0.0, 0.0)])
-                loads_now = {pin: SIDE_LOAD for pin in cell.outputs}
-                loads_now[arc.output] = load * 1e-12
-                edges = []
-                for start, end, edge_sense in spans:
-                    rising = edge_sense == "rise"
-                    edges.append({
-                        "sense": edge_sense, "start": f"{start:.6g}", "window_end": f"{end:.6g}",
-                        "fifty": f"{start + ramp_time / 2:.6g}", "mid": f"{0.5 * vdd:.6g}",
-                        "first": f"{(0.2 if rising else 0.8) * vdd:.6g}", "second": f"{(0.8 if rising else 0.2) * vdd:.6g}",
-                        "rail": f"{vdd if rising else 0.0:.6g}", "tolerance": f"{SETTLE_TOLERANCE * vdd:.6g}",
-                        "delay_table": "cell_rise" if rising else "cell_fall",
-                        "slew_table": "rise_transition" if rising else "fall_transition"})
-                blocks.append({"arc": arc.name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
-                               "slew": slew, "load": load, "sources": sources,
-                               "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
-                               "stop": f"{spans[-1][1]:.6g}", "edges": edges})
+        sides = list(enumerate(cell.clear_sides)) if arc.kind == "clear" else [(None, None)]
+        for number, side in sides:
+            for i1, slew in enumerate(slews):
+                for i2, load in enumerate(loads):
+                    ramp_time = slew * 1e-9 / 0.6
+                    arc_sources, spans = arc_stimulus(cell, arc, vdd, ramp_time, window(load, vdd), fast, side)
+                    sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs} | arc_sources
+                    sources["CREF"] = wave([(0.0, 0.0)])
+                    loads_now = {pin: SIDE_LOAD for pin in cell.outputs}
+                    loads_now[arc.output] = load * 1e-12
+                    edges = []
+                    for start, end, edge_sense in spans:
+                        rising = edge_sense == "rise"
+                        edges.append({
+                            "sense": edge_sense, "start": f"{start:.6g}", "window_end": f"{end:.6g}",
+                            "fifty": f"{start + ramp_time / 2:.6g}", "mid": f"{0.5 * vdd:.6g}",
+                            "first": f"{(0.2 if rising else 0.8) * vdd:.6g}",
+                            "second": f"{(0.8 if rising else 0.2) * vdd:.6g}",
+                            "rail": f"{vdd if rising else 0.0:.6g}", "tolerance": f"{SETTLE_TOLERANCE * vdd:.6g}",
+                            "delay_table": "cell_rise" if rising else "cell_fall",
+                            "slew_table": "rise_transition" if rising else "fall_transition"})
+                    name = arc.name if number is None else side_label(arc, number)
+                    blocks.append({"arc": name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
+                                   "slew": slew, "load": load, "sources": sources,
+                                   "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
+                                   "stop": f"{spans[-1][1]:.6g}", "edges": edges})
     return blocks
 
 

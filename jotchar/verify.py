@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import shutil
@@ -173,7 +174,11 @@ def cached_table(corner, cell, build, cache):
         folder = Path(build) / "runs" / corner.name / cell.name
         try:
             plan, data = assembly.cached_session(folder, cache)
-            built = assembly.delay_table(data["results"], arc, table, plan["slews"], plan["loads"], cell.delay_template)
+            results = data["results"]
+            [delay_arc] = [one for one in delay_arcs(cell) if one.name == arc]
+            if delay_arc.kind == "clear":
+                results = assembly.slowest_side(results, delay_arc, len(cell.clear_sides))
+            built = assembly.delay_table(results, arc, table, plan["slews"], plan["loads"], cell.delay_template)
         except assembly.AssembleError as error:
             raise VerifyError(f"{cell.name} {arc} {table} is left out and cannot be rebuilt: {error}") from None
         return built.index_1, built.index_2, built.values
@@ -213,7 +218,7 @@ def wave(points):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
-def arc_sources(cell, arc, vdd, ramp_time):
+def arc_sources(cell, arc, vdd, ramp_time, side=None):
     """Fixed-time sources of one verify run and its measured edges, (input edge start, window end, input sense,
     output sense)."""
     sources = {pin: [(0.0, 0.0)] for pin in cell.inputs}
@@ -244,14 +249,16 @@ def arc_sources(cell, arc, vdd, ramp_time):
             ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
         edges = [(CAPTURE_ONE, DATA_FALL, "rise", first), (CAPTURE_ZERO, STOP, "fall", second)]
     elif arc.kind == "clear":
-        # a 1 is stored and the cell closed long before the clear pin falls
+        # a 1 is stored long before the clear pin falls, then the side state is set
+        clock_level, data_level = side
         if cell.storage == "ff":
-            sources[cell.clock_to_output["data"]] = [(0.0, vdd)]
+            data = cell.clock_to_output["data"]
             sources[cell.clock_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, FAST_RAMP, 0.0, vdd) + \
-                ramp(CLOCK_FALL, FAST_RAMP, vdd, 0.0)
+                (ramp(DATA_FALL, FAST_RAMP, vdd, 0.0) if clock_level == 0 else [])
         else:
-            sources[cell.latch["data_in"]] = [(0.0, vdd)]
-            sources[cell.clock_pin] = [(0.0, opened)] + ramp(DATA_FALL, FAST_RAMP, opened, closed)
+            data = cell.latch["data_in"]
+            sources[cell.clock_pin] = [(0.0, opened)] + ramp(DATA_FALL, FAST_RAMP, opened, vdd * clock_level)
+        sources[data] = [(0.0, vdd)] + ramp(CLOCK_FALL, FAST_RAMP, vdd, vdd * data_level)
         sources[arc.related_pin] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd) + \
             ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
         edges = [(CAPTURE_ZERO, STOP, "fall", first)]
@@ -260,7 +267,7 @@ def arc_sources(cell, arc, vdd, ramp_time):
     return {pin: wave(points) for pin, points in sources.items()}, edges
 
 
-def deck_text(cell, corner, point, arc, kit="ihp-sg13g2"):
+def deck_text(cell, corner, point, arc, kit="ihp-sg13g2", side=None):
     slew, load = cell.verify_delay[point]
     vdd = corner.vdd
     ramp_time = slew * 1e-9 / 0.6
@@ -272,7 +279,7 @@ def deck_text(cell, corner, point, arc, kit="ihp-sg13g2"):
     if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
         raise VerifyError(f"{cell.name}: the kit subcircuit ports {order} differ from the description's pins")
 
-    sources, spans = arc_sources(cell, arc, vdd, ramp_time)
+    sources, spans = arc_sources(cell, arc, vdd, ramp_time, None if side is None else cell.clear_sides[side])
     loads = {pin: f"{SIDE_LOAD:g}" for pin in cell.outputs}
     loads[arc.output] = f"{load * 1e-12:.6g}"
     edges = []
@@ -287,20 +294,32 @@ def deck_text(cell, corner, point, arc, kit="ihp-sg13g2"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("verify_delay.sp").render(
-        cell=cell.name, arc=arc.name, corner=corner.name, point=point, slew=f"{slew:g}", load=f"{load:g}",
+        cell=cell.name, arc=arc.name if side is None else f"{arc.name}#side{side}", corner=corner.name, point=point, slew=f"{slew:g}", load=f"{load:g}",
         process=corner.process, netlist=netlist, temp=f"{corner.temp:g}", vdd=f"{vdd:g}", sources=sources, loads=loads,
         ports=[port.lower() for port in order], trigger=arc.related_pin.lower(), output=arc.output.lower(),
         mid=f"{0.5 * vdd:.6g}", tolerance=f"{SETTLE_TOLERANCE * vdd:.6g}", step=STEP, stop=f"{STOP:.6g}", edges=edges)
 
 
-def expected_results(arc, point):
-    return [[arc.name, table, point, 0] for table in arc.tables]
+def expected_results(arc, point, side=None):
+    name = arc.name if side is None else f"{arc.name}#side{side}"
+    return [[name, table, point, 0] for table in arc.tables]
 
 
-def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2"):
-    folder = Path(build) / "verify" / corner.name / cell.name / f"p{point}_{arc.related_pin}_{arc.output}"
+def slowest(results, arc, count):
+    """The results of a clear arc's side states at one point, from the side with the longest delay."""
+    sides = {number: {result.table: result for result in results if result.arc == f"{arc.name}#side{number}"}
+             for number in range(count)}
+    if any(sorted(tables) != sorted(arc.tables) for tables in sides.values()):
+        raise VerifyError(f"{arc.name}: a side state's verify results are missing")
+    picked = max(sorted(sides), key=lambda number: sides[number][arc.tables[0]].value)
+    return [dataclasses.replace(sides[picked][table], arc=arc.name) for table in arc.tables]
+
+
+def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2", side=None):
+    name = f"p{point}_{arc.related_pin}_{arc.output}" + ("" if side is None else f"_side{side}")
+    folder = Path(build) / "verify" / corner.name / cell.name / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck_text(cell, corner, point, arc, kit))
+    (folder / "deck.sp").write_text(deck_text(cell, corner, point, arc, kit, side))
     shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
     return folder
 
@@ -372,13 +391,19 @@ def verify_corner(corner, cells, build, cache, jobs):
             in_library[(cell.name, arc, table)] = present
         for point in range(len(cell.verify_delay)):
             for arc in arcs:
-                folder = write_deck(cell, corner, point, arc, build)
-                runs.append((cell.name, folder, expected_results(arc, point)))
+                sides = range(len(cell.clear_sides)) if arc.kind == "clear" else [None]
+                for side in sides:
+                    folder = write_deck(cell, corner, point, arc, build, side=side)
+                    runs.append((cell.name, folder, expected_results(arc, point, side)))
 
     results = run_decks([(folder, expected) for _, folder, expected in runs], jobs)
     comparisons = []
     for cell in descriptions:
         mine = [result for (name, _, _), batch in zip(runs, results) if name == cell.name for result in batch]
+        for arc in (one for one in delay_arcs(cell) if one.kind == "clear"):
+            for point in range(len(cell.verify_delay)):
+                sided = [result for result in mine if result.arc.startswith(arc.name + "#") and result.i1 == point]
+                mine = [result for result in mine if result not in sided] + slowest(sided, arc, len(cell.clear_sides))
         arrays = {key: table for key, (table, _) in tables[cell.name].items()}
         comparisons += compare_cell(cell.name, cell.verify_delay, mine, arrays)
 

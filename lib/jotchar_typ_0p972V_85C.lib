@@ -11,7 +11,7 @@
    D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
- not characterised yet: RESET_B clear and preset arcs, recovery, removal and minimum pulse width
+ not characterised yet: latch setup and hold, recovery, removal and minimum pulse width
  (each is a row of signoff/pending)
  left out: nothing
 */
@@ -344,6 +344,47 @@ library (jotchar_typ_0p972V_85C) {
           );
         }
       }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.388298, 0.398925, 0.422165, 0.478567, 0.534244, 0.625577, 0.778071, 1.03209, 1.45543", \
+            "0.398926, 0.40957, 0.432795, 0.489205, 0.544895, 0.636215, 0.788705, 1.04272, 1.46601", \
+            "0.424089, 0.434734, 0.457958, 0.514359, 0.57005, 0.661354, 0.813842, 1.06785, 1.49117", \
+            "0.459523, 0.470155, 0.493379, 0.549773, 0.605463, 0.696771, 0.84925, 1.10325, 1.52657", \
+            "0.519465, 0.530114, 0.553349, 0.609741, 0.665426, 0.756733, 0.909209, 1.16321, 1.58652", \
+            "0.607089, 0.617731, 0.640963, 0.697359, 0.753047, 0.844355, 0.996828, 1.25083, 1.67414", \
+            "0.72884, 0.73949, 0.762719, 0.819111, 0.874802, 0.966114, 1.11859, 1.37261, 1.7959", \
+            "0.893028, 0.903691, 0.926938, 0.983342, 1.03904, 1.13035, 1.28284, 1.53683, 1.96016" \
+          );
+        }
+        fall_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0297381, 0.0371564, 0.0589683, 0.128215, 0.202011, 0.325365, 0.532833, 0.879299, 1.45708", \
+            "0.0297728, 0.0371212, 0.05898, 0.128216, 0.202024, 0.325358, 0.532832, 0.879299, 1.45708", \
+            "0.0297256, 0.0371447, 0.0590013, 0.128226, 0.202024, 0.325367, 0.532832, 0.879299, 1.45708", \
+            "0.0297516, 0.037163, 0.0589792, 0.128199, 0.202022, 0.325363, 0.532833, 0.879299, 1.45708", \
+            "0.0298476, 0.0371414, 0.0590474, 0.128226, 0.20202, 0.325367, 0.532827, 0.879298, 1.45708", \
+            "0.0297619, 0.0371225, 0.0589916, 0.128208, 0.202024, 0.325364, 0.532834, 0.879298, 1.45708", \
+            "0.0298019, 0.0372115, 0.0590477, 0.128228, 0.202019, 0.325367, 0.532826, 0.879296, 1.45708", \
+            "0.0298996, 0.0372676, 0.0590652, 0.128246, 0.202043, 0.325376, 0.532837, 0.879299, 1.45708" \
+          );
+        }
+      }
     }
     pin (Q_N) {
       direction : output;
@@ -426,6 +467,243 @@ library (jotchar_typ_0p972V_85C) {
             "0.0507597, 0.0652558, 0.0962416, 0.161135, 0.22612, 0.340148, 0.541673, 0.8857, 1.46297", \
             "0.0521393, 0.0663466, 0.096984, 0.161445, 0.226279, 0.340221, 0.541743, 0.885742, 1.463", \
             "0.057959, 0.0714205, 0.100529, 0.163031, 0.227129, 0.340636, 0.541907, 0.885799, 1.46303" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : preset;
+        timing_sense : negative_unate;
+        cell_rise (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.313121, 0.335281, 0.381023, 0.467678, 0.539051, 0.649805, 0.8319, 1.1342, 1.63744", \
+            "0.323752, 0.34592, 0.391655, 0.478332, 0.549684, 0.660445, 0.842531, 1.14483, 1.64801", \
+            "0.348912, 0.371076, 0.41681, 0.503487, 0.574841, 0.68559, 0.867664, 1.16995, 1.67317", \
+            "0.384341, 0.406499, 0.452232, 0.538899, 0.610254, 0.721006, 0.903083, 1.20536, 1.70857", \
+            "0.444296, 0.466472, 0.5122, 0.598848, 0.670205, 0.780964, 0.963051, 1.26533, 1.76853", \
+            "0.531868, 0.554039, 0.59979, 0.686433, 0.757792, 0.868564, 1.05067, 1.35295, 1.85616", \
+            "0.653476, 0.675713, 0.721502, 0.808149, 0.879486, 0.990216, 1.17229, 1.47461, 1.97782", \
+            "0.817307, 0.839693, 0.885629, 0.972352, 1.04372, 1.15449, 1.33661, 1.63885, 2.14198" \
+          );
+        }
+        rise_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0596553, 0.0752146, 0.108539, 0.186419, 0.269382, 0.414807, 0.668484, 1.0977, 1.81537", \
+            "0.0596264, 0.0752016, 0.10854, 0.186421, 0.269381, 0.414821, 0.668483, 1.09769, 1.81537", \
+            "0.0596642, 0.0752021, 0.108525, 0.18642, 0.269382, 0.414819, 0.668484, 1.0977, 1.81537", \
+            "0.0596856, 0.0752131, 0.108537, 0.186421, 0.269374, 0.41482, 0.668483, 1.0977, 1.81537", \
+            "0.0596294, 0.0751393, 0.108528, 0.186443, 0.269392, 0.414811, 0.668482, 1.09769, 1.81537", \
+            "0.0597134, 0.0752762, 0.108645, 0.186488, 0.269415, 0.414834, 0.668482, 1.0977, 1.81537", \
+            "0.0601528, 0.0756438, 0.108869, 0.186617, 0.269411, 0.414724, 0.668384, 1.09764, 1.81537", \
+            "0.0611374, 0.0765004, 0.1095, 0.186936, 0.269629, 0.41484, 0.668344, 1.09744, 1.81515" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ, IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00272804;
+      rise_capacitance : 0.00272665;
+      fall_capacitance : 0.00272943;
+      max_transition : 2.5074;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0031431;
+      rise_capacitance : 0.00314056;
+      fall_capacitance : 0.00314564;
+      max_transition : 2.5074;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : IQ;
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.227858, 0.238372, 0.26312, 0.328252, 0.393946, 0.502225, 0.683323, 0.985034, 1.48783", \
+            "0.238669, 0.24921, 0.273984, 0.339105, 0.404815, 0.513093, 0.694176, 0.995889, 1.4987", \
+            "0.26362, 0.274142, 0.29892, 0.364052, 0.429755, 0.538022, 0.719122, 1.02084, 1.52363", \
+            "0.295734, 0.306258, 0.331038, 0.396165, 0.461866, 0.570156, 0.751256, 1.05297, 1.55576", \
+            "0.347193, 0.357722, 0.382499, 0.447625, 0.513324, 0.62161, 0.802713, 1.10443, 1.60723", \
+            "0.423287, 0.433831, 0.4586, 0.523714, 0.58942, 0.697715, 0.878827, 1.18055, 1.68335", \
+            "0.530377, 0.540972, 0.565755, 0.630848, 0.696576, 0.804903, 0.986035, 1.28777, 1.79058", \
+            "0.671449, 0.682236, 0.707122, 0.772246, 0.837988, 0.946334, 1.12749, 1.42925, 1.93208" \
+          );
+        }
+        rise_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.02577, 0.0353761, 0.0643244, 0.153393, 0.246376, 0.40057, 0.658972, 1.08973, 1.80768", \
+            "0.0257397, 0.0353731, 0.064328, 0.153388, 0.246377, 0.400569, 0.658967, 1.08972, 1.80768", \
+            "0.0257942, 0.0353674, 0.0642872, 0.153369, 0.246378, 0.400571, 0.658971, 1.08973, 1.80768", \
+            "0.0257742, 0.0353721, 0.0643279, 0.153369, 0.246378, 0.40057, 0.658967, 1.08972, 1.80768", \
+            "0.0257946, 0.0354004, 0.0643349, 0.153397, 0.246374, 0.40057, 0.658972, 1.08973, 1.80768", \
+            "0.0258482, 0.0354584, 0.0643881, 0.153398, 0.246382, 0.400573, 0.658967, 1.08972, 1.80768", \
+            "0.0262422, 0.0356681, 0.0645267, 0.153432, 0.24639, 0.400573, 0.658973, 1.08973, 1.80768", \
+            "0.0274118, 0.0366378, 0.0648966, 0.153536, 0.246433, 0.400594, 0.658982, 1.08973, 1.80768" \
+          );
+        }
+        cell_fall (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.240398, 0.250394, 0.272942, 0.328708, 0.384175, 0.475424, 0.627938, 0.882057, 1.30541", \
+            "0.251317, 0.261332, 0.283888, 0.339637, 0.39511, 0.486354, 0.63889, 0.892976, 1.3164", \
+            "0.277188, 0.287209, 0.309764, 0.365522, 0.420966, 0.512223, 0.664763, 0.91884, 1.34221", \
+            "0.310528, 0.320549, 0.343097, 0.398863, 0.454314, 0.545564, 0.698105, 0.952205, 1.37555", \
+            "0.36124, 0.371268, 0.393828, 0.449581, 0.505031, 0.596292, 0.748829, 1.00291, 1.42628", \
+            "0.432916, 0.442946, 0.465502, 0.521264, 0.576715, 0.667972, 0.820511, 1.07459, 1.49796", \
+            "0.527166, 0.537202, 0.559764, 0.615526, 0.670978, 0.762228, 0.914765, 1.16885, 1.59222", \
+            "0.644265, 0.654313, 0.676869, 0.732666, 0.78813, 0.87937, 1.03191, 1.28599, 1.70936" \
+          );
+        }
+        fall_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0238587, 0.032133, 0.0555225, 0.126228, 0.200687, 0.32467, 0.532615, 0.879299, 1.45712", \
+            "0.023854, 0.0321183, 0.0555213, 0.126229, 0.200682, 0.324674, 0.532617, 0.879297, 1.45712", \
+            "0.0238819, 0.0320921, 0.0555236, 0.126227, 0.200683, 0.324671, 0.532616, 0.879298, 1.45712", \
+            "0.0238909, 0.0321497, 0.0554891, 0.126219, 0.200683, 0.324674, 0.532617, 0.8793, 1.45713", \
+            "0.0238863, 0.0321433, 0.0554713, 0.126229, 0.200677, 0.324669, 0.532622, 0.879297, 1.45712", \
+            "0.0238978, 0.0321295, 0.0555302, 0.126226, 0.200678, 0.324669, 0.532616, 0.879298, 1.45712", \
+            "0.0238876, 0.0321921, 0.0555232, 0.126232, 0.200679, 0.324669, 0.532619, 0.879297, 1.45712", \
+            "0.0239355, 0.0322753, 0.0555447, 0.126244, 0.200693, 0.324674, 0.532619, 0.879293, 1.45712" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.260008, 0.270426, 0.295084, 0.360205, 0.425905, 0.534187, 0.715292, 1.01701, 1.51981", \
+            "0.270735, 0.281143, 0.305812, 0.370927, 0.436628, 0.544912, 0.72602, 1.02774, 1.53054", \
+            "0.296188, 0.306602, 0.331266, 0.396382, 0.462068, 0.570362, 0.751466, 1.05318, 1.55598", \
+            "0.328902, 0.339314, 0.363973, 0.42909, 0.494792, 0.603085, 0.78418, 1.0859, 1.5887", \
+            "0.379269, 0.389685, 0.414345, 0.47946, 0.545163, 0.653456, 0.834552, 1.13627, 1.63907", \
+            "0.452051, 0.462462, 0.487129, 0.552243, 0.617945, 0.726237, 0.907346, 1.20906, 1.71186", \
+            "0.555215, 0.565642, 0.590307, 0.655406, 0.721112, 0.829415, 1.01053, 1.31225, 1.81505", \
+            "0.70094, 0.711411, 0.736103, 0.80122, 0.866937, 0.975239, 1.15636, 1.4581, 1.9609" \
+          );
+        }
+        rise_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0255143, 0.0350511, 0.0641661, 0.153385, 0.246363, 0.400571, 0.658966, 1.08972, 1.80768", \
+            "0.0255826, 0.0351792, 0.0641477, 0.153367, 0.246377, 0.40057, 0.658971, 1.08973, 1.80768", \
+            "0.0254703, 0.035125, 0.0641899, 0.153375, 0.246368, 0.400567, 0.65897, 1.08973, 1.80767", \
+            "0.0255968, 0.0350131, 0.0641299, 0.153383, 0.24637, 0.400569, 0.658968, 1.08973, 1.80768", \
+            "0.0255855, 0.0350276, 0.0641348, 0.153383, 0.246371, 0.400569, 0.658969, 1.08973, 1.80768", \
+            "0.0256253, 0.0351514, 0.0641415, 0.153387, 0.246368, 0.40057, 0.658972, 1.08973, 1.80768", \
+            "0.02557, 0.0351483, 0.0642138, 0.153396, 0.246367, 0.400566, 0.658972, 1.08973, 1.80768", \
+            "0.0259483, 0.0354001, 0.0643317, 0.153428, 0.246392, 0.40058, 0.658971, 1.08973, 1.80768" \
+          );
+        }
+        cell_fall (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.229897, 0.239735, 0.26217, 0.317996, 0.373546, 0.464918, 0.617625, 0.871898, 1.2955", \
+            "0.240081, 0.249941, 0.272376, 0.328213, 0.383756, 0.475123, 0.627827, 0.882097, 1.30577", \
+            "0.264473, 0.274318, 0.296749, 0.352586, 0.408126, 0.499503, 0.652201, 0.906477, 1.33008", \
+            "0.295296, 0.305156, 0.327592, 0.383429, 0.438978, 0.530339, 0.683047, 0.937333, 1.36095", \
+            "0.340897, 0.350754, 0.373201, 0.429052, 0.484604, 0.575999, 0.728732, 0.983067, 1.4067", \
+            "0.402589, 0.412446, 0.434895, 0.490763, 0.546329, 0.637752, 0.790514, 1.04487, 1.46858", \
+            "0.481942, 0.491812, 0.514275, 0.570168, 0.625757, 0.717202, 0.870009, 1.12441, 1.54819", \
+            "0.578226, 0.588133, 0.610621, 0.666592, 0.722209, 0.813657, 0.966479, 1.22094, 1.64479" \
+          );
+        }
+        fall_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.023292, 0.0316654, 0.055297, 0.126186, 0.200687, 0.324672, 0.532617, 0.879298, 1.45713", \
+            "0.0232493, 0.0317125, 0.0552413, 0.126188, 0.200674, 0.324667, 0.532621, 0.879299, 1.45712", \
+            "0.0232635, 0.0316597, 0.0552775, 0.126183, 0.200681, 0.324665, 0.532622, 0.8793, 1.45713", \
+            "0.0232637, 0.0316683, 0.0553064, 0.126188, 0.200687, 0.324671, 0.532617, 0.879297, 1.45712", \
+            "0.0232687, 0.0316669, 0.0552748, 0.126182, 0.200688, 0.324674, 0.532618, 0.8793, 1.45712", \
+            "0.0233537, 0.0317296, 0.0553374, 0.126194, 0.20068, 0.324673, 0.532618, 0.879297, 1.45712", \
+            "0.0234501, 0.0318611, 0.0553865, 0.126211, 0.200686, 0.324668, 0.532622, 0.879299, 1.45712", \
+            "0.0237171, 0.0320758, 0.055559, 0.126279, 0.200721, 0.324685, 0.532617, 0.879297, 1.45712" \
           );
         }
       }

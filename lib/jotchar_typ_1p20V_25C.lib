@@ -11,7 +11,7 @@
    D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
- not characterised yet: RESET_B clear and preset arcs, recovery, removal and minimum pulse width
+ not characterised yet: latch setup and hold, recovery, removal and minimum pulse width
  (each is a row of signoff/pending)
  left out: nothing
 */
@@ -344,6 +344,47 @@ library (jotchar_typ_1p20V_25C) {
           );
         }
       }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.235832, 0.242528, 0.257205, 0.292417, 0.327038, 0.383785, 0.478492, 0.636232, 0.899123", \
+            "0.245813, 0.252512, 0.267195, 0.302399, 0.337021, 0.393766, 0.488474, 0.646242, 0.909122", \
+            "0.269245, 0.275958, 0.290622, 0.325857, 0.360468, 0.417201, 0.511921, 0.669665, 0.932554", \
+            "0.298014, 0.304715, 0.31942, 0.354624, 0.389249, 0.445985, 0.540692, 0.698448, 0.961343", \
+            "0.340787, 0.347506, 0.362197, 0.397392, 0.432012, 0.488751, 0.583462, 0.741215, 1.0041", \
+            "0.401317, 0.407985, 0.422679, 0.457894, 0.492522, 0.549255, 0.64397, 0.801727, 1.06462", \
+            "0.485354, 0.492073, 0.506775, 0.541981, 0.576609, 0.63335, 0.728061, 0.885818, 1.1487", \
+            "0.602184, 0.608891, 0.623596, 0.658818, 0.693449, 0.75019, 0.844907, 1.00267, 1.26556" \
+          );
+        }
+        fall_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0181662, 0.0229305, 0.036629, 0.0790058, 0.124435, 0.200429, 0.328296, 0.541845, 0.897965", \
+            "0.0181522, 0.0229086, 0.0366312, 0.0790001, 0.12441, 0.200432, 0.328293, 0.54184, 0.897967", \
+            "0.0181454, 0.0229316, 0.036625, 0.0790026, 0.124441, 0.200431, 0.328289, 0.541844, 0.897969", \
+            "0.0181512, 0.0229115, 0.0366309, 0.0790226, 0.12444, 0.200436, 0.328301, 0.541843, 0.897968", \
+            "0.018152, 0.0229343, 0.0366314, 0.0790382, 0.124443, 0.200433, 0.328296, 0.541839, 0.897969", \
+            "0.0182317, 0.0228824, 0.0366097, 0.0790534, 0.124433, 0.200432, 0.3283, 0.541844, 0.897967", \
+            "0.0181876, 0.022959, 0.0366797, 0.0790672, 0.124451, 0.200435, 0.328298, 0.541843, 0.897966", \
+            "0.0183852, 0.0230765, 0.0367113, 0.0790884, 0.124455, 0.200429, 0.328293, 0.541842, 0.897968" \
+          );
+        }
+      }
     }
     pin (Q_N) {
       direction : output;
@@ -426,6 +467,243 @@ library (jotchar_typ_1p20V_25C) {
             "0.0322489, 0.041315, 0.0609057, 0.101468, 0.141337, 0.211078, 0.334516, 0.545915, 0.901432", \
             "0.0341107, 0.0430078, 0.0620238, 0.101976, 0.141613, 0.211205, 0.334567, 0.545931, 0.90145", \
             "0.0398882, 0.0483935, 0.0662575, 0.104114, 0.142893, 0.211884, 0.334891, 0.546067, 0.901503" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : preset;
+        timing_sense : negative_unate;
+        cell_rise (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.191435, 0.204793, 0.232761, 0.287762, 0.334093, 0.406568, 0.526071, 0.724564, 1.05505", \
+            "0.201425, 0.214774, 0.24275, 0.297752, 0.344083, 0.416561, 0.536068, 0.734562, 1.06505", \
+            "0.224864, 0.238221, 0.266183, 0.321178, 0.367512, 0.439999, 0.559493, 0.75799, 1.08847", \
+            "0.253652, 0.266998, 0.294956, 0.349946, 0.396279, 0.468768, 0.588279, 0.786783, 1.11727", \
+            "0.296371, 0.309749, 0.337722, 0.392708, 0.43904, 0.511533, 0.631054, 0.829557, 1.16004", \
+            "0.356843, 0.370226, 0.398201, 0.453171, 0.499482, 0.57195, 0.691477, 0.889997, 1.22049", \
+            "0.440779, 0.454209, 0.482232, 0.537231, 0.583556, 0.656044, 0.775555, 0.974033, 1.30451", \
+            "0.557195, 0.570788, 0.598966, 0.654011, 0.700336, 0.772826, 0.892365, 1.09089, 1.42138" \
+          );
+        }
+        rise_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0358672, 0.0456236, 0.0673918, 0.120463, 0.17675, 0.27473, 0.444688, 0.7316, 1.211", \
+            "0.0358636, 0.0456239, 0.0673518, 0.120468, 0.176752, 0.274737, 0.444687, 0.7316, 1.211", \
+            "0.0358842, 0.0456285, 0.0673596, 0.120428, 0.17675, 0.274733, 0.444695, 0.731598, 1.211", \
+            "0.0359019, 0.0455761, 0.0673618, 0.12046, 0.176754, 0.274733, 0.444687, 0.731601, 1.211", \
+            "0.0358503, 0.0456667, 0.0674452, 0.120452, 0.176766, 0.27474, 0.444687, 0.731602, 1.211", \
+            "0.0360175, 0.0457316, 0.0675443, 0.120494, 0.176741, 0.274694, 0.444663, 0.7316, 1.211", \
+            "0.0364806, 0.0461496, 0.0678094, 0.120684, 0.176846, 0.274724, 0.444591, 0.731479, 1.21091", \
+            "0.0374855, 0.0470496, 0.0684291, 0.120949, 0.17698, 0.274775, 0.444632, 0.731492, 1.21083" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ, IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00279612;
+      rise_capacitance : 0.00279443;
+      fall_capacitance : 0.0027978;
+      max_transition : 2.5074;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00322301;
+      rise_capacitance : 0.00322102;
+      fall_capacitance : 0.00322499;
+      max_transition : 2.5074;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : IQ;
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.145303, 0.152141, 0.168343, 0.211157, 0.254304, 0.325493, 0.444474, 0.642665, 0.972933", \
+            "0.155379, 0.162173, 0.178401, 0.221183, 0.2644, 0.335526, 0.454526, 0.652715, 0.982954", \
+            "0.17622, 0.183058, 0.199252, 0.242049, 0.285255, 0.356407, 0.475369, 0.673565, 1.00385", \
+            "0.199442, 0.206268, 0.222459, 0.26527, 0.308459, 0.379606, 0.498583, 0.696782, 1.02708", \
+            "0.233636, 0.240466, 0.256676, 0.299468, 0.342659, 0.413821, 0.532804, 0.730999, 1.06127", \
+            "0.281634, 0.28849, 0.304693, 0.347466, 0.39067, 0.461838, 0.580829, 0.779036, 1.10931", \
+            "0.3446, 0.351513, 0.367731, 0.410523, 0.453734, 0.524912, 0.643922, 0.84214, 1.17243", \
+            "0.420394, 0.427489, 0.443831, 0.4866, 0.529823, 0.601028, 0.720052, 0.918289, 1.24859" \
+          );
+        }
+        rise_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0167816, 0.0230932, 0.0425545, 0.102082, 0.164168, 0.267164, 0.439748, 0.72746, 1.207", \
+            "0.0167795, 0.023082, 0.0424468, 0.102089, 0.164185, 0.267161, 0.439749, 0.727459, 1.207", \
+            "0.0167577, 0.0231134, 0.0424703, 0.102082, 0.164184, 0.267155, 0.439748, 0.727459, 1.207", \
+            "0.0167252, 0.0230424, 0.0424574, 0.102066, 0.164188, 0.267161, 0.439748, 0.727462, 1.207", \
+            "0.0167576, 0.0231541, 0.0425181, 0.102068, 0.164175, 0.267158, 0.43975, 0.727457, 1.207", \
+            "0.0169307, 0.02319, 0.0426152, 0.1021, 0.164194, 0.267168, 0.439746, 0.727461, 1.20701", \
+            "0.0173398, 0.0235784, 0.0427268, 0.102138, 0.164208, 0.267172, 0.439744, 0.727464, 1.20701", \
+            "0.0183007, 0.0243851, 0.0430777, 0.102242, 0.164261, 0.267201, 0.439756, 0.727468, 1.20701" \
+          );
+        }
+        cell_fall (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.150016, 0.15644, 0.170759, 0.205642, 0.240106, 0.296803, 0.391533, 0.549314, 0.812241", \
+            "0.160427, 0.166853, 0.181207, 0.216059, 0.250535, 0.307218, 0.401952, 0.559738, 0.822631", \
+            "0.182195, 0.188615, 0.202955, 0.237829, 0.27229, 0.328979, 0.423718, 0.581497, 0.844404", \
+            "0.205103, 0.21153, 0.225884, 0.260738, 0.295204, 0.35189, 0.446625, 0.604411, 0.867325", \
+            "0.237488, 0.243914, 0.258273, 0.293127, 0.3276, 0.384278, 0.479013, 0.636797, 0.899713", \
+            "0.28017, 0.286597, 0.300954, 0.335816, 0.370277, 0.426963, 0.521699, 0.679487, 0.9424", \
+            "0.332215, 0.338643, 0.353001, 0.387869, 0.422331, 0.479017, 0.573752, 0.731537, 0.994453", \
+            "0.391068, 0.397507, 0.411865, 0.446733, 0.481197, 0.537882, 0.632617, 0.790402, 1.05332" \
+          );
+        }
+        fall_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0149815, 0.0200902, 0.0347122, 0.0779412, 0.123675, 0.200014, 0.328158, 0.541829, 0.897983", \
+            "0.0149906, 0.0201294, 0.0346565, 0.0779408, 0.123676, 0.200012, 0.328158, 0.541829, 0.897983", \
+            "0.0149836, 0.0200912, 0.0347154, 0.0779214, 0.123675, 0.200011, 0.328159, 0.541829, 0.897983", \
+            "0.0149829, 0.0201144, 0.0346581, 0.0779418, 0.123675, 0.200004, 0.328153, 0.541826, 0.897983", \
+            "0.0149862, 0.0200944, 0.0345715, 0.0779271, 0.123675, 0.200015, 0.328158, 0.541829, 0.897983", \
+            "0.0149936, 0.0200902, 0.0346496, 0.0779256, 0.123676, 0.199999, 0.328156, 0.541831, 0.897982", \
+            "0.0150023, 0.0201162, 0.0346521, 0.0779161, 0.123676, 0.200005, 0.328155, 0.541827, 0.89798", \
+            "0.0150263, 0.0201274, 0.0347321, 0.0779284, 0.123681, 0.200019, 0.328161, 0.541831, 0.897981" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.166506, 0.173273, 0.189451, 0.232263, 0.275438, 0.346595, 0.465588, 0.663789, 0.994059", \
+            "0.176685, 0.183453, 0.199631, 0.242445, 0.285621, 0.356774, 0.475766, 0.673977, 1.00424", \
+            "0.197866, 0.204634, 0.22081, 0.263621, 0.306801, 0.377956, 0.496939, 0.695145, 1.02542", \
+            "0.220405, 0.227173, 0.243352, 0.286151, 0.329336, 0.400489, 0.519476, 0.717676, 1.04795", \
+            "0.252984, 0.259749, 0.275898, 0.318735, 0.361929, 0.433086, 0.552067, 0.750268, 1.08055", \
+            "0.298838, 0.305612, 0.32179, 0.364588, 0.407775, 0.478931, 0.597917, 0.79612, 1.1264", \
+            "0.362779, 0.369547, 0.385707, 0.428537, 0.47172, 0.542893, 0.66188, 0.860089, 1.19036", \
+            "0.451417, 0.458254, 0.474459, 0.517283, 0.560482, 0.631659, 0.750659, 0.948878, 1.27916" \
+          );
+        }
+        rise_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0166215, 0.0230425, 0.0425024, 0.102052, 0.164187, 0.267168, 0.439747, 0.727462, 1.207", \
+            "0.0166229, 0.0230396, 0.0425005, 0.102055, 0.164188, 0.267169, 0.439746, 0.727459, 1.207", \
+            "0.0166214, 0.0230432, 0.0425028, 0.10205, 0.164188, 0.267167, 0.43975, 0.727462, 1.20701", \
+            "0.0166221, 0.0230368, 0.0424976, 0.102051, 0.16418, 0.267169, 0.43975, 0.727457, 1.207", \
+            "0.0166198, 0.0229722, 0.0424566, 0.102085, 0.164188, 0.267157, 0.43975, 0.727458, 1.207", \
+            "0.0166594, 0.0230615, 0.0425157, 0.102046, 0.16419, 0.267155, 0.439751, 0.727457, 1.207", \
+            "0.0167207, 0.0231376, 0.0425036, 0.102077, 0.164193, 0.267171, 0.439746, 0.727461, 1.207", \
+            "0.0171465, 0.0234228, 0.0426831, 0.102139, 0.16421, 0.267179, 0.439746, 0.727458, 1.207" \
+          );
+        }
+        cell_fall (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.143905, 0.150234, 0.164518, 0.199384, 0.233873, 0.290604, 0.385406, 0.543259, 0.806252", \
+            "0.153807, 0.160133, 0.17442, 0.209289, 0.243772, 0.300501, 0.395296, 0.553165, 0.816174", \
+            "0.174698, 0.181013, 0.195307, 0.230162, 0.26466, 0.321396, 0.416181, 0.574051, 0.837062", \
+            "0.196408, 0.202728, 0.217017, 0.251887, 0.286369, 0.343105, 0.437908, 0.595787, 0.858813", \
+            "0.226396, 0.232722, 0.247015, 0.28188, 0.316379, 0.373119, 0.467932, 0.625818, 0.888862", \
+            "0.266168, 0.272504, 0.286815, 0.321706, 0.356213, 0.412961, 0.507788, 0.665694, 0.928768", \
+            "0.317137, 0.323495, 0.337817, 0.372726, 0.407259, 0.464016, 0.558853, 0.716781, 0.979874", \
+            "0.378727, 0.385129, 0.399543, 0.434525, 0.469069, 0.525835, 0.620684, 0.778624, 1.04174" \
+          );
+        }
+        fall_transition (jotchar_delay_8x9) {
+          index_1 ( \
+            "0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+          );
+          values ( \
+            "0.0145902, 0.0198233, 0.0345446, 0.0778869, 0.123664, 0.200011, 0.328152, 0.541828, 0.897983", \
+            "0.0145925, 0.0198243, 0.0344805, 0.0778858, 0.123664, 0.199998, 0.328153, 0.541828, 0.897982", \
+            "0.0145923, 0.0198005, 0.0344748, 0.0778845, 0.123663, 0.199999, 0.328154, 0.54183, 0.897982", \
+            "0.0145813, 0.0198204, 0.0345076, 0.0778862, 0.123663, 0.200003, 0.328156, 0.541831, 0.89798", \
+            "0.0146132, 0.0198605, 0.0344887, 0.0778918, 0.123668, 0.200013, 0.32816, 0.54183, 0.897982", \
+            "0.0146599, 0.0198706, 0.0345654, 0.0779114, 0.123666, 0.200005, 0.328154, 0.541826, 0.897983", \
+            "0.0148026, 0.0200453, 0.0346128, 0.0779329, 0.123675, 0.200013, 0.328163, 0.541832, 0.897977", \
+            "0.0151322, 0.0203427, 0.0348794, 0.0780259, 0.123717, 0.200022, 0.328158, 0.541827, 0.897981" \
           );
         }
       }

@@ -6,7 +6,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from jotchar import cache as results_cache
-from jotchar.assemble import AssembleError, assemble, cached_constraint, library_path
+from jotchar.assemble import AssembleError, assemble, cached_constraint, library_path, slowest_side
+from jotchar.cells import DelayArc
 from jotchar.constraint import criterion_text
 from jotchar.corners import find_corner
 from jotchar.fit import pchip
@@ -83,3 +84,25 @@ def test_left_out_table_can_be_rebuilt_from_the_cache(cached):
     index_1, index_2, values = rebuild("sg13g2_dfrbp_1", "D:setup_rising", "rise_constraint")
     assert index_1 == index_2 == plan["written_slews"]
     assert isinstance(rebuild("sg13g2_dfrbp_1", "D:hold_rising", "rise_constraint"), str)
+
+
+# CLEAR ARCS
+
+CLEAR = DelayArc("clear", "RESET_B", "Q", "clear", "positive_unate", ("fall",))
+
+
+def side_results(first, second):
+    return [Result(f"RESET_B:Q#side{number}", table, 0, 0, "delay", value * (1 if table == "cell_fall" else 0.1), 1)
+            for number, value in ((0, first), (1, second)) for table in ("cell_fall", "fall_transition")]
+
+
+@pytest.mark.parametrize("first, second, picked", [(3e-10, 4e-10, 4e-10), (4e-10, 3e-10, 4e-10)])
+def test_clear_arc_keeps_the_slower_side_in_either_order(first, second, picked):
+    merged = {result.table: result for result in slowest_side(side_results(first, second), CLEAR, 2)}
+    assert merged["cell_fall"].value == picked and merged["cell_fall"].arc == "RESET_B:Q"
+    assert merged["fall_transition"].value == pytest.approx(picked * 0.1)
+
+
+def test_clear_arc_missing_a_side_fails():
+    with pytest.raises(AssembleError, match="lacks a side state"):
+        slowest_side(side_results(3e-10, 4e-10)[:3], CLEAR, 2)

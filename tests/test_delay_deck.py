@@ -26,8 +26,10 @@ def both(request, tmp_path_factory):
     cell.verify_delay = [[plan["slews"][2], plan["loads"][3]]]
     direct = {}
     for arc in delay_arcs(cell):
-        results = run_deck(write_deck(cell, corner, 0, arc, build), expected=expected_results(arc, 0)).results
-        direct.update({(arc.name, result.table): result.value for result in results})
+        for side in range(len(cell.clear_sides)) if arc.kind == "clear" else [None]:
+            results = run_deck(write_deck(cell, corner, 0, arc, build, side=side),
+                               expected=expected_results(arc, 0, side)).results
+            direct.update({(result.arc, result.table): result.value for result in results})
     return name, characterised, direct
 
 
@@ -42,12 +44,12 @@ def test_same_point_agrees_with_a_second_simulation(both):
 PAIRS = {
     "sg13g2_dfrbp_1": [(("CLK:Q", "cell_rise"), ("CLK:Q", "cell_fall")), (("CLK:Q", "cell_rise"), ("CLK:Q_N", "cell_rise")),
                        (("CLK:Q", "rise_transition"), ("CLK:Q", "fall_transition")),
-                       (("RESET_B:Q", "cell_fall"), ("CLK:Q", "cell_fall")),
-                       (("RESET_B:Q_N", "cell_rise"), ("CLK:Q_N", "cell_rise"))],
+                       (("RESET_B:Q#side0", "cell_fall"), ("CLK:Q", "cell_fall")),
+                       (("RESET_B:Q_N#side1", "cell_rise"), ("CLK:Q_N", "cell_rise"))],
     "sg13g2_dlhq_1": [(("D:Q", "cell_rise"), ("D:Q", "cell_fall")), (("D:Q", "cell_rise"), ("GATE:Q", "cell_rise")),
                       (("GATE:Q", "rise_transition"), ("GATE:Q", "fall_transition"))],
     "sg13g2_dllrq_1": [(("D:Q", "cell_rise"), ("D:Q", "cell_fall")), (("GATE_N:Q", "cell_rise"), ("GATE_N:Q", "cell_fall")),
-                       (("RESET_B:Q", "cell_fall"), ("GATE_N:Q", "cell_fall"))],
+                       (("RESET_B:Q#side1", "cell_fall"), ("GATE_N:Q", "cell_fall"))],
 }
 
 

@@ -7,7 +7,7 @@ from jotchar.cells import DelayArc, delay_arcs, load_cell
 from jotchar.corners import find_corner
 from jotchar.ngspice import Result, run_deck
 from jotchar.verify import (TABLES, VerifyError, compare, compare_cell, delay_bound_ps, expected_results,
-                            library_tables, read_library, reference_tables, worst, write_deck)
+                            library_tables, read_library, reference_tables, slowest, worst, write_deck)
 
 CELL = "sg13g2_dfrbp_1"
 POINTS = [[0.25, 0.05], [0.9, 0.14]]
@@ -201,3 +201,21 @@ def test_real_deck_at_an_unseen_point(tmp_path):
     # a swapped edge would measure the same transition twice
     assert abs(values["cell_rise"] - values["cell_fall"]) > 1e-12
     assert 10e-12 < values["rise_transition"] < 3e-9
+
+
+CLEAR = DelayArc("clear", "RESET_B", "Q_N", "preset", "negative_unate", ("rise",))
+
+
+@pytest.mark.parametrize("values, picked", [((2e-10, 5e-10), 1), ((5e-10, 2e-10), 0)])
+def test_verify_keeps_the_slower_clear_side_in_either_order(values, picked):
+    results = [Result(f"RESET_B:Q_N#side{number}", table, 3, 0, "delay", value * scale, 1)
+               for number, value in enumerate(values) for table, scale in (("cell_rise", 1), ("rise_transition", 0.5))]
+    merged = {result.table: result for result in slowest(results, CLEAR, 2)}
+    assert merged["cell_rise"].value == max(values) and merged["cell_rise"].arc == "RESET_B:Q_N"
+    assert merged["rise_transition"].value == values[picked] * 0.5
+
+
+def test_verify_clear_side_missing_fails():
+    results = [Result("RESET_B:Q_N#side0", "cell_rise", 3, 0, "delay", 1e-10, 1)]
+    with pytest.raises(VerifyError, match="side state"):
+        slowest(results, CLEAR, 2)
