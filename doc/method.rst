@@ -75,8 +75,17 @@ index slew.
      - the latch is held open while D rises and then falls
    * - RESET_B to Q and Q_N (dfrbp_1), RESET_B to Q (dllrq_1)
      - clear (positive_unate) on Q, preset (negative_unate) on Q_N
-     - a 1 is stored (one clock pulse, or the latch opened on D high and
-       closed), then RESET_B falls
+     - a 1 is stored (one clock pulse, or the latch opened on D high), each
+       side state of the description is set in turn, then RESET_B falls
+
+A clear arc has no ``when``, so each of its entries holds the slower of the
+side states that the description lists, and its slew comes from that side
+state. The side state matters. For dfrbp_1 at 0.972 V, RESET_B to Q
+cell_fall is 388 ps with CLK low and 365 ps with CLK high at 18.6 ps and
+1 fF, and 984 ps against 1154 ps at 2.5 ns and 23.4 fF; D changes it by
+less than 0.5 ps. For dllrq_1 the closed latch is the slower by up to 3%
+(single transients of the characterisation deck at four grid points, both
+corners for dfrbp_1 and 0.972 V for dllrq_1).
 
 The timing_type of the enable arc is derived from the latch's enable
 function: ``GATE`` opens on the rising edge, ``!GATE_N`` on the falling one.

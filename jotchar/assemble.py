@@ -72,8 +72,7 @@ def capacitances(results, pin):
 
 
 def slowest_side(results, arc, count):
-    """A clear arc's results at each grid point from the side state with the longest delay there."""
-    delay_kind = arc.tables[0]
+    """A clear arc's results at each grid point, each table the largest over the side states there."""
     labels = {side_label(arc, number): number for number in range(count)}
     points = {}
     for result in results:
@@ -83,8 +82,9 @@ def slowest_side(results, arc, count):
     for point, sides in sorted(points.items()):
         if sorted(sides) != list(range(count)) or any(sorted(tables) != sorted(arc.tables) for tables in sides.values()):
             raise AssembleError(f"{arc.name} at {point} lacks a side state's results")
-        slowest = max(sorted(sides), key=lambda number: sides[number][delay_kind].value)
-        merged += [dataclasses.replace(sides[slowest][kind], arc=arc.name) for kind in arc.tables]
+        for kind in arc.tables:
+            slowest = max(sorted(sides), key=lambda number: sides[number][kind].value)
+            merged.append(dataclasses.replace(sides[slowest][kind], arc=arc.name))
     return merged
 
 
@@ -109,8 +109,11 @@ def delay_pins(cell, plan, results, left_out):
         pin = Pin(name, "output", attributes)
         for arc in (one for one in delay_arcs(cell) if one.output == name):
             found = slowest_side(results, arc, len(cell.clear_sides)) if arc.kind == "clear" else results
+            # a miss in any table leaves the whole arc out, since OpenSTA needs a delay's slew beside it
+            if any((cell.name, arc.name, kind) in left_out for kind in arc.tables):
+                continue
             tables = {kind: delay_table(found, arc.name, kind, plan["slews"], plan["loads"], template)
-                      for kind in DELAY_TABLES if kind in arc.tables and (cell.name, arc.name, kind) not in left_out}
+                      for kind in DELAY_TABLES if kind in arc.tables}
             for table in tables.values():
                 table.base = cell.delay_template
             if tables:

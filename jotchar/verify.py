@@ -162,7 +162,7 @@ def reference_tables(cell, arcs, in_library, left_out, rebuild):
             key = (arc.name, table)
             if key in in_library:
                 tables[key] = (in_library[key], True)
-            elif (cell, arc.name, table) in left_out:
+            elif any((cell, arc.name, kind) in left_out for kind in arc.tables):
                 tables[key] = (rebuild(arc.name, table), False)
             else:
                 raise VerifyError(f"the library has no {table} for {cell} {arc.name}, and it is not listed as left out")
@@ -306,13 +306,16 @@ def expected_results(arc, point, side=None):
 
 
 def slowest(results, arc, count):
-    """The results of a clear arc's side states at one point, from the side with the longest delay."""
+    """The results of a clear arc's side states at one point, each table the largest over the sides."""
     sides = {number: {result.table: result for result in results if result.arc == f"{arc.name}#side{number}"}
              for number in range(count)}
     if any(sorted(tables) != sorted(arc.tables) for tables in sides.values()):
         raise VerifyError(f"{arc.name}: a side state's verify results are missing")
-    picked = max(sorted(sides), key=lambda number: sides[number][arc.tables[0]].value)
-    return [dataclasses.replace(sides[picked][table], arc=arc.name) for table in arc.tables]
+    merged = []
+    for table in arc.tables:
+        picked = max(sorted(sides), key=lambda number: sides[number][table].value)
+        merged.append(dataclasses.replace(sides[picked][table], arc=arc.name))
+    return merged
 
 
 def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2", side=None):

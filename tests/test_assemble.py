@@ -103,6 +103,13 @@ def test_clear_arc_keeps_the_slower_side_in_either_order(first, second, picked):
     assert merged["fall_transition"].value == pytest.approx(picked * 0.1)
 
 
+def test_clear_arc_takes_each_table_from_its_own_slowest_side():
+    results = side_results(3e-10, 4e-10)
+    results[1] = Result("RESET_B:Q#side0", "fall_transition", 0, 0, "slew", 9e-11, 1)
+    merged = {result.table: result.value for result in slowest_side(results, CLEAR, 2)}
+    assert merged == {"cell_fall": 4e-10, "fall_transition": 9e-11}
+
+
 def test_clear_arc_missing_a_side_fails():
     with pytest.raises(AssembleError, match="lacks a side state"):
         slowest_side(side_results(3e-10, 4e-10)[:3], CLEAR, 2)

@@ -93,6 +93,6 @@ def test_fault_entries_name_their_catch():
     names = {entry["name"]: entry for entry in entries()}
     assert set(names) == {"xn6_double_length", "swapped_setup_hold_arcs", "swapped_setup_hold_verify", "latch_wrong_edge"}
     assert names["swapped_setup_hold_arcs"]["fails"] == "arcs"
-    assert names["latch_wrong_edge"]["fails"] == "arcs"
+    assert names["latch_wrong_edge"]["fails"] == "liberty"
     for name in ("xn6_double_length", "swapped_setup_hold_verify"):
         assert names[name]["says"].startswith("miss sg13g2_dfrbp_1 D:")

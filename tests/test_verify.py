@@ -215,6 +215,15 @@ def test_verify_keeps_the_slower_clear_side_in_either_order(values, picked):
     assert merged["rise_transition"].value == values[picked] * 0.5
 
 
+def test_verify_takes_each_clear_table_from_its_own_slowest_side():
+    results = [Result("RESET_B:Q_N#side0", "cell_rise", 3, 0, "delay", 5e-10, 1),
+               Result("RESET_B:Q_N#side0", "rise_transition", 3, 0, "slew", 1e-10, 1),
+               Result("RESET_B:Q_N#side1", "cell_rise", 3, 0, "delay", 4e-10, 1),
+               Result("RESET_B:Q_N#side1", "rise_transition", 3, 0, "slew", 2e-10, 1)]
+    merged = {result.table: result.value for result in slowest(results, CLEAR, 2)}
+    assert merged == {"cell_rise": 5e-10, "rise_transition": 2e-10}
+
+
 def test_verify_clear_side_missing_fails():
     results = [Result("RESET_B:Q_N#side0", "cell_rise", 3, 0, "delay", 1e-10, 1)]
     with pytest.raises(VerifyError, match="side state"):
