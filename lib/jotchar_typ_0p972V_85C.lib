@@ -356,14 +356,14 @@ library (jotchar_typ_0p972V_85C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.388298, 0.398925, 0.422165, 0.478567, 0.534244, 0.625577, 0.778071, 1.03209, 1.45543", \
-            "0.398926, 0.40957, 0.432795, 0.489205, 0.544895, 0.636215, 0.788705, 1.04272, 1.46601", \
-            "0.424089, 0.434734, 0.457958, 0.514359, 0.57005, 0.661354, 0.813842, 1.06785, 1.49117", \
-            "0.459523, 0.470155, 0.493379, 0.549773, 0.605463, 0.696771, 0.84925, 1.10325, 1.52657", \
-            "0.519465, 0.530114, 0.553349, 0.609741, 0.665426, 0.756733, 0.909209, 1.16321, 1.58652", \
-            "0.607089, 0.617731, 0.640963, 0.697359, 0.753047, 0.844355, 0.996828, 1.25083, 1.67414", \
-            "0.72884, 0.73949, 0.762719, 0.819111, 0.874802, 0.966114, 1.11859, 1.37261, 1.7959", \
-            "0.893028, 0.903691, 0.926938, 0.983342, 1.03904, 1.13035, 1.28284, 1.53683, 1.96016" \
+            "0.388296, 0.398937, 0.422166, 0.478568, 0.534264, 0.62558, 0.77807, 1.03209, 1.45543", \
+            "0.39892, 0.409574, 0.432802, 0.489198, 0.54489, 0.636218, 0.788702, 1.04272, 1.46601", \
+            "0.424093, 0.434732, 0.457959, 0.514357, 0.570048, 0.661358, 0.813839, 1.06785, 1.49117", \
+            "0.45951, 0.470152, 0.493381, 0.549774, 0.60546, 0.696772, 0.849251, 1.10326, 1.52657", \
+            "0.519465, 0.530115, 0.55335, 0.609742, 0.665427, 0.756734, 0.90921, 1.16321, 1.58652", \
+            "0.633093, 0.642791, 0.664998, 0.720844, 0.776435, 0.867825, 1.02054, 1.27484, 1.69848", \
+            "0.816889, 0.826615, 0.84885, 0.904753, 0.960388, 1.05185, 1.20466, 1.45911, 1.88288", \
+            "1.06588, 1.07564, 1.09792, 1.15389, 1.20959, 1.30113, 1.45408, 1.70865, 2.13266" \
           );
         }
         fall_transition (jotchar_delay_8x9) {
@@ -374,14 +374,14 @@ library (jotchar_typ_0p972V_85C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.0297381, 0.0371564, 0.0589683, 0.128215, 0.202011, 0.325365, 0.532833, 0.879299, 1.45708", \
-            "0.0297728, 0.0371212, 0.05898, 0.128216, 0.202024, 0.325358, 0.532832, 0.879299, 1.45708", \
-            "0.0297256, 0.0371447, 0.0590013, 0.128226, 0.202024, 0.325367, 0.532832, 0.879299, 1.45708", \
-            "0.0297516, 0.037163, 0.0589792, 0.128199, 0.202022, 0.325363, 0.532833, 0.879299, 1.45708", \
-            "0.0298476, 0.0371414, 0.0590474, 0.128226, 0.20202, 0.325367, 0.532827, 0.879298, 1.45708", \
-            "0.0297619, 0.0371225, 0.0589916, 0.128208, 0.202024, 0.325364, 0.532834, 0.879298, 1.45708", \
-            "0.0298019, 0.0372115, 0.0590477, 0.128228, 0.202019, 0.325367, 0.532826, 0.879296, 1.45708", \
-            "0.0298996, 0.0372676, 0.0590652, 0.128246, 0.202043, 0.325376, 0.532837, 0.879299, 1.45708" \
+            "0.0297317, 0.0371419, 0.058969, 0.128207, 0.202024, 0.325366, 0.532833, 0.879299, 1.45708", \
+            "0.0298128, 0.0371554, 0.0590249, 0.128214, 0.202011, 0.325358, 0.532832, 0.879298, 1.45708", \
+            "0.0297265, 0.0371444, 0.0589695, 0.128208, 0.202024, 0.325366, 0.532833, 0.879299, 1.45708", \
+            "0.0297622, 0.0371177, 0.0589994, 0.128218, 0.20201, 0.325364, 0.532828, 0.879298, 1.45708", \
+            "0.0298476, 0.0371413, 0.0590471, 0.128226, 0.20202, 0.325367, 0.532828, 0.879298, 1.45708", \
+            "0.0297954, 0.0371225, 0.0589916, 0.128208, 0.202024, 0.325364, 0.532834, 0.879298, 1.45708", \
+            "0.0298515, 0.0372115, 0.0590477, 0.128228, 0.202019, 0.325367, 0.532826, 0.879296, 1.45708", \
+            "0.0298996, 0.0372677, 0.0590652, 0.128246, 0.202043, 0.325376, 0.532837, 0.879299, 1.45708" \
           );
         }
       }
@@ -482,14 +482,14 @@ library (jotchar_typ_0p972V_85C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.313121, 0.335281, 0.381023, 0.467678, 0.539051, 0.649805, 0.8319, 1.1342, 1.63744", \
-            "0.323752, 0.34592, 0.391655, 0.478332, 0.549684, 0.660445, 0.842531, 1.14483, 1.64801", \
-            "0.348912, 0.371076, 0.41681, 0.503487, 0.574841, 0.68559, 0.867664, 1.16995, 1.67317", \
-            "0.384341, 0.406499, 0.452232, 0.538899, 0.610254, 0.721006, 0.903083, 1.20536, 1.70857", \
-            "0.444296, 0.466472, 0.5122, 0.598848, 0.670205, 0.780964, 0.963051, 1.26533, 1.76853", \
-            "0.531868, 0.554039, 0.59979, 0.686433, 0.757792, 0.868564, 1.05067, 1.35295, 1.85616", \
-            "0.653476, 0.675713, 0.721502, 0.808149, 0.879486, 0.990216, 1.17229, 1.47461, 1.97782", \
-            "0.817307, 0.839693, 0.885629, 0.972352, 1.04372, 1.15449, 1.33661, 1.63885, 2.14198" \
+            "0.31312, 0.335285, 0.381024, 0.467697, 0.539052, 0.649805, 0.831898, 1.1342, 1.63744", \
+            "0.323747, 0.345923, 0.391656, 0.478331, 0.549683, 0.660443, 0.842532, 1.14483, 1.64801", \
+            "0.348915, 0.37108, 0.416815, 0.503485, 0.574839, 0.685588, 0.867668, 1.16995, 1.67317", \
+            "0.384335, 0.406502, 0.452238, 0.5389, 0.610255, 0.721004, 0.903088, 1.20537, 1.70857", \
+            "0.448655, 0.466473, 0.512201, 0.598849, 0.670206, 0.780963, 0.963052, 1.26533, 1.76853", \
+            "0.574045, 0.590022, 0.624728, 0.698803, 0.766322, 0.875408, 1.05708, 1.35928, 1.86253", \
+            "0.757326, 0.773524, 0.808465, 0.882653, 0.95019, 1.05932, 1.24111, 1.54351, 2.04693", \
+            "1.00522, 1.0219, 1.05739, 1.13188, 1.19948, 1.3087, 1.49062, 1.79311, 2.29674" \
           );
         }
         rise_transition (jotchar_delay_8x9) {
@@ -500,13 +500,13 @@ library (jotchar_typ_0p972V_85C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.0596553, 0.0752146, 0.108539, 0.186419, 0.269382, 0.414807, 0.668484, 1.0977, 1.81537", \
-            "0.0596264, 0.0752016, 0.10854, 0.186421, 0.269381, 0.414821, 0.668483, 1.09769, 1.81537", \
-            "0.0596642, 0.0752021, 0.108525, 0.18642, 0.269382, 0.414819, 0.668484, 1.0977, 1.81537", \
-            "0.0596856, 0.0752131, 0.108537, 0.186421, 0.269374, 0.41482, 0.668483, 1.0977, 1.81537", \
-            "0.0596294, 0.0751393, 0.108528, 0.186443, 0.269392, 0.414811, 0.668482, 1.09769, 1.81537", \
-            "0.0597134, 0.0752762, 0.108645, 0.186488, 0.269415, 0.414834, 0.668482, 1.0977, 1.81537", \
-            "0.0601528, 0.0756438, 0.108869, 0.186617, 0.269411, 0.414724, 0.668384, 1.09764, 1.81537", \
+            "0.0596594, 0.0751999, 0.108538, 0.186421, 0.269384, 0.41482, 0.668484, 1.0977, 1.81537", \
+            "0.0596962, 0.075206, 0.108517, 0.186441, 0.269387, 0.414816, 0.668484, 1.09769, 1.81537", \
+            "0.0596635, 0.0752018, 0.108538, 0.18642, 0.269382, 0.414819, 0.668484, 1.0977, 1.81537", \
+            "0.0596376, 0.0751858, 0.108532, 0.186421, 0.269386, 0.41481, 0.668482, 1.0977, 1.81537", \
+            "0.0596292, 0.0751375, 0.108528, 0.186443, 0.269392, 0.414813, 0.668482, 1.09769, 1.81537", \
+            "0.059736, 0.0752762, 0.108645, 0.186488, 0.269415, 0.414834, 0.668482, 1.0977, 1.81537", \
+            "0.0601647, 0.0756438, 0.108869, 0.186617, 0.269411, 0.414724, 0.668384, 1.09764, 1.81537", \
             "0.0611374, 0.0765004, 0.1095, 0.186936, 0.269629, 0.41484, 0.668344, 1.09744, 1.81515" \
           );
         }

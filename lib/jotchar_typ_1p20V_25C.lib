@@ -356,14 +356,14 @@ library (jotchar_typ_1p20V_25C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.235832, 0.242528, 0.257205, 0.292417, 0.327038, 0.383785, 0.478492, 0.636232, 0.899123", \
-            "0.245813, 0.252512, 0.267195, 0.302399, 0.337021, 0.393766, 0.488474, 0.646242, 0.909122", \
-            "0.269245, 0.275958, 0.290622, 0.325857, 0.360468, 0.417201, 0.511921, 0.669665, 0.932554", \
-            "0.298014, 0.304715, 0.31942, 0.354624, 0.389249, 0.445985, 0.540692, 0.698448, 0.961343", \
-            "0.340787, 0.347506, 0.362197, 0.397392, 0.432012, 0.488751, 0.583462, 0.741215, 1.0041", \
-            "0.401317, 0.407985, 0.422679, 0.457894, 0.492522, 0.549255, 0.64397, 0.801727, 1.06462", \
-            "0.485354, 0.492073, 0.506775, 0.541981, 0.576609, 0.63335, 0.728061, 0.885818, 1.1487", \
-            "0.602184, 0.608891, 0.623596, 0.658818, 0.693449, 0.75019, 0.844907, 1.00267, 1.26556" \
+            "0.235812, 0.242531, 0.257209, 0.292414, 0.327034, 0.383769, 0.478481, 0.636228, 0.899119", \
+            "0.245807, 0.252523, 0.267216, 0.302415, 0.337036, 0.393775, 0.488485, 0.646238, 0.909131", \
+            "0.269241, 0.275959, 0.290635, 0.325841, 0.360461, 0.417198, 0.511908, 0.669661, 0.93255", \
+            "0.298039, 0.304749, 0.319401, 0.354622, 0.389243, 0.445976, 0.540687, 0.698442, 0.96133", \
+            "0.356151, 0.36233, 0.376411, 0.411209, 0.445741, 0.502462, 0.597248, 0.755111, 1.01812", \
+            "0.447513, 0.453698, 0.467807, 0.502629, 0.537162, 0.59391, 0.68873, 0.846628, 1.1097", \
+            "0.573011, 0.579234, 0.593327, 0.628206, 0.662769, 0.719545, 0.814402, 0.972363, 1.23549", \
+            "0.740088, 0.746331, 0.760474, 0.795378, 0.829965, 0.886772, 0.981677, 1.1397, 1.40292" \
           );
         }
         fall_transition (jotchar_delay_8x9) {
@@ -374,11 +374,11 @@ library (jotchar_typ_1p20V_25C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.0181662, 0.0229305, 0.036629, 0.0790058, 0.124435, 0.200429, 0.328296, 0.541845, 0.897965", \
-            "0.0181522, 0.0229086, 0.0366312, 0.0790001, 0.12441, 0.200432, 0.328293, 0.54184, 0.897967", \
-            "0.0181454, 0.0229316, 0.036625, 0.0790026, 0.124441, 0.200431, 0.328289, 0.541844, 0.897969", \
-            "0.0181512, 0.0229115, 0.0366309, 0.0790226, 0.12444, 0.200436, 0.328301, 0.541843, 0.897968", \
-            "0.018152, 0.0229343, 0.0366314, 0.0790382, 0.124443, 0.200433, 0.328296, 0.541839, 0.897969", \
+            "0.0181454, 0.0229287, 0.0366055, 0.0790249, 0.124439, 0.200437, 0.328301, 0.541842, 0.897968", \
+            "0.0181543, 0.0229061, 0.036627, 0.0790469, 0.124443, 0.200432, 0.328299, 0.541842, 0.897969", \
+            "0.0181468, 0.0229323, 0.0366117, 0.0790283, 0.124441, 0.200434, 0.328297, 0.541845, 0.897968", \
+            "0.0181702, 0.0229253, 0.0366259, 0.0789984, 0.124425, 0.200437, 0.328301, 0.541845, 0.897966", \
+            "0.018152, 0.0229342, 0.0366315, 0.0790382, 0.124443, 0.200433, 0.328296, 0.541839, 0.897969", \
             "0.0182317, 0.0228824, 0.0366097, 0.0790534, 0.124433, 0.200432, 0.3283, 0.541844, 0.897967", \
             "0.0181876, 0.022959, 0.0366797, 0.0790672, 0.124451, 0.200435, 0.328298, 0.541843, 0.897966", \
             "0.0183852, 0.0230765, 0.0367113, 0.0790884, 0.124455, 0.200429, 0.328293, 0.541842, 0.897968" \
@@ -482,14 +482,14 @@ library (jotchar_typ_1p20V_25C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.191435, 0.204793, 0.232761, 0.287762, 0.334093, 0.406568, 0.526071, 0.724564, 1.05505", \
-            "0.201425, 0.214774, 0.24275, 0.297752, 0.344083, 0.416561, 0.536068, 0.734562, 1.06505", \
-            "0.224864, 0.238221, 0.266183, 0.321178, 0.367512, 0.439999, 0.559493, 0.75799, 1.08847", \
-            "0.253652, 0.266998, 0.294956, 0.349946, 0.396279, 0.468768, 0.588279, 0.786783, 1.11727", \
-            "0.296371, 0.309749, 0.337722, 0.392708, 0.43904, 0.511533, 0.631054, 0.829557, 1.16004", \
-            "0.356843, 0.370226, 0.398201, 0.453171, 0.499482, 0.57195, 0.691477, 0.889997, 1.22049", \
-            "0.440779, 0.454209, 0.482232, 0.537231, 0.583556, 0.656044, 0.775555, 0.974033, 1.30451", \
-            "0.557195, 0.570788, 0.598966, 0.654011, 0.700336, 0.772826, 0.892365, 1.09089, 1.42138" \
+            "0.192175, 0.204779, 0.23275, 0.28775, 0.334081, 0.406556, 0.526057, 0.724554, 1.05504", \
+            "0.202298, 0.214785, 0.242754, 0.297755, 0.344088, 0.416564, 0.536065, 0.734562, 1.06505", \
+            "0.225979, 0.238211, 0.266177, 0.321176, 0.36751, 0.439989, 0.55949, 0.757985, 1.08847", \
+            "0.259608, 0.269549, 0.294962, 0.349952, 0.396285, 0.468769, 0.588282, 0.78678, 1.11726", \
+            "0.320383, 0.33034, 0.352171, 0.400074, 0.444277, 0.515848, 0.635114, 0.833543, 1.16401", \
+            "0.411499, 0.421539, 0.443459, 0.4914, 0.53559, 0.607203, 0.726522, 0.925021, 1.25556", \
+            "0.536438, 0.546734, 0.568927, 0.617001, 0.661219, 0.732838, 0.852188, 1.05072, 1.38136", \
+            "0.702606, 0.713321, 0.735977, 0.784269, 0.828492, 0.900121, 1.01952, 1.21816, 1.54888" \
           );
         }
         rise_transition (jotchar_delay_8x9) {
@@ -500,13 +500,13 @@ library (jotchar_typ_1p20V_25C) {
             "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
           );
           values ( \
-            "0.0358672, 0.0456236, 0.0673918, 0.120463, 0.17675, 0.27473, 0.444688, 0.7316, 1.211", \
-            "0.0358636, 0.0456239, 0.0673518, 0.120468, 0.176752, 0.274737, 0.444687, 0.7316, 1.211", \
-            "0.0358842, 0.0456285, 0.0673596, 0.120428, 0.17675, 0.274733, 0.444695, 0.731598, 1.211", \
-            "0.0359019, 0.0455761, 0.0673618, 0.12046, 0.176754, 0.274733, 0.444687, 0.731601, 1.211", \
-            "0.0358503, 0.0456667, 0.0674452, 0.120452, 0.176766, 0.27474, 0.444687, 0.731602, 1.211", \
+            "0.0358677, 0.0456336, 0.067389, 0.120448, 0.176751, 0.274734, 0.444686, 0.731601, 1.211", \
+            "0.0359022, 0.0456389, 0.0674089, 0.120465, 0.176751, 0.274734, 0.444695, 0.731598, 1.211", \
+            "0.035868, 0.0456332, 0.0673773, 0.120451, 0.176745, 0.274728, 0.444691, 0.731601, 1.211", \
+            "0.0358657, 0.0456178, 0.0673753, 0.120429, 0.17675, 0.274716, 0.444686, 0.731601, 1.211", \
+            "0.0358504, 0.0456929, 0.0674421, 0.120494, 0.176769, 0.274734, 0.444688, 0.731602, 1.211", \
             "0.0360175, 0.0457316, 0.0675443, 0.120494, 0.176741, 0.274694, 0.444663, 0.7316, 1.211", \
-            "0.0364806, 0.0461496, 0.0678094, 0.120684, 0.176846, 0.274724, 0.444591, 0.731479, 1.21091", \
+            "0.0364806, 0.0461496, 0.0678094, 0.120684, 0.176847, 0.274724, 0.444591, 0.731479, 1.21091", \
             "0.0374855, 0.0470496, 0.0684291, 0.120949, 0.17698, 0.274775, 0.444632, 0.731492, 1.21083" \
           );
         }
