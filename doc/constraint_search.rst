@@ -167,7 +167,7 @@ value, gave minus setup (design review, row 4.1).
 Measured
 --------
 
-The run behind ``reports/characterisation.md`` (commit a2cd3f4, both locked
+The run behind ``reports/constraints_a2cd3f4.md`` (commit a2cd3f4, both locked
 corners, eight sessions at a time on an 8-core machine) gave these figures.
 
 * Transients a search: 4.12 to 4.95 on average over the eight tables, 9 to

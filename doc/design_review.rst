@@ -257,7 +257,7 @@ library.
      - One-sided widening and false position on the delay less its pushout
        limit, predictions in the square root of slew, one deck a table so
        that two cores share the work. The measured figures are in
-       ``reports/characterisation.md``.
+       ``reports/constraints_a2cd3f4.md``.
      - The CI run on 2 cores in ``doc/constraint_search.rst`` (Measured); row
        ``plan:ci:time`` on ``signoff/pending`` while it is over the hour.
 

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import shutil
+import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -366,6 +367,13 @@ def planned_cache(build, cache, folder):
 
 
 def write_folder(folder, deck, plan, kit):
+    # A plan again without the earlier --cache would run every session afresh, so the switch is named
+    try:
+        earlier = json.loads((folder / "plan.json").read_text()).get("cache")
+    except (OSError, ValueError):
+        earlier = None
+    if earlier and plan.get("cache") and earlier != plan["cache"]:
+        print(f"jotchar: {folder} was planned with the cache {earlier} and now names {plan['cache']}", file=sys.stderr)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(spiceinit(kit), folder / ".spiceinit")

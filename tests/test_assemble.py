@@ -6,13 +6,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from jotchar import cache as results_cache
-from jotchar.assemble import AssembleError, assemble, cached_constraint, library_path, slowest_side
-from jotchar.cells import DelayArc
+from jotchar.assemble import AssembleError, assemble, cached_constraint, delay_pins, library_path, slowest_side
+from jotchar.cells import DelayArc, delay_arcs, load_cell
 from jotchar.constraint import criterion_text
 from jotchar.corners import find_corner
 from jotchar.fit import pchip
 from jotchar.ngspice import Result, Session
-from jotchar.plan import parse_arcs, plan_cell
+from jotchar.plan import parse_arcs, plan_cell, side_label
 
 CORNER = "typ_1p20V_25C"
 
@@ -113,3 +113,22 @@ def test_clear_arc_takes_each_table_from_its_own_slowest_side():
 def test_clear_arc_missing_a_side_fails():
     with pytest.raises(AssembleError, match="lacks a side state"):
         slowest_side(side_results(3e-10, 4e-10)[:3], CLEAR, 2)
+
+
+def test_a_missed_slew_table_leaves_its_whole_arc_out():
+    cell = load_cell("sg13g2_dfrbp_1")
+    plan = {"slews": [0.02, 0.2], "loads": [0.001, 0.01], "kit_slews": [0.02, 0.2], "kit_loads": [0.001, 0.01],
+            "reference_capacitance": 2e-15}
+    results = [Result("CREF", table, 0, 0, "charge", 2e-15, 1) for table in ("rise_capacitance", "fall_capacitance")]
+    results += [Result(pin, table, 0, 0, "charge", 1e-15, 1) for pin in cell.inputs
+                for table in ("rise_capacitance", "fall_capacitance")]
+    for arc in delay_arcs(cell):
+        names = [side_label(arc, number) for number in range(len(cell.clear_sides))] if arc.kind == "clear" else [arc.name]
+        results += [Result(name, table, i1, i2, "delay", 1e-10 * (1 + i1 + 2 * i2), 1) for name in names
+                    for table in arc.tables for i1 in range(2) for i2 in range(2)]
+    left_out = {("sg13g2_dfrbp_1", "RESET_B:Q_N", "rise_transition"): "p6: error -6.88 ps"}
+    pins = {pin.name: pin for pin in delay_pins(cell, plan, results, left_out)}
+    assert [arc.related_pin for arc in pins["Q_N"].arcs] == ["CLK"]
+    assert [(arc.related_pin, sorted(arc.tables)) for arc in pins["Q"].arcs] == [
+        ("CLK", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]),
+        ("RESET_B", ["cell_fall", "fall_transition"])]

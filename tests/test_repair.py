@@ -345,3 +345,13 @@ def test_help_gives_units_and_no_option_a_command_ignores(capsys):
         assert option not in corners
     assert "--pushout" not in run and "--build" not in run and "--corner" not in run
     assert "--jobs" not in report and "--pushout" not in report
+
+
+def test_planning_again_under_another_cache_says_so(tmp_path, capsys):
+    build = str(tmp_path / "build")
+    arguments = ["plan", "--build", build, "--corner", CORNER, "--cells", "sg13g2_dlhq_1"]
+    assert main(arguments) == 0
+    assert main(arguments) == 0
+    assert "was planned with the cache" not in capsys.readouterr().err
+    assert main(arguments + ["--cache", str(tmp_path / "shared")]) == 0
+    assert f"now names {tmp_path / 'shared'}" in capsys.readouterr().err
