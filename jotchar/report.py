@@ -166,12 +166,12 @@ def write_report(corners, cells, build, cache, signoff_report, command, out):
     lines += ["", "## Unseen points", "",
               "Worst error of each table over its fixed off-grid points, against a direct run of the kit netlist. "
               "The bound is 5% or 2 ps, whichever is larger.", "",
-              "| corner | arc | table | worst error (ps) | (%) | slew (ns) | load (pF) | passed |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| corner | cell | arc | table | worst error (ps) | (%) | slew (ns) | load (pF) | passed |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         comparisons = read_json(Path(build) / "verify" / corner.name / "delay.json", f"verify results at {corner.name}")
         for entry in worst_by_table(comparisons):
-            lines.append(f"| {corner.name} | {entry['arc']} | {entry['table']} | {entry['error_ps']:+.2f} | "
+            lines.append(f"| {corner.name} | {entry['cell']} | {entry['arc']} | {entry['table']} | {entry['error_ps']:+.2f} | "
                          f"{entry['error_pct']:+.2f} | {entry['slew']:g} | {entry['load']:g} | "
                          f"{'yes' if entry['passed'] else 'no'} |")
 
