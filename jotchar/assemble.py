@@ -108,10 +108,10 @@ def delay_pins(cell, plan, results, left_out):
                       "max_capacitance": max(plan["loads"])}
         pin = Pin(name, "output", attributes)
         for arc in (one for one in delay_arcs(cell) if one.output == name):
-            found = slowest_side(results, arc, len(cell.clear_sides)) if arc.kind == "clear" else results
             # a miss in any table leaves the whole arc out, since OpenSTA needs a delay's slew beside it
             if any((cell.name, arc.name, kind) in left_out for kind in arc.tables):
                 continue
+            found = slowest_side(results, arc, len(cell.clear_sides)) if arc.kind == "clear" else results
             tables = {kind: delay_table(found, arc.name, kind, plan["slews"], plan["loads"], template)
                       for kind in DELAY_TABLES if kind in arc.tables}
             for table in tables.values():

@@ -88,19 +88,21 @@ class DelayArc:
         return tuple(table for sense in ("rise", "fall") if sense in self.senses for table in kinds[sense])
 
 
-def pin_of(expression):
-    match = re.fullmatch(r"\s*!?\s*([A-Za-z_]\w*)\s*", str(expression))
+def parse_pin(expression, what="pin expression"):
+    """The pin of an expression that is a pin or its inverse, and True when it is not inverted."""
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", str(expression))
     if not match:
-        raise CellError(f"{expression!r} is not a pin or its inverse")
-    return match[1]
+        raise CellError(f"{what} {expression!r} is not a pin or its inverse")
+    return match[2], not match[1]
+
+
+def pin_of(expression):
+    return parse_pin(expression)[0]
 
 
 def enable_pin(enable):
     """The pin of a latch enable, and True when the latch is open while that pin is high."""
-    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", str(enable))
-    if not match:
-        raise CellError(f"latch enable {enable!r} is not a pin or its inverse")
-    return match[2], not match[1]
+    return parse_pin(enable, "latch enable")
 
 
 def enable_timing_type(enable):

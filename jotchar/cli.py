@@ -264,6 +264,7 @@ def command_assemble(arguments):
     for corner in corners_from(arguments):
         left_out = load_misses(arguments.build, corner, arcs, pushout)
         written.append(assemble(corner, cells, arguments.build, arguments.cache, left_out, pushout, arcs))
+        print(f"assembled {written[-1]}")
     return written
 
 

@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -16,3 +17,20 @@ def fake_kit(tmp_path, monkeypatch):
     shutil.copyfile(FIXTURES / "sg13g2_stdcell_typ_1p20V_25C.header.lib", folder / "sg13g2_stdcell_typ_1p20V_25C.lib")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     return folder
+
+
+def stored_setup_table(build, value_ns, corner="typ_1p20V_25C"):
+    """The planned deck of D setup_rising rise_constraint of dfrbp_1 with a made-up finished session in its cache,
+    each entry value_ns(data slew, clock slew); gives the folder and its plan."""
+    from jotchar import cache as results_cache
+    from jotchar.corners import find_corner
+    from jotchar.ngspice import Result, Session
+    from jotchar.plan import parse_arcs, plan_cell
+
+    [folder] = plan_cell("sg13g2_dfrbp_1", find_corner(corner), build, arcs=parse_arcs("D:setup_rising:rise"))
+    plan = json.loads((folder / "plan.json").read_text())
+    results = [Result("D:setup_rising", "rise_constraint", i1, i2, "pushout", value_ns(data, clock) * 1e-9, 5)
+               for i1, data in enumerate(plan["data_slews"]) for i2, clock in enumerate(plan["clock_slews"])]
+    results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
+                        Session(results, 5 * len(results), 10.0), {"cell": "sg13g2_dfrbp_1", "corner": corner})
+    return folder, plan

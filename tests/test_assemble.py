@@ -1,18 +1,18 @@
-import json
 import math
 import re
 
 import pytest
 from liberty.parser import parse_liberty
 
-from jotchar import cache as results_cache
 from jotchar.assemble import AssembleError, assemble, cached_constraint, delay_pins, library_path, slowest_side
 from jotchar.cells import DelayArc, delay_arcs, load_cell
 from jotchar.constraint import criterion_text
 from jotchar.corners import find_corner
 from jotchar.fit import pchip
-from jotchar.ngspice import Result, Session
+from jotchar.ngspice import Result
 from jotchar.plan import parse_arcs, plan_cell, side_label
+
+from conftest import stored_setup_table
 
 CORNER = "typ_1p20V_25C"
 
@@ -24,16 +24,8 @@ def setup_ns(data, clock):
 @pytest.fixture
 def cached(tmp_path):
     """The planned deck of D setup_rising rise_constraint, with a made-up finished session in the cache."""
-    corner = find_corner(CORNER)
-    arcs = parse_arcs("D:setup_rising:rise")
-    [folder] = plan_cell("sg13g2_dfrbp_1", corner, tmp_path, arcs=arcs)
-    plan = json.loads((folder / "plan.json").read_text())
-    results = [Result("D:setup_rising", "rise_constraint", i1, i2, "pushout", setup_ns(data, clock) * 1e-9, 5)
-               for i1, data in enumerate(plan["data_slews"]) for i2, clock in enumerate(plan["clock_slews"])]
-    cache = tmp_path / "cache"
-    results_cache.store(cache, results_cache.cache_key(folder), Session(results, 64 * 5, 10.0),
-                        {"cell": "sg13g2_dfrbp_1", "corner": CORNER})
-    return corner, arcs, tmp_path, cache, plan
+    _, plan = stored_setup_table(tmp_path, setup_ns)
+    return find_corner(CORNER), parse_arcs("D:setup_rising:rise"), tmp_path, tmp_path / "cache", plan
 
 
 def test_part_library_holds_the_table_on_the_written_index(cached):

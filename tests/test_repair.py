@@ -10,9 +10,8 @@ from jotchar import cells
 from jotchar.cli import Progress, main, run_folders
 from jotchar.corners import CornerError, check_point, find_corner, volts_text
 from jotchar.ngspice import Result, Session, SessionError
-from jotchar.plan import parse_arcs, plan_cell
 
-from conftest import CASES
+from conftest import CASES, stored_setup_table
 
 CORNER = "typ_1p20V_25C"
 GOOD = "echo RESULT arc=A table=t i1=0 i2=0 criterion=c value=1e-12 transients=1"
@@ -142,14 +141,7 @@ def test_store_leaves_no_partial_file(tmp_path):
 @pytest.fixture
 def assembled(tmp_path):
     """A planned setup table with a made-up finished session, assembled once."""
-    corner = find_corner(CORNER)
-    arcs = parse_arcs("D:setup_rising:rise")
-    [folder] = plan_cell("sg13g2_dfrbp_1", corner, tmp_path, arcs=arcs)
-    plan = json.loads((folder / "plan.json").read_text())
-    results = [Result("D:setup_rising", "rise_constraint", i1, i2, "pushout", (0.1 + 0.01 * i1 - 0.02 * i2) * 1e-9, 5)
-               for i1 in range(len(plan["data_slews"])) for i2 in range(len(plan["clock_slews"]))]
-    results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
-                        Session(results, 5 * len(results), 1.0), {"cell": "sg13g2_dfrbp_1", "corner": CORNER})
+    folder, _ = stored_setup_table(tmp_path, lambda data, clock: 0.1 + 0.01 * data - 0.02 * clock)
     arguments = ["assemble", "--build", str(tmp_path), "--corner", CORNER, "--arcs", "D:setup_rising:rise"]
     assert main(arguments) == 0
     return folder, arguments
