@@ -3,7 +3,8 @@ VENV ?= .venv
 JOBS ?= $(shell nproc)
 CI_CORNERS = typ_1p20V_25C,typ_0p972V_85C
 CI_CELLS = sg13g2_dfrbp_1,sg13g2_dlhq_1
-SAMPLE = --corner $(CI_CORNERS) --cells $(CI_CELLS)
+CI_TABLES = sg13g2_dlhq_1:D:setup_falling:rise
+SAMPLE = --corner $(CI_CORNERS) --cells $(CI_CELLS) --tables $(CI_TABLES)
 CAPTURE = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise --pushout off
 FEEDBACK = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise
 FEEDBACK_RUNS = build/runs/typ_0p972V_85C/sg13g2_dfrbp_1
@@ -28,7 +29,8 @@ characterise: venv
 	$(JOTCHAR) verify --jobs $(JOBS)
 
 # TESTS
-# The CI sample (dfrbp_1 whole, dlhq_1's delay tables) at both locked corners
+# The CI sample (dfrbp_1 whole, dlhq_1's delay tables and its D setup_falling
+# rise_constraint) at both locked corners
 # and the capture table at the new one,
 # their gates, then pytest
 check: venv

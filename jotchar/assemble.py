@@ -10,7 +10,7 @@ from .corners import nearest_shipped, read_header
 from .fit import written_table
 from .liberty import Arc, CellView, Pin, Table, write_library
 from .netlists import cell_area
-from .plan import arcs_tag, cell_tables, side_label, table_tag
+from .plan import arcs_tag, cell_tables, kept_tables, side_label, table_tag
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SECONDS_PER_UNIT = 1e-9  # time_unit 1ns
@@ -151,7 +151,7 @@ def library_path(build, corner, arcs=None, pushout=None):
     return Path(build) / "lib" / "arcs" / arcs_tag(arcs, pushout) / f"{corner.library_name}.lib"
 
 
-def header_lines(corner, plans, fitted, pushout, partial, left_out):
+def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None):
     delay_plans = [plan for plan in plans if plan["part"] == "delay"]
     lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), written by "
              "jotchar assemble (jotchar/assemble.py)"]
@@ -173,8 +173,11 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out):
         for (arc, table), entries in sorted(fitted.items()):
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
             lines.append(f"  {arc} {table}: {text}")
+    for cell, kept in sorted((tables or {}).items()):
+        names = ", ".join(f"{pin}:{timing_type} {table}" for pin, timing_type, table in sorted(kept))
+        lines.append(f"{cell}: constraint tables limited by --tables to {names}; the main job writes the others")
     if not partial:
-        lines += ["not characterised yet: latch setup and hold, recovery, removal and minimum pulse width",
+        lines += ["not characterised yet: recovery, removal and minimum pulse width",
                   "(each is a row of signoff/pending)"]
     if left_out:
         lines.append("left out after missing their bound at unseen points:")
@@ -184,10 +187,13 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out):
     return lines
 
 
-def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs=None, kit="ihp-sg13g2"):
+def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs=None, kit="ihp-sg13g2", tables=None):
     """One Liberty file for the corner from cached sessions; left_out maps (cell, arc, table) to its miss.
 
-    With arcs, the file holds those constraint tables alone and is written apart from the corner's library."""
+    With arcs, the file holds those constraint tables alone and is written apart from the corner's library. tables
+    (from --tables) limits the named cells' constraint tables in the corner's library."""
+    if arcs is not None and tables:
+        raise AssembleError("--arcs and --tables cannot be given together")
     left_out = left_out or {}
     views, plans, fitted = [], [], {}
     for name in cells:
@@ -200,7 +206,7 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
         else:
             pins = bare_pins(cell)
         sessions = []
-        for arc in cell_tables(cell, arcs):
+        for arc in cell_tables(cell, arcs if arcs is not None else kept_tables(tables, name)):
             plan, data = cached_session(folder / table_tag(*arc, pushout), cache)
             plans.append(plan)
             sessions.append((plan, data["results"]))
@@ -211,7 +217,7 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
             pin.arcs += found
         views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out)
+    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out, tables)
     path = library_path(build, corner, arcs, pushout)
     path.parent.mkdir(parents=True, exist_ok=True)
     # Written beside and renamed, so that a failure leaves the last good library in place

@@ -111,6 +111,15 @@ def enable_timing_type(enable):
     return "rising_edge" if open_high else "falling_edge"
 
 
+def closing_edge(cell):
+    """The edge of the storage pin that stores: the flip-flop's active clock edge, or the edge that closes the latch."""
+    if cell.storage == "latch":
+        _, open_high = enable_pin(cell.latch["enable"])
+        return "falling" if open_high else "rising"
+    _, rising = parse_pin(cell.ff["clocked_on"], "clocked_on")
+    return "rising" if rising else "falling"
+
+
 def delay_arcs(cell):
     """Every delay arc of the cell, in description order."""
     arcs = []
@@ -231,9 +240,13 @@ def check_cell(cell):
         for key in ("data", "related_pin"):
             if cell.constraint.get(key) not in cell.inputs:
                 raise CellError(f"{where}: constraint.{key} names no input pin")
+        if cell.constraint["related_pin"] != cell.clock_pin:
+            raise CellError(f"{where}: constraint.related_pin is not the storage pin {cell.clock_pin}")
+        edge = closing_edge(cell)
         for timing_type, table in cell.constraint.get("arcs", []):
-            if timing_type not in ("setup_rising", "hold_rising") or table not in ("rise_constraint", "fall_constraint"):
-                raise CellError(f"{where}: constraint arc {timing_type} {table} is not one the deck can search")
+            if timing_type not in (f"setup_{edge}", f"hold_{edge}") or table not in ("rise_constraint", "fall_constraint"):
+                raise CellError(f"{where}: constraint arc {timing_type} {table} is not a setup or hold to the {edge} "
+                                f"edge of {cell.clock_pin}, which stores")
         for key in ("added", "fitted"):
             values = cell.constraint.get(key, [])
             if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)

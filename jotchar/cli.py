@@ -14,7 +14,7 @@ from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
 from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
 from .cells import CellError, load_cell
-from .plan import cell_ports, parse_arcs, plan_cell, plan_table
+from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_table
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
@@ -91,7 +91,12 @@ def cells_from(arguments):
     if arguments.cells is None:
         names = DEFAULT_CELLS
         if getattr(arguments, "arcs", None):
-            names = [name for name in names if load_cell(name).constraint]
+            # the cells that search every named table, since a latch's tables are to another edge
+            arcs = parse_arcs(arguments.arcs)
+            names = [name for name in names
+                     if arcs <= {(load_cell(name).constraint.get("data"), *arc) for arc in load_cell(name).constraint.get("arcs", [])}]
+            if not names:
+                raise PlanError(f"no described cell searches every table of --arcs {arguments.arcs}; name them with --cells")
     else:
         names = [name.strip() for name in arguments.cells.split(",")]
         if not all(names):
@@ -224,6 +229,19 @@ def arcs_from(arguments):
     return parse_arcs(arguments.arcs) if getattr(arguments, "arcs", None) else None
 
 
+def tables_from(arguments, cells):
+    """--tables as the constraint tables that each named cell keeps in the corner's library."""
+    if not getattr(arguments, "tables", None):
+        return None
+    if getattr(arguments, "arcs", None):
+        raise PlanError("--tables limits the corner's library and --arcs writes tables apart; give one of them")
+    tables = parse_tables(arguments.tables)
+    strange = sorted(set(tables) - set(cells))
+    if strange:
+        raise PlanError(f"--tables names {', '.join(strange)}, which --cells does not ({', '.join(cells)})")
+    return tables
+
+
 def entry_from(arguments):
     """--at DATA,CLOCK in ns, for one constraint entry alone."""
     if not getattr(arguments, "at", None):
@@ -241,13 +259,16 @@ def entry_from(arguments):
 
 def command_plan(arguments):
     pushout, arcs, entry = criterion_from(arguments), arcs_from(arguments), entry_from(arguments)
+    cells = cells_from(arguments)
+    tables = tables_from(arguments, cells)
     folders = []
     for corner in corners_from(arguments):
-        for cell in cells_from(arguments):
+        for cell in cells:
             if entry is not None:
                 folders += [plan_table(cell, corner, arguments.build, arc, pushout, at=entry, cache=arguments.cache) for arc in sorted(arcs)]
             else:
-                folders += plan_cell(cell, corner, arguments.build, arcs=arcs, pushout=pushout, cache=arguments.cache)
+                folders += plan_cell(cell, corner, arguments.build, arcs=arcs, pushout=pushout, cache=arguments.cache,
+                                     tables=tables)
     for folder in folders:
         print(folder)
     return folders
@@ -260,10 +281,11 @@ def command_run(arguments):
 def command_assemble(arguments):
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
+    tables = tables_from(arguments, cells)
     written = []
     for corner in corners_from(arguments):
         left_out = load_misses(arguments.build, corner, arcs, pushout)
-        written.append(assemble(corner, cells, arguments.build, arguments.cache, left_out, pushout, arcs))
+        written.append(assemble(corner, cells, arguments.build, arguments.cache, left_out, pushout, arcs, tables=tables))
         print(f"assembled {written[-1]}")
     return written
 
@@ -296,6 +318,7 @@ def command_verify(arguments):
     from .verify_constraint import verify_constraints
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
+    tables = tables_from(arguments, cells)
     failed = False
     libraries = []
     for corner in corners_from(arguments):
@@ -307,10 +330,11 @@ def command_verify(arguments):
         _, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
                                              library_path(arguments.build, corner, arcs, pushout), pushout, arcs,
                                              arguments.margins, previous,
-                                             cached_constraint(corner, arguments.build, arguments.cache, pushout))
+                                             cached_constraint(corner, arguments.build, arguments.cache, pushout),
+                                             tables)
         left_out.update(missed)
         absent |= gone
-        failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs)
+        failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs, tables)
         if arcs is not None:
             continue
         records = check_paths(corner, arguments.build, library_path(arguments.build, corner))
@@ -360,10 +384,10 @@ def command_report(arguments):
 # Options of each command, so that no command takes one it ignores
 OPTIONS = {
     "corners": ("corner",),
-    "plan": ("build", "cache", "corner", "cells", "pushout", "arcs", "at"),
-    "assemble": ("build", "cache", "corner", "cells", "pushout", "arcs"),
-    "characterise": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "at"),
-    "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "margins"),
+    "plan": ("build", "cache", "corner", "cells", "pushout", "arcs", "tables", "at"),
+    "assemble": ("build", "cache", "corner", "cells", "pushout", "arcs", "tables"),
+    "characterise": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "at"),
+    "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "margins"),
     "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs"),
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
@@ -399,6 +423,10 @@ def add_options(command, names):
         command.add_argument("--arcs", help="constraint tables alone, as PIN:TIMING_TYPE:rise|fall, comma-separated "
                                             "(for example D:setup_rising:rise); their library is written apart from the "
                                             "corner's")
+    if "tables" in names:
+        command.add_argument("--tables", help="limit a cell's constraint tables in the corner's library, as "
+                                              "CELL:PIN:TIMING_TYPE:rise|fall, comma-separated (for example "
+                                              "sg13g2_dlhq_1:D:setup_falling:rise); cells not named keep all of theirs")
     if "at" in names:
         command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and print it")
     if "margins" in names:

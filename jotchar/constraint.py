@@ -2,7 +2,7 @@ import math
 
 from .templates import SIDE_LOAD, STEP, environment, step_text
 
-ARCS = {"setup_rising": "setup", "hold_rising": "hold"}
+ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 DEFAULT_PUSHOUT = 0.20
 
@@ -18,6 +18,7 @@ QUIET = 1.5e-9
 RELAXED_GAP = 1e-9  # beyond a whole data ramp, on the side that does not disturb
 RELAXED_WINDOW = 5e-9
 LEAST_WINDOW = 1e-9
+LATCH_QUIET = 0.2e-9  # an open latch has one DC state, so no reset sequence precedes the edges
 WINDOW_DELAYS = 3
 NEAR = 0.1  # of the swing
 
@@ -130,7 +131,8 @@ def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, p
         clock_ramp = clock_slew * 1e-9 / 0.6
         block = trial_block(kind, sense, vdd, fast, fast, clock_ramp)
         relaxed.append(dict(block, name=f"relaxed_{i2}", i2=i2, offset=number(fast + RELAXED_GAP),
-                            window=number(RELAXED_WINDOW), arc=arc, table=table, i1="relaxed"))
+                            window=number(RELAXED_WINDOW), arc=arc, table=table, i1="relaxed", purpose="delay",
+                            axis="clock", key=i2, field="i2", verdict="capture", check_only=False))
     found = []
     for i1, data_slew in enumerate(data_slews):
         for i2, clock_slew in enumerate(clock_slews):
@@ -142,23 +144,71 @@ def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, p
     return relaxed, found
 
 
+def latch_block(kind, sense, vdd, data_ramp, clock_ramp, opened, closed):
+    """One latch trial's fields: setup stores the new value and hold the old one, which Q shows from the start."""
+    rising = sense == "rise"
+    one = stored_one(kind, sense)
+    return dict(kind=kind, sense=sense, stored=int(one), data_ramp=number(data_ramp), data_half=number(data_ramp / 2),
+                clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET), step=step_text(STEP),
+                opened=number(opened), closed=number(closed),
+                data_before=number(0.0 if rising else vdd), data_after=number(vdd if rising else 0.0),
+                near=number((1 - NEAR) * vdd if one else NEAR * vdd),
+                start_bound=number(NEAR * vdd if one else (1 - NEAR) * vdd),
+                keep_bound=number((1 - NEAR) * vdd if one else NEAR * vdd))
+
+
+def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, opened, closed):
+    """Relaxed trials and the searches of one latch table, in grid order.
+
+    The relaxed D to Q delay depends on the data slew, so it is measured once for each, with the enable at its
+    fastest slew and the data edge a whole ramp plus 1 ns ahead of the closing edge. Setup tables take their
+    pushout limit from it and both kinds their window. Hold tables also run a relaxed hold trial, a whole ramp plus
+    1 ns behind, which must keep the stored value."""
+    kind, sense = ARCS[timing_type], TABLES[table]
+    arc = f"{pin}:{timing_type}"
+    fastest = clock_slews[0] * 1e-9 / 0.6
+    relaxed = []
+    for i1, data_slew in enumerate(data_slews):
+        data_ramp = data_slew * 1e-9 / 0.6
+        common = dict(arc=arc, table=table, i1="relaxed", i2=i1, axis="data", key=i1, field="i1",
+                      offset=number(data_ramp + RELAXED_GAP), window=number(RELAXED_WINDOW))
+        relaxed.append(dict(latch_block("setup", sense, vdd, data_ramp, fastest, opened, closed), **common,
+                            name=f"relaxed_{i1}", purpose="delay", verdict="capture", check_only=False))
+        if kind == "hold":
+            relaxed.append(dict(latch_block("hold", sense, vdd, data_ramp, fastest, opened, closed), **common,
+                                name=f"relaxed_hold_{i1}", purpose="hold", verdict="hold", check_only=True))
+    found = []
+    for i1, data_slew in enumerate(data_slews):
+        for i2, clock_slew in enumerate(clock_slews):
+            block = latch_block(kind, sense, vdd, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6, opened, closed)
+            block.update(name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2, window=f"m_window_{i1}",
+                         predict=prediction(i1, i2, data_slews, clock_slews),
+                         centre=number(kit_value(data_slew, clock_slew)))
+            if kind == "setup":
+                block["limit"] = f"m_limit_{i1}"
+            found.append(block)
+    return relaxed, found
+
+
 def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output, relaxed, found,
            pushout, models=True, reltol="1e-4", abstol="1e-12", chgtol="1e-16", step=None, resolution=RESOLUTION,
-           transients=TRANSIENTS, cold=False):
+           transients=TRANSIENTS, cold=False, latch=False):
     """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step."""
+    if cold and latch:
+        raise CriterionError("the cold benchmark bisects flip-flop tables only")
     if step is not None:
         relaxed = [dict(block, step=step) for block in relaxed]
         found = [dict(block, step=step) for block in found]
     return environment().get_template("constraint.sp").render(
         cell=cell, title=title, corner=corner, models=models, process=process, temp=f"{temp:g}", vdd=number(vdd), netlist=netlist,
         reltol=reltol, abstol=abstol, chgtol=chgtol, inputs=inputs, outputs=outputs, ports=ports,
-        side_load=f"{SIDE_LOAD:g}", clock=clock.lower(), data=data.lower(), clear=clear.lower(), output=output.lower(),
+        side_load=f"{SIDE_LOAD:g}", clock=clock.lower(), data=data.lower(), clear=(clear or "").lower(), output=output.lower(),
         mid=number(0.5 * vdd), fast=relaxed[0]["data_ramp"],
         reset_release=number(RESET_RELEASE), relaxed=relaxed, searches=found,
         pushout=None if pushout is None else number(1 + pushout), least_window=number(LEAST_WINDOW),
         window_delays=WINDOW_DELAYS, scan=[number(share) for share in SCAN], first_step=number(FIRST_STEP),
         widenings=WIDENINGS, transients=transients, resolution=number(resolution), inside=number(INSIDE),
-        nudge=number(NUDGE), cold=cold, half_bracket=number(COLD_HALF_BRACKET))
+        nudge=number(NUDGE), cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch)
 
 
 def expected_transients(pushout):

@@ -305,7 +305,8 @@ def check_unseen(cell, slews, loads):
 
 def followed_output(cell):
     """The output that follows the data pin, on which every search is judged."""
-    for pin, sense in cell.clock_to_output["outputs"].items():
+    section = cell.clock_to_output if cell.storage == "ff" else cell.delay["enable_to_output"]
+    for pin, sense in section["outputs"].items():
         if sense == "follows":
             return pin
     raise PlanError(f"{cell.name}: no output follows the data pin")
@@ -332,6 +333,17 @@ def parse_arcs(text):
     return chosen
 
 
+def parse_tables(text):
+    """--tables CELL:PIN:TIMING_TYPE:rise|fall,... as the constraint tables that each named cell keeps."""
+    chosen = {}
+    for item in str(text).split(","):
+        words = item.strip().split(":")
+        if len(words) != 4 or not words[0] or words[2] not in constraints.ARCS or words[3] not in ("rise", "fall"):
+            raise PlanError(f"--tables item {item!r} is not CELL:PIN:TIMING_TYPE:rise|fall")
+        chosen.setdefault(words[0], set()).add((words[1], words[2], f"{words[3]}_constraint"))
+    return chosen
+
+
 def table_tag(pin, timing_type, table, pushout):
     return f"{pin}_{timing_type}_{table.split('_')[0]}_{constraints.criterion_tag(pushout)}"
 
@@ -355,6 +367,11 @@ def cell_tables(cell, arcs=None):
         raise PlanError(f"{cell.name}: no constraint table {', '.join(':'.join(arc) for arc in unknown)} is searched "
                         f"for this cell; it has {', '.join(':'.join(arc) for arc in tables)}")
     return sorted(arcs)
+
+
+def kept_tables(tables, name):
+    """The constraint tables that --tables keeps for the cell, or None for all of them."""
+    return None if not tables or name not in tables else tables[name]
 
 
 def planned_cache(build, cache, folder):
@@ -450,14 +467,20 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
     if cold:
         folder = folder.with_name(folder.name + "_cold")
     predict = kit_predictor(corner, cell, kit)
-    relaxed, found = constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd,
-                                          lambda data, clock: predict(timing_type, table, data, clock), pushout,
-                                          searched[0])
+    kit_value = lambda data, clock: predict(timing_type, table, data, clock)  # noqa: E731
+    latch = cell.storage == "latch"
+    if latch:
+        opened, closed = gate_levels(cell, corner.vdd)
+        relaxed, found = constraints.latch_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd,
+                                                    kit_value, opened, closed)
+    else:
+        relaxed, found = constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
+                                              pushout, searched[0])
     deck = constraints.render(
         name, f"{pin}:{timing_type} {table}, {constraints.criterion_tag(pushout)}", corner.name, corner.process,
         corner.temp, corner.vdd, os.path.relpath(netlist, folder), cell.inputs, cell.outputs,
-        [port.lower() for port in order], cell.constraint["related_pin"], pin, cell.clock_to_output["clear"],
-        followed_output(cell), relaxed, found, pushout, cold=cold)
+        [port.lower() for port in order], cell.constraint["related_pin"], pin, cell.clear_pin,
+        followed_output(cell), relaxed, found, pushout, cold=cold, latch=latch)
     plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
                 pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
                 fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found),
@@ -466,9 +489,12 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
     return write_folder(folder, deck, plan, kit)
 
 
-def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constraints.DEFAULT_PUSHOUT, cache=None):
-    """Every deck of the cell and corner, or only the constraint tables that arcs names."""
+def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constraints.DEFAULT_PUSHOUT, cache=None,
+              tables=None):
+    """Every deck of the cell and corner, or only the constraint tables that arcs names; tables (from --tables)
+    keeps the delay deck and limits the constraint tables."""
     cell = load_cell(name)
     folders = [] if arcs is not None else [plan_delay(name, corner, build, kit, cache=cache)]
-    folders += [plan_table(name, corner, build, arc, pushout, kit, cache=cache) for arc in cell_tables(cell, arcs)]
+    folders += [plan_table(name, corner, build, arc, pushout, kit, cache=cache)
+                for arc in cell_tables(cell, arcs if arcs is not None else kept_tables(tables, name))]
     return folders

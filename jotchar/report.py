@@ -95,7 +95,8 @@ def constraint_rows(build, corner):
             mine = [one for one in records if (one.cell, one.arc, one.table) == key]
             grid = [one for one in mine if one.row in ("fitted", "corner") and one.error_ps is not None]
             off = [one for one in mine if one.row == "off-grid"]
-            rows.append({"criterion": path.parent.name.removeprefix("constraint_"), "arc": key[1], "table": key[2],
+            rows.append({"criterion": path.parent.name.removeprefix("constraint_"), "cell": key[0], "arc": key[1],
+                         "table": key[2],
                          "checks": len(mine), "misses": sum(not one.passed for one in mine),
                          "minus_margin": min((3.0 - one.error_ps for one in grid), default=None),
                          "plus_margin": min((3.0 + one.error_ps for one in grid), default=None),
@@ -151,8 +152,9 @@ def write_report(corners, cells, build, cache, signoff_report, command, out):
               "3 ps), and at its fixed off-grid points (value less and plus b, the larger of 5% and 2 ps, then the "
               "direct boundary bisected to 0.5 ps). Margins to the +-3 ps bound are given where verify ran with "
               "--margins. Errors are the library less the direct boundary.", "",
-              "| corner | criterion | arc | table | checks | misses | worst margin at -3 ps | at +3 ps | "
-              "worst off-grid error (ps) | bound (ps) | point (data, clock ns) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | criterion | cell | arc | table | checks | misses | worst margin at -3 ps | at +3 ps | "
+              "worst off-grid error (ps) | bound (ps) | point (data, clock ns) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for row in constraint_rows(build, corner):
             off = row["off_grid"]
@@ -160,7 +162,7 @@ def write_report(corners, cells, build, cache, signoff_report, command, out):
             plus = "" if row["plus_margin"] is None else f"{row['plus_margin']:.2f}"
             off_text = ("| | |" if off is None or off.error_ps is None else
                         f"{off.error_ps:+.2f} | {off.bound_ps:.2f} | ({off.data_slew:g}, {off.clock_slew:g}) |")
-            lines.append(f"| {corner.name} | {row['criterion']} | {row['arc']} | {row['table']} | {row['checks']} | "
+            lines.append(f"| {corner.name} | {row['criterion']} | {row['cell']} | {row['arc']} | {row['table']} | {row['checks']} | "
                          f"{row['misses']} | {minus} | {plus} | {off_text}")
 
     lines += ["", "## Unseen points", "",

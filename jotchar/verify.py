@@ -423,7 +423,7 @@ def verify_corner(corner, cells, build, cache, jobs):
     return left_out, absent
 
 
-def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None):
+def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None, tables=None):
     """Record the misses and rewrite the library without them when anything changed; True when nothing missed."""
     path = misses_path(build, corner, arcs, pushout)
     if left_out:
@@ -433,7 +433,7 @@ def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None):
     elif path.exists():
         path.unlink()
     if left_out or absent:
-        written = assembly.assemble(corner, cells, build, cache, left_out, pushout, arcs)
+        written = assembly.assemble(corner, cells, build, cache, left_out, pushout, arcs, tables=tables)
         print(f"verify {corner.name}: library rewritten at {written}")
     for (cell, arc, table), text in sorted(left_out.items()):
         print(f"verify {corner.name}: miss {cell} {arc} {table}: {text}")

@@ -12,19 +12,18 @@ import numpy
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
-from .cells import load_cell
+from .cells import enable_pin, load_cell
 from .constraint import criterion_text
 from .interpolate import lookup
-from .netlists import kit_netlist, ports
+from .netlists import kit_netlist
 from .ngspice import SessionError, run_deck
-from .plan import spiceinit
+from .plan import PlanError, cell_ports, followed_output, spiceinit
 from .templates import STEP, step_text
 
 DECKS = Path(__file__).resolve().parent / "decks"
-ARCS = {"setup_rising": "setup", "hold_rising": "hold"}
+ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
-PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
-OUTPUT_LOAD = 1e-15  # on Q and Q_N
+OUTPUT_LOAD = 1e-15  # on every output
 NEAR = 0.1  # of the supply
 FITTED_BOUND_PS = 3.0
 RELATIVE_BOUND = 0.05
@@ -48,6 +47,9 @@ RELAXED_TAIL = 4e-9  # after the clock ramp, for the relaxed output edge
 LEAST_WINDOW = 1e-9
 WINDOW_DELAYS = 3
 STOP_MARGIN = 50e-12
+# A latch is open from time 0 with the old data value on Q, and only the data
+# edge and the closing edge of the enable move after LATCH_READY.
+LATCH_READY = 0.5e-9
 
 
 class ConstraintError(Exception):
@@ -246,7 +248,7 @@ def stores_one(kind, sense):
 
 
 def stimulus(kind, sense, lead, data_slew, clock_slew, vdd):
-    """Sources and times of one transient, with the data edge's 50% point lead seconds ahead of the clock's."""
+    """Sources and times of one flip-flop transient, with the data edge's 50% point lead seconds ahead of the clock's."""
     data_ramp = data_slew * 1e-9 / 0.6
     clock_ramp = clock_slew * 1e-9 / 0.6
     clock_mid = READY + max(clock_ramp / 2, lead + data_ramp / 2)
@@ -263,9 +265,31 @@ def stimulus(kind, sense, lead, data_slew, clock_slew, vdd):
     if kind == "hold":
         data = [(0.0, vdd)] + (ramp(OLD_VALUE, FAST_RAMP, vdd, 0.0) if rising else [])
     data += ramp(data_start, data_ramp, old, new)
-    return {"clock_wave": wave(clock), "data_wave": wave(data),
-            "reset_wave": wave([(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd)),
-            "clock_mid": clock_mid, "clock_start": clock_start}
+    return {"waves": {"clk": wave(clock), "d": wave(data),
+                      "reset_b": wave([(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd))},
+            "clock_mid": clock_mid, "clock_start": clock_start, "watch": clock_start, "reference": clock_mid,
+            "data_mid": clock_mid - lead}
+
+
+def latch_stimulus(cell, kind, sense, lead, data_slew, clock_slew, vdd):
+    """Sources and times of one latch transient: the latch open from time 0 with the old value on Q, then the data
+    edge's 50% point lead seconds ahead of the closing edge's."""
+    data_ramp = data_slew * 1e-9 / 0.6
+    clock_ramp = clock_slew * 1e-9 / 0.6
+    clock_mid = LATCH_READY + max(clock_ramp / 2, lead + data_ramp / 2)
+    clock_start = clock_mid - clock_ramp / 2
+    data_start = clock_mid - lead - data_ramp / 2
+    _, open_high = enable_pin(cell.latch["enable"])
+    opened, closed = (vdd, 0.0) if open_high else (0.0, vdd)
+    old, new = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
+    waves = {cell.clock_pin.lower(): wave([(0.0, opened)] + ramp(clock_start, clock_ramp, opened, closed)),
+             cell.latch["data_in"].lower(): wave([(0.0, old)] + ramp(data_start, data_ramp, old, new))}
+    if cell.clear_pin:
+        waves[cell.clear_pin.lower()] = wave([(0.0, vdd), (1.0, vdd)])
+    # setup is judged on the D to Q delay from the data edge, hold on Q over both edges
+    watch = data_start if kind == "setup" else min(data_start, clock_start)
+    return {"waves": waves, "clock_mid": clock_mid, "clock_start": clock_start, "watch": watch,
+            "reference": clock_mid - lead, "data_mid": clock_mid - lead}
 
 
 def observation_window(relaxed_delay):
@@ -274,30 +298,47 @@ def observation_window(relaxed_delay):
 
 def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, table, serial, window=None):
     """One plain transient of a batch; window None makes it a relaxed run with a long tail."""
-    timing = stimulus(kind, sense, lead, data_slew, clock_slew, corner.vdd)
-    if window is None:
-        window_end = timing["clock_start"] + clock_slew * 1e-9 / 0.6 + RELAXED_TAIL
+    described = load_cell(cell)
+    latch = described.storage == "latch"
+    if latch:
+        timing = latch_stimulus(described, kind, sense, lead, data_slew, clock_slew, corner.vdd)
     else:
-        window_end = timing["clock_mid"] + window
+        timing = stimulus(kind, sense, lead, data_slew, clock_slew, corner.vdd)
+    # a latch's data edge can come after the closing edge, and the window follows the later one
+    later = timing["data_mid"] if latch else 0.0
+    if window is None:
+        window_end = max(timing["clock_start"] + clock_slew * 1e-9 / 0.6, later) + RELAXED_TAIL
+    else:
+        window_end = max(timing["clock_mid"], later) + window
+    stop = window_end + STOP_MARGIN
+    if latch:
+        # a whole 10 ps, as in the search deck
+        stop = math.ceil(stop / 1e-11 - 1e-6) * 1e-11
     one = stores_one(kind, sense)
+    keep = latch and kind == "hold"
     return {"cell": cell, "title": title, "data_slew": f"{data_slew:g}", "clock_slew": f"{clock_slew:g}",
-            "clock_wave": timing["clock_wave"], "data_wave": timing["data_wave"], "reset_wave": timing["reset_wave"],
-            "stop": f"{window_end + STOP_MARGIN:.6g}", "clock_start": f"{timing['clock_start']:.6g}",
-            "clock_mid": f"{timing['clock_mid']:.6g}", "window_end": f"{window_end:.6g}",
-            "edge": "rise" if one else "fall", "stores_one": one, "arc": arc, "table": table, "serial": serial}
+            "waves": timing["waves"], "stop": f"{stop:.6g}", "watch": f"{timing['watch']:.6g}",
+            "reference": f"{timing['reference']:.6g}", "window_end": f"{window_end:.6g}",
+            "edge": "rise" if one else "fall", "stores_one": one, "keep": keep,
+            # Q starts at the stored value when it must keep it, and at its complement when it must capture it
+            "starts_high": one if keep else not one, "arc": arc, "table": table, "serial": serial}
 
 
 def batch_text(cell, corner, blocks, kit="ihp-sg13g2"):
-    netlist = kit_netlist(kit)
-    order = ports(netlist.read_text(), cell)
-    if order != PORTS:
-        raise ConstraintError(f"{cell}: the kit subcircuit ports {order} are not {PORTS}")
+    described = load_cell(cell)
+    try:
+        order = cell_ports(described, kit)
+    except PlanError as error:
+        raise ConstraintError(str(error)) from None
+    output = followed_output(described)
     vdd = corner.vdd
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("verify_constraint.sp").render(
-        cell=cell, corner=corner.name, process=corner.process, netlist=netlist, temp=f"{corner.temp:g}",
-        vdd=f"{vdd:g}", load=f"{OUTPUT_LOAD:g}", ports=[port.lower() for port in order], step=step_text(STEP), blocks=blocks,
+        cell=cell, corner=corner.name, process=corner.process, netlist=kit_netlist(kit), temp=f"{corner.temp:g}",
+        vdd=f"{vdd:g}", load=f"{OUTPUT_LOAD:g}", ports=[port.lower() for port in order], step=step_text(STEP),
+        blocks=blocks, inputs=[pin.lower() for pin in described.inputs],
+        outputs=[pin.lower() for pin in described.outputs], output=output.lower(),
         low=f"{NEAR * vdd:.6g}", high=f"{(1 - NEAR) * vdd:.6g}", mid=f"{0.5 * vdd:.6g}")
 
 
@@ -339,7 +380,7 @@ def run_blocks(top, corner, blocks, jobs):
         for member in members:
             mine = [result for result in session.results if result.i1 == member["serial"]]
             try:
-                answers[member["serial"]] = outcome(mine)
+                answers[member["serial"]] = outcome(mine, member["keep"])
             except ConstraintError as error:
                 answers[member["serial"]] = str(error)
         return answers
@@ -351,8 +392,9 @@ def run_blocks(top, corner, blocks, jobs):
     return [answers[one["serial"]] for one in blocks]
 
 
-def outcome(results):
-    """(captured, delay) from the two RESULT lines of one transient; anything else is an error."""
+def outcome(results, keep=False):
+    """(captured, delay) from the two RESULT lines of one transient; anything else is an error. A trial that must
+    keep its value (a latch's hold) gives no delay."""
     by_criterion = {result.criterion: result for result in results}
     if sorted(by_criterion) != ["capture", "delay"] or len(results) != 2:
         raise ConstraintError(f"a trial gave {[(one.criterion, one.value) for one in results]}, "
@@ -361,7 +403,9 @@ def outcome(results):
     if capture.transients != 1 or capture.value not in (0.0, 1.0):
         raise ConstraintError(f"RESULT {capture.key} gives capture={capture.value!r} from {capture.transients} "
                               "transients, not a verdict of 0 or 1")
-    if capture.value == 1.0 and not 0 < delay.value < 1e-7:
+    if keep and delay.value != 0.0:
+        raise ConstraintError(f"RESULT {delay.key} gives a delay of {delay.value!r} s for a trial that keeps its value")
+    if capture.value == 1.0 and not keep and not 0 < delay.value < 1e-7:
         raise ConstraintError(f"RESULT {delay.key} gives a delay of {delay.value!r} s for a captured trial")
     return capture.value == 1.0, delay.value
 
@@ -372,6 +416,13 @@ def passes(result, relaxed, pushout):
         raise ConstraintError(result)
     captured, delay = result
     return captured and (pushout is None or delay <= (1 + pushout) * relaxed)
+
+
+def relaxed_key(check, latch):
+    """Which relaxed delay a check uses: a flip-flop's by kind, edge and clock slew, a latch's by edge and data slew."""
+    if latch:
+        return (check.cell, "latch", check.sense, check.data_slew)
+    return (check.cell, check.kind, check.sense, check.clock_slew)
 
 
 def relaxed_delay(result):
@@ -485,8 +536,9 @@ def print_summary(corner, records, label):
 
 # CORNER
 
-def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild):
-    """The checks of every wanted table, and the tables that stood in the library."""
+def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild, tables=None):
+    """The checks of every wanted table, and the tables that stood in the library; tables (from --tables) limits
+    the named cells' tables."""
     checks, in_library = [], {}
     for name in cells:
         cell = load_cell(name)
@@ -496,9 +548,13 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
         fitted = cell.constraint.get("fitted", [])
         pin = cell.constraint["data"]
         wanted = [(f"{pin}:{timing_type}", table) for timing_type, table in cell.constraint["arcs"]]
-        if wanted_arcs is not None:
-            wanted = [(f"{arc_pin}:{timing_type}", table) for arc_pin, timing_type, table in sorted(wanted_arcs)
-                      if arc_pin == pin]
+        chosen = wanted_arcs if wanted_arcs is not None else (tables or {}).get(name)
+        if chosen is not None:
+            unknown = sorted(set(chosen) - {(pin, *arc.split(":")[1:], table) for arc, table in wanted})
+            if unknown:
+                raise ConstraintError(f"{name}: no constraint table {', '.join(':'.join(one) for one in unknown)} "
+                                      "is searched for this cell")
+            wanted = [(f"{arc_pin}:{timing_type}", table) for arc_pin, timing_type, table in sorted(chosen)]
         for (arc, table), found in sorted(constraint_tables(library, cell.name, wanted, pin,
                                                             cell.constraint["related_pin"]).items()):
             in_library[(cell.name, arc, table)] = not isinstance(found, str)
@@ -535,7 +591,7 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
 
 
 def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=None, margins=False, previous=(),
-                       rebuild=None):
+                       rebuild=None, tables=None):
     """Check the setup and hold tables of the cells in library_path against direct runs under the written criterion.
 
     A table left out after an earlier miss (named in previous) is rebuilt by rebuild(cell, arc, table) and checked
@@ -548,17 +604,25 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
     top = build / "verify" / corner.name / ("constraint_" + label.replace(" ", ""))
     if top.exists():
         shutil.rmtree(top)
-    checks, in_library = plan_checks(library, cells, pushout, arcs, margins, previous, rebuild)
+    checks, in_library = plan_checks(library, cells, pushout, arcs, margins, previous, rebuild, tables)
 
     # RELAXED DELAYS
-    # The data edge a whole fast ramp plus 1 ns away, ahead for setup and behind for hold
-    wanted = sorted({(check.cell, check.kind, check.sense, check.clock_slew) for check in checks if not check.problem})
+    # A flip-flop's for each clock slew, with the data edge a whole fast ramp plus 1 ns away, ahead for setup and
+    # behind for hold. A latch's D to Q delay for each data slew, with the data edge that far ahead of the closing
+    # edge at the fastest enable slew.
+    latches = {name for name in cells if load_cell(name).storage == "latch"}
+    wanted = sorted({relaxed_key(check, check.cell in latches) for check in checks if not check.problem})
     serial = 0
     blocks = []
-    for cell, kind, sense, clock_slew in wanted:
+    for cell, kind, sense, slew in wanted:
         serial += 1
+        if kind == "latch":
+            lead = slew * 1e-9 / 0.6 + RELAXED_LEAD
+            blocks.append(block(cell, corner, "setup", sense, lead, slew, RELAXED_DATA_SLEW,
+                                f"relaxed D to Q {sense} delay", "relaxed", f"latch_{sense}", serial))
+            continue
         lead = RELAXED_DATA_SLEW * 1e-9 / 0.6 + RELAXED_LEAD
-        blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, clock_slew,
+        blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, slew,
                             f"relaxed {kind} {sense} delay", "relaxed", f"{kind}_{sense}", serial))
     relaxed = {}
     for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs)):
@@ -567,7 +631,7 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         except ConstraintError as error:
             relaxed[item] = f"no relaxed delay: {error}"
     for check in checks:
-        delay = relaxed.get((check.cell, check.kind, check.sense, check.clock_slew))
+        delay = relaxed.get(relaxed_key(check, check.cell in latches))
         if isinstance(delay, str):
             check.problem = delay
 
@@ -581,7 +645,7 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         rounds += 1
         blocks = []
         for check, offsets in batch:
-            delay = relaxed[(check.cell, check.kind, check.sense, check.clock_slew)]
+            delay = relaxed[relaxed_key(check, check.cell in latches)]
             for offset in offsets:
                 serial += 1
                 lead = offset * 1e-12 if check.kind == "setup" else -offset * 1e-12
@@ -590,11 +654,13 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
                                     check.arc, check.table, serial, observation_window(delay)))
         results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs))
         for check, offsets in batch:
-            delay = relaxed[(check.cell, check.kind, check.sense, check.clock_slew)]
+            delay = relaxed[relaxed_key(check, check.cell in latches)]
+            # a latch's hold is judged on the glitch alone, under either criterion
+            criterion = None if check.cell in latches and check.kind == "hold" else pushout
             verdicts = []
             for _ in offsets:
                 try:
-                    verdicts.append(passes(next(results), delay, pushout))
+                    verdicts.append(passes(next(results), delay, criterion))
                 except ConstraintError as error:
                     check.problem = str(error)
             if not check.problem:

@@ -4,6 +4,7 @@ import os
 import pytest
 
 from jotchar.plan import PlanError, check_unseen, refine
+from jotchar.cells import load_cell
 
 
 def test_kit_delay_index_gains_points_only_in_wide_intervals():
@@ -77,9 +78,33 @@ def test_arcs_name_pin_timing_type_and_edge():
     assert chosen == {("D", "setup_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint")}
     assert arcs_tag(chosen, 0.2) == "D_hold_rising_fall_pushout20_D_setup_rising_rise_pushout20"
     assert arcs_tag(chosen, None) == "D_hold_rising_fall_capture_D_setup_rising_rise_capture"
-    for garbled in ("D:setup_rising", "D:setup_falling:rise", "D:setup_rising:up", ""):
+    for garbled in ("D:setup_rising", "D:setup_sideways:rise", "D:setup_rising:up", ""):
         with pytest.raises(PlanError):
             parse_arcs(garbled)
+
+
+def test_a_table_to_the_other_edge_of_the_storage_pin_is_refused():
+    # setup_falling is a latch's (GATE closes on its falling edge), never a table of the rising-edge flip-flop
+    from jotchar.plan import cell_tables, parse_arcs
+    assert cell_tables(load_cell("sg13g2_dlhq_1"), parse_arcs("D:setup_falling:rise")) == [
+        ("D", "setup_falling", "rise_constraint")]
+    for cell, arcs in (("sg13g2_dfrbp_1", "D:setup_falling:rise"), ("sg13g2_dlhq_1", "D:setup_rising:rise"),
+                       ("sg13g2_dllrq_1", "D:hold_falling:fall")):
+        with pytest.raises(PlanError, match="no constraint table"):
+            cell_tables(load_cell(cell), parse_arcs(arcs))
+
+
+def test_tables_keep_the_named_cells_tables_and_refuse_garbled_items():
+    from jotchar.plan import kept_tables, parse_tables
+    tables = parse_tables("sg13g2_dlhq_1:D:setup_falling:rise, sg13g2_dlhq_1:D:hold_falling:fall")
+    assert tables == {"sg13g2_dlhq_1": {("D", "setup_falling", "rise_constraint"),
+                                        ("D", "hold_falling", "fall_constraint")}}
+    assert kept_tables(tables, "sg13g2_dfrbp_1") is None
+    assert kept_tables(None, "sg13g2_dlhq_1") is None
+    for garbled in ("sg13g2_dlhq_1:D:setup_falling", ":D:setup_falling:rise", "sg13g2_dlhq_1:D:setup:rise",
+                    "sg13g2_dlhq_1:D:setup_falling:up", ""):
+        with pytest.raises(PlanError):
+            parse_tables(garbled)
 
 
 @pytest.fixture(scope="module")

@@ -142,7 +142,7 @@ def test_store_leaves_no_partial_file(tmp_path):
 def assembled(tmp_path):
     """A planned setup table with a made-up finished session, assembled once."""
     folder, _ = stored_setup_table(tmp_path, lambda data, clock: 0.1 + 0.01 * data - 0.02 * clock)
-    arguments = ["assemble", "--build", str(tmp_path), "--corner", CORNER, "--arcs", "D:setup_rising:rise"]
+    arguments = ["assemble", "--build", str(tmp_path), "--corner", CORNER, "--cells", "sg13g2_dfrbp_1", "--arcs", "D:setup_rising:rise"]
     assert main(arguments) == 0
     return folder, arguments
 
@@ -293,7 +293,7 @@ def test_one_corner_planned_under_two_builds_from_two_folders_has_one_key_a_deck
         assert main(["plan", "--build", str(tmp_path / build), "--corner", CORNER]) == 0
         folders = sorted(path.parent for path in (tmp_path / build).rglob("plan.json"))
         keys.append([(folder.relative_to(tmp_path / build), results_cache.cache_key(folder)) for folder in folders])
-    assert len(keys[0]) == 7  # dfrbp_1's delay deck and four tables, and one delay deck of each latch
+    assert len(keys[0]) == 15  # a delay deck and four tables of each of the three cells
     assert keys[0] == keys[1]
 
 

@@ -29,7 +29,8 @@ set noaskquit
                              least_window, window_delays, half_bracket, transients, resolution) }}
 {%- else %}
 {{ search_blocks.blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout, least_window,
-                        window_delays, scan, first_step, widenings, transients, resolution, inside, nudge) }}
+                        window_delays, scan, first_step, widenings, transients, resolution, inside, nudge,
+                        search_blocks.latch_trial if latch else none) }}
 {%- endif %}
 echo SESSION DONE
 quit

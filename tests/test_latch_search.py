@@ -1,0 +1,90 @@
+import pytest
+
+from jotchar.constraint import TRANSIENTS, expected, latch_searches, render
+from jotchar.ngspice import SessionError, run_deck
+from jotchar.plan import spiceinit
+
+from conftest import CASES
+
+DATA_SLEWS = [0.0186, 0.1]
+CLOCK_SLEWS = [0.1, 0.3]
+# The stand-in's ideal switch changes state within one time step, so it runs at 1 ps.
+STEP = "1p"
+TOLERANCE_PS = 0.6
+HIGH = {"cell": "latch_high_early", "inputs": ["D", "GATE"], "ports": ["q", "d", "gate", "vdd", "vss"],
+        "clock": "GATE", "clear": None, "levels": (1.2, 0.0), "close": 0.8,
+        "tables": [("setup_falling", "rise_constraint"), ("setup_falling", "fall_constraint"),
+                   ("hold_falling", "rise_constraint"), ("hold_falling", "fall_constraint")]}
+LOW = dict(HIGH, cell="latch_low_early", inputs=["D", "GATE_N", "RESET_B"],
+           ports=["q", "d", "gate_n", "reset_b", "vdd", "vss"], clock="GATE_N", clear="RESET_B", levels=(0.0, 1.2),
+           tables=[("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint")])
+
+
+def boundary_ps(close, timing_type, clock_slew):
+    """(close - 0.5) / 0.6 of the enable's 20% to 80% slew, for setup; hold is its negative."""
+    setup = (close - 0.5) / 0.6 * clock_slew * 1e3
+    return setup if timing_type.startswith("setup") else -setup
+
+
+def session(tmp_path, latch, timing_type, table, cell=None, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS, centre=0.0,
+            pushout=0.2):
+    cell = cell or latch["cell"]
+    opened, closed = latch["levels"]
+    relaxed, found = latch_searches("D", timing_type, table, data_slews, clock_slews, 1.2, lambda data, clock: centre,
+                                    opened, closed)
+    deck = render(cell, "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_latch.sp", latch["inputs"], ["Q"],
+                  latch["ports"], latch["clock"], "D", latch["clear"], "Q", relaxed, found, pushout, models=False,
+                  step=STEP, latch=True)
+    folder = tmp_path / f"{cell}_{timing_type}_{table}_{pushout}"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit().read_text())
+    return run_deck(folder, expected=expected(found))
+
+
+@pytest.mark.parametrize("timing_type, table", HIGH["tables"])
+def test_latch_searches_end_on_the_known_boundary(tmp_path, timing_type, table):
+    results = session(tmp_path, HIGH, timing_type, table).results
+    assert len(results) == len(DATA_SLEWS) * len(CLOCK_SLEWS)
+    for result in results:
+        known = boundary_ps(HIGH["close"], timing_type, CLOCK_SLEWS[result.i2])
+        assert result.value * 1e12 == pytest.approx(known, abs=TOLERANCE_PS), (result.table, result.i1, result.i2)
+        assert result.transients <= TRANSIENTS
+
+
+@pytest.mark.parametrize("timing_type, table", LOW["tables"])
+def test_a_latch_open_while_its_enable_is_low_closes_on_the_rising_edge(tmp_path, timing_type, table):
+    results = session(tmp_path, LOW, timing_type, table).results
+    for result in results:
+        assert result.value * 1e12 == pytest.approx(boundary_ps(LOW["close"], timing_type, CLOCK_SLEWS[result.i2]),
+                                                    abs=TOLERANCE_PS)
+
+
+def test_a_late_closing_latch_has_negative_setup_and_positive_hold(tmp_path):
+    setup = session(tmp_path, HIGH, "setup_falling", "rise_constraint", cell="latch_high_late").results
+    hold = session(tmp_path, HIGH, "hold_falling", "fall_constraint", cell="latch_high_late").results
+    for result in setup + hold:
+        kind = "setup_falling" if result.arc.endswith("setup_falling") else "hold_falling"
+        assert result.value * 1e12 == pytest.approx(boundary_ps(0.2, kind, CLOCK_SLEWS[result.i2]), abs=TOLERANCE_PS)
+    assert all(result.value < 0 for result in setup) and all(result.value > 0 for result in hold)
+
+
+@pytest.mark.parametrize("pushout", [0.2, None])
+def test_capture_alone_and_pushout_agree_when_the_delay_never_grows(tmp_path, pushout):
+    [result] = session(tmp_path, HIGH, "setup_falling", "rise_constraint", data_slews=[0.0186], clock_slews=[0.3],
+                       centre=60e-12, pushout=pushout).results
+    assert result.value * 1e12 == pytest.approx(boundary_ps(0.8, "setup_falling", 0.3), abs=TOLERANCE_PS)
+
+
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_a_hold_glitch_just_inside_a_tenth_of_the_swing_passes(tmp_path, table):
+    [result] = session(tmp_path, HIGH, "hold_falling", table, cell="latch_glitch_inside", data_slews=[0.0186],
+                       clock_slews=[0.1]).results
+    assert result.value * 1e12 == pytest.approx(boundary_ps(0.8, "hold_falling", 0.1), abs=TOLERANCE_PS)
+
+
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_a_hold_glitch_just_past_a_tenth_of_the_swing_fails(tmp_path, table):
+    # the data edge makes the glitch wherever it lies, so even the relaxed hold trial fails
+    with pytest.raises(SessionError, match="did not hold"):
+        session(tmp_path, HIGH, "hold_falling", table, cell="latch_glitch_past", data_slews=[0.0186], clock_slews=[0.1])
