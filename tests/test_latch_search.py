@@ -88,3 +88,56 @@ def test_a_hold_glitch_just_past_a_tenth_of_the_swing_fails(tmp_path, table):
     # the data edge makes the glitch wherever it lies, so even the relaxed hold trial fails
     with pytest.raises(SessionError, match="did not hold"):
         session(tmp_path, HIGH, "hold_falling", table, cell="latch_glitch_past", data_slews=[0.0186], clock_slews=[0.1])
+
+
+# A stand-in whose D to Q delay pushes out: 50 ps ln 2 of pass time plus a 100 ps line, the pass time
+# stretched by the enable's share of its open level while it closes
+TAU_PS, LINE_PS = 50.0, 100.0
+
+
+def open_time_ps(start_ps, length_ps, ramp_ps):
+    """The integral of the enable's share of its open level over [start, start + length], with the closing ramp
+    starting at 0 and lasting ramp_ps."""
+    def share_integral(time):
+        if time <= 0:
+            return time
+        if time >= ramp_ps:
+            return ramp_ps / 2
+        return time - time * time / (2 * ramp_ps)
+    return share_integral(start_ps + length_ps) - share_integral(start_ps)
+
+
+def slow_pass_boundary_ps(clock_slew, pushout):
+    """The setup offset at which the delay reaches (1 + f) times the relaxed one, or capture alone is lost."""
+    import math
+    ramp_ps = clock_slew * 1e3 / 0.6
+    if pushout is not None:
+        needed = TAU_PS * math.log(2)
+        length = (1 + pushout) * (needed + LINE_PS) - LINE_PS
+    else:
+        # Q within 10% of its rail needs tanh(100 (held - 0.6 V)) = 0.8
+        reached = 0.6 + math.atanh(0.8) / 100
+        needed, length = TAU_PS * math.log(1.2 / (1.2 - reached)), 1e6
+    low, high = -ramp_ps, ramp_ps
+    for _ in range(200):
+        middle = (low + high) / 2
+        if open_time_ps(middle, length, ramp_ps) >= needed:
+            low = middle
+        else:
+            high = middle
+    # the data edge at the ramp's start plus low, against the ramp's 50% point
+    return ramp_ps / 2 - low
+
+
+@pytest.mark.parametrize("pushout", [0.2, None])
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_a_latch_whose_delay_pushes_out_ends_on_the_known_boundary(tmp_path, table, pushout):
+    # nearly a step of D, so that the pass time starts at the data edge's 50% point
+    results = session(tmp_path, HIGH, "setup_falling", table, cell="latch_slow_pass", data_slews=[0.001],
+                      clock_slews=CLOCK_SLEWS, centre=50e-12, pushout=pushout).results
+    for result in results:
+        known = slow_pass_boundary_ps(CLOCK_SLEWS[result.i2], pushout)
+        assert result.value * 1e12 == pytest.approx(known, abs=TOLERANCE_PS), (table, pushout, result.i2)
+    if pushout is not None:
+        capture = [slow_pass_boundary_ps(slew, None) for slew in CLOCK_SLEWS]
+        assert all(result.value * 1e12 > one + 10 for result, one in zip(results, capture))

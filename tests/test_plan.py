@@ -158,3 +158,26 @@ def test_capture_deck_is_its_own(planned):
     assert capture.name == "D_setup_rising_rise_capture"
     assert "criterion=capture" in (capture / "deck.sp").read_text()
     assert "m_limit_" not in (capture / "deck.sp").read_text()
+
+
+def test_tables_plan_the_delay_deck_and_the_named_tables_alone(tmp_path, capsys):
+    from jotchar.cli import main
+    arguments = ["plan", "--build", str(tmp_path), "--corner", "typ_1p20V_25C", "--cells", "sg13g2_dlhq_1"]
+    assert main(arguments + ["--tables", "sg13g2_dlhq_1:D:setup_falling:rise"]) == 0
+    folders = capsys.readouterr().out.split()
+    assert [os.path.basename(folder) for folder in folders] == ["sg13g2_dlhq_1", "D_setup_falling_rise_pushout20"]
+    for refused, text in ((["--tables", "sg13g2_dfrbp_1:D:setup_rising:rise"], "which --cells does not"),
+                          (["--tables", "sg13g2_dlhq_1:D:setup_rising:rise"], "no constraint table"),
+                          (["--tables", "sg13g2_dlhq_1:D:setup_falling:rise", "--arcs", "D:setup_falling:rise"],
+                           "give one of them")):
+        assert main(arguments + refused) == 1
+        assert text in capsys.readouterr().err
+
+
+def test_the_header_names_the_tables_that_tables_kept():
+    from jotchar.assemble import header_lines
+    from jotchar.corners import find_corner
+    lines = header_lines(find_corner("typ_1p20V_25C"), [], {}, 0.2, False, {},
+                         {"sg13g2_dlhq_1": {("D", "setup_falling", "rise_constraint")}})
+    assert ("sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job "
+            "writes the others") in lines

@@ -46,3 +46,19 @@ xlatch q d gate vdd vss standin_latch_high close=0.8 glitch=0.099
 .subckt latch_glitch_past q d gate vdd vss
 xlatch q d gate vdd vss standin_latch_high close=0.8 glitch=0.101
 .ends
+
+* Pushes out: the pass conductance follows the enable's level, 1/50k at the open level and nothing when
+* closed, into 1 fF. The held node crosses 50% once the integral of that share of the conductance over
+* time from the data edge reaches 50 ps ln 2, so the D to Q delay grows as the data edge nears the
+* closing edge, by a known integral over the enable's straight ramp. Q follows the held node with a
+* gain of 100 per volt, so that its crossing is resolved at a 1 ps step. The 1e12 ohm leak only keeps the
+* DC matrix regular.
+.subckt latch_slow_pass q d gate vdd vss
+bpass d held i=(v(d)-v(held))*max(0, min(1, v(gate)/v(vdd)))/50k
+c_held held vss 1f
+r_leak held vss 1e12
+bsharp sharp vss v=v(vdd)/2*(1+tanh(100*(v(held)-v(vdd)/2)))
+t_delay sharp vss late vss z0=50 td=100p
+r_end late vss 50
+bq q vss v=v(late)
+.ends

@@ -7,10 +7,10 @@ Three cells are described so far:
 | cell | storage | tables |
 |---|---|---|
 | sg13g2_dfrbp_1 | flip-flop, clear | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), the four setup and hold tables of D under a 20% clock-to-output pushout criterion, pin capacitance |
-| sg13g2_dlhq_1 | latch, open while GATE is high | GATE to Q, D to Q, pin capacitance |
-| sg13g2_dllrq_1 | latch, open while GATE_N is low, clear | GATE_N to Q, D to Q, RESET_B to Q (clear), pin capacitance |
+| sg13g2_dlhq_1 | latch, open while GATE is high | GATE to Q, D to Q, the four setup and hold tables of D to the falling edge of GATE, pin capacitance |
+| sg13g2_dllrq_1 | latch, open while GATE_N is low, clear | GATE_N to Q, D to Q, RESET_B to Q (clear), the four setup and hold tables of D to the rising edge of GATE_N, pin capacitance |
 
-Delay and output slew tables lie on a refined grid. The latches' setup and hold, and everything else in the plan, are listed in `signoff/pending`.
+Delay and output slew tables lie on a refined grid. Everything else in the plan is listed in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -20,11 +20,11 @@ The main job characterises and verifies every described cell at the default new 
 
     make characterise
 
-The tests characterise the CI sample (dfrbp_1 whole and the delay tables of dlhq_1) at both locked corners, and the capture-only setup table of dfrbp_1 at the new corner, run verify and the timed path, then pytest:
+The tests characterise the CI sample (dfrbp_1 whole, and the delay tables and D setup_falling rise_constraint of dlhq_1) at both locked corners, and the capture-only setup table of dfrbp_1 at the new corner, run verify and the timed path, then pytest:
 
     make check
 
-Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores (`make characterise JOBS=4`). In the CI run of commit a7c6786 on 2 cores of this machine, `make venv` took 1.5 minutes, `make check` 88 and the whole of `.ci/run` 107 (row `plan:ci:time` of `signoff/pending`).
+Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores (`make characterise JOBS=4`). In the CI run of commit 62b687a on 2 cores of this machine (`taskset -c 0,1`), the whole of `.ci/run` took 96 minutes, against the hour that CI is allowed (row `plan:ci:time` of `signoff/pending`).
 
 The main job writes its library to `build/lib/jotchar_typ_0p972V_85C.lib`, and its last line names it. Verify writes its records under `build/verify/CORNER/` (`delay.json` for the delay tables, `constraint_*/records.json` for setup and hold, `paths.json` for the timed path) and a list of left-out tables to `build/verify/CORNER.misses.json` when any table misses. Run folders lie under `build/runs/`, and finished sessions under `build/cache/`.
 
@@ -42,10 +42,11 @@ To call the tool by hand, run `make venv` once and then `.venv/bin/python -m jot
 | `jotchar verify` | direct runs at the unseen points, at every fitted setup and hold entry and the timed path; a table that misses is left out of the library and named with its error, and the command fails |
 | `jotchar characterise --arcs D:setup_rising:rise` | those setup and hold tables alone, written apart from the corner's library under `build/lib/arcs/` (`verify` with the same options checks them) |
 | `jotchar characterise --arcs D:setup_rising:rise --at 0.0186,0.0186` | one entry alone (data slew, clock slew in ns), printed |
+| `jotchar characterise --tables sg13g2_dlhq_1:D:setup_falling:rise` | the corner's library with only those setup and hold tables of the named cells (the CI sample uses it); cells not named keep all of theirs, and the header comment names the limit |
 | `jotchar benchmark --arcs ...` | the tables' searches against a cold bisection of the same tables, written to `build/benchmark.json` |
 | `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians |
 
-Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. The library's header comment names the criterion and lists the entries that were fitted rather than searched.
+Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the flip-flop's output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. For a latch the edge is the one that closes it. Setup is judged on the D to Q delay, because the latch is open while D moves, and hold on Q keeping its value within 10% of the swing. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. The library's header comment names the criterion and lists the entries that were fitted rather than searched.
 
 A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
