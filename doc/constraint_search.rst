@@ -190,6 +190,178 @@ setup_rising rise_constraint at 0.972 V by -9.44 to +0.67 ps under f = 0.2
 clock slew) and by -9.48 to -3.27 ps under capture alone. Verify left the
 f = 0.2 table out on 9 of its 35 checks and the capture table on all 25.
 
+Latches
+-------
+
+The latches dlhq_1 and dllrq_1 are searched with the same decks, search and
+fit, to the edge of the enable that closes them: D setup_falling and
+hold_falling to GATE for dlhq_1, and D setup_rising and hold_rising to
+GATE_N for dllrq_1. The timing type follows from the description's latch
+enable (``GATE`` closes on its falling edge and ``!GATE_N`` on its rising
+one), and a description that names the other edge is refused. The index is
+dfrbp_1's, with the enable slew on the second axis as in the kit's tables.
+
+A latch is open from time 0 with D at the old value, so Q shows it from the
+start and no reset sequence is needed. RESET_B of dllrq_1 is held high. The
+closing edge and the data edge are the only events, from 0.2 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - stored value
+     - passes when
+   * - setup
+     - the new value
+     - Q, at the old value when D starts to move, reaches within 10% of the
+       new rail and stays there until the window ends, and its delay from
+       D's 50% point is at most (1 + f) times the relaxed D to Q delay
+   * - hold
+     - the old value
+     - Q stays within 10% of the swing of the old rail from the start of
+       the earlier of the two ramps until the window ends
+
+Setup is judged on the D to Q delay because the latch is open while D moves.
+Hold has no output edge to time, so it is judged on the glitch alone, under
+either criterion, and every hold step is a halving. The relaxed delay is
+measured in the same deck once for each data slew, with the data edge a
+whole data ramp plus 1 ns ahead of a closing edge at the smallest enable
+slew. At a slower enable slew the data edge would fall inside the closing
+ramp, and the delay would then depend on that slew (design review, row 9.1).
+The same relaxed run gives the window of both kinds, and a hold table also
+runs a relaxed hold trial with the data edge that far behind, which must
+keep the value. The window ends at the later of 1 ns and three relaxed
+delays after the later of the two 50% points, and the stop is rounded up to
+a whole 10 ps, because ngspice failed its last step at a stop of 6.7705 ns
+on dllrq_1.
+
+Verify checks the latch tables with its own deck on the kit's netlist, with
+the same waves written from Python, the latch open from 0.5 ns, and its own
+relaxed D to Q runs.
+
+The sixteen tables were searched at commit 3b83255 on 2026-12-20, six
+sessions at a time on an 8-core machine, assembled with ``--arcs`` and
+verified with ``--margins``. Every check passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - table
+     - transients a search (mean, worst)
+     - session (s)
+     - worst check, error and margin (ps)
+   * - 1.2 V
+     - dlhq_1
+     - setup rise
+     - 5.29, 13
+     - 289
+     - fitted, -0.75 and 2.25
+   * - 1.2 V
+     - dlhq_1
+     - setup fall
+     - 5.91, 12
+     - 312
+     - off-grid, -0.50 and 1.50
+   * - 1.2 V
+     - dlhq_1
+     - hold rise
+     - 6.65, 13
+     - 351
+     - fitted, +0.38 and 2.62
+   * - 1.2 V
+     - dlhq_1
+     - hold fall
+     - 6.77, 13
+     - 368
+     - off-grid, -0.50 and 1.50
+   * - 1.2 V
+     - dllrq_1
+     - setup rise
+     - 6.49, 12
+     - 289
+     - off-grid, +0.50 and 1.50
+   * - 1.2 V
+     - dllrq_1
+     - setup fall
+     - 5.24, 11
+     - 258
+     - fitted, -0.38 and 2.62
+   * - 1.2 V
+     - dllrq_1
+     - hold rise
+     - 6.86, 13
+     - 402
+     - off-grid, +0.50 and 1.50
+   * - 1.2 V
+     - dllrq_1
+     - hold fall
+     - 6.53, 13
+     - 372
+     - fitted, +0.38 and 2.62
+   * - 0.972 V
+     - dlhq_1
+     - setup rise
+     - 5.16, 14
+     - 247
+     - fitted, -1.50 and 1.50
+   * - 0.972 V
+     - dlhq_1
+     - setup fall
+     - 5.82, 12
+     - 261
+     - off-grid, +1.00 and 1.00
+   * - 0.972 V
+     - dlhq_1
+     - hold rise
+     - 6.85, 14
+     - 368
+     - fitted, +1.12 and 1.88
+   * - 0.972 V
+     - dlhq_1
+     - hold fall
+     - 7.20, 13
+     - 367
+     - off-grid, -1.00 and 1.00
+   * - 0.972 V
+     - dllrq_1
+     - setup rise
+     - 5.90, 12
+     - 236
+     - off-grid, +0.78 and 1.30
+   * - 0.972 V
+     - dllrq_1
+     - setup fall
+     - 5.33, 14
+     - 220
+     - fitted, -1.50 and 1.50
+   * - 0.972 V
+     - dllrq_1
+     - hold rise
+     - 7.22, 14
+     - 412
+     - off-grid, -1.00 and 1.00
+   * - 0.972 V
+     - dllrq_1
+     - hold fall
+     - 6.90, 13
+     - 406
+     - fitted, +1.12 and 1.88
+
+A transient took 0.27 to 0.40 s, against 0.79 to 1.22 s for dfrbp_1, because
+no reset or pulse precedes the edges. Setup rise under capture alone
+(``--pushout off``) of dlhq_1 at 0.972 V took 6.81 transients a search (14 at
+worst) and 348 s, and verify's capture check passed at its 25 fitted entries
+(least margin 1.50 ps).
+
+Against the kit's tables at 1.2 V, our tables looked up at the kit's 16
+entries lie within a median of 0.9% (hold fall), 1.7% (hold rise), 4.7%
+(setup fall) and 4.9% (setup rise) for dlhq_1, and 2.8%, 7.9%, 3.1% and 3.1%
+for dllrq_1 (the same run, every kit entry above 5 ps in magnitude). The
+largest difference is setup fall of dllrq_1 at 18.6 ps data and 2507 ps
+enable slew, 193.3 ps against the kit's 162.7 ps.
+
 CI on 2 cores
 -------------
 

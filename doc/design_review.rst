@@ -42,8 +42,13 @@ Findings on the plan
      - high
      - Latch setup judged on D to Q, hold on a 10% glitch bound, the clock gate
        on GCLK.
-     - Not built yet. The latches' delay tables are built, and their setup
-       and hold stand on ``signoff/pending`` (``plan:arc:latch_setup_hold``).
+     - For the latches: ``tests/test_latch_search.py`` (stand-in latches with
+       known boundaries, one whose delay pushes out, and hold glitches just
+       inside and just past 10% of the swing); ``tests/test_latch_deck.py``
+       (dlhq_1's four tables at one entry against verify's own deck at
+       value less and plus 3 ps); the verify runs of all sixteen latch tables
+       (``doc/constraint_search.rst``, Latches). The clock gate is not built
+       yet (``plan:cell:sg13g2_lgcp_1``).
    * - 4
      - Refining the 4 by 4 constraint grid and running both criteria takes
        over an hour per corner of dfrbp_1.
@@ -62,7 +67,7 @@ Findings on the plan
        nothing that signoff reads.
      - high
      - The fault lands together with dlhq_1, which joins the CI sample with
-       its delay tables.
+       its delay tables and D setup_falling rise_constraint.
      - The ``latch_wrong_edge`` fault entry in ``signoff/jotchar.toml``;
        ``tests/test_latch.py`` (the patch flips the enable arc of both
        latches).
@@ -550,3 +555,64 @@ plan and ran small ngspice decks.
        relative to the run folder since the setup and hold work.
      - ``tests/test_repair.py`` (one corner under two builds from two
        folders, five decks, equal keys).
+
+
+Review of the latch setup and hold plan
+---------------------------------------
+
+The plan for the latches' setup and hold (a latch trial in the search deck,
+relaxed D to Q delays per data slew, verify's own latch stimulus) was
+reviewed before it was built. The review emulated the plan's search in
+small ngspice decks on both latches at both locked corners, at the four
+corners of the grid for every table, and ran each bracket end again with 5
+to 10 ns added after the stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 9.1
+     - The relaxed D to Q delay depends on the enable slew when the data
+       edge lies inside a slow closing ramp: dlhq_1 at 1.2 V, D rising,
+       166.51 ps at 18.6 ps against 168.04 ps at 2507 ps of enable slew,
+       which moves setup at (0.0186, 2.5074) ns from 156.84 to 149.32 ps.
+       Verify measuring at another slew than the search would then pass its
+       -3 ps run.
+     - high
+     - Both decks measure the relaxed delay once for each data slew at the
+       smallest enable slew (18.6 ps), so the data edge lies a whole data
+       ramp plus 1 ns ahead of a closing edge that is over by then.
+     - ``jotchar/constraint.py`` (``latch_searches``) and verify's relaxed
+       runs; ``tests/test_latch_deck.py``; the verify runs of the sixteen
+       tables.
+   * - 9.2
+     - An ideal switch and capacitor never push out, so a stand-in built from
+       them leaves the false-position steps and the (1 + f) limit untested.
+     - medium
+     - A second stand-in whose pass conductance follows the enable's level,
+       so that its delay grows by a known integral over the closing ramp.
+     - ``tests/test_latch_search.py`` (a latch whose delay pushes out ends on
+       the known boundary, under f = 0.2 and capture alone).
+   * - 9.3
+     - At 2.5 ns enable slew the window of 1 ns after the closing edge's 50%
+       point ends while the ramp still runs. Under capture alone one trial of
+       dlhq_1 at 0.972 V (0.0186, 2.5074) ns captured 1052 ps after that
+       point, and the boundary moved by 0.125 ps.
+     - low
+     - None. The window is the architecture's, measured from the active
+       edge's 50% point as for the flip-flop, and the boundary moved by half
+       a resolution step.
+     - None.
+   * - 9.4
+     - The plan said both that the flip-flop's search loop is reused and that
+       hold halves every step, and it did not fix the relaxed trial's window.
+     - low
+     - A hold trial leaves no delay, so its failing end never qualifies for
+       false position and every step is a halving. The relaxed trials have a
+       fixed 5 ns window.
+     - ``tests/test_latch_search.py`` (hold searches on stand-ins).

@@ -123,8 +123,10 @@ The assemble stage refuses a session in which it reads more than 1% off.
 Setup and hold
 --------------
 
-The four D tables are searched under a 20% clock-to-output pushout criterion
-and written on their own 13 by 13 index, as described in
+The four D tables of each cell are searched under a 20% pushout criterion
+(clock to output for the flip-flop, D to Q for the latches, whose hold is
+judged on a glitch under 10% of the swing) and written on their own 13 by 13
+index, as described in
 ``doc/constraint_search.rst``.
 
 Results and cache

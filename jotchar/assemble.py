@@ -139,7 +139,7 @@ def constraint_arcs(cell, sessions, left_out):
         table.base = cell.constraint["template"]
         timing_type = plan["arc"].split(":")[1]
         by_type.setdefault(timing_type, {})[plan["table"]] = table
-        fitted[(plan["arc"], plan["table"])] = entries
+        fitted[(cell.name, plan["arc"], plan["table"])] = entries
     arcs = [Arc(cell.constraint["related_pin"], timing_type, None, dict(sorted(tables.items(), reverse=True)))
             for timing_type, tables in sorted(by_type.items(), reverse=True)]
     return arcs, fitted
@@ -168,11 +168,13 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None)
                   + ", load (pF) " + (", ".join(f"{value:g}" for name, value in added if name == "loads") or "none")]
     if fitted:
         lines += [f"setup and hold criterion: {criterion_text(pushout)}",
-                  "constraint offsets 50% to 50%, signed, the output starting at the complement of the stored value",
+                  "constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored "
+                  "value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch "
+                  "under 10% of the swing",
                   "fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):"]
-        for (arc, table), entries in sorted(fitted.items()):
+        for (cell, arc, table), entries in sorted(fitted.items()):
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
-            lines.append(f"  {arc} {table}: {text}")
+            lines.append(f"  {cell} {arc} {table}: {text}")
     for cell, kept in sorted((tables or {}).items()):
         names = ", ".join(f"{pin}:{timing_type} {table}" for pin, timing_type, table in sorted(kept))
         lines.append(f"{cell}: constraint tables limited by --tables to {names}; the main job writes the others")

@@ -35,7 +35,7 @@ def test_part_library_holds_the_table_on_the_written_index(cached):
     assert path.parent.name == "D_setup_rising_rise_pushout20"
     text = path.read_text()
     assert f"setup and hold criterion: {criterion_text(0.2)}" in text
-    listed = re.search(r"D:setup_rising rise_constraint: (.*)$", text, re.M)[1]
+    listed = re.search(r"^\s+sg13g2_dfrbp_1 D:setup_rising rise_constraint: (.*)$", text, re.M)[1]
     assert listed.count("(") == 25
     assert "(0.0305, 0.0186)" in listed and "(2.5074, 0.0305)" in listed
 
