@@ -391,3 +391,19 @@ minutes of the two cores, so the sample fits the hour only with about four
 cores, or with searches that take fewer or shorter transients. No gate or
 table was taken out of the sample for time, and the shortfall is row
 ``plan:ci:time`` of ``signoff/pending``.
+
+The same run on a fresh clone of commit 62b687a, which added dlhq_1's delay
+tables and dfrbp_1's clear arcs, ended in SIGNOFF PASS after 5754 s (96
+minutes). Its 13 sessions held 7047 s, pytest took 344 s and signoff's fault
+step 842 s.
+
+Before dlhq_1's first constraint table joined, the CI sum was taken from
+these measured times. It was already past the hour with no margin, so the
+sample takes one of the latch's four tables, D setup_falling
+rise_constraint, whose kit values at 1.2 V lie between 80 and 380 ps, so that
+its percentage error against the kit is defined at every entry. The main job
+makes the other three and all of dllrq_1's. In the latch runs of commit
+3b83255 that table took 289 s at 1.2 V and 247 s at 0.972 V beside five
+other sessions, about 9 minutes of sessions (4.5 on two cores), against
+about 19 minutes of sessions for one table of dfrbp_1 at both corners. ``--tables sg13g2_dlhq_1:D:setup_falling:rise`` keeps it alone in
+the corner's library, whose header comment says so.

@@ -34,3 +34,22 @@ def stored_setup_table(build, value_ns, corner="typ_1p20V_25C"):
     results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
                         Session(results, 5 * len(results), 10.0), {"cell": "sg13g2_dfrbp_1", "corner": corner})
     return folder, plan
+
+
+def searched_entries(build, cell, runs, at, corner="typ_1p20V_25C"):
+    """One entry at (data, clock) ns of each (table, pushout) in runs, searched by the characterisation decks; gives
+    the corner and the values in ps by (table, pushout)."""
+    from jotchar import cache as results_cache
+    from jotchar.cli import run_folders
+    from jotchar.corners import find_corner
+    from jotchar.plan import plan_table
+
+    corner = find_corner(corner)
+    folders = {(arc, pushout): plan_table(cell, corner, build, arc, pushout, at=at) for arc, pushout in runs}
+    cache = build / "cache"
+    run_folders(list(folders.values()), cache, jobs=2)
+    values = {}
+    for key, folder in folders.items():
+        [result] = results_cache.load(cache, results_cache.cache_key(folder))["results"]
+        values[key] = result.value * 1e12
+    return corner, values

@@ -1,13 +1,9 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
-from jotchar import cache as results_cache
-from jotchar.cli import run_folders
-from jotchar.corners import find_corner
-from jotchar.plan import plan_table
 from jotchar.verify_constraint import (block, observation_window, passes, relaxed_delay, run_blocks,
                                        RELAXED_DATA_SLEW, RELAXED_LEAD)
+
+from conftest import searched_entries
 
 CELL = "sg13g2_dfrbp_1"
 DATA_SLEW, CLOCK_SLEW = 0.51636, 0.0186
@@ -23,16 +19,8 @@ SENSES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 def searched(tmp_path_factory):
     """One entry of each table from the characterisation decks at 1.2 V, under f = 0.2 and under capture alone."""
     build = tmp_path_factory.mktemp("build")
-    corner = find_corner("typ_1p20V_25C")
     runs = [(arc, PUSHOUT) for arc in TABLES] + [(TABLES[0], None), (TABLES[2], None)]
-    folders = {(arc, pushout): plan_table(CELL, corner, build, arc, pushout, at=(DATA_SLEW, CLOCK_SLEW))
-               for arc, pushout in runs}
-    cache = build / "cache"
-    run_folders(list(folders.values()), cache, jobs=2)
-    values = {}
-    for key, folder in folders.items():
-        [result] = results_cache.load(cache, results_cache.cache_key(folder))["results"]
-        values[key] = result.value * 1e12
+    corner, values = searched_entries(build, CELL, runs, (DATA_SLEW, CLOCK_SLEW))
     return build, corner, values
 
 

@@ -1,11 +1,9 @@
 import pytest
 
-from jotchar import cache as results_cache
-from jotchar.cli import run_folders
-from jotchar.corners import find_corner
-from jotchar.plan import plan_table
 from jotchar.verify_constraint import (RELAXED_DATA_SLEW, RELAXED_LEAD, block, observation_window, passes,
                                        relaxed_delay, run_blocks)
+
+from conftest import searched_entries
 
 CELL = "sg13g2_dlhq_1"
 DATA_SLEW, CLOCK_SLEW = 0.51636, 0.0186
@@ -21,15 +19,8 @@ SENSES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 def searched(tmp_path_factory):
     """One entry of each dlhq_1 table from the characterisation decks at 1.2 V under f = 0.2."""
     build = tmp_path_factory.mktemp("build")
-    corner = find_corner("typ_1p20V_25C")
-    folders = {arc: plan_table(CELL, corner, build, arc, PUSHOUT, at=(DATA_SLEW, CLOCK_SLEW)) for arc in TABLES}
-    cache = build / "cache"
-    run_folders(list(folders.values()), cache, jobs=2)
-    values = {}
-    for arc, folder in folders.items():
-        [result] = results_cache.load(cache, results_cache.cache_key(folder))["results"]
-        values[arc] = result.value * 1e12
-    return build, corner, values
+    corner, values = searched_entries(build, CELL, [(arc, PUSHOUT) for arc in TABLES], (DATA_SLEW, CLOCK_SLEW))
+    return build, corner, {arc: value for (arc, _), value in values.items()}
 
 
 def plain(build, corner, trials):
