@@ -31,6 +31,21 @@ def test_latch_description_with_a_garbled_enable_is_refused():
         cells.check_cell(odd)
 
 
+@pytest.mark.parametrize("name, edge", [("sg13g2_dlhq_1", "falling"), ("sg13g2_dllrq_1", "rising"),
+                                        ("sg13g2_dfrbp_1", "rising")])
+def test_constraint_tables_are_to_the_edge_that_stores(name, edge):
+    cell = load_cell(name)
+    assert cells.closing_edge(cell) == edge
+    assert {timing_type for timing_type, _ in cell.constraint["arcs"]} == {f"setup_{edge}", f"hold_{edge}"}
+    other = "rising" if edge == "falling" else "falling"
+    odd = dataclasses.replace(cell, constraint=dict(cell.constraint, arcs=[[f"setup_{other}", "rise_constraint"]]))
+    with pytest.raises(CellError, match=f"setup or hold to the {edge} edge"):
+        cells.check_cell(odd)
+    odd = dataclasses.replace(cell, constraint=dict(cell.constraint, related_pin="D"))
+    with pytest.raises(CellError, match="not the storage pin"):
+        cells.check_cell(odd)
+
+
 @pytest.mark.parametrize("name, expected", [
     ("sg13g2_dlhq_1", {"GATE:Q": ("rising_edge", "non_unate"), "D:Q": ("combinational", "positive_unate")}),
     ("sg13g2_dllrq_1", {"GATE_N:Q": ("falling_edge", "non_unate"), "D:Q": ("combinational", "positive_unate"),

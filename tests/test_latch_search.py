@@ -141,3 +141,13 @@ def test_a_latch_whose_delay_pushes_out_ends_on_the_known_boundary(tmp_path, tab
     if pushout is not None:
         capture = [slow_pass_boundary_ps(slew, None) for slew in CLOCK_SLEWS]
         assert all(result.value * 1e12 > one + 10 for result, one in zip(results, capture))
+
+
+def test_the_cold_benchmark_refuses_a_latch_table():
+    from jotchar.constraint import CriterionError
+    opened, closed = HIGH["levels"]
+    relaxed, found = latch_searches("D", "setup_falling", "rise_constraint", [0.0186], [0.1], 1.2, lambda data, clock: 0.0,
+                                    opened, closed)
+    with pytest.raises(CriterionError, match="flip-flop tables only"):
+        render("latch_high_early", "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_latch.sp", HIGH["inputs"],
+               ["Q"], HIGH["ports"], "GATE", "D", None, "Q", relaxed, found, 0.2, models=False, cold=True, latch=True)
