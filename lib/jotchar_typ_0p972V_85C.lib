@@ -5,13 +5,15 @@
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
  setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
- constraint offsets 50% to 50%, signed, the output starting at the complement of the stored value
+ constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing
  fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
-   D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
- not characterised yet: latch setup and hold, recovery, removal and minimum pulse width
+   sg13g2_dfrbp_1 D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dlhq_1 D:setup_falling rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job writes the others
+ not characterised yet: recovery, removal and minimum pulse width
  (each is a row of signoff/pending)
  left out: nothing
 */
@@ -535,6 +537,33 @@ library (jotchar_typ_0p972V_85C) {
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "0.148591, 0.143614, 0.137995, 0.123756, 0.121411, 0.122157, 0.123676, 0.12667, 0.133323, 0.144215, 0.160919, 0.190271, 0.234481", \
+            "0.153245, 0.14827, 0.142663, 0.128494, 0.12599, 0.126651, 0.12807, 0.130888, 0.137262, 0.14777, 0.164074, 0.192619, 0.235942", \
+            "0.162593, 0.157612, 0.152004, 0.137853, 0.135091, 0.135605, 0.136832, 0.139372, 0.145278, 0.155144, 0.17066, 0.197811, 0.239268", \
+            "0.204319, 0.199289, 0.193601, 0.179156, 0.175429, 0.175349, 0.175744, 0.177279, 0.181378, 0.188786, 0.200837, 0.223054, 0.257756", \
+            "0.247843, 0.242926, 0.237202, 0.222108, 0.216891, 0.215922, 0.215736, 0.216246, 0.218747, 0.223996, 0.233207, 0.251033, 0.279789", \
+            "0.267091, 0.262166, 0.256373, 0.24089, 0.235074, 0.233846, 0.23331, 0.233423, 0.235285, 0.23971, 0.247845, 0.263965, 0.290482", \
+            "0.288161, 0.283347, 0.277557, 0.261632, 0.25509, 0.253461, 0.252684, 0.252326, 0.25355, 0.257134, 0.264173, 0.278643, 0.30287", \
+            "0.311921, 0.307231, 0.301451, 0.285072, 0.277747, 0.275757, 0.274564, 0.273741, 0.274243, 0.276912, 0.282808, 0.29547, 0.317344", \
+            "0.348841, 0.34413, 0.338218, 0.321091, 0.312567, 0.310055, 0.308062, 0.306812, 0.30617, 0.307576, 0.311854, 0.322049, 0.340637", \
+            "0.391241, 0.386698, 0.380769, 0.362798, 0.35285, 0.349823, 0.347145, 0.344985, 0.343395, 0.343391, 0.345984, 0.353643, 0.368888", \
+            "0.440303, 0.435806, 0.429763, 0.410839, 0.39944, 0.395798, 0.392455, 0.38944, 0.386444, 0.385171, 0.386008, 0.391141, 0.402984", \
+            "0.506524, 0.502023, 0.495795, 0.475656, 0.46248, 0.458108, 0.453887, 0.449867, 0.445314, 0.442161, 0.441063, 0.443164, 0.451195", \
+            "0.584365, 0.57983, 0.573381, 0.551918, 0.53703, 0.531827, 0.526749, 0.521868, 0.515798, 0.510642, 0.507461, 0.506539, 0.510757" \
+          );
+        }
+      }
     }
     pin (GATE) {
       direction : input;

@@ -5,13 +5,15 @@
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
  setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
- constraint offsets 50% to 50%, signed, the output starting at the complement of the stored value
+ constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing
  fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
-   D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
- not characterised yet: latch setup and hold, recovery, removal and minimum pulse width
+   sg13g2_dfrbp_1 D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dlhq_1 D:setup_falling rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job writes the others
+ not characterised yet: recovery, removal and minimum pulse width
  (each is a row of signoff/pending)
  left out: nothing
 */
@@ -535,6 +537,33 @@ library (jotchar_typ_1p20V_25C) {
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (jotchar_constraint_13x13) {
+          index_1 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+          );
+          values ( \
+            "0.0940105, 0.0896849, 0.0856046, 0.0776945, 0.0769796, 0.0778451, 0.0791436, 0.0815035, 0.0864767, 0.0942861, 0.106012, 0.126378, 0.156873", \
+            "0.0989629, 0.0946517, 0.0905808, 0.0826753, 0.0817941, 0.0825624, 0.0837446, 0.0859135, 0.0905624, 0.097933, 0.10909, 0.128537, 0.157856", \
+            "0.107208, 0.102924, 0.0988472, 0.0908252, 0.0896241, 0.0902207, 0.09119, 0.0930783, 0.0972359, 0.103955, 0.114253, 0.132347, 0.159883", \
+            "0.139054, 0.134885, 0.130714, 0.121832, 0.119255, 0.119156, 0.11924, 0.120167, 0.122586, 0.12705, 0.134329, 0.147793, 0.169098", \
+            "0.167925, 0.163827, 0.159521, 0.149655, 0.145725, 0.144959, 0.144587, 0.144652, 0.145833, 0.148615, 0.153754, 0.163882, 0.180654", \
+            "0.180259, 0.176216, 0.17187, 0.161585, 0.157229, 0.156144, 0.155559, 0.15525, 0.155955, 0.158094, 0.162404, 0.171307, 0.186368", \
+            "0.193566, 0.189665, 0.185344, 0.174674, 0.169666, 0.168397, 0.167482, 0.166886, 0.167046, 0.16854, 0.172017, 0.179677, 0.192967", \
+            "0.208764, 0.204744, 0.200286, 0.189265, 0.183692, 0.182044, 0.180971, 0.179882, 0.179576, 0.180347, 0.182954, 0.189273, 0.200864", \
+            "0.231724, 0.227842, 0.223332, 0.211465, 0.205062, 0.203054, 0.201294, 0.200004, 0.198687, 0.198562, 0.199932, 0.204418, 0.213549", \
+            "0.258262, 0.254372, 0.249721, 0.237023, 0.229638, 0.227228, 0.22498, 0.22299, 0.220868, 0.219775, 0.219865, 0.222494, 0.229109", \
+            "0.288551, 0.284644, 0.279848, 0.266328, 0.258086, 0.25512, 0.252345, 0.249765, 0.246685, 0.244533, 0.243274, 0.243981, 0.248103", \
+            "0.328826, 0.324993, 0.320078, 0.305478, 0.295961, 0.292629, 0.289243, 0.285971, 0.281694, 0.278048, 0.27551, 0.273957, 0.27522", \
+            "0.375765, 0.371724, 0.366513, 0.350934, 0.34038, 0.336593, 0.332722, 0.32869, 0.323324, 0.31837, 0.314001, 0.310418, 0.308873" \
+          );
+        }
+      }
     }
     pin (GATE) {
       direction : input;
