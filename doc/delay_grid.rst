@@ -65,6 +65,13 @@ so a session of dfrbp_1 grows from 111 to 157 transients. The slew point
 this cell and these corners. We keep it because the rule is the same for
 every template and needs no simulation to apply.
 
+The kit's index is the one that the kit's own tables of the cell carry, and
+every delay table of a cell must carry the same one. For most cells that is
+the template's. sg13g2_dfrbp_2's tables name ``TIMING_DELAY_7x7ds1`` but run
+to twice its loads (1, 46.8, 78, 129.6, 216, 360 and 600 fF), which refines
+to 1, 2.62, 6.84, 17.9, 46.8, 78, 129.6, 216, 360 and 600 fF (10 points,
+``jotchar_delay_8x10``).
+
 Unseen points
 -------------
 

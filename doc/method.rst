@@ -49,8 +49,9 @@ on the output not measured. Signoff's arcs check loads both outputs equally,
 so its ngspice values for CLK to Q lie 1% to 3% below our tables at the same
 points, inside its 5% bound. CLK to Q_N is not affected.
 
-The delay index is the kit's template with every interval wider than a factor
-of 3 split in equal ratios (``doc/delay_grid.rst``).
+The delay index is the one that the kit's own tables of the cell carry, with
+every interval wider than a factor of 3 split in equal ratios
+(``doc/delay_grid.rst``).
 
 Latches and clear arcs
 ----------------------

@@ -17,7 +17,7 @@ from .cells import CellError, load_cell
 from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_table
 from .verify import load_misses
 
-DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
+DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
 DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
 
 

@@ -19,6 +19,7 @@ REFERENCE_CAPACITANCE = 2e-15
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
 CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
 INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
+DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a share of its interval in log terms
 
 
@@ -88,6 +89,25 @@ def kit_predictor(corner, cell, kit="ihp-sg13g2"):
         (index_1, index_2), values = tables[(timing_type, table)]
         return lookup(index_1, index_2, values, data_slew, clock_slew) * 1e-9
     return predict
+
+
+def kit_delay_index(shipped, cell, header):
+    """The input slews and loads of the kit's own delay tables of the cell, which can differ from the template that
+    they name (sg13g2_dfrbp_2 doubles the loads); the template's where the tables carry none."""
+    group = kit_cell(shipped, cell.name)
+    found = set()
+    for pin in (one for one in group.groups if one.group_name == "pin"):
+        for timing in (one for one in pin.groups if one.group_name == "timing"):
+            for table in (one for one in timing.groups if one.group_name in DELAY_TABLE_NAMES):
+                try:
+                    found.add(tuple(tuple(float(value) for value in str(table[name][0]).strip('"').split(","))
+                                    for name in ("index_1", "index_2")))
+                except (KeyError, IndexError):
+                    found.add(tuple(tuple(values) for values in template_index(header, str(table.args[0]).strip('"'))))
+    if len(found) != 1:
+        raise PlanError(f"{shipped}: the delay tables of {cell.name} lie on {len(found)} indices, not one")
+    slews, loads = found.pop()
+    return list(slews), list(loads)
 
 
 def constraint_index(header, cell):
@@ -422,8 +442,8 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
     cell = load_cell(name)
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
-    header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    kit_slews, kit_loads = template_index(header, cell.delay_template)
+    shipped = corner.shipped or nearest_shipped(corner, kit).shipped
+    kit_slews, kit_loads = kit_delay_index(shipped, cell, read_header(shipped))
     slews, loads = refine(kit_slews), refine(kit_loads)
     check_unseen(cell, slews, loads)
     order = cell_ports(cell, kit)

@@ -9,7 +9,7 @@ from jotchar.plan import plan_delay
 from jotchar.verify import expected_results, write_deck
 
 TOLERANCE = 0.01
-CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
+CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
 
 
 @pytest.fixture(scope="module", params=CELLS)
@@ -43,6 +43,10 @@ def test_same_point_agrees_with_a_second_simulation(both):
 # A swapped edge, output or arc must fall outside the tolerance, or the comparison above proves nothing
 PAIRS = {
     "sg13g2_dfrbp_1": [(("CLK:Q", "cell_rise"), ("CLK:Q", "cell_fall")), (("CLK:Q", "cell_rise"), ("CLK:Q_N", "cell_rise")),
+                       (("CLK:Q", "rise_transition"), ("CLK:Q", "fall_transition")),
+                       (("RESET_B:Q#side0", "cell_fall"), ("CLK:Q", "cell_fall")),
+                       (("RESET_B:Q_N#side1", "cell_rise"), ("CLK:Q_N", "cell_rise"))],
+    "sg13g2_dfrbp_2": [(("CLK:Q", "cell_rise"), ("CLK:Q", "cell_fall")), (("CLK:Q", "cell_rise"), ("CLK:Q_N", "cell_rise")),
                        (("CLK:Q", "rise_transition"), ("CLK:Q", "fall_transition")),
                        (("RESET_B:Q#side0", "cell_fall"), ("CLK:Q", "cell_fall")),
                        (("RESET_B:Q_N#side1", "cell_rise"), ("CLK:Q_N", "cell_rise"))],

@@ -181,3 +181,17 @@ def test_the_header_names_the_tables_that_tables_kept():
                          {"sg13g2_dlhq_1": {("D", "setup_falling", "rise_constraint")}})
     assert ("sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job "
             "writes the others") in lines
+
+
+
+def test_the_delay_index_is_the_kits_own_tables_not_the_template_they_name():
+    # sg13g2_dfrbp_2's tables name TIMING_DELAY_7x7ds1 but carry loads up to 0.6 pF
+    from jotchar.corners import find_corner, read_header
+    from jotchar.plan import kit_delay_index, template_index
+    shipped = find_corner("typ_1p20V_25C").shipped
+    header = read_header(shipped)
+    template = template_index(header, "TIMING_DELAY_7x7ds1")
+    assert kit_delay_index(shipped, load_cell("sg13g2_dfrbp_1"), header) == template
+    slews, loads = kit_delay_index(shipped, load_cell("sg13g2_dfrbp_2"), header)
+    assert slews == template[0]
+    assert loads == [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]

@@ -2,11 +2,12 @@
 
 jotchar re-characterises IHP SG13G2 flip-flops, latches and a clock gate with ngspice and writes Liberty that OpenSTA and Yosys read. It is for timing at process, voltage and temperature points that the kit's Liberty set does not ship. Every number in a written library comes from our own ngspice runs on the kit's transistor netlists, and each table is checked against direct transistor-level runs at points it was not built from.
 
-Three cells are described so far:
+Four cells are described so far:
 
 | cell | storage | tables |
 |---|---|---|
 | sg13g2_dfrbp_1 | flip-flop, clear | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset), the four setup and hold tables of D under a 20% clock-to-output pushout criterion, pin capacitance |
+| sg13g2_dfrbp_2 | flip-flop, clear, twice the drive | as sg13g2_dfrbp_1, on a load index to 0.6 pF that follows the kit's own tables of the cell |
 | sg13g2_dlhq_1 | latch, open while GATE is high | GATE to Q, D to Q, the four setup and hold tables of D to the falling edge of GATE, pin capacitance |
 | sg13g2_dllrq_1 | latch, open while GATE_N is low, clear | GATE_N to Q, D to Q, RESET_B to Q (clear), the four setup and hold tables of D to the rising edge of GATE_N, pin capacitance |
 
