@@ -100,6 +100,26 @@ deck against the kit's bilinear lookup). Every delay of the three cells lay
 within 3%, except rise_transition of RESET_B to Q_N of dfrbp_1 (120.4 ps
 against the kit's 111.2 ps, 8.4% above).
 
+Second drive strength
+---------------------
+
+sg13g2_dfrbp_2 is described as dfrbp_1 is, with the same side states, charge
+states and constraint grid, and it is characterised the same way. Only its
+delay index differs: the kit's tables of the cell run to 600 fF, so its
+refined load index has 10 points (``doc/delay_grid.rst``), and its unseen
+points are dfrbp_1's loads doubled, with one moved into the first interval.
+
+Its ten sessions ran at commit 34d9ca7 on 2026-12-20, six at a time on an
+8-core machine, and verify with ``--margins`` passed every check at both
+locked corners. The delay sessions took 1056 s (1.2 V) and 1226 s (0.972 V)
+for 493 transients, and the table sessions 587 to 832 s. The worst error
+at the unseen points was RESET_B to Q_N cell_rise, -1.66 ps (-0.77%) at
+1.2 V and -4.35 ps (-1.23%) at 0.972 V. The least margin of the setup and
+hold checks was 0.50 ps, hold of D falling at 0.972 V at (0.085, 0.195) ns,
+as for dfrbp_1. Against the kit at 1.2 V, the delay and slew tables lie
+1.3% to 4.2% from the kit's at the median over its 49 entries, and the four
+D tables 2.1% to 6.3% over the entries above 5 ps.
+
 Pin capacitance
 ---------------
 
