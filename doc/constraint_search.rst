@@ -236,7 +236,7 @@ a whole 10 ps, because ngspice failed its last step at a stop of 6.7705 ns
 on dllrq_1.
 
 Verify checks the latch tables with its own deck on the kit's netlist, with
-the same waves written from Python, the latch open from 0.5 ns, and its own
+the same waves written from Python, its edges from 0.5 ns on, and its own
 relaxed D to Q runs.
 
 The sixteen tables were searched at commit 3b83255 on 2026-12-20, six
