@@ -1,19 +1,21 @@
 PYTHON ?= python3.11
 VENV ?= .venv
 JOBS ?= $(shell nproc)
-CI_CORNERS = typ_1p20V_25C,typ_0p972V_85C
 CI_CELLS = sg13g2_dfrbp_1,sg13g2_dlhq_1
-CI_TABLES = sg13g2_dlhq_1:D:setup_falling:rise
-SAMPLE = --corner $(CI_CORNERS) --cells $(CI_CELLS) --tables $(CI_TABLES)
+TYPICAL_TABLES = sg13g2_dfrbp_1:D:setup_rising:rise,sg13g2_dfrbp_1:D:hold_rising:rise,sg13g2_dlhq_1:none
+NEW_TABLES = sg13g2_dfrbp_1:D:setup_rising:rise,sg13g2_dfrbp_1:D:hold_rising:fall,sg13g2_dlhq_1:D:setup_falling:rise
+TYPICAL = --corner typ_1p20V_25C --cells $(CI_CELLS) --tables $(TYPICAL_TABLES)
+NEW = --corner typ_0p972V_85C --cells $(CI_CELLS) --tables $(NEW_TABLES)
 CAPTURE = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise --pushout off
 FEEDBACK = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise
-FEEDBACK_RUNS = build/runs/typ_0p972V_85C/sg13g2_dfrbp_1
 SWAPPED = --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise,D:hold_rising:rise
+# The netlist copy that planning wrote, which the XN6 fault edits
+CHECK_NETLIST ?= build/netlists/sg13g2_dfrbp_1.sp
 # The checkout's own sources come first, so that a copied tree runs its own code
 # even when its environment was installed from another folder.
 JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
 
-.PHONY: venv characterise check assemble feedback-check swap-check clean
+.PHONY: venv characterise check assemble netlist-check swap-check clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,41 +31,43 @@ characterise: venv
 	$(JOTCHAR) verify --jobs $(JOBS)
 
 # TESTS
-# The CI sample (dfrbp_1 whole, dlhq_1's delay tables and its D setup_falling
-# rise_constraint) at both locked corners
-# and the capture table at the new one,
-# their gates, then pytest
+# The CI sample: the delay tables of dfrbp_1 and dlhq_1 at both locked corners,
+# two setup and hold tables of dfrbp_1 at each, dlhq_1's D setup_falling
+# rise_constraint and the capture table at the new corner, their gates, then
+# pytest on every core
 check: venv
 	mkdir -p build
-	$(JOTCHAR) plan $(SAMPLE) > build/check_folders
+	$(JOTCHAR) plan $(TYPICAL) > build/check_folders
+	$(JOTCHAR) plan $(NEW) >> build/check_folders
 	$(JOTCHAR) plan $(CAPTURE) >> build/check_folders
 	$(JOTCHAR) run --jobs $(JOBS) $$(cat build/check_folders)
-	$(JOTCHAR) assemble $(SAMPLE)
+	$(JOTCHAR) assemble $(TYPICAL)
+	$(JOTCHAR) assemble $(NEW)
 	$(JOTCHAR) assemble $(CAPTURE)
-	$(JOTCHAR) verify $(SAMPLE) --jobs $(JOBS)
+	$(JOTCHAR) assemble $(FEEDBACK)
+	$(JOTCHAR) verify $(TYPICAL) --jobs $(JOBS)
+	$(JOTCHAR) verify $(NEW) --jobs $(JOBS)
 	$(JOTCHAR) verify $(CAPTURE) --jobs $(JOBS)
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(JOBS) --dist loadfile
 
 # FAULT COMMANDS
 # Run by signoff's fault step in a copy of the project and its build
 
 # Liberty of both locked corners again, from the cached sessions
 assemble: venv
-	$(JOTCHAR) assemble $(SAMPLE)
+	$(JOTCHAR) assemble $(TYPICAL)
+	$(JOTCHAR) assemble $(NEW)
 
-# D setup_rising rise_constraint at the new corner again, under the default
-# criterion and then capture alone, each verified before the next runs. The
-# decks are the ones that make check planned; planning again would copy the
-# kit's netlist over the build's.
-feedback-check: venv
-	$(JOTCHAR) run --jobs $(JOBS) $(FEEDBACK_RUNS)/D_setup_rising_rise_pushout20
-	$(JOTCHAR) assemble $(FEEDBACK)
-	$(JOTCHAR) verify $(FEEDBACK) --jobs $(JOBS)
-	$(JOTCHAR) run --jobs $(JOBS) $(FEEDBACK_RUNS)/D_setup_rising_rise_capture
-	$(JOTCHAR) assemble $(FEEDBACK) --pushout off
-	$(JOTCHAR) verify $(FEEDBACK) --pushout off --jobs $(JOBS)
+# D setup_rising rise_constraint at the new corner, under the default
+# criterion and under capture alone, as make check wrote them, against direct
+# runs on CHECK_NETLIST. Both tables are checked before the target fails.
+# Nothing is searched or assembled again, because an edited netlist copy
+# changes the cache key of every deck that includes it.
+netlist-check: venv
+	$(JOTCHAR) verify $(FEEDBACK) --netlist $(CHECK_NETLIST) --jobs $(JOBS); first=$$?; \
+	$(JOTCHAR) verify $(CAPTURE) --netlist $(CHECK_NETLIST) --jobs $(JOBS) && [ $$first -eq 0 ]
 
-# Both rise tables of D at the typical corner, written apart and verified
+# Both rise tables of D at the typical corner, written apart and checked
 swap-check: venv
 	$(JOTCHAR) characterise $(SWAPPED) --jobs $(JOBS)
 	$(JOTCHAR) verify $(SWAPPED) --jobs $(JOBS)

@@ -176,7 +176,7 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None)
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
             lines.append(f"  {cell} {arc} {table}: {text}")
     for cell, kept in sorted((tables or {}).items()):
-        names = ", ".join(f"{pin}:{timing_type} {table}" for pin, timing_type, table in sorted(kept))
+        names = ", ".join(f"{pin}:{timing_type} {table}" for pin, timing_type, table in sorted(kept)) or "none"
         lines.append(f"{cell}: constraint tables limited by --tables to {names}; the main job writes the others")
     if not partial:
         lines += ["not characterised yet: recovery, removal and minimum pulse width",

@@ -247,7 +247,7 @@ def check_cell(cell):
             if timing_type not in (f"setup_{edge}", f"hold_{edge}") or table not in ("rise_constraint", "fall_constraint"):
                 raise CellError(f"{where}: constraint arc {timing_type} {table} is not a setup or hold to the {edge} "
                                 f"edge of {cell.clock_pin}, which stores")
-        for key in ("added", "fitted"):
+        for key in ("added", "split", "fitted"):
             values = cell.constraint.get(key, [])
             if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                        and value > 0 for value in values):

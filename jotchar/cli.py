@@ -14,7 +14,7 @@ from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
 from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
 from .cells import CellError, load_cell
-from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_table
+from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_delay, plan_table
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
@@ -107,8 +107,17 @@ def cells_from(arguments):
 
 
 def longest_first(folders, plans):
-    """Sessions by their planned transients, most first, so that the cores finish together; ties keep their order."""
-    return sorted(folders, key=lambda folder: -plans[folder]["transients"])
+    """Sessions by their expected wall time, longest first, so that the cores finish together; ties keep their
+    order."""
+    return sorted(folders, key=lambda folder: -plans[folder]["seconds"])
+
+
+def usable_cores():
+    """The cores this process may run on, which taskset and a batch system's CPU set can limit."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
 
 
 class RunError(Exception):
@@ -127,7 +136,7 @@ def read_plan(folder):
         plan = json.loads((folder / "plan.json").read_text())
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise RunError(f"{folder / 'plan.json'} cannot be read ({error}); plan the folder again") from None
-    missing = [name for name in ("cell", "corner", "expected", "transients") if name not in plan]
+    missing = [name for name in ("cell", "corner", "expected", "transients", "seconds") if name not in plan]
     if missing:
         raise RunError(f"{folder / 'plan.json'} lacks {', '.join(missing)}; plan the folder again")
     return plan
@@ -313,32 +322,45 @@ def print_searches(folders, cache):
 
 def command_verify(arguments):
     from .assemble import cached_constraint, library_path
+    from .netlists import other_netlist
+    from .paths import CELLS as PATH_CELLS
     from .paths import PathError, check_paths, require_bound
-    from .verify import settle, verify_corner
+    from .verify import records_folder, settle, verify_corner
     from .verify_constraint import verify_constraints
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
     tables = tables_from(arguments, cells)
+    corners = corners_from(arguments)
+    netlist = None
+    if arguments.netlist:
+        netlist = other_netlist(arguments.netlist, sorted(set(cells) | (set() if arcs else set(PATH_CELLS))))
     failed = False
     libraries = []
-    for corner in corners_from(arguments):
+    for corner in corners:
         libraries.append(library_path(arguments.build, corner, arcs, pushout))
-        previous = load_misses(arguments.build, corner, arcs, pushout)
+        # a run on another netlist judges the library as it stands and leaves it and its misses alone
+        previous = load_misses(arguments.build, corner, arcs, pushout) if netlist is None else {}
         left_out, absent = {}, set()
         if arcs is None:
-            left_out, absent = verify_corner(corner, cells, arguments.build, arguments.cache, arguments.jobs)
+            left_out, absent = verify_corner(corner, cells, arguments.build, arguments.cache, arguments.jobs, netlist)
         _, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
                                              library_path(arguments.build, corner, arcs, pushout), pushout, arcs,
                                              arguments.margins, previous,
                                              cached_constraint(corner, arguments.build, arguments.cache, pushout),
-                                             tables)
+                                             tables, netlist)
         left_out.update(missed)
         absent |= gone
-        failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs, tables)
+        if netlist is None:
+            failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs,
+                                 tables)
+        else:
+            for (cell, arc, table), text in sorted(left_out.items()):
+                print(f"verify {corner.name} on {netlist}: miss {cell} {arc} {table}: {text}")
+            failed |= bool(left_out or absent)
         if arcs is not None:
             continue
-        records = check_paths(corner, arguments.build, library_path(arguments.build, corner))
-        folder = Path(arguments.build) / "verify" / corner.name
+        folder = records_folder(arguments.build, netlist) / corner.name
+        records = check_paths(corner, folder / "paths", library_path(arguments.build, corner), netlist=netlist)
         (folder / "paths.json").write_text(json.dumps([dict(vars(record), error_pct=record.error_pct) for record in records],
                                                       indent=1) + "\n")
         for record in records:
@@ -350,17 +372,40 @@ def command_verify(arguments):
             print(f"jotchar: {error}", file=sys.stderr)
             failed = True
     verdict = "a check missed, and the tables that missed are left out (named above)" if failed else "every check passed"
+    if netlist is not None:
+        verdict = ("a check missed on that netlist (named above); the library is left as it is" if failed
+                   else "every check passed on that netlist")
+        verdict += f"; direct runs on {netlist}"
     print(f"jotchar verify: {verdict}; libraries {', '.join(str(path) for path in libraries)}; "
-          f"records under {Path(arguments.build) / 'verify'}")
+          f"records under {records_folder(arguments.build, netlist)}")
     return 1 if failed else 0
 
 
 def command_benchmark(arguments):
-    """Each table's searches against a cold bisection of the same table, as transients a search and seconds."""
-    from .report import benchmark_rows
+    """Each table's searches against a cold bisection of the same table, or with --delay each delay session at the
+    step that follows the input ramp against the same deck at a fixed 5 ps step."""
+    from .report import benchmark_rows, delay_step_rows
+    from .templates import STEP
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
+    if arguments.delay:
+        if arcs:
+            raise CriterionError("benchmark takes --arcs or --delay, not both")
+        pairs = [(plan_delay(cell, corner, arguments.build, cache=arguments.cache),
+                  plan_delay(cell, corner, arguments.build, cache=arguments.cache, tag="step_5p", step=STEP))
+                 for corner in corners_from(arguments) for cell in cells_from(arguments)]
+        run_folders([folder for pair in pairs for folder in pair], arguments.cache, arguments.jobs)
+        rows = delay_step_rows(pairs, arguments.cache)
+        out = Path(arguments.build) / "benchmark_delay.json"
+        out.write_text(json.dumps(rows, indent=1) + "\n")
+        for row in rows:
+            print(f"{row['corner']} {row['cell']}: {row['transients']} transients, {row['seconds']:.0f} s at the "
+                  f"ramp-following step against {row['fixed_seconds']:.0f} s at 5 ps (ratio {row['ratio']:.2f}); "
+                  f"largest change {row['largest_change_ps']:+.3f} ps, {row['arc']} {row['table']} at "
+                  f"{row['slew']:g} ns, {row['load']:g} pF")
+        print(f"benchmark written to {out}")
+        return
     if not arcs:
-        raise CriterionError("benchmark needs --arcs")
+        raise CriterionError("benchmark needs --arcs, or --delay")
     pairs = [(plan_table(cell, corner, arguments.build, arc, pushout, cache=arguments.cache),
               plan_table(cell, corner, arguments.build, arc, pushout, cold=True, cache=arguments.cache))
              for corner in corners_from(arguments) for cell in cells_from(arguments) for arc in sorted(arcs)]
@@ -387,8 +432,8 @@ OPTIONS = {
     "plan": ("build", "cache", "corner", "cells", "pushout", "arcs", "tables", "at"),
     "assemble": ("build", "cache", "corner", "cells", "pushout", "arcs", "tables"),
     "characterise": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "at"),
-    "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "margins"),
-    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs"),
+    "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "margins", "netlist"),
+    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "delay"),
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
 }
@@ -402,8 +447,9 @@ def add_options(command, names):
         command.add_argument("--cache", help="results cache, named in every plan (default: BUILD/cache)" if planned
                              else "results cache (default: the one each run folder's plan names)")
     if "jobs" in names:
-        command.add_argument("--jobs", type=int, default=os.cpu_count(),
-                             help=f"ngspice sessions at a time, one thread each (default: the cores, {os.cpu_count()} here)")
+        command.add_argument("--jobs", type=int, default=usable_cores(),
+                             help=f"ngspice sessions at a time, one thread each (default: the cores this process may "
+                                  f"use, {usable_cores()} here)")
     if "corner" in names:
         command.add_argument("--corner", help="shipped corners by name (typ_1p20V_25C or tt_1p20v_25c), or a new one's "
                                               "name, comma-separated")
@@ -429,6 +475,13 @@ def add_options(command, names):
                                               "sg13g2_dlhq_1:D:setup_falling:rise); cells not named keep all of theirs")
     if "at" in names:
         command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and print it")
+    if "delay" in names:
+        command.add_argument("--delay", action="store_true",
+                             help="benchmark the delay sessions against the same decks at a fixed 5 ps step instead")
+    if "netlist" in names:
+        command.add_argument("--netlist", help="run the direct checks on this transistor netlist of the cells (an "
+                                               "extraction or a faulted copy) instead of the kit's; the library and its "
+                                               "list of misses are left as they are")
     if "margins" in names:
         command.add_argument("--margins", action="store_true",
                              help="also bisect the +-3 ps checks to 0.5 ps, so that their margins are reported")

@@ -33,6 +33,7 @@ SCAN = (-0.5, -0.25, 0.0, 0.25, 0.5)  # relaxed delays around the kit's value
 COLD_HALF_BRACKET = 550e-12  # the benchmark's cold 1.1 ns bracket around the kit's value
 MEASURED_PUSHOUT = 4.6  # transients a search, mean of the eight tables at commit a2cd3f4
 MEASURED_CAPTURE = 6.9
+MEASURED_LATCH = 6.3  # mean of the sixteen latch tables at commit 3b83255
 
 
 class CriterionError(Exception):
@@ -211,8 +212,10 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         nudge=number(NUDGE), cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch)
 
 
-def expected_transients(pushout):
+def expected_transients(pushout, latch=False):
     """A search's transients on average, as measured, to order sessions by."""
+    if latch:
+        return MEASURED_LATCH
     return MEASURED_CAPTURE if pushout is None else MEASURED_PUSHOUT
 
 

@@ -15,16 +15,36 @@ def kit_netlist(kit="ihp-sg13g2"):
     return path
 
 
-def subcircuit(text, cell):
+def subcircuit(text, cell, where="the kit netlist"):
     found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
     if not found:
-        raise NetlistError(f"no subcircuit {cell} in the kit netlist")
+        raise NetlistError(f"no subcircuit {cell} in {where}")
     return found[0]
 
 
-def ports(text, cell):
-    first = subcircuit(text, cell).split("\n", 1)[0]
+def ports(text, cell, where="the kit netlist"):
+    first = subcircuit(text, cell, where).split("\n", 1)[0]
     return first.split()[2:]
+
+
+def other_netlist(path, cells, kit="ihp-sg13g2"):
+    """Another transistor netlist of the cells (an extraction, or a faulted copy), as an absolute path, once it
+    holds a subcircuit of each cell with the kit's ports in the kit's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"--netlist {path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"--netlist {path} cannot be read ({error})") from None
+    kit_text = kit_netlist(kit).read_text()
+    for cell in cells:
+        found = ports(text, cell, f"--netlist {path}")
+        wanted = ports(kit_text, cell)
+        if [port.upper() for port in found] != [port.upper() for port in wanted]:
+            raise NetlistError(f"--netlist {path}: subcircuit {cell} has ports {' '.join(found)}, and the kit's has "
+                               f"{' '.join(wanted)}")
+    return path.resolve()
 
 
 def copy_cell(cell, build, kit="ihp-sg13g2"):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "paths.tcl"
 DESIGN = ROOT / "tests" / "cases" / "paths.v"
 EDGES = ("rise", "fall")
+CELLS = ("sg13g2_dfrbp_1",)  # every cell of the timed design
 PATH_BOUND_PCT = 10
 STA_SECONDS = 300
 
@@ -97,28 +98,29 @@ def run_sta(library, slew_ns, folder):
     return parse_sta(output)
 
 
-def render_deck(corner, folder, slew_ns):
+def render_deck(corner, folder, slew_ns, netlist=None):
     slew = slew_ns * 1e-9
     ramp = slew / 0.6
     deck = environment().get_template("paths.sp").render(
         corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
-        half=f"{corner.vdd / 2:g}", netlist=kit_netlist(), ramp=ramp, period=PERIOD,
+        half=f"{corner.vdd / 2:g}", netlist=netlist or kit_netlist(), ramp=ramp, period=PERIOD,
         clock_delay=FIRST_EDGE - ramp / 2, clock_high=PERIOD / 2 - ramp, release=RELEASE,
         data_rise=DATA_RISE, data_fall=DATA_FALL, window=PERIOD / 2, stop=FIRST_EDGE + 2.5 * PERIOD)
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(spiceinit(), folder / ".spiceinit")
 
 
-def check_paths(corner, build, library, slew_ns=0.1):
-    """STA arrival and SPICE delay from the clock to ff2/D, one record per edge."""
+def check_paths(corner, folder, library, slew_ns=0.1, netlist=None):
+    """STA arrival and SPICE delay from the clock to ff2/D, one record per edge; folder holds the runs, and netlist
+    replaces the kit's in ngspice."""
     # Longer clock ramps would overlap the reset release.
     if not 0 < slew_ns / 0.6 <= PERIOD * 1e9 / 4:
         raise PathError(f"clock slew {slew_ns} ns does not fit the {PERIOD * 1e9:g} ns stimulus period")
-    folder = Path(build) / "verify" / corner.name / "paths"
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     arrivals = run_sta(library, slew_ns, folder)
 
-    render_deck(corner, folder, slew_ns)
+    render_deck(corner, folder, slew_ns, netlist)
     session = run_deck(folder, deck="deck.sp", expected=[["paths", edge, 0, 0] for edge in EDGES])
     delays = {result.table: result.value * 1e9 for result in session.results}
     for edge, value in delays.items():

@@ -21,6 +21,12 @@ CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
 INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
 DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a share of its interval in log terms
+RAMP_STEPS = 100  # a delay transient's maximum step is its slowest input ramp over this, at least STEP
+
+# EXPECTED WALL TIME
+# Seconds a transient takes, one thread, by session kind, to start the longest
+# sessions first. Measured in the CI sample at commit 5c1d0e2 on 2 cores.
+TRANSIENT_SECONDS = {"delay": 1.0, "flip-flop": 0.85, "latch": 0.35}
 
 
 class PlanError(Exception):
@@ -110,12 +116,17 @@ def kit_delay_index(shipped, cell, header):
     return list(slews), list(loads)
 
 
-def constraint_index(header, cell):
-    """The searched base grid and the written index of the cell's constraint tables, in ns."""
+def constraint_index(header, cell, pushout=constraints.DEFAULT_PUSHOUT):
+    """The searched grid and the written index of the cell's constraint tables, in ns.
+
+    A table under capture alone exists for the literal capture check at its fitted entries and never ships, so it
+    is searched on the base grid without the splits."""
     kit_index, _ = template_index(header, cell.constraint["template"])
-    searched = sorted(set(kit_index) | set(cell.constraint.get("added", [])))
-    written = sorted(set(searched) | set(cell.constraint.get("fitted", [])))
-    return searched, written
+    searched = set(kit_index) | set(cell.constraint.get("added", []))
+    if pushout is not None:
+        searched |= set(cell.constraint.get("split", []))
+    written = sorted(searched | set(cell.constraint.get("fitted", [])))
+    return sorted(searched), written
 
 
 def ramp(start, duration, low, high):
@@ -128,6 +139,11 @@ def wave(points):
     if points[0][0] > 0:
         points.insert(0, (0.0, points[0][1]))
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def delay_step(ramp_time):
+    """The maximum step of a delay transient whose slowest input ramp lasts ramp_time seconds."""
+    return max(STEP, ramp_time / RAMP_STEPS)
 
 
 def window(load_pf, vdd):
@@ -218,7 +234,8 @@ def side_label(arc, number):
     return f"{arc.name}#side{number}"
 
 
-def delay_blocks(cell, corner, slews, loads):
+def delay_blocks(cell, corner, slews, loads, step=None):
+    """The delay transients of the cell; step fixes every maximum step instead of following the ramp."""
     vdd = corner.vdd
     fast = slews[0] * 1e-9 / 0.6
     blocks = []
@@ -245,8 +262,10 @@ def delay_blocks(cell, corner, slews, loads):
                             "delay_table": "cell_rise" if rising else "cell_fall",
                             "slew_table": "rise_transition" if rising else "fall_transition"})
                     name = arc.name if number is None else side_label(arc, number)
+                    # every other ramp of the transient is the fast one, which is never slower
                     blocks.append({"arc": name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
                                    "slew": slew, "load": load, "sources": sources,
+                                   "step": step_text(step or delay_step(ramp_time)),
                                    "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
                                    "stop": f"{spans[-1][1]:.6g}", "edges": edges})
     return blocks
@@ -280,7 +299,7 @@ def charge_blocks(cell, corner, slew):
                 sources[other] = wave([(0.0, vdd * state[other])])
         sources["CREF"] = wave(measured if pin == "CREF" else [(0.0, 0.0)])
         blocks.append({"pin": pin, "state": index, "state_text": " ".join(f"{k}={v}" for k, v in state.items()) or "alone",
-                       "sources": sources, "branch": f"i(v_{pin.lower()})", "stop": f"{stop:.6g}",
+                       "sources": sources, "step": step_text(STEP), "branch": f"i(v_{pin.lower()})", "stop": f"{stop:.6g}",
                        "rise_start": f"{rise_start:.6g}", "rise_end": f"{rise_start + ramp_time:.6g}", "rise_window": f"{fall_start:.6g}",
                        "fall_start": f"{fall_start:.6g}", "fall_end": f"{fall_start + ramp_time:.6g}", "fall_window": f"{stop:.6g}"})
     return blocks
@@ -333,13 +352,19 @@ def followed_output(cell):
 
 
 def check_constraint_unseen(cell, index):
-    """Constraint verify points lie inside the grid, a tenth of an interval or more from every grid value."""
+    """Constraint verify points lie inside the grid. On each axis a point lies on a grid value or a tenth of an
+    interval or more from every one, and on one axis at least it lies off the grid, so no search has seen it."""
     for point in cell.verify_constraint:
+        on_grid = []
         for value in point:
             interval, share = position(value, index)
-            if interval is None or not UNSEEN_MARGIN <= share <= 1 - UNSEEN_MARGIN:
+            on = interval is not None and any(math.isclose(value, one, rel_tol=1e-6) for one in index)
+            if not on and (interval is None or not UNSEEN_MARGIN <= share <= 1 - UNSEEN_MARGIN):
                 raise PlanError(f"{cell.name}: constraint verify point {point} lies beyond the grid or within "
                                 f"{UNSEEN_MARGIN:.0%} of its interval of a grid value")
+            on_grid.append(on)
+        if all(on_grid):
+            raise PlanError(f"{cell.name}: constraint verify point {point} lies on the grid on both axes")
 
 
 def parse_arcs(text):
@@ -354,12 +379,20 @@ def parse_arcs(text):
 
 
 def parse_tables(text):
-    """--tables CELL:PIN:TIMING_TYPE:rise|fall,... as the constraint tables that each named cell keeps."""
+    """--tables CELL:PIN:TIMING_TYPE:rise|fall,... as the constraint tables that each named cell keeps; CELL:none
+    keeps none of them."""
     chosen = {}
     for item in str(text).split(","):
         words = item.strip().split(":")
+        if len(words) == 2 and words[0] and words[1] == "none":
+            if chosen.get(words[0]):
+                raise PlanError(f"--tables names tables of {words[0]} and also {item!r}")
+            chosen[words[0]] = set()
+            continue
         if len(words) != 4 or not words[0] or words[2] not in constraints.ARCS or words[3] not in ("rise", "fall"):
-            raise PlanError(f"--tables item {item!r} is not CELL:PIN:TIMING_TYPE:rise|fall")
+            raise PlanError(f"--tables item {item!r} is not CELL:PIN:TIMING_TYPE:rise|fall or CELL:none")
+        if words[0] in chosen and not chosen[words[0]]:
+            raise PlanError(f"--tables names {words[0]}:none and also {item!r}")
         chosen.setdefault(words[0], set()).add((words[1], words[2], f"{words[3]}_constraint"))
     return chosen
 
@@ -437,8 +470,10 @@ def corner_plan(cell, corner):
     return {"cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
 
 
-def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, cache=None):
-    """The delay and pin-charge deck of the cell and corner; parts, points and tag render a smaller deck."""
+def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, cache=None,
+               step=None):
+    """The delay and pin-charge deck of the cell and corner; parts, points and tag render a smaller deck, and step
+    fixes the maximum step of every delay transient."""
     cell = load_cell(name)
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
@@ -448,7 +483,7 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
     check_unseen(cell, slews, loads)
     order = cell_ports(cell, kit)
 
-    delay = delay_blocks(cell, corner, slews, loads) if "delay" in parts else []
+    delay = delay_blocks(cell, corner, slews, loads, step) if "delay" in parts else []
     if points is not None:
         delay = [block for block in delay if (block["i1"], block["i2"]) in set(map(tuple, points))]
     charge = charge_blocks(cell, corner, slews[0]) if "charge" in parts else []
@@ -459,11 +494,12 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
         cell=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         netlist=os.path.relpath(netlist, folder), inputs=cell.inputs, outputs=cell.outputs,
         ports=[port.lower() for port in order], side_load=f"{SIDE_LOAD:g}",
-        reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=step_text(STEP), delay_blocks=delay,
-        charge_blocks=charge)
+        reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", delay_blocks=delay, charge_blocks=charge)
+    transients = len(delay) + len(charge)
     plan = dict(corner_plan(cell, corner), part="delay", slews=slews, loads=loads, kit_slews=kit_slews,
                 kit_loads=kit_loads, reference_capacitance=REFERENCE_CAPACITANCE, expected=expected_results(delay, charge),
-                transients=len(delay) + len(charge), cache=planned_cache(build, cache, folder))
+                transients=transients, seconds=transients * TRANSIENT_SECONDS["delay"],
+                cache=planned_cache(build, cache, folder))
     return write_folder(folder, deck, plan, kit)
 
 
@@ -474,7 +510,7 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    searched, written = constraint_index(header, cell)
+    searched, written = constraint_index(header, cell, pushout)
     check_constraint_unseen(cell, written)
     order = cell_ports(cell, kit)
 
@@ -501,10 +537,11 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
         corner.temp, corner.vdd, os.path.relpath(netlist, folder), cell.inputs, cell.outputs,
         [port.lower() for port in order], cell.constraint["related_pin"], pin, cell.clear_pin,
         followed_output(cell), relaxed, found, pushout, cold=cold, latch=latch)
+    transients = len(relaxed) + len(found) * constraints.expected_transients(pushout, latch)
     plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
                 pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
-                fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found),
-                transients=len(relaxed) + len(found) * constraints.expected_transients(pushout),
+                fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found), transients=transients,
+                seconds=transients * TRANSIENT_SECONDS["latch" if latch else "flip-flop"],
                 cache=planned_cache(build, cache, folder))
     return write_folder(folder, deck, plan, kit)
 

@@ -42,6 +42,12 @@ class VerifyError(Exception):
     pass
 
 
+def records_folder(build, netlist=None):
+    """Where verify writes its decks and records: build/verify, or a folder of its own for another netlist."""
+    root = Path(build) / "verify"
+    return root if netlist is None else root / f"netlist_{Path(netlist).stem}"
+
+
 def misses_path(build, corner, arcs=None, pushout=None):
     if arcs is None:
         return Path(build) / "verify" / f"{corner.name}.misses.json"
@@ -267,15 +273,15 @@ def arc_sources(cell, arc, vdd, ramp_time, side=None):
     return {pin: wave(points) for pin, points in sources.items()}, edges
 
 
-def deck_text(cell, corner, point, arc, kit="ihp-sg13g2", side=None):
+def deck_text(cell, corner, point, arc, kit="ihp-sg13g2", side=None, netlist=None):
     slew, load = cell.verify_delay[point]
     vdd = corner.vdd
     ramp_time = slew * 1e-9 / 0.6
     if CAPTURE_ONE + ramp_time > DATA_FALL or CLOCK_FALL + ramp_time > CAPTURE_ZERO:
         raise VerifyError(f"{cell.name}: a slew of {slew:g} ns does not fit the verify stimulus")
 
-    netlist = kit_netlist(kit)
-    order = ports(netlist.read_text(), cell.name)
+    netlist = netlist or kit_netlist(kit)
+    order = ports(kit_netlist(kit).read_text(), cell.name)
     if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
         raise VerifyError(f"{cell.name}: the kit subcircuit ports {order} differ from the description's pins")
 
@@ -318,11 +324,11 @@ def slowest(results, arc, count):
     return merged
 
 
-def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2", side=None):
+def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2", side=None, netlist=None):
     name = f"p{point}_{arc.related_pin}_{arc.output}" + ("" if side is None else f"_side{side}")
-    folder = Path(build) / "verify" / corner.name / cell.name / name
+    folder = records_folder(build, netlist) / corner.name / cell.name / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck_text(cell, corner, point, arc, kit, side))
+    (folder / "deck.sp").write_text(deck_text(cell, corner, point, arc, kit, side, netlist))
     shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
     return folder
 
@@ -375,12 +381,13 @@ def print_summary(corner, rows):
 
 # CORNER
 
-def verify_corner(corner, cells, build, cache, jobs):
+def verify_corner(corner, cells, build, cache, jobs, netlist=None):
     """Compare every delay table of the cells with direct runs at unseen points; the tables that miss, with their
-    miss, and the tables that were not in the library."""
+    miss, and the tables that were not in the library. netlist replaces the kit's in the direct runs, and then
+    only the tables in the library are compared."""
     build = Path(build)
     library = read_library(assembly.library_path(build, corner))
-    previous = load_misses(build, corner)
+    previous = load_misses(build, corner) if netlist is None else {}
 
     descriptions = [load_cell(name) for name in cells]
     tables = {}
@@ -396,7 +403,7 @@ def verify_corner(corner, cells, build, cache, jobs):
             for arc in arcs:
                 sides = range(len(cell.clear_sides)) if arc.kind == "clear" else [None]
                 for side in sides:
-                    folder = write_deck(cell, corner, point, arc, build, side=side)
+                    folder = write_deck(cell, corner, point, arc, build, side=side, netlist=netlist)
                     runs.append((cell.name, folder, expected_results(arc, point, side)))
 
     results = run_decks([(folder, expected) for _, folder, expected in runs], jobs)
@@ -411,7 +418,7 @@ def verify_corner(corner, cells, build, cache, jobs):
         comparisons += compare_cell(cell.name, cell.verify_delay, mine, arrays)
 
     # RECORD
-    folder = build / "verify" / corner.name
+    folder = records_folder(build, netlist) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "delay.json").write_text(json.dumps([asdict(one) for one in comparisons], indent=1) + "\n")
     rows = summary_rows(comparisons, in_library)

@@ -324,7 +324,7 @@ def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, ta
             "starts_high": one if keep else not one, "arc": arc, "table": table, "serial": serial}
 
 
-def batch_text(cell, corner, blocks, kit="ihp-sg13g2"):
+def batch_text(cell, corner, blocks, kit="ihp-sg13g2", netlist=None):
     described = load_cell(cell)
     try:
         order = cell_ports(described, kit)
@@ -335,7 +335,7 @@ def batch_text(cell, corner, blocks, kit="ihp-sg13g2"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("verify_constraint.sp").render(
-        cell=cell, corner=corner.name, process=corner.process, netlist=kit_netlist(kit), temp=f"{corner.temp:g}",
+        cell=cell, corner=corner.name, process=corner.process, netlist=netlist or kit_netlist(kit), temp=f"{corner.temp:g}",
         vdd=f"{vdd:g}", load=f"{OUTPUT_LOAD:g}", ports=[port.lower() for port in order], step=step_text(STEP),
         blocks=blocks, inputs=[pin.lower() for pin in described.inputs],
         outputs=[pin.lower() for pin in described.outputs], output=output.lower(),
@@ -359,7 +359,7 @@ def expected(blocks):
 
 # RUNS
 
-def run_blocks(top, corner, blocks, jobs):
+def run_blocks(top, corner, blocks, jobs, netlist=None):
     """Run the transients as jobs batches at a time; each block gives (captured, delay in s), or the text of why
     it has none."""
     groups = {}
@@ -367,7 +367,7 @@ def run_blocks(top, corner, blocks, jobs):
         groups.setdefault((one["cell"], number % max(1, jobs or 1)), []).append(one)
     runs = []
     for (cell, number), members in sorted(groups.items()):
-        folder = place(Path(top) / f"{cell}_{number}", batch_text(cell, corner, members))
+        folder = place(Path(top) / f"{cell}_{number}", batch_text(cell, corner, members, netlist=netlist))
         runs.append((folder, members))
 
     def one_run(run):
@@ -591,17 +591,18 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
 
 
 def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=None, margins=False, previous=(),
-                       rebuild=None, tables=None):
+                       rebuild=None, tables=None, netlist=None):
     """Check the setup and hold tables of the cells in library_path against direct runs under the written criterion.
 
     A table left out after an earlier miss (named in previous) is rebuilt by rebuild(cell, arc, table) and checked
-    again. Gives the records, the tables that miss with the text of their worst check, and the tables that were
-    not in the library."""
+    again. netlist replaces the kit's in the direct runs. Gives the records, the tables that miss with the text of
+    their worst check, and the tables that were not in the library."""
+    from .verify import records_folder
     build = Path(build)
     text, library = read_library(library_path)
     check_criterion(text, pushout, library_path)
     label = "capture" if pushout is None else f"pushout {pushout:g}"
-    top = build / "verify" / corner.name / ("constraint_" + label.replace(" ", ""))
+    top = records_folder(build, netlist) / corner.name / ("constraint_" + label.replace(" ", ""))
     if top.exists():
         shutil.rmtree(top)
     checks, in_library = plan_checks(library, cells, pushout, arcs, margins, previous, rebuild, tables)
@@ -625,7 +626,7 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, slew,
                             f"relaxed {kind} {sense} delay", "relaxed", f"{kind}_{sense}", serial))
     relaxed = {}
-    for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs)):
+    for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs, netlist)):
         try:
             relaxed[item] = relaxed_delay(result)
         except ConstraintError as error:
@@ -652,7 +653,7 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
                 blocks.append(block(check.cell, corner, check.kind, check.sense, lead, check.data_slew, check.clock_slew,
                                     f"{check.arc} {check.table} {check.row} {check.point}, offset {offset:+.3f} ps",
                                     check.arc, check.table, serial, observation_window(delay)))
-        results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs))
+        results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs, netlist))
         for check, offsets in batch:
             delay = relaxed[relaxed_key(check, check.cell in latches)]
             # a latch's hold is judged on the glitch alone, under either criterion

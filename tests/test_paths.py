@@ -68,10 +68,10 @@ def test_bound_needs_both_edges():
 
 
 # END TO END
-def test_paths_typical():
+def test_paths_typical(tmp_path):
     corner = find_corner(CORNER)
     library = ROOT / "build" / "lib" / f"{corner.library_name}.lib"
     if not library.is_file():
         pytest.fail(f"{library} is missing: run `jotchar characterise --corner {CORNER}` first")
-    found = require_bound(check_paths(corner, ROOT / "build", library))
+    found = require_bound(check_paths(corner, tmp_path, library))
     assert [record.edge for record in found] == ["rise", "fall"]

@@ -102,9 +102,51 @@ def test_tables_keep_the_named_cells_tables_and_refuse_garbled_items():
     assert kept_tables(tables, "sg13g2_dfrbp_1") is None
     assert kept_tables(None, "sg13g2_dlhq_1") is None
     for garbled in ("sg13g2_dlhq_1:D:setup_falling", ":D:setup_falling:rise", "sg13g2_dlhq_1:D:setup:rise",
-                    "sg13g2_dlhq_1:D:setup_falling:up", ""):
+                    "sg13g2_dlhq_1:D:setup_falling:up", "", "sg13g2_dlhq_1:nothing", ":none",
+                    "sg13g2_dlhq_1:none,sg13g2_dlhq_1:D:setup_falling:rise",
+                    "sg13g2_dlhq_1:D:setup_falling:rise,sg13g2_dlhq_1:none"):
         with pytest.raises(PlanError):
             parse_tables(garbled)
+
+
+def test_tables_none_keeps_no_table_of_that_cell():
+    from jotchar.plan import cell_tables, kept_tables, parse_tables
+    tables = parse_tables("sg13g2_dlhq_1:none,sg13g2_dfrbp_1:D:setup_rising:rise")
+    assert tables == {"sg13g2_dlhq_1": set(), "sg13g2_dfrbp_1": {("D", "setup_rising", "rise_constraint")}}
+    assert cell_tables(load_cell("sg13g2_dlhq_1"), kept_tables(tables, "sg13g2_dlhq_1")) == []
+    assert len(cell_tables(load_cell("sg13g2_dllrq_1"), kept_tables(tables, "sg13g2_dllrq_1"))) == 4
+
+
+class Points:
+    name = "sg13g2_dfrbp_1"
+
+    def __init__(self, points):
+        self.verify_constraint = points
+
+
+INDEX = [0.0186, 0.0305, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
+
+
+# 0.51636 and 0.143 are grid values; 0.371 and 2.1 lie near the log-centres of their intervals
+@pytest.mark.parametrize("point", [[0.51636, 2.1], [0.143, 0.371], [2.1, 0.51636], [0.371, 0.143], [0.37, 0.81]])
+def test_constraint_point_on_a_grid_value_on_one_axis_passes(point):
+    from jotchar.plan import check_constraint_unseen
+    check_constraint_unseen(Points([point]), INDEX)
+
+
+@pytest.mark.parametrize("point", [[0.51636, 1.263], [0.143, 0.143], [0.0186, 2.5074]])
+def test_constraint_point_on_the_grid_on_both_axes_fails(point):
+    from jotchar.plan import check_constraint_unseen
+    with pytest.raises(PlanError, match="on the grid on both axes"):
+        check_constraint_unseen(Points([point]), INDEX)
+
+
+# 0.516 is 0.07% of its interval from 0.51636 in log terms, neither on it nor a tenth away; 2.6 lies past the grid
+@pytest.mark.parametrize("point", [[0.516, 2.1], [0.371, 0.5], [0.371, 2.6], [0.01, 0.371]])
+def test_constraint_point_near_a_grid_value_or_beyond_the_grid_fails(point):
+    from jotchar.plan import check_constraint_unseen
+    with pytest.raises(PlanError, match="beyond the grid or within 10%"):
+        check_constraint_unseen(Points([point]), INDEX)
 
 
 @pytest.fixture(scope="module")
@@ -149,7 +191,7 @@ def test_arcs_plan_the_same_deck_as_the_whole_cell(planned, tmp_path):
         plan_cell("sg13g2_dfrbp_1", find_corner("typ_1p20V_25C"), tmp_path, arcs=parse_arcs("Q:setup_rising:rise"))
 
 
-def test_capture_deck_is_its_own(planned):
+def test_capture_deck_is_its_own_on_the_base_grid(planned):
     from jotchar.corners import find_corner
     from jotchar.plan import parse_arcs, plan_cell
     build, folders = planned
@@ -158,6 +200,37 @@ def test_capture_deck_is_its_own(planned):
     assert capture.name == "D_setup_rising_rise_capture"
     assert "criterion=capture" in (capture / "deck.sp").read_text()
     assert "m_limit_" not in (capture / "deck.sp").read_text()
+    plan = json.loads((capture / "plan.json").read_text())
+    assert plan["data_slews"] == plan["clock_slews"] == [0.0186, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
+    assert plan["written_slews"] == [0.0186, 0.0305] + plan["data_slews"][1:]
+    assert len(plan["expected"]) == 64
+
+
+def test_expected_wall_time_is_transients_times_the_kinds_measured_time(planned, tmp_path):
+    from jotchar.corners import find_corner
+    from jotchar.plan import TRANSIENT_SECONDS, parse_arcs, plan_cell
+    _, folders = planned
+    plans = {folder.name: json.loads((folder / "plan.json").read_text()) for folder in folders}
+    delay = plans["sg13g2_dfrbp_1"]
+    assert delay["seconds"] == pytest.approx(delay["transients"] * TRANSIENT_SECONDS["delay"])
+    table = plans["D_setup_rising_rise_pushout20"]
+    assert table["seconds"] == pytest.approx(table["transients"] * TRANSIENT_SECONDS["flip-flop"])
+    [latch] = plan_cell("sg13g2_dlhq_1", find_corner("typ_1p20V_25C"), tmp_path, arcs=parse_arcs("D:setup_falling:rise"))
+    plan = json.loads((latch / "plan.json").read_text())
+    assert plan["seconds"] == pytest.approx(plan["transients"] * TRANSIENT_SECONDS["latch"])
+
+
+def test_delay_step_follows_the_slowest_ramp_and_is_never_below_5_ps(planned):
+    from jotchar.plan import delay_step
+    build, folders = planned
+    assert delay_step(0.0186e-9 / 0.6) == 5e-12
+    assert delay_step(0.4e-9) == 5e-12
+    assert delay_step(0.6e-9) == pytest.approx(6e-12)
+    assert delay_step(2.5074e-9 / 0.6) == pytest.approx(41.79e-12)
+    text = next(folder for folder in folders if folder.name == "sg13g2_dfrbp_1").joinpath("deck.sp").read_text()
+    steps = {line.split()[1] for line in text.splitlines() if line.startswith("tran ")}
+    # the refined slew index: 5 ps up to 0.174 ns, then 5.49, 10.7, 21.1 and 41.8 ps from 0.3294 to 2.5074 ns
+    assert steps == {"5p", "5.49p", "10.7p", "21.1p", "41.8p"}
 
 
 def test_tables_plan_the_delay_deck_and_the_named_tables_alone(tmp_path, capsys):
@@ -178,9 +251,10 @@ def test_the_header_names_the_tables_that_tables_kept():
     from jotchar.assemble import header_lines
     from jotchar.corners import find_corner
     lines = header_lines(find_corner("typ_1p20V_25C"), [], {}, 0.2, False, {},
-                         {"sg13g2_dlhq_1": {("D", "setup_falling", "rise_constraint")}})
+                         {"sg13g2_dlhq_1": {("D", "setup_falling", "rise_constraint")}, "sg13g2_dfrbp_1": set()})
     assert ("sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job "
             "writes the others") in lines
+    assert "sg13g2_dfrbp_1: constraint tables limited by --tables to none; the main job writes the others" in lines
 
 
 

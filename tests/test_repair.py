@@ -24,7 +24,7 @@ def session_folder(root, name, lines, cache="../cache"):
     (folder / "deck.sp").write_text(f"* {name}\nr1 a 0 1k\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.control\n"
                                     "set num_threads=1\necho TRANSIENT A 0 0\n" + "\n".join(lines)
                                     + "\necho SESSION DONE\nquit\n.endc\n.end\n")
-    plan = {"cell": name, "corner": "test", "expected": [["A", "t", 0, 0]], "transients": 1, "cache": cache}
+    plan = {"cell": name, "corner": "test", "expected": [["A", "t", 0, 0]], "transients": 1, "seconds": 1.0, "cache": cache}
     (folder / "plan.json").write_text(json.dumps(plan))
     return folder
 

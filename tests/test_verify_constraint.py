@@ -303,8 +303,10 @@ def test_corner_passes_when_every_boundary_is_right(stand_in):
     run, _, build, corner = stand_in
     records, left_out, absent = run(EVERY_TABLE)
     assert left_out == {} and absent == set()
-    assert len(records) == 4 * (25 + 4 + 6)
+    assert len(records) == 4 * (25 + 4 + 8)
     assert all(one.passed for one in records)
+    # the points on a grid value on one axis are checked like the others
+    assert {(one.data_slew, one.clock_slew) for one in records if one.row == "off-grid"} >= {(0.51636, 2.1), (0.143, 0.371)}
     written = json.loads((build / "verify" / corner.name / "constraint_pushout0.2" / "records.json").read_text())
     assert len(written) == len(records)
     off_grid = [one for one in records if one.row == "off-grid"]
@@ -383,6 +385,7 @@ def test_missing_library_fails(tmp_path):
 def test_description_of_the_cell_has_points_in_every_last_interval():
     cell = load_cell(CELL)
     points = constraint_points(cell)
-    assert len(points) == 6
+    assert len(points) == 8
+    assert points[-2:] == [(0.51636, 2.1), (0.143, 0.371)]
     assert any(data > 1.78 for data, _ in points) and any(clock > 1.78 for _, clock in points)
     assert (CELLS / f"{CELL}.toml").is_file()

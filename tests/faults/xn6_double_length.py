@@ -1,8 +1,8 @@
 """Deliberate test bug: XN6 of sg13g2_dfrbp_1 (master-latch feedback, gated by net4) at twice its length.
 
-Signoff's fault step runs this in a copy of the project after `make check`. It edits only the netlist copy
-under build/netlists/, after the last plan, so the fault's command (run, assemble and verify of decks planned
-already) simulates the changed cell while verify still simulates the kit's own netlist."""
+Signoff's fault step runs this in a copy of the project after `make check`. It edits the copy of the kit's
+netlist that planning wrote under build/netlists/, and `make netlist-check` then runs verify's direct checks
+on that copy with `jotchar verify --netlist`, against the tables that make check wrote for the kit's cell."""
 import re
 import sys
 from pathlib import Path

@@ -34,16 +34,17 @@ clear = "RESET_B"
 outputs = { Q = "follows", Q_N = "inverts" }
 
 # SETUP AND HOLD
-# Searched on the kit's constraint index with geometric points added below
-# its second value, the 267 to 516.36 ps and 516.36 to 1263 ps intervals
-# split in three equal steps in log slew, and the log-centre of the last
-# interval, on both axes. The log-centre of the first interval is fitted,
-# never searched.
+# The base grid is the kit's constraint index with geometric points added
+# below its second value and the log-centre of the last interval, on both
+# axes. Tables under a pushout criterion also split the 267 to 516.36 ps and
+# 516.36 to 1263 ps intervals in three equal steps in log slew. The
+# log-centre of the first interval is fitted, never searched.
 [constraint]
 data = "D"
 related_pin = "CLK"
 template = "CONSTRAINT_4x4"
-added = [0.05, 0.143, 0.267, 0.333, 0.414, 0.696, 0.938, 1.78]
+added = [0.05, 0.143, 0.267, 1.78]
+split = [0.333, 0.414, 0.696, 0.938]  # pushout tables only
 fitted = [0.0305]
 arcs = [
     ["setup_rising", "rise_constraint"],
@@ -90,9 +91,10 @@ delay = [
     [0.46, 0.03],
     [0.13, 0.084],
 ]
-# Data slew (ns) and clock slew (ns), off the written constraint index on
-# both axes, at log-centres of its intervals, with the last interval of each
-# axis covered
+# Data slew and clock slew (ns) at log-centres of the written constraint
+# index's intervals, with the last interval of each axis covered. The last
+# two lie on a grid value on one axis, where errors past the 2 ps floor were
+# measured at 0.972 V that the points off the grid on both axes did not show.
 constraint = [
     [0.024, 0.039],
     [0.085, 0.195],
@@ -100,4 +102,6 @@ constraint = [
     [0.37, 0.81],
     [0.81, 2.1],
     [2.1, 1.5],
+    [0.51636, 2.1],
+    [0.143, 0.371],
 ]
