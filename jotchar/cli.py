@@ -14,7 +14,7 @@ from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
 from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
 from .cells import CellError, load_cell
-from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_delay, plan_table
+from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_table
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
@@ -382,30 +382,11 @@ def command_verify(arguments):
 
 
 def command_benchmark(arguments):
-    """Each table's searches against a cold bisection of the same table, or with --delay each delay session at the
-    step that follows the input ramp against the same deck at a fixed 5 ps step."""
-    from .report import benchmark_rows, delay_step_rows
-    from .templates import STEP
+    """Each table's searches against a cold bisection of the same table, as transients a search and seconds."""
+    from .report import benchmark_rows
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
-    if arguments.delay:
-        if arcs:
-            raise CriterionError("benchmark takes --arcs or --delay, not both")
-        pairs = [(plan_delay(cell, corner, arguments.build, cache=arguments.cache),
-                  plan_delay(cell, corner, arguments.build, cache=arguments.cache, tag="step_5p", step=STEP))
-                 for corner in corners_from(arguments) for cell in cells_from(arguments)]
-        run_folders([folder for pair in pairs for folder in pair], arguments.cache, arguments.jobs)
-        rows = delay_step_rows(pairs, arguments.cache)
-        out = Path(arguments.build) / "benchmark_delay.json"
-        out.write_text(json.dumps(rows, indent=1) + "\n")
-        for row in rows:
-            print(f"{row['corner']} {row['cell']}: {row['transients']} transients, {row['seconds']:.0f} s at the "
-                  f"ramp-following step against {row['fixed_seconds']:.0f} s at 5 ps (ratio {row['ratio']:.2f}); "
-                  f"largest change {row['largest_change_ps']:+.3f} ps, {row['arc']} {row['table']} at "
-                  f"{row['slew']:g} ns, {row['load']:g} pF")
-        print(f"benchmark written to {out}")
-        return
     if not arcs:
-        raise CriterionError("benchmark needs --arcs, or --delay")
+        raise CriterionError("benchmark needs --arcs")
     pairs = [(plan_table(cell, corner, arguments.build, arc, pushout, cache=arguments.cache),
               plan_table(cell, corner, arguments.build, arc, pushout, cold=True, cache=arguments.cache))
              for corner in corners_from(arguments) for cell in cells_from(arguments) for arc in sorted(arcs)]
@@ -433,7 +414,7 @@ OPTIONS = {
     "assemble": ("build", "cache", "corner", "cells", "pushout", "arcs", "tables"),
     "characterise": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "at"),
     "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "margins", "netlist"),
-    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "delay"),
+    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs"),
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
 }
@@ -475,9 +456,6 @@ def add_options(command, names):
                                               "sg13g2_dlhq_1:D:setup_falling:rise); cells not named keep all of theirs")
     if "at" in names:
         command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and print it")
-    if "delay" in names:
-        command.add_argument("--delay", action="store_true",
-                             help="benchmark the delay sessions against the same decks at a fixed 5 ps step instead")
     if "netlist" in names:
         command.add_argument("--netlist", help="run the direct checks on this transistor netlist of the cells (an "
                                                "extraction or a faulted copy) instead of the kit's; the library and its "

@@ -21,12 +21,12 @@ CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
 INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
 DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a share of its interval in log terms
-RAMP_STEPS = 100  # a delay transient's maximum step is its slowest input ramp over this, at least STEP
 
 # EXPECTED WALL TIME
-# Seconds a transient takes, one thread, by session kind, to start the longest
-# sessions first. Measured in the CI sample at commit 5c1d0e2 on 2 cores.
-TRANSIENT_SECONDS = {"delay": 1.0, "flip-flop": 0.85, "latch": 0.35}
+# Seconds a transient takes, one thread, by session kind, so that the longest
+# sessions start first. From the sessions of the CI-sample report at commit
+# 3144c27, two at a time on 2 cores.
+TRANSIENT_SECONDS = {"delay": 1.7, "flip-flop": 0.85, "latch": 0.35}
 
 
 class PlanError(Exception):
@@ -141,11 +141,6 @@ def wave(points):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
-def delay_step(ramp_time):
-    """The maximum step of a delay transient whose slowest input ramp lasts ramp_time seconds."""
-    return max(STEP, ramp_time / RAMP_STEPS)
-
-
 def window(load_pf, vdd):
     """Time after a clock ramp for the output to settle, generous at low supply and large load."""
     return 1.5e-9 + 20e-9 * load_pf * (1.2 / vdd) ** 2
@@ -234,8 +229,7 @@ def side_label(arc, number):
     return f"{arc.name}#side{number}"
 
 
-def delay_blocks(cell, corner, slews, loads, step=None):
-    """The delay transients of the cell; step fixes every maximum step instead of following the ramp."""
+def delay_blocks(cell, corner, slews, loads):
     vdd = corner.vdd
     fast = slews[0] * 1e-9 / 0.6
     blocks = []
@@ -262,10 +256,8 @@ def delay_blocks(cell, corner, slews, loads, step=None):
                             "delay_table": "cell_rise" if rising else "cell_fall",
                             "slew_table": "rise_transition" if rising else "fall_transition"})
                     name = arc.name if number is None else side_label(arc, number)
-                    # every other ramp of the transient is the fast one, which is never slower
                     blocks.append({"arc": name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
                                    "slew": slew, "load": load, "sources": sources,
-                                   "step": step_text(step or delay_step(ramp_time)),
                                    "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
                                    "stop": f"{spans[-1][1]:.6g}", "edges": edges})
     return blocks
@@ -299,7 +291,7 @@ def charge_blocks(cell, corner, slew):
                 sources[other] = wave([(0.0, vdd * state[other])])
         sources["CREF"] = wave(measured if pin == "CREF" else [(0.0, 0.0)])
         blocks.append({"pin": pin, "state": index, "state_text": " ".join(f"{k}={v}" for k, v in state.items()) or "alone",
-                       "sources": sources, "step": step_text(STEP), "branch": f"i(v_{pin.lower()})", "stop": f"{stop:.6g}",
+                       "sources": sources, "branch": f"i(v_{pin.lower()})", "stop": f"{stop:.6g}",
                        "rise_start": f"{rise_start:.6g}", "rise_end": f"{rise_start + ramp_time:.6g}", "rise_window": f"{fall_start:.6g}",
                        "fall_start": f"{fall_start:.6g}", "fall_end": f"{fall_start + ramp_time:.6g}", "fall_window": f"{stop:.6g}"})
     return blocks
@@ -470,10 +462,8 @@ def corner_plan(cell, corner):
     return {"cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
 
 
-def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, cache=None,
-               step=None):
-    """The delay and pin-charge deck of the cell and corner; parts, points and tag render a smaller deck, and step
-    fixes the maximum step of every delay transient."""
+def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"), points=None, tag=None, cache=None):
+    """The delay and pin-charge deck of the cell and corner; parts, points and tag render a smaller deck."""
     cell = load_cell(name)
     build = Path(build).resolve()
     netlist = copy_cell(name, build, kit)
@@ -483,7 +473,7 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
     check_unseen(cell, slews, loads)
     order = cell_ports(cell, kit)
 
-    delay = delay_blocks(cell, corner, slews, loads, step) if "delay" in parts else []
+    delay = delay_blocks(cell, corner, slews, loads) if "delay" in parts else []
     if points is not None:
         delay = [block for block in delay if (block["i1"], block["i2"]) in set(map(tuple, points))]
     charge = charge_blocks(cell, corner, slews[0]) if "charge" in parts else []
@@ -494,7 +484,8 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
         cell=name, corner=corner.name, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         netlist=os.path.relpath(netlist, folder), inputs=cell.inputs, outputs=cell.outputs,
         ports=[port.lower() for port in order], side_load=f"{SIDE_LOAD:g}",
-        reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", delay_blocks=delay, charge_blocks=charge)
+        reference_capacitance=f"{REFERENCE_CAPACITANCE:g}", step=step_text(STEP), delay_blocks=delay,
+        charge_blocks=charge)
     transients = len(delay) + len(charge)
     plan = dict(corner_plan(cell, corner), part="delay", slews=slews, loads=loads, kit_slews=kit_slews,
                 kit_loads=kit_loads, reference_capacitance=REFERENCE_CAPACITANCE, expected=expected_results(delay, charge),

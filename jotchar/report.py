@@ -56,7 +56,7 @@ def sessions(build, cache, corner, cells):
         rows.append((cell, "delay and pin charge", data["transients"], None, None, None, data["seconds"]))
         for table in sorted(path.parent for path in folder.glob("*/plan.json")):
             plan = json.loads((table / "plan.json").read_text())
-            if "_at_" in table.name or table.name.endswith("_cold") or plan.get("part") != "constraint":
+            if "_at_" in table.name or table.name.endswith("_cold"):
                 continue
             try:
                 data = session_of(table, cache)
@@ -80,27 +80,6 @@ def benchmark_rows(pairs, cache):
                      "transients": data["transients"], "seconds": data["seconds"],
                      "seconds_per_transient": data["seconds"] / data["transients"],
                      "cold_seconds": cold_data["seconds"]})
-    return rows
-
-
-def delay_step_rows(pairs, cache):
-    """Each delay session at the step that follows the input ramp against the same deck at a fixed step: wall
-    times, and the largest change of any delay or slew with where it lies."""
-    rows = []
-    for folder, fixed in pairs:
-        plan = json.loads((Path(folder) / "plan.json").read_text())
-        data, fixed_data = session_of(folder, cache), session_of(fixed, cache)
-        values = {result.key: result.value for result in data["results"] if result.criterion in ("delay", "slew")}
-        others = {result.key: result.value for result in fixed_data["results"] if result.criterion in ("delay", "slew")}
-        if not values or sorted(values) != sorted(others):
-            raise ReportError(f"{folder} and {fixed} do not hold the same delay and slew results")
-        key = max(sorted(values), key=lambda one: abs(values[one] - others[one]))
-        arc, table, i1, i2 = key
-        rows.append({"corner": plan["corner"], "cell": plan["cell"], "transients": data["transients"],
-                     "seconds": data["seconds"], "fixed_seconds": fixed_data["seconds"],
-                     "ratio": data["seconds"] / fixed_data["seconds"],
-                     "largest_change_ps": (values[key] - others[key]) * 1e12, "arc": arc, "table": table,
-                     "slew": plan["slews"][i1], "load": plan["loads"][i2]})
     return rows
 
 

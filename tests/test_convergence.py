@@ -16,9 +16,10 @@ DEFAULT = {"reltol": "1e-4", "abstol": "1e-12", "chgtol": "1e-16", "step": None}
 MOVE_PS = 0.2
 # Searches run to 0.01 ps so that a move is not hidden by the 0.25 ps resolution
 RESOLUTION = 0.02e-12
-# The smallest and the largest input slew of the refined index (18.6 ps and 2.5074 ns) at 23.4 fF; the delay
-# deck's step is widest at the largest slew (41.8 ps)
+# The smallest and the largest input slew of the refined index (18.6 ps and 2.5074 ns) at 23.4 fF
 DELAY_POINTS = [(0, 3), (7, 3)]
+# 18.6 ps at 1 fF, where the output edge is fastest
+SMALLEST_LOAD = (0, 0)
 
 
 def search_deck(folder, corner, settings, data_slew, clock_slew):
@@ -59,26 +60,35 @@ def runs(tmp_path_factory):
     decks = {}
     for name, settings in (("default", DEFAULT), ("tight", TIGHT)):
         decks[("search", name)] = search_deck(build / f"search_{name}", corner, settings, 0.05, 0.143)
-        decks[("delay", name)] = delay_deck(build, corner, settings, DELAY_POINTS, f"delay_{name}")
+        decks[("delay", name)] = delay_deck(build, corner, settings, DELAY_POINTS + [SMALLEST_LOAD], f"delay_{name}")
     with ThreadPoolExecutor(max_workers=2) as pool:
         sessions = dict(zip(decks, pool.map(lambda item: run_deck(item[0], expected=item[1]), decks.values())))
     return {key: {result.key: result.value for result in session.results} for key, session in sessions.items()}
 
 
-@pytest.mark.parametrize("part", ["search", "delay"])
-def test_tighter_settings_move_results_by_less_than_0p2_ps(runs, part):
+def moves_ps(runs, part, points=None):
     default, other = runs[(part, "default")], runs[(part, "tight")]
     assert sorted(default) == sorted(other)
-    moves = {key: (other[key] - value) * 1e12 for key, value in default.items()}
-    print(part, "largest move", max(moves.values(), key=abs), "ps")
-    for key, move in moves.items():
+    moves = {key: (other[key] - value) * 1e12 for key, value in default.items() if points is None or key[2:] in points}
+    assert moves
+    print(part, points, "largest move", max(moves.values(), key=abs), "ps")
+    return moves
+
+
+@pytest.mark.parametrize("part, points", [("search", None), ("delay", DELAY_POINTS)])
+def test_tighter_settings_move_results_by_less_than_0p2_ps(runs, part, points):
+    for key, move in moves_ps(runs, part, points).items():
         assert abs(move) < MOVE_PS, key
 
 
-def test_the_delay_point_at_the_largest_slew_takes_the_widest_step(runs, tmp_path):
+@pytest.mark.xfail(strict=True, reason="listed miss plan:method:convergence_small_load: CLK:Q rise_transition moved "
+                                       "0.56 ps at 18.6 ps and 1 fF, 0.972 V")
+def test_tighter_settings_move_results_at_the_smallest_load_by_less_than_0p2_ps(runs):
+    for key, move in moves_ps(runs, "delay", [SMALLEST_LOAD]).items():
+        assert abs(move) < MOVE_PS, key
+
+
+def test_the_delay_points_span_the_slew_index(tmp_path):
     folder = plan_delay("sg13g2_dfrbp_1", find_corner("typ_0p972V_85C"), tmp_path, parts=("delay",), points=DELAY_POINTS)
     plan = json.loads((folder / "plan.json").read_text())
-    assert plan["slews"][DELAY_POINTS[-1][0]] == max(plan["slews"]) == 2.5074
-    steps = {line.split()[1] for line in (folder / "deck.sp").read_text().splitlines() if line.startswith("tran ")}
-    assert steps == {"5p", "41.8p"}
-    assert {key[2] for key in runs[("delay", "default")]} == {0, 7}
+    assert [plan["slews"][i1] for i1, _ in DELAY_POINTS] == [min(plan["slews"]), max(plan["slews"])] == [0.0186, 2.5074]

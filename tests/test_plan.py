@@ -220,17 +220,11 @@ def test_expected_wall_time_is_transients_times_the_kinds_measured_time(planned,
     assert plan["seconds"] == pytest.approx(plan["transients"] * TRANSIENT_SECONDS["latch"])
 
 
-def test_delay_step_follows_the_slowest_ramp_and_is_never_below_5_ps(planned):
-    from jotchar.plan import delay_step
-    build, folders = planned
-    assert delay_step(0.0186e-9 / 0.6) == 5e-12
-    assert delay_step(0.4e-9) == 5e-12
-    assert delay_step(0.6e-9) == pytest.approx(6e-12)
-    assert delay_step(2.5074e-9 / 0.6) == pytest.approx(41.79e-12)
+def test_every_delay_transient_takes_a_5_ps_maximum_step(planned):
+    # a step that followed the input ramp moved output slews by up to 1.77 ps (doc/design_review.rst, row 16)
+    _, folders = planned
     text = next(folder for folder in folders if folder.name == "sg13g2_dfrbp_1").joinpath("deck.sp").read_text()
-    steps = {line.split()[1] for line in text.splitlines() if line.startswith("tran ")}
-    # the refined slew index: 5 ps up to 0.174 ns, then 5.49, 10.7, 21.1 and 41.8 ps from 0.3294 to 2.5074 ns
-    assert steps == {"5p", "5.49p", "10.7p", "21.1p", "41.8p"}
+    assert {line.split()[1] for line in text.splitlines() if line.startswith("tran ")} == {"5p"}
 
 
 def test_tables_plan_the_delay_deck_and_the_named_tables_alone(tmp_path, capsys):

@@ -35,7 +35,7 @@ alter @v_{{ pin|lower }}[pwl] = [ {{ wave }} ]
 {%- for pin, value in block.loads.items() %}
 alter c_{{ pin|lower }} = {{ value }}
 {%- endfor %}
-tran {{ block.step }} {{ block.stop }}
+tran {{ step }} {{ block.stop }}
 echo TRANSIENT {{ block.arc }} {{ block.i1 }} {{ block.i2 }}
 {{ measure.index_vector() }}
 {%- for edge in block.edges %}
@@ -56,7 +56,7 @@ destroy all
 {%- for pin, wave in block.sources.items() %}
 alter @v_{{ pin|lower }}[pwl] = [ {{ wave }} ]
 {%- endfor %}
-tran {{ block.step }} {{ block.stop }}
+tran {{ step }} {{ block.stop }}
 echo TRANSIENT {{ block.pin }} {{ block.state }} 0
 {{ measure.index_vector() }}
 {{ measure.charge("m_rise", block.branch, block.rise_start, block.rise_end, block.rise_window, -1, vdd, block.pin ~ " rise") }}
