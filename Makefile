@@ -9,8 +9,8 @@ NEW = --corner typ_0p972V_85C --cells $(CI_CELLS) --tables $(NEW_TABLES)
 CAPTURE = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise --pushout off
 FEEDBACK = --corner typ_0p972V_85C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise
 SWAPPED = --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 --arcs D:setup_rising:rise,D:hold_rising:rise
-# The netlist copy that planning wrote, which the XN6 fault edits
-CHECK_NETLIST ?= build/netlists/sg13g2_dfrbp_1.sp
+# A copy of the cell's kit subcircuit that no plan rewrites; the XN6 fault edits it
+CHECK_NETLIST = build/check/sg13g2_dfrbp_1.sp
 # The checkout's own sources come first, so that a copied tree runs its own code
 # even when its environment was installed from another folder.
 JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
@@ -48,6 +48,9 @@ check: venv
 	$(JOTCHAR) verify $(TYPICAL) --jobs $(JOBS)
 	$(JOTCHAR) verify $(NEW) --jobs $(JOBS)
 	$(JOTCHAR) verify $(CAPTURE) --jobs $(JOBS)
+	mkdir -p $(dir $(CHECK_NETLIST))
+	cp build/netlists/sg13g2_dfrbp_1.sp $(CHECK_NETLIST)
+	$(MAKE) netlist-check
 	$(VENV)/bin/python -m pytest -q -n $(JOBS) --dist loadfile
 
 # FAULT COMMANDS
@@ -60,9 +63,9 @@ assemble: venv
 
 # D setup_rising rise_constraint at the new corner, under the default
 # criterion and under capture alone, as make check wrote them, against direct
-# runs on CHECK_NETLIST. Both tables are checked before the target fails.
-# Nothing is searched or assembled again, because an edited netlist copy
-# changes the cache key of every deck that includes it.
+# runs on CHECK_NETLIST. make check runs it on the kit's subcircuit, and the
+# XN6 fault on its edited copy. Both tables are checked before it fails, and
+# nothing is searched or assembled again.
 netlist-check: venv
 	$(JOTCHAR) verify $(FEEDBACK) --netlist $(CHECK_NETLIST) --jobs $(JOBS); first=$$?; \
 	$(JOTCHAR) verify $(CAPTURE) --netlist $(CHECK_NETLIST) --jobs $(JOBS) && [ $$first -eq 0 ]

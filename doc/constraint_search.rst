@@ -105,6 +105,12 @@ interval, on both axes. Its 25 entries are PCHIP in log slew through the
 searched values, first down each searched column and then along each row,
 and the library's header comment lists them.
 
+A table under capture alone (``--pushout off``) exists for the literal capture
+check at its fitted entries and never goes into a corner's library, so it is
+searched on the 8-value base grid without the four split values (64 searches)
+and written on 9 values with 17 fitted entries. In the cell descriptions the
+base points are ``added`` and the split values ``split``.
+
 The two middle intervals were split after runs of the whole flow whose tables
 missed verify's off-grid bound at (0.81, 2.1) and (0.37, 0.81) ns
 (``doc/design_review.rst``, rows 5.1 and 5.2). Setup grows about as the
@@ -184,11 +190,15 @@ corners, eight sessions at a time on an 8-core machine) gave these figures.
   1.2 V (median over the shared entries).
 
 The planted XN6 fault (twice its length) was run by hand in a copy of that
-build with ``make feedback-check``. It moved the searched entries of D
-setup_rising rise_constraint at 0.972 V by -9.44 to +0.67 ps under f = 0.2
-(+0.62 ps at 18.6 ps on both slews, -5.44 ps at 18.6 ps data and 2507 ps
-clock slew) and by -9.48 to -3.27 ps under capture alone. Verify left the
-f = 0.2 table out on 9 of its 35 checks and the capture table on all 25.
+build by searching the table again on the faulted netlist. It moved the
+searched entries of D setup_rising rise_constraint at 0.972 V by -9.44 to
++0.67 ps under f = 0.2 (+0.62 ps at 18.6 ps on both slews, -5.44 ps at
+18.6 ps data and 2507 ps clock slew) and by -9.48 to -3.27 ps under capture
+alone. Verify left the f = 0.2 table out on 9 of its 35 checks and the
+capture table on all 25. The fault is now caught without a search: ``make
+netlist-check`` runs ``jotchar verify --netlist`` on the faulted copy of the
+kit's subcircuit against both tables as ``make check`` wrote them (section
+CI on 2 cores).
 
 Latches
 -------
@@ -365,45 +375,39 @@ enable slew, 193.3 ps against the kit's 162.7 ps.
 CI on 2 cores
 -------------
 
-``.ci/run`` on a fresh clone of commit a7c6786, with an empty HOME and
-``taskset -c 0,1``, on 2026-12-20, ended in SIGNOFF PASS after 6445 s
-(107 minutes), against the hour that CI is allowed:
+``.ci/run`` took 107 minutes on 2 cores with eleven searched tables (commits
+a7c6786 and b59ea2e), against the hour that CI is allowed. The sample is now
+the architecture's fixed list of six searched tables beside the delay decks
+of dfrbp_1 and dlhq_1 at both locked corners:
 
 .. list-table::
    :header-rows: 1
 
-   * - stage
-     - minutes
-   * - virtual environment
-     - 1.5
-   * - characterisation, 11 sessions two at a time (8321 s of sessions)
-     - 70
-   * - verify of both corners and the capture table
-     - 13.5
-   * - pytest (330 tests)
-     - 4.3
-   * - signoff, of which its fault step 16.2
-     - 24.6
+   * - corner
+     - tables
+   * - typ_1p20V_25C
+     - dfrbp_1 D setup_rising and hold_rising rise_constraint
+   * - typ_0p972V_85C
+     - dfrbp_1 D setup_rising rise_constraint and hold_rising
+       fall_constraint, dlhq_1 D setup_falling rise_constraint, and dfrbp_1
+       D setup_rising rise_constraint under capture alone on the base grid
 
-A transient took 1.04 to 1.39 s there, against 0.77 to 1.09 s with eight
-sessions at a time on 8 cores. The table sessions alone hold about 69
-minutes of the two cores, so the sample fits the hour only with about four
-cores, or with searches that take fewer or shorter transients. No gate or
-table was taken out of the sample for time, and the shortfall is row
-``plan:ci:time`` of ``signoff/pending``.
+``make check`` gives each corner its own ``--tables``, and ``CELL:none``
+keeps a cell's delay tables without any of its constraint tables.
+Sessions start in order of their expected wall time, the planned
+transients times a measured time a transient of their kind, so that the
+delay decks, which have the fewest transients and the longest wall time,
+no longer run last and alone. pytest runs on every core the process may
+use. The XN6 fault no longer searches: ``make netlist-check`` verifies the
+default and the capture table that ``make check`` wrote against the faulted
+copy of the kit's subcircuit with ``jotchar verify --netlist``, and ``make
+check`` runs the same command on the clean copy. Under the fault, the
+default table missed 7 of its 37 checks and the capture table 16 of its 17
+(signoff's fault step at commit e7e8885).
 
-The same run on a fresh clone of commit 62b687a, which added dlhq_1's delay
-tables and dfrbp_1's clear arcs, ended in SIGNOFF PASS after 5754 s (96
-minutes). Its 13 sessions held 7047 s, pytest took 344 s and signoff's fault
-step 842 s.
-
-Before dlhq_1's first constraint table joined, the CI sum was taken from
-these measured times. It was already past the hour with no margin, so the
-sample takes one of the latch's four tables, D setup_falling
-rise_constraint, whose kit values at 1.2 V lie between 80 and 380 ps, so that
-its percentage error against the kit is defined at every entry. The main job
-makes the other three and all of dllrq_1's. In the latch runs of commit
-3b83255 that table took 289 s at 1.2 V and 247 s at 0.972 V beside five
-other sessions, about 9 minutes of sessions (4.5 on two cores), against
-about 19 minutes of sessions for one table of dfrbp_1 at both corners. ``--tables sg13g2_dlhq_1:D:setup_falling:rise`` keeps it alone in
-the corner's library, whose header comment says so.
+The fresh-clone run of commit e7e8885 on 2 cores took 50.9 minutes: 30.1 for
+the ten sessions (3482 s of sessions), 9.0 for verify, 4.7 for pytest and
+6.5 for signoff, of which 6.1 its fault step (``reports/benchmarks.md``).
+The delay decks kept their 5 ps step, because the step that follows the
+input ramp moved output slews by up to 1.77 ps against tight settings
+(``doc/design_review.rst``, row 15.1).

@@ -363,8 +363,10 @@ review ran about 1,000 transients of the kit netlist at 0.972 V and 1.2 V.
        update, and a faulted copy after a fault run.
      - high
      - The planner writes the copy from the kit at every plan again. The XN6
-       fault edits the copy after ``make check`` has planned, and its command
-       runs, assembles and verifies the planned decks without planning.
+       fault edited the copy after ``make check`` had planned, and its
+       command ran, assembled and verified the planned decks without
+       planning. Since row 15.6 the fault edits a copy of its own under
+       ``build/check/``, which only ``jotchar verify --netlist`` reads.
      - ``tests/test_faults.py`` (the script changes XN6 alone); the
        ``xn6_double_length`` fault in every signoff run.
    * - R4
@@ -378,10 +380,10 @@ review ran about 1,000 transients of the kit netlist at 0.972 V and 1.2 V.
    * - R5
      - The fault step costs more than the 5 minutes counted in the CI sum.
      - low
-     - Signoff gives each fault copy one core. The XN6 command runs and
-       verifies the default table first and the capture table after it, so a
-       fault that the first verify catches ends the command there. The fault
-       step is timed in the CI run.
+     - Signoff gives each fault copy one core. The XN6 command searched and
+       verified the default table first and the capture table after it.
+       Since rows 15.6 and 15.7 it searches nothing and verifies both tables
+       on the faulted copy. The fault step is timed in the CI run.
      - The CI time on 2 cores in ``doc/constraint_search.rst`` (Measured).
 
 Review of the constraint index
@@ -616,3 +618,149 @@ to 10 ns added after the stop.
        false position and every step is a halving. The relaxed trials have a
        fixed 5 ns window.
      - ``tests/test_latch_search.py`` (hold searches on stand-ins).
+
+Review of the CI repair
+-----------------------
+
+The repair that brings CI within the hour on 2 cores (a fixed six-table
+sample, the capture table on the base grid, ``verify --netlist`` and the XN6
+fault by verify, sessions ordered by expected wall time, two more verify
+points) was reviewed twice. Rows 16 and 20 are the shared review's findings
+on the architecture's change. Rows 15.1 and 15.2 came from our own runs of
+the delay step. Rows 15.3 to 15.10 are the findings of a reviewer who had
+no part in the plan, given the specification and the plan, who ran the
+planned decks, verify on faulted and garbled netlists, and about 40 single
+searches at 0.972 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 16
+     - The CI sum booked the delay sessions from before the clear arcs (about
+       630 s where they took 752 and 764 s for dfrbp_1), so the planned
+       sample came to about 59 to 65 minutes.
+     - high
+     - The sum is taken from measured sessions only, and no gain is counted
+       before a run has measured it. The gain the architecture expected from
+       the delay step did not come (row 15.1), so the sum was measured whole.
+     - The CI stage table in ``reports/benchmarks.md`` (50.9 minutes at
+       commit e7e8885 on 2 cores) and the CI run of every later change.
+   * - 20
+     - Moving the old value's D edge of hold_rising rise 80 ps later moved
+       the boundary at 0.972 V and 18.6 ps slews from -85.1 to -73.9 ps,
+       while Q sat at its rail before every clock edge.
+     - high
+     - The initial reset and pulse sequence of constraint trials is not
+       shortened.
+     - ``tests/test_search.py`` (the flip-flop trial's clock pulse and old
+       value edge at their landed times).
+   * - 15.1
+     - The architecture's delay step, a hundredth of the slowest input ramp
+       (41.8 ps at 2.5074 ns), moved output slews of dfrbp_1 at 0.972 V,
+       2.5074 ns and 23.4 fF by up to 1.77 ps against tight settings, and by
+       2.05 to 2.32 ps against 5 ps in whole sessions, for a saving of 22% to
+       30% of a delay session. 10 ps still moved them 0.41 ps.
+     - high
+     - Delay decks keep the 5 ps maximum step, a departure from the
+       architecture listed as ``plan:doc:architecture_delay_step``.
+     - ``tests/test_convergence.py`` (the largest input slew, 5 ps against
+       tight settings); ``tests/test_plan.py`` (every delay transient at
+       5 ps); ``reports/benchmarks.md``.
+   * - 15.2
+     - At 5 ps, 18.6 ps and 1 fF, CLK to Q rise_transition moves 0.56 ps
+       against tight settings (0.32 ps on its 20% crossing alone), over the
+       convergence test's 0.2 ps. The landed test sat at 23.4 fF, where the
+       move is 0.09 ps. The reviewer found the same at 1 fF and 2.86 fF on
+       every arc (0.26 to 0.56 ps) and 0.11 ps at a 2 ps step.
+     - medium
+     - None yet. The case is a listed miss of the convergence test, and row
+       ``plan:method:convergence_small_load``. The tables meet verify's 5% or
+       2 ps at every unseen point. A 2 ps step on every transient of a small
+       five-point deck stopped one transient with "Timestep too small" in
+       our runs, so a smaller step needs a plan of its own.
+     - ``tests/test_convergence.py`` (strict listed miss at 18.6 ps and
+       1 fF, which fails CI once it passes).
+   * - 15.3
+     - On the plan's own figures the CI run came to 58 to 62 minutes, the
+       sum left unstated.
+     - high
+     - Measured instead: 50.9 minutes on 2 cores, before the clean
+       ``netlist-check`` (64 s on 2 cores) joined ``make check``.
+     - The CI stage table in ``reports/benchmarks.md`` and the CI run of
+       every later change.
+   * - 15.4
+     - ``verify --netlist`` on a file that defines sg13g2_dfrbp_1 twice (the
+       kit's, then the XN6 copy) passed all 17 capture checks, because
+       ngspice keeps the first definition and only warns.
+     - medium
+     - A file with two definitions of a checked cell is refused before any
+       run, and "redefinition of" is an error line in every session.
+     - ``tests/test_netlist.py`` (a cell defined twice);
+       ``tests/test_ngspice.py`` (the warning fails a session).
+   * - 15.5
+     - The port check read only the first ``.subckt`` line, so a valid
+       header continued on a "+" line was refused, and one with two more
+       ports was accepted. Its runs then failed, and verify printed them as
+       a timing "miss" of D:setup_rising rise_constraint, the XN6 fault's
+       catch.
+     - medium
+     - Continuation lines are joined before the ports are compared, and a
+       table whose failed checks all failed to run is printed as an
+       "error", never a "miss".
+     - ``tests/test_netlist.py`` (ports on a "+" line, two more ports);
+       ``tests/test_verify_constraint.py`` (errors and misses in both
+       orders).
+   * - 15.6
+     - The XN6 fault edited the netlist copy that planning writes, which any
+       plan silently restores and which every planned deck includes.
+     - medium
+     - ``make check`` copies the cell's subcircuit to
+       ``build/check/sg13g2_dfrbp_1.sp``, which no plan writes and no deck
+       includes, and the fault edits that copy.
+     - ``tests/test_faults.py`` (the script changes XN6 alone and leaves the
+       planned copy as it was); the ``xn6_double_length`` fault.
+   * - 15.7
+     - The claim that ``make netlist-check`` passes on a clean copy was never
+       run by our own CI, and a table that the corner's verify left out
+       would stay in the arcs library that the command reads.
+     - medium
+     - ``make check`` runs ``make netlist-check`` on the clean copy.
+     - ``make check`` in every CI run.
+   * - 15.8
+     - The plan gave 1.0 s a transient for delay sessions where 1.69 s was
+       measured, which would start dfrbp_1's delay deck after the four
+       flip-flop tables.
+     - low
+     - The times a transient are those of the CI sample at commit e7e8885
+       (1.34, 0.59 and 0.22 s for delay, flip-flop and latch sessions).
+     - ``tests/test_run.py`` (order by expected wall time, both orders);
+       ``tests/test_plan.py`` (each plan's expected seconds).
+   * - 15.9
+     - The capture table on the base grid took 7.48 transients a search (14
+       at worst), not 6.9.
+     - low
+     - The expected transients of a capture search are 7.5 for ordering.
+       The search itself is the next issue's.
+     - ``reports/characterisation.md`` (sessions of the CI sample).
+   * - 15.10
+     - Two departures were not stated: pushout tables keep the fixed
+       12-value index instead of the stated refinement rule, and verify's
+       off-grid points stay a fixed list, with no point in the first or the
+       last cell. The reviewer searched those cells directly at 0.972 V:
+       errors of -0.17 and +0.05 ps at (23.82, 23.82) ps and -0.99 and
+       +1.86 ps at (2112.6, 2112.6) ps (bounds 9.55, 2.17, 23.0 and
+       12.8 ps). A later split at 2.1126 ns would put the fixed 2.1 ns
+       points inside the last tenth of their interval, which the planner
+       refuses.
+     - low
+     - Both stand on ``signoff/pending`` as unbuilt parts of the
+       architecture; the generated points replace the fixed list when the
+       index rule lands.
+     - Rows ``plan:method:constraint_index_rule`` and
+       ``plan:verify:generated_points``.

@@ -210,13 +210,21 @@ under the criterion that the library's header names:
      - the 4 corners of the searched grid
      - the same
    * - off-grid points
-     - the 6 points of the cell description, interpolated bilinearly
+     - the 8 points of the cell description, interpolated bilinearly
      - the trial fails at the value less b and passes at the value plus b, b
        the larger of 5% and 2 ps; the direct boundary is then bisected to
        0.5 ps and the error reported
    * - capture table
-     - the 25 fitted entries of the ``--pushout off`` table at the new corner
+     - the 17 fitted entries of the ``--pushout off`` table at the new corner
      - no capture at the value less 3 ps, capture at the value plus 3 ps
+
+Six of the off-grid points lie at log-centres of intervals on both axes. The
+other two, (0.51636, 2.1) and (0.143, 0.371) ns, lie on a grid value on one
+axis and at a log-centre on the other, because at log-centres on both axes
+the data-axis and clock-axis errors, of opposite sign in every measured
+table, cancel (``doc/design_review.rst``, row 5.3). The planner refuses a
+point that lies on the grid on both axes or within a tenth of an interval of
+a grid value.
 
 ``--margins`` bisects the 3 ps checks too, so that their margins can be
 reported. A table with any miss is left out of the library and named with
@@ -226,3 +234,12 @@ The timed path of ``tests/cases/paths.v`` (two flip-flops, the first one's Q on
 the second one's D) is timed by ``sta/paths.tcl`` on the written library and
 simulated by ``jotchar/decks/paths.sp`` on the kit netlist. The arrival at the
 second D must agree within 10% on each edge.
+
+``jotchar verify --netlist FILE`` makes the same direct runs on another
+transistor netlist of the cells, an extraction or a faulted copy, instead of
+the kit's. The file must hold a subcircuit of every checked cell, and of
+sg13g2_dfrbp_1 for the timed path, with the kit's ports in the kit's order,
+or the command stops before any run. Such a run judges the library as it
+stands. It prints every miss and exits 1, but it does not rewrite the
+library or its list of misses, and its records go under
+``build/verify/netlist_NAME/``.

@@ -326,7 +326,7 @@ def command_verify(arguments):
     from .paths import CELLS as PATH_CELLS
     from .paths import PathError, check_paths, require_bound
     from .verify import records_folder, settle, verify_corner
-    from .verify_constraint import verify_constraints
+    from .verify_constraint import table_errors, verify_constraints
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
     tables = tables_from(arguments, cells)
@@ -343,19 +343,21 @@ def command_verify(arguments):
         left_out, absent = {}, set()
         if arcs is None:
             left_out, absent = verify_corner(corner, cells, arguments.build, arguments.cache, arguments.jobs, netlist)
-        _, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
+        records, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
                                              library_path(arguments.build, corner, arcs, pushout), pushout, arcs,
                                              arguments.margins, previous,
                                              cached_constraint(corner, arguments.build, arguments.cache, pushout),
                                              tables, netlist)
         left_out.update(missed)
         absent |= gone
+        errors = table_errors(records)
         if netlist is None:
             failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs,
-                                 tables)
+                                 tables, errors)
         else:
             for (cell, arc, table), text in sorted(left_out.items()):
-                print(f"verify {corner.name} on {netlist}: miss {cell} {arc} {table}: {text}")
+                word = "error" if (cell, arc, table) in errors else "miss"
+                print(f"verify {corner.name} on {netlist}: {word} {cell} {arc} {table}: {text}")
             failed |= bool(left_out or absent)
         if arcs is not None:
             continue

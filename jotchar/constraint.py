@@ -32,7 +32,7 @@ NUDGE = 0.05e-12  # towards the end that did not move last, so that both ends cl
 SCAN = (-0.5, -0.25, 0.0, 0.25, 0.5)  # relaxed delays around the kit's value
 COLD_HALF_BRACKET = 550e-12  # the benchmark's cold 1.1 ns bracket around the kit's value
 MEASURED_PUSHOUT = 4.6  # transients a search, mean of the eight tables at commit a2cd3f4
-MEASURED_CAPTURE = 6.9
+MEASURED_CAPTURE = 7.5  # on the base grid, the CI sample at commit e7e8885
 MEASURED_LATCH = 6.3  # mean of the sixteen latch tables at commit 3b83255
 
 

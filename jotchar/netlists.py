@@ -15,16 +15,26 @@ def kit_netlist(kit="ihp-sg13g2"):
     return path
 
 
+def definitions(text, cell):
+    return re.findall(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
+
+
 def subcircuit(text, cell, where="the kit netlist"):
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
+    found = definitions(text, cell)
     if not found:
         raise NetlistError(f"no subcircuit {cell} in {where}")
     return found[0]
 
 
 def ports(text, cell, where="the kit netlist"):
-    first = subcircuit(text, cell, where).split("\n", 1)[0]
-    return first.split()[2:]
+    """The subcircuit's ports, with its header's continuation lines joined."""
+    lines = subcircuit(text, cell, where).split("\n")
+    header = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        header += line[1:].split()
+    return header
 
 
 def other_netlist(path, cells, kit="ihp-sg13g2"):
@@ -39,6 +49,10 @@ def other_netlist(path, cells, kit="ihp-sg13g2"):
         raise NetlistError(f"--netlist {path} cannot be read ({error})") from None
     kit_text = kit_netlist(kit).read_text()
     for cell in cells:
+        # ngspice keeps the first of several definitions and only warns
+        count = len(definitions(text, cell))
+        if count > 1:
+            raise NetlistError(f"--netlist {path} defines subcircuit {cell} {count} times")
         found = ports(text, cell, f"--netlist {path}")
         wanted = ports(kit_text, cell)
         if [port.upper() for port in found] != [port.upper() for port in wanted]:

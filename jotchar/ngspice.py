@@ -10,7 +10,7 @@ from pathlib import Path
 FIELDS = ("arc", "table", "i1", "i2", "criterion", "value", "transients")
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|singular matrix|simulation interrupted|\baborted\b|\bfatal\b"
                         r"|(upper|lower) limit .* should be|no such command|not available or has zero length"
-                        r"|\bfailed!", re.I)
+                        r"|\bfailed!|redefinition of", re.I)
 
 
 class SessionError(Exception):

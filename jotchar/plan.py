@@ -24,9 +24,10 @@ UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a
 
 # EXPECTED WALL TIME
 # Seconds a transient takes, one thread, by session kind, so that the longest
-# sessions start first. From the sessions of the CI-sample report at commit
-# 3144c27, two at a time on 2 cores.
-TRANSIENT_SECONDS = {"delay": 1.7, "flip-flop": 0.85, "latch": 0.35}
+# sessions start first. From the CI sample's sessions at commit e7e8885, two
+# at a time on 2 cores: the delay decks of dfrbp_1, the five flip-flop tables
+# and dlhq_1's table.
+TRANSIENT_SECONDS = {"delay": 1.34, "flip-flop": 0.59, "latch": 0.22}
 
 
 class PlanError(Exception):

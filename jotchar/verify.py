@@ -430,8 +430,9 @@ def verify_corner(corner, cells, build, cache, jobs, netlist=None):
     return left_out, absent
 
 
-def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None, tables=None):
-    """Record the misses and rewrite the library without them when anything changed; True when nothing missed."""
+def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None, tables=None, errors=()):
+    """Record the misses and rewrite the library without them when anything changed; True when nothing missed.
+    errors names the left-out tables whose checks could not run."""
     path = misses_path(build, corner, arcs, pushout)
     if left_out:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -443,5 +444,6 @@ def settle(corner, cells, build, cache, left_out, absent, pushout, arcs=None, ta
         written = assembly.assemble(corner, cells, build, cache, left_out, pushout, arcs, tables=tables)
         print(f"verify {corner.name}: library rewritten at {written}")
     for (cell, arc, table), text in sorted(left_out.items()):
-        print(f"verify {corner.name}: miss {cell} {arc} {table}: {text}")
+        word = "error" if (cell, arc, table) in errors else "miss"
+        print(f"verify {corner.name}: {word} {cell} {arc} {table}: {text}")
     return not left_out

@@ -531,7 +531,18 @@ def print_summary(corner, records, label):
         print("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
     for one in records:
         if not one.passed:
-            print(f"constraint check {corner.name}: miss {one.cell} {one.arc} {one.table} at {one.miss_text}")
+            # a check that could not run fails as well, but it is no timing miss
+            word = "error" if one.problem else "miss"
+            print(f"constraint check {corner.name}: {word} {one.cell} {one.arc} {one.table} at {one.miss_text}")
+
+
+def table_errors(records):
+    """The tables whose failed checks all failed to run, with no timing miss among them."""
+    failed = {}
+    for one in records:
+        if not one.passed:
+            failed.setdefault((one.cell, one.arc, one.table), []).append(bool(one.problem))
+    return {key for key, problems in failed.items() if all(problems)}
 
 
 # CORNER

@@ -8,10 +8,9 @@
  constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing
  fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
    sg13g2_dfrbp_1 D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dfrbp_1 D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dfrbp_1 D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    sg13g2_dlhq_1 D:setup_falling rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ sg13g2_dfrbp_1: constraint tables limited by --tables to D:hold_rising fall_constraint, D:setup_rising rise_constraint; the main job writes the others
  sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job writes the others
  not characterised yet: recovery, removal and minimum pulse width
  (each is a row of signoff/pending)
@@ -178,56 +177,10 @@ library (jotchar_typ_0p972V_85C) {
             "0.824629, 0.818251, 0.807486, 0.765416, 0.725638, 0.708859, 0.691088, 0.67179, 0.643593, 0.612636, 0.579161, 0.537214, 0.491308" \
           );
         }
-        fall_constraint (jotchar_constraint_13x13) {
-          index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          values ( \
-            "0.185319, 0.180406, 0.170042, 0.12223, 0.0719565, 0.0505918, 0.027439, 0.00171674, -0.0369932, -0.0808125, -0.130119, -0.194324, -0.267132", \
-            "0.189988, 0.185078, 0.174712, 0.12688, 0.0765927, 0.0552236, 0.0320828, 0.00638209, -0.0322767, -0.0760439, -0.12535, -0.18962, -0.262509", \
-            "0.199443, 0.194537, 0.184175, 0.136335, 0.0860841, 0.0647033, 0.0415677, 0.0158646, -0.0227893, -0.0665405, -0.115856, -0.180189, -0.253158", \
-            "0.241889, 0.237003, 0.226667, 0.178901, 0.129007, 0.107566, 0.0843942, 0.0585395, 0.0196056, -0.024346, -0.073736, -0.138135, -0.211213", \
-            "0.297321, 0.292399, 0.282079, 0.234664, 0.185123, 0.163703, 0.140461, 0.114362, 0.0748895, 0.0303183, -0.0195933, -0.0844857, -0.158046", \
-            "0.325459, 0.320502, 0.310187, 0.263031, 0.213478, 0.192115, 0.16877, 0.142546, 0.102797, 0.0579033, 0.00766499, -0.0575791, -0.131484", \
-            "0.35846, 0.353431, 0.34311, 0.296353, 0.246987, 0.22549, 0.202096, 0.175763, 0.135799, 0.090623, 0.0400552, -0.0256053, -0.0999772", \
-            "0.397852, 0.392838, 0.382598, 0.336365, 0.287254, 0.265763, 0.242378, 0.216008, 0.17591, 0.130481, 0.0795327, 0.0133183, -0.0616918", \
-            "0.461162, 0.456145, 0.446008, 0.400569, 0.351823, 0.330395, 0.307001, 0.280637, 0.240414, 0.19466, 0.143189, 0.0761484, 0.000141641", \
-            "0.534627, 0.529598, 0.519558, 0.474932, 0.426751, 0.405481, 0.382188, 0.35591, 0.315712, 0.269832, 0.218046, 0.150332, 0.073359", \
-            "0.618968, 0.61387, 0.603881, 0.560057, 0.512685, 0.491708, 0.468636, 0.442609, 0.402646, 0.356872, 0.30501, 0.236941, 0.15924", \
-            "0.731119, 0.725872, 0.715845, 0.672641, 0.626403, 0.605916, 0.583385, 0.557743, 0.518373, 0.473128, 0.421559, 0.353556, 0.275532", \
-            "0.860183, 0.854828, 0.844721, 0.801562, 0.756067, 0.736256, 0.714334, 0.689509, 0.651122, 0.606791, 0.556064, 0.488709, 0.411023" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (jotchar_constraint_13x13) {
-          index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          values ( \
-            "-0.085179, -0.0813533, -0.0759017, -0.0577216, -0.042994, -0.0361025, -0.0281968, -0.0191443, -0.00510988, 0.011304, 0.0308138, 0.0578356, 0.090511", \
-            "-0.0896794, -0.0859962, -0.0804988, -0.0612926, -0.0470919, -0.0401777, -0.0323015, -0.0232635, -0.00924272, 0.00723778, 0.0267381, 0.0537804, 0.0865463", \
-            "-0.098766, -0.0952096, -0.089635, -0.0692303, -0.0552662, -0.0484029, -0.0405771, -0.0315559, -0.0175403, -0.00099926, 0.0185031, 0.0455757, 0.0784371", \
-            "-0.139474, -0.135872, -0.130121, -0.108713, -0.0915833, -0.0852436, -0.0776151, -0.0686305, -0.0545702, -0.0379845, -0.0184078, 0.00876646, 0.0417869", \
-            "-0.190432, -0.186849, -0.181025, -0.158995, -0.140922, -0.133349, -0.12492, -0.116076, -0.101893, -0.0851201, -0.0653747, -0.0379643, -0.00467314", \
-            "-0.213656, -0.210101, -0.204329, -0.182513, -0.164656, -0.15709, -0.148662, -0.139246, -0.12509, -0.10822, -0.0884127, -0.060909, -0.0275169", \
-            "-0.238884, -0.23551, -0.229907, -0.208313, -0.190588, -0.183109, -0.174784, -0.165357, -0.151073, -0.134281, -0.114405, -0.0869149, -0.0534477", \
-            "-0.26718, -0.263951, -0.258523, -0.237384, -0.219916, -0.2125, -0.204179, -0.194757, -0.180372, -0.163679, -0.143964, -0.116533, -0.0831614", \
-            "-0.309176, -0.306351, -0.301433, -0.281718, -0.265012, -0.257637, -0.249425, -0.240127, -0.225713, -0.20879, -0.189109, -0.161805, -0.128626", \
-            "-0.355923, -0.353512, -0.349227, -0.331751, -0.316634, -0.30968, -0.301735, -0.292538, -0.278281, -0.261368, -0.241476, -0.21411, -0.180849", \
-            "-0.407028, -0.404928, -0.401338, -0.387156, -0.37471, -0.36843, -0.361043, -0.352308, -0.338422, -0.321716, -0.301877, -0.274309, -0.24101", \
-            "-0.471563, -0.469854, -0.467129, -0.456998, -0.449477, -0.444703, -0.438507, -0.430774, -0.417879, -0.40183, -0.382362, -0.354869, -0.321426", \
-            "-0.541301, -0.540168, -0.538443, -0.532299, -0.531416, -0.529125, -0.525034, -0.519101, -0.508153, -0.493504, -0.474986, -0.448167, -0.414881" \
-          );
-        }
         fall_constraint (jotchar_constraint_13x13) {
           index_1 ( \
             "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \

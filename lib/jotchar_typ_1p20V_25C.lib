@@ -7,12 +7,10 @@
  setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
  constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing
  fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
-   sg13g2_dfrbp_1 D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    sg13g2_dfrbp_1 D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dfrbp_1 D:setup_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
    sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dlhq_1 D:setup_falling rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
- sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job writes the others
+ sg13g2_dfrbp_1: constraint tables limited by --tables to D:hold_rising rise_constraint, D:setup_rising rise_constraint; the main job writes the others
+ sg13g2_dlhq_1: constraint tables limited by --tables to none; the main job writes the others
  not characterised yet: recovery, removal and minimum pulse width
  (each is a row of signoff/pending)
  left out: nothing
@@ -178,29 +176,6 @@ library (jotchar_typ_1p20V_25C) {
             "0.528852, 0.522795, 0.513712, 0.48183, 0.454478, 0.443509, 0.432063, 0.419837, 0.402394, 0.383724, 0.364236, 0.34059, 0.315041" \
           );
         }
-        fall_constraint (jotchar_constraint_13x13) {
-          index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          values ( \
-            "0.11211, 0.10656, 0.097184, 0.0605175, 0.0282774, 0.0146673, 0.000108882, -0.0159398, -0.0399202, -0.0668839, -0.0970235, -0.135727, -0.179016", \
-            "0.116468, 0.11094, 0.101578, 0.0648974, 0.0326828, 0.0190705, 0.00451389, -0.011518, -0.0354772, -0.0624384, -0.0925807, -0.131319, -0.174634", \
-            "0.125312, 0.119793, 0.110443, 0.0737891, 0.0416316, 0.0280025, 0.013429, -0.002635, -0.0266239, -0.0536218, -0.0837979, -0.122596, -0.165977", \
-            "0.165068, 0.159489, 0.150133, 0.113773, 0.0818884, 0.0681453, 0.0534338, 0.0370231, 0.0126804, -0.0146081, -0.0450219, -0.0840541, -0.127771", \
-            "0.213082, 0.2076, 0.198383, 0.162484, 0.130397, 0.116615, 0.101635, 0.0850099, 0.0601145, 0.0323328, 0.00137303, -0.0382557, -0.0826696", \
-            "0.236134, 0.230618, 0.221423, 0.185865, 0.153844, 0.140065, 0.125077, 0.108391, 0.0833571, 0.0553592, 0.0241491, -0.0158404, -0.0606442", \
-            "0.261387, 0.256075, 0.247064, 0.211701, 0.179836, 0.166077, 0.151123, 0.134396, 0.109303, 0.0811028, 0.0496645, 0.00933797, -0.0358436", \
-            "0.290087, 0.284826, 0.275903, 0.240892, 0.209194, 0.195491, 0.180555, 0.163867, 0.13872, 0.110423, 0.0789403, 0.0381669, -0.00747496", \
-            "0.333966, 0.328726, 0.319895, 0.285434, 0.254081, 0.240528, 0.225721, 0.209086, 0.184025, 0.15567, 0.124029, 0.0829047, 0.036785", \
-            "0.38416, 0.37885, 0.370057, 0.336253, 0.3054, 0.291965, 0.27741, 0.261029, 0.236113, 0.207932, 0.17629, 0.135018, 0.0886066", \
-            "0.441151, 0.435781, 0.427013, 0.393713, 0.363478, 0.350411, 0.33614, 0.319979, 0.295522, 0.267585, 0.236201, 0.195179, 0.148489", \
-            "0.516852, 0.51137, 0.502534, 0.469357, 0.439983, 0.427336, 0.413527, 0.397989, 0.374171, 0.346787, 0.315938, 0.275361, 0.229123", \
-            "0.605038, 0.599487, 0.59052, 0.556791, 0.528019, 0.515713, 0.502485, 0.487506, 0.464642, 0.438237, 0.408194, 0.368496, 0.322981" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
@@ -226,29 +201,6 @@ library (jotchar_typ_1p20V_25C) {
             "-0.273737, -0.272068, -0.270115, -0.264928, -0.257182, -0.253096, -0.248368, -0.242713, -0.233715, -0.222991, -0.210474, -0.193526, -0.173866", \
             "-0.310037, -0.308558, -0.307568, -0.306644, -0.30219, -0.29893, -0.294994, -0.289957, -0.281646, -0.271379, -0.259168, -0.242461, -0.222953", \
             "-0.347538, -0.346328, -0.346063, -0.34955, -0.349639, -0.347922, -0.345287, -0.341429, -0.33437, -0.325133, -0.313663, -0.297577, -0.27861" \
-          );
-        }
-        fall_constraint (jotchar_constraint_13x13) {
-          index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          values ( \
-            "-0.0324109, -0.028195, -0.0212451, 0.00536926, 0.0300117, 0.040592, 0.052229, 0.0652633, 0.0850829, 0.107564, 0.133268, 0.167351, 0.206868", \
-            "-0.0368905, -0.0326435, -0.0256722, 0.000924401, 0.0255269, 0.0361043, 0.0477456, 0.0607638, 0.0805813, 0.103085, 0.128825, 0.162936, 0.20248", \
-            "-0.0458324, -0.0415533, -0.0345503, -0.00790204, 0.0167199, 0.0273114, 0.0389607, 0.051979, 0.0718105, 0.0943452, 0.120137, 0.154318, 0.193945", \
-            "-0.0855785, -0.0812504, -0.0741401, -0.0469931, -0.0219809, -0.0112661, 0.000416929, 0.013534, 0.0334829, 0.0561162, 0.082069, 0.11661, 0.156695", \
-            "-0.128544, -0.124536, -0.117742, -0.091097, -0.0664402, -0.055703, -0.0440454, -0.0308444, -0.0107718, 0.0122096, 0.0383351, 0.0732998, 0.114003", \
-            "-0.146941, -0.143112, -0.136531, -0.110417, -0.0861061, -0.0755195, -0.0638758, -0.0508492, -0.0309149, -0.00799555, 0.0181379, 0.0532184, 0.0940691", \
-            "-0.16675, -0.163082, -0.156742, -0.13147, -0.107777, -0.0973603, -0.0859029, -0.0729286, -0.0531151, -0.0302943, -0.00404452, 0.0311131, 0.0719292", \
-            "-0.188503, -0.185119, -0.179166, -0.1551, -0.132111, -0.121961, -0.110698, -0.0979428, -0.0783091, -0.0556931, -0.0295237, 0.00559923, 0.0465696", \
-            "-0.220584, -0.217709, -0.212467, -0.190665, -0.169012, -0.159333, -0.14852, -0.136176, -0.117075, -0.0947937, -0.0688923, -0.0338187, 0.00714747", \
-            "-0.256015, -0.253794, -0.249466, -0.230553, -0.210768, -0.201699, -0.191547, -0.179791, -0.161425, -0.139707, -0.114263, -0.0795896, -0.0386668", \
-            "-0.29496, -0.293329, -0.29, -0.274971, -0.257691, -0.249377, -0.240059, -0.229109, -0.21175, -0.190944, -0.166193, -0.132135, -0.091865", \
-            "-0.344771, -0.344012, -0.342281, -0.332599, -0.318808, -0.311844, -0.303697, -0.293994, -0.278162, -0.258817, -0.235328, -0.202563, -0.163133", \
-            "-0.400781, -0.401084, -0.401127, -0.397907, -0.388519, -0.383089, -0.376472, -0.368292, -0.354457, -0.336975, -0.315194, -0.284254, -0.246315" \
           );
         }
       }
@@ -537,33 +489,6 @@ library (jotchar_typ_1p20V_25C) {
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      timing () {
-        related_pin : "GATE";
-        timing_type : setup_falling;
-        rise_constraint (jotchar_constraint_13x13) {
-          index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
-          );
-          values ( \
-            "0.0940105, 0.0896849, 0.0856046, 0.0776945, 0.0769796, 0.0778451, 0.0791436, 0.0815035, 0.0864767, 0.0942861, 0.106012, 0.126378, 0.156873", \
-            "0.0989629, 0.0946517, 0.0905808, 0.0826753, 0.0817941, 0.0825624, 0.0837446, 0.0859135, 0.0905624, 0.097933, 0.10909, 0.128537, 0.157856", \
-            "0.107208, 0.102924, 0.0988472, 0.0908252, 0.0896241, 0.0902207, 0.09119, 0.0930783, 0.0972359, 0.103955, 0.114253, 0.132347, 0.159883", \
-            "0.139054, 0.134885, 0.130714, 0.121832, 0.119255, 0.119156, 0.11924, 0.120167, 0.122586, 0.12705, 0.134329, 0.147793, 0.169098", \
-            "0.167925, 0.163827, 0.159521, 0.149655, 0.145725, 0.144959, 0.144587, 0.144652, 0.145833, 0.148615, 0.153754, 0.163882, 0.180654", \
-            "0.180259, 0.176216, 0.17187, 0.161585, 0.157229, 0.156144, 0.155559, 0.15525, 0.155955, 0.158094, 0.162404, 0.171307, 0.186368", \
-            "0.193566, 0.189665, 0.185344, 0.174674, 0.169666, 0.168397, 0.167482, 0.166886, 0.167046, 0.16854, 0.172017, 0.179677, 0.192967", \
-            "0.208764, 0.204744, 0.200286, 0.189265, 0.183692, 0.182044, 0.180971, 0.179882, 0.179576, 0.180347, 0.182954, 0.189273, 0.200864", \
-            "0.231724, 0.227842, 0.223332, 0.211465, 0.205062, 0.203054, 0.201294, 0.200004, 0.198687, 0.198562, 0.199932, 0.204418, 0.213549", \
-            "0.258262, 0.254372, 0.249721, 0.237023, 0.229638, 0.227228, 0.22498, 0.22299, 0.220868, 0.219775, 0.219865, 0.222494, 0.229109", \
-            "0.288551, 0.284644, 0.279848, 0.266328, 0.258086, 0.25512, 0.252345, 0.249765, 0.246685, 0.244533, 0.243274, 0.243981, 0.248103", \
-            "0.328826, 0.324993, 0.320078, 0.305478, 0.295961, 0.292629, 0.289243, 0.285971, 0.281694, 0.278048, 0.27551, 0.273957, 0.27522", \
-            "0.375765, 0.371724, 0.366513, 0.350934, 0.34038, 0.336593, 0.332722, 0.32869, 0.323324, 0.31837, 0.314001, 0.310418, 0.308873" \
-          );
-        }
-      }
     }
     pin (GATE) {
       direction : input;

@@ -73,7 +73,10 @@ def test_swap_patch_applies_and_writes_hold_under_setup(tmp_path):
 
 
 def test_feedback_script_doubles_xn6_alone(tmp_path):
-    netlist = copy_cell("sg13g2_dfrbp_1", tmp_path / "build")
+    planned = copy_cell("sg13g2_dfrbp_1", tmp_path / "build")
+    netlist = tmp_path / "build" / "check" / "sg13g2_dfrbp_1.sp"
+    netlist.parent.mkdir()
+    shutil.copyfile(planned, netlist)
     before = netlist.read_text().splitlines()
     script = FAULTS / "xn6_double_length.py"
     done = subprocess.run([sys.executable, str(script)], cwd=tmp_path, capture_output=True, text=True)
@@ -84,6 +87,8 @@ def test_feedback_script_doubles_xn6_alone(tmp_path):
     old, new = changed[0]
     assert old.startswith("XN6 net9 net4 net8 VSS") and "l=130.00n" in old
     assert new == old.replace("l=130.00n", "l=260.00n")
+    # the netlist copy that the planned decks include is left alone
+    assert planned.read_text().splitlines() == before
     # planted twice, it finds nothing to change and says so
     again = subprocess.run([sys.executable, str(script)], cwd=tmp_path, capture_output=True, text=True)
     assert again.returncode != 0 and "not found once" in again.stderr

@@ -48,6 +48,25 @@ def test_netlist_with_other_ports_fails_before_any_run(tmp_path, no_runs, capsys
     assert "has ports" in capsys.readouterr().err
 
 
+def test_netlist_that_defines_the_cell_twice_fails(tmp_path):
+    body = subcircuit(kit_netlist().read_text(), CELL)
+    path = netlist_of(tmp_path, text=body + body.replace("l=130.00n", "l=260.00n"))
+    with pytest.raises(NetlistError, match=f"defines subcircuit {CELL} 2 times"):
+        other_netlist(path, [CELL])
+
+
+def test_ports_continued_on_plus_lines_are_read_whole(tmp_path):
+    body = subcircuit(kit_netlist().read_text(), CELL)
+    header, rest = body.split("\n", 1)
+    words = header.split()
+    continued = " ".join(words[:4]) + "\n+ " + " ".join(words[4:]) + "\n" + rest
+    path = netlist_of(tmp_path, text=continued)
+    assert other_netlist(path, [CELL]) == path.resolve()
+    extra = " ".join(words[:4]) + "\n+ " + " ".join(words[4:]) + "\n+ VNW VPW\n" + rest
+    with pytest.raises(NetlistError, match="has ports .* VNW VPW"):
+        other_netlist(netlist_of(tmp_path, text=extra), [CELL])
+
+
 def test_garbled_netlist_fails(tmp_path):
     path = tmp_path / "garbled.sp"
     path.write_bytes(b"\xff\xfe.subckt \x00")

@@ -48,6 +48,8 @@ def test_clean_session():
     "foo: no such command available in ngspice",
     "Warning from checkvalid: vector nosuchvec is not available or has zero length.",
     " meas tran t1 when v(zz)=0.5 failed!",
+    # ngspice keeps the first of two definitions, so a netlist that defines the cell twice runs the wrong one
+    "Warning: redefinition of .subckt sg13g2_dfrbp_1, ignored",
 ])
 def test_session_with_an_error_line_fails(line):
     with pytest.raises(SessionError, match="ngspice reported"):

@@ -11,7 +11,8 @@ from jotchar.constraint import criterion_text
 from jotchar.corners import find_corner
 from jotchar.ngspice import SessionError, read_output
 from jotchar.verify_constraint import (Check, ConstraintError, all_passed, check_criterion, constraint_points,
-                                       constraint_tables, grid_points, outcome, passes, record, table_verdicts,
+                                       constraint_tables, grid_points, outcome, passes, print_summary, record,
+                                       table_errors, table_verdicts,
                                        verify_constraints, worst)
 
 CELL = "sg13g2_dfrbp_1"
@@ -389,3 +390,24 @@ def test_description_of_the_cell_has_points_in_every_last_interval():
     assert points[-2:] == [(0.51636, 2.1), (0.143, 0.371)]
     assert any(data > 1.78 for data, _ in points) and any(clock > 1.78 for _, clock in points)
     assert (CELLS / f"{CELL}.toml").is_file()
+
+
+def timing_miss(arc):
+    return record(CELL, arc, "rise_constraint", "corner", 1, 0.0186, 2.5074, 100.0, 3.0, True, True)
+
+
+def not_run(arc):
+    return record(CELL, arc, "rise_constraint", "corner", 0, 0.0186, 0.0186, 100.0, 3.0,
+                  problem="no relaxed delay: ngspice reported: Simulation interrupted due to error!")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_check_that_could_not_run_is_an_error_and_a_timing_miss_stays_a_miss(capsys, order):
+    records = [not_run("D:setup_rising"), timing_miss("D:hold_rising"), timing_miss("D:setup_rising"),
+               not_run("D:hold_rising"), not_run("D:hold_falling")][::order]
+    assert table_errors(records) == {(CELL, "D:hold_falling", "rise_constraint")}
+    print_summary(find_corner(CORNER), records, "pushout 0.2")
+    out = capsys.readouterr().out
+    assert f"error {CELL} D:hold_falling rise_constraint at corner point 0" in out
+    assert f"miss {CELL} D:hold_falling" not in out
+    assert f"miss {CELL} D:setup_rising rise_constraint at corner point 1" in out

@@ -21,11 +21,13 @@ The main job characterises and verifies every described cell at the default new 
 
     make characterise
 
-The tests characterise the CI sample (dfrbp_1 whole, and the delay tables and D setup_falling rise_constraint of dlhq_1) at both locked corners, and the capture-only setup table of dfrbp_1 at the new corner, run verify and the timed path, then pytest:
+The tests characterise the CI sample, run verify, the timed path and the XN6 fault's command on the clean netlist, then pytest on every core:
 
     make check
 
-Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores (`make characterise JOBS=4`). In the CI run of commit 62b687a on 2 cores of this machine (`taskset -c 0,1`), the whole of `.ci/run` took 96 minutes, against the hour that CI is allowed (row `plan:ci:time` of `signoff/pending`).
+The CI sample is the delay tables of dfrbp_1 and dlhq_1 at both locked corners, dfrbp_1's D setup_rising and hold_rising rise_constraint at typ_1p20V_25C, and at typ_0p972V_85C dfrbp_1's D setup_rising rise_constraint and hold_rising fall_constraint, dlhq_1's D setup_falling rise_constraint, and dfrbp_1's D setup_rising rise_constraint under capture alone. The main job makes every other table.
+
+Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores the process may use (`make characterise JOBS=4`). On a fresh clone of commit e7e8885 on 2 cores of this machine (`taskset -c 0,1`), the whole of `.ci/run` took 51 minutes, and the main job took 37.5 minutes on 4 cores (`reports/benchmarks.md`). At 0.972 V the main job leaves out D setup_rising fall_constraint of dfrbp_1 and dfrbp_2, which miss at one off-grid point, and so it ends with an error (rows `plan:table:...` of `signoff/pending`).
 
 The main job writes its library to `build/lib/jotchar_typ_0p972V_85C.lib`, and its last line names it. Verify writes its records under `build/verify/CORNER/` (`delay.json` for the delay tables, `constraint_*/records.json` for setup and hold, `paths.json` for the timed path) and a list of left-out tables to `build/verify/CORNER.misses.json` when any table misses. Run folders lie under `build/runs/`, and finished sessions under `build/cache/`.
 
@@ -37,17 +39,20 @@ To call the tool by hand, run `make venv` once and then `.venv/bin/python -m jot
 |---|---|
 | `jotchar corners` | lists the shipped corners read from the kit's Liberty headers (add `--process tt --vdd 0.972 --temp 85` to show a new one) |
 | `jotchar plan` | renders the ngspice decks of each cell and corner under `build/runs/CORNER/CELL/`: one for delays and pin charge, and one for each setup or hold table, each with the kit's .spiceinit beside it |
-| `jotchar run FOLDER...` | runs planned decks, one thread each, `--jobs N` at a time, longest first, unless the cache already holds their results |
+| `jotchar run FOLDER...` | runs planned decks, one thread each, `--jobs N` at a time (default: the cores the process may use), the longest expected wall time first, unless the cache already holds their results |
 | `jotchar assemble` | writes one Liberty file per corner from the cache |
 | `jotchar characterise` | plan, run and assemble |
 | `jotchar verify` | direct runs at the unseen points, at every fitted setup and hold entry and the timed path; a table that misses is left out of the library and named with its error, and the command fails |
+| `jotchar verify --netlist FILE` | the same direct runs on another transistor netlist of the cells (an extraction, or a faulted copy); every miss is printed and the command fails, but the library and its list of misses are left as they are |
 | `jotchar characterise --arcs D:setup_rising:rise` | those setup and hold tables alone, written apart from the corner's library under `build/lib/arcs/` (`verify` with the same options checks them) |
 | `jotchar characterise --arcs D:setup_rising:rise --at 0.0186,0.0186` | one entry alone (data slew, clock slew in ns), printed |
-| `jotchar characterise --tables sg13g2_dlhq_1:D:setup_falling:rise` | the corner's library with only those setup and hold tables of the named cells (the CI sample uses it); cells not named keep all of theirs, and the header comment names the limit |
+| `jotchar characterise --tables sg13g2_dlhq_1:D:setup_falling:rise` | the corner's library with only those setup and hold tables of the named cells (the CI sample uses it); `CELL:none` keeps none of a cell's tables, cells not named keep all of theirs, and the header comment names the limit |
 | `jotchar benchmark --arcs ...` | the tables' searches against a cold bisection of the same tables, written to `build/benchmark.json` |
 | `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians |
 
-Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the flip-flop's output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. For a latch the edge is the one that closes it. Setup is judged on the D to Q delay, because the latch is open while D moves, and hold on Q keeping its value within 10% of the swing. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. The library's header comment names the criterion and lists the entries that were fitted rather than searched.
+Each cell and corner runs one ngspice session for its delays and pin charge and one for each setup or hold table. The specification asks for one session per cell and corner, and this is a departure from it (row `plan:doc:architecture_sessions`): a whole flip-flop in one session is about 80 core-minutes at one corner on one core, which alone passes the CI hour on 2 cores, and a session per table lets `--arcs` and the full flow share decks and cache entries. Models still load once per session.
+
+Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the flip-flop's output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. For a latch the edge is the one that closes it. Setup is judged on the D to Q delay, because the latch is open while D moves, and hold on Q keeping its value within 10% of the swing. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. A capture-alone table is searched on the 8-value base grid, and verify checks its fitted entries only. The library's header comment names the criterion and lists the entries that were fitted rather than searched.
 
 A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
