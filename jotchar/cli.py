@@ -343,14 +343,14 @@ def command_verify(arguments):
         left_out, absent = {}, set()
         if arcs is None:
             left_out, absent = verify_corner(corner, cells, arguments.build, arguments.cache, arguments.jobs, netlist)
-        records, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
-                                             library_path(arguments.build, corner, arcs, pushout), pushout, arcs,
-                                             arguments.margins, previous,
-                                             cached_constraint(corner, arguments.build, arguments.cache, pushout),
-                                             tables, netlist)
+        checks, missed, gone = verify_constraints(corner, cells, arguments.build, arguments.jobs,
+                                                  library_path(arguments.build, corner, arcs, pushout), pushout, arcs,
+                                                  arguments.margins, previous,
+                                                  cached_constraint(corner, arguments.build, arguments.cache, pushout),
+                                                  tables, netlist)
         left_out.update(missed)
         absent |= gone
-        errors = table_errors(records)
+        errors = table_errors(checks)
         if netlist is None:
             failed |= not settle(corner, cells, arguments.build, arguments.cache, left_out, absent, pushout, arcs,
                                  tables, errors)
@@ -455,7 +455,8 @@ def add_options(command, names):
     if "tables" in names:
         command.add_argument("--tables", help="limit a cell's constraint tables in the corner's library, as "
                                               "CELL:PIN:TIMING_TYPE:rise|fall, comma-separated (for example "
-                                              "sg13g2_dlhq_1:D:setup_falling:rise); cells not named keep all of theirs")
+                                              "sg13g2_dlhq_1:D:setup_falling:rise), or CELL:none for none of them; "
+                                              "cells not named keep all of theirs")
     if "at" in names:
         command.add_argument("--at", help="with --arcs, search one entry alone at DATA_SLEW,CLOCK_SLEW in ns and print it")
     if "netlist" in names:

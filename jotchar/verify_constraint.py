@@ -19,6 +19,7 @@ from .netlists import kit_netlist
 from .ngspice import SessionError, run_deck
 from .plan import PlanError, cell_ports, followed_output, spiceinit
 from .templates import STEP, step_text
+from .verify import records_folder
 
 DECKS = Path(__file__).resolve().parent / "decks"
 ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
@@ -608,7 +609,6 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
     A table left out after an earlier miss (named in previous) is rebuilt by rebuild(cell, arc, table) and checked
     again. netlist replaces the kit's in the direct runs. Gives the records, the tables that miss with the text of
     their worst check, and the tables that were not in the library."""
-    from .verify import records_folder
     build = Path(build)
     text, library = read_library(library_path)
     check_criterion(text, pushout, library_path)
