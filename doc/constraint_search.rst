@@ -69,28 +69,98 @@ fraction that is not above 0 and below 1.
 Search
 ------
 
-Entries are searched row by row (data slew, then clock slew). The first trial
-of an entry is at a prediction: a linear extrapolation in the square root of
-the clock slew from the two solved entries before it in its row, or the one
-there is, or down the first column in the square root of the data slew. The
-first entry of a table has no neighbour, so five trials spread over one
-relaxed delay around the kit's value at the nearest shipped corner give its
-first bracket.
+Entries are searched row by row (data slew, then clock slew), and each search
+starts from a prediction:
 
-From the first trial the search steps towards the side that its verdict
-points to by 4 ps, then 8, 16 and so on, each step from the last trial, until
-the two ends differ. Inside the bracket it steps by false position (Illinois)
-on the delay less its pushout limit while both ends captured, and by halving
-when the failing end did not capture or under capture alone. It ends when
-the bracket is 0.25 ps wide and reports the passing end. A search that does
-not straddle in 10 widenings, or would need a 25th transient, prints an
-error line naming its entry, and the session fails.
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - first trial
+   * - the table's first
+     - a scan of five trials spread over one relaxed delay around the kit's
+       value at the nearest shipped corner
+   * - first row, first column
+     - a line in the square root of slew through the two solved entries
+       before it, or the one there is
+   * - every other
+     - the parallelogram v(i, j-1) + v(i-1, j) - v(i-1, j-1)
+
+A constraint table is close to a sum of a data-slew term and a clock-slew
+term, so the parallelogram is usually within a fraction of a picosecond.
+
+Each trial also gives a continuous measure, negative on the passing side and
+zero at the boundary, where it has one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - measure
+   * - under pushout, flip-flop or latch setup
+     - the delay less its limit, for a trial that captured
+   * - under capture alone
+     - -exp(-(delay - relaxed delay) / tau) for a trial that captured, once
+       tau is known
+   * - latch hold
+     - the largest excursion of Q from its stored rail less 10% of the swing,
+       unless Q crossed half the swing
+
+Near a metastable capture the delay grows as -tau ln(offset - boundary), so
+the exponential falls linearly to zero at the boundary. Taking the delay
+against the relaxed delay of its own slew keeps the measure's scale the same
+across a row. tau is fitted after each solved entry from the two captured
+trials with the longest delays among those at least 0.5 ps past it, the
+boundary being taken half a resolution step below the passing end, and kept
+when no such pair exists. A latch whose Q flipped shows the whole swing
+wherever the trial lay, so a flip has no measure.
+
+The second trial of a predicted entry is a Newton step from the first on its
+measure, moved 0.125 ps further towards the side that the first did not
+reach. Its slope is the one that the entry above left in the same column (at
+the same clock slew), or along the first row the one that the entry to its
+left left. An entry leaves the slope of its final bracket where both ends
+have a measure, or of the passing end's last two trials, and only where two
+measures on one side differ by more than 2% of either, so that a delay that
+never pushes out gives no slope. When the two trials do not straddle, two
+measured trials on one side give the next trial at the zero of their line,
+moved 0.125 ps on (once an entry), and otherwise the search widens one-sided
+from the inner end by twice the largest error so far of the rule that
+predicted the entry (the one neighbour, the line or the parallelogram), at
+least 1 ps, doubling at every step. After the first entry's scan the first
+widening is a quarter of a relaxed delay. No move before a bracket goes
+further than the widening step.
+
+Inside a bracket each step is false position (Illinois) where both ends have
+a measure, nudged 0.05 ps towards the end that did not move last. Where only
+the passing end has one and it has just moved, the step is the zero of the
+line through its last two trials, nudged 0.05 ps towards it, because every
+measure steepens towards the failing side and the line overshoots there.
+Otherwise, or when the step would leave the bracket, the search halves. A
+kept step lies at least 0.1 ps inside either end. The search ends when the
+bracket is 0.25 ps wide and reports the passing end. A search that does not
+straddle in 10 widenings, or would need a 25th transient, prints an error
+line naming its entry, and the session fails.
+
+Three choices differ from the architecture's wording, each after a measured
+table (``doc/design_review.rst``, rows 17.1, 17.2 and 17.9). The first
+widening takes the largest error of the entry's own prediction rule rather
+than of the whole table, because the line rule of the first row erred by 12
+to 16 ps on dlhq_1's D hold_falling fall_constraint at 0.972 V and so put
+33 ps brackets around parallelogram predictions that were 0.3 to 1 ps off. A
+latch hold trial whose Q flipped has no measure. The Newton step and the
+lines run on every measure, not under pushout alone.
 
 The search is tested on stand-in flip-flops in ``tests/cases/standin_ff.sp``,
 ideal sample switches whose boundaries follow from the clock slew, for both
-signs of setup and hold, with predictions 80 ps off on either side and with
-searches that must fail by name. ``tests/test_constraint_deck.py`` checks
-searched values of the kit cell against verify's plain transients.
+signs of setup and hold, with predictions 0.1 to 80 ps off on either side and
+with searches that must fail by name, and on the stand-in latches of
+``tests/cases/standin_latch.sp``. ``tests/test_search_steps.py`` runs each step
+of the deck (prediction, measures, Newton step, false position,
+extrapolation, halving and the fit of tau) on values set by hand against a
+hand calculation. ``tests/test_constraint_deck.py`` and
+``tests/test_latch_deck.py`` check searched values of the kit cells against
+verify's plain transients.
 
 Index and fit
 -------------

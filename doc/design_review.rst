@@ -764,3 +764,142 @@ searches at 0.972 V.
        index rule lands.
      - Rows ``plan:method:constraint_index_rule`` and
        ``plan:verify:generated_points``.
+
+Review of the constraint search
+-------------------------------
+
+The search from a two-dimensional prediction (a Newton second trial, false
+position on each trial's continuous measure, one-sided widening by the
+largest prediction error) was reviewed while it was built. Row 17 is the
+shared review's finding on the architecture's change. Rows 17.1 and 17.2 came
+from our own first runs of whole tables at 0.972 V. Rows 17.3 to 17.9 are the
+findings of a reviewer who had no part in the plan, given the specification
+and the plan, who ran the planned decks on the 8-value base grid with the
+measures echoed, the deck's macros alone on values set by hand, and the
+search tests. Figures of the search as finally built are in
+``doc/constraint_search.rst`` (Measured).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 17
+     - Halving every step that shrinks the bracket by less than a quarter
+       defeats the Newton step, because false position lands next to the
+       failing end by design (six transients instead of three at 0.972 V
+       and 18.6 ps slews).
+     - high
+     - The landed clamp stays: 0.1 ps inside either end, a 0.05 ps nudge,
+       and Illinois halves the stale end's measure.
+     - ``tests/test_search_steps.py`` (false position, the nudge and the
+       clamp against hand calculations); ``tests/test_latch_search.py`` (a
+       prediction 0.1 ps off takes at most 3 transients on a latch whose
+       delay pushes out).
+   * - 17.1
+     - The first widening by twice the table's largest prediction error: on
+       dlhq_1 D hold_falling fall_constraint at 0.972 V the line rule of the
+       first row missed by 12 to 16 ps, so parallelogram entries that were
+       0.3 to 1 ps off widened by 33 ps, and the table took 6.53 transients
+       a search.
+     - high
+     - Each prediction rule (the one neighbour, the line, the
+       parallelogram) keeps its own largest error, and an entry widens by
+       twice that of its own rule. A departure from the architecture's
+       wording, stated in ``doc/constraint_search.rst``.
+     - ``tests/test_search_steps.py`` (the rule of each entry); the
+       benchmark of every table.
+   * - 17.2
+     - A latch hold trial whose Q flipped shows the whole swing as its
+       excursion wherever it lies, so false position against it crawled
+       from the passing end in steps of 0.3 to 3 ps (9 to 10 transients on
+       rows 7 to 11 of that table), and a Newton step from it moved by a
+       distance with no meaning.
+     - high
+     - A flipped trial (Q past half the swing) has no measure. A departure
+       from the architecture's measure, stated in
+       ``doc/constraint_search.rst``.
+     - ``tests/test_search_steps.py`` (a flip has no measure, a glitch
+       keeps its own).
+   * - 17.3
+     - ngspice aborted with "double free or corruption" at the 8th trial of
+       a latch hold search, twice out of two runs, after the per-trial
+       stores ``let m_xs[$&m_transients - 1] = ...``.
+     - high
+     - The index is computed into a vector of its own before it is
+       written, and trials are stored only under capture alone, where tau
+       is fitted.
+     - ``tests/test_search_steps.py`` (a dozen stores with a transient and
+       ``destroy all`` before each); ``tests/test_latch_search.py``.
+   * - 17.4
+     - The Newton step of a row's first entry took the slope of the
+       previous row's last entry, at the other end of the clock axis: a
+       move of 197 ps where 3.9 ps was needed on the capture table, and
+       192 ps where 12.4 ps was needed under pushout. Every row start took
+       7 to 14 transients.
+     - high
+     - Each column keeps its own slope, which an entry takes from the entry
+       above it, or along the first row from the one to its left. Under
+       capture alone the measure is taken against its own clock slew's
+       relaxed delay, -exp(-(delay - relaxed) / tau), so that its scale
+       does not change with the column. A Newton move stops at the entry's
+       first widening step.
+     - ``tests/test_search_steps.py`` (the column of each entry, the
+       Newton step and its limit, the capture measure).
+   * - 17.5
+     - After a second trial on the same side, the search widened by twice
+       the largest error and ignored the two measured trials, whose line
+       crossed zero within 0.2 ps of the boundary (dlhq_1 D setup_falling
+       rise_constraint at (0, 6): 190.06 against 190.24 ps, widened 47.5 ps
+       instead).
+     - medium
+     - Before a bracket, two measured trials on one side give the next one
+       at the zero of their line, moved 0.125 ps on, once an entry and no
+       further than the widening step. The first row's and column's single
+       neighbour predictions keep their own error.
+     - ``tests/test_search_steps.py`` (the approach by a line, once, and
+       the widening otherwise).
+   * - 17.6
+     - Extrapolation from the passing end overshoots, because every measure
+       steepens towards the failing side, and after the failure the same
+       pair gave the same step again, moved only by the clamp (27 of 64
+       capture entries).
+     - medium
+     - The passing end's line is used only when that end has just moved,
+       and its step is nudged towards it. Otherwise the step halves.
+     - ``tests/test_search_steps.py`` (the pair is not used after a
+       failure; the nudge).
+   * - 17.7
+     - The stand-in flip-flop's delay never pushes out, so its margins
+       differ only by noise, a carried slope of -0.0127 sent a Newton trial
+       58.5 ps away, and no test bounded the transients of a search.
+     - medium
+     - Two measures on one side give a slope only where they differ by more
+       than 2% of either. The stand-in latch whose delay pushes out by a
+       known law bounds the transients: a prediction 0.1 ps off takes at
+       most 3, one 1 ps off at most 5. No flip-flop stand-in with such a
+       law was added, because the search steps are the same macros for
+       both.
+     - ``tests/test_latch_search.py``; ``tests/test_search_steps.py``
+       (noise gives no slope).
+   * - 17.8
+     - The plan's figures were for an earlier variant, and on the base grid
+       the built search missed the targets (4.34, 6.02, 5.81 and 6.47
+       transients a search against 4, 6, 5 and 5).
+     - medium
+     - Measured again after rows 17.3 to 17.7 with ``jotchar benchmark``
+       against a cold bisection in the same run.
+     - ``reports/benchmarks.md`` and ``doc/constraint_search.rst``
+       (Measured).
+   * - 17.9
+     - Departures not stated: the Newton step under capture alone and for
+       latch hold, where the architecture describes it under pushout, and
+       the flip rule of row 17.2. A line after ``quit`` never ran.
+     - low
+     - Both are stated in ``doc/constraint_search.rst``. The dead line is
+       gone.
+     - None needed.

@@ -14,7 +14,7 @@ from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
 from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, shipped_corners
 from .ngspice import SessionError, run_deck
 from .cells import CellError, load_cell
-from .plan import PlanError, cell_ports, parse_arcs, parse_tables, plan_cell, plan_table
+from .plan import PlanError, cell_ports, cell_tables, kept_tables, parse_arcs, parse_tables, plan_cell, plan_table
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
@@ -384,20 +384,25 @@ def command_verify(arguments):
 
 
 def command_benchmark(arguments):
-    """Each table's searches against a cold bisection of the same table, as transients a search and seconds."""
+    """Each table's searches against a cold bisection of the same table, as transients a search and seconds; the
+    tables of --arcs, or every table of each cell that --tables keeps."""
     from .report import benchmark_rows
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
-    if not arcs:
-        raise CriterionError("benchmark needs --arcs")
+    cells = cells_from(arguments)
+    tables = tables_from(arguments, cells)
+    chosen = {cell: cell_tables(load_cell(cell), arcs if arcs is not None else kept_tables(tables, cell))
+              for cell in cells}
     pairs = [(plan_table(cell, corner, arguments.build, arc, pushout, cache=arguments.cache),
               plan_table(cell, corner, arguments.build, arc, pushout, cold=True, cache=arguments.cache))
-             for corner in corners_from(arguments) for cell in cells_from(arguments) for arc in sorted(arcs)]
+             for corner in corners_from(arguments) for cell in cells for arc in chosen[cell]]
+    if not pairs:
+        raise PlanError("benchmark has no constraint table to run")
     run_folders([folder for pair in pairs for folder in pair], arguments.cache, arguments.jobs)
     rows = benchmark_rows(pairs, arguments.cache)
     out = Path(arguments.build) / "benchmark.json"
     out.write_text(json.dumps(rows, indent=1) + "\n")
     for row in rows:
-        print(f"{row['corner']} {row['table']}: {row['searches']} searches, {row['mean']:.2f} transients a search "
+        print(f"{row['corner']} {row['cell']} {row['table']}: {row['searches']} searches, {row['mean']:.2f} transients a search "
               f"({row['worst']} at most), cold bisection {row['cold_mean']:.2f} ({row['cold_worst']}), ratio "
               f"{row['ratio']:.2f}; {row['seconds_per_transient']:.2f} s a transient, session {row['seconds']:.0f} s")
     print(f"benchmark written to {out}")
@@ -416,7 +421,7 @@ OPTIONS = {
     "assemble": ("build", "cache", "corner", "cells", "pushout", "arcs", "tables"),
     "characterise": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "at"),
     "verify": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables", "margins", "netlist"),
-    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs"),
+    "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables"),
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
 }

@@ -23,17 +23,23 @@ WINDOW_DELAYS = 3
 NEAR = 0.1  # of the swing
 
 # SEARCH
-FIRST_STEP = 4e-12
+LEAST_WIDENING = 1e-12  # a first widening is twice the table's largest prediction error, at least this
+NEWTON_SHIFT = 0.125e-12  # the Newton trial's move past its estimate, towards the side not reached
+TAU_GAP = 0.5e-12  # least distance from the boundary of a trial that fits tau under capture alone
+NOISE = 0.02  # two measures on one side give a slope only where they differ by more than this share of either
 WIDENINGS = 10
 TRANSIENTS = 24
 RESOLUTION = 0.25e-12
 INSIDE = 0.1e-12  # least distance of a trial from a bracket end
 NUDGE = 0.05e-12  # towards the end that did not move last, so that both ends close in
 SCAN = (-0.5, -0.25, 0.0, 0.25, 0.5)  # relaxed delays around the kit's value
+SCAN_STEP = 0.25  # relaxed delays, the first widening after a scan that does not straddle
 COLD_HALF_BRACKET = 550e-12  # the benchmark's cold 1.1 ns bracket around the kit's value
-MEASURED_PUSHOUT = 4.6  # transients a search, mean of the eight tables at commit a2cd3f4
-MEASURED_CAPTURE = 7.5  # on the base grid, the CI sample at commit e7e8885
-MEASURED_LATCH = 6.3  # mean of the sixteen latch tables at commit 3b83255
+# Transients a search on average, to order sessions by: D tables of dfrbp_1 and dlhq_1 at 0.972 V with this
+# search (doc/constraint_search.rst, Measured)
+MEASURED_PUSHOUT = 3.4
+MEASURED_CAPTURE = 4.8
+MEASURED_LATCH = 3.9
 
 
 class CriterionError(Exception):
@@ -104,10 +110,14 @@ def trial_block(kind, sense, vdd, fast, data_ramp, clock_ramp):
 
 
 def prediction(i1, i2, data_slews, clock_slews):
-    """A linear extrapolation in the square root of slew from the two solved neighbours, or the one there is."""
+    """The first trial of entry (i1, i2) as a deck expression, None for the table's first entry (a scan): along the
+    first row and down the first column a linear extrapolation in the square root of slew from the two solved
+    entries before it, or the one there is, and elsewhere the parallelogram v(i, j-1) + v(i-1, j) - v(i-1, j-1)."""
     def line(slews, here, near, far, name_near, name_far):
         t = (math.sqrt(slews[here]) - math.sqrt(slews[near])) / (math.sqrt(slews[near]) - math.sqrt(slews[far]))
         return f"m_v_{name_near} + {t:.9g} * (m_v_{name_near} - m_v_{name_far})"
+    if i1 >= 1 and i2 >= 1:
+        return f"m_v_{i1}_{i2 - 1} + m_v_{i1 - 1}_{i2} - m_v_{i1 - 1}_{i2 - 1}"
     if i2 >= 2:
         return line(clock_slews, i2, i2 - 1, i2 - 2, f"{i1}_{i2 - 1}", f"{i1}_{i2 - 2}")
     if i2 == 1:
@@ -117,6 +127,25 @@ def prediction(i1, i2, data_slews, clock_slews):
     if i1 == 1:
         return "m_v_0_0"
     return None
+
+
+def prediction_rule(i1, i2):
+    """Which rule predicts entry (i1, i2): the scan, the one solved neighbour, a line along the first row or
+    column, or the parallelogram. Each rule keeps its own largest error, which sets the first widening of the
+    entries it predicts."""
+    if i1 == 0 and i2 == 0:
+        return "scan"
+    if i1 >= 1 and i2 >= 1:
+        return "parallelogram"
+    return "neighbour" if i1 + i2 == 1 else "line"
+
+
+def slope_column(i1, i2):
+    """The column whose carried slope the Newton trial of entry (i1, i2) takes: its own, from the entry above at the
+    same clock slew, or along the first row the one to its left."""
+    if i1 >= 1:
+        return i2
+    return i2 - 1 if i2 >= 1 else None
 
 
 def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew):
@@ -140,7 +169,8 @@ def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, p
             block = trial_block(kind, sense, vdd, fast, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6)
             found.append(dict(block, name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2,
                               window=f"m_window_{i2}", limit=f"m_limit_{i2}",
-                              predict=prediction(i1, i2, data_slews, clock_slews),
+                              predict=prediction(i1, i2, data_slews, clock_slews), rule=prediction_rule(i1, i2),
+                              slope_column=slope_column(i1, i2), relaxed=f"m_relaxed_{i2}",
                               centre=number(kit_value(data_slew, clock_slew))))
     return relaxed, found
 
@@ -155,7 +185,7 @@ def latch_block(kind, sense, vdd, data_ramp, clock_ramp, opened, closed):
                 data_before=number(0.0 if rising else vdd), data_after=number(vdd if rising else 0.0),
                 near=number((1 - NEAR) * vdd if one else NEAR * vdd),
                 start_bound=number(NEAR * vdd if one else (1 - NEAR) * vdd),
-                keep_bound=number((1 - NEAR) * vdd if one else NEAR * vdd))
+                keep_bound=number((1 - NEAR) * vdd if one else NEAR * vdd), flip=number((0.5 - NEAR) * vdd))
 
 
 def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, opened, closed):
@@ -183,7 +213,8 @@ def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_va
         for i2, clock_slew in enumerate(clock_slews):
             block = latch_block(kind, sense, vdd, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6, opened, closed)
             block.update(name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2, window=f"m_window_{i1}",
-                         predict=prediction(i1, i2, data_slews, clock_slews),
+                         predict=prediction(i1, i2, data_slews, clock_slews), rule=prediction_rule(i1, i2),
+                         slope_column=slope_column(i1, i2), relaxed=f"m_relaxed_{i1}",
                          centre=number(kit_value(data_slew, clock_slew)))
             if kind == "setup":
                 block["limit"] = f"m_limit_{i1}"
@@ -195,8 +226,6 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
            pushout, models=True, reltol="1e-4", abstol="1e-12", chgtol="1e-16", step=None, resolution=RESOLUTION,
            transients=TRANSIENTS, cold=False, latch=False):
     """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step."""
-    if cold and latch:
-        raise CriterionError("the cold benchmark bisects flip-flop tables only")
     if step is not None:
         relaxed = [dict(block, step=step) for block in relaxed]
         found = [dict(block, step=step) for block in found]
@@ -207,9 +236,11 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         mid=number(0.5 * vdd), fast=relaxed[0]["data_ramp"],
         reset_release=number(RESET_RELEASE), relaxed=relaxed, searches=found,
         pushout=None if pushout is None else number(1 + pushout), least_window=number(LEAST_WINDOW),
-        window_delays=WINDOW_DELAYS, scan=[number(share) for share in SCAN], first_step=number(FIRST_STEP),
-        widenings=WIDENINGS, transients=transients, resolution=number(resolution), inside=number(INSIDE),
-        nudge=number(NUDGE), cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch)
+        window_delays=WINDOW_DELAYS, scan=[number(share) for share in SCAN], scan_step=number(SCAN_STEP),
+        least_widening=number(LEAST_WIDENING), newton_shift=number(NEWTON_SHIFT), widenings=WIDENINGS,
+        transients=transients, resolution=number(resolution), inside=number(INSIDE), nudge=number(NUDGE),
+        tau_gap=number(TAU_GAP), noise=number(NOISE), columns=1 + max(search["i2"] for search in found),
+        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch)
 
 
 def expected_transients(pushout, latch=False):

@@ -75,7 +75,8 @@ def benchmark_rows(pairs, cache):
         data, cold_data = session_of(folder, cache), session_of(cold, cache)
         searches, mean, most = search_counts(data)
         _, cold_mean, cold_most = search_counts(cold_data)
-        rows.append({"corner": plan["corner"], "table": Path(folder).name, "searches": searches, "mean": mean,
+        rows.append({"corner": plan["corner"], "cell": plan["cell"], "table": Path(folder).name, "searches": searches,
+                     "mean": mean,
                      "worst": most, "cold_mean": cold_mean, "cold_worst": cold_most, "ratio": mean / cold_mean,
                      "transients": data["transients"], "seconds": data["seconds"],
                      "seconds_per_transient": data["seconds"] / data["transients"],
@@ -141,10 +142,10 @@ def write_report(corners, cells, build, cache, signoff_report, command, out):
         lines += ["", "## Search against cold bisection", "",
                   "The same table searched again in the same run, every entry a bisection of a 1.1 ns bracket around "
                   "the kit's value down to 0.25 ps (`jotchar benchmark`).", "",
-                  "| corner | table | transients a search (mean, worst) | cold bisection (mean, worst) | ratio |",
-                  "|---|---|---|---|---|"]
+                  "| corner | cell | table | transients a search (mean, worst) | cold bisection (mean, worst) | ratio |",
+                  "|---|---|---|---|---|---|"]
         for row in read_json(benchmark, "the benchmark"):
-            lines.append(f"| {row['corner']} | {row['table']} | {row['mean']:.2f}, {row['worst']} | "
+            lines.append(f"| {row['corner']} | {row['cell']} | {row['table']} | {row['mean']:.2f}, {row['worst']} | "
                          f"{row['cold_mean']:.2f}, {row['cold_worst']} | {row['ratio']:.2f} |")
 
     lines += ["", "## Setup and hold against direct runs", "",

@@ -27,11 +27,15 @@ def boundary_ps(close, timing_type, clock_slew):
 
 
 def session(tmp_path, latch, timing_type, table, cell=None, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS, centre=0.0,
-            pushout=0.2):
+            pushout=0.2, off=None):
+    """The searches of a stand-in latch table; off moves the prediction of every entry after the first by that many
+    seconds."""
     cell = cell or latch["cell"]
     opened, closed = latch["levels"]
     relaxed, found = latch_searches("D", timing_type, table, data_slews, clock_slews, 1.2, lambda data, clock: centre,
                                     opened, closed)
+    if off is not None:
+        found = found[:1] + [dict(one, predict=f"{one['predict']} + {off:g}") for one in found[1:]]
     deck = render(cell, "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_latch.sp", latch["inputs"], ["Q"],
                   latch["ports"], latch["clock"], "D", latch["clear"], "Q", relaxed, found, pushout, models=False,
                   step=STEP, latch=True)
@@ -143,11 +147,29 @@ def test_a_latch_whose_delay_pushes_out_ends_on_the_known_boundary(tmp_path, tab
         assert all(result.value * 1e12 > one + 10 for result, one in zip(results, capture))
 
 
-def test_the_cold_benchmark_refuses_a_latch_table():
-    from jotchar.constraint import CriterionError
+@pytest.mark.parametrize("timing_type, table", [("setup_falling", "rise_constraint"), ("hold_falling", "fall_constraint")])
+def test_the_cold_benchmark_bisects_a_latch_table_to_the_known_boundary(tmp_path, timing_type, table):
     opened, closed = HIGH["levels"]
-    relaxed, found = latch_searches("D", "setup_falling", "rise_constraint", [0.0186], [0.1], 1.2, lambda data, clock: 0.0,
-                                    opened, closed)
-    with pytest.raises(CriterionError, match="flip-flop tables only"):
-        render("latch_high_early", "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_latch.sp", HIGH["inputs"],
-               ["Q"], HIGH["ports"], "GATE", "D", None, "Q", relaxed, found, 0.2, models=False, cold=True, latch=True)
+    relaxed, found = latch_searches("D", timing_type, table, [0.0186], [0.1], 1.2, lambda data, clock: 0.0, opened,
+                                    closed)
+    deck = render("latch_high_early", "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_latch.sp", HIGH["inputs"],
+                  ["Q"], HIGH["ports"], "GATE", "D", None, "Q", relaxed, found, 0.2, models=False, step=STEP, cold=True,
+                  latch=True)
+    folder = tmp_path / "cold"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit().read_text())
+    [result] = run_deck(folder, expected=expected(found)).results
+    assert result.criterion == "cold"
+    assert result.value * 1e12 == pytest.approx(boundary_ps(HIGH["close"], timing_type, 0.1), abs=TOLERANCE_PS)
+
+
+# The architecture's claim for a prediction within a few tenths of a ps: two or three transients
+@pytest.mark.parametrize("off_ps, most", [(0.1, 3), (-0.1, 3), (1.0, 5), (-1.0, 5)])
+def test_a_prediction_near_the_boundary_of_a_latch_whose_delay_pushes_out_takes_few_transients(tmp_path, off_ps, most):
+    # two entries at one slew, so that the second's prediction is its boundary moved by off_ps
+    known = slow_pass_boundary_ps(0.1, 0.2)
+    results = session(tmp_path, HIGH, "setup_falling", "rise_constraint", cell="latch_slow_pass", data_slews=[0.001],
+                      clock_slews=[0.1, 0.1], centre=known * 1e-12, off=off_ps * 1e-12).results
+    assert [result.value * 1e12 for result in results] == [pytest.approx(known, abs=TOLERANCE_PS)] * 2
+    assert results[1].transients <= most

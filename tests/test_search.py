@@ -1,6 +1,6 @@
 import pytest
 
-from jotchar.constraint import FIRST_STEP, TRANSIENTS, WIDENINGS, expected, render, searches
+from jotchar.constraint import SCAN_STEP, TRANSIENTS, WIDENINGS, expected, render, searches
 from jotchar.ngspice import SessionError, run_deck
 from jotchar.plan import spiceinit
 
@@ -10,22 +10,28 @@ TABLES = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint
           ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
 DATA_SLEWS = [0.0186, 0.1]
 CLOCK_SLEWS = [0.1, 0.3]
-# The stand-in's ideal switches change state within one time step, so it runs at 1 ps.
-STEP = "1p"
+# The stand-in's ideal switches change state within one time step, so it runs at 0.25 ps.
+STEP = "0.25p"
 TOLERANCE_PS = 0.6
+# The master switch's 1 mV hysteresis opens it that much further up the clock edge
+HYSTERESIS = 1e-3 / 1.2
 
 
 def boundary_ps(cell, timing_type, clock_slew):
     """(open - 0.5) / 0.6 of the clock's 20% to 80% slew, for setup; hold is its negative."""
-    opening = {"standin_late": 0.8, "standin_early": 0.2}[cell]
+    opening = {"standin_late": 0.8, "standin_early": 0.2}[cell] + HYSTERESIS
     setup = (opening - 0.5) / 0.6 * clock_slew * 1e3
     return -setup if timing_type == "setup_rising" else setup
 
 
 def session(tmp_path, cell, timing_type, table, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS, centre=0.0,
-            pushout=0.2, name=None):
+            pushout=0.2, name=None, off=None):
+    """The searches of a stand-in table; off moves the prediction of every entry after the first by that many
+    seconds."""
     relaxed, found = searches("D", timing_type, table, data_slews, clock_slews, 1.2, lambda data, clock: centre, pushout,
                               0.0186)
+    if off is not None:
+        found = found[:1] + [dict(one, predict=f"{one['predict']} + {off:g}") for one in found[1:]]
     deck = render(cell, "stand-in", "standin", "tt", 25, 1.2, CASES / "standin_ff.sp", ["CLK", "D", "RESET_B"],
                   ["Q", "Q_N"], ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"], "CLK", "D", "RESET_B", "Q", relaxed,
                   found, pushout, models=False, step=STEP)
@@ -56,7 +62,7 @@ def test_early_stand_in_has_negative_hold_and_late_one_negative_setup(tmp_path):
 
 @pytest.mark.parametrize("off_ps", [80.0, -80.0])
 @pytest.mark.parametrize("pushout", [0.2, None])
-def test_prediction_80_ps_off_ends_on_the_boundary(tmp_path, off_ps, pushout):
+def test_scan_80_ps_off_ends_on_the_boundary(tmp_path, off_ps, pushout):
     known = boundary_ps("standin_late", "setup_rising", 0.1)
     [result] = session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1],
                        centre=(known + off_ps) * 1e-12, pushout=pushout).results
@@ -64,17 +70,35 @@ def test_prediction_80_ps_off_ends_on_the_boundary(tmp_path, off_ps, pushout):
     assert result.transients <= TRANSIENTS
 
 
+@pytest.mark.parametrize("off_ps", [0.1, 1.0, 10.0, 80.0, -0.1, -1.0, -10.0, -80.0])
+@pytest.mark.parametrize("pushout", [0.2, None])
+def test_prediction_off_by_up_to_80_ps_ends_on_the_boundary(tmp_path, off_ps, pushout):
+    # two entries at one clock slew, so that the second's prediction is its boundary moved by off_ps
+    known = boundary_ps("standin_late", "setup_rising", 0.1)
+    results = session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1, 0.1],
+                      centre=known * 1e-12, pushout=pushout, off=off_ps * 1e-12).results
+    assert [result.i2 for result in results] == [0, 1]
+    for result in results:
+        assert result.value * 1e12 == pytest.approx(known, abs=TOLERANCE_PS)
+        assert result.transients <= TRANSIENTS
+
+
+# The stand-in's relaxed clock-to-output delay
+STANDIN_RELAXED = 58.5e-12
+
+
 def test_search_that_never_straddles_fails_by_name(tmp_path):
-    # ten widenings from 4 ps reach 4 ns, short of a boundary 20 ns away
-    assert FIRST_STEP * (2 ** WIDENINGS - 1) < 20e-9
+    # ten widenings from a quarter of the relaxed delay reach 15 ns, short of a boundary 20 ns away
+    assert SCAN_STEP * STANDIN_RELAXED * (2 ** WIDENINGS - 1) < 20e-9
     with pytest.raises(SessionError, match=f"did not straddle its boundary in {WIDENINGS} widenings"):
         session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1], centre=-20e-9)
 
 
 def test_search_that_needs_a_25th_transient_fails_by_name(tmp_path):
-    # 5 scan trials and 9 widenings straddle within a 1 ns step, and halving that to 0.25 ps takes 12 more
+    # 5 scan trials and 8 widenings straddle within a 1.87 ns step, and halving that to 0.25 ps takes 13 more
+    assert SCAN_STEP * STANDIN_RELAXED * (2 ** 7 - 1) < 3e-9 < SCAN_STEP * STANDIN_RELAXED * (2 ** 8 - 1)
     with pytest.raises(SessionError, match=f"within {TRANSIENTS} transients"):
-        session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1], centre=-1.5e-9)
+        session(tmp_path, "standin_late", "setup_rising", "rise_constraint", [0.0186], [0.1], centre=-3e-9)
 
 
 def test_the_initial_sequence_of_a_flip_flop_trial_is_not_shortened():

@@ -26,11 +26,12 @@ set num_threads=1
 set noaskquit
 {%- if cold %}
 {{ search_blocks.cold_blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout,
-                             least_window, window_delays, half_bracket, transients, resolution) }}
+                             least_window, window_delays, half_bracket, transients, resolution,
+                             search_blocks.latch_trial if latch else none) }}
 {%- else %}
 {{ search_blocks.blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout, least_window,
-                        window_delays, scan, first_step, widenings, transients, resolution, inside, nudge,
-                        search_blocks.latch_trial if latch else none) }}
+                        window_delays, scan, scan_step, least_widening, newton_shift, widenings, transients, resolution,
+                        inside, nudge, tau_gap, noise, columns, search_blocks.latch_trial if latch else none) }}
 {%- endif %}
 echo SESSION DONE
 quit
