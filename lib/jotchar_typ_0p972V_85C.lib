@@ -162,19 +162,19 @@ library (jotchar_typ_0p972V_85C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "0.192146, 0.185716, 0.17617, 0.142989, 0.11849, 0.108719, 0.0980967, 0.0863882, 0.0684653, 0.0476678, 0.0236027, -0.00863617, -0.046211", \
-            "0.196189, 0.189762, 0.180217, 0.147033, 0.122559, 0.112779, 0.102178, 0.0904692, 0.0725451, 0.0517389, 0.0276565, -0.0045431, -0.0421755", \
-            "0.204566, 0.198143, 0.188601, 0.15542, 0.130938, 0.121128, 0.110522, 0.0987942, 0.080842, 0.0600106, 0.0359062, 0.00372888, -0.0339677", \
-            "0.242755, 0.236345, 0.22682, 0.193683, 0.168975, 0.158998, 0.148225, 0.136352, 0.118195, 0.0972273, 0.0730648, 0.0408116, 0.00298697", \
-            "0.29376, 0.287352, 0.277819, 0.24462, 0.219297, 0.208902, 0.197771, 0.185484, 0.166871, 0.145437, 0.120998, 0.0884147, 0.0503294", \
-            "0.319868, 0.313549, 0.304069, 0.270777, 0.244817, 0.234282, 0.222849, 0.210323, 0.191332, 0.169594, 0.144871, 0.112048, 0.0737632", \
-            "0.351084, 0.344789, 0.335286, 0.301719, 0.274914, 0.2639, 0.252116, 0.239163, 0.219679, 0.197467, 0.172342, 0.139148, 0.100436", \
-            "0.388617, 0.382467, 0.372929, 0.338367, 0.310278, 0.298744, 0.286469, 0.272993, 0.25284, 0.230012, 0.204336, 0.170481, 0.131554", \
-            "0.446954, 0.440909, 0.43127, 0.395429, 0.365341, 0.353047, 0.340056, 0.325754, 0.304571, 0.280757, 0.254208, 0.219468, 0.179835", \
-            "0.515668, 0.509675, 0.499868, 0.462553, 0.430268, 0.417029, 0.403043, 0.387793, 0.365257, 0.340132, 0.31235, 0.276376, 0.235846", \
-            "0.595278, 0.589304, 0.579318, 0.540609, 0.505798, 0.491588, 0.476506, 0.460146, 0.436058, 0.409381, 0.380101, 0.342556, 0.300669", \
-            "0.701757, 0.695624, 0.685281, 0.644896, 0.607563, 0.592027, 0.57562, 0.557823, 0.531749, 0.503009, 0.471743, 0.432217, 0.388296", \
-            "0.824629, 0.818251, 0.807486, 0.765416, 0.725638, 0.708859, 0.691088, 0.67179, 0.643593, 0.612636, 0.579161, 0.537214, 0.491308" \
+            "0.192146, 0.185694, 0.176146, 0.143071, 0.118528, 0.108627, 0.0980992, 0.0865015, 0.0684281, 0.0477361, 0.0235956, -0.00851842, -0.0461529", \
+            "0.196149, 0.189758, 0.18024, 0.147061, 0.122621, 0.11272, 0.102209, 0.0906385, 0.0725651, 0.051734, 0.027719, -0.00450838, -0.0422268", \
+            "0.204494, 0.198151, 0.18866, 0.155418, 0.131005, 0.121104, 0.110576, 0.0989787, 0.0809053, 0.0599599, 0.0360098, 0.00368939, -0.0340983", \
+            "0.242689, 0.236331, 0.226855, 0.19379, 0.168933, 0.159033, 0.148277, 0.136304, 0.118231, 0.0972854, 0.0730471, 0.0407268, 0.0029391", \
+            "0.293737, 0.287398, 0.277903, 0.244613, 0.219209, 0.208833, 0.197818, 0.185446, 0.16683, 0.145417, 0.121178, 0.0883012, 0.0501728", \
+            "0.319969, 0.313546, 0.304013, 0.270886, 0.244814, 0.234438, 0.222844, 0.210265, 0.191291, 0.169631, 0.144803, 0.111926, 0.0737975", \
+            "0.351008, 0.344799, 0.335348, 0.301702, 0.274832, 0.263834, 0.252079, 0.239114, 0.219617, 0.197407, 0.17232, 0.138977, 0.10039", \
+            "0.38854, 0.382398, 0.37288, 0.338415, 0.31021, 0.298701, 0.286442, 0.272948, 0.252792, 0.229983, 0.204261, 0.170446, 0.131485", \
+            "0.446895, 0.440865, 0.431236, 0.395392, 0.365396, 0.352986, 0.340075, 0.325788, 0.304517, 0.280678, 0.254136, 0.219512, 0.179887", \
+            "0.515619, 0.509705, 0.499959, 0.462647, 0.430188, 0.416967, 0.402995, 0.387832, 0.36526, 0.340081, 0.31225, 0.276411, 0.235854", \
+            "0.595321, 0.589262, 0.579216, 0.540555, 0.505787, 0.491539, 0.476503, 0.460157, 0.435972, 0.409401, 0.379934, 0.342675, 0.30083", \
+            "0.701716, 0.695582, 0.685236, 0.644824, 0.607496, 0.59199, 0.575698, 0.557767, 0.531728, 0.502899, 0.471652, 0.432023, 0.388288", \
+            "0.824586, 0.818279, 0.807555, 0.765391, 0.725575, 0.70897, 0.691049, 0.671746, 0.643611, 0.612633, 0.579038, 0.537104, 0.491246" \
           );
         }
       }
@@ -189,19 +189,19 @@ library (jotchar_typ_0p972V_85C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "-0.0434371, -0.0389089, -0.0306889, 0.00338766, 0.040137, 0.0563778, 0.0743581, 0.0948189, 0.125928, 0.161549, 0.202221, 0.256771, 0.320652", \
-            "-0.0480769, -0.0435065, -0.0352587, -0.00122448, 0.0353464, 0.0515678, 0.0695141, 0.0899366, 0.121091, 0.156765, 0.197499, 0.2521, 0.316048", \
-            "-0.057594, -0.0530047, -0.044728, -0.0105913, 0.0259037, 0.0420994, 0.0600129, 0.0803982, 0.111574, 0.147281, 0.188067, 0.242728, 0.306767", \
-            "-0.10069, -0.0962206, -0.0878986, -0.0527226, -0.0157, 0.000422069, 0.0182958, 0.0386361, 0.0696908, 0.105323, 0.146128, 0.200926, 0.265239", \
-            "-0.154924, -0.150537, -0.142248, -0.106826, -0.0692603, -0.0528016, -0.0346993, -0.0143006, 0.0169659, 0.0527961, 0.0937928, 0.148904, 0.213893", \
-            "-0.180269, -0.176067, -0.167978, -0.132936, -0.0956591, -0.0791894, -0.060975, -0.0405131, -0.00914793, 0.0267953, 0.0679341, 0.123261, 0.188521", \
-            "-0.207969, -0.203929, -0.196069, -0.161764, -0.124924, -0.108733, -0.0907073, -0.0702947, -0.0390808, -0.00323983, 0.0379208, 0.0933797, 0.1589", \
-            "-0.239002, -0.23511, -0.227523, -0.194352, -0.158248, -0.142265, -0.124532, -0.104349, -0.0732799, -0.0377626, 0.00317021, 0.0584981, 0.124079", \
-            "-0.285409, -0.2818, -0.274766, -0.244016, -0.209483, -0.194045, -0.176839, -0.157125, -0.126649, -0.0914886, -0.0509252, 0.0041784, 0.0697538", \
-            "-0.33659, -0.333458, -0.327263, -0.299901, -0.267832, -0.253425, -0.237004, -0.218091, -0.188587, -0.154213, -0.114234, -0.0596406, 0.00576237", \
-            "-0.392025, -0.389509, -0.384456, -0.3619, -0.333497, -0.320299, -0.305097, -0.287337, -0.259293, -0.226259, -0.187294, -0.133573, -0.0687409", \
-            "-0.461372, -0.459682, -0.456274, -0.441013, -0.418272, -0.407031, -0.39371, -0.377821, -0.352249, -0.32152, -0.284577, -0.232535, -0.168927", \
-            "-0.536579, -0.535711, -0.53419, -0.528057, -0.512599, -0.503944, -0.493134, -0.47974, -0.457449, -0.429931, -0.395897, -0.346762, -0.285175" \
+            "-0.0434371, -0.0388987, -0.0306719, 0.00339435, 0.0401363, 0.0564828, 0.0744616, 0.0948208, 0.125905, 0.161578, 0.202126, 0.256598, 0.32066", \
+            "-0.0480891, -0.0435556, -0.0353239, -0.00119239, 0.035328, 0.0515922, 0.0695711, 0.0899483, 0.121127, 0.156819, 0.197461, 0.252001, 0.316045", \
+            "-0.0576098, -0.0530879, -0.0448446, -0.0105599, 0.0258525, 0.0420712, 0.0600501, 0.0804092, 0.111665, 0.147339, 0.188081, 0.242694, 0.306756", \
+            "-0.100656, -0.0961908, -0.0878909, -0.0528542, -0.0158886, 0.000489724, 0.0184685, 0.0385823, 0.0698384, 0.105264, 0.146175, 0.200925, 0.265225", \
+            "-0.154774, -0.15057, -0.1424, -0.106767, -0.0692158, -0.0528374, -0.0346374, -0.0143113, 0.0170783, 0.0527295, 0.0938352, 0.148908, 0.213748", \
+            "-0.18023, -0.175976, -0.167856, -0.132898, -0.0956977, -0.0791003, -0.0610443, -0.0405299, -0.00914027, 0.0268433, 0.0679489, 0.123157, 0.188381", \
+            "-0.207849, -0.203835, -0.196004, -0.161755, -0.124947, -0.10873, -0.0906742, -0.0701598, -0.0390993, -0.00329169, 0.0379899, 0.0934222, 0.158807", \
+            "-0.238921, -0.235075, -0.227528, -0.194378, -0.158241, -0.142295, -0.124538, -0.104348, -0.0732871, -0.0378123, 0.00316017, 0.0585925, 0.124185", \
+            "-0.285434, -0.281898, -0.274906, -0.244025, -0.209405, -0.19398, -0.17679, -0.157092, -0.126618, -0.091492, -0.0509056, 0.00415847, 0.0697508", \
+            "-0.336616, -0.333526, -0.327369, -0.300032, -0.267945, -0.253339, -0.237003, -0.218009, -0.188586, -0.154153, -0.114192, -0.0596429, 0.00565718", \
+            "-0.392008, -0.389529, -0.384518, -0.362057, -0.333598, -0.320221, -0.30506, -0.287266, -0.259208, -0.226196, -0.187292, -0.133656, -0.0688265", \
+            "-0.461495, -0.459716, -0.456253, -0.441127, -0.418328, -0.406981, -0.393747, -0.377641, -0.352187, -0.321565, -0.284571, -0.232499, -0.169103", \
+            "-0.536617, -0.535678, -0.534116, -0.528083, -0.512601, -0.503967, -0.493181, -0.479764, -0.457481, -0.429984, -0.395973, -0.346839, -0.285033" \
           );
         }
       }
@@ -501,19 +501,19 @@ library (jotchar_typ_0p972V_85C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "0.148591, 0.143614, 0.137995, 0.123756, 0.121411, 0.122157, 0.123676, 0.12667, 0.133323, 0.144215, 0.160919, 0.190271, 0.234481", \
-            "0.153245, 0.14827, 0.142663, 0.128494, 0.12599, 0.126651, 0.12807, 0.130888, 0.137262, 0.14777, 0.164074, 0.192619, 0.235942", \
-            "0.162593, 0.157612, 0.152004, 0.137853, 0.135091, 0.135605, 0.136832, 0.139372, 0.145278, 0.155144, 0.17066, 0.197811, 0.239268", \
-            "0.204319, 0.199289, 0.193601, 0.179156, 0.175429, 0.175349, 0.175744, 0.177279, 0.181378, 0.188786, 0.200837, 0.223054, 0.257756", \
-            "0.247843, 0.242926, 0.237202, 0.222108, 0.216891, 0.215922, 0.215736, 0.216246, 0.218747, 0.223996, 0.233207, 0.251033, 0.279789", \
-            "0.267091, 0.262166, 0.256373, 0.24089, 0.235074, 0.233846, 0.23331, 0.233423, 0.235285, 0.23971, 0.247845, 0.263965, 0.290482", \
-            "0.288161, 0.283347, 0.277557, 0.261632, 0.25509, 0.253461, 0.252684, 0.252326, 0.25355, 0.257134, 0.264173, 0.278643, 0.30287", \
-            "0.311921, 0.307231, 0.301451, 0.285072, 0.277747, 0.275757, 0.274564, 0.273741, 0.274243, 0.276912, 0.282808, 0.29547, 0.317344", \
-            "0.348841, 0.34413, 0.338218, 0.321091, 0.312567, 0.310055, 0.308062, 0.306812, 0.30617, 0.307576, 0.311854, 0.322049, 0.340637", \
-            "0.391241, 0.386698, 0.380769, 0.362798, 0.35285, 0.349823, 0.347145, 0.344985, 0.343395, 0.343391, 0.345984, 0.353643, 0.368888", \
-            "0.440303, 0.435806, 0.429763, 0.410839, 0.39944, 0.395798, 0.392455, 0.38944, 0.386444, 0.385171, 0.386008, 0.391141, 0.402984", \
-            "0.506524, 0.502023, 0.495795, 0.475656, 0.46248, 0.458108, 0.453887, 0.449867, 0.445314, 0.442161, 0.441063, 0.443164, 0.451195", \
-            "0.584365, 0.57983, 0.573381, 0.551918, 0.53703, 0.531827, 0.526749, 0.521868, 0.515798, 0.510642, 0.507461, 0.506539, 0.510757" \
+            "0.148601, 0.143552, 0.137902, 0.123762, 0.121404, 0.122122, 0.123719, 0.126602, 0.13328, 0.144268, 0.16093, 0.190248, 0.234412", \
+            "0.153242, 0.148241, 0.142626, 0.128504, 0.125938, 0.126549, 0.128085, 0.130813, 0.137262, 0.14784, 0.164058, 0.192578, 0.235909", \
+            "0.162575, 0.157605, 0.152006, 0.137865, 0.135007, 0.135443, 0.136819, 0.13929, 0.1453, 0.155216, 0.170624, 0.197741, 0.239301", \
+            "0.204273, 0.199237, 0.193552, 0.179157, 0.175378, 0.175146, 0.175696, 0.177192, 0.181303, 0.188763, 0.200817, 0.223098, 0.257763", \
+            "0.247857, 0.242988, 0.237273, 0.222034, 0.216861, 0.215881, 0.215628, 0.216178, 0.218677, 0.22394, 0.233204, 0.251006, 0.279727", \
+            "0.266965, 0.262121, 0.25638, 0.240885, 0.235036, 0.233773, 0.233182, 0.233434, 0.235185, 0.239741, 0.247807, 0.264014, 0.290483", \
+            "0.288188, 0.283394, 0.277603, 0.26159, 0.255052, 0.253461, 0.252506, 0.252257, 0.253444, 0.257064, 0.264142, 0.278587, 0.302883", \
+            "0.31196, 0.307298, 0.301519, 0.285031, 0.277706, 0.275744, 0.274368, 0.273659, 0.274119, 0.276839, 0.282762, 0.295431, 0.317246", \
+            "0.348691, 0.344096, 0.338251, 0.321052, 0.312519, 0.310037, 0.308031, 0.306645, 0.306052, 0.307484, 0.311805, 0.322033, 0.34055", \
+            "0.391219, 0.3867, 0.380779, 0.362747, 0.352808, 0.349774, 0.347119, 0.344957, 0.343223, 0.343284, 0.345923, 0.353645, 0.368817", \
+            "0.440429, 0.435853, 0.429754, 0.410825, 0.399461, 0.395737, 0.392407, 0.389426, 0.386425, 0.385037, 0.385935, 0.391117, 0.402911", \
+            "0.506479, 0.502004, 0.495804, 0.475724, 0.462492, 0.458017, 0.453859, 0.44994, 0.445374, 0.442183, 0.440978, 0.443189, 0.451134", \
+            "0.584217, 0.579713, 0.573307, 0.551989, 0.537092, 0.531804, 0.526784, 0.521894, 0.515722, 0.510751, 0.507366, 0.506561, 0.510713" \
           );
         }
       }

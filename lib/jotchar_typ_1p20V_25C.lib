@@ -161,19 +161,19 @@ library (jotchar_typ_1p20V_25C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "0.10641, 0.100585, 0.0934243, 0.0731971, 0.0582492, 0.0522505, 0.0455527, 0.0383203, 0.0270875, 0.014583, 0.000213929, -0.0183492, -0.0395119", \
-            "0.110316, 0.104531, 0.0973835, 0.077068, 0.0621429, 0.056159, 0.0494777, 0.0422043, 0.0310184, 0.0184855, 0.00415639, -0.0144715, -0.0355773", \
-            "0.118278, 0.112534, 0.105396, 0.08497, 0.0699693, 0.0639644, 0.0572599, 0.0499284, 0.0387429, 0.0261494, 0.0118379, -0.00686601, -0.027969", \
-            "0.154177, 0.148492, 0.14135, 0.120637, 0.104924, 0.0986692, 0.0916895, 0.0841731, 0.0727031, 0.0598287, 0.0454053, 0.0265264, 0.00509804", \
-            "0.198166, 0.192621, 0.185321, 0.162968, 0.145808, 0.138925, 0.131455, 0.123441, 0.111398, 0.0980041, 0.0831601, 0.0639989, 0.0422681", \
-            "0.218339, 0.212799, 0.205363, 0.182099, 0.164388, 0.157031, 0.149452, 0.141025, 0.128712, 0.1151, 0.100034, 0.0807042, 0.0587915", \
-            "0.240627, 0.235017, 0.227403, 0.203293, 0.1846, 0.176935, 0.169039, 0.160409, 0.147818, 0.133699, 0.11846, 0.0988875, 0.076879", \
-            "0.265761, 0.260213, 0.252484, 0.227307, 0.207573, 0.199561, 0.191259, 0.182225, 0.169014, 0.154686, 0.139001, 0.119167, 0.0970156", \
-            "0.304172, 0.298623, 0.290657, 0.263889, 0.242734, 0.234238, 0.225334, 0.215798, 0.201983, 0.186767, 0.170556, 0.150074, 0.127542", \
-            "0.34766, 0.342036, 0.333797, 0.30554, 0.282944, 0.273895, 0.264393, 0.254251, 0.239636, 0.223635, 0.206689, 0.185504, 0.162293", \
-            "0.396178, 0.390473, 0.382007, 0.352592, 0.328409, 0.318733, 0.308664, 0.297859, 0.282392, 0.265568, 0.247837, 0.225846, 0.202107", \
-            "0.458846, 0.452987, 0.444234, 0.413625, 0.387744, 0.377456, 0.366631, 0.355123, 0.338625, 0.320858, 0.302204, 0.279276, 0.254629", \
-            "0.528852, 0.522795, 0.513712, 0.48183, 0.454478, 0.443509, 0.432063, 0.419837, 0.402394, 0.383724, 0.364236, 0.34059, 0.315041" \
+            "0.10641, 0.100586, 0.0934237, 0.0731823, 0.058343, 0.0523153, 0.0455375, 0.0382078, 0.0270736, 0.014388, 0.000163597, -0.018348, -0.0394097", \
+            "0.110313, 0.104486, 0.0973264, 0.0771123, 0.0621806, 0.056179, 0.0495256, 0.0422163, 0.0309726, 0.0183847, 0.00406289, -0.0145082, -0.0355438", \
+            "0.118273, 0.112448, 0.105286, 0.085045, 0.0699617, 0.063934, 0.0573454, 0.0500157, 0.038683, 0.026123, 0.0117221, -0.0069322, -0.0279939", \
+            "0.154178, 0.148389, 0.141191, 0.120577, 0.104922, 0.098536, 0.0916717, 0.084065, 0.0727323, 0.0597861, 0.0453852, 0.0264692, 0.00505355", \
+            "0.198151, 0.192612, 0.185308, 0.162907, 0.145791, 0.138866, 0.131496, 0.123379, 0.111401, 0.0979912, 0.0832031, 0.0639588, 0.0422162", \
+            "0.218229, 0.21267, 0.20524, 0.182102, 0.164228, 0.156959, 0.149387, 0.140986, 0.128671, 0.11504, 0.100252, 0.0806729, 0.0587644", \
+            "0.24063, 0.235017, 0.227386, 0.203173, 0.184373, 0.176913, 0.169015, 0.160404, 0.147668, 0.133657, 0.118416, 0.098837, 0.0769285", \
+            "0.265996, 0.260298, 0.252441, 0.227126, 0.207346, 0.199537, 0.19118, 0.182152, 0.168993, 0.15462, 0.139001, 0.11914, 0.0969641", \
+            "0.304233, 0.298673, 0.290677, 0.263756, 0.242545, 0.234198, 0.225319, 0.215744, 0.201796, 0.186805, 0.170486, 0.150098, 0.127487", \
+            "0.347741, 0.342115, 0.333861, 0.305506, 0.283019, 0.2738, 0.264385, 0.254228, 0.239457, 0.223613, 0.20664, 0.185497, 0.162285", \
+            "0.396086, 0.390405, 0.381961, 0.352582, 0.328322, 0.318668, 0.308577, 0.297835, 0.282225, 0.265574, 0.247839, 0.225869, 0.202023", \
+            "0.458796, 0.452976, 0.444229, 0.413463, 0.387627, 0.37737, 0.366599, 0.355054, 0.338562, 0.320954, 0.302156, 0.279229, 0.254579", \
+            "0.528903, 0.522818, 0.51369, 0.48164, 0.454397, 0.443436, 0.432017, 0.419791, 0.402226, 0.383771, 0.364284, 0.340429, 0.315141" \
           );
         }
       }
@@ -188,19 +188,19 @@ library (jotchar_typ_1p20V_25C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "-0.0552942, -0.0521089, -0.0479305, -0.0351898, -0.0243651, -0.0198616, -0.0148083, -0.00898607, -2.38517e-05, 0.0103757, 0.0225093, 0.0388395, 0.0578958", \
-            "-0.0592384, -0.0560387, -0.0518465, -0.0390808, -0.0284001, -0.0237734, -0.0187216, -0.0129488, -0.00399428, 0.00646637, 0.0186021, 0.0349352, 0.0539819", \
-            "-0.0671942, -0.0639668, -0.0597378, -0.0468586, -0.0362117, -0.0314754, -0.0263967, -0.0206456, -0.0116718, -0.00115869, 0.0110061, 0.0273788, 0.0464555", \
-            "-0.102813, -0.099465, -0.0950442, -0.0814637, -0.0701915, -0.0653828, -0.0600939, -0.0542048, -0.0450397, -0.0345047, -0.0221348, -0.00548442, 0.0138752", \
-            "-0.13955, -0.136223, -0.131845, -0.118447, -0.10694, -0.10214, -0.0968599, -0.0908812, -0.0817782, -0.0711015, -0.0587474, -0.0420184, -0.0224486", \
-            "-0.154972, -0.151843, -0.147622, -0.134338, -0.122805, -0.117958, -0.112627, -0.10669, -0.0975509, -0.0869463, -0.0745755, -0.0579239, -0.0384514", \
-            "-0.17157, -0.168559, -0.164483, -0.151616, -0.140224, -0.135263, -0.129921, -0.123871, -0.11466, -0.103971, -0.0917026, -0.0750898, -0.0555547", \
-            "-0.189474, -0.186804, -0.183054, -0.170735, -0.15959, -0.154736, -0.149398, -0.143253, -0.133947, -0.123247, -0.110867, -0.0942028, -0.0748196", \
-            "-0.215631, -0.213276, -0.210009, -0.199421, -0.188715, -0.184053, -0.178688, -0.172612, -0.16326, -0.152507, -0.139965, -0.123208, -0.10368", \
-            "-0.243797, -0.241759, -0.239089, -0.230963, -0.221306, -0.216871, -0.211707, -0.205759, -0.196502, -0.185662, -0.173118, -0.156232, -0.136714", \
-            "-0.273737, -0.272068, -0.270115, -0.264928, -0.257182, -0.253096, -0.248368, -0.242713, -0.233715, -0.222991, -0.210474, -0.193526, -0.173866", \
-            "-0.310037, -0.308558, -0.307568, -0.306644, -0.30219, -0.29893, -0.294994, -0.289957, -0.281646, -0.271379, -0.259168, -0.242461, -0.222953", \
-            "-0.347538, -0.346328, -0.346063, -0.34955, -0.349639, -0.347922, -0.345287, -0.341429, -0.33437, -0.325133, -0.313663, -0.297577, -0.27861" \
+            "-0.0552942, -0.0520478, -0.0478503, -0.0352608, -0.0245641, -0.0199061, -0.0147829, -0.00898143, -5.1181e-05, 0.0104376, 0.0224727, 0.0389437, 0.0579001", \
+            "-0.0592211, -0.0559908, -0.0517996, -0.0391784, -0.0284208, -0.0237732, -0.0187489, -0.0129647, -0.0039533, 0.0065247, 0.0186183, 0.0349658, 0.0539777", \
+            "-0.0671713, -0.0639401, -0.0597274, -0.0469712, -0.0361016, -0.0314436, -0.026464, -0.0206625, -0.0115853, -0.00109653, 0.0110649, 0.0273449, 0.0464448", \
+            "-0.102855, -0.0995172, -0.0951038, -0.0815257, -0.070188, -0.0653874, -0.0601403, -0.0541045, -0.0450272, -0.0343921, -0.0220778, -0.00555433, 0.0138678", \
+            "-0.139486, -0.13612, -0.131735, -0.118467, -0.106966, -0.102165, -0.0969183, -0.0908824, -0.0816692, -0.0710341, -0.0587198, -0.0420218, -0.0224467", \
+            "-0.154991, -0.151848, -0.147618, -0.13435, -0.122849, -0.117884, -0.112637, -0.106601, -0.0975574, -0.0869223, -0.074608, -0.05791, -0.0383349", \
+            "-0.171522, -0.168543, -0.164495, -0.151664, -0.140163, -0.135198, -0.129951, -0.123915, -0.114714, -0.103929, -0.0916148, -0.0751319, -0.0557049", \
+            "-0.189557, -0.186808, -0.183026, -0.170866, -0.159599, -0.154773, -0.149279, -0.143244, -0.133907, -0.123279, -0.110774, -0.0941173, -0.0746903", \
+            "-0.215668, -0.213255, -0.209938, -0.199289, -0.188875, -0.184048, -0.178555, -0.172692, -0.163229, -0.152404, -0.139899, -0.123242, -0.103639", \
+            "-0.243764, -0.241838, -0.239231, -0.231003, -0.221451, -0.216839, -0.211732, -0.205709, -0.19656, -0.185592, -0.173087, -0.156284, -0.136681", \
+            "-0.273675, -0.27207, -0.270152, -0.264924, -0.257066, -0.253138, -0.248392, -0.242732, -0.233774, -0.223054, -0.210379, -0.193576, -0.173973", \
+            "-0.310084, -0.30857, -0.307573, -0.306688, -0.302243, -0.299003, -0.29502, -0.289958, -0.281691, -0.271436, -0.259191, -0.242388, -0.222991", \
+            "-0.347506, -0.346307, -0.346046, -0.349511, -0.349716, -0.347817, -0.345112, -0.341535, -0.334406, -0.325204, -0.313765, -0.297627, -0.278572" \
           );
         }
       }
