@@ -15,7 +15,7 @@ CHECK_NETLIST = build/check/sg13g2_dfrbp_1.sp
 # even when its environment was installed from another folder.
 JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
 
-.PHONY: venv characterise check assemble netlist-check swap-check clean
+.PHONY: venv characterise check assemble netlist-check swap-check shipped clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -74,6 +74,13 @@ netlist-check: venv
 swap-check: venv
 	$(JOTCHAR) characterise $(SWAPPED) --jobs $(JOBS)
 	$(JOTCHAR) verify $(SWAPPED) --jobs $(JOBS)
+
+# sg13g2_dfrbp_1 at every shipped corner and the new one, checked against
+# direct runs, for the kit medians of signoff/shipped.toml
+SHIPPED = --build build/shipped --cells sg13g2_dfrbp_1 --corner typ_1p20V_25C,typ_0p972V_85C,typ_1p50V_25C,slow_1p08V_125C,slow_1p35V_125C,fast_1p32V_m40C,fast_1p65V_m40C
+shipped: venv
+	$(JOTCHAR) characterise $(SHIPPED) --jobs $(JOBS)
+	$(JOTCHAR) verify $(SHIPPED) --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -10,6 +10,12 @@ into ``build/netlists/``, and run every transient from their ``.control``
 block with ``set num_threads=1`` and a 5 ps maximum step. Python only renders
 the decks and reads back the lines that the sessions echo.
 
+Every transient stops on a whole 10 ps, in the characterisation and the verify
+decks alike. ngspice can fail the last step of a transient with "Timestep too
+small" at an odd stop time: dfrbp_1's CLK to Q at fast_1p65V_m40C, 2.5074 ns
+and 39 fF stopped at 18.3621 ns, and a dllrq_1 latch trial at 6.7705 ns. Both
+pass at a whole 10 ps (``tests/test_stop_time.py`` runs the first).
+
 Each deck names the netlist copy by its path relative to the run folder, so a
 copy of the build gives the same decks. The planner writes the copy from the
 kit every time it plans, so a stale or edited copy never survives a plan.
@@ -79,9 +85,17 @@ index slew.
      - a 1 is stored (one clock pulse, or the latch opened on D high), each
        side state of the description is set in turn, then RESET_B falls
 
-A clear arc has no ``when``, so each of its entries holds the slower of the
-side states that the description lists, and its slew comes from that side
-state. The side state matters. For dfrbp_1 at 0.972 V, RESET_B to Q
+A clear arc has no ``when``, so each of its tables holds, entry by entry, the
+largest value over the side states that the description lists: the delay of
+the slower side state and the slew of the side state with the larger slew.
+The two need not be the same state, and the larger slew is the pessimistic
+one for the stage that the output drives. For dfrbp_1 at 0.972 V, 0.99 ns of
+RESET_B slew and 2.2 fF on Q_N, the preset edge takes 697.8 ps with a
+49.4 ps rise_transition with CLK high and 623.1 ps with 70.3 ps with CLK low
+(``tests/test_clear_slew.py``), so a slew taken from the slower state would
+be 30% short. A bench that took it so missed 11 of 48 RESET_B slew checks of
+dfrbp_1 at 0.972 V, and found the two states parting from about 0.5 ns of
+RESET_B slew. The side state matters for the delay too. For dfrbp_1 at 0.972 V, RESET_B to Q
 cell_fall is 388 ps with CLK low and 365 ps with CLK high at 18.6 ps and
 1 fF, and 984 ps against 1154 ps at 2.5 ns and 23.4 fF; D changes it by
 less than 0.5 ps. For dllrq_1 the closed latch is the slower by up to 3%

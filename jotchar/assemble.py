@@ -32,6 +32,9 @@ def cached_session(folder, cache=None):
         plan = json.loads((folder / "plan.json").read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise AssembleError(f"{folder}: its plan cannot be read ({error}); plan it first") from None
+    if cache and plan.get("cache") and results_cache.cache_of(folder, plan).resolve() != Path(cache).resolve():
+        raise AssembleError(f"--cache {cache} is not the cache {results_cache.cache_of(folder, plan)} that the plan of "
+                            f"{folder} names, where `jotchar run` stores its sessions; plan it again with --cache {cache}")
     try:
         cache = cache or results_cache.cache_of(folder, plan)
         data = results_cache.load(cache, results_cache.cache_key(folder), plan.get("expected"))
@@ -39,7 +42,7 @@ def cached_session(folder, cache=None):
         raise AssembleError(f"{damage}, for {folder}; `jotchar run {folder}` sets it aside and runs the session again") \
             from None
     if data is None:
-        raise NoSession(f"{folder}: no finished session in the cache {cache} (run it first)")
+        raise NoSession(f"{folder}: no finished session in the cache {cache}; `jotchar run {folder}` makes it")
     return plan, data
 
 

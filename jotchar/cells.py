@@ -12,8 +12,81 @@ DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable
 CLEAR_ROLES = {"clear": ("clear", "positive_unate", ("fall",)), "preset": ("preset", "negative_unate", ("rise",))}
 
 
+NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")  # Liberty's words
+FUNCTION_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01])\b|(?P<operator>[!'*&+|^()]))")
+
+
 class CellError(Exception):
     pass
+
+
+def function_names(text):
+    """The names that a Liberty function string reads, once it parses: ' and ! invert, ^ is exclusive or, * & and
+    a space are and, + and | are or, in that order of binding, with parentheses and the constants 0 and 1."""
+    tokens, position, text = [], 0, str(text)
+    while position < len(text):
+        if not text[position:].strip():
+            break
+        match = FUNCTION_TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"function {text!r} has {text[position:].strip()[:1]!r} where a name or an operator "
+                            "belongs")
+        tokens.append(next((kind, value) for kind, value in match.groupdict().items() if value is not None))
+        position = match.end()
+    names = []
+    place = [0]
+
+    def peek():
+        return tokens[place[0]] if place[0] < len(tokens) else (None, None)
+
+    def take():
+        place[0] += 1
+        return tokens[place[0] - 1]
+
+    def either():
+        both()
+        while peek()[1] in ("+", "|"):
+            take()
+            both()
+
+    def both():
+        exclusive()
+        while peek()[1] in ("*", "&") or peek()[0] in ("name", "constant") or peek()[1] in ("!", "("):
+            if peek()[1] in ("*", "&"):
+                take()
+            exclusive()
+
+    def exclusive():
+        single()
+        while peek()[1] == "^":
+            take()
+            single()
+
+    def single():
+        if place[0] == len(tokens):
+            raise CellError(f"function {text!r} ends where a name, a constant or '(' belongs")
+        kind, value = take()
+        if value == "!":
+            single()
+            return
+        if kind == "name":
+            names.append(value)
+        elif value == "(":
+            either()
+            if peek()[1] != ")":
+                raise CellError(f"function {text!r} leaves a parenthesis open")
+            take()
+        elif kind != "constant":
+            raise CellError(f"function {text!r} has {value!r} where a name, a constant or '(' belongs")
+        while peek()[1] == "'":
+            take()
+
+    if not tokens:
+        raise CellError("function is empty")
+    either()
+    if place[0] != len(tokens):
+        raise CellError(f"function {text!r} has {tokens[place[0]][1]!r} where the expression should end")
+    return names
 
 
 @dataclass
@@ -168,10 +241,36 @@ def load_cell(name, folder=None):
     return cell
 
 
+def check_functions(cell, where):
+    """Every output has a function, which parses and reads only the cell's input pins and storage variables, and
+    nextstate_type is one of Liberty's words."""
+    group = getattr(cell, cell.storage, {}) or {}
+    storage = [name for name in group.get("state", []) if isinstance(name, str)]
+    for name, pin in cell.pins.items():
+        if pin["direction"] == "output" and "function" not in pin:
+            raise CellError(f"{where}: output pin {name} has no function")
+        if "nextstate_type" in pin and pin["nextstate_type"] not in NEXTSTATE_TYPES:
+            raise CellError(f"{where}: pin {name} nextstate_type {pin['nextstate_type']!r} is none of "
+                            f"{', '.join(NEXTSTATE_TYPES)}")
+        if "function" in pin:
+            try:
+                names = function_names(pin["function"])
+            except CellError as error:
+                raise CellError(f"{where}: pin {name} {error}") from None
+            strange = [one for one in names if one not in cell.inputs + storage]
+            if strange:
+                raise CellError(f"{where}: pin {name} function {pin['function']!r} reads {', '.join(strange)}, which "
+                                f"is neither an input pin ({', '.join(cell.inputs)}) nor a storage variable "
+                                f"({', '.join(storage)})")
+
+
 def check_cell(cell):
     where = cell.source or cell.name
     if cell.name != (cell.source.stem if cell.source else cell.name):
         raise CellError(f"{where}: cell {cell.name} is described in a file of another name")
+    for name, pin in cell.pins.items():
+        if pin.get("direction") not in ("input", "output"):
+            raise CellError(f"{where}: pin {name} direction {pin.get('direction')!r} is neither 'input' nor 'output'")
     if cell.storage not in STORAGE_GROUPS:
         raise CellError(f"{where}: storage {cell.storage!r} is not one of {', '.join(STORAGE_GROUPS)}")
     group = getattr(cell, cell.storage)
@@ -180,12 +279,19 @@ def check_cell(cell):
     missing = [key for key in STORAGE_GROUPS[cell.storage] if key not in group]
     if missing:
         raise CellError(f"{where}: the [{cell.storage}] group lacks {', '.join(missing)}")
-    if len(group["state"]) != 2 or not all(isinstance(name, str) and name for name in group["state"]):
-        raise CellError(f"{where}: [{cell.storage}] state must name the two state variables")
+    if (not isinstance(group["state"], list) or len(group["state"]) != 2
+            or not all(isinstance(name, str) and re.fullmatch(r"[A-Za-z_]\w*", name) for name in group["state"])):
+        raise CellError(f"{where}: [{cell.storage}] state must be a list of the two state variables' names, "
+                        f"not {group['state']!r}")
     for key in ("clocked_on", "next_state", "clear", "preset", "enable", "data_in"):
         if key in group:
-            names = re.findall(r"[A-Za-z_]\w*", str(group[key]))
-            strange = [name for name in names if name not in cell.inputs]
+            # Liberty lets the next state read the stored one (a toggle or JK flip-flop)
+            allowed = cell.inputs + (group["state"] if key == "next_state" else [])
+            try:
+                names = function_names(group[key])
+            except CellError as error:
+                raise CellError(f"{where}: [{cell.storage}] {key} {error}") from None
+            strange = [name for name in names if name not in allowed]
             if not names or strange:
                 raise CellError(f"{where}: [{cell.storage}] {key} = {group[key]!r} names {', '.join(strange) or 'no pin'}, "
                                 f"not an input pin of the cell ({', '.join(cell.inputs)})")
@@ -194,9 +300,7 @@ def check_cell(cell):
             enable_timing_type(cell.latch["enable"])
         except CellError as error:
             raise CellError(f"{where}: {error}") from None
-    for name, pin in cell.pins.items():
-        if pin.get("direction") not in ("input", "output"):
-            raise CellError(f"{where}: pin {name} has no direction input or output")
+    check_functions(cell, where)
     if cell.storage == "ff" and not cell.clock_to_output:
         raise CellError(f"{where}: a flip-flop needs a [clock_to_output] section")
     if cell.storage == "latch" and "enable_to_output" not in cell.delay:

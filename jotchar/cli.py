@@ -1,8 +1,12 @@
 import argparse
+import fcntl
 import json
 import math
 import os
+import signal
+import socket
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,8 +15,8 @@ from pathlib import Path
 from . import cache as results_cache
 from .assemble import assemble
 from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
-from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, shipped_corners
-from .ngspice import SessionError, run_deck
+from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, kit_root, shipped_corners
+from .ngspice import Interrupted, SessionError, allow_sessions, run_deck, stop_sessions
 from .cells import CellError, load_cell
 from .plan import PlanError, cell_ports, cell_tables, kept_tables, parse_arcs, parse_tables, plan_cell, plan_table
 from .verify import load_misses
@@ -22,28 +26,49 @@ DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
 
 
 class Progress:
-    """Transients done against those planned, sessions done and failed, and the time since the start.
+    """Sessions and transients done, the time since the start, and an estimate of the time left.
 
-    On a terminal one line is redrawn in place; otherwise a plain line is printed at every tenth of the planned
-    transients and at the end of every session."""
+    The estimate takes each session's expected wall time for the part of it not yet run, scaled by how long the
+    finished sessions took against theirs, and lays them on the jobs longest first. On a terminal one line is redrawn in
+    place; otherwise a line is printed at every tenth of the expected transients and at the end of every
+    session."""
 
-    def __init__(self, sessions, transients, stream=sys.stderr, clock=time.monotonic):
-        self.sessions, self.transients = sessions, math.ceil(transients)
-        self.done = self.failed = self.transients_done = 0
+    def __init__(self, plans, jobs, stream=sys.stderr, clock=time.monotonic):
+        self.plans, self.jobs = plans, jobs
+        self.transients = math.ceil(sum(plan["transients"] for plan in plans.values()))
+        self.counts = {folder: 0 for folder in plans}
+        self.finished, self.failed = {}, set()
         self.stream, self.clock = stream, clock
         self.start = clock()
         self.lock = threading.Lock()
         self.interactive = stream.isatty()
         self.tenth = 0
 
+    def left(self):
+        """Seconds left, about: the unfinished parts of the open sessions, longest first, each on the core that
+        frees first."""
+        open_sessions = [folder for folder in self.plans if folder not in self.finished and folder not in self.failed]
+        expected = sum(self.plans[folder]["seconds"] for folder in self.finished)
+        scale = sum(self.finished.values()) / expected if expected > 0 else 1.0
+        remaining = sorted((scale * self.plans[folder]["seconds"]
+                            * (1 - min(0.95, self.counts[folder] / self.plans[folder]["transients"]))
+                            for folder in open_sessions), reverse=True)
+        cores = [0.0] * min(self.jobs, len(remaining))
+        for seconds in remaining:
+            cores[cores.index(min(cores))] += seconds
+        return max(cores, default=0.0)
+
     def text(self):
         elapsed = int(self.clock() - self.start)
-        failed = f", {self.failed} failed" if self.failed else ""
-        return (f"transients {self.transients_done}/{self.transients} planned, sessions {self.done}/{self.sessions} done{failed}, "
-                f"{elapsed // 60}:{elapsed % 60:02d} elapsed")
+        left = round(self.left())
+        failed = f", {len(self.failed)} failed" if self.failed else ""
+        return (f"sessions {len(self.finished)}/{len(self.plans)} done{failed}, transients {sum(self.counts.values())} "
+                f"(about {self.transients} planned), {elapsed // 60}:{elapsed % 60:02d} elapsed, about "
+                f"{left // 60}:{left % 60:02d} left")
 
     def draw(self, force=False):
-        tenth = min(10, 10 * self.transients_done // self.transients) if self.transients else 10
+        done = sum(self.counts.values())
+        tenth = min(10, 10 * done // self.transients) if self.transients else 10
         if self.interactive:
             self.stream.write("\r" + self.text())
         elif force or tenth > self.tenth:
@@ -51,30 +76,24 @@ class Progress:
         self.tenth = max(self.tenth, tenth)
         self.stream.flush()
 
-    def transient(self):
+    def transient(self, folder):
         with self.lock:
-            self.transients_done += 1
+            self.counts[folder] += 1
             self.draw()
 
-    def session(self, failed=False):
+    def session(self, folder, seconds=None):
+        """A session ended, in seconds, or failed where seconds is None."""
         with self.lock:
-            if failed:
-                self.failed += 1
+            if seconds is None:
+                self.failed.add(folder)
             else:
-                self.done += 1
+                self.finished[folder] = seconds
             self.draw(force=True)
 
     def close(self):
         if self.interactive:
             self.stream.write("\n")
             self.stream.flush()
-
-
-def corner_arguments(parser):
-    parser.add_argument("--corner", help="a shipped corner by name (typ_1p20V_25C or tt_1p20v_25c) or a new one's name")
-    parser.add_argument("--process", choices=["tt", "ss", "ff"])
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
 
 
 def corners_from(arguments):
@@ -167,11 +186,55 @@ def cached(cache, key, expected, folder):
         return False
 
 
+def hold(folders):
+    """An exclusive lock on each run folder, by folder, or a RunError naming the folder that another run holds. A
+    lock lasts as long as the process that took it and the ngspice session that it hands the lock to."""
+    held = {}
+    for folder in folders:
+        path = folder / "run.lock"
+        try:
+            descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o666)
+        except PermissionError:
+            try:
+                descriptor = os.open(path, os.O_RDONLY)
+            except OSError as error:
+                release(held)
+                raise RunError(f"the lock file {path} cannot be opened ({error.strerror})") from None
+        except OSError as error:
+            release(held)
+            raise RunError(f"the lock file {path} cannot be opened ({error.strerror})") from None
+        handle = os.fdopen(descriptor, "r+" if os.access(path, os.W_OK) else "r")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "another process"
+            handle.close()
+            release(held)
+            raise RunError(f"{folder} is being run by {holder}; this run leaves it to that one and stops, so run "
+                           "again once it has ended, or leave that folder out") from None
+        if handle.writable():
+            handle.seek(0)
+            handle.truncate()
+            handle.write(f"process {os.getpid()} on {socket.gethostname()}\n")
+            handle.flush()
+        held[folder] = handle
+    return held
+
+
+def release(held):
+    for handle in held.values():
+        try:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+        finally:
+            handle.close()
+
+
 def run_folders(folders, cache=None, jobs=1):
     """Run each folder's deck unless its cache holds its results; every finished session is stored at once.
 
     A folder's cache is the one its plan names; cache, when given, must be that one (or stand in for a plan that
-    names none)."""
+    names none). An interrupt stops the running sessions at once and keeps every finished one."""
     if not folders:
         raise RunError("no run folders given")
     if jobs < 1:
@@ -179,7 +242,13 @@ def run_folders(folders, cache=None, jobs=1):
     folders = [Path(folder) for folder in folders]
     plans = {folder: read_plan(folder) for folder in folders}
     caches = {folder: folder_cache(folder, plans[folder], cache) for folder in folders}
+    for folder in folders:
+        check_writable(folder, "run folder", "make it writable, or plan into another build with --build")
+        check_writable(caches[folder], "cache", "make it writable, or plan again with another --cache")
     keys = {folder: results_cache.cache_key(folder) for folder in folders}
+    for folder in folders:
+        check_writable(results_cache.cache_path(caches[folder], keys[folder]).parent, "cache",
+                       "make it writable, or plan again with another --cache")
     todo, seen = [], set()
     for folder in folders:
         if (caches[folder], keys[folder]) in seen:
@@ -188,29 +257,56 @@ def run_folders(folders, cache=None, jobs=1):
         if not cached(caches[folder], keys[folder], plans[folder]["expected"], folder):
             todo.append(folder)
     todo = longest_first(todo, plans)
-    progress = Progress(len(todo), sum(plans[folder]["transients"] for folder in todo))
+    held = hold(todo)
+    allow_sessions()
+    progress = Progress({folder: plans[folder] for folder in todo}, jobs)
     failures, report = [], []
+    stopping = threading.Event()
 
     def one(folder):
+        if stopping.is_set():
+            return
         def on_line(line):
             if line.startswith("TRANSIENT"):
-                progress.transient()
+                progress.transient(folder)
+        # the deck and what it includes are hashed as the session starts and again as it ends, and a session
+        # whose inputs changed meanwhile (a plan again, an edited netlist copy) is not stored under either
         try:
-            session = run_deck(folder, expected=plans[folder]["expected"], on_line=on_line)
-            results_cache.store(caches[folder], keys[folder], session,
-                                {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
+            key = results_cache.cache_key(folder)
+            session = run_deck(folder, expected=plans[folder]["expected"], on_line=on_line, keep=held[folder])
+            if results_cache.cache_key(folder) != key:
+                raise SessionError("its deck or a file that it includes changed while it ran; run it again")
         except (SessionError, OSError) as error:
-            failures.append(f"{folder}: {error}")
-            progress.session(failed=True)
+            if not stopping.is_set():
+                failures.append(f"{folder}: {error}")
+            progress.session(folder)
+            return
+        try:
+            results_cache.store(caches[folder], key, session,
+                                {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
+        except OSError as error:
+            failures.append(f"{folder}: the session ended, and the cache {caches[folder]} could not store it ({error})")
+            progress.session(folder)
             return
         report.append((folder, session.transients, session.seconds))
-        progress.session()
+        progress.session(folder, session.seconds)
 
-    if todo:
-        progress.draw(force=True)
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            list(pool.map(one, todo))
-        progress.close()
+    try:
+        if todo:
+            progress.draw(force=True)
+            with ThreadPoolExecutor(max_workers=jobs) as pool:
+                futures = [pool.submit(one, folder) for folder in todo]
+                try:
+                    for future in futures:
+                        future.result()
+                except KeyboardInterrupt:
+                    stopping.set()
+                    for future in futures:
+                        future.cancel()
+                    stop_sessions()
+            progress.close()
+    finally:
+        release(held)
     if not todo:
         print(f"all {len(folders)} sessions are cached, none to run", file=sys.stderr)
     for folder in folders:
@@ -218,15 +314,52 @@ def run_folders(folders, cache=None, jobs=1):
             print(f"cached: {folder}")
     for folder, transients, seconds in sorted(report):
         print(f"session {folder}: {transients} transients, {seconds:.1f} s")
+    if stopping.is_set():
+        kept = len(report)
+        for failure in failures:
+            print(f"jotchar: failed before the interrupt: {failure}", file=sys.stderr)
+        raise Interrupted(f"interrupted: {kept} session{'s' if kept != 1 else ''} finished and kept in the cache "
+                          f"(listed above), {len(todo) - kept - len(failures)} stopped or not started and "
+                          f"{len(failures)} failed, none of them stored; run the same "
+                          "command again to resume, and the kept sessions are taken from the cache")
     if failures:
         raise SessionError(f"{len(failures)} of {len(todo)} sessions failed, and none of them was stored:\n"
                            + "\n".join(failures))
+
+
+def check_writable(folder, what="build folder", remedy="give one that can with --build, or make it writable"):
+    """A one-line refusal unless a file can be written in the folder, or in the nearest folder above it that
+    exists where it does not exist yet; nothing is left behind."""
+    folder = Path(folder).absolute()
+    # os.path.exists is false for a folder that cannot be reached, where Path.exists raises
+    existing = next(one for one in (folder, *folder.parents) if os.path.exists(one))
+    try:
+        if not existing.is_dir():
+            raise NotADirectoryError(f"{existing} is not a folder")
+        with tempfile.NamedTemporaryFile(dir=existing, prefix=".write-check-"):
+            pass
+    except OSError as error:
+        raise BuildError(f"the {what} {folder} cannot be written ({error.strerror or error}); {remedy}") from None
+    return folder
+
+
+def check_build(build):
+    """The build folder and every part of it that the commands write."""
+    check_writable(build)
+    for part in ("runs", "cache", "lib", "verify", "netlists"):
+        if (Path(build) / part).exists():
+            check_writable(Path(build) / part)
+
+
+class BuildError(Exception):
+    pass
 
 
 def command_corners(arguments):
     corners = shipped_corners()
     if arguments.process or arguments.vdd is not None or arguments.corner:
         corners = corners + [one for one in corners_from(arguments) if not one.shipped]
+    print(f"kit: {kit_root()} ($PDK_ROOT/ihp-sg13g2; $PDK is not read)")
     print(corner_table(corners))
 
 
@@ -270,8 +403,10 @@ def command_plan(arguments):
     pushout, arcs, entry = criterion_from(arguments), arcs_from(arguments), entry_from(arguments)
     cells = cells_from(arguments)
     tables = tables_from(arguments, cells)
+    corners = corners_from(arguments)
+    check_build(arguments.build)
     folders = []
-    for corner in corners_from(arguments):
+    for corner in corners:
         for cell in cells:
             if entry is not None:
                 folders += [plan_table(cell, corner, arguments.build, arc, pushout, at=entry, cache=arguments.cache) for arc in sorted(arcs)]
@@ -291,8 +426,10 @@ def command_assemble(arguments):
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
     tables = tables_from(arguments, cells)
+    corners = corners_from(arguments)
+    check_build(arguments.build)
     written = []
-    for corner in corners_from(arguments):
+    for corner in corners:
         left_out = load_misses(arguments.build, corner, arcs, pushout)
         written.append(assemble(corner, cells, arguments.build, arguments.cache, left_out, pushout, arcs, tables=tables))
         print(f"assembled {written[-1]}")
@@ -321,6 +458,7 @@ def print_searches(folders, cache):
 
 
 def command_verify(arguments):
+    check_build(arguments.build)
     from .assemble import cached_constraint, library_path
     from .netlists import other_netlist
     from .paths import CELLS as PATH_CELLS
@@ -387,6 +525,7 @@ def command_benchmark(arguments):
     """Each table's searches against a cold bisection of the same table, as transients a search and seconds; the
     tables of --arcs, or every table of each cell that --tables keeps."""
     from .report import benchmark_rows
+    check_build(arguments.build)
     pushout, arcs = criterion_from(arguments), arcs_from(arguments)
     cells = cells_from(arguments)
     tables = tables_from(arguments, cells)
@@ -410,8 +549,10 @@ def command_benchmark(arguments):
 
 def command_report(arguments):
     from .report import write_report
+    out = Path(arguments.out) if arguments.out else Path(arguments.build) / "report.md"
+    check_writable(out.parent, "report folder")
     print(write_report(corners_from(arguments), cells_from(arguments), arguments.build, arguments.cache,
-                       arguments.signoff, arguments.run, arguments.out))
+                       arguments.signoff, arguments.run, out))
 
 
 # Options of each command, so that no command takes one it ignores
@@ -441,7 +582,8 @@ def add_options(command, names):
     if "corner" in names:
         command.add_argument("--corner", help="shipped corners by name (typ_1p20V_25C or tt_1p20v_25c), or a new one's "
                                               "name, comma-separated")
-        command.add_argument("--process", choices=["tt", "ss", "ff"], help="process of a new corner")
+        command.add_argument("--process", help="process of a new corner: tt, ss, ff, or the kit's Liberty words typ, "
+                                                "slow, fast")
         command.add_argument("--vdd", type=float, help=f"supply of a new corner in V, {VDD_RANGE[0]:g} to {VDD_RANGE[1]:g} "
                                                        "with at most three decimals")
         command.add_argument("--temp", type=float, help=f"temperature of a new corner in C, whole degrees, "
@@ -474,7 +616,7 @@ def add_options(command, names):
     if "report" in names:
         command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
         command.add_argument("--run", required=True, help="the command whose run the report describes")
-        command.add_argument("--out", default="reports/characterisation.md", help="the report (default: %(default)s)")
+        command.add_argument("--out", help="the report (default: BUILD/report.md)")
     if "folders" in names:
         command.add_argument("folders", nargs="+", help="run folders that jotchar plan wrote")
 
@@ -497,16 +639,30 @@ def parser():
     return top
 
 
+STOPPED_BY = [signal.SIGINT]
+
+
+def stop_like_an_interrupt(number, frame):
+    STOPPED_BY[0] = number
+    raise KeyboardInterrupt
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    # a batch system's SIGTERM and a closed terminal's SIGHUP stop the sessions as Ctrl-C does
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, stop_like_an_interrupt)
     try:
         status = arguments.function(arguments)
-    except (CornerError, CriterionError, SessionError) as error:
+    except Interrupted as error:
         print(f"jotchar: {error}", file=sys.stderr)
-        return 1
+        return 128 + STOPPED_BY[0]
+    except KeyboardInterrupt:
+        print("jotchar: interrupted; every session that had ended is kept in the cache", file=sys.stderr)
+        return 128 + STOPPED_BY[0]
     except Exception as error:
-        name = type(error).__name__
-        if name.endswith("Error") and type(error).__module__.startswith("jotchar"):
+        # every refusal and failure of our own is one line; anything else is a fault of ours, with its traceback
+        if type(error).__module__.startswith("jotchar"):
             print(f"jotchar: {error}", file=sys.stderr)
             return 1
         raise

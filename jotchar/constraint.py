@@ -243,11 +243,17 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch)
 
 
-def expected_transients(pushout, latch=False):
-    """A search's transients on average, as measured, to order sessions by."""
-    if latch:
-        return MEASURED_LATCH
-    return MEASURED_CAPTURE if pushout is None else MEASURED_PUSHOUT
+MEASURED_FIRST = 13  # the scan of a table's first entry and its halvings from a quarter of a relaxed delay
+COLD_TRANSIENTS = 15  # both ends of the 1.1 ns bracket and 13 halvings to 0.25 ps
+
+
+def expected_transients(found, pushout, latch=False, cold=False):
+    """The transients that the searches of found take, as measured, to show progress and order sessions by."""
+    if cold:
+        return len(found) * COLD_TRANSIENTS
+    mean = MEASURED_LATCH if latch else MEASURED_CAPTURE if pushout is None else MEASURED_PUSHOUT
+    first = sum(1 for search in found if search["predict"] is None)
+    return first * MEASURED_FIRST + (len(found) - first) * mean
 
 
 def expected(found):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}
+PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}  # the kit's Liberty words and its model sections
 # The shipped corners reach 1.65 V (fast, -40 C); below 0.9 V, three quarters of the nominal 1.2 V, no run of
 # ours has been made, and the lowest verified one is 0.972 V. Temperatures span the shipped corners.
 VDD_RANGE = (0.9, 1.65)
@@ -138,23 +138,37 @@ def check_point(vdd, temp):
     return vdd, temp
 
 
+def process_of(word):
+    """The model section of a process word: tt, ss or ff, or the Liberty words typ, slow and fast."""
+    word = str(word).lower()
+    if word in PROCESSES.values():
+        return word
+    if word in PROCESSES:
+        return PROCESSES[word]
+    raise CornerError(f"process {word!r} is none of {', '.join(sorted(PROCESSES.values()))} or "
+                      f"{', '.join(PROCESSES)}")
+
+
 def find_corner(name=None, process=None, vdd=None, temp=None, kit="ihp-sg13g2"):
-    """A shipped corner by its name (typ_1p20V_25C or tt_1p20v_25c), or a new point."""
+    """A corner by either of its names (typ_1p20V_25C or tt_1p20v_25c), shipped or new, or a new point."""
     shipped = shipped_corners(kit)
     if name:
         for corner in shipped:
             if name in (corner.name, corner.signoff_name):
                 return corner
-        new = re.match(r"^(typ|slow|fast)_(\d+p\d+)V_(m?\d+)C$", name, re.I)
+        new = re.match(r"^(typ|slow|fast|tt|ss|ff)_(\d+p\d+)v_(m?\d+)c$", name, re.I)
         if not new:
             known = ", ".join(corner.name for corner in shipped)
-            raise CornerError(f"no corner named {name}; shipped: {known}; give a new one as --process --vdd --temp")
-        label, volts, degrees = new.groups()
-        process = PROCESSES[label.lower()]
+            raise CornerError(f"no corner named {name}; shipped: {known}; a new one is named as typ_0p972V_85C or "
+                              "tt_0p972v_85c, or given as --process --vdd --temp")
+        word, volts, degrees = (group.lower() for group in new.groups())
+        process = word
         vdd = float(volts.replace("p", "."))
-        temp = -float(degrees[1:]) if degrees.lower().startswith("m") else float(degrees)
-    if process not in PROCESSES.values() or vdd is None or temp is None:
-        raise CornerError("a corner needs a name, or --process (tt, ss, ff), --vdd and --temp")
+        temp = -float(degrees[1:]) if degrees.startswith("m") else float(degrees)
+        temp += 0.0  # m0 is 0 C, not -0 C
+    if process is None or vdd is None or temp is None:
+        raise CornerError("a corner needs a name, or --process (tt, ss, ff or typ, slow, fast), --vdd and --temp")
+    process = process_of(process)
     for corner in shipped:
         if (corner.process, corner.vdd, corner.temp) == (process, vdd, temp):
             return corner

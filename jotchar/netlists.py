@@ -66,10 +66,13 @@ def copy_cell(cell, build, kit="ihp-sg13g2"):
     source = kit_netlist(kit)
     body = subcircuit(source.read_text(), cell)
     target = Path(build) / "netlists" / f"{cell}.sp"
-    target.parent.mkdir(parents=True, exist_ok=True)
     text = f"* {cell}, copied from {source}\n{body}"
-    if not target.exists() or target.read_text() != text:
-        target.write_text(text)
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if not target.exists() or target.read_text() != text:
+            target.write_text(text)
+    except OSError as error:
+        raise NetlistError(f"the netlist copy {target} cannot be written ({error.strerror or error})") from None
     return target
 
 

@@ -2,7 +2,9 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +16,10 @@ ERROR_LINE = re.compile(r"\berror\b|timestep too small|singular matrix|simulatio
 
 
 class SessionError(Exception):
+    pass
+
+
+class Interrupted(Exception):
     pass
 
 
@@ -104,8 +110,31 @@ def ngspice_binary():
     return Path(path).resolve()
 
 
-def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g2"):
-    """Run one deck in its folder with one thread, and read its results."""
+# Running ngspice processes, each in a session of its own so that an interrupt reaches jotchar alone and
+# stop_sessions ends them and whatever they started
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPING = threading.Event()
+
+
+def allow_sessions():
+    STOPPING.clear()
+
+
+def stop_sessions():
+    """Kill every running ngspice process and its children at once, and any that starts after this."""
+    with RUNNING_LOCK:
+        STOPPING.set()
+        for process in RUNNING:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+
+def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g2", keep=None):
+    """Run one deck in its folder with one thread, and read its results; keep is an open lock file that ngspice
+    holds too, so that the folder stays locked while it runs."""
     folder = Path(folder)
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     start = time.monotonic()
@@ -113,19 +142,31 @@ def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g
     stopped = None
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen([str(ngspice_binary()), "-b", deck], cwd=folder, env=environment, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        for number, line in enumerate(process.stdout, 1):
-            log.write(line)
-            lines.append(line)
-            if on_line:
-                on_line(line)
-            if not line.startswith(("RESULT", "TRANSIENT")) and ERROR_LINE.search(line):
-                stopped = number, line.strip()
-                process.kill()
-                break
-        process.stdout.close()
-        status = process.wait()
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   start_new_session=True, pass_fds=(keep.fileno(),) if keep else ())
+        with RUNNING_LOCK:
+            RUNNING.add(process)
+            # a session that started while the others were being stopped
+            if STOPPING.is_set():
+                os.killpg(process.pid, signal.SIGKILL)
+        try:
+            for number, line in enumerate(process.stdout, 1):
+                log.write(line)
+                lines.append(line)
+                if on_line:
+                    on_line(line)
+                if not line.startswith(("RESULT", "TRANSIENT")) and ERROR_LINE.search(line):
+                    stopped = number, line.strip()
+                    process.kill()
+                    break
+            process.stdout.close()
+            status = process.wait()
+        finally:
+            with RUNNING_LOCK:
+                RUNNING.discard(process)
     seconds = time.monotonic() - start
+    if status < 0 and not stopped:
+        raise SessionError(f"ngspice was stopped by signal {-status}")
     if stopped:
         raise SessionError(f"stopped at its first error line, line {stopped[0]} of {folder / 'ngspice.log'}: "
                            f"{stopped[1]}")

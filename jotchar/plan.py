@@ -13,7 +13,7 @@ from .cells import delay_arcs, enable_pin, load_cell
 from .corners import kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
-from .templates import SIDE_LOAD, STEP, environment, step_text
+from .templates import SIDE_LOAD, STEP, environment, step_text, whole_stop
 
 REFERENCE_CAPACITANCE = 2e-15
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
@@ -260,7 +260,7 @@ def delay_blocks(cell, corner, slews, loads):
                     blocks.append({"arc": name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
                                    "slew": slew, "load": load, "sources": sources,
                                    "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
-                                   "stop": f"{spans[-1][1]:.6g}", "edges": edges})
+                                   "stop": f"{whole_stop(spans[-1][1]):.6g}", "edges": edges})
     return blocks
 
 
@@ -271,7 +271,7 @@ def charge_blocks(cell, corner, slew):
     fast = ramp_time
     rise_start = 3e-9
     fall_start = rise_start + CHARGE_PHASE
-    stop = fall_start + CHARGE_PHASE
+    stop = whole_stop(fall_start + CHARGE_PHASE)
     measured = ramp(rise_start, ramp_time, 0.0, vdd) + ramp(fall_start, ramp_time, vdd, 0.0)
     blocks = []
     jobs = [(pin, index, state) for pin, states in cell.charge_states.items() for index, state in enumerate(states)]
@@ -437,10 +437,13 @@ def write_folder(folder, deck, plan, kit):
         earlier = None
     if earlier and plan.get("cache") and earlier != plan["cache"]:
         print(f"jotchar: {folder} was planned with the cache {earlier} and now names {plan['cache']}", file=sys.stderr)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
-    (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck)
+        shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
+        (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    except OSError as error:
+        raise PlanError(f"the run folder {folder} cannot be written ({error.strerror or error})") from None
     return folder
 
 
@@ -529,7 +532,7 @@ def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, col
         corner.temp, corner.vdd, os.path.relpath(netlist, folder), cell.inputs, cell.outputs,
         [port.lower() for port in order], cell.constraint["related_pin"], pin, cell.clear_pin,
         followed_output(cell), relaxed, found, pushout, cold=cold, latch=latch)
-    transients = len(relaxed) + len(found) * constraints.expected_transients(pushout, latch)
+    transients = len(relaxed) + constraints.expected_transients(found, pushout, latch, cold)
     plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
                 pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
                 fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found), transients=transients,

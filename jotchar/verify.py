@@ -2,6 +2,9 @@ import dataclasses
 import json
 import math
 import shutil
+import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -15,7 +18,7 @@ from . import assemble as assembly
 from .cells import delay_arcs, enable_pin, load_cell
 from .interpolate import lookup
 from .netlists import kit_netlist, ports
-from .ngspice import SessionError, run_deck
+from .ngspice import Interrupted, SessionError, allow_sessions, run_deck, stop_sessions
 from .plan import spiceinit
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -333,9 +336,45 @@ def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2", side=None, net
     return folder
 
 
-def run_decks(runs, jobs):
+class Tally:
+    """How many of a batch of ngspice runs are done, printed at every tenth and at the end."""
+
+    def __init__(self, what, total, stream=sys.stderr, clock=time.monotonic):
+        self.what, self.total, self.done = what, total, 0
+        self.stream, self.clock, self.start = stream, clock, clock()
+        self.lock = threading.Lock()
+        self.tenth = 0
+
+    def one(self):
+        with self.lock:
+            self.done += 1
+            tenth = 10 * self.done // self.total if self.total else 10
+            if tenth > self.tenth:
+                elapsed = int(self.clock() - self.start)
+                self.stream.write(f"{self.what}: {self.done}/{self.total} done, {elapsed // 60}:{elapsed % 60:02d} "
+                                  "elapsed\n")
+                self.stream.flush()
+                self.tenth = tenth
+
+
+def finish(pool, one, items):
+    """one(item) for every item in the pool, in order; an interrupt kills the running ngspice sessions at once."""
+    allow_sessions()
+    futures = [pool.submit(one, item) for item in items]
+    try:
+        return [future.result() for future in futures]
+    except KeyboardInterrupt:
+        for future in futures:
+            future.cancel()
+        stop_sessions()
+        raise Interrupted("interrupted: verify's running ngspice sessions were stopped, and verify keeps no results "
+                          "between runs, so run it again") from None
+
+
+def run_decks(runs, jobs, what="verify decks"):
     """Run (folder, expected) pairs a few at a time and give each one's results; every failure is raised together."""
     failures = []
+    tally = Tally(what, len(runs))
 
     def one(run):
         folder, expected = run
@@ -344,9 +383,11 @@ def run_decks(runs, jobs):
         except SessionError as error:
             failures.append(f"{folder}: {error}")
             return []
+        finally:
+            tally.one()
 
     with ThreadPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
-        results = list(pool.map(one, runs))
+        results = finish(pool, one, runs)
     if failures:
         raise VerifyError("verify sessions failed:\n" + "\n".join(sorted(failures)))
     return results
@@ -406,7 +447,8 @@ def verify_corner(corner, cells, build, cache, jobs, netlist=None):
                     folder = write_deck(cell, corner, point, arc, build, side=side, netlist=netlist)
                     runs.append((cell.name, folder, expected_results(arc, point, side)))
 
-    results = run_decks([(folder, expected) for _, folder, expected in runs], jobs)
+    results = run_decks([(folder, expected) for _, folder, expected in runs], jobs,
+                        f"verify {corner.name}: delay decks at unseen points")
     comparisons = []
     for cell in descriptions:
         mine = [result for (name, _, _), batch in zip(runs, results) if name == cell.name for result in batch]

@@ -18,8 +18,8 @@ from .interpolate import lookup
 from .netlists import kit_netlist
 from .ngspice import SessionError, run_deck
 from .plan import PlanError, cell_ports, followed_output, spiceinit
-from .templates import STEP, step_text
-from .verify import records_folder
+from .templates import STEP, step_text, whole_stop
+from .verify import Tally, finish, records_folder
 
 DECKS = Path(__file__).resolve().parent / "decks"
 ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
@@ -311,10 +311,7 @@ def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, ta
         window_end = max(timing["clock_start"] + clock_slew * 1e-9 / 0.6, later) + RELAXED_TAIL
     else:
         window_end = max(timing["clock_mid"], later) + window
-    stop = window_end + STOP_MARGIN
-    if latch:
-        # a whole 10 ps, as in the search deck
-        stop = math.ceil(stop / 1e-11 - 1e-6) * 1e-11
+    stop = whole_stop(window_end + STOP_MARGIN)
     one = stores_one(kind, sense)
     keep = latch and kind == "hold"
     return {"cell": cell, "title": title, "data_slew": f"{data_slew:g}", "clock_slew": f"{clock_slew:g}",
@@ -360,7 +357,7 @@ def expected(blocks):
 
 # RUNS
 
-def run_blocks(top, corner, blocks, jobs, netlist=None):
+def run_blocks(top, corner, blocks, jobs, netlist=None, what="constraint checks"):
     """Run the transients as jobs batches at a time; each block gives (captured, delay in s), or the text of why
     it has none."""
     groups = {}
@@ -386,9 +383,17 @@ def run_blocks(top, corner, blocks, jobs, netlist=None):
                 answers[member["serial"]] = str(error)
         return answers
 
+    tally = Tally(f"{what}, {len(blocks)} transients in {len(runs)} decks", len(runs))
+
+    def counted(run):
+        try:
+            return one_run(run)
+        finally:
+            tally.one()
+
     answers = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
-        for part in pool.map(one_run, runs):
+        for part in finish(pool, counted, runs):
             answers.update(part)
     return [answers[one["serial"]] for one in blocks]
 
@@ -637,7 +642,8 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, slew,
                             f"relaxed {kind} {sense} delay", "relaxed", f"{kind}_{sense}", serial))
     relaxed = {}
-    for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs, netlist)):
+    for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs, netlist,
+                                                f"verify {corner.name}: relaxed delays ({label})")):
         try:
             relaxed[item] = relaxed_delay(result)
         except ConstraintError as error:
@@ -664,7 +670,8 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
                 blocks.append(block(check.cell, corner, check.kind, check.sense, lead, check.data_slew, check.clock_slew,
                                     f"{check.arc} {check.table} {check.row} {check.point}, offset {offset:+.3f} ps",
                                     check.arc, check.table, serial, observation_window(delay)))
-        results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs, netlist))
+        results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs, netlist,
+                                  f"verify {corner.name}: constraint checks ({label}), round {rounds}"))
         for check, offsets in batch:
             delay = relaxed[relaxed_key(check, check.cell in latches)]
             # a latch's hold is judged on the glitch alone, under either criterion

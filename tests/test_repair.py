@@ -313,18 +313,36 @@ class Stream:
         pass
 
 
-def test_progress_counts_transients_and_never_shows_a_failed_session_done():
+def test_progress_estimates_the_time_left_and_never_shows_a_failed_session_done():
+    # A is expected to take 100 s and B 300 s, one at a time: 6:40 left at the start, less A's share as its
+    # transients run. A takes 200 s, so B's 300 s count twice: 10:00 left, and 4:00 once 60% of B's transients are
+    # done; at and past a session's planned count its last 5% is still counted.
     stream, now = Stream(), [0.0]
-    progress = Progress(2, 20, stream=stream, clock=lambda: now[0])
+    plans = {"A": {"transients": 10, "seconds": 100.0}, "B": {"transients": 10, "seconds": 300.0}}
+    progress = Progress(plans, 1, stream=stream, clock=lambda: now[0])
     progress.draw(force=True)
-    for _ in range(4):
-        now[0] += 15
-        progress.transient()
-    progress.session(failed=True)
-    assert stream.lines == ["transients 0/20 planned, sessions 0/2 done, 0:00 elapsed",
-                            "transients 2/20 planned, sessions 0/2 done, 0:30 elapsed",
-                            "transients 4/20 planned, sessions 0/2 done, 1:00 elapsed",
-                            "transients 4/20 planned, sessions 0/2 done, 1 failed, 1:00 elapsed"]
+    for _ in range(10):
+        now[0] += 20
+        progress.transient("A")
+    progress.session("A", 200.0)
+    for _ in range(12):
+        now[0] += 30
+        progress.transient("B")
+    progress.session("B")
+    assert stream.lines == [
+        "sessions 0/2 done, transients 0 (about 20 planned), 0:00 elapsed, about 6:40 left",
+        "sessions 0/2 done, transients 2 (about 20 planned), 0:40 elapsed, about 6:20 left",
+        "sessions 0/2 done, transients 4 (about 20 planned), 1:20 elapsed, about 6:00 left",
+        "sessions 0/2 done, transients 6 (about 20 planned), 2:00 elapsed, about 5:40 left",
+        "sessions 0/2 done, transients 8 (about 20 planned), 2:40 elapsed, about 5:20 left",
+        "sessions 0/2 done, transients 10 (about 20 planned), 3:20 elapsed, about 5:05 left",
+        "sessions 1/2 done, transients 10 (about 20 planned), 3:20 elapsed, about 10:00 left",
+        "sessions 1/2 done, transients 12 (about 20 planned), 4:20 elapsed, about 8:00 left",
+        "sessions 1/2 done, transients 14 (about 20 planned), 5:20 elapsed, about 6:00 left",
+        "sessions 1/2 done, transients 16 (about 20 planned), 6:20 elapsed, about 4:00 left",
+        "sessions 1/2 done, transients 18 (about 20 planned), 7:20 elapsed, about 2:00 left",
+        "sessions 1/2 done, transients 20 (about 20 planned), 8:20 elapsed, about 0:30 left",
+        "sessions 1/2 done, 1 failed, transients 22 (about 20 planned), 9:20 elapsed, about 0:00 left"]
 
 
 def test_help_gives_units_and_no_option_a_command_ignores(capsys):

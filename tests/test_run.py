@@ -58,7 +58,7 @@ def test_run_starts_sessions_in_order_of_expected_wall_time(tmp_path, monkeypatc
                for (name, (transients, _)), wall in zip(RANKED.items(), seconds)}
     started = []
 
-    def fake_run(folder, expected=None, on_line=None):
+    def fake_run(folder, expected=None, on_line=None, keep=None):
         started.append(Path(folder).name)
         return Session([], 1, 0.0)
     monkeypatch.setattr(cli, "run_deck", fake_run)

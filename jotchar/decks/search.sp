@@ -1,6 +1,11 @@
 {#- Every error line ends the session at once, because a failed search would
     leave later predictions far off and their transients long. -#}
 
+{#- The stop time on a whole stop_grid, as every transient of every deck (jotchar/templates.py) -#}
+{% macro whole_stop() -%}
+let m_stop = ceil(m_stop / {{ stop_grid }} - 1e-6) * {{ stop_grid }}
+{%- endmacro %}
+
 {#- One trial at the signed offset m_try: the data edge leads the clock by
     m_try (setup) or lags it by m_try (hold). Leaves m_captured, m_delay,
     m_pass and the measure in the constant plot and counts the transient. -#}
@@ -20,6 +25,7 @@ let m_clock_end = m_clk50 + {{ s.clock_half }}
 let m_data_start = m_clk50 - m_lead - {{ s.data_half }}
 let m_data_end = m_data_start + {{ s.data_ramp }}
 let m_stop = m_clk50 + {{ window }}
+{{ whole_stop() }}
 alter @v_{{ clock }}[pwl] = [ {{ s.clock_prefix }} $&m_clock_start 0 $&m_clock_end {{ vdd }} ]
 alter @v_{{ data }}[pwl] = [ {{ s.data_prefix }} $&m_data_start {{ s.data_before }} $&m_data_end {{ s.data_after }} ]
 alter @v_{{ clear }}[pwl] = [ 0 0 {{ reset_release }} 0 $&m_reset_end {{ vdd }} ]
@@ -92,8 +98,7 @@ let m_stop = m_clk50 + {{ window }}
 if m_data50 > m_clk50
   let m_stop = m_data50 + {{ window }}
 end
-* A whole 10 ps, because ngspice can fail its last step at an odd stop time (6.7705 ns on dllrq_1)
-let m_stop = ceil(m_stop / 1e-11) * 1e-11
+{{ whole_stop() }}
 let m_watch = m_data_start
 if m_clock_start < m_watch
   let m_watch = m_clock_start

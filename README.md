@@ -15,7 +15,7 @@ Delay and output slew tables lie on a refined grid. Everything else in the plan 
 
 ## On a fresh machine
 
-The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. It rebuilds and re-simulates what we ship, compares it with the kit and the locked limits, and plants the faults of `signoff/jotchar.toml` to show that our checks catch them. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. jotchar always reads the kit at `$PDK_ROOT/ihp-sg13g2` and sets `PDK=ihp-sg13g2` for ngspice itself, so a `PDK` in the environment is not read; `jotchar corners` prints the kit path in its first line. `signoff` is the project's sign-off tool. It rebuilds and re-simulates what we ship, compares it with the kit and the locked limits, and plants the faults of `signoff/jotchar.toml` to show that our checks catch them. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 The main job characterises and verifies every described cell at the default new corner (typical process, 0.972 V, 85 C):
 
@@ -48,15 +48,17 @@ To call the tool by hand, run `make venv` once and then `.venv/bin/python -m jot
 | `jotchar characterise --arcs D:setup_rising:rise --at 0.0186,0.0186` | one entry alone (data slew, clock slew in ns), printed |
 | `jotchar characterise --tables sg13g2_dlhq_1:D:setup_falling:rise` | the corner's library with only those setup and hold tables of the named cells (the CI sample uses it); `CELL:none` keeps none of a cell's tables, cells not named keep all of theirs, and the header comment names the limit |
 | `jotchar benchmark` | each setup and hold table's search against a cold bisection of the same table in one run, for every table of the named cells (or those of `--arcs`, or as `--tables` limits them), written to `build/benchmark.json` |
-| `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians |
+| `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians, written to `build/report.md` unless `--out` names another file |
 
 Each cell and corner runs one ngspice session for its delays and pin charge and one for each setup or hold table. The specification asks for one session per cell and corner, and this is a departure from it (row `plan:doc:architecture_sessions`): a whole flip-flop in one session is about 80 core-minutes at one corner on one core, which alone passes the CI hour on 2 cores, and a session per table lets `--arcs` and the full flow share decks and cache entries. Models still load once per session.
 
 Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the flip-flop's output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. For a latch the edge is the one that closes it. Setup is judged on the D to Q delay, because the latch is open while D moves, and hold on Q keeping its value within 10% of the swing. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. A capture-alone table is searched on the 8-value base grid, and verify checks its fitted entries only. Each search starts from a prediction out of the entries already solved (the parallelogram v(i, j-1) + v(i-1, j) - v(i-1, j-1) inside the table), takes a Newton step on the trial's continuous measure (the pushout margin, the capture delay's exponential, or a latch's hold glitch), and closes in by false position to 0.25 ps (`doc/constraint_search.rst`). The library's header comment names the criterion and lists the entries that were fitted rather than searched.
 
-A corner is a shipped one by name (`--corner typ_1p20V_25C`, or the signoff name `tt_1p20v_25c`) or a new point (`--process tt --vdd 0.972 --temp 85`). Several shipped or new names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
+A corner is named as the kit's Liberty files name theirs (`typ_1p20V_25C`, `slow_1p08V_m40C`) or as signoff names it (`tt_1p20v_25c`, `ss_1p08v_m40c`), shipped or new, or given as a new point (`--process tt --vdd 0.972 --temp 85`). The process words are the model sections tt, ss and ff or the kit's typ, slow and fast, and both spellings work everywhere. Several names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
 A new corner's supply must lie between 0.9 V and 1.65 V, with at most three decimals because the corner's name carries millivolts, and its temperature between -40 C and 125 C in whole degrees. The top of the supply range and the temperature range are those of the shipped corners (1.08 V to 1.65 V, -40 C to 125 C). The kit's model notes for the low-voltage devices give a largest drain-source voltage of 1.5 V and no lower limit, so the bottom is ours: 0.9 V, three quarters of the nominal 1.2 V. The lowest supply at which our tables have passed verify is 0.972 V, and a corner from 0.9 V up to it is accepted because `jotchar verify` leaves out any table that misses there. Anything else is refused before a deck is written.
+
+An interrupt (Ctrl-C, or SIGINT to jotchar) stops the running ngspice sessions at once, keeps every finished session in the cache, says how many it kept, and exits with 130; the same command then resumes from the cache. A run folder is locked while a run holds it (`run.lock`), and a second run that reaches it is refused with the process that holds it. A build folder that cannot be written is named before any session starts.
 
 A cluster user runs `jotchar plan --cache SHARED`, hands each run folder to a batch task that calls `jotchar run FOLDER`, and then runs `jotchar assemble`. Every plan names its cache (relative to the run folder when the cache lies in the build, so that a copied build uses its own), and `run` and `assemble` use that one from any working directory. The cache key does not depend on where the build lies, so folders planned under two builds share entries. Each cache entry carries a digest of its content. An entry that fails it, or lacks a planned result, is named, kept beside it as `KEY.json.*.damaged`, and its session runs again; `assemble` refuses it and leaves the last library in place.
 
