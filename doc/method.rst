@@ -10,11 +10,20 @@ into ``build/netlists/``, and run every transient from their ``.control``
 block with ``set num_threads=1`` and a 5 ps maximum step. Python only renders
 the decks and reads back the lines that the sessions echo.
 
-Every transient stops on a whole 10 ps, in the characterisation and the verify
-decks alike. ngspice can fail the last step of a transient with "Timestep too
-small" at an odd stop time: dfrbp_1's CLK to Q at fast_1p65V_m40C, 2.5074 ns
-and 39 fF stopped at 18.3621 ns, and a dllrq_1 latch trial at 6.7705 ns. Both
-pass at a whole 10 ps (``tests/test_stop_time.py`` runs the first).
+The last step of a transient can fall a float sliver short of its stop when
+the steps of a quiet tail, all at the maximum step, land on it. ngspice then
+ends the transient with "Timestep too small" at its stop time and says that
+it aborted, although every point up to the stop is there. dfrbp_1's CLK to Q
+at fast_1p65V_m40C and 2.5074 ns stopped 4e-22 s short of 18.91 ns at 64.8 fF.
+That transient failed at every stop on the 5 ps grid that we tried, from
+18.83 to 25 ns, and passed at two stops off it, while the one at 39 fF failed
+at 18.3621 ns, off the grid, and passed at 18.37 and 18.4 ns. No choice of
+stop avoids the fault. So every deck, characterisation and verify alike, checks after
+each transient that its last point lies within 1 fs of its stop and echoes
+``REACHED``. An abort that no ``REACHED`` follows fails the session, and so
+does any other error line. Rounding stops to a whole 10 ps, tried first, put
+them on the 5 ps grid and made the fault more frequent
+(``tests/test_last_step.py`` runs the 39 fF transient).
 
 Each deck names the netlist copy by its path relative to the run folder, so a
 copy of the build gives the same decks. The planner writes the copy from the

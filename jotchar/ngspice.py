@@ -10,9 +10,41 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 FIELDS = ("arc", "table", "i1", "i2", "criterion", "value", "transients")
-ERROR_LINE = re.compile(r"\berror\b|timestep too small|singular matrix|simulation interrupted|\baborted\b|\bfatal\b"
+ERROR_LINE = re.compile(r"\berror\b|singular matrix|simulation interrupted|\bfatal\b"
                         r"|(upper|lower) limit .* should be|no such command|not available or has zero length"
                         r"|\bfailed!|redefinition of", re.I)
+# The last step of a transient can fall a float sliver short of its stop where the steps of a quiet tail land
+# on it: dfrbp_1's CLK to Q at fast_1p65V_m40C, 2.5074 ns and 64.8 fF stopped 4e-22 s short of 18.91 ns, and
+# ngspice then ends that transient with "Timestep too small" at its stop time and says it aborted. Every deck
+# checks after each transient that its last point lies within 1 fs of its stop and echoes REACHED, which clears
+# such an abort; an abort that no REACHED follows fails the session.
+ABORT_LINE = re.compile(r"timestep too small|\baborted\b", re.I)
+
+
+class Lines:
+    """The verdict on a session's output, line by line."""
+
+    def __init__(self):
+        self.aborted = None
+
+    def error(self, line):
+        """The text that ends the session at this line, or None."""
+        text = line.strip()
+        if text.startswith(("RESULT", "TRANSIENT")):
+            return None
+        if text.startswith("REACHED"):
+            self.aborted = None
+            return None
+        if ABORT_LINE.search(text):
+            self.aborted = self.aborted or text
+            return None
+        if ERROR_LINE.search(text):
+            return f"{self.aborted}; then {text}" if self.aborted else text
+        return None
+
+    def close(self):
+        """The text of an abort that no REACHED cleared, or None."""
+        return f"{self.aborted} (and the transient did not reach its stop)" if self.aborted else None
 
 
 class SessionError(Exception):
@@ -75,6 +107,7 @@ def read_output(lines, expected=None):
     """RESULT lines, TRANSIENT markers and error lines of one session's output."""
     session = Session()
     done = False
+    verdict = Lines()
     for line in lines:
         text = line.rstrip("\n")
         if text.startswith("RESULT"):
@@ -82,9 +115,14 @@ def read_output(lines, expected=None):
         elif text.startswith("TRANSIENT"):
             session.transients += 1
         elif text.strip() == "SESSION DONE":
+            if verdict.close():
+                session.errors.append(verdict.close())
             done = True
-        elif ERROR_LINE.search(text):
-            session.errors.append(text.strip())
+        error = verdict.error(text)
+        if error:
+            session.errors.append(error)
+    if not done and verdict.close():
+        session.errors.append(verdict.close())
     if session.errors:
         raise SessionError("ngspice reported: " + "; ".join(session.errors[:5]))
     if not done:
@@ -149,14 +187,16 @@ def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g
             # a session that started while the others were being stopped
             if STOPPING.is_set():
                 os.killpg(process.pid, signal.SIGKILL)
+        verdict = Lines()
         try:
             for number, line in enumerate(process.stdout, 1):
                 log.write(line)
                 lines.append(line)
                 if on_line:
                     on_line(line)
-                if not line.startswith(("RESULT", "TRANSIENT")) and ERROR_LINE.search(line):
-                    stopped = number, line.strip()
+                error = verdict.error(line)
+                if error:
+                    stopped = number, error
                     process.kill()
                     break
             process.stdout.close()

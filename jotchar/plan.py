@@ -13,7 +13,7 @@ from .cells import delay_arcs, enable_pin, load_cell
 from .corners import kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
-from .templates import SIDE_LOAD, STEP, environment, step_text, whole_stop
+from .templates import SIDE_LOAD, STEP, environment, step_text
 
 REFERENCE_CAPACITANCE = 2e-15
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
@@ -260,7 +260,7 @@ def delay_blocks(cell, corner, slews, loads):
                     blocks.append({"arc": name, "signal": f"v({arc.output.lower()})", "i1": i1, "i2": i2,
                                    "slew": slew, "load": load, "sources": sources,
                                    "loads": {p: f"{v:.6g}" for p, v in loads_now.items()},
-                                   "stop": f"{whole_stop(spans[-1][1]):.6g}", "edges": edges})
+                                   "stop": f"{spans[-1][1]:.6g}", "edges": edges})
     return blocks
 
 
@@ -271,7 +271,7 @@ def charge_blocks(cell, corner, slew):
     fast = ramp_time
     rise_start = 3e-9
     fall_start = rise_start + CHARGE_PHASE
-    stop = whole_stop(fall_start + CHARGE_PHASE)
+    stop = fall_start + CHARGE_PHASE
     measured = ramp(rise_start, ramp_time, 0.0, vdd) + ramp(fall_start, ramp_time, vdd, 0.0)
     blocks = []
     jobs = [(pin, index, state) for pin, states in cell.charge_states.items() for index, state in enumerate(states)]

@@ -38,6 +38,7 @@ DATA_FALL = 16e-9
 CLOCK_FALL = 17e-9
 CAPTURE_ZERO = 27e-9
 STOP = 45e-9
+STOP_MARGIN = 50e-12  # the transient runs past the last measured instant
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
 
 
@@ -306,7 +307,7 @@ def deck_text(cell, corner, point, arc, kit="ihp-sg13g2", side=None, netlist=Non
         cell=cell.name, arc=arc.name if side is None else f"{arc.name}#side{side}", corner=corner.name, point=point, slew=f"{slew:g}", load=f"{load:g}",
         process=corner.process, netlist=netlist, temp=f"{corner.temp:g}", vdd=f"{vdd:g}", sources=sources, loads=loads,
         ports=[port.lower() for port in order], trigger=arc.related_pin.lower(), output=arc.output.lower(),
-        mid=f"{0.5 * vdd:.6g}", tolerance=f"{SETTLE_TOLERANCE * vdd:.6g}", step=STEP, stop=f"{STOP:.6g}", edges=edges)
+        mid=f"{0.5 * vdd:.6g}", tolerance=f"{SETTLE_TOLERANCE * vdd:.6g}", step=STEP, stop=f"{STOP + STOP_MARGIN:.6g}", edges=edges)
 
 
 def expected_results(arc, point, side=None):

@@ -18,7 +18,7 @@ from .interpolate import lookup
 from .netlists import kit_netlist
 from .ngspice import SessionError, run_deck
 from .plan import PlanError, cell_ports, followed_output, spiceinit
-from .templates import STEP, step_text, whole_stop
+from .templates import STEP, step_text
 from .verify import Tally, finish, records_folder
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -311,7 +311,7 @@ def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, ta
         window_end = max(timing["clock_start"] + clock_slew * 1e-9 / 0.6, later) + RELAXED_TAIL
     else:
         window_end = max(timing["clock_mid"], later) + window
-    stop = whole_stop(window_end + STOP_MARGIN)
+    stop = window_end + STOP_MARGIN
     one = stores_one(kind, sense)
     keep = latch and kind == "hold"
     return {"cell": cell, "title": title, "data_slew": f"{data_slew:g}", "clock_slew": f"{clock_slew:g}",

@@ -80,3 +80,21 @@ def test_aborted_transient_fails_the_session(line):
     # ngspice goes on to the next command after an aborted tran, so these lines must fail the session themselves
     with pytest.raises(SessionError, match="ngspice reported"):
         read_output([line, "RESULT arc=A table=t i1=0 i2=0 criterion=capture value=0 transients=1", "SESSION DONE"])
+
+
+SLIVER = ["doAnalyses: TRAN:  Timestep too small; time = 1.891e-08, timestep = 6.25e-24: trouble with node \"vss#branch\"",
+          "vss#branch                         2.07908e-09", "tran simulation(s) aborted", "No. of Data Rows : 3978",
+          "TRANSIENT CLK:Q 7 5"]
+
+
+def test_an_abort_at_the_stop_that_the_deck_finds_reached_stands():
+    output = read_output([*SLIVER, "REACHED CLK:Q 7 5", GOOD, "SESSION DONE"], expected=[["CLK:Q", "cell_rise", 2, 5]])
+    assert output.transients == 1
+
+
+@pytest.mark.parametrize("after", [[GOOD, "SESSION DONE"], [GOOD],
+                                   ["Error: jotchar transient of CLK:Q 7 5 ended at 1.2e-08 s, short of 1.891e-08 s",
+                                    "SESSION DONE"]])
+def test_an_abort_that_no_reached_follows_fails(after):
+    with pytest.raises(SessionError, match="Timestep too small; time = 1.891e-08"):
+        read_output([*SLIVER, *after])

@@ -37,6 +37,7 @@ alter c_{{ pin|lower }} = {{ value }}
 {%- endfor %}
 tran {{ step }} {{ block.stop }}
 echo TRANSIENT {{ block.arc }} {{ block.i1 }} {{ block.i2 }}
+{{ measure.reached(block.stop, block.arc ~ " " ~ block.i1 ~ " " ~ block.i2) }}
 {{ measure.index_vector() }}
 {%- for edge in block.edges %}
 {{ measure.crossing("m_mid", block.signal, edge.mid, edge.sense, edge.start, edge.window_end, block.arc) }}
@@ -58,6 +59,7 @@ alter @v_{{ pin|lower }}[pwl] = [ {{ wave }} ]
 {%- endfor %}
 tran {{ step }} {{ block.stop }}
 echo TRANSIENT {{ block.pin }} {{ block.state }} 0
+{{ measure.reached(block.stop, "charge of " ~ block.pin ~ " " ~ block.state) }}
 {{ measure.index_vector() }}
 {{ measure.charge("m_rise", block.branch, block.rise_start, block.rise_end, block.rise_window, -1, vdd, block.pin ~ " rise") }}
 {{ measure.charge("m_fall", block.branch, block.fall_start, block.fall_end, block.fall_window, 1, vdd, block.pin ~ " fall") }}

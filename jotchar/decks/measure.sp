@@ -73,3 +73,15 @@ let m_current = {{ branch }} - m_standing
 let m_charge = integ(m_current)
 let {{ result }} = {{ sign }} * (m_charge[$&m_e] - m_charge[$&m_s]) / {{ swing }}
 {%- endmacro %}
+
+
+{#- After every transient: REACHED where its last point lies at its stop, within the float sliver by which
+    ngspice's last step can fall short (jotchar/ngspice.py), and an error line otherwise -#}
+{% macro reached(stop, what) -%}
+let m_end_time = time[length(time) - 1]
+if m_end_time < {{ stop }} - 1e-15
+  echo Error: jotchar transient of {{ what }} ended at $&m_end_time s, short of {{ stop }} s
+else
+  echo REACHED {{ what }}
+end
+{%- endmacro %}

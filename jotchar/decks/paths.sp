@@ -1,3 +1,4 @@
+{%- import "measure.sp" as measure -%}
 * jotchar first timed path: two sg13g2_dfrbp_1 at {{ corner }}
 .lib cornerMOSlv.lib mos_{{ process }}
 .include {{ netlist }}
@@ -21,6 +22,7 @@ xff2 q ff2_q_n clk stage rst_n vdd vss sg13g2_dfrbp_1
 set num_threads=1
 set noaskquit
 tran 5p {{ stop }} 0 5p
+{{ measure.reached(stop, "the timed path") }}
 
 * CLOCK TO STAGE
 meas tran m_rise trig v(clk) val={{ half }} rise=2 targ v(stage) val={{ half }} rise=1

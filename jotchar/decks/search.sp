@@ -1,9 +1,20 @@
 {#- Every error line ends the session at once, because a failed search would
     leave later predictions far off and their transients long. -#}
 
-{#- The stop time on a whole stop_grid, as every transient of every deck (jotchar/templates.py) -#}
-{% macro whole_stop() -%}
-let m_stop = ceil(m_stop / {{ stop_grid }} - 1e-6) * {{ stop_grid }}
+{#- The stop on a whole ps, so that the six digits of its text in tran are the stop itself -#}
+{% macro whole_picosecond() -%}
+let m_stop = ceil(m_stop / 1e-12) * 1e-12
+{%- endmacro %}
+
+{#- After a trial's transient: REACHED where its last point lies at m_stop, within the float sliver by which
+    ngspice's last step can fall short (jotchar/ngspice.py), and an error line and the end of the session otherwise -#}
+{% macro reached_stop(s) -%}
+let m_end = time[length(time) - 1]
+if m_end < m_stop - 1e-15
+  echo Error: jotchar transient of {{ s.arc }} {{ s.table }} {{ s.i1 }} {{ s.i2 }} ended at $&m_end s, short of $&m_stop s
+  quit
+end
+echo REACHED {{ s.arc }} {{ s.table }} {{ s.i1 }} {{ s.i2 }}
 {%- endmacro %}
 
 {#- One trial at the signed offset m_try: the data edge leads the clock by
@@ -25,18 +36,14 @@ let m_clock_end = m_clk50 + {{ s.clock_half }}
 let m_data_start = m_clk50 - m_lead - {{ s.data_half }}
 let m_data_end = m_data_start + {{ s.data_ramp }}
 let m_stop = m_clk50 + {{ window }}
-{{ whole_stop() }}
+{{ whole_picosecond() }}
 alter @v_{{ clock }}[pwl] = [ {{ s.clock_prefix }} $&m_clock_start 0 $&m_clock_end {{ vdd }} ]
 alter @v_{{ data }}[pwl] = [ {{ s.data_prefix }} $&m_data_start {{ s.data_before }} $&m_data_end {{ s.data_after }} ]
 alter @v_{{ clear }}[pwl] = [ 0 0 {{ reset_release }} 0 $&m_reset_end {{ vdd }} ]
 tran {{ s.step }} $&m_stop
 echo TRANSIENT {{ s.arc }} {{ s.i1 }} {{ s.i2 }} offset=$&m_try
 let m_ix = vector(length(time))
-let m_end = time[length(time) - 1]
-if m_end < m_stop - 1e-12
-  echo Error: jotchar transient of {{ s.arc }} {{ s.table }} {{ s.i1 }} {{ s.i2 }} ended at $&m_end s, short of $&m_stop s
-  quit
-end
+{{ reached_stop(s) }}
 let m_c = time le m_clock_start
 let m_b = vecmax(m_c * m_ix)
 let m_start = v({{ output }})[$&m_b]
@@ -98,7 +105,7 @@ let m_stop = m_clk50 + {{ window }}
 if m_data50 > m_clk50
   let m_stop = m_data50 + {{ window }}
 end
-{{ whole_stop() }}
+{{ whole_picosecond() }}
 let m_watch = m_data_start
 if m_clock_start < m_watch
   let m_watch = m_clock_start
@@ -111,11 +118,7 @@ alter @v_{{ clear }}[pwl] = [ 0 {{ vdd }} 1 {{ vdd }} ]
 tran {{ s.step }} $&m_stop
 echo TRANSIENT {{ s.arc }} {{ s.i1 }} {{ s.i2 }} offset=$&m_try
 let m_ix = vector(length(time))
-let m_end = time[length(time) - 1]
-if m_end < m_stop - 1e-12
-  echo Error: jotchar transient of {{ s.arc }} {{ s.table }} {{ s.i1 }} {{ s.i2 }} ended at $&m_end s, short of $&m_stop s
-  quit
-end
+{{ reached_stop(s) }}
 let m_c = time le m_watch
 let m_b = vecmax(m_c * m_ix)
 let m_start = v({{ output }})[$&m_b]

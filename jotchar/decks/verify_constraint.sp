@@ -1,3 +1,4 @@
+{%- import "measure.sp" as measure -%}
 * jotchar constraint check: {{ cell }} at {{ corner }}, {{ blocks|length }} plain transients
 .lib cornerMOSlv.lib mos_{{ process }}
 .include {{ netlist }}
@@ -28,10 +29,7 @@ set noaskquit
 alter @v_{{ pin }}[pwl] = [ {{ points }} ]
 {%- endfor %}
 tran {{ step }} {{ block.stop }}
-let m_end_time = time[length(time) - 1]
-if m_end_time < {{ block.stop }} - 1e-12
-  echo Error: jotchar transient of {{ block.title }} ended at $&m_end_time s, short of {{ block.stop }} s
-end
+{{ measure.reached(block.stop, block.title) }}
 meas tran m_start find v({{ output }}) at={{ block.watch }}
 {%- if block.starts_high %}
 if m_start le {{ high }}

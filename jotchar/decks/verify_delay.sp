@@ -1,3 +1,4 @@
+{%- import "measure.sp" as measure -%}
 * jotchar verify: {{ cell }} {{ arc }} at {{ corner }}, point {{ point }} (slew {{ slew }} ns, load {{ load }} pF)
 .lib cornerMOSlv.lib mos_{{ process }}
 .include {{ netlist }}
@@ -22,6 +23,7 @@ xdut {{ ports|join(" ") }} {{ cell }}
 set num_threads=1
 set noaskquit
 tran {{ step }} {{ stop }}
+{{ measure.reached(stop, "verify of " ~ arc ~ " at point " ~ point) }}
 {%- for edge in edges %}
 
 * {{ edge.table_delay }} and {{ edge.table_slew }}, input edge at {{ edge.start }}
