@@ -243,8 +243,45 @@ value, gave minus setup (design review, row 4.1).
 Measured
 --------
 
-The run behind ``reports/constraints_a2cd3f4.md`` (commit a2cd3f4, both locked
-corners, eight sessions at a time on an 8-core machine) gave these figures.
+The search of this section was measured with ``jotchar benchmark``, which runs
+each table's search and a cold bisection of a 1.1 ns bracket around the kit's
+value in one run, at commit 5cd7eeb on 2026-12-21, four sessions at a time on
+cores 4 to 7 of the 8-core machine, beside other runs: every table of the four
+cells at 0.972 V, dfrbp_1's two CI tables at 1.2 V, and the capture table on
+the base grid. ``reports/benchmarks.md`` has every table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - transients a search (mean)
+     - worst
+     - against the cold bisection
+     - target
+   * - flip-flops under pushout (10 tables)
+     - 2.99 to 3.41
+     - 12
+     - 0.20 to 0.23
+     - 4
+   * - latches (8 tables)
+     - 3.12 to 4.56
+     - 14
+     - 0.21 to 0.30
+     - 5
+   * - capture alone (1 table)
+     - 4.84
+     - 14
+     - 0.32
+     - 6
+
+The cold bisection took 15 transients a search on every table. On the four
+tables of the CI sample at 0.972 V the searched values moved by at most
+0.24 ps from those of the earlier search, inside the 0.25 ps resolution, and
+every check of verify passed in ``make check`` at that commit.
+
+The earlier search is described by its report. The run behind
+``reports/constraints_a2cd3f4.md`` (commit a2cd3f4, both locked corners, eight
+sessions at a time on an 8-core machine) gave these figures.
 
 * Transients a search: 4.12 to 4.95 on average over the eight tables, 9 to
   11 at worst, against 15 for a cold bisection of a 1.1 ns bracket of the

@@ -903,3 +903,132 @@ search tests. Figures of the search as finally built are in
      - Both are stated in ``doc/constraint_search.rst``. The dead line is
        gone.
      - None needed.
+
+Review of the repair for a new user
+-----------------------------------
+
+The repair of what a new user met (interrupts, locks, folders that cannot be
+written, descriptions, corner names, progress, the last step of a
+transient) was reviewed while it was built. A reviewer who had no part in
+the plan, given the specification and the plan, ran the tool as root and as
+another user, with small decks that sleep inside ngspice for the interrupt
+and lock cases. Row 21.0 came from our own run of the shipped corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 21.0
+     - Rounding every stop to a whole 10 ps, meant to avoid ngspice's
+       failed last step, put dfrbp_1's CLK to Q at fast_1p65V_m40C,
+       2.5074 ns and 64.8 fF on the 5 ps grid at 18.91 ns, where its last
+       step fell 4e-22 s short and the delay session failed. That transient
+       failed at every stop on the grid that was tried and passed at two
+       off it.
+     - high
+     - No stop is chosen to avoid the fault. Every deck checks after each
+       transient that its last point lies within 1 fs of its stop and
+       echoes REACHED, which clears ngspice's abort there, and any abort
+       that no REACHED follows fails the session.
+     - ``tests/test_last_step.py``; ``tests/test_ngspice.py`` (an abort
+       with and without REACHED).
+   * - 21.1
+     - Ctrl-C during verify waited for the running ngspice sessions, about
+       50 s a round deck, and then said that no session had started.
+     - medium
+     - Verify's pools stop their sessions at once as ``run`` does and say
+       so, and the last-resort message no longer claims that nothing ran.
+     - ``tests/test_new_user.py`` (an interrupt stops verify at once).
+   * - 21.2
+     - A deck rewritten by a plan while its session waited or ran stored
+       the new deck's results under the old deck's key.
+     - high
+     - The key is taken as the session starts and again as it ends, and a
+       session whose inputs changed meanwhile is not stored.
+     - ``tests/test_new_user.py`` (a deck changed while it ran).
+   * - 21.3
+     - A cache part that the user cannot write let a whole session run and
+       then lost it, reported as a session failure.
+     - medium
+     - ``run`` checks the cache part of every session before any starts,
+       and a store that fails is named as the cache's fault.
+     - ``tests/test_new_user.py`` (a cache part that cannot be written).
+   * - 21.4
+     - A build below a folder that cannot be reached, and a run folder
+       below the build that cannot be written, gave tracebacks.
+     - medium
+     - The check walks up with ``os.path.exists``, and plan names a run
+       folder or netlist copy it cannot write in one line.
+     - ``tests/test_new_user.py`` (both cases, run as another user).
+   * - 21.5
+     - A ``run.lock`` left by another user stopped the next run with a
+       traceback, and the holder was named by its process number alone.
+     - medium
+     - The lock is opened read-write where it can be and read-only
+       otherwise (flock needs no more), and the holder writes its host.
+     - ``tests/test_new_user.py`` (a lock file of another user).
+   * - 21.6
+     - The estimate of the time left shared all work among the jobs, so
+       with eight jobs and a 596 s delay session it said 311 s.
+     - medium
+     - The unfinished parts are laid on the jobs longest first and the
+       estimate is the last job's end.
+     - ``tests/test_new_user.py``; ``tests/test_repair.py``.
+   * - 21.7
+     - Cold, first-entry and single-entry searches were planned at the mean
+       transients of a warm search.
+     - low
+     - A cold search is planned at 15 transients and a table's first entry
+       at 13.
+     - ``tests/test_new_user.py`` (the planned transients of each kind).
+   * - 21.8
+     - The plan's shipped-corner row was not built when it was reviewed.
+     - medium
+     - ``make shipped`` and ``signoff/shipped.toml`` characterise and
+       verify dfrbp_1 at every shipped corner and give the kit medians.
+     - The run of ``make shipped`` named in the closing note of this work.
+   * - 21.9
+     - SIGTERM or SIGHUP left ngspice running, and after a SIGKILL of
+       jotchar a second run took the folder beside the orphaned session.
+     - low
+     - SIGTERM and SIGHUP stop the sessions as an interrupt does (exit
+       143 and 129), and each ngspice session holds its folder's lock, so
+       an orphan keeps the folder until it ends.
+     - ``tests/test_new_user.py`` (all three signals; a lock held after
+       jotchar was killed).
+   * - 21.10
+     - An interrupt hid a session that had already failed.
+     - low
+     - Failures are printed before the interrupt's line and counted in it.
+     - ``tests/test_new_user.py``.
+   * - 21.11
+     - ``--corner TT_1P20V_25C`` gave a traceback, and ``m0`` read as -0 C.
+     - low
+     - The name is read in lower case, and -0 is 0.
+     - ``tests/test_new_user.py``.
+   * - 21.12
+     - A next state that reads the stored value was refused, a state given
+       as a string passed, and an output without a function passed until
+       assemble.
+     - low
+     - next_state may read the state variables, state must be a list, and
+       every output needs a function when the description is loaded.
+     - ``tests/test_new_user.py``.
+   * - 21.13
+     - ``run`` told a user to pass ``--build``, which it has not, and
+       ``assemble --cache`` with another cache told the user to run a
+       session that would be stored elsewhere.
+     - low
+     - Each refusal names its own remedy, and assemble refuses a cache that
+       the plans do not name.
+     - ``tests/test_new_user.py``.
+   * - 21.14
+     - The README's run times were measured before the new search.
+     - low
+     - Measured again at the commit that the README names.
+     - The README.

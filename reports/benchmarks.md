@@ -1,6 +1,6 @@
-# Benchmarks of the CI repair
+# Benchmarks
 
-Written by hand from the runs named in each section. Every session runs one ngspice thread. The machine is an 8-core virtual machine, and each run names the cores it was given.
+Written from the runs named in each section, whose tables are copied from the records those runs wrote. Every session runs one ngspice thread. The machine is an 8-core virtual machine, and each run names the cores it was given.
 
 ## Delay decks: a step that follows the input ramp against 5 ps
 
@@ -56,3 +56,31 @@ That commit did not yet run `make netlist-check` on the clean copy inside `make 
 | in all | 37.5 |
 
 Verify left out D setup_rising fall_constraint of sg13g2_dfrbp_1 and of sg13g2_dfrbp_2 at the off-grid point (0.51636, 2.1) ns (error +2.00 ps or more against 2.00 ps), so the run ended with an error, as verify does whenever a table misses. Every other table passed.
+
+## Constraint search against a cold bisection
+
+`jotchar benchmark` at commit 5cd7eeb on 2026-12-21, four sessions at a time on cores 4 to 7 (`taskset -c 4-7`), beside other runs on the other cores, in three runs: every table of the four cells at 0.972 V (`--corner typ_0p972V_85C`), dfrbp_1's two tables of the CI sample at 1.2 V, and the capture table (`--pushout off`, 8-value base grid). Each run searches a table and bisects the same table cold, from a 1.1 ns bracket around the kit's value down to 0.25 ps. Two cold sessions of dllrq_1 were stopped by a mistaken kill and run again alone from the same decks, so their times come from that second run.
+
+| corner | cell | table | transients a search (mean, worst) | cold (mean, worst) | ratio | search (s) | cold (s) |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_dfrbp_1 | D_hold_rising_rise_pushout20 | 2.99, 10 | 15.00, 15 | 0.20 | 311 | 1560 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | D_setup_rising_rise_pushout20 | 3.38, 11 | 15.00, 15 | 0.23 | 233 | 1165 |
+| typ_0p972V_85C | sg13g2_dfrbp_1 | D_setup_rising_rise_pushout20 | 3.40, 10 | 15.00, 15 | 0.23 | 343 | 1274 |
+| typ_0p972V_85C | sg13g2_dfrbp_1 | D_setup_rising_fall_pushout20 | 3.17, 11 | 15.00, 15 | 0.21 | 365 | 1505 |
+| typ_0p972V_85C | sg13g2_dfrbp_1 | D_hold_rising_rise_pushout20 | 3.15, 10 | 15.00, 15 | 0.21 | 379 | 1421 |
+| typ_0p972V_85C | sg13g2_dfrbp_1 | D_hold_rising_fall_pushout20 | 3.39, 11 | 15.00, 15 | 0.23 | 306 | 1048 |
+| typ_0p972V_85C | sg13g2_dfrbp_2 | D_setup_rising_rise_pushout20 | 3.41, 11 | 15.00, 15 | 0.23 | 291 | 1143 |
+| typ_0p972V_85C | sg13g2_dfrbp_2 | D_setup_rising_fall_pushout20 | 3.18, 12 | 15.00, 15 | 0.21 | 264 | 1436 |
+| typ_0p972V_85C | sg13g2_dfrbp_2 | D_hold_rising_rise_pushout20 | 3.23, 12 | 15.00, 15 | 0.22 | 294 | 1561 |
+| typ_0p972V_85C | sg13g2_dfrbp_2 | D_hold_rising_fall_pushout20 | 3.31, 12 | 15.00, 15 | 0.22 | 270 | 1327 |
+| typ_0p972V_85C | sg13g2_dlhq_1 | D_setup_falling_rise_pushout20 | 3.69, 13 | 15.00, 15 | 0.25 | 102 | 438 |
+| typ_0p972V_85C | sg13g2_dlhq_1 | D_setup_falling_fall_pushout20 | 3.28, 12 | 15.00, 15 | 0.22 | 84 | 418 |
+| typ_0p972V_85C | sg13g2_dlhq_1 | D_hold_falling_rise_pushout20 | 3.36, 13 | 15.00, 15 | 0.22 | 104 | 450 |
+| typ_0p972V_85C | sg13g2_dlhq_1 | D_hold_falling_fall_pushout20 | 4.56, 12 | 15.00, 15 | 0.30 | 156 | 444 |
+| typ_0p972V_85C | sg13g2_dllrq_1 | D_setup_rising_rise_pushout20 | 3.12, 12 | 15.00, 15 | 0.21 | 121 | 481 |
+| typ_0p972V_85C | sg13g2_dllrq_1 | D_setup_rising_fall_pushout20 | 3.72, 14 | 15.00, 15 | 0.25 | 90 | 479 |
+| typ_0p972V_85C | sg13g2_dllrq_1 | D_hold_rising_rise_pushout20 | 3.62, 14 | 15.00, 15 | 0.24 | 134 | 422 |
+| typ_0p972V_85C | sg13g2_dllrq_1 | D_hold_rising_fall_pushout20 | 3.61, 13 | 15.00, 15 | 0.24 | 107 | 470 |
+| typ_0p972V_85C | sg13g2_dfrbp_1 | D_setup_rising_rise_capture | 4.84, 14 | 15.00, 15 | 0.32 | 177 | 591 |
+
+The targets are 4 transients a search for flip-flop tables under the default criterion, 5 for latch tables and 6 under capture alone.
