@@ -165,24 +165,60 @@ verify's plain transients.
 Index and fit
 -------------
 
-The searched grid is the same on both axes: the kit's four index values,
-50, 143 and 267 ps below its second value, 333 and 414 ps, which split the
-267 to 516.36 ps interval in three equal steps in log slew, 696 and 938 ps,
-which split the 516.36 to 1263 ps interval the same way, and 1780 ps, the
-log-centre of the last interval. That is 12 points an axis and 144 searches
-a table. The written index adds 30.5 ps, the log-centre of the first
-interval, on both axes. Its 25 entries are PCHIP in log slew through the
-searched values, first down each searched column and then along each row,
-and the library's header comment lists them.
+Every table is searched first on the 8-value base grid of both axes: the
+kit's four index values, 50, 143 and 267 ps below its second value, and
+1780 ps, the log-centre of the last interval (64 searches). In the cell
+descriptions the base points are ``added``. A table under a pushout
+criterion then gains index values where its own values need them, by the
+rule below, so the tables of one cell carry different indices. The written
+index adds 30.5 ps, the log-centre of the first interval, on each axis. Its
+entries are PCHIP in log slew through the searched values, first down each
+searched column and then along each row, and the library's header comment
+lists them with the values that the rule added.
+
+The rule (``jotchar/refine.py``) works on one axis at a time. For every
+interval of the axis and every searched value of the other axis (a row), the
+error of linear interpolation at the interval's log-centre is estimated as
+h²/4 times the second divided difference f[x0, x1, x2] in slew, with h the
+interval's width in ns and x2 the neighbour on the side whose divided
+difference is larger in magnitude. Slew rather than log slew is used because
+OpenSTA interpolates linearly in slew. The bound of the row is the larger of
+5% of the linearly interpolated value there and 2 ps, and the interval is
+flagged where the estimate exceeds a third of it on any row. A third is left
+for the other axis and a third for the search, the fit and the simulator.
+Judging each row against its own bound matters for tables that cross zero,
+where the largest estimate sits on a row of large values.
+
+A flagged interval is split at its log-centre, rounded to 3 digits, and the
+new row or column is searched whole. The rule then runs again on the whole
+grid, for at most three rounds and six added values an axis. Where an axis
+has less room than it has flagged intervals, the largest ratios of estimate
+to bound are taken. The first interval is never split, because its centre is
+the fitted entry that verify checks at ±3 ps. An interval still flagged when
+the rule stops is listed in the header comment and gets a generated verify
+point of its own.
+
+Each round is a session of its own (``TAG_round1`` beside the table's folder),
+planned from the cached results of the rounds before it, so its deck and its
+cache key follow them. A new column is searched first, down the column over
+the earlier rows, and a new row then along every column. Each search starts
+from the quadratic through the split interval's ends and the neighbour that
+the rule took, along the row for a new column and down the column for a new
+row. Where the column is new as well, the quadratic's terms are the values
+that the same session found just before. The Newton trial takes the slope
+carried from the entry solved before it, and widening starts at twice the
+round's largest prediction error, at least 1 ps. ``jotchar run`` plans and
+runs a table's next round as soon as a round ends, ahead of the sessions still
+waiting, so a batch task that runs one table folder finishes that table.
+``jotchar plan`` writes every round whose earlier rounds are cached.
 
 A table under capture alone (``--pushout off``) exists for the literal capture
-check at its fitted entries and never goes into a corner's library, so it is
-searched on the 8-value base grid without the four split values (64 searches)
-and written on 9 values with 17 fitted entries. In the cell descriptions the
-base points are ``added`` and the split values ``split``.
+check at its fitted entries and never goes into a corner's library, so it
+stays on the base grid and is written on 9 values with 17 fitted entries.
 
-The two middle intervals were split after runs of the whole flow whose tables
-missed verify's off-grid bound at (0.81, 2.1) and (0.37, 0.81) ns
+The fixed 12-value index that the rule replaces came from two splits found
+by runs (333 and 414 ps, 696 and 938 ps), after whole-flow tables missed
+verify's off-grid bound at (0.81, 2.1) and (0.37, 0.81) ns
 (``doc/design_review.rst``, rows 5.1 and 5.2). Setup grows about as the
 square root of the data slew, so bilinear interpolation in slew misses the
 middle of a wide interval there by several ps, and near-zero hold values are

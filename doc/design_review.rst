@@ -1032,3 +1032,98 @@ and lock cases. Row 21.0 came from our own run of the shipped corners.
      - low
      - Measured again at the commit that the README names.
      - The README.
+
+Review of the constraint index rule
+-----------------------------------
+
+The plan for the stated index rule (a base grid searched first, refinement
+rounds as sessions of their own, and verify points generated from each
+table's index) was reviewed before it was built. A reviewer who had no part
+in the plan, given the specification and the plan, applied the rule to the
+base-grid part of the committed 12-value tables, searched dfrbp_1 D
+setup_rising fall_constraint whole at both corners and 14 single entries at
+0.972 V, and approximated the values at other new points by PCHIP in log
+slew through the 12-value data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 22.1
+     - Halving each flagged interval spent five of the six clock values of
+       0.972 V setup_rising fall_constraint in round 1, so the worst
+       interval, 516 to 1263 ps at a ratio of 7.36, was still flagged in
+       both halves, and after round 2 the point (0.0186, 0.646) ns came
+       within 0.08 ps of its 2 ps bound.
+     - high
+     - The room of an axis goes a value at a time to the interval whose
+       ratio over the square of its parts is largest, and an interval is
+       cut into equal parts in log slew. On the reviewer's ratios that puts
+       three values into 516 to 1263 ps and one each into the next three.
+     - ``tests/test_refine.py`` (the reviewer's ratios); the run of this
+       table named in ``doc/constraint_search.rst``.
+   * - 22.2
+     - Four verify points an axis could not hold every interval left
+       flagged (five on the clock axis of that table), and flagged
+       intervals could push out the first and last.
+     - medium
+     - The first and last intervals always have a point, every flagged one
+       has its own beyond the four, the two centred points give way to
+       them, and a table that would need more than 10 fails by name.
+     - ``tests/test_verify_points.py``.
+   * - 22.3
+     - Verify's flags, computed on the written index with the fitted
+       30.5 ps as a neighbour, flagged hold fall_constraint's 50 to 143 ps
+       data interval where the rule, on the searched values, did not.
+     - medium
+     - Verify computes estimates on the searched values alone, with the
+       rule's own functions, and a written interval takes the estimate of
+       the searched interval that holds it.
+     - ``tests/test_verify_points.py``.
+   * - 22.4
+     - The prediction of a new column through the neighbour of larger
+       curvature missed by -5.1 to -5.6 ps at 808 ps clock slew, where the
+       other side missed by +3 ps; for a new row in a new column no
+       neighbour had been chosen.
+     - low
+     - The prediction is the cubic in slew through both ends and a
+       neighbour on each side (a quadratic at an end of the axis); a new
+       row in a new column takes the same points, as values of the same
+       session.
+     - ``tests/test_rounds.py``, ``tests/test_refine.py``.
+   * - 22.5
+     - The capture-alone table is left on the base grid, which makes the
+       six tables look cheaper than the fixed index (835 entries against
+       864) where the five refined tables cost more (771 against 720).
+     - low
+     - Not changed: the capture table is never written and verify checks
+       it only at its fitted entries, which the rule does not move. The
+       entry counts are reported for the five refined tables apart.
+     - The CI run named in the closing note of this work.
+   * - 22.6
+     - The first interval was never estimated, though the architecture
+       says every interval.
+     - low
+     - It is estimated, never split, and listed as flagged where it is;
+       its verify point is always generated.
+     - ``tests/test_refine.py``.
+   * - 22.7
+     - Which of two intervals took the last value turned on ratios of
+       0.334 and 0.333, about 0.002 ps of estimate.
+     - low
+     - Ratios are ranked to two decimals, then the wider interval, then
+       the lower slew.
+     - ``tests/test_refine.py`` (both orders).
+
+The reviewer also found that held: every row of the seven tables whose
+base-grid interpolation missed a searched interior point by more than a
+third of its bound was flagged, over the 223 rows with an estimate above
+0.3 ps the actual error was 0.58 of the estimate at the median and 1.17 at
+most, the 1.2 V case of row 18 of the shared review is flagged (2.60 ps on
+the 1780 ps clock row), and the known 0.972 V miss at (0.51636, 2.1) ns is
+flagged at a ratio of 1.33 and split at 2.11 ns.

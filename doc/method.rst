@@ -227,13 +227,14 @@ under the criterion that the library's header names:
      - where
      - pass
    * - fitted entries
-     - all 25 of each table
+     - every entry of the 30.5 ps row and column of each table
      - the trial fails at the value less 3 ps and passes at the value plus 3 ps
    * - searched entries
      - the 4 corners of the searched grid
      - the same
    * - off-grid points
-     - the 8 points of the cell description, interpolated bilinearly
+     - at most 10 a table, generated from its written index, interpolated
+       bilinearly
      - the trial fails at the value less b and passes at the value plus b, b
        the larger of 5% and 2 ps; the direct boundary is then bisected to
        0.5 ps and the error reported
@@ -241,13 +242,19 @@ under the criterion that the library's header names:
      - the 17 fitted entries of the ``--pushout off`` table at the new corner
      - no capture at the value less 3 ps, capture at the value plus 3 ps
 
-Six of the off-grid points lie at log-centres of intervals on both axes. The
-other two, (0.51636, 2.1) and (0.143, 0.371) ns, lie on a grid value on one
-axis and at a log-centre on the other, because at log-centres on both axes
+The off-grid points are generated from each table's own index
+(``generated_points`` in ``jotchar/verify_constraint.py``). On each axis four
+intervals of the written index are taken: those that the index rule left
+flagged first, then the first and the last, then the two others with the
+largest ratio of the rule's estimate to the bound. Each is checked at its
+log-centre with the other axis on the searched value where that ratio is
+largest, so that one axis's error shows alone. At log-centres on both axes
 the data-axis and clock-axis errors, of opposite sign in every measured
-table, cancel (``doc/design_review.rst``, row 5.3). The planner refuses a
-point that lies on the grid on both axes or within a tenth of an interval of
-a grid value.
+table, cancel (``doc/design_review.rst``, row 5.3). Two more points lie at the
+log-centres of both axes, in the first and in the last cell of the grid.
+Past 10 a table the last points are dropped, so flagged intervals keep theirs. No search has seen
+any of them, since each lies at a log-centre of the written index on at least
+one axis.
 
 ``--margins`` bisects the 3 ps checks too, so that their margins can be
 reported. A table with any miss is left out of the library and named with

@@ -10,7 +10,8 @@ from .corners import nearest_shipped, read_header
 from .fit import written_table
 from .liberty import Arc, CellView, Pin, Table, write_library
 from .netlists import cell_area
-from .plan import arcs_tag, cell_tables, kept_tables, side_label, table_tag
+from .plan import PlanError, RoundMissing, arcs_tag, cell_tables, kept_tables, plan_rounds, side_label, table_tag
+from .refine import at_cap
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SECONDS_PER_UNIT = 1e-9  # time_unit 1ns
@@ -57,13 +58,29 @@ def delay_table(results, arc, table, slews, loads, template):
     return Table(template, slews, loads, values)
 
 
-def constraint_table(plan, results, template):
-    """The searched table of one session, with its fitted rows and columns on the written index."""
-    searched = delay_table(results, plan["arc"], plan["table"], plan["data_slews"], plan["clock_slews"], template)
-    written = plan["written_slews"]
-    values, fitted = written_table(searched.index_1, searched.index_2, searched.values, written, written)
-    table = Table(template, written, written, values)
-    return table, [(written[i1], written[i2]) for i1, i2 in fitted]
+def constraint_table(rounds, fitted, arc, table):
+    """A table's searched grid over all its rounds, with its fitted rows and columns on its own written index."""
+    values = [[value / SECONDS_PER_UNIT for value in row] for row in rounds.values()]
+    written_data = sorted(set(rounds.data) | set(fitted))
+    written_clock = sorted(set(rounds.clock) | set(fitted))
+    written, entries = written_table(rounds.data, rounds.clock, values, written_data, written_clock)
+    built = Table(f"jotchar_constraint_{len(written_data)}x{len(written_clock)}", written_data, written_clock, written)
+    return built, [(written_data[i1], written_clock[i2]) for i1, i2 in entries]
+
+
+def table_rounds(cell, corner, build, arc, pushout, cache=None, kit="ihp-sg13g2"):
+    """The rounds of a table with the plan and cached session of each, or NoSession naming the one to run."""
+    try:
+        rounds = plan_rounds(cell.name, corner, build, arc, pushout, kit, write=False)
+    except RoundMissing as error:
+        raise NoSession(str(error)) from None
+    except PlanError as error:
+        raise AssembleError(str(error)) from None
+    sessions = [cached_session(folder, cache) for folder in rounds.folders]
+    if not rounds.done:
+        raise NoSession(f"{rounds.folders[-1]}: no finished session in the cache, and {':'.join(arc)} needs it; "
+                        f"`jotchar run {rounds.folders[-1]}` makes it and the rounds after it")
+    return rounds, sessions
 
 
 def capacitances(results, pin):
@@ -131,21 +148,22 @@ def bare_pins(cell):
             for name, pin in cell.pins.items()]
 
 
-def constraint_arcs(cell, sessions, left_out):
-    """Setup and hold timing groups from the table sessions, by timing type, and the fitted entries of each."""
-    by_type, fitted = {}, {}
-    for plan, results in sessions:
-        if (cell.name, plan["arc"], plan["table"]) in left_out:
+def constraint_arcs(cell, tables, left_out):
+    """Setup and hold timing groups from the tables' rounds, by timing type, with the fitted entries and the
+    refinement of each."""
+    by_type, fitted, refined = {}, {}, {}
+    for (pin, timing_type, name), rounds in tables:
+        arc = f"{pin}:{timing_type}"
+        if (cell.name, arc, name) in left_out:
             continue
-        template = f"jotchar_constraint_{len(plan['written_slews'])}x{len(plan['written_slews'])}"
-        table, entries = constraint_table(plan, results, template)
+        table, entries = constraint_table(rounds, cell.constraint.get("fitted", []), arc, name)
         table.base = cell.constraint["template"]
-        timing_type = plan["arc"].split(":")[1]
-        by_type.setdefault(timing_type, {})[plan["table"]] = table
-        fitted[(cell.name, plan["arc"], plan["table"])] = entries
+        by_type.setdefault(timing_type, {})[name] = table
+        fitted[(cell.name, arc, name)] = entries
+        refined[(cell.name, arc, name)] = rounds
     arcs = [Arc(cell.constraint["related_pin"], timing_type, None, dict(sorted(tables.items(), reverse=True)))
             for timing_type, tables in sorted(by_type.items(), reverse=True)]
-    return arcs, fitted
+    return arcs, fitted, refined
 
 
 def library_path(build, corner, arcs=None, pushout=None):
@@ -154,7 +172,16 @@ def library_path(build, corner, arcs=None, pushout=None):
     return Path(build) / "lib" / "arcs" / arcs_tag(arcs, pushout) / f"{corner.library_name}.lib"
 
 
-def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None):
+def flagged_text(rounds):
+    """The intervals that the rule still flags on the table as written, by axis."""
+    found = at_cap(rounds.data, rounds.clock, [[value * 1e9 for value in row] for row in rounds.values()])
+    parts = []
+    for axis, index in (("data", rounds.data), ("clock", rounds.clock)):
+        parts += [f"{axis} {index[one.interval]:g} to {index[one.interval + 1]:g}" for one in found[axis]]
+    return ", ".join(parts) or "none"
+
+
+def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None, refined=None):
     delay_plans = [plan for plan in plans if plan["part"] == "delay"]
     lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), written by "
              "jotchar assemble (jotchar/assemble.py)"]
@@ -178,6 +205,17 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None)
         for (cell, arc, table), entries in sorted(fitted.items()):
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
             lines.append(f"  {cell} {arc} {table}: {text}")
+    if refined and pushout is None:
+        lines.append("constraint index: the base grid alone, since a table under capture alone is not refined")
+    elif refined:
+        lines += ["constraint index: the base grid, refined where the estimated interpolation error of a row passes a "
+                  "third of its bound, at most 3 rounds and 6 added values an axis; added (data slew; clock slew, in "
+                  "ns), rounds, and intervals still flagged at the cap:"]
+        for (cell, arc, table), rounds in sorted(refined.items()):
+            data = ", ".join(f"{value:g}" for one in rounds.added for value in one["data"]) or "none"
+            clock = ", ".join(f"{value:g}" for one in rounds.added for value in one["clock"]) or "none"
+            lines.append(f"  {cell} {arc} {table}: {data}; {clock}; {len(rounds.added)} rounds; "
+                         f"flagged {flagged_text(rounds)}")
     for cell, kept in sorted((tables or {}).items()):
         names = ", ".join(f"{pin}:{timing_type} {table}" for pin, timing_type, table in sorted(kept)) or "none"
         lines.append(f"{cell}: constraint tables limited by --tables to {names}; the main job writes the others")
@@ -200,7 +238,7 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
     if arcs is not None and tables:
         raise AssembleError("--arcs and --tables cannot be given together")
     left_out = left_out or {}
-    views, plans, fitted = [], [], {}
+    views, plans, fitted, refined = [], [], {}, {}
     for name in cells:
         cell = load_cell(name)
         folder = Path(build) / "runs" / corner.name / name
@@ -210,19 +248,20 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
             pins = delay_pins(cell, plan, data["results"], left_out)
         else:
             pins = bare_pins(cell)
-        sessions = []
+        found_tables = []
         for arc in cell_tables(cell, arcs if arcs is not None else kept_tables(tables, name)):
-            plan, data = cached_session(folder / table_tag(*arc, pushout), cache)
-            plans.append(plan)
-            sessions.append((plan, data["results"]))
-        found, entries = constraint_arcs(cell, sessions, left_out)
+            rounds, sessions = table_rounds(cell, corner, build, arc, pushout, cache, kit)
+            plans += [plan for plan, _ in sessions]
+            found_tables.append((arc, rounds))
+        found, entries, made = constraint_arcs(cell, found_tables, left_out)
         fitted.update(entries)
+        refined.update(made)
         pin = next(one for one in pins if one.name == cell.constraint.get("data")) if found else None
         if pin is not None:
             pin.arcs += found
         views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out, tables)
+    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out, tables, refined)
     path = library_path(build, corner, arcs, pushout)
     path.parent.mkdir(parents=True, exist_ok=True)
     # Written beside and renamed, so that a failure leaves the last good library in place
@@ -234,13 +273,13 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
 
 
 def cached_constraint(corner, build, cache, pushout):
-    """rebuild(cell, arc, table): the arrays of a constraint table from its cached session, or why there are none."""
+    """rebuild(cell, arc, table): the arrays of a constraint table from its cached sessions, or why there are none."""
     def rebuild(cell, arc, table):
         pin, timing_type = arc.split(":")
-        folder = Path(build) / "runs" / corner.name / cell / table_tag(pin, timing_type, table, pushout)
         try:
-            plan, data = cached_session(folder, cache)
-            built, _ = constraint_table(plan, data["results"], "rebuilt")
+            described = load_cell(cell)
+            rounds, _ = table_rounds(described, corner, build, (pin, timing_type, table), pushout, cache)
+            built, _ = constraint_table(rounds, described.constraint.get("fitted", []), arc, table)
         except (AssembleError, results_cache.CacheError, ValueError, OSError) as error:
             return f"left out, and its cached session cannot be read: {error}"
         return built.index_1, built.index_2, built.values

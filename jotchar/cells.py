@@ -100,7 +100,6 @@ class Cell:
     charge_states: dict
     verify_delay: list
     constraint: dict = field(default_factory=dict)
-    verify_constraint: list = field(default_factory=list)
     source: Path = field(default=None)
     latch: dict = field(default_factory=dict)
     delay: dict = field(default_factory=dict)  # the delay sections other than clock_to_output, by name
@@ -230,10 +229,16 @@ def load_cell(name, folder=None):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"{path}: {error}") from None
+    if "constraint" in data.get("verify", {}):
+        raise CellError(f"{path}: [verify] constraint points are generated from each table's written index; "
+                        "remove them from the description")
+    if "split" in data.get("constraint", {}):
+        raise CellError(f"{path}: constraint.split is gone, since each table gains values by the index rule; "
+                        "remove it from the description")
     try:
         cell = Cell(data["cell"], data["storage"], data["delay_template"], data["pins"], data.get("ff", {}),
                     data.get("clock_to_output", {}), data["charge"]["states"], data["verify"]["delay"],
-                    data.get("constraint", {}), data["verify"].get("constraint", []), path, data.get("latch", {}),
+                    data.get("constraint", {}), path, data.get("latch", {}),
                     {name: data[name] for name in DELAY_SECTIONS if name != "clock_to_output" and name in data})
     except KeyError as missing:
         raise CellError(f"{path}: missing {missing}") from None
@@ -351,13 +356,11 @@ def check_cell(cell):
             if timing_type not in (f"setup_{edge}", f"hold_{edge}") or table not in ("rise_constraint", "fall_constraint"):
                 raise CellError(f"{where}: constraint arc {timing_type} {table} is not a setup or hold to the {edge} "
                                 f"edge of {cell.clock_pin}, which stores")
-        for key in ("added", "split", "fitted"):
+        for key in ("added", "fitted"):
             values = cell.constraint.get(key, [])
             if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                        and value > 0 for value in values):
                 raise CellError(f"{where}: constraint.{key} must be a list of positive slews in ns")
-        if not cell.verify_constraint:
-            raise CellError(f"{where}: constraint arcs need [verify] constraint points")
     for point in cell.verify_delay:
         if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
             raise CellError(f"{where}: verify point {point} is not a positive slew and load")

@@ -9,7 +9,7 @@ import sys
 import tempfile
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import cache as results_cache
@@ -18,7 +18,8 @@ from .constraint import DEFAULT_PUSHOUT, CriterionError, parse_pushout
 from .corners import TEMP_RANGE, VDD_RANGE, CornerError, corner_table, find_corner, kit_root, shipped_corners
 from .ngspice import Interrupted, SessionError, allow_sessions, run_deck, stop_sessions
 from .cells import CellError, load_cell
-from .plan import PlanError, cell_ports, cell_tables, kept_tables, parse_arcs, parse_tables, plan_cell, plan_table
+from .plan import (PlanError, cell_ports, cell_tables, follow_rounds, kept_tables, parse_arcs, parse_tables, plan_cell,
+                   plan_table)
 from .verify import load_misses
 
 DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
@@ -80,6 +81,13 @@ class Progress:
         with self.lock:
             self.counts[folder] += 1
             self.draw()
+
+    def add(self, folder, plan):
+        """A session planned while the others run, as a table's next round."""
+        with self.lock:
+            self.plans[folder] = plan
+            self.counts[folder] = 0
+            self.transients += math.ceil(plan["transients"])
 
     def session(self, folder, seconds=None):
         """A session ended, in seconds, or failed where seconds is None."""
@@ -260,12 +268,47 @@ def run_folders(folders, cache=None, jobs=1):
     held = hold(todo)
     allow_sessions()
     progress = Progress({folder: plans[folder] for folder in todo}, jobs)
-    failures, report = [], []
+    failures, report, unplanned = [], [], []
     stopping = threading.Event()
+    # Sessions wait in a list and each task takes the longest left when it starts; a round that a finished
+    # table session leads to goes ahead of them, because the table waits on it
+    waiting = list(todo)
+    lock = threading.Lock()
+    futures = []
+
+    def follow(folder):
+        try:
+            after = follow_rounds(folder)
+        except (PlanError, CellError, OSError, ValueError) as error:
+            unplanned.append(f"{folder}: its session was stored, and the next round cannot be planned ({error})")
+            return
+        for new in after:
+            with lock:
+                if any(new.resolve() == known.resolve() for known in plans):
+                    continue
+            plan = read_plan(new)
+            cache_here = folder_cache(new, plan, None)
+            check_writable(cache_here, "cache", "make it writable, or plan again with another --cache")
+            try:
+                held.update(hold([new]))
+            except RunError as error:
+                unplanned.append(str(error))
+                continue
+            with lock:
+                plans[new], caches[new] = plan, cache_here
+                todo.append(new)
+                waiting.insert(0, new)
+                progress.add(new, plan)
+                futures.append(pool.submit(next_session))
+
+    def next_session():
+        with lock:
+            if stopping.is_set() or not waiting:
+                return
+            folder = waiting.pop(0)
+        one(folder)
 
     def one(folder):
-        if stopping.is_set():
-            return
         def on_line(line):
             if line.startswith("TRANSIENT"):
                 progress.transient(folder)
@@ -290,22 +333,36 @@ def run_folders(folders, cache=None, jobs=1):
             return
         report.append((folder, session.transients, session.seconds))
         progress.session(folder, session.seconds)
+        if not stopping.is_set():
+            follow(folder)
 
+    pool = ThreadPoolExecutor(max_workers=jobs)
     try:
+        # a table whose rounds are all cached but the last may have been planned before its round ended
+        for folder in [folder for folder in folders if folder not in todo]:
+            follow(folder)
         if todo:
             progress.draw(force=True)
-            with ThreadPoolExecutor(max_workers=jobs) as pool:
-                futures = [pool.submit(one, folder) for folder in todo]
-                try:
-                    for future in futures:
-                        future.result()
-                except KeyboardInterrupt:
-                    stopping.set()
+            with lock:
+                futures += [pool.submit(next_session) for _ in waiting]
+            try:
+                while True:
+                    with lock:
+                        open_futures = [future for future in futures if not future.done()]
+                    if not open_futures:
+                        break
+                    wait(open_futures, return_when=FIRST_COMPLETED)
+                for future in futures:
+                    future.result()
+            except KeyboardInterrupt:
+                stopping.set()
+                with lock:
                     for future in futures:
                         future.cancel()
-                    stop_sessions()
+                stop_sessions()
             progress.close()
     finally:
+        pool.shutdown(wait=True, cancel_futures=True)
         release(held)
     if not todo:
         print(f"all {len(folders)} sessions are cached, none to run", file=sys.stderr)
@@ -322,9 +379,14 @@ def run_folders(folders, cache=None, jobs=1):
                           f"(listed above), {len(todo) - kept - len(failures)} stopped or not started and "
                           f"{len(failures)} failed, none of them stored; run the same "
                           "command again to resume, and the kept sessions are taken from the cache")
-    if failures:
-        raise SessionError(f"{len(failures)} of {len(todo)} sessions failed, and none of them was stored:\n"
-                           + "\n".join(failures))
+    if failures or unplanned:
+        text = []
+        if failures:
+            text.append(f"{len(failures)} of {len(todo)} sessions failed, and none of them was stored:\n"
+                        + "\n".join(failures))
+        if unplanned:
+            text.append(f"{len(unplanned)} tables cannot go on to their next round:\n" + "\n".join(unplanned))
+        raise SessionError("\n".join(text))
 
 
 def check_writable(folder, what="build folder", remedy="give one that can with --build, or make it writable"):

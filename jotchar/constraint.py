@@ -175,6 +175,45 @@ def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, p
     return relaxed, found
 
 
+def refined_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew, entries):
+    """Relaxed trials and the searches of a refinement round of a flip-flop table: entries are dicts with i1, i2
+    (positions in the round's whole index), predict (a deck expression) and slope_column, in search order."""
+    relaxed, found = searches(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout, fast_slew)
+    used = {entry["i2"] for entry in entries}
+    relaxed = [block for block in relaxed if block["key"] in used]
+    template = found[0]
+    kind, sense = ARCS[timing_type], TABLES[table]
+    fast = fast_slew * 1e-9 / 0.6
+    found = []
+    for entry in entries:
+        i1, i2 = entry["i1"], entry["i2"]
+        block = trial_block(kind, sense, vdd, fast, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6)
+        found.append(dict(block, name=f"{i1}_{i2}", arc=template["arc"], table=table, i1=i1, i2=i2,
+                          window=f"m_window_{i2}", limit=f"m_limit_{i2}", predict=entry["predict"], rule="refine",
+                          slope_column=entry["slope_column"], relaxed=f"m_relaxed_{i2}",
+                          centre=number(kit_value(data_slews[i1], clock_slews[i2]))))
+    return relaxed, found
+
+
+def refined_latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, opened, closed, entries):
+    """The same for a latch table, whose relaxed trials go by data slew."""
+    relaxed, _ = latch_searches(pin, timing_type, table, data_slews, [clock_slews[0]], vdd, kit_value, opened, closed)
+    used = {entry["i1"] for entry in entries}
+    relaxed = [block for block in relaxed if block["key"] in used]
+    kind, sense = ARCS[timing_type], TABLES[table]
+    found = []
+    for entry in entries:
+        i1, i2 = entry["i1"], entry["i2"]
+        block = latch_block(kind, sense, vdd, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6, opened, closed)
+        block.update(name=f"{i1}_{i2}", arc=f"{pin}:{timing_type}", table=table, i1=i1, i2=i2, window=f"m_window_{i1}",
+                     predict=entry["predict"], rule="refine", slope_column=entry["slope_column"],
+                     relaxed=f"m_relaxed_{i1}", centre=number(kit_value(data_slews[i1], clock_slews[i2])))
+        if kind == "setup":
+            block["limit"] = f"m_limit_{i1}"
+        found.append(block)
+    return relaxed, found
+
+
 def latch_block(kind, sense, vdd, data_ramp, clock_ramp, opened, closed):
     """One latch trial's fields: setup stores the new value and hold the old one, which Q shows from the start."""
     rising = sense == "rise"

@@ -4,13 +4,16 @@ import os
 import re
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import cache as results_cache
 from . import constraint as constraints
+from . import refine as rule
 from .cells import delay_arcs, enable_pin, load_cell
-from .corners import kit_root, nearest_shipped, read_header
+from .corners import find_corner, kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
 from .templates import SIDE_LOAD, STEP, environment, step_text
@@ -117,17 +120,12 @@ def kit_delay_index(shipped, cell, header):
     return list(slews), list(loads)
 
 
-def constraint_index(header, cell, pushout=constraints.DEFAULT_PUSHOUT):
-    """The searched grid and the written index of the cell's constraint tables, in ns.
-
-    A table under capture alone exists for the literal capture check at its fitted entries and never ships, so it
-    is searched on the base grid without the splits."""
+def constraint_index(header, cell):
+    """The base grid that every constraint table is searched on first, and the fitted values that each written index
+    adds, in ns."""
     kit_index, _ = template_index(header, cell.constraint["template"])
-    searched = set(kit_index) | set(cell.constraint.get("added", []))
-    if pushout is not None:
-        searched |= set(cell.constraint.get("split", []))
-    written = sorted(searched | set(cell.constraint.get("fitted", [])))
-    return sorted(searched), written
+    base = sorted(set(kit_index) | set(cell.constraint.get("added", [])))
+    return base, sorted(set(cell.constraint.get("fitted", [])))
 
 
 def ramp(start, duration, low, high):
@@ -344,22 +342,6 @@ def followed_output(cell):
     raise PlanError(f"{cell.name}: no output follows the data pin")
 
 
-def check_constraint_unseen(cell, index):
-    """Constraint verify points lie inside the grid. On each axis a point lies on a grid value or a tenth of an
-    interval or more from every one, and on one axis at least it lies off the grid, so no search has seen it."""
-    for point in cell.verify_constraint:
-        on_grid = []
-        for value in point:
-            interval, share = position(value, index)
-            on = interval is not None and any(math.isclose(value, one, rel_tol=1e-6) for one in index)
-            if not on and (interval is None or not UNSEEN_MARGIN <= share <= 1 - UNSEEN_MARGIN):
-                raise PlanError(f"{cell.name}: constraint verify point {point} lies beyond the grid or within "
-                                f"{UNSEEN_MARGIN:.0%} of its interval of a grid value")
-            on_grid.append(on)
-        if all(on_grid):
-            raise PlanError(f"{cell.name}: constraint verify point {point} lies on the grid on both axes")
-
-
 def parse_arcs(text):
     """--arcs D:setup_rising:rise,D:hold_rising:fall as (pin, timing_type, table) triples."""
     chosen = set()
@@ -498,47 +480,215 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
     return write_folder(folder, deck, plan, kit)
 
 
+def table_folder(build, corner, name, arc, pushout, number=0):
+    """The run folder of a table's round: round 0 searches the base grid, and round k the values that the
+    refinement rule added after round k - 1."""
+    folder = Path(build) / "runs" / corner.name / name / table_tag(*arc, pushout)
+    return folder if number == 0 else folder.with_name(f"{folder.name}_round{number}")
+
+
+def table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, cold=False):
+    pin, timing_type, table = arc
+    return constraints.render(
+        cell.name, f"{pin}:{timing_type} {table}, {constraints.criterion_tag(pushout)}", corner.name, corner.process,
+        corner.temp, corner.vdd, os.path.relpath(copy_cell(cell.name, build, kit), folder), cell.inputs, cell.outputs,
+        [port.lower() for port in cell_ports(cell, kit)], cell.constraint["related_pin"], pin, cell.clear_pin,
+        followed_output(cell), relaxed, found, pushout, cold=cold, latch=cell.storage == "latch")
+
+
+def table_plan(cell, corner, build, folder, arc, pushout, relaxed, found, cache, cold=False, **fields):
+    pin, timing_type, table = arc
+    latch = cell.storage == "latch"
+    transients = len(relaxed) + constraints.expected_transients(found, pushout, latch, cold)
+    return dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table, pushout=pushout,
+                **fields, fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found),
+                transients=transients, seconds=transients * TRANSIENT_SECONDS["latch" if latch else "flip-flop"],
+                build=os.path.relpath(Path(build).resolve(), folder), cache=planned_cache(build, cache, folder))
+
+
 def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, cold=False, cache=None):
-    """The deck of one constraint table, (pin, timing_type, table), under the criterion; at=(data, clock) in ns
-    searches that one entry alone, and cold makes every search the benchmark's cold bisection."""
+    """The deck of one constraint table on the base grid, (pin, timing_type, table), under the criterion; at=(data,
+    clock) in ns searches that one entry alone, and cold makes every search the benchmark's cold bisection. A table
+    under a pushout criterion is refined in later rounds (plan_rounds)."""
     cell = load_cell(name)
     build = Path(build).resolve()
-    netlist = copy_cell(name, build, kit)
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    searched, written = constraint_index(header, cell, pushout)
-    check_constraint_unseen(cell, written)
-    order = cell_ports(cell, kit)
+    base, _ = constraint_index(header, cell)
 
     pin, timing_type, table = arc
-    data_slews = clock_slews = searched
-    folder = build / "runs" / corner.name / name / table_tag(pin, timing_type, table, pushout)
+    data_slews = clock_slews = base
+    folder = table_folder(build, corner, name, arc, pushout)
     if at is not None:
         data_slews, clock_slews = [at[0]], [at[1]]
         folder = folder.with_name(folder.name + f"_at_{at[0]:g}_{at[1]:g}")
     if cold:
         folder = folder.with_name(folder.name + "_cold")
+    relaxed, found = table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, kit)
+    deck = table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, cold)
+    plan = table_plan(cell, corner, build, folder, arc, pushout, relaxed, found, cache, cold, round=0,
+                      refine=pushout is not None and at is None and not cold, data_slews=data_slews,
+                      clock_slews=clock_slews, base=base)
+    return write_folder(folder, deck, plan, kit)
+
+
+def table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, kit, entries=None):
+    """The relaxed trials and searches of a table's deck: the whole grid, or the entries of a refinement round."""
+    pin, timing_type, table = arc
     predict = kit_predictor(corner, cell, kit)
     kit_value = lambda data, clock: predict(timing_type, table, data, clock)  # noqa: E731
-    latch = cell.storage == "latch"
-    if latch:
+    if cell.storage == "latch":
         opened, closed = gate_levels(cell, corner.vdd)
-        relaxed, found = constraints.latch_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd,
-                                                    kit_value, opened, closed)
+        if entries is not None:
+            return constraints.refined_latch_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd,
+                                                      kit_value, opened, closed, entries)
+        return constraints.latch_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
+                                          opened, closed)
+    if entries is not None:
+        return constraints.refined_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
+                                            pushout, base[0], entries)
+    return constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value, pushout,
+                                base[0])
+
+
+# REFINEMENT ROUNDS
+
+def cached_results(folder):
+    """The results of a run folder's session as {(i1, i2): seconds}, or None when the cache has none that can be
+    used."""
+    try:
+        plan = json.loads((Path(folder) / "plan.json").read_text())
+        data = results_cache.load(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
+                                  plan["expected"])
+    except (OSError, ValueError, KeyError, results_cache.CacheError):
+        return None
+    if data is None:
+        return None
+    return plan, {(result.i1, result.i2): result.value for result in data["results"]}
+
+
+def prediction_terms(terms):
+    """A deck expression for a sum of weight times value, where a value is a number in seconds or the name of a
+    value searched earlier in the same deck."""
+    number = sum(weight * value for weight, value in terms if not isinstance(value, str))
+    text = [f"{number:.9g}"] + [f"{weight:.9g} * {value}" for weight, value in terms if isinstance(value, str)]
+    return " + ".join(text)
+
+
+def round_entries(old_data, old_clock, data, clock, step, known):
+    """The searches of a round in order, each predicted by the cubic in slew through the ends of the interval that
+    holds it and a neighbour on each side (a quadratic at an end of the axis), along the row for a new column and
+    down the column for a new row. New columns go first, down each over the earlier rows; then each new row along
+    every column, where a new column's terms are the values that the same session found before."""
+    entries = []
+    for value in step.clock:
+        i2 = clock.index(value)
+        points = rule.around(old_clock, position(value, old_clock)[0])
+        weights = rule.weights(old_clock, points, value)
+        for old in old_data:
+            entries.append({"i1": data.index(old), "i2": i2, "slope_column": i2,
+                            "predict": prediction_terms([(w, known[(old, old_clock[p])]) for w, p in zip(weights, points)])})
+    for value in step.data:
+        i1 = data.index(value)
+        points = rule.around(old_data, position(value, old_data)[0])
+        weights = rule.weights(old_data, points, value)
+        for i2, one in enumerate(clock):
+            if one in old_clock:
+                terms = [known[(old_data[p], one)] for p in points]
+            else:
+                terms = [f"m_v_{data.index(old_data[p])}_{i2}" for p in points]
+            entries.append({"i1": i1, "i2": i2, "slope_column": i2 - 1 if i2 >= 1 else 0,
+                            "predict": prediction_terms(list(zip(weights, terms)))})
+    return entries
+
+
+@dataclass
+class TableRounds:
+    """A table's rounds so far: their folders, the searched grid, its values in seconds by (data, clock) slew, what
+    each round added, and whether the rule has stopped."""
+    folders: list
+    data: list
+    clock: list
+    known: dict
+    added: list
+    done: bool
+
+    def values(self):
+        return [[self.known[(data, clock)] for clock in self.clock] for data in self.data]
+
+
+class RoundMissing(PlanError):
+    pass
+
+
+def planned_round(folder, **fields):
+    """The plan of a round planned earlier, refused where it is missing or was planned from other results."""
+    try:
+        plan = json.loads((Path(folder) / "plan.json").read_text())
+    except (OSError, ValueError):
+        raise RoundMissing(f"{folder}: not planned; `jotchar plan` or `jotchar characterise` plans it") from None
+    for name, value in fields.items():
+        if plan.get(name) != value:
+            raise PlanError(f"{folder}: planned with {name} {plan.get(name)}, where the rounds before it now give "
+                            f"{value}; plan the table again")
+    return folder
+
+
+def plan_rounds(name, corner, build, arc, pushout, kit="ihp-sg13g2", cache=None, write=True):
+    """The rounds of one table: round 0 on the base grid, and each later round that the rule asks for once the one
+    before it is in the cache. A table under capture alone has round 0 alone. write=False plans nothing and reads
+    the rounds planned before, as assemble does."""
+    cell = load_cell(name)
+    build = Path(build).resolve()
+    if write:
+        folders = [plan_table(name, corner, build, arc, pushout, kit, cache=cache)]
     else:
-        relaxed, found = constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
-                                              pushout, searched[0])
-    deck = constraints.render(
-        name, f"{pin}:{timing_type} {table}, {constraints.criterion_tag(pushout)}", corner.name, corner.process,
-        corner.temp, corner.vdd, os.path.relpath(netlist, folder), cell.inputs, cell.outputs,
-        [port.lower() for port in order], cell.constraint["related_pin"], pin, cell.clear_pin,
-        followed_output(cell), relaxed, found, pushout, cold=cold, latch=latch)
-    transients = len(relaxed) + constraints.expected_transients(found, pushout, latch, cold)
-    plan = dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table,
-                pushout=pushout, data_slews=data_slews, clock_slews=clock_slews, written_slews=written,
-                fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found), transients=transients,
-                seconds=transients * TRANSIENT_SECONDS["latch" if latch else "flip-flop"],
-                cache=planned_cache(build, cache, folder))
-    return write_folder(folder, deck, plan, kit)
+        folders = [planned_round(table_folder(build, corner, name, arc, pushout), round=0)]
+    base = json.loads((folders[0] / "plan.json").read_text())["base"]
+    data, clock, known, added = list(base), list(base), {}, []
+    for number in range(rule.ROUNDS + 1):
+        found = cached_results(folders[-1])
+        if found is None:
+            return TableRounds(folders, data, clock, known, added, False)
+        plan, results = found
+        for (i1, i2), value in results.items():
+            known[(plan["data_slews"][i1], plan["clock_slews"][i2])] = value
+        if pushout is None:
+            break
+        try:
+            step = rule.next_step(base, data, clock, [[known[(d, c)] * 1e9 for c in clock] for d in data], number)
+        except (KeyError, rule.RefineError) as error:
+            raise PlanError(f"{folders[-1]}: the refinement rule cannot run on the table searched so far ({error})") \
+                from None
+        if step.done:
+            break
+        old_data, old_clock = data, clock
+        data, clock = sorted(data + step.data), sorted(clock + step.clock)
+        added.append({"data": step.data, "clock": step.clock})
+        folder = table_folder(build, corner, name, arc, pushout, number + 1)
+        if not write:
+            folders.append(planned_round(folder, round=number + 1, data_slews=data, clock_slews=clock))
+            continue
+        entries = round_entries(old_data, old_clock, data, clock, step, known)
+        relaxed, found = table_searches(cell, corner, arc, pushout, data, clock, base, kit, entries)
+        deck = table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit)
+        folders.append(write_folder(folder, deck, table_plan(
+            cell, corner, build, folder, arc, pushout, relaxed, found, cache, round=number + 1, refine=True,
+            data_slews=data, clock_slews=clock, base=base, added_data=step.data, added_clock=step.clock), kit))
+    return TableRounds(folders, data, clock, known, added, True)
+
+
+def follow_rounds(folder):
+    """The rounds that a finished session of folder leads to, planned from its plan alone: none for a table that
+    is not refined, or one whose rule has stopped."""
+    plan = json.loads((Path(folder) / "plan.json").read_text())
+    if plan.get("part") != "constraint" or not plan.get("refine"):
+        return []
+    build = (Path(folder) / plan["build"]).resolve()
+    cache = results_cache.cache_of(folder, plan) if plan.get("cache") else None
+    pin, timing_type = plan["arc"].split(":")
+    rounds = plan_rounds(plan["cell"], find_corner(plan["corner"]), build, (pin, timing_type, plan["table"]),
+                         plan["pushout"], cache=cache)
+    return [one for one in rounds.folders if cached_results(one) is None]
 
 
 def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constraints.DEFAULT_PUSHOUT, cache=None,
@@ -547,6 +697,6 @@ def plan_cell(name, corner, build, kit="ihp-sg13g2", arcs=None, pushout=constrai
     keeps the delay deck and limits the constraint tables."""
     cell = load_cell(name)
     folders = [] if arcs is not None else [plan_delay(name, corner, build, kit, cache=cache)]
-    folders += [plan_table(name, corner, build, arc, pushout, kit, cache=cache)
-                for arc in cell_tables(cell, arcs if arcs is not None else kept_tables(tables, name))]
+    for arc in cell_tables(cell, arcs if arcs is not None else kept_tables(tables, name)):
+        folders += plan_rounds(name, corner, build, arc, pushout, kit, cache=cache).folders
     return folders

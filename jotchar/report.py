@@ -150,7 +150,7 @@ def write_report(corners, cells, build, cache, signoff_report, command, out):
 
     lines += ["", "## Setup and hold against direct runs", "",
               "Each table's checks at its fitted entries and the corners of its searched grid (value less and plus "
-              "3 ps), and at its fixed off-grid points (value less and plus b, the larger of 5% and 2 ps, then the "
+              "3 ps), and at the off-grid points generated from its index (value less and plus b, the larger of 5% and 2 ps, then the "
               "direct boundary bisected to 0.5 ps). Margins to the +-3 ps bound are given where verify ran with "
               "--margins. Errors are the library less the direct boundary.", "",
               "| corner | criterion | cell | arc | table | checks | misses | worst margin at -3 ps | at +3 ps | "

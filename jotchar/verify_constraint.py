@@ -2,7 +2,6 @@ import json
 import math
 import re
 import shutil
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -13,6 +12,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from .cells import enable_pin, load_cell
+from . import refine
 from .constraint import criterion_text
 from .interpolate import lookup
 from .netlists import kit_netlist
@@ -31,6 +31,8 @@ RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND_PS = 2.0
 RESOLUTION_PS = 0.5
 WIDENINGS = 6
+POINTS = 10  # off-grid points a table
+POINTS_PER_AXIS = 4
 
 # STIMULUS
 # Times in seconds. Reset or a clock pulse with D high sets Q to the
@@ -148,33 +150,82 @@ def bound_ps(value_ps):
 
 # CELL POINTS
 
-def positive(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+def near_any(value, values):
+    return any(math.isclose(value, one, rel_tol=1e-6) for one in values)
 
 
-def constraint_points(cell):
-    """The unseen (data slew, clock slew) points of the cell description, in ns."""
-    try:
-        data = tomllib.loads(Path(cell.source).read_text())
-    except (OSError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ConstraintError(f"{cell.name}: the description cannot be read ({error})") from None
-    points = data.get("verify", {}).get("constraint")
-    if not points:
-        raise ConstraintError(f"{cell.source}: no [verify] constraint points, so setup and hold cannot be checked")
-    for point in points:
-        if not isinstance(point, list) or len(point) != 2 or not all(positive(value) for value in point):
-            raise ConstraintError(f"{cell.source}: constraint point {point!r} is not a positive data slew and clock slew")
-    return [(float(data_slew), float(clock_slew)) for data_slew, clock_slew in points]
-
-
-def grid_points(index, fitted):
+def grid_points(index_1, index_2, fitted):
     """The fitted entries of a written table and the four corners of its searched grid, as (row, (i1, i2)) pairs."""
-    near = [any(math.isclose(value, one, rel_tol=1e-6) for one in fitted) for value in index]
-    entries = [("fitted", (i1, i2)) for i1 in range(len(index)) for i2 in range(len(index)) if near[i1] or near[i2]]
-    searched = [position for position, is_fitted in enumerate(near) if not is_fitted]
-    ends = (searched[0], searched[-1])
-    entries += [("corner", (i1, i2)) for i1 in ends for i2 in ends]
+    near_1 = [near_any(value, fitted) for value in index_1]
+    near_2 = [near_any(value, fitted) for value in index_2]
+    entries = [("fitted", (i1, i2)) for i1 in range(len(index_1)) for i2 in range(len(index_2)) if near_1[i1] or near_2[i2]]
+    searched_1 = [position for position, is_fitted in enumerate(near_1) if not is_fitted]
+    searched_2 = [position for position, is_fitted in enumerate(near_2) if not is_fitted]
+    entries += [("corner", (i1, i2)) for i1 in (searched_1[0], searched_1[-1]) for i2 in (searched_2[0], searched_2[-1])]
     return entries
+
+
+def axis_picks(written, searched, estimates, flagged_lows):
+    """Intervals of one axis of the written index, each with the row of the other axis's searched values where its
+    ratio of estimate to bound is largest: the first and the last, every one that the rule left flagged, and the
+    others by that ratio up to four. A written interval takes the estimate of the searched interval that holds it,
+    so that verify and the rule judge the same values."""
+    worst = refine.worst_by_interval(estimates)
+
+    def holder(k):
+        return max(j for j in range(len(searched) - 1) if searched[j] <= written[k] * (1 + 1e-9))
+
+    last = len(written) - 2
+    # the first searched interval holds two written ones, and its flag goes to the first, which every table checks
+    flagged = [k for k in range(len(written) - 1) if searched[holder(k)] in flagged_lows and (holder(k) > 0 or k == 0)]
+    others = sorted((k for k in range(1, last)), key=lambda k: refine.rank(searched, holder(k), worst[holder(k)].ratio),
+                    reverse=True)
+    picks = []
+    for k in [0, last] + flagged + others:
+        if k not in picks and (len(picks) < POINTS_PER_AXIS or k in flagged):
+            picks.append(k)
+    return [(k, worst[holder(k)].row, "flagged" if k in flagged else "end" if k in (0, last) else "other")
+            for k in picks]
+
+
+def generated_points(index_1, index_2, values, fitted):
+    """The off-grid points of one written table, (data slew, clock slew) in ns, and how many lie in intervals that
+    the rule left flagged: on each axis the intervals of axis_picks at their log-centres, with the other axis on the
+    searched value where the interval's ratio of estimate to bound is largest, and two points centred on both axes
+    in the first and in the last cell. The first and last intervals of each axis and the flagged ones come first,
+    then the others and the centred points while there is room; a table whose first, last and flagged intervals
+    need more than POINTS fails."""
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise ConstraintError(f"no off-grid points can be generated: {len(values)} rows for a {len(index_1)} by "
+                              f"{len(index_2)} index")
+    searched_1 = [k for k, value in enumerate(index_1) if not near_any(value, fitted)]
+    searched_2 = [k for k, value in enumerate(index_2) if not near_any(value, fitted)]
+    data, clock = [index_1[k] for k in searched_1], [index_2[k] for k in searched_2]
+    try:
+        table = [[values[i1][i2] for i2 in searched_2] for i1 in searched_1]
+        estimates = refine.table_estimates(data, clock, table)
+        left = refine.at_cap(data, clock, table)
+    except refine.RefineError as error:
+        raise ConstraintError(f"no off-grid points can be generated: {error}") from None
+    flagged_data = {data[one.interval] for one in left["data"]}
+    flagged_clock = {clock[one.interval] for one in left["clock"]}
+    picks = [((refine.log_centre(index_1[k], index_1[k + 1]), clock[row]), kind)
+             for k, row, kind in axis_picks(index_1, data, estimates["data"], flagged_data)]
+    picks += [((data[row], refine.log_centre(index_2[k], index_2[k + 1])), kind)
+              for k, row, kind in axis_picks(index_2, clock, estimates["clock"], flagged_clock)]
+    points = [point for point, kind in picks if kind != "other"]
+    count = sum(1 for _, kind in picks if kind == "flagged")
+    if len(points) > POINTS:
+        raise ConstraintError(f"{count} intervals left flagged by the index rule need {len(points)} off-grid points "
+                              f"with the first and last of each axis, over {POINTS} a table")
+    centred = [(refine.log_centre(index_1[0], index_1[1]), refine.log_centre(index_2[0], index_2[1])),
+               (refine.log_centre(index_1[-2], index_1[-1]), refine.log_centre(index_2[-2], index_2[-1]))]
+    points += [point for point, kind in picks if kind == "other"] + centred
+    points = points[:POINTS]
+    for one, other in points:
+        if near_any(one, index_1) and near_any(other, index_2):
+            raise ConstraintError(f"generated point ({one:g}, {other:g}) lies on the grid")
+    return points, count
 
 
 # LIBERTY TABLES
@@ -561,7 +612,6 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
         cell = load_cell(name)
         if not cell.constraint:
             continue  # a latch's setup and hold are not built yet, and stand on the pending list
-        points = constraint_points(cell)
         fitted = cell.constraint.get("fitted", [])
         pin = cell.constraint["data"]
         wanted = [(f"{pin}:{timing_type}", table) for timing_type, table in cell.constraint["arcs"]]
@@ -581,10 +631,10 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
                 checks.append(Check(cell.name, arc, table, "table", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False, found))
                 continue
             index_1, index_2, values = found
-            rows = grid_points(index_1, fitted) if index_1 == index_2 else []
-            if not rows:
+            rows = grid_points(index_1, index_2, fitted)
+            if not rows or not any(row == "fitted" for row, _ in rows):
                 checks.append(Check(cell.name, arc, table, "table", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False,
-                                    "the table has no fitted entries on a square index"))
+                                    "the table has no fitted entries"))
                 continue
             counters = {}
             for row, (i1, i2) in rows:
@@ -594,6 +644,12 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
                 checks.append(Check(cell.name, arc, table, row, number, index_1[i1], index_2[i2],
                                     values[i1][i2] * 1e3, FITTED_BOUND_PS, margins))
             if pushout is None:
+                continue
+            try:
+                points, _ = generated_points(index_1, index_2, values, fitted)
+            except ConstraintError as error:
+                checks.append(Check(cell.name, arc, table, "off-grid", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False,
+                                    str(error)))
                 continue
             for number, (data_slew, clock_slew) in enumerate(points):
                 try:

@@ -19,21 +19,25 @@ def fake_kit(tmp_path, monkeypatch):
     return folder
 
 
-def stored_setup_table(build, value_ns, corner="typ_1p20V_25C"):
-    """The planned deck of D setup_rising rise_constraint of dfrbp_1 with a made-up finished session in its cache,
-    each entry value_ns(data slew, clock slew); gives the folder and its plan."""
+def stored_setup_table(build, value_ns, corner="typ_1p20V_25C", arc=("D", "setup_rising", "rise_constraint"),
+                       cell="sg13g2_dfrbp_1", pushout=0.2):
+    """Every round of a constraint table planned, with a made-up finished session of each in the cache, each entry
+    value_ns(data slew, clock slew); gives the round-0 folder and the table's rounds."""
     from jotchar import cache as results_cache
     from jotchar.corners import find_corner
     from jotchar.ngspice import Result, Session
-    from jotchar.plan import parse_arcs, plan_cell
+    from jotchar.plan import plan_rounds
 
-    [folder] = plan_cell("sg13g2_dfrbp_1", find_corner(corner), build, arcs=parse_arcs("D:setup_rising:rise"))
-    plan = json.loads((folder / "plan.json").read_text())
-    results = [Result("D:setup_rising", "rise_constraint", i1, i2, "pushout", value_ns(data, clock) * 1e-9, 5)
-               for i1, data in enumerate(plan["data_slews"]) for i2, clock in enumerate(plan["clock_slews"])]
-    results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
-                        Session(results, 5 * len(results), 10.0), {"cell": "sg13g2_dfrbp_1", "corner": corner})
-    return folder, plan
+    while True:
+        rounds = plan_rounds(cell, find_corner(corner), build, arc, pushout)
+        if rounds.done:
+            return rounds.folders[0], rounds
+        folder = rounds.folders[-1]
+        plan = json.loads((folder / "plan.json").read_text())
+        results = [Result(name, table, i1, i2, "pushout", value_ns(plan["data_slews"][i1], plan["clock_slews"][i2]) * 1e-9, 5)
+                   for name, table, i1, i2 in plan["expected"]]
+        results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
+                            Session(results, 5 * len(results), 10.0), {"cell": cell, "corner": corner})
 
 
 def searched_entries(build, cell, runs, at, corner="typ_1p20V_25C"):

@@ -24,34 +24,34 @@ def setup_ns(data, clock):
 @pytest.fixture
 def cached(tmp_path):
     """The planned deck of D setup_rising rise_constraint, with a made-up finished session in the cache."""
-    _, plan = stored_setup_table(tmp_path, setup_ns)
-    return find_corner(CORNER), parse_arcs("D:setup_rising:rise"), tmp_path, tmp_path / "cache", plan
+    _, rounds = stored_setup_table(tmp_path, setup_ns)
+    return find_corner(CORNER), parse_arcs("D:setup_rising:rise"), tmp_path, tmp_path / "cache", rounds
 
 
 def test_part_library_holds_the_table_on_the_written_index(cached):
-    corner, arcs, build, cache, plan = cached
+    corner, arcs, build, cache, rounds = cached
     path = assemble(corner, ["sg13g2_dfrbp_1"], build, cache, pushout=0.2, arcs=arcs)
     assert path == library_path(build, corner, arcs, 0.2)
     assert path.parent.name == "D_setup_rising_rise_pushout20"
     text = path.read_text()
     assert f"setup and hold criterion: {criterion_text(0.2)}" in text
     listed = re.search(r"^\s+sg13g2_dfrbp_1 D:setup_rising rise_constraint: (.*)$", text, re.M)[1]
-    assert listed.count("(") == 25
+    data, clock = sorted(rounds.data + [0.0305]), sorted(rounds.clock + [0.0305])
+    assert listed.count("(") == len(data) + len(clock) - 1
     assert "(0.0305, 0.0186)" in listed and "(2.5074, 0.0305)" in listed
 
     library = parse_liberty(text[text.index("*/") + 2:])
     pin = library.get_groups("cell")[0].get_groups("pin")
-    [data] = [one for one in pin if str(one.args[0]).strip('"') == "D"]
-    [timing] = data.get_groups("timing")
+    [data_pin] = [one for one in pin if str(one.args[0]).strip('"') == "D"]
+    [timing] = data_pin.get_groups("timing")
     assert str(timing["timing_type"]) == "setup_rising"
     table = timing.get_groups("rise_constraint")[0]
     values = table.get_array("values")
-    written = plan["written_slews"]
-    assert len(values) == 13 and all(len(row) == 13 for row in values)
+    assert len(values) == len(data) and all(len(row) == len(clock) for row in values)
     # a searched entry as it was found, and a fitted one as PCHIP in log slew down its column
-    assert values[12][0] == pytest.approx(setup_ns(2.5074, 0.0186), abs=1e-6)
-    column = [setup_ns(data, 0.0186) for data in plan["data_slews"]]
-    fitted = pchip([math.log(value) for value in plan["data_slews"]], column, math.log(written[1]))
+    assert values[-1][0] == pytest.approx(setup_ns(2.5074, 0.0186), abs=1e-6)
+    column = [setup_ns(one, 0.0186) for one in rounds.data]
+    fitted = pchip([math.log(value) for value in rounds.data], column, math.log(0.0305))
     assert values[1][0] == pytest.approx(fitted, abs=1e-6)
 
 
@@ -71,10 +71,10 @@ def test_left_out_table_is_named_and_not_written(cached):
 
 
 def test_left_out_table_can_be_rebuilt_from_the_cache(cached):
-    corner, _, build, cache, plan = cached
+    corner, _, build, cache, rounds = cached
     rebuild = cached_constraint(corner, build, cache, 0.2)
     index_1, index_2, values = rebuild("sg13g2_dfrbp_1", "D:setup_rising", "rise_constraint")
-    assert index_1 == index_2 == plan["written_slews"]
+    assert index_1 == sorted(rounds.data + [0.0305]) and index_2 == sorted(rounds.clock + [0.0305])
     assert isinstance(rebuild("sg13g2_dfrbp_1", "D:hold_rising", "rise_constraint"), str)
 
 

@@ -339,8 +339,8 @@ def test_a_cold_table_and_a_first_entry_plan_their_own_transients(tmp_path):
     warm = json.loads((plan_table(CELL, corner, tmp_path, arc, 0.2) / "plan.json").read_text())
     cold = json.loads((plan_table(CELL, corner, tmp_path, arc, 0.2, cold=True) / "plan.json").read_text())
     entry = json.loads((plan_table(CELL, corner, tmp_path, arc, 0.2, at=(0.0186, 0.0186)) / "plan.json").read_text())
-    assert warm["transients"] == pytest.approx(12 + MEASURED_FIRST + 143 * MEASURED_PUSHOUT)
-    assert cold["transients"] == pytest.approx(12 + 144 * COLD_TRANSIENTS)
+    assert warm["transients"] == pytest.approx(8 + MEASURED_FIRST + 63 * MEASURED_PUSHOUT)
+    assert cold["transients"] == pytest.approx(8 + 64 * COLD_TRANSIENTS)
     assert entry["transients"] == pytest.approx(1 + MEASURED_FIRST)
 
 

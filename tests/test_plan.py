@@ -117,38 +117,6 @@ def test_tables_none_keeps_no_table_of_that_cell():
     assert len(cell_tables(load_cell("sg13g2_dllrq_1"), kept_tables(tables, "sg13g2_dllrq_1"))) == 4
 
 
-class Points:
-    name = "sg13g2_dfrbp_1"
-
-    def __init__(self, points):
-        self.verify_constraint = points
-
-
-INDEX = [0.0186, 0.0305, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
-
-
-# 0.51636 and 0.143 are grid values; 0.371 and 2.1 lie near the log-centres of their intervals
-@pytest.mark.parametrize("point", [[0.51636, 2.1], [0.143, 0.371], [2.1, 0.51636], [0.371, 0.143], [0.37, 0.81]])
-def test_constraint_point_on_a_grid_value_on_one_axis_passes(point):
-    from jotchar.plan import check_constraint_unseen
-    check_constraint_unseen(Points([point]), INDEX)
-
-
-@pytest.mark.parametrize("point", [[0.51636, 1.263], [0.143, 0.143], [0.0186, 2.5074]])
-def test_constraint_point_on_the_grid_on_both_axes_fails(point):
-    from jotchar.plan import check_constraint_unseen
-    with pytest.raises(PlanError, match="on the grid on both axes"):
-        check_constraint_unseen(Points([point]), INDEX)
-
-
-# 0.516 is 0.07% of its interval from 0.51636 in log terms, neither on it nor a tenth away; 2.6 lies past the grid
-@pytest.mark.parametrize("point", [[0.516, 2.1], [0.371, 0.5], [0.371, 2.6], [0.01, 0.371]])
-def test_constraint_point_near_a_grid_value_or_beyond_the_grid_fails(point):
-    from jotchar.plan import check_constraint_unseen
-    with pytest.raises(PlanError, match="beyond the grid or within 10%"):
-        check_constraint_unseen(Points([point]), INDEX)
-
-
 @pytest.fixture(scope="module")
 def planned(tmp_path_factory):
     from jotchar.corners import find_corner
@@ -170,13 +138,13 @@ def test_cell_plans_its_delay_deck_and_one_deck_a_table(planned):
         assert not include[0].split()[1].startswith("/")
 
 
-def test_table_deck_searches_the_12_by_12_base_grid(planned):
+def test_table_deck_searches_the_8_by_8_base_grid_first(planned):
     _, folders = planned
     plan = json.loads((folders[-1] / "plan.json").read_text())
-    assert plan["data_slews"] == plan["clock_slews"] == [0.0186, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938,
-                                                         1.263, 1.78, 2.5074]
-    assert plan["written_slews"] == [0.0186, 0.0305] + plan["data_slews"][1:]
-    assert len(plan["expected"]) == 144
+    assert plan["data_slews"] == plan["clock_slews"] == plan["base"] == [0.0186, 0.05, 0.143, 0.267, 0.51636, 1.263,
+                                                                         1.78, 2.5074]
+    assert plan["round"] == 0 and plan["refine"]
+    assert len(plan["expected"]) == 64
     assert plan["pushout"] == 0.2
 
 
@@ -202,7 +170,7 @@ def test_capture_deck_is_its_own_on_the_base_grid(planned):
     assert "m_limit_" not in (capture / "deck.sp").read_text()
     plan = json.loads((capture / "plan.json").read_text())
     assert plan["data_slews"] == plan["clock_slews"] == [0.0186, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
-    assert plan["written_slews"] == [0.0186, 0.0305] + plan["data_slews"][1:]
+    assert not plan["refine"]
     assert len(plan["expected"]) == 64
 
 

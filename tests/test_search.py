@@ -111,3 +111,32 @@ def test_the_initial_sequence_of_a_flip_flop_trial_is_not_shortened():
     assert waves["data_prefix"] == "0 0.972 1.1e-09 0.972 1.131e-09 0"
     assert QUIET == 1.5e-9
     assert table_waves("setup", "rise", 0.972, fast)["clock_prefix"] == "0 0"
+
+
+@pytest.mark.parametrize("cell", ["standin_late", "standin_early"])
+def test_refinement_round_finds_a_new_row_and_column_and_their_crossing(tmp_path, cell):
+    # a round that adds data slew 0.05 and clock slew 0.2 to a 3 by 3 grid: the new column first on numbers, then the
+    # new row, whose entry in the new column is predicted from values of the same deck
+    from jotchar.constraint import refined_searches
+    from jotchar.plan import round_entries
+    from jotchar.refine import Step
+    timing_type, table = "setup_rising", "rise_constraint"
+    old_data, old_clock = [0.0186, 0.1, 0.3], [0.1, 0.3, 0.5]
+    step = Step(data=[0.05], clock=[0.2])
+    data, clock = sorted(old_data + step.data), sorted(old_clock + step.clock)
+    known = {(d, c): boundary_ps(cell, timing_type, c) * 1e-12 for d in old_data for c in old_clock}
+    entries = round_entries(old_data, old_clock, data, clock, step, known)
+    assert any("m_v_" in entry["predict"] for entry in entries)
+    relaxed, found = refined_searches("D", timing_type, table, data, clock, 1.2, lambda d, c: 0.0, 0.2, 0.0186, entries)
+    deck = render(cell, "stand-in round", "standin", "tt", 25, 1.2, CASES / "standin_ff.sp", ["CLK", "D", "RESET_B"],
+                  ["Q", "Q_N"], ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"], "CLK", "D", "RESET_B", "Q", relaxed,
+                  found, 0.2, models=False, step=STEP)
+    folder = tmp_path / "round"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit().read_text())
+    results = run_deck(folder, expected=expected(found)).results
+    assert sorted((result.i1, result.i2) for result in results) == sorted((e["i1"], e["i2"]) for e in entries)
+    for result in results:
+        assert result.value * 1e12 == pytest.approx(boundary_ps(cell, timing_type, clock[result.i2]), abs=TOLERANCE_PS)
+        assert result.transients <= TRANSIENTS

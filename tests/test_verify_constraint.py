@@ -10,7 +10,7 @@ from jotchar.cells import CELLS, load_cell
 from jotchar.constraint import criterion_text
 from jotchar.corners import find_corner
 from jotchar.ngspice import SessionError, read_output
-from jotchar.verify_constraint import (Check, ConstraintError, all_passed, check_criterion, constraint_points,
+from jotchar.verify_constraint import (Check, ConstraintError, all_passed, check_criterion,
                                        constraint_tables, grid_points, outcome, passes, print_summary, record,
                                        table_errors, table_verdicts,
                                        verify_constraints, worst)
@@ -217,29 +217,27 @@ def test_check_passing_below_and_failing_above_is_a_problem():
 
 # CELL POINTS AND TABLES
 
-def points_of(tmp_path, text):
-    path = tmp_path / f"{CELL}.toml"
-    path.write_text(text)
-    return constraint_points(SimpleNamespace(name=CELL, source=path))
-
-
-@pytest.mark.parametrize("text", ["[verify]\ndelay = [[0.25, 0.05]]\n", "[verify]\nconstraint = []\n"])
-def test_description_without_constraint_points_fails(tmp_path, text):
-    with pytest.raises(ConstraintError, match="no \\[verify\\] constraint points"):
-        points_of(tmp_path, text)
-
-
-@pytest.mark.parametrize("points", ["[[0.05]]", "[[0.05, -0.1]]", "[0.05, 0.1]", '[["0.05", 0.1]]', "[[true, 0.1]]"])
-def test_garbled_constraint_point_fails(tmp_path, points):
-    with pytest.raises(ConstraintError, match="not a positive data slew and clock slew"):
-        points_of(tmp_path, f"[verify]\nconstraint = {points}\n")
+def test_description_with_fixed_constraint_points_is_refused(tmp_path):
+    from jotchar.cells import CellError
+    text = (CELLS / f"{CELL}.toml").read_text().replace("[verify]\n", "[verify]\nconstraint = [[0.37, 0.81]]\n")
+    (tmp_path / f"{CELL}.toml").write_text(text)
+    with pytest.raises(CellError, match="generated from each table's written index"):
+        load_cell(CELL, tmp_path)
 
 
 def test_grid_points_are_the_25_fitted_entries_and_4_corners():
-    rows = grid_points(INDEX, [0.0305])
+    rows = grid_points(INDEX, INDEX, [0.0305])
     fitted = [position for row, position in rows if row == "fitted"]
     assert len(fitted) == 25 and all(1 in position for position in fitted)
     assert [position for row, position in rows if row == "corner"] == [(0, 0), (0, 12), (12, 0), (12, 12)]
+
+
+def test_grid_points_of_a_table_with_its_own_indices():
+    data = [0.0186, 0.0305, 0.05, 0.143, 0.371, 2.5074]
+    clock = [0.0186, 0.0305, 0.05, 1.263, 2.5074]
+    rows = grid_points(data, clock, [0.0305])
+    assert len([one for one in rows if one[0] == "fitted"]) == len(data) + len(clock) - 1
+    assert [position for row, position in rows if row == "corner"] == [(0, 0), (0, 4), (5, 0), (5, 4)]
 
 
 def test_tables_are_read_by_row_of_data_slew():
@@ -304,10 +302,14 @@ def test_corner_passes_when_every_boundary_is_right(stand_in):
     run, _, build, corner = stand_in
     records, left_out, absent = run(EVERY_TABLE)
     assert left_out == {} and absent == set()
-    assert len(records) == 4 * (25 + 4 + 8)
+    # 25 fitted entries, 4 corners and the 10 generated off-grid points of each table
+    assert len(records) == 4 * (25 + 4 + 10)
+    assert sum(1 for one in records if one.row == "off-grid") == 40
     assert all(one.passed for one in records)
-    # the points on a grid value on one axis are checked like the others
-    assert {(one.data_slew, one.clock_slew) for one in records if one.row == "off-grid"} >= {(0.51636, 2.1), (0.143, 0.371)}
+    # ten generated points a table
+    for arc, table in {(one.arc, one.table) for one in records}:
+        mine = [(one.data_slew, one.clock_slew) for one in records if one.row == "off-grid" and (one.arc, one.table) == (arc, table)]
+        assert len(mine) == 10
     written = json.loads((build / "verify" / corner.name / "constraint_pushout0.2" / "records.json").read_text())
     assert len(written) == len(records)
     off_grid = [one for one in records if one.row == "off-grid"]
@@ -381,15 +383,6 @@ def test_failed_relaxed_run_fails_its_checks(stand_in, monkeypatch):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(ConstraintError, match="no library"):
         verify_constraints(find_corner(CORNER), [CELL], tmp_path, 1, tmp_path / "none.lib", 0.2)
-
-
-def test_description_of_the_cell_has_points_in_every_last_interval():
-    cell = load_cell(CELL)
-    points = constraint_points(cell)
-    assert len(points) == 8
-    assert points[-2:] == [(0.51636, 2.1), (0.143, 0.371)]
-    assert any(data > 1.78 for data, _ in points) and any(clock > 1.78 for _, clock in points)
-    assert (CELLS / f"{CELL}.toml").is_file()
 
 
 def timing_miss(arc):

@@ -443,6 +443,7 @@ let m_slope_{{ column }} = 0
 let m_max_error_neighbour = 0
 let m_max_error_line = 0
 let m_max_error_parallelogram = 0
+let m_max_error_refine = 0
 {%- for s in relaxed %}
 
 * relaxed {{ s.purpose }} at {{ s.axis }} slew {{ s.key }}: the data edge a whole ramp plus 1 ns away, on the side that does not disturb

@@ -44,7 +44,6 @@ data = "D"
 related_pin = "CLK"
 template = "CONSTRAINT_4x4"
 added = [0.05, 0.143, 0.267, 1.78]
-split = [0.333, 0.414, 0.696, 0.938]  # pushout tables only
 fitted = [0.0305]
 arcs = [
     ["setup_rising", "rise_constraint"],
@@ -90,18 +89,4 @@ delay = [
     [0.028, 0.0017],
     [0.46, 0.03],
     [0.13, 0.084],
-]
-# Data slew and clock slew (ns) at log-centres of the written constraint
-# index's intervals, with the last interval of each axis covered. The last
-# two lie on a grid value on one axis, where errors past the 2 ps floor were
-# measured at 0.972 V that the points off the grid on both axes did not show.
-constraint = [
-    [0.024, 0.039],
-    [0.085, 0.195],
-    [0.195, 0.085],
-    [0.37, 0.81],
-    [0.81, 2.1],
-    [2.1, 1.5],
-    [0.51636, 2.1],
-    [0.143, 0.371],
 ]

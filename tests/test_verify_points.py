@@ -1,0 +1,113 @@
+import math
+
+import pytest
+
+from jotchar import refine
+from jotchar.verify_constraint import POINTS, ConstraintError, axis_picks, generated_points
+
+SEARCHED = [0.0186, 0.05, 0.143, 0.267, 0.51636, 1.263, 1.78, 2.5074]
+WRITTEN = [0.0186, 0.0305] + SEARCHED[1:]
+FITTED = [0.0305]
+
+
+def table(function, data=WRITTEN, clock=WRITTEN):
+    return [[function(d, c) for c in clock] for d in data]
+
+
+def plain(d, c):
+    """Smooth and small in curvature, every corner different."""
+    return 0.1 + 0.02 * d - 0.013 * c + 0.001 * d * c
+
+
+def centre(low, high):
+    return math.sqrt(low * high)
+
+
+def test_points_are_off_the_grid_and_cover_both_ends_of_both_axes():
+    points, flagged = generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
+    assert flagged == 0
+    assert 6 <= len(points) <= POINTS
+    for data, clock in points:
+        on_data = any(math.isclose(data, one) for one in WRITTEN)
+        on_clock = any(math.isclose(clock, one) for one in WRITTEN)
+        assert not (on_data and on_clock)
+    first, last = centre(WRITTEN[0], WRITTEN[1]), centre(WRITTEN[-2], WRITTEN[-1])
+    assert any(math.isclose(data, first) for data, _ in points) and any(math.isclose(data, last) for data, _ in points)
+    assert any(math.isclose(clock, first) for _, clock in points)
+    assert any(math.isclose(clock, last) for _, clock in points)
+    assert (first, first) in points and (last, last) in points
+
+
+@pytest.mark.parametrize("row", [2, 6])
+def test_an_axis_point_sits_on_the_row_of_the_largest_ratio(row):
+    # the same curvature along the data axis on every row, which is straight in clock slew and crosses zero on one
+    # row, in either place; that row's 2 ps bound gives it the largest ratio
+    bend = SEARCHED[row]
+
+    def function(d, c):
+        return 3 * (c - bend) + 0.004 * (d - 0.37) ** 2
+    points, flagged = generated_points(WRITTEN, WRITTEN, table(function), FITTED)
+    assert flagged == 0
+    middle = [centre(low, high) for low, high in zip(WRITTEN[1:-2], WRITTEN[2:-1])]
+    data_points = [(data, clock) for data, clock in points if any(math.isclose(data, one) for one in middle)]
+    assert len(data_points) == 2 and all(clock == bend for _, clock in data_points)
+
+
+def test_flagged_interval_gets_its_point_and_is_counted():
+    # a x^2 on rows straight in clock slew, near zero on the 0.05 ns row, flags the two widest data intervals
+    # there (estimates 0.98 and 0.93 ps against 2 ps)
+    def function(d, c):
+        return 3 * (c - 0.05) + 0.002 + 0.007 * d * d
+    values = table(function)
+    left = refine.at_cap(SEARCHED, SEARCHED, [[values[WRITTEN.index(d)][WRITTEN.index(c)] for c in SEARCHED]
+                                              for d in SEARCHED])
+    assert sorted(one.interval for one in left["data"]) == [4, 6] and left["clock"] == []
+    points, flagged = generated_points(WRITTEN, WRITTEN, values, FITTED)
+    assert flagged == 2
+    assert (centre(1.78, 2.5074), 0.05) in points and (centre(0.51636, 1.263), 0.05) in points
+
+
+def test_more_flagged_intervals_than_points_fail_the_table():
+    def function(d, c):
+        return 0.002 + 0.2 * (math.sqrt(d) - 0.5) ** 2 + 0.2 * (math.sqrt(c) - 0.5) ** 2
+    with pytest.raises(ConstraintError, match="over 10 a table"):
+        generated_points(WRITTEN, WRITTEN, table(function), FITTED)
+
+
+def test_centred_points_give_way_to_flagged_intervals():
+    # three flagged interior intervals on the data axis take 5 points there, 4 on the clock axis leave one centred
+    estimates = [refine.Estimate(k, 0, (0.5 if k in (2, 4, 5) else 0.1) * 0.002, 0.0) for k in range(7)]
+    picks = axis_picks(WRITTEN, SEARCHED, estimates, {SEARCHED[2], SEARCHED[4], SEARCHED[5]})
+    assert [k for k, _, _ in picks] == [0, 7, 3, 5, 6]
+    assert [kind for _, _, kind in picks] == ["end", "end", "flagged", "flagged", "flagged"]
+
+
+def test_first_last_and_flagged_intervals_keep_their_points_before_the_others(monkeypatch):
+    # five flagged clock intervals: 4 ends and 5 flagged leave room for one more point, a data-axis other
+    from jotchar import verify_constraint
+    flags = {"data": [], "clock": [refine.Estimate(k, 0, 0.001, 0.0) for k in (1, 2, 3, 4, 5)]}
+    monkeypatch.setattr(verify_constraint.refine, "at_cap", lambda *arguments: flags)
+    points, flagged = generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
+    assert flagged == 5 and len(points) == POINTS
+    clock_centres = {round(centre(low, high), 9) for low, high in zip(SEARCHED[1:6], SEARCHED[2:7])}
+    assert clock_centres <= {round(clock, 9) for _, clock in points}
+    first, last = centre(WRITTEN[0], WRITTEN[1]), centre(WRITTEN[-2], WRITTEN[-1])
+    assert (first, first) not in points and (last, last) not in points
+
+
+def test_table_whose_flagged_intervals_need_more_than_ten_points_fails(monkeypatch):
+    from jotchar import verify_constraint
+    flags = {"data": [refine.Estimate(k, 0, 0.001, 0.0) for k in (1, 2, 3)],
+             "clock": [refine.Estimate(k, 0, 0.001, 0.0) for k in (1, 2, 3, 4)]}
+    monkeypatch.setattr(verify_constraint.refine, "at_cap", lambda *arguments: flags)
+    with pytest.raises(ConstraintError, match="need 11 off-grid points"):
+        generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
+
+
+@pytest.mark.parametrize("values", [
+    table(lambda d, c: float("nan") if (d, c) == (0.143, 0.267) else plain(d, c)),
+    [[0.1] * len(WRITTEN)] * 3,
+])
+def test_garbled_table_fails(values):
+    with pytest.raises(ConstraintError, match="no off-grid points"):
+        generated_points(WRITTEN, WRITTEN, values, FITTED)

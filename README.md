@@ -60,7 +60,7 @@ A new corner's supply must lie between 0.9 V and 1.65 V, with at most three deci
 
 An interrupt (Ctrl-C, or SIGINT to jotchar) stops the running ngspice sessions at once, keeps every finished session in the cache, says how many it kept, and exits with 130; the same command then resumes from the cache. A run folder is locked while a run holds it (`run.lock`), and a second run that reaches it is refused with the process that holds it. A build folder that cannot be written is named before any session starts.
 
-A cluster user runs `jotchar plan --cache SHARED`, hands each run folder to a batch task that calls `jotchar run FOLDER`, and then runs `jotchar assemble`. Every plan names its cache (relative to the run folder when the cache lies in the build, so that a copied build uses its own), and `run` and `assemble` use that one from any working directory. The cache key does not depend on where the build lies, so folders planned under two builds share entries. Each cache entry carries a digest of its content. An entry that fails it, or lacks a planned result, is named, kept beside it as `KEY.json.*.damaged`, and its session runs again; `assemble` refuses it and leaves the last library in place.
+A cluster user runs `jotchar plan --cache SHARED`, hands each run folder to a batch task that calls `jotchar run FOLDER`, and then runs `jotchar assemble`. A setup or hold table under a pushout criterion is searched on an 8-value base grid and then refined in up to three more rounds, each a session of its own in a folder beside the table's (`..._round1`). `jotchar run` plans and runs a table's next round as soon as a round ends, so a batch task that runs a table folder finishes the table, and `assemble` names any round still missing with the command that makes it. Every plan names its cache (relative to the run folder when the cache lies in the build, so that a copied build uses its own), and `run` and `assemble` use that one from any working directory. The cache key does not depend on where the build lies, so folders planned under two builds share entries. Each cache entry carries a digest of its content. An entry that fails it, or lacks a planned result, is named, kept beside it as `KEY.json.*.damaged`, and its session runs again; `assemble` refuses it and leaves the last library in place.
 
 ## Sign-off
 
