@@ -15,7 +15,7 @@ CHECK_NETLIST = build/check/sg13g2_dfrbp_1.sp
 # even when its environment was installed from another folder.
 JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
 
-.PHONY: venv characterise check assemble netlist-check swap-check shipped clean
+.PHONY: venv characterise library check assemble netlist-check swap-check shipped clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,14 @@ venv: $(VENV)/installed
 characterise: venv
 	$(JOTCHAR) characterise --jobs $(JOBS)
 	$(JOTCHAR) verify --jobs $(JOBS)
+
+# RELEASE
+# Every described cell at both locked corners, in a build folder of its own,
+# verified and written to release/, then judged by signoff/library.toml;
+# release/README.md records what was left out and the verdict
+LIBRARY = --build build/library --signoff signoff/library.toml --readme release/README.md
+library: venv
+	$(JOTCHAR) library $(LIBRARY) --jobs $(JOBS)
 
 # TESTS
 # The CI sample: the delay tables of dfrbp_1 and dlhq_1 at both locked corners,

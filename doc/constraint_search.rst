@@ -216,6 +216,21 @@ A table under capture alone (``--pushout off``) exists for the literal capture
 check at its fitted entries and never goes into a corner's library, so it
 stays on the base grid and is written on 9 values with 17 fitted entries.
 
+The table that the fixed index failed, dfrbp_1 D setup_rising
+fall_constraint at 0.972 V, was characterised and verified alone at commit
+bfce0ac with ``jotchar characterise --cells sg13g2_dfrbp_1 --corner
+typ_0p972V_85C --arcs D:setup_rising:fall`` and ``jotchar verify`` with the
+same options and ``--margins``, on 2 cores shared with other runs. Round 0
+searched the 64 base entries, and round 1 added 0.371, 0.618, 0.738, 0.883,
+1.06 and 1.5 ns of data slew and 0.371, 0.646, 0.808, 1.01, 1.5 and 2.11 ns
+of clock slew (132 searches in 454 transients and 330 s), which filled both
+axes to 14 values. Five clock intervals were still flagged at the cap, at
+ratios of 0.35 to 0.58. All 43 checks passed. The worst of the ten generated
+off-grid points was +0.50 ps against 2 ps at (0.618, 2.30) ns, and the point
+of the largest error against its bound was (0.0186, 0.195) ns at +1.89 ps
+against 5.05 ps. The fixed index had missed at (0.51636, 2.1) ns by
++2.00 ps against 2 ps.
+
 The fixed 12-value index that the rule replaces came from two splits found
 by runs (333 and 414 ps, 696 and 938 ps), after whole-flow tables missed
 verify's off-grid bound at (0.81, 2.1) and (0.37, 0.81) ns
@@ -554,3 +569,46 @@ the ten sessions (3482 s of sessions), 9.0 for verify, 4.7 for pytest and
 The delay decks kept their 5 ps step, because the step that follows the
 input ramp moved output slews by up to 1.77 ps against tight settings
 (``doc/design_review.rst``, row 15.1).
+
+Clock gate
+----------
+
+The clock gate lgcp_1 holds GATE in a latch that is open while CLK is low, so
+its setup and hold are GATE setup_rising and hold_rising to CLK, searched with
+the same decks, search, index rule and fit. GCLK is CLK and the latched value,
+which makes it low before every rising CLK edge, so the trials are judged on
+GCLK as below. GATE holds its old value from time 0 with CLK low, so no
+sequence precedes the edges, which move from 0.2 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - stored value
+     - passes when
+   * - setup rise, hold fall
+     - 1
+     - GCLK, low when CLK starts to rise, reaches within 10% of the high rail
+       and stays there until the window ends, and its delay from CLK's 50%
+       point is at most (1 + f) times the relaxed delay
+   * - setup fall, hold rise
+     - 0
+     - GCLK stays within 10% of the swing of the low rail from the start of
+       the clock ramp until the window ends
+
+A stored 0 has no output edge to time, so it is judged on the glitch alone
+under either criterion, and its search takes the largest excursion of GCLK
+above its low rail, less 10% of the swing, as its continuous measure, as for
+a latch's hold. The relaxed delay of each clock slew comes from a trial that
+stores a 1 with GATE a whole fast ramp plus 1 ns ahead, whatever the table
+stores, because only a GCLK pulse has a delay. A stored 0 under setup also
+needs GATE to fall before CLK has lifted GCLK by a tenth of the swing, because
+GCLK follows CLK until the latched value falls.
+
+The stand-in gates of ``tests/cases/standin_gate.sp`` (an ideal switch that
+opens at a set fraction of the rising CLK edge, and GCLK as CLK times the held
+value through a 100 ps line) give known boundaries for all four tables under
+both criteria, and a GCLK bump of 0.099 of the swing passes where one of 0.101
+fails (``tests/test_gate_search.py``). ``tests/test_gate_deck.py`` checks one
+entry of each kit table, at 1.2 V and 18.6 ps on both slews, against verify's
+plain transients at ±3 ps.

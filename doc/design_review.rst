@@ -317,7 +317,9 @@ constraint design (its section "Review of the constraint criterion").
      - low
      - The rule covers flip-flops and lgcp_1 storing a 1; a stored 0 is judged
        by the glitch rule.
-     - Not built yet (lgcp_1); listed on ``signoff/pending``.
+     - ``tests/test_gate_search.py`` (stand-in gates, a glitch of 0.099 and
+       0.101 of the swing) and ``tests/test_gate_deck.py`` (the kit cell
+       against verify's plain transients at ±3 ps).
 
 Review of the constraint plan
 -----------------------------

@@ -3,7 +3,7 @@ import json
 from pathlib import Path
 
 from . import cache as results_cache
-from .cells import delay_arcs, load_cell
+from .cells import CLOCK_GATE_PINS, delay_arcs, load_cell
 from .charge import check_reference, pin_capacitance
 from .constraint import criterion_text
 from .corners import nearest_shipped, read_header
@@ -14,6 +14,7 @@ from .plan import PlanError, RoundMissing, arcs_tag, cell_tables, kept_tables, p
 from .refine import at_cap
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+LOGIC_ATTRIBUTES = ("function", "state_function", "internal_node")
 SECONDS_PER_UNIT = 1e-9  # time_unit 1ns
 FARADS_PER_UNIT = 1e-12  # capacitive_load_unit 1 pf
 
@@ -108,13 +109,22 @@ def slowest_side(results, arc, count):
     return merged
 
 
+def described_attributes(pin, keys):
+    return {key: pin[key] for key in keys if key in pin}
+
+
+def internal_pins(cell):
+    return [Pin(name, "internal", described_attributes(cell.pins[name], LOGIC_ATTRIBUTES)) for name in cell.internal]
+
+
 def delay_pins(cell, plan, results, left_out):
     check_reference({result.table: result.value for result in results if result.arc == "CREF"}, plan["reference_capacitance"])
-    pins = []
+    pins = internal_pins(cell)
     for name in cell.inputs:
         attributes = {}
         if cell.pins[name].get("clock"):
             attributes["clock"] = True
+        attributes.update(described_attributes(cell.pins[name], CLOCK_GATE_PINS))
         if "nextstate_type" in cell.pins[name]:
             attributes["nextstate_type"] = cell.pins[name]["nextstate_type"]
         attributes.update(capacitances(results, name))
@@ -124,8 +134,8 @@ def delay_pins(cell, plan, results, left_out):
     if (plan["slews"], plan["loads"]) != (plan["kit_slews"], plan["kit_loads"]):
         template = f"jotchar_delay_{len(plan['slews'])}x{len(plan['loads'])}"
     for name in cell.outputs:
-        attributes = {"function": cell.pins[name]["function"], "min_capacitance": min(plan["loads"]),
-                      "max_capacitance": max(plan["loads"])}
+        attributes = described_attributes(cell.pins[name], LOGIC_ATTRIBUTES + CLOCK_GATE_PINS)
+        attributes.update({"min_capacitance": min(plan["loads"]), "max_capacitance": max(plan["loads"])})
         pin = Pin(name, "output", attributes)
         for arc in (one for one in delay_arcs(cell) if one.output == name):
             # a miss in any table leaves the whole arc out, since OpenSTA needs a delay's slew beside it
@@ -136,15 +146,17 @@ def delay_pins(cell, plan, results, left_out):
                       for kind in DELAY_TABLES if kind in arc.tables}
             for table in tables.values():
                 table.base = cell.delay_template
+            # the gated clock arc leaves timing_type to its default, combinational, as the kit writes it
+            timing_type = None if arc.kind == "gated" else arc.timing_type
             if tables:
-                pin.arcs.append(Arc(arc.related_pin, arc.timing_type, arc.timing_sense, tables))
+                pin.arcs.append(Arc(arc.related_pin, timing_type, arc.timing_sense, tables))
         pins.append(pin)
     return pins
 
 
 def bare_pins(cell):
-    """Pins with direction and function alone, for a library of constraint tables only."""
-    return [Pin(name, pin["direction"], {"function": pin["function"]} if "function" in pin else {})
+    """Pins with direction, logic, clock and clock-gate role alone, for a library of constraint tables only."""
+    return [Pin(name, pin["direction"], described_attributes(pin, ("clock",) + LOGIC_ATTRIBUTES + CLOCK_GATE_PINS))
             for name, pin in cell.pins.items()]
 
 
@@ -200,7 +212,8 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None,
         lines += [f"setup and hold criterion: {criterion_text(pushout)}",
                   "constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored "
                   "value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch "
-                  "under 10% of the swing",
+                  "under 10% of the swing, a clock gate's enable judged on GCLK (a full pulse for a stored 1, a glitch "
+                  "under 10% of the swing for a stored 0)",
                   "fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):"]
         for (cell, arc, table), entries in sorted(fitted.items()):
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
@@ -259,7 +272,8 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
         pin = next(one for one in pins if one.name == cell.constraint.get("data")) if found else None
         if pin is not None:
             pin.arcs += found
-        views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins))
+        views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins,
+                              cell.clock_gating))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
     lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out, tables, refined)
     path = library_path(build, corner, arcs, pushout)

@@ -5,9 +5,12 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 OUTPUT_SENSES = ("follows", "inverts")
-STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state"), "latch": ("state", "enable", "data_in")}
+STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state"), "latch": ("state", "enable", "data_in"),
+                  "statetable": ("inputs", "state", "table", "enable", "data_in")}
+CLOCK_GATE_PINS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
 # Delay sections of a description, and the keys each must have
 DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable_to_output": ("related_pin", "data", "outputs"),
+                  "gate_to_output": ("related_pin", "enable", "outputs"),
                   "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs", "sides")}
 CLEAR_ROLES = {"clear": ("clear", "positive_unate", ("fall",)), "preset": ("preset", "negative_unate", ("rise",))}
 
@@ -103,6 +106,8 @@ class Cell:
     source: Path = field(default=None)
     latch: dict = field(default_factory=dict)
     delay: dict = field(default_factory=dict)  # the delay sections other than clock_to_output, by name
+    statetable: dict = field(default_factory=dict)
+    clock_gating: str = None  # clock_gating_integrated_cell
 
     @property
     def storage_group(self):
@@ -110,9 +115,9 @@ class Cell:
 
     @property
     def clock_pin(self):
-        """The pin whose edge stores: the flip-flop's clock or the latch's enable."""
-        if self.storage == "latch":
-            return enable_pin(self.latch["enable"])[0]
+        """The pin whose edge stores: the flip-flop's clock, or the enable of a latch or of a clock gate's latch."""
+        if self.storage in ("latch", "statetable"):
+            return enable_pin(self.storage_group["enable"])[0]
         return pin_of(self.ff["clocked_on"])
 
     @property
@@ -139,6 +144,10 @@ class Cell:
     @property
     def outputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
+
+    @property
+    def internal(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "internal"]
 
 
 @dataclass(frozen=True)
@@ -184,9 +193,10 @@ def enable_timing_type(enable):
 
 
 def closing_edge(cell):
-    """The edge of the storage pin that stores: the flip-flop's active clock edge, or the edge that closes the latch."""
-    if cell.storage == "latch":
-        _, open_high = enable_pin(cell.latch["enable"])
+    """The edge of the storage pin that stores: the flip-flop's active clock edge, or the edge that closes the latch
+    (a clock gate's latch closes as its clock rises)."""
+    if cell.storage in ("latch", "statetable"):
+        _, open_high = enable_pin(cell.storage_group["enable"])
         return "falling" if open_high else "rising"
     _, rising = parse_pin(cell.ff["clocked_on"], "clocked_on")
     return "rising" if rising else "falling"
@@ -203,6 +213,11 @@ def delay_arcs(cell):
             elif section == "enable_to_output":
                 arcs.append(DelayArc("enable", spec["related_pin"], output, enable_timing_type(cell.latch["enable"]),
                                      "non_unate", ("rise", "fall") if role == "follows" else ("fall", "rise")))
+            elif section == "gate_to_output":
+                # the clock passes to the gated clock while the enable is held
+                arcs.append(DelayArc("gated", spec["related_pin"], output, "combinational",
+                                     "positive_unate" if role == "follows" else "negative_unate",
+                                     ("rise", "fall") if role == "follows" else ("fall", "rise")))
             elif section == "data_to_output":
                 arcs.append(DelayArc("through", spec["related_pin"], output, "combinational",
                                      "positive_unate" if role == "follows" else "negative_unate",
@@ -239,7 +254,8 @@ def load_cell(name, folder=None):
         cell = Cell(data["cell"], data["storage"], data["delay_template"], data["pins"], data.get("ff", {}),
                     data.get("clock_to_output", {}), data["charge"]["states"], data["verify"]["delay"],
                     data.get("constraint", {}), path, data.get("latch", {}),
-                    {name: data[name] for name in DELAY_SECTIONS if name != "clock_to_output" and name in data})
+                    {name: data[name] for name in DELAY_SECTIONS if name != "clock_to_output" and name in data},
+                    data.get("statetable", {}), data.get("clock_gating_integrated_cell"))
     except KeyError as missing:
         raise CellError(f"{path}: missing {missing}") from None
     check_cell(cell)
@@ -252,8 +268,17 @@ def check_functions(cell, where):
     group = getattr(cell, cell.storage, {}) or {}
     storage = [name for name in group.get("state", []) if isinstance(name, str)]
     for name, pin in cell.pins.items():
-        if pin["direction"] == "output" and "function" not in pin:
-            raise CellError(f"{where}: output pin {name} has no function")
+        if pin["direction"] == "output" and "function" not in pin and "state_function" not in pin:
+            raise CellError(f"{where}: output pin {name} has no function or state_function")
+        if "state_function" in pin:
+            try:
+                names = function_names(pin["state_function"])
+            except CellError as error:
+                raise CellError(f"{where}: pin {name} state_function {error}") from None
+            strange = [one for one in names if one not in cell.inputs + cell.internal]
+            if strange:
+                raise CellError(f"{where}: pin {name} state_function {pin['state_function']!r} reads "
+                                f"{', '.join(strange)}, which is neither an input pin nor an internal pin")
         if "nextstate_type" in pin and pin["nextstate_type"] not in NEXTSTATE_TYPES:
             raise CellError(f"{where}: pin {name} nextstate_type {pin['nextstate_type']!r} is none of "
                             f"{', '.join(NEXTSTATE_TYPES)}")
@@ -269,13 +294,43 @@ def check_functions(cell, where):
                                 f"({', '.join(storage)})")
 
 
+STATETABLE_ROW = re.compile(r"^\s*([LH-](?:\s+[LH-])*)\s*:\s*([LH-](?:\s+[LH-])*)\s*:\s*([LHN-](?:\s+[LHN-])*)\s*$")
+
+
+def check_statetable(cell, where):
+    """The inputs are input pins, the state variables are internal pins, and every row of the table has a level of
+    each input, of each state variable, and a next state."""
+    group = cell.statetable
+    if not isinstance(group["inputs"], list) or not all(name in cell.inputs for name in group["inputs"]):
+        raise CellError(f"{where}: [statetable] inputs {group['inputs']!r} must be input pins of the cell")
+    if not isinstance(group["state"], list) or not group["state"] or not all(name in cell.internal for name in group["state"]):
+        raise CellError(f"{where}: [statetable] state {group['state']!r} must be internal pins of the cell")
+    if not isinstance(group["table"], list) or not group["table"]:
+        raise CellError(f"{where}: [statetable] table must be a list of rows")
+    for row in group["table"]:
+        match = STATETABLE_ROW.match(str(row))
+        if not match or len(match[1].split()) != len(group["inputs"]) or len(match[2].split()) != len(group["state"]) \
+                or len(match[3].split()) != len(group["state"]):
+            raise CellError(f"{where}: statetable row {row!r} is not {len(group['inputs'])} input levels : "
+                            f"{len(group['state'])} state levels : {len(group['state'])} next states")
+
+
 def check_cell(cell):
     where = cell.source or cell.name
     if cell.name != (cell.source.stem if cell.source else cell.name):
         raise CellError(f"{where}: cell {cell.name} is described in a file of another name")
     for name, pin in cell.pins.items():
-        if pin.get("direction") not in ("input", "output"):
-            raise CellError(f"{where}: pin {name} direction {pin.get('direction')!r} is neither 'input' nor 'output'")
+        if pin.get("direction") not in ("input", "output", "internal"):
+            raise CellError(f"{where}: pin {name} direction {pin.get('direction')!r} is none of 'input', 'output' "
+                            "and 'internal'")
+        if pin["direction"] == "internal" and pin.get("internal_node") != name:
+            raise CellError(f"{where}: internal pin {name} needs internal_node = {name!r}")
+        for key in CLOCK_GATE_PINS:
+            if key in pin and pin[key] is not True:
+                raise CellError(f"{where}: pin {name} {key} must be true where it is given")
+    if cell.clock_gating is not None and (cell.storage != "statetable" or cell.clock_gating != "latch_posedge"):
+        raise CellError(f"{where}: clock_gating_integrated_cell {cell.clock_gating!r} is only known as "
+                        "'latch_posedge', on a statetable cell")
     if cell.storage not in STORAGE_GROUPS:
         raise CellError(f"{where}: storage {cell.storage!r} is not one of {', '.join(STORAGE_GROUPS)}")
     group = getattr(cell, cell.storage)
@@ -284,7 +339,9 @@ def check_cell(cell):
     missing = [key for key in STORAGE_GROUPS[cell.storage] if key not in group]
     if missing:
         raise CellError(f"{where}: the [{cell.storage}] group lacks {', '.join(missing)}")
-    if (not isinstance(group["state"], list) or len(group["state"]) != 2
+    if cell.storage == "statetable":
+        check_statetable(cell, where)
+    elif (not isinstance(group["state"], list) or len(group["state"]) != 2
             or not all(isinstance(name, str) and re.fullmatch(r"[A-Za-z_]\w*", name) for name in group["state"])):
         raise CellError(f"{where}: [{cell.storage}] state must be a list of the two state variables' names, "
                         f"not {group['state']!r}")
@@ -300,9 +357,9 @@ def check_cell(cell):
             if not names or strange:
                 raise CellError(f"{where}: [{cell.storage}] {key} = {group[key]!r} names {', '.join(strange) or 'no pin'}, "
                                 f"not an input pin of the cell ({', '.join(cell.inputs)})")
-    if cell.storage == "latch":
+    if cell.storage in ("latch", "statetable"):
         try:
-            enable_timing_type(cell.latch["enable"])
+            enable_timing_type(cell.storage_group["enable"])
         except CellError as error:
             raise CellError(f"{where}: {error}") from None
     check_functions(cell, where)
@@ -310,13 +367,17 @@ def check_cell(cell):
         raise CellError(f"{where}: a flip-flop needs a [clock_to_output] section")
     if cell.storage == "latch" and "enable_to_output" not in cell.delay:
         raise CellError(f"{where}: a latch needs an [enable_to_output] section")
+    if cell.storage == "statetable" and "gate_to_output" not in cell.delay:
+        raise CellError(f"{where}: a clock gate needs a [gate_to_output] section")
+    if "gate_to_output" in cell.delay and cell.delay["gate_to_output"]["related_pin"] != cell.clock_pin:
+        raise CellError(f"{where}: gate_to_output.related_pin is not the clock {cell.clock_pin}")
     for section, spec in cell.sections.items():
         if section not in DELAY_SECTIONS:
             raise CellError(f"{where}: unknown delay section [{section}]")
         missing = [key for key in DELAY_SECTIONS[section] if key not in spec]
         if missing:
             raise CellError(f"{where}: [{section}] lacks {', '.join(missing)}")
-        for key in ("related_pin", "data", "clear"):
+        for key in ("related_pin", "data", "clear", "enable"):
             if key in spec and spec[key] not in cell.inputs:
                 raise CellError(f"{where}: {section}.{key} names no input pin")
         roles = tuple(CLEAR_ROLES) if section == "clear_to_output" else OUTPUT_SENSES

@@ -22,7 +22,7 @@ from .plan import (PlanError, cell_ports, cell_tables, follow_rounds, kept_table
                    plan_table)
 from .verify import load_misses
 
-DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
+DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1"]
 DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
 
 
@@ -269,6 +269,7 @@ def run_folders(folders, cache=None, jobs=1):
     allow_sessions()
     progress = Progress({folder: plans[folder] for folder in todo}, jobs)
     failures, report, unplanned = [], [], []
+    failed = {}  # the folder of each failure and unplanned round, for callers that go on without it
     stopping = threading.Event()
     # Sessions wait in a list and each task takes the longest left when it starts; a round that a finished
     # table session leads to goes ahead of them, because the table waits on it
@@ -281,6 +282,7 @@ def run_folders(folders, cache=None, jobs=1):
             after = follow_rounds(folder)
         except (PlanError, CellError, OSError, ValueError) as error:
             unplanned.append(f"{folder}: its session was stored, and the next round cannot be planned ({error})")
+            failed[folder] = unplanned[-1]
             return
         for new in after:
             with lock:
@@ -293,6 +295,7 @@ def run_folders(folders, cache=None, jobs=1):
                 held.update(hold([new]))
             except RunError as error:
                 unplanned.append(str(error))
+                failed[new] = unplanned[-1]
                 continue
             with lock:
                 plans[new], caches[new] = plan, cache_here
@@ -322,6 +325,7 @@ def run_folders(folders, cache=None, jobs=1):
         except (SessionError, OSError) as error:
             if not stopping.is_set():
                 failures.append(f"{folder}: {error}")
+                failed[folder] = failures[-1]
             progress.session(folder)
             return
         try:
@@ -329,6 +333,7 @@ def run_folders(folders, cache=None, jobs=1):
                                 {"cell": plans[folder]["cell"], "corner": plans[folder]["corner"]})
         except OSError as error:
             failures.append(f"{folder}: the session ended, and the cache {caches[folder]} could not store it ({error})")
+            failed[folder] = failures[-1]
             progress.session(folder)
             return
         report.append((folder, session.transients, session.seconds))
@@ -386,7 +391,9 @@ def run_folders(folders, cache=None, jobs=1):
                         + "\n".join(failures))
         if unplanned:
             text.append(f"{len(unplanned)} tables cannot go on to their next round:\n" + "\n".join(unplanned))
-        raise SessionError("\n".join(text))
+        error = SessionError("\n".join(text))
+        error.failed = failed
+        raise error
 
 
 def check_writable(folder, what="build folder", remedy="give one that can with --build, or make it writable"):
@@ -562,7 +569,15 @@ def command_verify(arguments):
         if arcs is not None:
             continue
         folder = records_folder(arguments.build, netlist) / corner.name
-        records = check_paths(corner, folder / "paths", library_path(arguments.build, corner), netlist=netlist)
+        # a path that cannot be timed (the library lacks sg13g2_dfrbp_1, or STA fails) fails verify as a miss does,
+        # so that the other corners are still checked
+        try:
+            records = check_paths(corner, folder / "paths", library_path(arguments.build, corner), netlist=netlist)
+        except PathError as error:
+            print(f"jotchar: the timed path at {corner.name} cannot be checked: {error}", file=sys.stderr)
+            (folder / "paths.json").unlink(missing_ok=True)
+            failed = True
+            continue
         (folder / "paths.json").write_text(json.dumps([dict(vars(record), error_pct=record.error_pct) for record in records],
                                                       indent=1) + "\n")
         for record in records:
@@ -609,6 +624,11 @@ def command_benchmark(arguments):
     print(f"benchmark written to {out}")
 
 
+def command_library(arguments):
+    from .library import build_library
+    return build_library(arguments)
+
+
 def command_report(arguments):
     from .report import write_report
     out = Path(arguments.out) if arguments.out else Path(arguments.build) / "report.md"
@@ -627,14 +647,17 @@ OPTIONS = {
     "benchmark": ("build", "cache", "jobs", "corner", "cells", "pushout", "arcs", "tables"),
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
+    "library": ("library_build", "cache", "jobs", "cells", "library"),
 }
 
 
 def add_options(command, names):
     if "build" in names:
         command.add_argument("--build", default="build", help="build folder (default: build)")
+    if "library_build" in names:
+        command.add_argument("--build", default="build/library", help="build folder (default: build/library)")
     if "cache" in names:
-        planned = "at" in names
+        planned = "at" in names or "library_build" in names
         command.add_argument("--cache", help="results cache, named in every plan (default: BUILD/cache)" if planned
                              else "results cache (default: the one each run folder's plan names)")
     if "jobs" in names:
@@ -651,8 +674,8 @@ def add_options(command, names):
         command.add_argument("--temp", type=float, help=f"temperature of a new corner in C, whole degrees, "
                                                         f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g}")
     if "cells" in names:
-        command.add_argument("--cells", help="comma-separated cell names described under cells/ (default: "
-                                                  + ",".join(DEFAULT_CELLS) + ")")
+        every = "every cell described there" if "library_build" in names else ",".join(DEFAULT_CELLS)
+        command.add_argument("--cells", help=f"comma-separated cell names described under cells/ (default: {every})")
     if "pushout" in names:
         command.add_argument("--pushout", default=f"{DEFAULT_PUSHOUT:g}",
                              help="setup and hold criterion: the largest clock-to-output pushout as a fraction of the "
@@ -679,6 +702,13 @@ def add_options(command, names):
         command.add_argument("--signoff", default="build/signoff/jotchar/report.json", help="signoff's report.json")
         command.add_argument("--run", required=True, help="the command whose run the report describes")
         command.add_argument("--out", help="the report (default: BUILD/report.md)")
+    if "library" in names:
+        command.add_argument("--signoff", default="signoff/library.toml",
+                             help="signoff configuration of the library, whose corners name the files to write and "
+                                  "whose [library] cells must be the cells built (default: signoff/library.toml)")
+        command.add_argument("--pending", default="signoff/pending", help="open items (default: signoff/pending)")
+        command.add_argument("--readme", default="release/README.md",
+                             help="the generated record of the run (default: release/README.md)")
     if "folders" in names:
         command.add_argument("folders", nargs="+", help="run folders that jotchar plan wrote")
 
@@ -694,7 +724,9 @@ def parser():
             ("characterise", command_characterise, "plan, run and assemble"),
             ("verify", command_verify, "direct runs at unseen points and the timed path"),
             ("benchmark", command_benchmark, "searches against a cold bisection of the same tables"),
-            ("report", command_report, "the short Markdown report of a finished run")):
+            ("report", command_report, "the short Markdown report of a finished run"),
+            ("library", command_library, "every cell at every corner of the signoff configuration, verified, "
+                                         "written to release/ and signed off")):
         command = commands.add_parser(name, help=help_text, description=help_text)
         add_options(command, OPTIONS[name])
         command.set_defaults(function=function)

@@ -175,15 +175,67 @@ def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, p
     return relaxed, found
 
 
-def refined_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew, entries):
-    """Relaxed trials and the searches of a refinement round of a flip-flop table: entries are dicts with i1, i2
-    (positions in the round's whole index), predict (a deck expression) and slope_column, in search order."""
-    relaxed, found = searches(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout, fast_slew)
+def gate_block(kind, sense, vdd, data_ramp, clock_ramp):
+    """One clock-gate trial's fields. The gate's latch is open while CLK is low, so the enable's old value is held
+    from time 0 and no sequence precedes the edges. GCLK is low before the clock edge either way: a stored 1 must
+    make a full GCLK pulse, and a stored 0 must leave GCLK within a tenth of the swing of its low rail."""
+    one = stored_one(kind, sense)
+    rising = sense == "rise"
+    return dict(kind=kind, sense=sense, stored=int(one), glitch=not one, data_ramp=number(data_ramp),
+                data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET),
+                step=step_text(STEP), data_before=number(0.0 if rising else vdd), data_after=number(vdd if rising else 0.0),
+                near=number((1 - NEAR) * vdd), start_bound=number(NEAR * vdd), keep_bound=number(NEAR * vdd),
+                flip=number((0.5 - NEAR) * vdd))
+
+
+def gate_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew):
+    """Relaxed trials and the searches of one clock-gate table, in grid order. The relaxed trial of each clock slew
+    stores a 1 with the enable's edge a whole fast ramp plus 1 ns ahead, whatever the table stores, because only
+    a GCLK pulse has a delay to take the window and the pushout limit from."""
+    kind, sense = ARCS[timing_type], TABLES[table]
+    fast = fast_slew * 1e-9 / 0.6
+    arc = f"{pin}:{timing_type}"
+    relaxed = []
+    for i2, clock_slew in enumerate(clock_slews):
+        block = gate_block("setup", "rise", vdd, fast, clock_slew * 1e-9 / 0.6)
+        relaxed.append(dict(block, name=f"relaxed_{i2}", i2=i2, offset=number(fast + RELAXED_GAP),
+                            window=number(RELAXED_WINDOW), arc=arc, table=table, i1="relaxed", purpose="delay",
+                            axis="clock", key=i2, field="i2", verdict="capture", check_only=False))
+    found = []
+    for i1, data_slew in enumerate(data_slews):
+        for i2, clock_slew in enumerate(clock_slews):
+            found.append(gate_entry(kind, sense, vdd, arc, table, data_slews, clock_slews, i1, i2, kit_value,
+                                    prediction(i1, i2, data_slews, clock_slews), prediction_rule(i1, i2),
+                                    slope_column(i1, i2)))
+    return relaxed, found
+
+
+def gate_entry(kind, sense, vdd, arc, table, data_slews, clock_slews, i1, i2, kit_value, predict, rule, column):
+    block = gate_block(kind, sense, vdd, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6)
+    block.update(name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2, window=f"m_window_{i2}", predict=predict,
+                 rule=rule, slope_column=column, relaxed=f"m_relaxed_{i2}",
+                 centre=number(kit_value(data_slews[i1], clock_slews[i2])))
+    if block["stored"]:
+        block["limit"] = f"m_limit_{i2}"
+    return block
+
+
+def refined_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew, entries,
+                     gate=False):
+    """Relaxed trials and the searches of a refinement round of a flip-flop or clock-gate table: entries are dicts
+    with i1, i2 (positions in the round's whole index), predict (a deck expression) and slope_column, in search
+    order."""
+    whole = gate_searches if gate else searches
+    relaxed, found = whole(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout, fast_slew)
     used = {entry["i2"] for entry in entries}
     relaxed = [block for block in relaxed if block["key"] in used]
     template = found[0]
     kind, sense = ARCS[timing_type], TABLES[table]
     fast = fast_slew * 1e-9 / 0.6
+    if gate:
+        return relaxed, [gate_entry(kind, sense, vdd, template["arc"], table, data_slews, clock_slews, entry["i1"],
+                                    entry["i2"], kit_value, entry["predict"], "refine", entry["slope_column"])
+                         for entry in entries]
     found = []
     for entry in entries:
         i1, i2 = entry["i1"], entry["i2"]
@@ -263,7 +315,7 @@ def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_va
 
 def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output, relaxed, found,
            pushout, models=True, reltol="1e-4", abstol="1e-12", chgtol="1e-16", step=None, resolution=RESOLUTION,
-           transients=TRANSIENTS, cold=False, latch=False):
+           transients=TRANSIENTS, cold=False, latch=False, gate=False):
     """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step."""
     if step is not None:
         relaxed = [dict(block, step=step) for block in relaxed]
@@ -279,7 +331,7 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         least_widening=number(LEAST_WIDENING), newton_shift=number(NEWTON_SHIFT), widenings=WIDENINGS,
         transients=transients, resolution=number(resolution), inside=number(INSIDE), nudge=number(NUDGE),
         tau_gap=number(TAU_GAP), noise=number(NOISE), columns=1 + max(search["i2"] for search in found),
-        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch)
+        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch, gate=gate)
 
 
 MEASURED_FIRST = 13  # the scan of a table's first entry and its halvings from a quarter of a relaxed delay

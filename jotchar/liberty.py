@@ -9,6 +9,7 @@ DROPPED_ATTRIBUTES = {"comment", "date", "revision", "default_operating_conditio
                       "nom_voltage"}
 # liberty-parser writes unquoted names such as 50k back as 50.0k, which OpenSTA warns about
 DROPPED_GROUPS = {"operating_conditions", "wire_load", "wire_load_selection"}
+QUOTED_ATTRIBUTES = {"internal_node"}  # strings that Liberty quotes even when they are a bare name
 STORAGE_ATTRIBUTES = {"ff": ("clocked_on", "next_state", "clear", "preset"),
                       "latch": ("enable", "data_in", "clear", "preset")}
 
@@ -25,7 +26,7 @@ class Table:
 @dataclass
 class Arc:
     related_pin: str
-    timing_type: str
+    timing_type: str | None  # None leaves Liberty's default, combinational
     timing_sense: str | None  # None for constraint arcs
     tables: dict  # cell_rise, rise_transition, cell_fall, fall_transition, or rise_constraint, fall_constraint
 
@@ -42,9 +43,10 @@ class Pin:
 class CellView:
     name: str
     area: float
-    storage: str  # ff or latch
-    group: dict  # state and the storage group's attributes
+    storage: str  # ff, latch or statetable
+    group: dict  # state and the storage group's attributes, or a statetable's inputs, state and rows
     pins: list
+    clock_gating: str = None  # clock_gating_integrated_cell
 
 
 def number(value):
@@ -62,7 +64,9 @@ def table_group(kind, table):
         Attribute("values", [quoted(row) for row in table.values])])
 
 
-def attribute_value(value):
+def attribute_value(value, quoted=False):
+    if quoted:
+        return EscapedString(value)
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, float):
@@ -74,12 +78,15 @@ def attribute_value(value):
 
 def pin_group(pin):
     attributes = [Attribute("direction", pin.direction)]
-    attributes += [Attribute(key, attribute_value(value)) for key, value in pin.attributes.items()]
-    attributes += [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
+    attributes += [Attribute(key, attribute_value(value, key in QUOTED_ATTRIBUTES)) for key, value in pin.attributes.items()]
+    # internal pins are nodes inside the cell and have no supply pins
+    if pin.direction != "internal":
+        attributes += [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
     groups = []
     for arc in pin.arcs:
-        attributes_of_arc = [Attribute("related_pin", EscapedString(arc.related_pin)),
-                             Attribute("timing_type", arc.timing_type)]
+        attributes_of_arc = [Attribute("related_pin", EscapedString(arc.related_pin))]
+        if arc.timing_type:
+            attributes_of_arc.append(Attribute("timing_type", arc.timing_type))
         if arc.timing_sense:
             attributes_of_arc.append(Attribute("timing_sense", arc.timing_sense))
         timing = Group("timing", attributes=attributes_of_arc)
@@ -88,15 +95,27 @@ def pin_group(pin):
     return Group("pin", args=[pin.name], attributes=attributes, groups=groups)
 
 
+def statetable_group(group):
+    """The statetable with its rows in one string, separated by commas."""
+    rows = ", ".join(" ".join(str(row).split()) for row in group["table"])
+    return Group("statetable", args=[EscapedString(" ".join(group["inputs"])), EscapedString(" ".join(group["state"]))],
+                 attributes=[Attribute("table", EscapedString(rows))])
+
+
 def cell_group(cell):
+    attributes = [Attribute("area", number(cell.area))]
+    if cell.clock_gating:
+        attributes.append(Attribute("clock_gating_integrated_cell", EscapedString(cell.clock_gating)))
     groups = [Group("pg_pin", args=["VDD"], attributes=[Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
               Group("pg_pin", args=["VSS"], attributes=[Attribute("pg_type", "primary_ground"), Attribute("voltage_name", "VSS")])]
-    if cell.group:
+    if cell.storage == "statetable":
+        groups.append(statetable_group(cell.group))
+    elif cell.group:
         keys = STORAGE_ATTRIBUTES[cell.storage]
         groups.append(Group(cell.storage, args=cell.group["state"],
                             attributes=[Attribute(key, EscapedString(cell.group[key])) for key in keys if key in cell.group]))
     groups += [pin_group(pin) for pin in cell.pins]
-    return Group("cell", args=[cell.name], attributes=[Attribute("area", number(cell.area))], groups=groups)
+    return Group("cell", args=[cell.name], attributes=attributes, groups=groups)
 
 
 def derived_templates(header, cells):

@@ -204,6 +204,13 @@ def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast, side=None):
         sources[arc.related_pin] = wave([(0.0, opened), (0.5e-9, opened), (0.5e-9 + fast, closed)]
                                         + ramp(first_start, ramp_time, closed, opened) + ramp(close, fast, opened, closed)
                                         + ramp(second_start, ramp_time, closed, opened))
+    elif arc.kind == "gated":
+        # the enable held high, so the gated output follows both edges of the clock
+        first_start = 1.0e-9
+        first_end = first_start + ramp_time + tail
+        second_start = first_end + 1.0e-9
+        sources[cell.delay["gate_to_output"]["enable"]] = wave([(0.0, vdd)])
+        sources[arc.related_pin] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(second_start, ramp_time, vdd, 0.0))
     elif arc.kind == "through":
         opened, _ = gate_levels(cell, vdd)
         first_start = 1.0e-9
@@ -335,7 +342,8 @@ def check_unseen(cell, slews, loads):
 
 def followed_output(cell):
     """The output that follows the data pin, on which every search is judged."""
-    section = cell.clock_to_output if cell.storage == "ff" else cell.delay["enable_to_output"]
+    section = {"ff": cell.clock_to_output, "latch": cell.delay.get("enable_to_output"),
+               "statetable": cell.delay.get("gate_to_output")}[cell.storage]
     for pin, sense in section["outputs"].items():
         if sense == "follows":
             return pin
@@ -493,7 +501,8 @@ def table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, c
         cell.name, f"{pin}:{timing_type} {table}, {constraints.criterion_tag(pushout)}", corner.name, corner.process,
         corner.temp, corner.vdd, os.path.relpath(copy_cell(cell.name, build, kit), folder), cell.inputs, cell.outputs,
         [port.lower() for port in cell_ports(cell, kit)], cell.constraint["related_pin"], pin, cell.clear_pin,
-        followed_output(cell), relaxed, found, pushout, cold=cold, latch=cell.storage == "latch")
+        followed_output(cell), relaxed, found, pushout, cold=cold, latch=cell.storage == "latch",
+        gate=cell.storage == "statetable")
 
 
 def table_plan(cell, corner, build, folder, arc, pushout, relaxed, found, cache, cold=False, **fields):
@@ -543,11 +552,12 @@ def table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, ki
                                                       kit_value, opened, closed, entries)
         return constraints.latch_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
                                           opened, closed)
+    gate = cell.storage == "statetable"
     if entries is not None:
         return constraints.refined_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
-                                            pushout, base[0], entries)
-    return constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value, pushout,
-                                base[0])
+                                            pushout, base[0], entries, gate)
+    whole = constraints.gate_searches if gate else constraints.searches
+    return whole(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value, pushout, base[0])
 
 
 # REFINEMENT ROUNDS

@@ -253,6 +253,11 @@ def arc_sources(cell, arc, vdd, ramp_time, side=None):
             ramp(CAPTURE_ONE, ramp_time, closed, opened) + ramp(DATA_FALL, FAST_RAMP, opened, closed) + \
             ramp(CAPTURE_ZERO, ramp_time, closed, opened)
         edges = [(CAPTURE_ONE, DATA_FALL, opening, first), (CAPTURE_ZERO, STOP, opening, second)]
+    elif arc.kind == "gated":
+        sources[cell.delay["gate_to_output"]["enable"]] = [(0.0, vdd)]
+        sources[arc.related_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + \
+            ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
+        edges = [(CAPTURE_ONE, DATA_FALL, "rise", first), (CAPTURE_ZERO, STOP, "fall", second)]
     elif arc.kind == "through":
         sources[cell.clock_pin] = [(0.0, opened)]
         sources[arc.related_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + \

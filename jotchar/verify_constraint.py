@@ -344,6 +344,21 @@ def latch_stimulus(cell, kind, sense, lead, data_slew, clock_slew, vdd):
             "reference": clock_mid - lead, "data_mid": clock_mid - lead}
 
 
+def gate_stimulus(cell, kind, sense, lead, data_slew, clock_slew, vdd):
+    """Sources and times of one clock-gate transient: the enable's old value from time 0 with CLK low, so GCLK
+    starts low, then the enable edge's 50% point lead seconds ahead of the clock's rising one."""
+    data_ramp = data_slew * 1e-9 / 0.6
+    clock_ramp = clock_slew * 1e-9 / 0.6
+    clock_mid = LATCH_READY + max(clock_ramp / 2, lead + data_ramp / 2)
+    clock_start = clock_mid - clock_ramp / 2
+    data_start = clock_mid - lead - data_ramp / 2
+    old, new = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
+    waves = {cell.clock_pin.lower(): wave([(0.0, 0.0)] + ramp(clock_start, clock_ramp, 0.0, vdd)),
+             cell.statetable["data_in"].lower(): wave([(0.0, old)] + ramp(data_start, data_ramp, old, new))}
+    return {"waves": waves, "clock_mid": clock_mid, "clock_start": clock_start, "watch": clock_start,
+            "reference": clock_mid, "data_mid": clock_mid - lead}
+
+
 def observation_window(relaxed_delay):
     return max(LEAST_WINDOW, WINDOW_DELAYS * relaxed_delay)
 
@@ -352,8 +367,11 @@ def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, ta
     """One plain transient of a batch; window None makes it a relaxed run with a long tail."""
     described = load_cell(cell)
     latch = described.storage == "latch"
+    gate = described.storage == "statetable"
     if latch:
         timing = latch_stimulus(described, kind, sense, lead, data_slew, clock_slew, corner.vdd)
+    elif gate:
+        timing = gate_stimulus(described, kind, sense, lead, data_slew, clock_slew, corner.vdd)
     else:
         timing = stimulus(kind, sense, lead, data_slew, clock_slew, corner.vdd)
     # a latch's data edge can come after the closing edge, and the window follows the later one
@@ -364,13 +382,15 @@ def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, ta
         window_end = max(timing["clock_mid"], later) + window
     stop = window_end + STOP_MARGIN
     one = stores_one(kind, sense)
-    keep = latch and kind == "hold"
+    # a latch's hold keeps Q, and a clock gate storing a 0 keeps GCLK low
+    keep = (latch and kind == "hold") or (gate and not one)
     return {"cell": cell, "title": title, "data_slew": f"{data_slew:g}", "clock_slew": f"{clock_slew:g}",
             "waves": timing["waves"], "stop": f"{stop:.6g}", "watch": f"{timing['watch']:.6g}",
             "reference": f"{timing['reference']:.6g}", "window_end": f"{window_end:.6g}",
             "edge": "rise" if one else "fall", "stores_one": one, "keep": keep,
-            # Q starts at the stored value when it must keep it, and at its complement when it must capture it
-            "starts_high": one if keep else not one, "arc": arc, "table": table, "serial": serial}
+            # Q starts at the stored value when it must keep it, and at its complement when it must capture it;
+            # GCLK starts low
+            "starts_high": False if gate else one if keep else not one, "arc": arc, "table": table, "serial": serial}
 
 
 def batch_text(cell, corner, blocks, kit="ihp-sg13g2", netlist=None):
@@ -475,10 +495,13 @@ def passes(result, relaxed, pushout):
     return captured and (pushout is None or delay <= (1 + pushout) * relaxed)
 
 
-def relaxed_key(check, latch):
-    """Which relaxed delay a check uses: a flip-flop's by kind, edge and clock slew, a latch's by edge and data slew."""
-    if latch:
+def relaxed_key(check, storage):
+    """Which relaxed delay a check uses: a flip-flop's by kind, edge and clock slew, a latch's by edge and data slew,
+    and a clock gate's by clock slew alone, from a trial that stores a 1."""
+    if storage == "latch":
         return (check.cell, "latch", check.sense, check.data_slew)
+    if storage == "statetable":
+        return (check.cell, "gate", "rise", check.clock_slew)
     return (check.cell, check.kind, check.sense, check.clock_slew)
 
 
@@ -683,8 +706,8 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
     # A flip-flop's for each clock slew, with the data edge a whole fast ramp plus 1 ns away, ahead for setup and
     # behind for hold. A latch's D to Q delay for each data slew, with the data edge that far ahead of the closing
     # edge at the fastest enable slew.
-    latches = {name for name in cells if load_cell(name).storage == "latch"}
-    wanted = sorted({relaxed_key(check, check.cell in latches) for check in checks if not check.problem})
+    storage = {name: load_cell(name).storage for name in cells}
+    wanted = sorted({relaxed_key(check, storage[check.cell]) for check in checks if not check.problem})
     serial = 0
     blocks = []
     for cell, kind, sense, slew in wanted:
@@ -693,6 +716,11 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
             lead = slew * 1e-9 / 0.6 + RELAXED_LEAD
             blocks.append(block(cell, corner, "setup", sense, lead, slew, RELAXED_DATA_SLEW,
                                 f"relaxed D to Q {sense} delay", "relaxed", f"latch_{sense}", serial))
+            continue
+        if kind == "gate":
+            lead = RELAXED_DATA_SLEW * 1e-9 / 0.6 + RELAXED_LEAD
+            blocks.append(block(cell, corner, "setup", "rise", lead, RELAXED_DATA_SLEW, slew,
+                                "relaxed CLK to GCLK rise delay", "relaxed", "gate_rise", serial))
             continue
         lead = RELAXED_DATA_SLEW * 1e-9 / 0.6 + RELAXED_LEAD
         blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, slew,
@@ -705,7 +733,7 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         except ConstraintError as error:
             relaxed[item] = f"no relaxed delay: {error}"
     for check in checks:
-        delay = relaxed.get(relaxed_key(check, check.cell in latches))
+        delay = relaxed.get(relaxed_key(check, storage[check.cell]))
         if isinstance(delay, str):
             check.problem = delay
 
@@ -719,7 +747,7 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         rounds += 1
         blocks = []
         for check, offsets in batch:
-            delay = relaxed[relaxed_key(check, check.cell in latches)]
+            delay = relaxed[relaxed_key(check, storage[check.cell])]
             for offset in offsets:
                 serial += 1
                 lead = offset * 1e-12 if check.kind == "setup" else -offset * 1e-12
@@ -729,9 +757,12 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs, netlist,
                                   f"verify {corner.name}: constraint checks ({label}), round {rounds}"))
         for check, offsets in batch:
-            delay = relaxed[relaxed_key(check, check.cell in latches)]
+            delay = relaxed[relaxed_key(check, storage[check.cell])]
             # a latch's hold is judged on the glitch alone, under either criterion
-            criterion = None if check.cell in latches and check.kind == "hold" else pushout
+            # and a clock gate storing a 0 on GCLK staying low
+            keeps = (storage[check.cell] == "latch" and check.kind == "hold") or \
+                (storage[check.cell] == "statetable" and not stores_one(check.kind, check.sense))
+            criterion = None if keeps else pushout
             verdicts = []
             for _ in offsets:
                 try:

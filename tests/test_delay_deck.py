@@ -9,7 +9,7 @@ from jotchar.plan import plan_delay
 from jotchar.verify import expected_results, write_deck
 
 TOLERANCE = 0.01
-CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
+CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1")
 
 
 @pytest.fixture(scope="module", params=CELLS)
@@ -54,6 +54,8 @@ PAIRS = {
                       (("GATE:Q", "rise_transition"), ("GATE:Q", "fall_transition"))],
     "sg13g2_dllrq_1": [(("D:Q", "cell_rise"), ("D:Q", "cell_fall")), (("GATE_N:Q", "cell_rise"), ("GATE_N:Q", "cell_fall")),
                        (("RESET_B:Q#side1", "cell_fall"), ("GATE_N:Q", "cell_fall"))],
+    "sg13g2_lgcp_1": [(("CLK:GCLK", "cell_rise"), ("CLK:GCLK", "cell_fall")),
+                      (("CLK:GCLK", "rise_transition"), ("CLK:GCLK", "fall_transition"))],
 }
 
 

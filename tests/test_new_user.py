@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 import time
+import zlib
 from pathlib import Path
 
 import pytest
@@ -56,8 +57,13 @@ def start(tmp_path, *folders, jobs=3):
                             env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
+def sleep_of(tmp_path, base):
+    """A sleep length of this test's own, so that runs of the same test elsewhere on the machine are not seen."""
+    return base + 10 * (zlib.crc32(str(tmp_path).encode()) % 1000)
+
+
 def sleeping(seconds):
-    return subprocess.run(["pgrep", "-f", f"sleep {seconds}"], capture_output=True, text=True).stdout.split()
+    return subprocess.run(["pgrep", "-f", f"sleep {seconds}$"], capture_output=True, text=True).stdout.split()
 
 
 @pytest.mark.parametrize("number, status", [(signal.SIGINT, 130), (signal.SIGTERM, 143), (signal.SIGHUP, 129)])
@@ -65,7 +71,7 @@ def test_an_interrupt_stops_the_sessions_at_once_and_keeps_the_finished_ones(tmp
     quick = session_folder(tmp_path, "quick", "echo TRANSIENT")
     failing = session_folder(tmp_path, "failing", "echo Error: planted for the test")
     # a session that would run for ten minutes
-    slow = session_folder(tmp_path, "slow", "echo TRANSIENT\nshell sleep 601")
+    slow = session_folder(tmp_path, "slow", f"echo TRANSIENT\nshell sleep {sleep_of(tmp_path, 601)}")
     process = start(tmp_path, slow, quick, failing)
     cache = tmp_path / "cache"
     for _ in range(600):
@@ -88,31 +94,31 @@ def test_an_interrupt_stops_the_sessions_at_once_and_keeps_the_finished_ones(tmp
     assert "Traceback" not in err
     assert f"session {quick}" in out
     assert results_cache.load(cache, results_cache.cache_key(slow)) is None
-    assert not sleeping(601)
+    assert not sleeping(sleep_of(tmp_path, 601))
 
 
 def test_an_interrupt_stops_verify_at_once(tmp_path):
-    slow = session_folder(tmp_path, "slow", "echo TRANSIENT\nshell sleep 602")
+    slow = session_folder(tmp_path, "slow", f"echo TRANSIENT\nshell sleep {sleep_of(tmp_path, 602)}")
     script = (f"import sys\nfrom jotchar.ngspice import Interrupted\nfrom jotchar.verify import run_decks\n"
               f"try:\n    run_decks([({str(slow)!r}, None)], 2)\nexcept Interrupted as error:\n"
               f"    print(error, file=sys.stderr)\n    sys.exit(130)\n")
     process = subprocess.Popen([PYTHON, "-c", script], cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     for _ in range(600):
-        if sleeping(602):
+        if sleeping(sleep_of(tmp_path, 602)):
             break
         time.sleep(0.1)
     process.send_signal(signal.SIGINT)
     _, err = process.communicate(timeout=60)
     assert process.returncode == 130 and "verify's running ngspice sessions were stopped" in err, err
-    assert not sleeping(602)
+    assert not sleeping(sleep_of(tmp_path, 602))
 
 
 def test_a_folder_stays_locked_while_its_ngspice_runs_after_jotchar_was_killed(tmp_path):
-    slow = session_folder(tmp_path, "slow", "echo TRANSIENT\nshell sleep 603")
+    slow = session_folder(tmp_path, "slow", f"echo TRANSIENT\nshell sleep {sleep_of(tmp_path, 603)}")
     process = start(tmp_path, slow)
     for _ in range(600):
-        if sleeping(603):
+        if sleeping(sleep_of(tmp_path, 603)):
             break
         time.sleep(0.1)
     process.kill()
@@ -129,10 +135,10 @@ def test_a_folder_stays_locked_while_its_ngspice_runs_after_jotchar_was_killed(t
             except OSError:
                 pass
     for _ in range(100):
-        if not sleeping(603):
+        if not sleeping(sleep_of(tmp_path, 603)):
             break
         time.sleep(0.1)
-    assert not sleeping(603)
+    assert not sleeping(sleep_of(tmp_path, 603))
 
 
 def test_a_session_whose_deck_changed_while_it_ran_is_not_stored(tmp_path):
@@ -259,7 +265,7 @@ def described(tmp_path, old, new):
     ('function = "IQN"', 'function = "IQX"', "pin Q_N function 'IQX' reads IQX, which is neither an input pin"),
     ('function = "IQN"', 'function = "IQN +"', "pin Q_N function 'IQN +' ends where a name"),
     ('nextstate_type = "data"', 'nextstate_type = "dta"', "pin D nextstate_type 'dta' is none of data, preset"),
-    ('[pins.D]\ndirection = "input"', '[pins.D]\ndirection = "inptu"', "pin D direction 'inptu' is neither 'input'"),
+    ('[pins.D]\ndirection = "input"', '[pins.D]\ndirection = "inptu"', "pin D direction 'inptu' is none of 'input'"),
     ('clear = "!RESET_B"', 'clear = "!(RESET_B"', "[ff] clear function '!(RESET_B' leaves a parenthesis open")])
 def test_a_description_with_a_bad_function_word_or_direction_is_refused(tmp_path, old, new, message):
     with pytest.raises(CellError, match=re.escape(message)):
@@ -354,11 +360,11 @@ def test_report_without_out_writes_under_the_build(tmp_path, monkeypatch, capsys
 
 def test_a_session_that_starts_while_the_others_are_stopped_is_stopped_too(tmp_path):
     from jotchar.ngspice import SessionError, allow_sessions, run_deck, stop_sessions
-    slow = session_folder(tmp_path, "late", "echo TRANSIENT\nshell sleep 604")
+    slow = session_folder(tmp_path, "late", f"echo TRANSIENT\nshell sleep {sleep_of(tmp_path, 604)}")
     stop_sessions()
     try:
         with pytest.raises(SessionError, match="stopped by signal 9"):
             run_deck(slow)
     finally:
         allow_sessions()
-    assert not sleeping(604)
+    assert not sleeping(sleep_of(tmp_path, 604))
