@@ -1122,6 +1122,18 @@ slew through the 12-value data.
        the lower slew.
      - ``tests/test_refine.py`` (both orders).
 
+   * - 22.8
+     - On lgcp_1 GATE hold_rising fall_constraint at 1.2 V the rule ended
+       with two data and six clock intervals flagged at the cap, so the
+       first and last intervals and the flagged ones needed 11 points, and
+       the fix of row 22.2 failed the table for want of room.
+     - medium
+     - Every flagged interval keeps its point past 10, since that point
+       decides the table; the others and the two centred points fill what
+       room the 10 leave. Written as a departure on ``signoff/pending``.
+     - ``tests/test_verify_points.py``; the run of ``make library`` named in
+       the closing note of this work.
+
 The reviewer also found that held: every row of the seven tables whose
 base-grid interpolation missed a searched interior point by more than a
 third of its bound was flagged, over the 223 rows with an estimate above

@@ -193,8 +193,8 @@ def generated_points(index_1, index_2, values, fitted):
     the rule left flagged: on each axis the intervals of axis_picks at their log-centres, with the other axis on the
     searched value where the interval's ratio of estimate to bound is largest, and two points centred on both axes
     in the first and in the last cell. The first and last intervals of each axis and the flagged ones come first,
-    then the others and the centred points while there is room; a table whose first, last and flagged intervals
-    need more than POINTS fails."""
+    then the others and the centred points while there is room for POINTS; flagged intervals keep their points
+    beyond that."""
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise ConstraintError(f"no off-grid points can be generated: {len(values)} rows for a {len(index_1)} by "
                               f"{len(index_2)} index")
@@ -215,13 +215,10 @@ def generated_points(index_1, index_2, values, fitted):
               for k, row, kind in axis_picks(index_2, clock, estimates["clock"], flagged_clock)]
     points = [point for point, kind in picks if kind != "other"]
     count = sum(1 for _, kind in picks if kind == "flagged")
-    if len(points) > POINTS:
-        raise ConstraintError(f"{count} intervals left flagged by the index rule need {len(points)} off-grid points "
-                              f"with the first and last of each axis, over {POINTS} a table")
     centred = [(refine.log_centre(index_1[0], index_1[1]), refine.log_centre(index_2[0], index_2[1])),
                (refine.log_centre(index_1[-2], index_1[-1]), refine.log_centre(index_2[-2], index_2[-1]))]
-    points += [point for point, kind in picks if kind == "other"] + centred
-    points = points[:POINTS]
+    # every flagged interval keeps its point past the 10, because that point decides the table
+    points += ([point for point, kind in picks if kind == "other"] + centred)[:max(POINTS - len(points), 0)]
     for one, other in points:
         if near_any(one, index_1) and near_any(other, index_2):
             raise ConstraintError(f"generated point ({one:g}, {other:g}) lies on the grid")

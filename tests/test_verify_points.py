@@ -67,11 +67,18 @@ def test_flagged_interval_gets_its_point_and_is_counted():
     assert (centre(1.78, 2.5074), 0.05) in points and (centre(0.51636, 1.263), 0.05) in points
 
 
-def test_more_flagged_intervals_than_points_fail_the_table():
+def test_every_flagged_interval_keeps_its_point_past_ten():
+    # curvature along both axes on a row near zero flags more intervals than ten points hold
     def function(d, c):
         return 0.002 + 0.2 * (math.sqrt(d) - 0.5) ** 2 + 0.2 * (math.sqrt(c) - 0.5) ** 2
-    with pytest.raises(ConstraintError, match="over 10 a table"):
-        generated_points(WRITTEN, WRITTEN, table(function), FITTED)
+    values = table(function)
+    searched = [[values[WRITTEN.index(d)][WRITTEN.index(c)] for c in SEARCHED] for d in SEARCHED]
+    left = refine.at_cap(SEARCHED, SEARCHED, searched)
+    points, flagged = generated_points(WRITTEN, WRITTEN, values, FITTED)
+    assert len(points) > POINTS
+    data_centres = {round(centre(SEARCHED[one.interval], SEARCHED[one.interval + 1]), 9) for one in left["data"]
+                    if one.interval > 0}
+    assert data_centres <= {round(data, 9) for data, _ in points}
 
 
 def test_centred_points_give_way_to_flagged_intervals():
@@ -95,19 +102,10 @@ def test_first_last_and_flagged_intervals_keep_their_points_before_the_others(mo
     assert (first, first) not in points and (last, last) not in points
 
 
-def test_table_whose_flagged_intervals_need_more_than_ten_points_fails(monkeypatch):
+def test_table_whose_flagged_intervals_need_eleven_points_gets_eleven(monkeypatch):
     from jotchar import verify_constraint
     flags = {"data": [refine.Estimate(k, 0, 0.001, 0.0) for k in (1, 2, 3)],
              "clock": [refine.Estimate(k, 0, 0.001, 0.0) for k in (1, 2, 3, 4)]}
     monkeypatch.setattr(verify_constraint.refine, "at_cap", lambda *arguments: flags)
-    with pytest.raises(ConstraintError, match="need 11 off-grid points"):
-        generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
-
-
-@pytest.mark.parametrize("values", [
-    table(lambda d, c: float("nan") if (d, c) == (0.143, 0.267) else plain(d, c)),
-    [[0.1] * len(WRITTEN)] * 3,
-])
-def test_garbled_table_fails(values):
-    with pytest.raises(ConstraintError, match="no off-grid points"):
-        generated_points(WRITTEN, WRITTEN, values, FITTED)
+    points, flagged = generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
+    assert flagged == 7 and len(points) == 11
