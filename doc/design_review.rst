@@ -1141,3 +1141,103 @@ third of its bound was flagged, over the 223 rows with an estimate above
 most, the 1.2 V case of row 18 of the shared review is flagged (2.60 ps on
 the 1780 ps clock row), and the known 0.972 V miss at (0.51636, 2.1) ns is
 flagged at a ratio of 1.33 and split at 2.11 ns.
+
+Review of the scan flip-flop plan
+---------------------------------
+
+The plan for sg13g2_sdfbbp_1 (its ff group with clear, preset and their
+both-asserted values, CLK to Q under ``when`` SCE and !SCE, SCE setup and hold
+in two side states, and a new non-sequential trial of SET_B against RESET_B)
+was reviewed before any of it was built. A reviewer who had no part in the
+plan, given the specification and the plan, ran about 200 transients of the
+kit's netlist at tt, 1.2 V and 25 C with 1 fF on Q and Q_N, and bisected the
+non-sequential and SCE boundaries to 0.25 to 0.5 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 23.1
+     - The non-sequential setup's planned measure, Q's fall delay from
+       SET_B, is flat across the boundary at 18.6 ps on both slews (150.80
+       ps failing at 106.87 ps, 150.79 ps passing at 107.19 ps), because a
+       failing trial falls fully and comes back up after RESET_B's release.
+     - high
+     - The measure is the time at which Q comes back through 50% after
+       RESET_B's 50% point, as e^(-t/tau) on the failing side, which grew
+       from 169 to 653 ps as the offset neared the boundary; the passing
+       side has none.
+     - Not built yet; listed on ``signoff/pending``.
+   * - 23.2
+     - The planned relaxed run, RESET_B alone to Q rising, has no
+       transition: Q is high while both pins are asserted and never rises.
+     - high
+     - The relaxed delay is SET_B released alone, a whole ramp plus 1 ns
+       ahead of RESET_B, once a SET_B slew (151.3 ps at 18.6 ps), and the
+       window ends at the later of 1 ns and three of it after RESET_B's
+       50% point. No pushout applies to either non-sequential table.
+     - Not built yet; listed on ``signoff/pending``.
+   * - 23.3
+     - CLK held low is the worse level for the non-sequential setup but
+       not for its hold: at 18.6 ps SET_B and 1263 ps RESET_B, hold is
+       -86.0 ps with CLK low and -79.7 ps with CLK high.
+     - medium
+     - Every entry is searched with CLK low and high (and D at 0 and 1
+       with CLK low) and the worse is written; verify uses the same side
+       states.
+     - Not built yet; listed on ``signoff/pending``.
+   * - 23.4
+     - The kit's non-sequential tables are a poor reference: at 18.6 and
+       1263 ps its setup of 181.6 ps lies 70 to 93 ps from both of ours,
+       and two of its setup entries are the negatives of its own SCE hold
+       entries.
+     - low
+     - Not changed; the closing note of the work that builds the tables
+       gives the kit medians with this reason.
+     - Not built yet.
+   * - 23.5
+     - SCE's two side states are up to 63 ps apart (setup rise 189.6 ps
+       with D = 1 and SCD = 0, 126.6 ps with D = 0 and SCD = 1) and store
+       opposite values, so their relaxed delays differ (234.5 and
+       279.2 ps).
+     - medium
+     - Each side state has its own relaxed runs, prediction chain, carried
+       slope and tau, and the larger signed value is written.
+     - Not built yet; listed on ``signoff/pending``.
+   * - 23.6
+     - The ``when`` split of CLK to Q is numerically empty: the unselected
+       pin moves CLK to Q by at most 0.05 ps and SCE against !SCE by 0.06
+       ps, so a swapped condition cannot be caught by delay.
+     - low
+     - A swap is checked through the stimulus (in the SCE transient SCD
+       moves Q and D does not) and through the written when and sdf_cond
+       strings; the delay comparison stays a value check.
+     - Not built yet; listed on ``signoff/pending``.
+   * - 23.7
+     - Pin charge with both asynchronous pins inactive leaves out a legal
+       state: with RESET_B low, SET_B's rise charge is 6.03 fF against
+       5.49 fF with RESET_B high.
+     - low
+     - The charge states include the other asynchronous pin asserted.
+     - Not built yet; listed on ``signoff/pending``.
+   * - 23.8
+     - The non-sequential hold has no output transition, against the
+       flip-flop rule that each trial starts at the complement of the
+       stored value.
+     - low
+     - It is judged by the glitch rule, as a latch's hold, with no relaxed
+       delay or pushout of its own.
+     - Not built yet.
+
+The reviewer also found that held: Q is 1.2 V and Q_N 0 V with both pins
+asserted in all 16 states of CLK, D, SCD and SCE and from either history,
+which gives clear_preset_var1 H and clear_preset_var2 L; the hold's glitch
+height is a usable measure (0.098 to 0.148 of the swing from 77.5 to
+78.75 ps); the setup pass rule has a clean boundary 0.3 ps wide; and a
+trial between the two boundaries, whose Q makes a full false pulse, is
+rejected by the rule that Q stays low to the end of the window.

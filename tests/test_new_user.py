@@ -51,10 +51,17 @@ def session_folder(root, name, body):
     return folder
 
 
+def interruptible():
+    """SIGINT as a terminal gives it, for a child of a test run that a shell started in the background, where
+    SIGINT is inherited as ignored and Python would then leave it so."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start(tmp_path, *folders, jobs=3):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.Popen([PYTHON, "-m", "jotchar", "run", "--jobs", str(jobs), *map(str, folders)], cwd=tmp_path,
-                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=interruptible)
 
 
 def sleep_of(tmp_path, base):
@@ -103,7 +110,7 @@ def test_an_interrupt_stops_verify_at_once(tmp_path):
               f"try:\n    run_decks([({str(slow)!r}, None)], 2)\nexcept Interrupted as error:\n"
               f"    print(error, file=sys.stderr)\n    sys.exit(130)\n")
     process = subprocess.Popen([PYTHON, "-c", script], cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, preexec_fn=interruptible)
     for _ in range(600):
         if sleeping(sleep_of(tmp_path, 602)):
             break
