@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import tomllib
@@ -51,7 +52,8 @@ class Verdict:
 
     @property
     def signed_off(self):
-        return self.last_line is not None and self.last_line.strip() == PASS_LINE
+        """signoff ends a passing run with SIGNOFF PASS, the configuration's name and a summary."""
+        return self.last_line is not None and re.match(rf"{PASS_LINE}(\s|:|$)", self.last_line.strip()) is not None
 
 
 def own_error(error):

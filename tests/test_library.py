@@ -155,7 +155,7 @@ def test_configuration_listing_other_cells_is_refused_before_any_session(project
 # VERDICT
 
 @pytest.mark.parametrize("output, last", [
-    ("signoff_pass.out", "SIGNOFF PASS"),
+    ("signoff_pass.out", "SIGNOFF PASS library: 2 passed; not applicable: lock, spec, rebuilt, faults"),
     ("signoff_open.out", "SIGNOFF OPEN library: all that failed is on the pending list"),
     ("signoff_pass_then_crash.out", "  RuntimeError: report.json could not be written"),
     ("signoff_empty.out", None)])
