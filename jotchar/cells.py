@@ -8,6 +8,7 @@ OUTPUT_SENSES = ("follows", "inverts")
 STORAGE_GROUPS = {"ff": ("state", "clocked_on", "next_state"), "latch": ("state", "enable", "data_in"),
                   "statetable": ("inputs", "state", "table", "enable", "data_in")}
 CLOCK_GATE_PINS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")  # Liberty's values of clear_preset_var1 and clear_preset_var2
 # Delay sections of a description, and the keys each must have
 DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable_to_output": ("related_pin", "data", "outputs"),
                   "gate_to_output": ("related_pin", "enable", "outputs"),
@@ -357,6 +358,10 @@ def check_cell(cell):
             if not names or strange:
                 raise CellError(f"{where}: [{cell.storage}] {key} = {group[key]!r} names {', '.join(strange) or 'no pin'}, "
                                 f"not an input pin of the cell ({', '.join(cell.inputs)})")
+    for key in ("clear_preset_var1", "clear_preset_var2"):
+        if key in group and (group[key] not in CLEAR_PRESET_LEVELS or "clear" not in group or "preset" not in group):
+            raise CellError(f"{where}: [{cell.storage}] {key} = {group[key]!r} must be one of "
+                            f"{', '.join(CLEAR_PRESET_LEVELS)}, on a group with both clear and preset")
     if cell.storage in ("latch", "statetable"):
         try:
             enable_timing_type(cell.storage_group["enable"])

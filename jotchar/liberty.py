@@ -10,8 +10,8 @@ DROPPED_ATTRIBUTES = {"comment", "date", "revision", "default_operating_conditio
 # liberty-parser writes unquoted names such as 50k back as 50.0k, which OpenSTA warns about
 DROPPED_GROUPS = {"operating_conditions", "wire_load", "wire_load_selection"}
 QUOTED_ATTRIBUTES = {"internal_node"}  # strings that Liberty quotes even when they are a bare name
-STORAGE_ATTRIBUTES = {"ff": ("clocked_on", "next_state", "clear", "preset"),
-                      "latch": ("enable", "data_in", "clear", "preset")}
+STORAGE_ATTRIBUTES = {"ff": ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
+                      "latch": ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2")}
 
 
 @dataclass
