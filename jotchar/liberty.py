@@ -29,6 +29,8 @@ class Arc:
     timing_type: str | None  # None leaves Liberty's default, combinational
     timing_sense: str | None  # None for constraint arcs
     tables: dict  # cell_rise, rise_transition, cell_fall, fall_transition, or rise_constraint, fall_constraint
+    when: str = None  # the state in which the arc holds, a Liberty function
+    sdf_cond: str = None  # the same state in SDF's syntax, for tools that annotate
 
 
 @dataclass
@@ -89,6 +91,10 @@ def pin_group(pin):
             attributes_of_arc.append(Attribute("timing_type", arc.timing_type))
         if arc.timing_sense:
             attributes_of_arc.append(Attribute("timing_sense", arc.timing_sense))
+        if arc.when:
+            attributes_of_arc.append(Attribute("when", EscapedString(arc.when)))
+        if arc.sdf_cond:
+            attributes_of_arc.append(Attribute("sdf_cond", EscapedString(arc.sdf_cond)))
         timing = Group("timing", attributes=attributes_of_arc)
         timing.groups = [table_group(kind, table) for kind, table in arc.tables.items()]
         groups.append(timing)
