@@ -612,3 +612,32 @@ both criteria, and a GCLK bump of 0.099 of the swing passes where one of 0.101
 fails (``tests/test_gate_search.py``). ``tests/test_gate_deck.py`` checks one
 entry of each kit table, at 1.2 V and 18.6 ps on both slews, against verify's
 plain transients at ±3 ps.
+
+Non-sequential checks
+---------------------
+
+The non-sequential setup and hold of a preset pin against a clear pin (SET_B
+against RESET_B of sdfbbp_1, non_seq_setup_rising and non_seq_hold_rising,
+rise_constraint) have a trial of their own in the search deck, on the offset of
+the preset's release ahead of the clear's, 50% to 50%. Both pins are held low
+from time 0, which sets the output, and both are released on rising ramps, the
+preset's slew on the first axis. Setup passes when the output reaches within
+10% of its low rail and stays there to the end of the window (the clear wins),
+and hold when it stays within 10% of the swing of its high rail from the
+earlier ramp on (the preset wins), with its dip below that as the continuous
+measure. The relaxed run of each preset slew releases the preset alone, a whole
+ramp plus 1 ns ahead, and its delay to the output's fall sets the window. No
+pushout applies. Setup has no continuous measure yet, so its steps are
+halvings: the measure of the reviewed plan, the time at which a failing trial's
+output comes back after the clear's release, is not built (design review row
+23.1).
+
+The trial is tested on the stand-in of ``tests/cases/standin_nonseq.sp``, whose
+two boundaries lie 68.32 ps either side of the clear's release, with the first
+search's scan 30 ps off on either side (``tests/test_nonseq_search.py``). On the
+kit's sdfbbp_1 at 1.2 V, 25 C, 18.6 ps on both slews and CLK low, a deck of
+this trial searched 107.28 ps of setup in 13 transients and -77.33 ps of hold
+in 10, where the design review's own bisection had found 107.19 ps (0.3 ps
+wide) and -77.5 ps (0.5 ps wide); the kit's values there are 97.8 and -78.2 ps.
+These decks were run by hand from ``jotchar/constraint.py``, because no planner
+or verify row of the cell is built yet.

@@ -2,7 +2,8 @@ import math
 
 from .templates import SIDE_LOAD, STEP, environment, step_text
 
-ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
+ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold",
+        "non_seq_setup_rising": "setup", "non_seq_hold_rising": "hold"}
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 DEFAULT_PUSHOUT = 0.20
 
@@ -279,6 +280,44 @@ def latch_block(kind, sense, vdd, data_ramp, clock_ramp, opened, closed):
                 keep_bound=number((1 - NEAR) * vdd if one else NEAR * vdd), flip=number((0.5 - NEAR) * vdd))
 
 
+def nonseq_block(kind, vdd, data_ramp, clock_ramp):
+    """One non-sequential trial's fields: the preset (the searched pin) and the clear (the related pin) both
+    asserted from time 0, which sets the output, then both released on rising ramps. Setup stores the clear's
+    0, which the output must reach within a tenth of the swing and keep; hold keeps the preset's 1, judged on the
+    output's dip below its high rail."""
+    return dict(kind=kind, sense="rise", stored=int(kind == "hold"), glitch=kind == "hold", nonseq=True,
+                data_ramp=number(data_ramp),
+                data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET),
+                step=step_text(STEP), near=number(NEAR * vdd), start_bound=number((1 - NEAR) * vdd),
+                keep_bound=number((1 - NEAR) * vdd), flip=number((0.5 - NEAR) * vdd))
+
+
+def nonseq_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value):
+    """Relaxed trials and the searches of one non-sequential table, in grid order, with the searched pin's slew on
+    the first axis. The relaxed run of each of its slews releases that pin alone, a whole ramp plus 1 ns ahead of
+    the related pin, and its delay to the output's fall sets the window of both kinds."""
+    kind = ARCS[timing_type]
+    arc = f"{pin}:{timing_type}"
+    fastest = clock_slews[0] * 1e-9 / 0.6
+    relaxed = []
+    for i1, data_slew in enumerate(data_slews):
+        data_ramp = data_slew * 1e-9 / 0.6
+        relaxed.append(dict(nonseq_block("setup", vdd, data_ramp, fastest), name=f"relaxed_{i1}", i2=i1,
+                            offset=number(data_ramp + RELAXED_GAP), window=number(RELAXED_WINDOW), arc=arc, table=table,
+                            i1="relaxed", purpose="delay", axis="data", key=i1, field="i1", verdict="clear",
+                            check_only=False))
+    found = []
+    for i1, data_slew in enumerate(data_slews):
+        for i2, clock_slew in enumerate(clock_slews):
+            block = nonseq_block(kind, vdd, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6)
+            # no relaxed delay of the entry's own: setup has no measure yet, and hold's is its dip
+            block.update(name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2, window=f"m_window_{i1}",
+                         predict=prediction(i1, i2, data_slews, clock_slews), rule=prediction_rule(i1, i2),
+                         slope_column=slope_column(i1, i2), centre=number(kit_value(data_slew, clock_slew)))
+            found.append(block)
+    return relaxed, found
+
+
 def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, opened, closed):
     """Relaxed trials and the searches of one latch table, in grid order.
 
@@ -315,7 +354,7 @@ def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_va
 
 def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output, relaxed, found,
            pushout, models=True, reltol="1e-4", abstol="1e-12", chgtol="1e-16", step=None, resolution=RESOLUTION,
-           transients=TRANSIENTS, cold=False, latch=False, gate=False):
+           transients=TRANSIENTS, cold=False, latch=False, gate=False, nonseq=False):
     """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step."""
     if step is not None:
         relaxed = [dict(block, step=step) for block in relaxed]
@@ -331,7 +370,7 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         least_widening=number(LEAST_WIDENING), newton_shift=number(NEWTON_SHIFT), widenings=WIDENINGS,
         transients=transients, resolution=number(resolution), inside=number(INSIDE), nudge=number(NUDGE),
         tau_gap=number(TAU_GAP), noise=number(NOISE), columns=1 + max(search["i2"] for search in found),
-        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch, gate=gate)
+        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch, gate=gate, nonseq=nonseq)
 
 
 MEASURED_FIRST = 13  # the scan of a table's first entry and its halvings from a quarter of a relaxed delay

@@ -27,11 +27,11 @@ set noaskquit
 {%- if cold %}
 {{ search_blocks.cold_blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout,
                              least_window, window_delays, half_bracket, transients, resolution,
-                             search_blocks.latch_trial if latch else search_blocks.gate_trial if gate else none) }}
+                             search_blocks.latch_trial if latch else search_blocks.gate_trial if gate else search_blocks.nonseq_trial if nonseq else none) }}
 {%- else %}
 {{ search_blocks.blocks(relaxed, searches, clock, data, clear, output, vdd, fast, reset_release, mid, pushout, least_window,
                         window_delays, scan, scan_step, least_widening, newton_shift, widenings, transients, resolution,
-                        inside, nudge, tau_gap, noise, columns, search_blocks.latch_trial if latch else search_blocks.gate_trial if gate else none) }}
+                        inside, nudge, tau_gap, noise, columns, search_blocks.latch_trial if latch else search_blocks.gate_trial if gate else search_blocks.nonseq_trial if nonseq else none) }}
 {%- endif %}
 echo SESSION DONE
 quit

@@ -150,6 +150,81 @@ let m_delay = $m_text_delay
 {%- endmacro %}
 
 
+{#- One non-sequential trial: the preset pin (data) and the clear pin (clock) both held low from time 0, which
+    sets the output, and released on rising ramps with the preset's 50% point m_try ahead of the clear's (setup)
+    or m_try behind it (hold). Setup passes when the output reaches within a tenth of the swing of its low rail and
+    stays there to the end of the window, and hold when it stays within a tenth of the swing of its high rail from
+    the earlier ramp on, with its dip less that tenth as the measure. Leaves the same vectors as trial. -#}
+{% macro nonseq_trial(s, clock, data, clear, output, vdd, fast, reset_release, mid, pushout, window) -%}
+{%- if s.kind == "setup" %}
+let m_lead = m_try
+{%- else %}
+let m_lead = 0 - m_try
+{%- endif %}
+let m_clk50 = {{ s.quiet }} + {{ s.clock_half }}
+if m_lead + {{ s.data_half }} > {{ s.clock_half }}
+  let m_clk50 = {{ s.quiet }} + m_lead + {{ s.data_half }}
+end
+let m_clock_start = m_clk50 - {{ s.clock_half }}
+let m_clock_end = m_clk50 + {{ s.clock_half }}
+let m_data50 = m_clk50 - m_lead
+let m_data_start = m_data50 - {{ s.data_half }}
+let m_data_end = m_data_start + {{ s.data_ramp }}
+let m_stop = m_clk50 + {{ window }}
+if m_data50 > m_clk50
+  let m_stop = m_data50 + {{ window }}
+end
+{{ whole_picosecond() }}
+let m_watch = m_data_start
+if m_clock_start < m_watch
+  let m_watch = m_clock_start
+end
+alter @v_{{ clock }}[pwl] = [ 0 0 $&m_clock_start 0 $&m_clock_end {{ vdd }} ]
+alter @v_{{ data }}[pwl] = [ 0 0 $&m_data_start 0 $&m_data_end {{ vdd }} ]
+tran {{ s.step }} $&m_stop
+echo TRANSIENT {{ s.arc }} {{ s.i1 }} {{ s.i2 }} offset=$&m_try
+let m_ix = vector(length(time))
+{{ reached_stop(s) }}
+let m_c = time le m_watch
+let m_b = vecmax(m_c * m_ix)
+let m_start = v({{ output }})[$&m_b]
+if m_start le {{ s.start_bound }}
+  echo Error: jotchar {{ output }} is at $&m_start V when the releases of {{ s.arc }} {{ s.table }} {{ s.i1 }} {{ s.i2 }} start, not set
+  quit
+end
+let m_after = time ge m_watch
+{%- if s.kind == "setup" %}
+let m_reached = (v({{ output }}) le {{ s.near }}) * m_after
+let m_k = m_reached * m_ix + (1 - m_reached) * 1e12
+let m_first = vecmin(m_k)
+let m_held = 0
+let m_cross = 0
+if m_first < 1e11
+  let m_worst = vecmax(v({{ output }}) - (m_ix lt m_first) * 10)
+  let m_held = m_worst le {{ s.near }}
+  let m_side = (v({{ output }}) gt {{ mid }}) * (m_ix lt m_first) * m_ix
+  let m_a = vecmax(m_side)
+  let m_b = m_a + 1
+  let m_va = v({{ output }})[$&m_a]
+  let m_cross = time[$&m_a] + ({{ mid }} - m_va) * (time[$&m_b] - time[$&m_a]) / (v({{ output }})[$&m_b] - m_va)
+end
+let m_delay_now = m_cross - m_data50
+{%- else %}
+let m_worst = vecmin(v({{ output }}) + (1 - m_after) * 10)
+let m_held = m_worst gt {{ s.keep_bound }}
+let m_excursion = {{ s.keep_bound }} - m_worst
+let m_delay_now = 0
+set m_text_excursion = "$&m_excursion"
+{%- endif %}
+set m_text_held = "$&m_held"
+set m_text_delay = "$&m_delay_now"
+destroy all
+let m_captured = $m_text_held
+let m_delay = $m_text_delay
+{{ measure(s, pushout, s.glitch) }}
+{%- endmacro %}
+
+
 {#- One latch trial at the signed offset m_try from the closing edge of the enable. The latch is open from time 0,
     so Q already shows the old data value. Setup is judged on the D to Q delay, hold on Q keeping the old value
     within a tenth of the swing. Leaves the same vectors as trial. -#}
@@ -609,7 +684,7 @@ if m_error > m_max_error_{{ s.rule }}
 end
 {%- endif %}
 {{ carry_slope(s.i2, noise) }}
-{%- if not pushout and not s.get("glitch") and not (run and s.kind == "hold" and "glitch" not in s) %}
+{%- if not pushout and not s.get("glitch") and not s.get("nonseq") and not (run and s.kind == "hold" and "glitch" not in s) %}
 {{ fit_tau(resolution, tau_gap) }}
 {%- endif %}
 {%- endfor %}
