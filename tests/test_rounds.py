@@ -137,3 +137,17 @@ def test_run_plans_and_runs_each_next_round_as_a_round_ends(tmp_path, monkeypatc
     ran.clear()
     cli.run_folders([folder], jobs=2)
     assert ran == []
+
+
+def test_a_rule_that_cannot_run_stops_the_plan_before_any_round_is_written(tmp_path, monkeypatch):
+    from jotchar import plan as planning
+    from jotchar.plan import PlanError
+    from jotchar.refine import RefineError
+    folder, _ = stored_setup_table(tmp_path, lambda data, clock: 0.1)  # flat: round 0 alone
+
+    def garbled(*arguments):
+        raise RefineError("axis [0.0186, 0.05, 0.05] is not positive and strictly increasing")
+    monkeypatch.setattr(planning.rule, "next_step", garbled)
+    with pytest.raises(PlanError, match="cannot run on the table searched so far"):
+        plan_rounds("sg13g2_dfrbp_1", find_corner(CORNER), tmp_path, ARC, 0.2)
+    assert not list(folder.parent.glob(folder.name + "_round*"))

@@ -109,3 +109,43 @@ def test_table_whose_flagged_intervals_need_eleven_points_gets_eleven(monkeypatc
     monkeypatch.setattr(verify_constraint.refine, "at_cap", lambda *arguments: flags)
     points, flagged = generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
     assert flagged == 7 and len(points) == 11
+
+
+def fabricated(ratios_data, ratios_clock, rows_data, rows_clock):
+    """Estimates with the given ratio and row for each searched interval of each axis (bound 2 ps, value 0)."""
+    return {"data": [refine.Estimate(k, row, ratio * 0.002, 0.0) for k, (ratio, row) in enumerate(zip(ratios_data, rows_data))],
+            "clock": [refine.Estimate(k, row, ratio * 0.002, 0.0) for k, (ratio, row) in enumerate(zip(ratios_clock, rows_clock))]}
+
+
+# Seven searched intervals an axis; a written interval takes the estimate of the searched one that holds it, so the
+# written intervals 1 to 6 (0.0305 to 1.78 ns) are ranked by the searched intervals 0 to 5.
+RATIOS = [0.05, 0.2, 0.1, 0.3, 0.25, 0.15, 0.05]
+ROWS = [0, 1, 2, 3, 4, 5, 6]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_generated_points_against_a_list_worked_by_hand(monkeypatch, order):
+    from jotchar import verify_constraint
+    # the other order swaps the two largest ratios
+    data_ratios = RATIOS if order == 1 else [0.05, 0.2, 0.1, 0.25, 0.3, 0.15, 0.05]
+    estimates = fabricated(data_ratios, RATIOS, ROWS, ROWS[::-1])
+    monkeypatch.setattr(verify_constraint.refine, "table_estimates", lambda *arguments: estimates)
+    monkeypatch.setattr(verify_constraint.refine, "at_cap", lambda *arguments: {"data": [], "clock": []})
+    points, flagged = generated_points(WRITTEN, WRITTEN, table(plain), FITTED)
+    c = centre
+    if order == 1:
+        # data: the ends, then written 4 (searched 3, ratio 0.3) and written 5 (searched 4, 0.25), each on its row
+        data_points = [(c(0.0186, 0.0305), SEARCHED[0]), (c(1.78, 2.5074), SEARCHED[6]),
+                       (c(0.267, 0.51636), SEARCHED[3]), (c(0.51636, 1.263), SEARCHED[4])]
+    else:
+        # 0.3 now on searched 4 (written 5) and 0.25 on searched 3 (written 4), taken in that order
+        data_points = [(c(0.0186, 0.0305), SEARCHED[0]), (c(1.78, 2.5074), SEARCHED[6]),
+                       (c(0.51636, 1.263), SEARCHED[4]), (c(0.267, 0.51636), SEARCHED[3])]
+    clock_points = [(SEARCHED[6], c(0.0186, 0.0305)), (SEARCHED[0], c(1.78, 2.5074)),
+                    (SEARCHED[3], c(0.267, 0.51636)), (SEARCHED[2], c(0.51636, 1.263))]
+    centred = [(c(0.0186, 0.0305), c(0.0186, 0.0305)), (c(1.78, 2.5074), c(1.78, 2.5074))]
+    assert flagged == 0
+    expected = data_points[:2] + clock_points[:2] + data_points[2:] + clock_points[2:] + centred
+    assert len(points) == len(expected) == 10
+    assert [value for point in points for value in point] == \
+        pytest.approx([value for point in expected for value in point], rel=1e-12)
