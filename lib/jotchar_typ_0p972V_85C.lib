@@ -5,11 +5,15 @@
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
  setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
- constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing
+ constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing, a clock gate's enable judged on GCLK (a full pulse for a stored 1, a glitch under 10% of the swing for a stored 0)
  fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
-   sg13g2_dfrbp_1 D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dlhq_1 D:setup_falling rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:hold_rising fall_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.195), (0.0305, 0.267), (0.0305, 0.371), (0.0305, 0.51636), (0.0305, 0.646), (0.0305, 0.808), (0.0305, 1.01), (0.0305, 1.263), (0.0305, 1.5), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.371, 0.0305), (0.51636, 0.0305), (0.618, 0.0305), (0.738, 0.0305), (0.883, 0.0305), (1.06, 0.0305), (1.263, 0.0305), (1.5, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.195), (0.0305, 0.267), (0.0305, 0.371), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.937), (0.0305, 1.263), (0.0305, 1.5), (0.0305, 1.78), (0.0305, 2.11), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.371, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.937, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dlhq_1 D:setup_falling rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.0846), (0.0305, 0.143), (0.0305, 0.195), (0.0305, 0.267), (0.0305, 0.51636), (0.0305, 0.808), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.51636, 0.0305), (0.808, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ constraint index: the base grid, refined where the estimated interpolation error of a row passes a third of its bound, at most 3 rounds and 6 added values an axis; added (data slew; clock slew, in ns), rounds, and intervals still flagged at the cap:
+   sg13g2_dfrbp_1 D:hold_rising fall_constraint: 0.371, 0.618, 0.738, 0.883, 1.06, 1.5; 0.195, 0.371, 0.646, 0.808, 1.01, 1.5; 1 rounds; flagged data 0.371 to 0.51636, data 0.143 to 0.267, clock 1.78 to 2.5074, clock 0.371 to 0.51636, clock 0.05 to 0.143
+   sg13g2_dfrbp_1 D:setup_rising rise_constraint: 0.371, 0.696, 0.937; 0.195, 0.371, 0.696, 0.937, 1.5, 2.11; 1 rounds; flagged none
+   sg13g2_dlhq_1 D:setup_falling rise_constraint: 0.808; 0.0846, 0.195, 0.808; 1 rounds; flagged none
  sg13g2_dfrbp_1: constraint tables limited by --tables to D:hold_rising fall_constraint, D:setup_rising rise_constraint; the main job writes the others
  sg13g2_dlhq_1: constraint tables limited by --tables to D:setup_falling rise_constraint; the main job writes the others
  not characterised yet: recovery, removal and minimum pulse width
@@ -97,14 +101,24 @@ library (jotchar_typ_0p972V_85C) {
       "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
     );
   }
-  lu_table_template (jotchar_constraint_13x13) {
+  lu_table_template (jotchar_constraint_12x15) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
-      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
     );
     index_2 ( \
-      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+      "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.5, 1.78, 2.11, 2.5074" \
+    );
+  }
+  lu_table_template (jotchar_constraint_15x15) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.371, 0.51636, 0.618, 0.738, 0.883, 1.06, 1.263, 1.5, 1.78, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.646, 0.808, 1.01, 1.263, 1.5, 1.78, 2.5074" \
     );
   }
   lu_table_template (jotchar_delay_8x9) {
@@ -115,6 +129,16 @@ library (jotchar_typ_0p972V_85C) {
     );
     index_2 ( \
       "0.001, 0.00286, 0.00818, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3" \
+    );
+  }
+  lu_table_template (jotchar_constraint_10x12) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.51636, 0.808, 1.263, 1.78, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.51636, 0.808, 1.263, 1.78, 2.5074" \
     );
   }
   cell (sg13g2_dfrbp_1) {
@@ -154,54 +178,55 @@ library (jotchar_typ_0p972V_85C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (jotchar_constraint_13x13) {
+        rise_constraint (jotchar_constraint_12x15) {
           index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.5, 1.78, 2.11, 2.5074" \
           );
           values ( \
-            "0.192146, 0.185694, 0.176146, 0.143071, 0.118528, 0.108627, 0.0980992, 0.0865015, 0.0684281, 0.0477361, 0.0235956, -0.00851842, -0.0461529", \
-            "0.196149, 0.189758, 0.18024, 0.147061, 0.122621, 0.11272, 0.102209, 0.0906385, 0.0725651, 0.051734, 0.027719, -0.00450838, -0.0422268", \
-            "0.204494, 0.198151, 0.18866, 0.155418, 0.131005, 0.121104, 0.110576, 0.0989787, 0.0809053, 0.0599599, 0.0360098, 0.00368939, -0.0340983", \
-            "0.242689, 0.236331, 0.226855, 0.19379, 0.168933, 0.159033, 0.148277, 0.136304, 0.118231, 0.0972854, 0.0730471, 0.0407268, 0.0029391", \
-            "0.293737, 0.287398, 0.277903, 0.244613, 0.219209, 0.208833, 0.197818, 0.185446, 0.16683, 0.145417, 0.121178, 0.0883012, 0.0501728", \
-            "0.319969, 0.313546, 0.304013, 0.270886, 0.244814, 0.234438, 0.222844, 0.210265, 0.191291, 0.169631, 0.144803, 0.111926, 0.0737975", \
-            "0.351008, 0.344799, 0.335348, 0.301702, 0.274832, 0.263834, 0.252079, 0.239114, 0.219617, 0.197407, 0.17232, 0.138977, 0.10039", \
-            "0.38854, 0.382398, 0.37288, 0.338415, 0.31021, 0.298701, 0.286442, 0.272948, 0.252792, 0.229983, 0.204261, 0.170446, 0.131485", \
-            "0.446895, 0.440865, 0.431236, 0.395392, 0.365396, 0.352986, 0.340075, 0.325788, 0.304517, 0.280678, 0.254136, 0.219512, 0.179887", \
-            "0.515619, 0.509705, 0.499959, 0.462647, 0.430188, 0.416967, 0.402995, 0.387832, 0.36526, 0.340081, 0.31225, 0.276411, 0.235854", \
-            "0.595321, 0.589262, 0.579216, 0.540555, 0.505787, 0.491539, 0.476503, 0.460157, 0.435972, 0.409401, 0.379934, 0.342675, 0.30083", \
-            "0.701716, 0.695582, 0.685236, 0.644824, 0.607496, 0.59199, 0.575698, 0.557767, 0.531728, 0.502899, 0.471652, 0.432023, 0.388288", \
-            "0.824586, 0.818279, 0.807555, 0.765391, 0.725575, 0.70897, 0.691049, 0.671746, 0.643611, 0.612633, 0.579038, 0.537104, 0.491246" \
+            "0.192146, 0.185694, 0.176146, 0.143071, 0.131474, 0.118528, 0.103513, 0.0864206, 0.0684462, 0.047823, 0.023667, 0.0080547, -0.00853903, -0.0266356, -0.0463808", \
+            "0.196149, 0.189758, 0.18024, 0.147061, 0.135529, 0.122621, 0.107573, 0.0905514, 0.07252, 0.0518244, 0.0276815, 0.0121829, -0.00451428, -0.0225999, -0.0422476", \
+            "0.204494, 0.198151, 0.18866, 0.155418, 0.143909, 0.131005, 0.115912, 0.0988978, 0.0808147, 0.0600417, 0.0358979, 0.0204873, 0.00369185, -0.0143653, -0.033974", \
+            "0.242689, 0.236331, 0.226855, 0.19379, 0.182041, 0.168933, 0.153704, 0.136309, 0.118189, 0.0972805, 0.0730491, 0.0575978, 0.040701, 0.022791, 0.00287262", \
+            "0.293737, 0.287398, 0.277903, 0.244613, 0.232685, 0.219209, 0.203435, 0.185492, 0.166837, 0.145501, 0.12095, 0.105326, 0.0882951, 0.0701259, 0.0501693", \
+            "0.334618, 0.328315, 0.318831, 0.285435, 0.273104, 0.259089, 0.242697, 0.224025, 0.204812, 0.182935, 0.158102, 0.141958, 0.124852, 0.10652, 0.0864193", \
+            "0.388562, 0.382407, 0.37288, 0.338414, 0.325256, 0.310176, 0.292772, 0.272949, 0.252846, 0.230085, 0.204227, 0.187989, 0.170468, 0.151818, 0.131465", \
+            "0.446898, 0.440922, 0.431317, 0.395347, 0.381279, 0.365227, 0.346668, 0.325717, 0.304491, 0.28076, 0.254071, 0.237284, 0.219439, 0.200475, 0.179831", \
+            "0.515374, 0.509381, 0.499574, 0.462259, 0.447208, 0.429938, 0.409915, 0.387514, 0.364955, 0.339913, 0.312005, 0.294561, 0.276169, 0.256692, 0.235666", \
+            "0.595258, 0.589286, 0.579283, 0.540445, 0.524373, 0.505807, 0.484292, 0.460186, 0.435973, 0.40936, 0.380032, 0.361767, 0.342536, 0.322384, 0.300673", \
+            "0.701744, 0.695574, 0.685217, 0.644938, 0.627697, 0.607496, 0.583982, 0.557774, 0.531676, 0.503127, 0.471619, 0.452236, 0.432023, 0.410965, 0.388287", \
+            "0.824586, 0.81824, 0.807525, 0.76564, 0.747185, 0.725574, 0.700271, 0.671749, 0.643627, 0.61277, 0.579068, 0.558549, 0.537107, 0.514951, 0.491245" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        fall_constraint (jotchar_constraint_13x13) {
+        fall_constraint (jotchar_constraint_15x15) {
           index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.371, 0.51636, 0.618, 0.738, 0.883, 1.06, 1.263, 1.5, 1.78, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.646, 0.808, 1.01, 1.263, 1.5, 1.78, 2.5074" \
           );
           values ( \
-            "-0.0434371, -0.0388987, -0.0306719, 0.00339435, 0.0401363, 0.0564828, 0.0744616, 0.0948208, 0.125905, 0.161578, 0.202126, 0.256598, 0.32066", \
-            "-0.0480891, -0.0435556, -0.0353239, -0.00119239, 0.035328, 0.0515922, 0.0695711, 0.0899483, 0.121127, 0.156819, 0.197461, 0.252001, 0.316045", \
-            "-0.0576098, -0.0530879, -0.0448446, -0.0105599, 0.0258525, 0.0420712, 0.0600501, 0.0804092, 0.111665, 0.147339, 0.188081, 0.242694, 0.306756", \
-            "-0.100656, -0.0961908, -0.0878909, -0.0528542, -0.0158886, 0.000489724, 0.0184685, 0.0385823, 0.0698384, 0.105264, 0.146175, 0.200925, 0.265225", \
-            "-0.154774, -0.15057, -0.1424, -0.106767, -0.0692158, -0.0528374, -0.0346374, -0.0143113, 0.0170783, 0.0527295, 0.0938352, 0.148908, 0.213748", \
-            "-0.18023, -0.175976, -0.167856, -0.132898, -0.0956977, -0.0791003, -0.0610443, -0.0405299, -0.00914027, 0.0268433, 0.0679489, 0.123157, 0.188381", \
-            "-0.207849, -0.203835, -0.196004, -0.161755, -0.124947, -0.10873, -0.0906742, -0.0701598, -0.0390993, -0.00329169, 0.0379899, 0.0934222, 0.158807", \
-            "-0.238921, -0.235075, -0.227528, -0.194378, -0.158241, -0.142295, -0.124538, -0.104348, -0.0732871, -0.0378123, 0.00316017, 0.0585925, 0.124185", \
-            "-0.285434, -0.281898, -0.274906, -0.244025, -0.209405, -0.19398, -0.17679, -0.157092, -0.126618, -0.091492, -0.0509056, 0.00415847, 0.0697508", \
-            "-0.336616, -0.333526, -0.327369, -0.300032, -0.267945, -0.253339, -0.237003, -0.218009, -0.188586, -0.154153, -0.114192, -0.0596429, 0.00565718", \
-            "-0.392008, -0.389529, -0.384518, -0.362057, -0.333598, -0.320221, -0.30506, -0.287266, -0.259208, -0.226196, -0.187292, -0.133656, -0.0688265", \
-            "-0.461495, -0.459716, -0.456253, -0.441127, -0.418328, -0.406981, -0.393747, -0.377641, -0.352187, -0.321565, -0.284571, -0.232499, -0.169103", \
-            "-0.536617, -0.535678, -0.534116, -0.528083, -0.512601, -0.503967, -0.493181, -0.479764, -0.457481, -0.429984, -0.395973, -0.346839, -0.285033" \
+            "-0.0434371, -0.0388987, -0.0306719, 0.00339435, 0.0199745, 0.0401363, 0.0650646, 0.0948256, 0.117734, 0.143094, 0.17116, 0.202157, 0.228355, 0.256634, 0.320647", \
+            "-0.0480891, -0.0435556, -0.0353239, -0.00119239, 0.0153454, 0.035328, 0.0602169, 0.0900334, 0.112884, 0.138316, 0.166353, 0.197487, 0.223662, 0.25195, 0.316034", \
+            "-0.0576098, -0.0530879, -0.0448446, -0.0105599, 0.00599237, 0.0258525, 0.0507158, 0.0805418, 0.103359, 0.12884, 0.156858, 0.188095, 0.214262, 0.242572, 0.306747", \
+            "-0.100656, -0.0961908, -0.0878909, -0.0528542, -0.0359293, -0.0158886, 0.00902224, 0.0385814, 0.0615059, 0.0869026, 0.114964, 0.146135, 0.172375, 0.200801, 0.265228", \
+            "-0.154774, -0.15057, -0.1424, -0.106767, -0.0896038, -0.0692158, -0.0440918, -0.0143129, 0.00878795, 0.0342284, 0.0623934, 0.0937208, 0.120187, 0.148799, 0.213886", \
+            "-0.193719, -0.189613, -0.181634, -0.146832, -0.130012, -0.109777, -0.0847197, -0.0548875, -0.0317774, -0.00621502, 0.022124, 0.0535337, 0.0802594, 0.108968, 0.174292", \
+            "-0.238952, -0.23513, -0.227596, -0.194395, -0.177918, -0.158233, -0.133724, -0.10425, -0.0814388, -0.0562272, -0.0281858, 0.00323613, 0.0297348, 0.0584996, 0.124118", \
+            "-0.266234, -0.262629, -0.255438, -0.223496, -0.207492, -0.188261, -0.164153, -0.135154, -0.112505, -0.0873794, -0.0595042, -0.0283265, -0.00184951, 0.0268795, 0.0924395", \
+            "-0.295064, -0.291578, -0.284712, -0.254484, -0.238981, -0.220426, -0.1969, -0.168432, -0.146108, -0.12123, -0.093576, -0.0625964, -0.0362433, -0.00757878, 0.0579834", \
+            "-0.325847, -0.322708, -0.316391, -0.288149, -0.273441, -0.255579, -0.232836, -0.205063, -0.183174, -0.15871, -0.131322, -0.100633, -0.0744519, -0.0459196, 0.0195331", \
+            "-0.35889, -0.356059, -0.350342, -0.324721, -0.310979, -0.294139, -0.27235, -0.245533, -0.224233, -0.200306, -0.173406, -0.143033, -0.117115, -0.0888011, -0.0236163", \
+            "-0.392163, -0.389606, -0.384525, -0.36201, -0.349223, -0.333675, -0.313018, -0.287342, -0.266764, -0.24351, -0.217057, -0.187298, -0.161689, -0.133571, -0.0687134", \
+            "-0.425978, -0.423909, -0.419693, -0.400687, -0.389122, -0.374785, -0.355531, -0.331282, -0.31154, -0.288936, -0.26356, -0.234359, -0.20912, -0.181205, -0.117164", \
+            "-0.46141, -0.459694, -0.456279, -0.441125, -0.430998, -0.418423, -0.4007, -0.37776, -0.359117, -0.337596, -0.31297, -0.284636, -0.25996, -0.232473, -0.1691", \
+            "-0.536619, -0.535723, -0.534186, -0.528093, -0.521464, -0.512605, -0.498814, -0.47967, -0.4634, -0.444382, -0.42208, -0.39596, -0.372716, -0.346842, -0.285263" \
           );
         }
       }
@@ -493,27 +518,24 @@ library (jotchar_typ_0p972V_85C) {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (jotchar_constraint_13x13) {
+        rise_constraint (jotchar_constraint_10x12) {
           index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.51636, 0.808, 1.263, 1.78, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.51636, 0.808, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "0.148601, 0.143552, 0.137902, 0.123762, 0.121404, 0.122122, 0.123719, 0.126602, 0.13328, 0.144268, 0.16093, 0.190248, 0.234412", \
-            "0.153242, 0.148241, 0.142626, 0.128504, 0.125938, 0.126549, 0.128085, 0.130813, 0.137262, 0.14784, 0.164058, 0.192578, 0.235909", \
-            "0.162575, 0.157605, 0.152006, 0.137865, 0.135007, 0.135443, 0.136819, 0.13929, 0.1453, 0.155216, 0.170624, 0.197741, 0.239301", \
-            "0.204273, 0.199237, 0.193552, 0.179157, 0.175378, 0.175146, 0.175696, 0.177192, 0.181303, 0.188763, 0.200817, 0.223098, 0.257763", \
-            "0.247857, 0.242988, 0.237273, 0.222034, 0.216861, 0.215881, 0.215628, 0.216178, 0.218677, 0.22394, 0.233204, 0.251006, 0.279727", \
-            "0.266965, 0.262121, 0.25638, 0.240885, 0.235036, 0.233773, 0.233182, 0.233434, 0.235185, 0.239741, 0.247807, 0.264014, 0.290483", \
-            "0.288188, 0.283394, 0.277603, 0.26159, 0.255052, 0.253461, 0.252506, 0.252257, 0.253444, 0.257064, 0.264142, 0.278587, 0.302883", \
-            "0.31196, 0.307298, 0.301519, 0.285031, 0.277706, 0.275744, 0.274368, 0.273659, 0.274119, 0.276839, 0.282762, 0.295431, 0.317246", \
-            "0.348691, 0.344096, 0.338251, 0.321052, 0.312519, 0.310037, 0.308031, 0.306645, 0.306052, 0.307484, 0.311805, 0.322033, 0.34055", \
-            "0.391219, 0.3867, 0.380779, 0.362747, 0.352808, 0.349774, 0.347119, 0.344957, 0.343223, 0.343284, 0.345923, 0.353645, 0.368817", \
-            "0.440429, 0.435853, 0.429754, 0.410825, 0.399461, 0.395737, 0.392407, 0.389426, 0.386425, 0.385037, 0.385935, 0.391117, 0.402911", \
-            "0.506479, 0.502004, 0.495804, 0.475724, 0.462492, 0.458017, 0.453859, 0.44994, 0.445374, 0.442183, 0.440978, 0.443189, 0.451134", \
-            "0.584217, 0.579713, 0.573307, 0.551989, 0.537092, 0.531804, 0.526784, 0.521894, 0.515722, 0.510751, 0.507366, 0.506561, 0.510713" \
+            "0.148601, 0.143925, 0.137902, 0.129624, 0.123762, 0.121856, 0.121404, 0.126653, 0.138214, 0.160781, 0.190266, 0.234437", \
+            "0.153238, 0.148635, 0.142626, 0.134272, 0.128504, 0.12648, 0.125938, 0.130876, 0.141909, 0.164004, 0.192593, 0.235936", \
+            "0.162575, 0.158008, 0.152006, 0.143612, 0.137865, 0.135722, 0.135007, 0.139356, 0.149571, 0.170647, 0.197753, 0.239328", \
+            "0.20433, 0.199594, 0.193553, 0.185321, 0.179157, 0.176835, 0.175378, 0.177199, 0.18452, 0.200819, 0.223108, 0.257657", \
+            "0.24794, 0.243232, 0.237163, 0.228816, 0.222032, 0.219061, 0.216859, 0.216224, 0.220873, 0.233233, 0.251018, 0.279804", \
+            "0.311974, 0.307415, 0.301395, 0.292944, 0.285051, 0.281079, 0.277811, 0.273839, 0.275145, 0.282801, 0.295524, 0.317358", \
+            "0.369329, 0.364761, 0.358677, 0.350075, 0.341161, 0.336297, 0.331922, 0.325088, 0.324016, 0.328167, 0.337141, 0.354073", \
+            "0.440333, 0.435877, 0.429754, 0.420869, 0.410907, 0.404987, 0.399414, 0.389435, 0.385503, 0.385959, 0.3911, 0.402971", \
+            "0.506401, 0.502052, 0.495822, 0.486475, 0.475703, 0.46903, 0.462492, 0.449955, 0.443533, 0.441125, 0.443193, 0.451133", \
+            "0.584178, 0.579708, 0.573308, 0.563713, 0.551987, 0.544571, 0.53702, 0.521861, 0.513109, 0.507332, 0.506556, 0.510711" \
           );
         }
       }

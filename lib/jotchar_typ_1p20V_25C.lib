@@ -5,10 +5,13 @@
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
  setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
- constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing
+ constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch under 10% of the swing, a clock gate's enable judged on GCLK (a full pulse for a stored 1, a glitch under 10% of the swing for a stored 0)
  fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):
-   sg13g2_dfrbp_1 D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
-   sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.143), (0.0305, 0.267), (0.0305, 0.333), (0.0305, 0.414), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.938), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.938, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:hold_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.0846), (0.0305, 0.143), (0.0305, 0.195), (0.0305, 0.267), (0.0305, 0.371), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.937), (0.0305, 1.263), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.195, 0.0305), (0.267, 0.0305), (0.333, 0.0305), (0.414, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.937, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+   sg13g2_dfrbp_1 D:setup_rising rise_constraint: (0.0186, 0.0305), (0.0305, 0.0186), (0.0305, 0.0305), (0.0305, 0.05), (0.0305, 0.0846), (0.0305, 0.143), (0.0305, 0.195), (0.0305, 0.267), (0.0305, 0.371), (0.0305, 0.51636), (0.0305, 0.696), (0.0305, 0.937), (0.0305, 1.263), (0.0305, 1.5), (0.0305, 1.78), (0.0305, 2.5074), (0.05, 0.0305), (0.143, 0.0305), (0.195, 0.0305), (0.267, 0.0305), (0.371, 0.0305), (0.51636, 0.0305), (0.696, 0.0305), (0.937, 0.0305), (1.263, 0.0305), (1.78, 0.0305), (2.5074, 0.0305)
+ constraint index: the base grid, refined where the estimated interpolation error of a row passes a third of its bound, at most 3 rounds and 6 added values an axis; added (data slew; clock slew, in ns), rounds, and intervals still flagged at the cap:
+   sg13g2_dfrbp_1 D:hold_rising rise_constraint: 0.195, 0.333, 0.414, 0.696, 0.937; 0.0846, 0.195, 0.371, 0.696, 0.937; 1 rounds; flagged none
+   sg13g2_dfrbp_1 D:setup_rising rise_constraint: 0.195, 0.371, 0.696, 0.937; 0.0846, 0.195, 0.371, 0.696, 0.937, 1.5; 1 rounds; flagged clock 1.78 to 2.5074
  sg13g2_dfrbp_1: constraint tables limited by --tables to D:hold_rising rise_constraint, D:setup_rising rise_constraint; the main job writes the others
  sg13g2_dlhq_1: constraint tables limited by --tables to none; the main job writes the others
  not characterised yet: recovery, removal and minimum pulse width
@@ -96,14 +99,24 @@ library (jotchar_typ_1p20V_25C) {
       "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" \
     );
   }
-  lu_table_template (jotchar_constraint_13x13) {
+  lu_table_template (jotchar_constraint_13x15) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ( \
-      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+      "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
     );
     index_2 ( \
-      "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+      "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.5, 1.78, 2.5074" \
+    );
+  }
+  lu_table_template (jotchar_constraint_14x14) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
     );
   }
   lu_table_template (jotchar_delay_8x9) {
@@ -153,54 +166,55 @@ library (jotchar_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (jotchar_constraint_13x13) {
+        rise_constraint (jotchar_constraint_13x15) {
           index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.5, 1.78, 2.5074" \
           );
           values ( \
-            "0.10641, 0.100586, 0.0934237, 0.0731823, 0.058343, 0.0523153, 0.0455375, 0.0382078, 0.0270736, 0.014388, 0.000163597, -0.018348, -0.0394097", \
-            "0.110313, 0.104486, 0.0973264, 0.0771123, 0.0621806, 0.056179, 0.0495256, 0.0422163, 0.0309726, 0.0183847, 0.00406289, -0.0145082, -0.0355438", \
-            "0.118273, 0.112448, 0.105286, 0.085045, 0.0699617, 0.063934, 0.0573454, 0.0500157, 0.038683, 0.026123, 0.0117221, -0.0069322, -0.0279939", \
-            "0.154178, 0.148389, 0.141191, 0.120577, 0.104922, 0.098536, 0.0916717, 0.084065, 0.0727323, 0.0597861, 0.0453852, 0.0264692, 0.00505355", \
-            "0.198151, 0.192612, 0.185308, 0.162907, 0.145791, 0.138866, 0.131496, 0.123379, 0.111401, 0.0979912, 0.0832031, 0.0639588, 0.0422162", \
-            "0.218229, 0.21267, 0.20524, 0.182102, 0.164228, 0.156959, 0.149387, 0.140986, 0.128671, 0.11504, 0.100252, 0.0806729, 0.0587644", \
-            "0.24063, 0.235017, 0.227386, 0.203173, 0.184373, 0.176913, 0.169015, 0.160404, 0.147668, 0.133657, 0.118416, 0.098837, 0.0769285", \
-            "0.265996, 0.260298, 0.252441, 0.227126, 0.207346, 0.199537, 0.19118, 0.182152, 0.168993, 0.15462, 0.139001, 0.11914, 0.0969641", \
-            "0.304233, 0.298673, 0.290677, 0.263756, 0.242545, 0.234198, 0.225319, 0.215744, 0.201796, 0.186805, 0.170486, 0.150098, 0.127487", \
-            "0.347741, 0.342115, 0.333861, 0.305506, 0.283019, 0.2738, 0.264385, 0.254228, 0.239457, 0.223613, 0.20664, 0.185497, 0.162285", \
-            "0.396086, 0.390405, 0.381961, 0.352582, 0.328322, 0.318668, 0.308577, 0.297835, 0.282225, 0.265574, 0.247839, 0.225869, 0.202023", \
-            "0.458796, 0.452976, 0.444229, 0.413463, 0.387627, 0.37737, 0.366599, 0.355054, 0.338562, 0.320954, 0.302156, 0.279229, 0.254579", \
-            "0.528903, 0.522818, 0.51369, 0.48164, 0.454397, 0.443436, 0.432017, 0.419791, 0.402226, 0.383771, 0.364284, 0.340429, 0.315141" \
+            "0.10641, 0.100608, 0.0934237, 0.083894, 0.0731823, 0.0660885, 0.058343, 0.0489868, 0.0381982, 0.0271272, 0.0146471, 0.000184607, -0.00887096, -0.0183103, -0.0395008", \
+            "0.110313, 0.1045, 0.0973264, 0.0878407, 0.0771123, 0.0699907, 0.0621806, 0.0528726, 0.0421792, 0.0310028, 0.0184602, 0.00407117, -0.00490472, -0.0144912, -0.035562", \
+            "0.118273, 0.112454, 0.105286, 0.0958218, 0.085045, 0.0778717, 0.0699617, 0.0606406, 0.04997, 0.0386835, 0.0260648, 0.0117224, 0.00279081, -0.00693207, -0.0279576", \
+            "0.154178, 0.148387, 0.141191, 0.131615, 0.120577, 0.113186, 0.104922, 0.095204, 0.0841213, 0.0726527, 0.0598462, 0.0454034, 0.0363188, 0.0264696, 0.00505471", \
+            "0.173252, 0.167494, 0.160321, 0.150751, 0.139397, 0.131758, 0.123174, 0.113023, 0.101591, 0.0899367, 0.0769287, 0.0623075, 0.0532159, 0.0432915, 0.0216836", \
+            "0.198151, 0.192628, 0.185308, 0.174999, 0.1629, 0.154849, 0.145785, 0.135218, 0.123506, 0.111315, 0.0980253, 0.083179, 0.0739512, 0.0639532, 0.0422114", \
+            "0.228972, 0.223429, 0.215919, 0.205147, 0.192202, 0.183541, 0.173951, 0.162796, 0.150309, 0.137817, 0.124106, 0.108944, 0.0994802, 0.0894789, 0.0675536", \
+            "0.265777, 0.260238, 0.252514, 0.24117, 0.227121, 0.217768, 0.207356, 0.195457, 0.18217, 0.169004, 0.154724, 0.139143, 0.129291, 0.119215, 0.0969794", \
+            "0.304151, 0.298637, 0.290679, 0.278674, 0.263782, 0.25369, 0.242556, 0.229804, 0.215703, 0.201818, 0.186824, 0.170565, 0.16052, 0.150099, 0.127569", \
+            "0.347479, 0.341775, 0.333595, 0.321314, 0.305374, 0.294593, 0.282682, 0.269038, 0.25403, 0.239339, 0.223596, 0.206609, 0.196141, 0.18542, 0.162274", \
+            "0.396098, 0.390335, 0.381961, 0.369259, 0.352504, 0.340999, 0.328292, 0.313849, 0.29788, 0.282296, 0.265673, 0.247821, 0.237057, 0.225869, 0.202081", \
+            "0.458796, 0.452877, 0.444237, 0.431089, 0.413463, 0.401317, 0.387625, 0.372086, 0.355021, 0.338448, 0.320918, 0.302188, 0.29087, 0.279228, 0.25458", \
+            "0.528817, 0.522658, 0.513679, 0.500025, 0.48164, 0.468824, 0.454396, 0.437982, 0.419848, 0.402347, 0.383863, 0.364239, 0.352579, 0.340533, 0.315049" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (jotchar_constraint_13x13) {
+        rise_constraint (jotchar_constraint_14x14) {
           index_1 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
           );
           index_2 ( \
-            "0.0186, 0.0305, 0.05, 0.143, 0.267, 0.333, 0.414, 0.51636, 0.696, 0.938, 1.263, 1.78, 2.5074" \
+            "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "-0.0552942, -0.0520478, -0.0478503, -0.0352608, -0.0245641, -0.0199061, -0.0147829, -0.00898143, -5.1181e-05, 0.0104376, 0.0224727, 0.0389437, 0.0579001", \
-            "-0.0592211, -0.0559908, -0.0517996, -0.0391784, -0.0284208, -0.0237732, -0.0187489, -0.0129647, -0.0039533, 0.0065247, 0.0186183, 0.0349658, 0.0539777", \
-            "-0.0671713, -0.0639401, -0.0597274, -0.0469712, -0.0361016, -0.0314436, -0.026464, -0.0206625, -0.0115853, -0.00109653, 0.0110649, 0.0273449, 0.0464448", \
-            "-0.102855, -0.0995172, -0.0951038, -0.0815257, -0.070188, -0.0653874, -0.0601403, -0.0541045, -0.0450272, -0.0343921, -0.0220778, -0.00555433, 0.0138678", \
-            "-0.139486, -0.13612, -0.131735, -0.118467, -0.106966, -0.102165, -0.0969183, -0.0908824, -0.0816692, -0.0710341, -0.0587198, -0.0420218, -0.0224467", \
-            "-0.154991, -0.151848, -0.147618, -0.13435, -0.122849, -0.117884, -0.112637, -0.106601, -0.0975574, -0.0869223, -0.074608, -0.05791, -0.0383349", \
-            "-0.171522, -0.168543, -0.164495, -0.151664, -0.140163, -0.135198, -0.129951, -0.123915, -0.114714, -0.103929, -0.0916148, -0.0751319, -0.0557049", \
-            "-0.189557, -0.186808, -0.183026, -0.170866, -0.159599, -0.154773, -0.149279, -0.143244, -0.133907, -0.123279, -0.110774, -0.0941173, -0.0746903", \
-            "-0.215668, -0.213255, -0.209938, -0.199289, -0.188875, -0.184048, -0.178555, -0.172692, -0.163229, -0.152404, -0.139899, -0.123242, -0.103639", \
-            "-0.243764, -0.241838, -0.239231, -0.231003, -0.221451, -0.216839, -0.211732, -0.205709, -0.19656, -0.185592, -0.173087, -0.156284, -0.136681", \
-            "-0.273675, -0.27207, -0.270152, -0.264924, -0.257066, -0.253138, -0.248392, -0.242732, -0.233774, -0.223054, -0.210379, -0.193576, -0.173973", \
-            "-0.310084, -0.30857, -0.307573, -0.306688, -0.302243, -0.299003, -0.29502, -0.289958, -0.281691, -0.271436, -0.259191, -0.242388, -0.222991", \
-            "-0.347506, -0.346307, -0.346046, -0.349511, -0.349716, -0.347817, -0.345112, -0.341535, -0.334406, -0.325204, -0.313765, -0.297627, -0.278572" \
+            "-0.0552942, -0.0520349, -0.0478503, -0.0421163, -0.0352608, -0.0303485, -0.0245641, -0.0174664, -0.00898143, -8.78863e-05, 0.0103342, 0.0224721, 0.0389348, 0.0579021", \
+            "-0.0592211, -0.0559784, -0.0517996, -0.0460546, -0.0391784, -0.0342688, -0.0284208, -0.021409, -0.0129655, -0.0040401, 0.00640286, 0.0185541, 0.0350036, 0.0540514", \
+            "-0.0671713, -0.0639288, -0.0597274, -0.053924, -0.0469712, -0.0420237, -0.0361016, -0.0291146, -0.0206771, -0.0117083, -0.00123417, 0.010949, 0.0274117, 0.0465609", \
+            "-0.102855, -0.0995109, -0.0951038, -0.0889272, -0.0815257, -0.0762768, -0.070188, -0.0628621, -0.0542167, -0.0451168, -0.0345361, -0.0221943, -0.00555386, 0.0138669", \
+            "-0.119831, -0.116502, -0.112092, -0.105886, -0.0985995, -0.093323, -0.0871427, -0.0796135, -0.0709654, -0.061782, -0.051146, -0.0387248, -0.02182, -0.00246478", \
+            "-0.139486, -0.136099, -0.131735, -0.125737, -0.118467, -0.11322, -0.106966, -0.0996435, -0.0908487, -0.0817501, -0.0711072, -0.058634, -0.0419936, -0.0223229", \
+            "-0.154967, -0.151679, -0.147434, -0.141587, -0.134367, -0.12911, -0.122922, -0.115438, -0.106705, -0.0975479, -0.0869764, -0.0746278, -0.0579621, -0.0384473", \
+            "-0.171438, -0.16854, -0.164529, -0.158676, -0.15166, -0.14645, -0.140261, -0.132734, -0.12392, -0.114692, -0.104055, -0.0917158, -0.0751183, -0.0556981", \
+            "-0.189604, -0.186874, -0.18306, -0.177451, -0.170689, -0.16575, -0.159597, -0.151966, -0.143335, -0.13399, -0.123265, -0.110884, -0.0941171, -0.0747819", \
+            "-0.21562, -0.213282, -0.210041, -0.205305, -0.199449, -0.194728, -0.188839, -0.181476, -0.172653, -0.163313, -0.152472, -0.139893, -0.123122, -0.103753", \
+            "-0.243696, -0.241634, -0.239015, -0.23546, -0.230855, -0.226711, -0.221309, -0.214281, -0.205639, -0.196377, -0.185504, -0.172852, -0.15616, -0.136511", \
+            "-0.273743, -0.272093, -0.270157, -0.267715, -0.264895, -0.261754, -0.25729, -0.250838, -0.242661, -0.233761, -0.223074, -0.210459, -0.193491, -0.173985", \
+            "-0.310056, -0.308698, -0.307584, -0.306669, -0.306589, -0.305065, -0.302147, -0.29711, -0.290039, -0.281647, -0.271425, -0.259244, -0.242504, -0.222867", \
+            "-0.347514, -0.346451, -0.346092, -0.346472, -0.349512, -0.3504, -0.349727, -0.346821, -0.341523, -0.334444, -0.325292, -0.313798, -0.297687, -0.278555" \
           );
         }
       }
