@@ -103,7 +103,7 @@ def table_waves(kind, sense, vdd, fast):
 
 def trial_block(kind, sense, vdd, fast, data_ramp, clock_ramp):
     one = stored_one(kind, sense)
-    return dict(table_waves(kind, sense, vdd, fast), kind=kind, sense=sense, stored=int(one),
+    return dict(table_waves(kind, sense, vdd, fast), kind=kind, sense=sense, stored=int(one), fits_tau=True,
                 data_ramp=number(data_ramp), data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2),
                 quiet=number(QUIET), step=step_text(STEP),
                 near=number((1 - NEAR) * vdd if one else NEAR * vdd),
@@ -182,7 +182,7 @@ def gate_block(kind, sense, vdd, data_ramp, clock_ramp):
     make a full GCLK pulse, and a stored 0 must leave GCLK within a tenth of the swing of its low rail."""
     one = stored_one(kind, sense)
     rising = sense == "rise"
-    return dict(kind=kind, sense=sense, stored=int(one), glitch=not one, data_ramp=number(data_ramp),
+    return dict(kind=kind, sense=sense, stored=int(one), glitch=not one, fits_tau=one, data_ramp=number(data_ramp),
                 data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET),
                 step=step_text(STEP), data_before=number(0.0 if rising else vdd), data_after=number(vdd if rising else 0.0),
                 near=number((1 - NEAR) * vdd), start_bound=number(NEAR * vdd), keep_bound=number(NEAR * vdd),
@@ -227,21 +227,21 @@ def refined_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_
     with i1, i2 (positions in the round's whole index), predict (a deck expression) and slope_column, in search
     order."""
     whole = gate_searches if gate else searches
-    relaxed, found = whole(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout, fast_slew)
+    relaxed, _ = whole(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout, fast_slew)
     used = {entry["i2"] for entry in entries}
     relaxed = [block for block in relaxed if block["key"] in used]
-    template = found[0]
+    arc = f"{pin}:{timing_type}"
     kind, sense = ARCS[timing_type], TABLES[table]
     fast = fast_slew * 1e-9 / 0.6
     if gate:
-        return relaxed, [gate_entry(kind, sense, vdd, template["arc"], table, data_slews, clock_slews, entry["i1"],
+        return relaxed, [gate_entry(kind, sense, vdd, arc, table, data_slews, clock_slews, entry["i1"],
                                     entry["i2"], kit_value, entry["predict"], "refine", entry["slope_column"])
                          for entry in entries]
     found = []
     for entry in entries:
         i1, i2 = entry["i1"], entry["i2"]
         block = trial_block(kind, sense, vdd, fast, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6)
-        found.append(dict(block, name=f"{i1}_{i2}", arc=template["arc"], table=table, i1=i1, i2=i2,
+        found.append(dict(block, name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2,
                           window=f"m_window_{i2}", limit=f"m_limit_{i2}", predict=entry["predict"], rule="refine",
                           slope_column=entry["slope_column"], relaxed=f"m_relaxed_{i2}",
                           centre=number(kit_value(data_slews[i1], clock_slews[i2]))))
@@ -271,9 +271,10 @@ def latch_block(kind, sense, vdd, data_ramp, clock_ramp, opened, closed):
     """One latch trial's fields: setup stores the new value and hold the old one, which Q shows from the start."""
     rising = sense == "rise"
     one = stored_one(kind, sense)
-    return dict(kind=kind, sense=sense, stored=int(one), data_ramp=number(data_ramp), data_half=number(data_ramp / 2),
-                clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET), step=step_text(STEP),
-                opened=number(opened), closed=number(closed),
+    # a hold trial keeps Q where it was, so it has no delay to fit tau on
+    return dict(kind=kind, sense=sense, stored=int(one), fits_tau=kind == "setup", data_ramp=number(data_ramp),
+                data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET),
+                step=step_text(STEP), opened=number(opened), closed=number(closed),
                 data_before=number(0.0 if rising else vdd), data_after=number(vdd if rising else 0.0),
                 near=number((1 - NEAR) * vdd if one else NEAR * vdd),
                 start_bound=number(NEAR * vdd if one else (1 - NEAR) * vdd),
@@ -285,7 +286,7 @@ def nonseq_block(kind, vdd, data_ramp, clock_ramp):
     asserted from time 0, which sets the output, then both released on rising ramps. Setup stores the clear's
     0, which the output must reach within a tenth of the swing and keep; hold keeps the preset's 1, judged on the
     output's dip below its high rail."""
-    return dict(kind=kind, sense="rise", stored=int(kind == "hold"), glitch=kind == "hold", nonseq=True,
+    return dict(kind=kind, sense="rise", stored=int(kind == "hold"), glitch=kind == "hold", fits_tau=False,
                 data_ramp=number(data_ramp),
                 data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2), quiet=number(LATCH_QUIET),
                 step=step_text(STEP), near=number(NEAR * vdd), start_bound=number((1 - NEAR) * vdd),

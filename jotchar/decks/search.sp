@@ -684,7 +684,7 @@ if m_error > m_max_error_{{ s.rule }}
 end
 {%- endif %}
 {{ carry_slope(s.i2, noise) }}
-{%- if not pushout and not s.get("glitch") and not s.get("nonseq") and not (run and s.kind == "hold" and "glitch" not in s) %}
+{%- if not pushout and s.fits_tau %}
 {{ fit_tau(resolution, tau_gap) }}
 {%- endif %}
 {%- endfor %}
