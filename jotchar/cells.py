@@ -27,6 +27,21 @@ class CellError(Exception):
 def function_names(text):
     """The names that a Liberty function string reads, once it parses: ' and ! invert, ^ is exclusive or, * & and
     a space are and, + and | are or, in that order of binding, with parentheses and the constants 0 and 1."""
+    return parse_function(text)[0]
+
+
+def function_value(text, levels):
+    """The value, 0 or 1, of a Liberty function string with each name at its level in levels."""
+    names, value = parse_function(text, levels)
+    missing = sorted(set(names) - set(levels))
+    if missing:
+        raise CellError(f"function {text!r} reads {', '.join(missing)}, which has no level")
+    return value
+
+
+def parse_function(text, levels=None):
+    """The names that a function string reads and, where levels gives each a level, its value."""
+    levels = levels or {}
     tokens, position, text = [], 0, str(text)
     while position < len(text):
         if not text[position:].strip():
@@ -48,49 +63,56 @@ def function_names(text):
         return tokens[place[0] - 1]
 
     def either():
-        both()
+        value = both()
         while peek()[1] in ("+", "|"):
             take()
-            both()
+            value = both() | value
+        return value
 
     def both():
-        exclusive()
+        value = exclusive()
         while peek()[1] in ("*", "&") or peek()[0] in ("name", "constant") or peek()[1] in ("!", "("):
             if peek()[1] in ("*", "&"):
                 take()
-            exclusive()
+            value = exclusive() & value
+        return value
 
     def exclusive():
-        single()
+        value = single()
         while peek()[1] == "^":
             take()
-            single()
+            value ^= single()
+        return value
 
     def single():
         if place[0] == len(tokens):
             raise CellError(f"function {text!r} ends where a name, a constant or '(' belongs")
-        kind, value = take()
-        if value == "!":
-            single()
-            return
+        kind, token = take()
+        if token == "!":
+            return 1 - single()
         if kind == "name":
-            names.append(value)
-        elif value == "(":
-            either()
+            names.append(token)
+            value = int(levels.get(token, 0))
+        elif token == "(":
+            value = either()
             if peek()[1] != ")":
                 raise CellError(f"function {text!r} leaves a parenthesis open")
             take()
-        elif kind != "constant":
-            raise CellError(f"function {text!r} has {value!r} where a name, a constant or '(' belongs")
+        elif kind == "constant":
+            value = int(token)
+        else:
+            raise CellError(f"function {text!r} has {token!r} where a name, a constant or '(' belongs")
         while peek()[1] == "'":
             take()
+            value = 1 - value
+        return value
 
     if not tokens:
         raise CellError("function is empty")
-    either()
+    value = either()
     if place[0] != len(tokens):
         raise CellError(f"function {text!r} has {tokens[place[0]][1]!r} where the expression should end")
-    return names
+    return names, value
 
 
 @dataclass
@@ -109,6 +131,8 @@ class Cell:
     delay: dict = field(default_factory=dict)  # the delay sections other than clock_to_output, by name
     statetable: dict = field(default_factory=dict)
     clock_gating: str = None  # clock_gating_integrated_cell
+    idle: dict = field(default_factory=dict)  # levels of the pins that no stimulus moves, 0 where not named
+    non_seq: dict = field(default_factory=dict)
 
     @property
     def storage_group(self):
@@ -125,6 +149,34 @@ class Cell:
     def clear_pin(self):
         group = self.storage_group
         return pin_of(group["clear"]) if "clear" in group else None
+
+    @property
+    def preset_pin(self):
+        group = self.storage_group
+        return pin_of(group["preset"]) if "preset" in group else None
+
+    @property
+    def constraint_pins(self):
+        """The data pins that carry setup and hold tables, in description order."""
+        data = self.constraint.get("data")
+        return [] if data is None else [data] if isinstance(data, str) else list(data)
+
+    def constraint_sides(self, pin):
+        """The side states of a constraint pin's searches, each the levels of other pins; one empty state where the
+        description names none."""
+        if pin == self.non_seq.get("data"):
+            return list(self.non_seq.get("sides", [{}]))
+        return list(self.constraint.get("sides", {}).get(pin, [{}]))
+
+    def stored_sense(self, pin, side):
+        """1 where the stored value follows the pin in the side state, 0 where it is the pin's inverse."""
+        group = self.storage_group
+        function = group.get("next_state") if self.storage == "ff" else group.get("data_in")
+        levels = {name: int(self.idle.get(name, 0)) for name in self.inputs} | dict(side)
+        low, high = (function_value(function, levels | {pin: level}) for level in (0, 1))
+        if low == high:
+            raise CellError(f"{self.name}: in the side state {side}, {pin} does not move the stored value")
+        return high
 
     @property
     def clear_sides(self):
@@ -256,7 +308,8 @@ def load_cell(name, folder=None):
                     data.get("clock_to_output", {}), data["charge"]["states"], data["verify"]["delay"],
                     data.get("constraint", {}), path, data.get("latch", {}),
                     {name: data[name] for name in DELAY_SECTIONS if name != "clock_to_output" and name in data},
-                    data.get("statetable", {}), data.get("clock_gating_integrated_cell"))
+                    data.get("statetable", {}), data.get("clock_gating_integrated_cell"), data.get("idle", {}),
+                    data.get("non_seq", {}))
     except KeyError as missing:
         raise CellError(f"{path}: missing {missing}") from None
     check_cell(cell)
@@ -411,10 +464,28 @@ def check_cell(cell):
         for state in states:
             if sorted(state) != others or any(value not in (0, 1) for value in state.values()):
                 raise CellError(f"{where}: charge state {state} of {pin} must set each of {others} to 0 or 1")
+    for name, level in cell.idle.items():
+        if name not in cell.inputs or level not in (0, 1):
+            raise CellError(f"{where}: idle {name} = {level!r} must set an input pin to 0 or 1")
     if cell.constraint:
-        for key in ("data", "related_pin"):
-            if cell.constraint.get(key) not in cell.inputs:
-                raise CellError(f"{where}: constraint.{key} names no input pin")
+        data = cell.constraint.get("data")
+        if not cell.constraint_pins or not all(isinstance(pin, str) and pin in cell.inputs for pin in cell.constraint_pins) \
+                or len(set(cell.constraint_pins)) != len(cell.constraint_pins):
+            raise CellError(f"{where}: constraint.data {data!r} must name an input pin, or a list of distinct ones")
+        if cell.constraint.get("related_pin") not in cell.inputs:
+            raise CellError(f"{where}: constraint.related_pin names no input pin")
+        sides = cell.constraint.get("sides", {})
+        if not isinstance(sides, dict) or sorted(set(sides) - set(cell.constraint_pins)):
+            raise CellError(f"{where}: constraint.sides must be a table of the constraint pins' side states")
+        for pin in cell.constraint_pins:
+            check_sides(cell, where, f"constraint.sides.{pin}", cell.constraint_sides(pin), pin,
+                        {pin, cell.constraint["related_pin"], cell.clear_pin, cell.preset_pin})
+            if cell.storage == "ff":
+                for side in cell.constraint_sides(pin):
+                    try:
+                        cell.stored_sense(pin, side)
+                    except CellError as error:
+                        raise CellError(f"{where}: {error}") from None
         if cell.constraint["related_pin"] != cell.clock_pin:
             raise CellError(f"{where}: constraint.related_pin is not the storage pin {cell.clock_pin}")
         edge = closing_edge(cell)
@@ -427,6 +498,35 @@ def check_cell(cell):
             if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                        and value > 0 for value in values):
                 raise CellError(f"{where}: constraint.{key} must be a list of positive slews in ns")
+    if cell.non_seq:
+        check_non_seq(cell, where)
     for point in cell.verify_delay:
         if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
             raise CellError(f"{where}: verify point {point} is not a positive slew and load")
+
+
+def check_sides(cell, where, key, sides, pin, moved):
+    """Side states set pins other than those the trial moves, each to 0 or 1."""
+    if not isinstance(sides, list) or not sides:
+        raise CellError(f"{where}: {key} must be a list of side states")
+    for side in sides:
+        if not isinstance(side, dict) or any(name not in cell.inputs or name in moved or value not in (0, 1)
+                                             for name, value in side.items()):
+            raise CellError(f"{where}: {key} side state {side!r} must set input pins other than "
+                            f"{', '.join(sorted(name for name in moved if name))} to 0 or 1")
+
+
+def check_non_seq(cell, where):
+    """The non-sequential checks: the preset pin searched against the clear pin, both asserted before."""
+    spec = cell.non_seq
+    missing = [key for key in ("data", "related_pin", "arcs", "sides") if key not in spec]
+    if missing:
+        raise CellError(f"{where}: [non_seq] lacks {', '.join(missing)}")
+    if cell.storage != "ff" or spec["data"] != cell.preset_pin or spec["related_pin"] != cell.clear_pin:
+        raise CellError(f"{where}: [non_seq] searches the preset pin {cell.preset_pin} against the clear pin "
+                        f"{cell.clear_pin} of a flip-flop with both")
+    for arc in spec["arcs"]:
+        if list(arc) not in (["non_seq_setup_rising", "rise_constraint"], ["non_seq_hold_rising", "rise_constraint"]):
+            raise CellError(f"{where}: [non_seq] arc {arc} is not non_seq_setup_rising or non_seq_hold_rising "
+                            "rise_constraint")
+    check_sides(cell, where, "non_seq.sides", spec["sides"], spec["data"], {spec["data"], spec["related_pin"]})
