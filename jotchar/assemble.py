@@ -161,8 +161,8 @@ def bare_pins(cell):
 
 
 def constraint_arcs(cell, tables, left_out):
-    """Setup and hold timing groups from the tables' rounds, by timing type, with the fitted entries and the
-    refinement of each."""
+    """Setup, hold and non-sequential timing groups from the tables' rounds, by constrained pin and timing type,
+    with the fitted entries and the refinement of each."""
     by_type, fitted, refined = {}, {}, {}
     for (pin, timing_type, name), rounds in tables:
         arc = f"{pin}:{timing_type}"
@@ -170,12 +170,18 @@ def constraint_arcs(cell, tables, left_out):
             continue
         table, entries = constraint_table(rounds, cell.constraint.get("fitted", []), arc, name)
         table.base = cell.constraint["template"]
-        by_type.setdefault(timing_type, {})[name] = table
+        by_type.setdefault(pin, {}).setdefault(timing_type, {})[name] = table
         fitted[(cell.name, arc, name)] = entries
         refined[(cell.name, arc, name)] = rounds
-    arcs = [Arc(cell.constraint["related_pin"], timing_type, None, dict(sorted(tables.items(), reverse=True)))
-            for timing_type, tables in sorted(by_type.items(), reverse=True)]
+    arcs = {}
+    for pin, types in by_type.items():
+        arcs[pin] = [Arc(related_pin(cell, timing_type), timing_type, None, dict(sorted(tables.items(), reverse=True)))
+                     for timing_type, tables in sorted(types.items(), reverse=True)]
     return arcs, fitted, refined
+
+
+def related_pin(cell, timing_type):
+    return cell.non_seq["related_pin"] if timing_type.startswith("non_seq_") else cell.constraint["related_pin"]
 
 
 def library_path(build, corner, arcs=None, pushout=None):
@@ -269,9 +275,8 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
         found, entries, made = constraint_arcs(cell, found_tables, left_out)
         fitted.update(entries)
         refined.update(made)
-        pin = next(one for one in pins if one.name == cell.constraint.get("data")) if found else None
-        if pin is not None:
-            pin.arcs += found
+        for pin in pins:
+            pin.arcs += found.get(pin.name, [])
         views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins,
                               cell.clock_gating))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)

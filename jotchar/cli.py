@@ -121,7 +121,7 @@ def cells_from(arguments):
             # the cells that search every named table, since a latch's tables are to another edge
             arcs = parse_arcs(arguments.arcs)
             names = [name for name in names
-                     if arcs <= {(load_cell(name).constraint.get("data"), *arc) for arc in load_cell(name).constraint.get("arcs", [])}]
+                     if arcs <= set(cell_tables(load_cell(name)))]
             if not names:
                 raise PlanError(f"no described cell searches every table of --arcs {arguments.arcs}; name them with --cells")
     else:

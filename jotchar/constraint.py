@@ -101,7 +101,25 @@ def table_waves(kind, sense, vdd, fast):
             "data_before": number(0.0 if rising else vdd), "data_after": number(vdd if rising else 0.0)}
 
 
-def trial_block(kind, sense, vdd, fast, data_ramp, clock_ramp):
+def flipped(sense):
+    return "fall" if sense == "rise" else "rise"
+
+
+def inverted_data(block, vdd):
+    """A block whose data pin moves as the inverse of the stored value's edge: every level of the data wave
+    mirrored about the middle of the supply."""
+    mirror = lambda text: number(vdd - float(text))  # noqa: E731
+    words = block["data_prefix"].split()
+    prefix = " ".join(word if place % 2 == 0 else mirror(word) for place, word in enumerate(words))
+    return dict(block, data_prefix=prefix, data_before=mirror(block["data_before"]), data_after=mirror(block["data_after"]))
+
+
+def trial_block(kind, sense, vdd, fast, data_ramp, clock_ramp, inverted=False):
+    """One flip-flop trial's fields. Where inverted, the stored value is the inverse of the searched pin (a select
+    pin in a side state that stores its complement), so the waves are those of the stored value's edge, the
+    opposite of the table's, with the pin's levels mirrored."""
+    if inverted:
+        return inverted_data(trial_block(kind, flipped(sense), vdd, fast, data_ramp, clock_ramp), vdd)
     one = stored_one(kind, sense)
     return dict(table_waves(kind, sense, vdd, fast), kind=kind, sense=sense, stored=int(one), fits_tau=True,
                 data_ramp=number(data_ramp), data_half=number(data_ramp / 2), clock_half=number(clock_ramp / 2),
@@ -149,25 +167,26 @@ def slope_column(i1, i2):
     return i2 - 1 if i2 >= 1 else None
 
 
-def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew):
+def searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew, inverted=False):
     """Relaxed trials and the searches of one table, in grid order.
 
     Slews are in ns, and fast_slew sets the reset, pre-capture and relaxed data edges. kit_value(data, clock) is the
-    kit's value in seconds, where the coarse scan of the first entry centres (and the benchmark's cold brackets)."""
+    kit's value in seconds, where the coarse scan of the first entry centres (and the benchmark's cold brackets).
+    inverted marks a side state in which the stored value is the pin's inverse."""
     kind, sense = ARCS[timing_type], TABLES[table]
     fast = fast_slew * 1e-9 / 0.6
     arc = f"{pin}:{timing_type}"
     relaxed = []
     for i2, clock_slew in enumerate(clock_slews):
         clock_ramp = clock_slew * 1e-9 / 0.6
-        block = trial_block(kind, sense, vdd, fast, fast, clock_ramp)
+        block = trial_block(kind, sense, vdd, fast, fast, clock_ramp, inverted)
         relaxed.append(dict(block, name=f"relaxed_{i2}", i2=i2, offset=number(fast + RELAXED_GAP),
                             window=number(RELAXED_WINDOW), arc=arc, table=table, i1="relaxed", purpose="delay",
                             axis="clock", key=i2, field="i2", verdict="capture", check_only=False))
     found = []
     for i1, data_slew in enumerate(data_slews):
         for i2, clock_slew in enumerate(clock_slews):
-            block = trial_block(kind, sense, vdd, fast, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6)
+            block = trial_block(kind, sense, vdd, fast, data_slew * 1e-9 / 0.6, clock_slew * 1e-9 / 0.6, inverted)
             found.append(dict(block, name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2,
                               window=f"m_window_{i2}", limit=f"m_limit_{i2}",
                               predict=prediction(i1, i2, data_slews, clock_slews), rule=prediction_rule(i1, i2),
@@ -222,12 +241,16 @@ def gate_entry(kind, sense, vdd, arc, table, data_slews, clock_slews, i1, i2, ki
 
 
 def refined_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, pushout, fast_slew, entries,
-                     gate=False):
+                     gate=False, inverted=False):
     """Relaxed trials and the searches of a refinement round of a flip-flop or clock-gate table: entries are dicts
     with i1, i2 (positions in the round's whole index), predict (a deck expression) and slope_column, in search
     order."""
-    whole = gate_searches if gate else searches
-    relaxed, _ = whole(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout, fast_slew)
+    if gate:
+        relaxed, _ = gate_searches(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout,
+                                   fast_slew)
+    else:
+        relaxed, _ = searches(pin, timing_type, table, [data_slews[0]], clock_slews, vdd, kit_value, pushout,
+                              fast_slew, inverted)
     used = {entry["i2"] for entry in entries}
     relaxed = [block for block in relaxed if block["key"] in used]
     arc = f"{pin}:{timing_type}"
@@ -240,7 +263,8 @@ def refined_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_
     found = []
     for entry in entries:
         i1, i2 = entry["i1"], entry["i2"]
-        block = trial_block(kind, sense, vdd, fast, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6)
+        block = trial_block(kind, sense, vdd, fast, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6,
+                            inverted)
         found.append(dict(block, name=f"{i1}_{i2}", arc=arc, table=table, i1=i1, i2=i2,
                           window=f"m_window_{i2}", limit=f"m_limit_{i2}", predict=entry["predict"], rule="refine",
                           slope_column=entry["slope_column"], relaxed=f"m_relaxed_{i2}",
@@ -319,6 +343,23 @@ def nonseq_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_v
     return relaxed, found
 
 
+def refined_nonseq_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, entries):
+    """The same for a non-sequential table, whose relaxed trials go by the searched pin's slew."""
+    relaxed, _ = nonseq_searches(pin, timing_type, table, data_slews, [clock_slews[0]], vdd, kit_value)
+    used = {entry["i1"] for entry in entries}
+    relaxed = [block for block in relaxed if block["key"] in used]
+    kind = ARCS[timing_type]
+    found = []
+    for entry in entries:
+        i1, i2 = entry["i1"], entry["i2"]
+        block = nonseq_block(kind, vdd, data_slews[i1] * 1e-9 / 0.6, clock_slews[i2] * 1e-9 / 0.6)
+        block.update(name=f"{i1}_{i2}", arc=f"{pin}:{timing_type}", table=table, i1=i1, i2=i2,
+                     window=f"m_window_{i1}", predict=entry["predict"], rule="refine",
+                     slope_column=entry["slope_column"], centre=number(kit_value(data_slews[i1], clock_slews[i2])))
+        found.append(block)
+    return relaxed, found
+
+
 def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_value, opened, closed):
     """Relaxed trials and the searches of one latch table, in grid order.
 
@@ -355,8 +396,9 @@ def latch_searches(pin, timing_type, table, data_slews, clock_slews, vdd, kit_va
 
 def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, ports, clock, data, clear, output, relaxed, found,
            pushout, models=True, reltol="1e-4", abstol="1e-12", chgtol="1e-16", step=None, resolution=RESOLUTION,
-           transients=TRANSIENTS, cold=False, latch=False, gate=False, nonseq=False):
-    """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step."""
+           transients=TRANSIENTS, cold=False, latch=False, gate=False, nonseq=False, levels=None):
+    """A deck of one table's searches, for a stand-in or a cell; step replaces every trial's maximum step, and
+    levels holds other pins at 0 or 1 (all rest at 0 where it names none)."""
     if step is not None:
         relaxed = [dict(block, step=step) for block in relaxed]
         found = [dict(block, step=step) for block in found]
@@ -371,7 +413,8 @@ def render(cell, title, corner, process, temp, vdd, netlist, inputs, outputs, po
         least_widening=number(LEAST_WIDENING), newton_shift=number(NEWTON_SHIFT), widenings=WIDENINGS,
         transients=transients, resolution=number(resolution), inside=number(INSIDE), nudge=number(NUDGE),
         tau_gap=number(TAU_GAP), noise=number(NOISE), columns=1 + max(search["i2"] for search in found),
-        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch, gate=gate, nonseq=nonseq)
+        cold=cold, half_bracket=number(COLD_HALF_BRACKET), latch=latch, gate=gate, nonseq=nonseq,
+        levels={pin.lower(): number(vdd * level) for pin, level in (levels or {}).items() if level})
 
 
 MEASURED_FIRST = 13  # the scan of a table's first entry and its halvings from a quarter of a relaxed delay

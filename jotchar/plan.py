@@ -78,17 +78,21 @@ def kit_cell(path, cell):
     return parse_liberty("library (kit) {\n" + text[start.start():position + 1] + "\n}\n").groups[0]
 
 
-def kit_predictor(corner, cell, kit="ihp-sg13g2"):
-    """A cold start for each search: the kit's own table at the nearest shipped corner, looked up as OpenSTA does."""
+def kit_predictor(corner, cell, kit="ihp-sg13g2", data=None):
+    """A cold start for each search: the kit's own table of the data pin (the first constraint pin where none is
+    named) at the nearest shipped corner, looked up as OpenSTA does."""
     shipped = corner.shipped or nearest_shipped(corner, kit).shipped
     group = kit_cell(shipped, cell.name)
-    pin = next((one for one in group.groups if one.group_name == "pin" and str(one.args[0]).strip('"') == cell.constraint["data"]),
-               None)
+    data = data or cell.constraint_pins[0]
+    pin = next((one for one in group.groups if one.group_name == "pin" and str(one.args[0]).strip('"') == data), None)
     if pin is None:
-        raise PlanError(f"{shipped}: cell {cell.name} has no pin {cell.constraint['data']} to start its searches from")
+        raise PlanError(f"{shipped}: cell {cell.name} has no pin {data} to start its searches from")
     tables = {}
     for timing in (one for one in pin.groups if one.group_name == "timing"):
         for table in timing.groups:
+            # a pulse width table has one axis, and no search starts from it
+            if table["index_2"] is None:
+                continue
             values = [[float(value) for value in str(row).strip('"').split(",")] for row in table["values"]]
             index = [[float(value) for value in str(table[name][0]).strip('"').split(",")] for name in ("index_1", "index_2")]
             tables[(str(timing["timing_type"]), table.group_name)] = (index, values)
@@ -380,7 +384,14 @@ def parse_tables(text):
     return chosen
 
 
+def non_sequential(timing_type):
+    return timing_type.startswith("non_seq_")
+
+
 def table_tag(pin, timing_type, table, pushout):
+    """The name of a table's sessions; a non-sequential table has no pushout, so its name carries no criterion."""
+    if non_sequential(timing_type):
+        return f"{pin}_{timing_type}_{table.split('_')[0]}"
     return f"{pin}_{timing_type}_{table.split('_')[0]}_{constraints.criterion_tag(pushout)}"
 
 
@@ -389,13 +400,14 @@ def arcs_tag(chosen, pushout):
 
 
 def cell_tables(cell, arcs=None):
-    """The (pin, timing_type, table) triples of the cell's constraint tables, or those of arcs."""
+    """The (pin, timing_type, table) triples of the cell's constraint tables, the non-sequential ones last, or
+    those of arcs."""
     if not cell.constraint:
         if arcs:
             raise PlanError(f"{cell.name}: the cell has no constraint tables, so --arcs cannot pick any")
         return []
-    pin = cell.constraint["data"]
-    tables = [(pin, *arc) for arc in cell.constraint["arcs"]]
+    tables = [(pin, *arc) for pin in cell.constraint_pins for arc in cell.constraint["arcs"]]
+    tables += [(cell.non_seq["data"], *arc) for arc in cell.non_seq.get("arcs", [])]
     if arcs is None:
         return tables
     unknown = sorted(set(arcs) - set(tables))
@@ -488,26 +500,50 @@ def plan_delay(name, corner, build, kit="ihp-sg13g2", parts=("delay", "charge"),
     return write_folder(folder, deck, plan, kit)
 
 
-def table_folder(build, corner, name, arc, pushout, number=0):
+def table_folder(build, corner, name, arc, pushout, number=0, side=None):
     """The run folder of a table's round: round 0 searches the base grid, and round k the values that the
-    refinement rule added after round k - 1."""
+    refinement rule added after round k - 1. A table searched in more than one side state has a folder for each."""
     folder = Path(build) / "runs" / corner.name / name / table_tag(*arc, pushout)
+    if side is not None:
+        folder = folder.with_name(f"{folder.name}_side{side}")
     return folder if number == 0 else folder.with_name(f"{folder.name}_round{number}")
 
 
-def table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, cold=False):
+def table_sides(cell, pin):
+    """The side states of a table's searches, numbered where there is more than one, as (number, levels) pairs;
+    a table with one side state has the number None."""
+    sides = cell.constraint_sides(pin)
+    return [(None, sides[0])] if len(sides) == 1 else list(enumerate(sides))
+
+
+def side_levels(cell, side):
+    return {name: int(level) for name, level in cell.idle.items()} | dict(side or {})
+
+
+def refined(arc, pushout):
+    """Whether a table gains values by the index rule: one under a pushout criterion, and a non-sequential one,
+    which has no criterion and is always written."""
+    return pushout is not None or non_sequential(arc[1])
+
+
+def table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, cold=False, side=None):
     pin, timing_type, table = arc
+    nonseq = non_sequential(timing_type)
+    title = f"{pin}:{timing_type} {table}, " + ("no criterion" if nonseq else constraints.criterion_tag(pushout))
+    if side:
+        title += ", " + " ".join(f"{name}={level}" for name, level in side.items())
+    related = cell.non_seq["related_pin"] if nonseq else cell.constraint["related_pin"]
     return constraints.render(
-        cell.name, f"{pin}:{timing_type} {table}, {constraints.criterion_tag(pushout)}", corner.name, corner.process,
+        cell.name, title, corner.name, corner.process,
         corner.temp, corner.vdd, os.path.relpath(copy_cell(cell.name, build, kit), folder), cell.inputs, cell.outputs,
-        [port.lower() for port in cell_ports(cell, kit)], cell.constraint["related_pin"], pin, cell.clear_pin,
-        followed_output(cell), relaxed, found, pushout, cold=cold, latch=cell.storage == "latch",
-        gate=cell.storage == "statetable")
+        [port.lower() for port in cell_ports(cell, kit)], related, pin, cell.clear_pin,
+        followed_output(cell), relaxed, found, None if nonseq else pushout, cold=cold, latch=cell.storage == "latch",
+        gate=cell.storage == "statetable", nonseq=nonseq, levels=side_levels(cell, side))
 
 
 def table_plan(cell, corner, build, folder, arc, pushout, relaxed, found, cache, cold=False, **fields):
     pin, timing_type, table = arc
-    latch = cell.storage == "latch"
+    latch = cell.storage == "latch" or non_sequential(timing_type)
     transients = len(relaxed) + constraints.expected_transients(found, pushout, latch, cold)
     return dict(corner_plan(cell, corner), part="constraint", arc=f"{pin}:{timing_type}", table=table, pushout=pushout,
                 **fields, fitted=cell.constraint.get("fitted", []), expected=constraints.expected(found),
@@ -515,36 +551,45 @@ def table_plan(cell, corner, build, folder, arc, pushout, relaxed, found, cache,
                 build=os.path.relpath(Path(build).resolve(), folder), cache=planned_cache(build, cache, folder))
 
 
-def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, cold=False, cache=None):
-    """The deck of one constraint table on the base grid, (pin, timing_type, table), under the criterion; at=(data,
-    clock) in ns searches that one entry alone, and cold makes every search the benchmark's cold bisection. A table
-    under a pushout criterion is refined in later rounds (plan_rounds)."""
+def plan_table(name, corner, build, arc, pushout, kit="ihp-sg13g2", at=None, cold=False, cache=None, side=None):
+    """The deck of one constraint table on the base grid, (pin, timing_type, table), under the criterion, in the
+    side state numbered side (None for a table with one); at=(data, clock) in ns searches that one entry alone, and
+    cold makes every search the benchmark's cold bisection. A table under a pushout criterion, and a
+    non-sequential one, is refined in later rounds (plan_rounds)."""
     cell = load_cell(name)
     build = Path(build).resolve()
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
     base, _ = constraint_index(header, cell)
 
     pin, timing_type, table = arc
+    levels = dict(table_sides(cell, pin))[side]
     data_slews = clock_slews = base
-    folder = table_folder(build, corner, name, arc, pushout)
+    folder = table_folder(build, corner, name, arc, pushout, side=side)
     if at is not None:
         data_slews, clock_slews = [at[0]], [at[1]]
         folder = folder.with_name(folder.name + f"_at_{at[0]:g}_{at[1]:g}")
     if cold:
         folder = folder.with_name(folder.name + "_cold")
-    relaxed, found = table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, kit)
-    deck = table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, cold)
+    relaxed, found = table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, kit, side=levels)
+    deck = table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, cold, levels)
+    fields = {} if side is None else {"side": side, "levels": levels}
     plan = table_plan(cell, corner, build, folder, arc, pushout, relaxed, found, cache, cold, round=0,
-                      refine=pushout is not None and at is None and not cold, data_slews=data_slews,
-                      clock_slews=clock_slews, base=base)
+                      refine=refined(arc, pushout) and at is None and not cold, data_slews=data_slews,
+                      clock_slews=clock_slews, base=base, **fields)
     return write_folder(folder, deck, plan, kit)
 
 
-def table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, kit, entries=None):
-    """The relaxed trials and searches of a table's deck: the whole grid, or the entries of a refinement round."""
+def table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, kit, entries=None, side=None):
+    """The relaxed trials and searches of a table's deck: the whole grid, or the entries of a refinement round, in
+    the side state side (the levels of other pins)."""
     pin, timing_type, table = arc
-    predict = kit_predictor(corner, cell, kit)
+    predict = kit_predictor(corner, cell, kit, pin)
     kit_value = lambda data, clock: predict(timing_type, table, data, clock)  # noqa: E731
+    if non_sequential(timing_type):
+        if entries is not None:
+            return constraints.refined_nonseq_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd,
+                                                       kit_value, entries)
+        return constraints.nonseq_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value)
     if cell.storage == "latch":
         opened, closed = gate_levels(cell, corner.vdd)
         if entries is not None:
@@ -553,11 +598,15 @@ def table_searches(cell, corner, arc, pushout, data_slews, clock_slews, base, ki
         return constraints.latch_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
                                           opened, closed)
     gate = cell.storage == "statetable"
+    inverted = not gate and not cell.stored_sense(pin, side or {})
     if entries is not None:
         return constraints.refined_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
-                                            pushout, base[0], entries, gate)
-    whole = constraints.gate_searches if gate else constraints.searches
-    return whole(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value, pushout, base[0])
+                                            pushout, base[0], entries, gate, inverted)
+    if gate:
+        return constraints.gate_searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value,
+                                         pushout, base[0])
+    return constraints.searches(pin, timing_type, table, data_slews, clock_slews, corner.vdd, kit_value, pushout,
+                                base[0], inverted)
 
 
 # REFINEMENT ROUNDS
@@ -643,47 +692,72 @@ def planned_round(folder, **fields):
     return folder
 
 
+def worse_of(values):
+    """The value written where a table is searched in several side states: the largest, since a larger setup or hold
+    asks more of the data in either direction."""
+    if not values:
+        raise PlanError("no side state's value to write")
+    return max(values)
+
+
 def plan_rounds(name, corner, build, arc, pushout, kit="ihp-sg13g2", cache=None, write=True):
     """The rounds of one table: round 0 on the base grid, and each later round that the rule asks for once the one
-    before it is in the cache. A table under capture alone has round 0 alone. write=False plans nothing and reads
-    the rounds planned before, as assemble does."""
+    before it is in the cache. A table under capture alone has round 0 alone. A table with several side states has
+    a session for each in every round; the rule runs on the worse of them at each entry, and each side state's
+    new entries are predicted from its own values. write=False plans nothing and reads the rounds planned before,
+    as assemble does."""
     cell = load_cell(name)
     build = Path(build).resolve()
+    sides = table_sides(cell, arc[0])
     if write:
-        folders = [plan_table(name, corner, build, arc, pushout, kit, cache=cache)]
+        current = [plan_table(name, corner, build, arc, pushout, kit, cache=cache, side=side) for side, _ in sides]
     else:
-        folders = [planned_round(table_folder(build, corner, name, arc, pushout), round=0)]
-    base = json.loads((folders[0] / "plan.json").read_text())["base"]
-    data, clock, known, added = list(base), list(base), {}, []
+        current = [planned_round(table_folder(build, corner, name, arc, pushout, side=side), round=0)
+                   for side, _ in sides]
+    folders = list(current)
+    base = json.loads((current[0] / "plan.json").read_text())["base"]
+    data, clock, added = list(base), list(base), []
+    own = [{} for _ in sides]
+    known = {}
     for number in range(rule.ROUNDS + 1):
-        found = cached_results(folders[-1])
-        if found is None:
-            return TableRounds(folders, data, clock, known, added, False)
-        plan, results = found
-        for (i1, i2), value in results.items():
-            known[(plan["data_slews"][i1], plan["clock_slews"][i2])] = value
-        if pushout is None:
+        for place, folder in enumerate(current):
+            found = cached_results(folder)
+            if found is None:
+                return TableRounds(folders, data, clock, known, added, False)
+            plan, results = found
+            for (i1, i2), value in results.items():
+                own[place][(plan["data_slews"][i1], plan["clock_slews"][i2])] = value
+        try:
+            known = {point: worse_of([values[point] for values in own]) for point in own[0]}
+        except KeyError as missing:
+            raise PlanError(f"{current[-1]}: a side state of {':'.join(arc)} has no value at {missing}") from None
+        if not refined(arc, pushout):
             break
         try:
             step = rule.next_step(base, data, clock, [[known[(d, c)] * 1e9 for c in clock] for d in data], number)
         except (KeyError, rule.RefineError) as error:
-            raise PlanError(f"{folders[-1]}: the refinement rule cannot run on the table searched so far ({error})") \
+            raise PlanError(f"{current[-1]}: the refinement rule cannot run on the table searched so far ({error})") \
                 from None
         if step.done:
             break
         old_data, old_clock = data, clock
         data, clock = sorted(data + step.data), sorted(clock + step.clock)
         added.append({"data": step.data, "clock": step.clock})
-        folder = table_folder(build, corner, name, arc, pushout, number + 1)
-        if not write:
-            folders.append(planned_round(folder, round=number + 1, data_slews=data, clock_slews=clock))
-            continue
-        entries = round_entries(old_data, old_clock, data, clock, step, known)
-        relaxed, found = table_searches(cell, corner, arc, pushout, data, clock, base, kit, entries)
-        deck = table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit)
-        folders.append(write_folder(folder, deck, table_plan(
-            cell, corner, build, folder, arc, pushout, relaxed, found, cache, round=number + 1, refine=True,
-            data_slews=data, clock_slews=clock, base=base, added_data=step.data, added_clock=step.clock), kit))
+        current = []
+        for place, (side, levels) in enumerate(sides):
+            folder = table_folder(build, corner, name, arc, pushout, number + 1, side)
+            if not write:
+                current.append(planned_round(folder, round=number + 1, data_slews=data, clock_slews=clock))
+                continue
+            entries = round_entries(old_data, old_clock, data, clock, step, own[place])
+            relaxed, found = table_searches(cell, corner, arc, pushout, data, clock, base, kit, entries, levels)
+            deck = table_deck(cell, corner, build, folder, arc, pushout, relaxed, found, kit, side=levels)
+            fields = {} if side is None else {"side": side, "levels": levels}
+            current.append(write_folder(folder, deck, table_plan(
+                cell, corner, build, folder, arc, pushout, relaxed, found, cache, round=number + 1, refine=True,
+                data_slews=data, clock_slews=clock, base=base, added_data=step.data, added_clock=step.clock,
+                **fields), kit))
+        folders += current
     return TableRounds(folders, data, clock, known, added, True)
 
 

@@ -22,7 +22,8 @@ from .templates import STEP, step_text
 from .verify import Tally, finish, records_folder
 
 DECKS = Path(__file__).resolve().parent / "decks"
-ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold"}
+ARCS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold",
+        "non_seq_setup_rising": "setup", "non_seq_hold_rising": "hold"}
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 OUTPUT_LOAD = 1e-15  # on every output
 NEAR = 0.1  # of the supply
@@ -296,8 +297,53 @@ def stores_one(kind, sense):
     return (kind == "setup") == (sense == "rise")
 
 
-def stimulus(kind, sense, lead, data_slew, clock_slew, vdd):
-    """Sources and times of one flip-flop transient, with the data edge's 50% point lead seconds ahead of the clock's."""
+def flipped(sense):
+    return "fall" if sense == "rise" else "rise"
+
+
+def mirrored(points, vdd):
+    return [(time, vdd - volts) for time, volts in points]
+
+
+def held_waves(cell, waves, levels, vdd):
+    """Every input that the stimulus does not move, at its level in levels (0 where not named), since a batch deck's
+    sources keep what the transient before set."""
+    for name in cell.inputs:
+        if name.lower() not in waves:
+            waves[name.lower()] = wave([(0.0, vdd * levels.get(name, 0))])
+    return waves
+
+
+def scan_stimulus(cell, pin, side, kind, sense, lead, data_slew, clock_slew, vdd):
+    """A flip-flop transient for the data pin pin in a side state: stimulus's waves on the cell's own pins, with
+    the pin's levels mirrored where the side state stores its inverse, and every other input held."""
+    levels = {name: int(level) for name, level in cell.idle.items()} | dict(side)
+    inverted = not cell.stored_sense(pin, side)
+    timing = stimulus(kind, flipped(sense) if inverted else sense, lead, data_slew, clock_slew, vdd, points=True)
+    data = mirrored(timing["waves"]["d"], vdd) if inverted else timing["waves"]["d"]
+    waves = {cell.clock_pin.lower(): wave(timing["waves"]["clk"]), pin.lower(): wave(data),
+             cell.clear_pin.lower(): wave(timing["waves"]["reset_b"])}
+    return dict(timing, waves=held_waves(cell, waves, levels, vdd))
+
+
+def nonseq_stimulus(cell, side, lead, data_slew, clock_slew, vdd):
+    """Sources and times of one non-sequential transient: the preset and the clear asserted from time 0, which sets
+    the output, then both released on rising ramps with the preset's 50% point lead seconds ahead of the clear's."""
+    data_ramp = data_slew * 1e-9 / 0.6
+    clock_ramp = clock_slew * 1e-9 / 0.6
+    clock_mid = LATCH_READY + max(clock_ramp / 2, lead + data_ramp / 2)
+    clock_start = clock_mid - clock_ramp / 2
+    data_start = clock_mid - lead - data_ramp / 2
+    levels = {name: int(level) for name, level in cell.idle.items()} | dict(side)
+    waves = {cell.non_seq["related_pin"].lower(): wave([(0.0, 0.0)] + ramp(clock_start, clock_ramp, 0.0, vdd)),
+             cell.non_seq["data"].lower(): wave([(0.0, 0.0)] + ramp(data_start, data_ramp, 0.0, vdd))}
+    return {"waves": held_waves(cell, waves, levels, vdd), "clock_mid": clock_mid, "clock_start": clock_start,
+            "watch": min(data_start, clock_start), "reference": clock_mid - lead, "data_mid": clock_mid - lead}
+
+
+def stimulus(kind, sense, lead, data_slew, clock_slew, vdd, points=False):
+    """Sources and times of one flip-flop transient, with the data edge's 50% point lead seconds ahead of the clock's;
+    points gives each wave as its list of (time, volts) pairs."""
     data_ramp = data_slew * 1e-9 / 0.6
     clock_ramp = clock_slew * 1e-9 / 0.6
     clock_mid = READY + max(clock_ramp / 2, lead + data_ramp / 2)
@@ -314,8 +360,9 @@ def stimulus(kind, sense, lead, data_slew, clock_slew, vdd):
     if kind == "hold":
         data = [(0.0, vdd)] + (ramp(OLD_VALUE, FAST_RAMP, vdd, 0.0) if rising else [])
     data += ramp(data_start, data_ramp, old, new)
-    return {"waves": {"clk": wave(clock), "d": wave(data),
-                      "reset_b": wave([(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd))},
+    reset = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd)
+    form = (lambda one: one) if points else wave
+    return {"waves": {"clk": form(clock), "d": form(data), "reset_b": form(reset)},
             "clock_mid": clock_mid, "clock_start": clock_start, "watch": clock_start, "reference": clock_mid,
             "data_mid": clock_mid - lead}
 
@@ -360,27 +407,38 @@ def observation_window(relaxed_delay):
     return max(LEAST_WINDOW, WINDOW_DELAYS * relaxed_delay)
 
 
-def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, table, serial, window=None):
-    """One plain transient of a batch; window None makes it a relaxed run with a long tail."""
+def block(cell, corner, kind, sense, lead, data_slew, clock_slew, title, arc, table, serial, window=None, side=None,
+          pin=None, nonseq=False):
+    """One plain transient of a batch; window None makes it a relaxed run with a long tail. A flip-flop's data pin
+    pin moves in the side state side (the levels of other pins), and nonseq makes it a non-sequential trial of the
+    preset against the clear."""
     described = load_cell(cell)
     latch = described.storage == "latch"
     gate = described.storage == "statetable"
-    if latch:
+    if nonseq:
+        timing = nonseq_stimulus(described, side or {}, lead, data_slew, clock_slew, corner.vdd)
+    elif side is not None:
+        timing = scan_stimulus(described, pin, side, kind, sense, lead, data_slew, clock_slew, corner.vdd)
+    elif latch:
         timing = latch_stimulus(described, kind, sense, lead, data_slew, clock_slew, corner.vdd)
     elif gate:
         timing = gate_stimulus(described, kind, sense, lead, data_slew, clock_slew, corner.vdd)
     else:
         timing = stimulus(kind, sense, lead, data_slew, clock_slew, corner.vdd)
     # a latch's data edge can come after the closing edge, and the window follows the later one
-    later = timing["data_mid"] if latch else 0.0
+    later = timing["data_mid"] if latch or nonseq else 0.0
     if window is None:
         window_end = max(timing["clock_start"] + clock_slew * 1e-9 / 0.6, later) + RELAXED_TAIL
     else:
         window_end = max(timing["clock_mid"], later) + window
     stop = window_end + STOP_MARGIN
     one = stores_one(kind, sense)
-    # a latch's hold keeps Q, and a clock gate storing a 0 keeps GCLK low
-    keep = (latch and kind == "hold") or (gate and not one)
+    if side is not None and not nonseq and not described.stored_sense(pin, side):
+        one = not one
+    if nonseq:
+        one = kind == "hold"
+    # a latch's hold keeps Q, a clock gate storing a 0 keeps GCLK low, and a non-sequential hold keeps the preset
+    keep = (latch and kind == "hold") or (gate and not one) or (nonseq and kind == "hold")
     return {"cell": cell, "title": title, "data_slew": f"{data_slew:g}", "clock_slew": f"{clock_slew:g}",
             "waves": timing["waves"], "stop": f"{stop:.6g}", "watch": f"{timing['watch']:.6g}",
             "reference": f"{timing['reference']:.6g}", "window_end": f"{window_end:.6g}",
@@ -492,14 +550,28 @@ def passes(result, relaxed, pushout):
     return captured and (pushout is None or delay <= (1 + pushout) * relaxed)
 
 
-def relaxed_key(check, storage):
+def relaxed_key(check, storage, side=None):
     """Which relaxed delay a check uses: a flip-flop's by kind, edge and clock slew, a latch's by edge and data slew,
-    and a clock gate's by clock slew alone, from a trial that stores a 1."""
+    and a clock gate's by clock slew alone, from a trial that stores a 1. A table searched in side states has one
+    for each, numbered by side, and a non-sequential one's goes by the preset's slew."""
     if storage == "latch":
-        return (check.cell, "latch", check.sense, check.data_slew)
+        return (check.cell, "latch", check.sense, check.data_slew, ())
     if storage == "statetable":
-        return (check.cell, "gate", "rise", check.clock_slew)
-    return (check.cell, check.kind, check.sense, check.clock_slew)
+        return (check.cell, "gate", "rise", check.clock_slew, ())
+    if check.nonseq:
+        return (check.cell, "nonseq", "rise", check.data_slew, (check.pin, side))
+    return (check.cell, check.kind, check.sense, check.clock_slew, () if side is None else (check.pin, side))
+
+
+def check_sides(cell, check):
+    """The side states that a check runs in, as (number, levels) pairs: a flip-flop table's, numbered where the
+    description names any, or None alone."""
+    if cell.storage != "ff":
+        return [(None, None)]
+    sides = cell.constraint_sides(check.pin)
+    if sides == [{}] and not cell.idle and not check.nonseq:
+        return [(None, None)]
+    return list(enumerate(sides))
 
 
 def relaxed_delay(result):
@@ -536,6 +608,14 @@ class Check:
     @property
     def kind(self):
         return ARCS[self.arc.split(":")[1]]
+
+    @property
+    def pin(self):
+        return self.arc.split(":")[0]
+
+    @property
+    def nonseq(self):
+        return self.arc.split(":")[1].startswith("non_seq_")
 
     @property
     def sense(self):
@@ -633,17 +713,23 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
         if not cell.constraint:
             continue  # a latch's setup and hold are not built yet, and stand on the pending list
         fitted = cell.constraint.get("fitted", [])
-        pin = cell.constraint["data"]
-        wanted = [(f"{pin}:{timing_type}", table) for timing_type, table in cell.constraint["arcs"]]
+        every = [(pin, timing_type, table) for pin in cell.constraint_pins for timing_type, table in cell.constraint["arcs"]]
+        every += [(cell.non_seq["data"], timing_type, table) for timing_type, table in cell.non_seq.get("arcs", [])]
         chosen = wanted_arcs if wanted_arcs is not None else (tables or {}).get(name)
         if chosen is not None:
-            unknown = sorted(set(chosen) - {(pin, *arc.split(":")[1:], table) for arc, table in wanted})
+            unknown = sorted(set(chosen) - set(every))
             if unknown:
                 raise ConstraintError(f"{name}: no constraint table {', '.join(':'.join(one) for one in unknown)} "
                                       "is searched for this cell")
-            wanted = [(f"{arc_pin}:{timing_type}", table) for arc_pin, timing_type, table in sorted(chosen)]
-        for (arc, table), found in sorted(constraint_tables(library, cell.name, wanted, pin,
-                                                            cell.constraint["related_pin"]).items()):
+            every = sorted(chosen)
+        groups = {}
+        for pin, timing_type, table in every:
+            related = cell.non_seq["related_pin"] if timing_type.startswith("non_seq_") else cell.constraint["related_pin"]
+            groups.setdefault((pin, related), []).append((f"{pin}:{timing_type}", table))
+        found_tables = {}
+        for (pin, related), wanted in groups.items():
+            found_tables.update(constraint_tables(library, cell.name, wanted, pin, related))
+        for (arc, table), found in sorted(found_tables.items()):
             in_library[(cell.name, arc, table)] = not isinstance(found, str)
             if isinstance(found, str) and (cell.name, arc, table) in previous and rebuild is not None:
                 found = rebuild(cell.name, arc, table)
@@ -651,6 +737,8 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
                 checks.append(Check(cell.name, arc, table, "table", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False, found))
                 continue
             index_1, index_2, values = found
+            # a non-sequential table has no criterion and is refined and written under either
+            whole = pushout is not None or arc.split(":")[1].startswith("non_seq_")
             rows = grid_points(index_1, index_2, fitted)
             if not rows or not any(row == "fitted" for row, _ in rows):
                 checks.append(Check(cell.name, arc, table, "table", 0, 0.0, 0.0, None, FITTED_BOUND_PS, False,
@@ -658,12 +746,12 @@ def plan_checks(library, cells, pushout, wanted_arcs, margins, previous, rebuild
                 continue
             counters = {}
             for row, (i1, i2) in rows:
-                if pushout is None and row != "fitted":
+                if not whole and row != "fitted":
                     continue
                 number = counters[row] = counters.get(row, -1) + 1
                 checks.append(Check(cell.name, arc, table, row, number, index_1[i1], index_2[i2],
                                     values[i1][i2] * 1e3, FITTED_BOUND_PS, margins))
-            if pushout is None:
+            if not whole:
                 continue
             try:
                 points, _ = generated_points(index_1, index_2, values, fitted)
@@ -703,11 +791,15 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
     # A flip-flop's for each clock slew, with the data edge a whole fast ramp plus 1 ns away, ahead for setup and
     # behind for hold. A latch's D to Q delay for each data slew, with the data edge that far ahead of the closing
     # edge at the fastest enable slew.
-    storage = {name: load_cell(name).storage for name in cells}
-    wanted = sorted({relaxed_key(check, storage[check.cell]) for check in checks if not check.problem})
+    described = {name: load_cell(name) for name in cells}
+    storage = {name: cell.storage for name, cell in described.items()}
+    sides = {id(check): check_sides(described[check.cell], check) for check in checks}
+    wanted = sorted({(relaxed_key(check, storage[check.cell], number), number, check.pin, check.nonseq)
+                     for check in checks if not check.problem for number, _ in sides[id(check)]})
     serial = 0
     blocks = []
-    for cell, kind, sense, slew in wanted:
+    for key, number, pin, nonseq in wanted:
+        cell, kind, sense, slew, _ = key
         serial += 1
         if kind == "latch":
             lead = slew * 1e-9 / 0.6 + RELAXED_LEAD
@@ -719,22 +811,33 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
             blocks.append(block(cell, corner, "setup", "rise", lead, RELAXED_DATA_SLEW, slew,
                                 "relaxed CLK to GCLK rise delay", "relaxed", "gate_rise", serial))
             continue
+        levels = None if number is None else described[cell].constraint_sides(pin)[number]
+        if kind == "nonseq":
+            # the preset released alone, a whole ramp plus 1 ns ahead of the clear at its fastest slew
+            lead = slew * 1e-9 / 0.6 + RELAXED_LEAD
+            blocks.append(block(cell, corner, "setup", "rise", lead, slew, RELAXED_DATA_SLEW,
+                                f"relaxed {pin} to output delay, side {number}", "relaxed", "nonseq", serial,
+                                side=levels, pin=pin, nonseq=True))
+            continue
         lead = RELAXED_DATA_SLEW * 1e-9 / 0.6 + RELAXED_LEAD
+        title = f"relaxed {kind} {sense} delay" + ("" if number is None else f", {pin} side {number}")
         blocks.append(block(cell, corner, kind, sense, lead if kind == "setup" else -lead, RELAXED_DATA_SLEW, slew,
-                            f"relaxed {kind} {sense} delay", "relaxed", f"{kind}_{sense}", serial))
+                            title, "relaxed", f"{kind}_{sense}", serial, side=levels, pin=pin))
     relaxed = {}
-    for item, result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs, netlist,
-                                                f"verify {corner.name}: relaxed delays ({label})")):
+    for (key, *_), result in zip(wanted, run_blocks(top / "relaxed", corner, blocks, jobs, netlist,
+                                                     f"verify {corner.name}: relaxed delays ({label})")):
         try:
-            relaxed[item] = relaxed_delay(result)
+            relaxed[key] = relaxed_delay(result)
         except ConstraintError as error:
-            relaxed[item] = f"no relaxed delay: {error}"
+            relaxed[key] = f"no relaxed delay: {error}"
     for check in checks:
-        delay = relaxed.get(relaxed_key(check, storage[check.cell]))
-        if isinstance(delay, str):
-            check.problem = delay
+        for number, _ in sides[id(check)]:
+            delay = relaxed.get(relaxed_key(check, storage[check.cell], number))
+            if isinstance(delay, str):
+                check.problem = delay
 
     # ROUNDS OF TRIALS
+    # A check passes at an offset where every side state passes
     rounds = 0
     while True:
         batch = [(check, check.next_offsets()) for check in checks]
@@ -744,28 +847,35 @@ def verify_constraints(corner, cells, build, jobs, library_path, pushout, arcs=N
         rounds += 1
         blocks = []
         for check, offsets in batch:
-            delay = relaxed[relaxed_key(check, storage[check.cell])]
             for offset in offsets:
-                serial += 1
-                lead = offset * 1e-12 if check.kind == "setup" else -offset * 1e-12
-                blocks.append(block(check.cell, corner, check.kind, check.sense, lead, check.data_slew, check.clock_slew,
-                                    f"{check.arc} {check.table} {check.row} {check.point}, offset {offset:+.3f} ps",
-                                    check.arc, check.table, serial, observation_window(delay)))
+                for number, levels in sides[id(check)]:
+                    delay = relaxed[relaxed_key(check, storage[check.cell], number)]
+                    serial += 1
+                    lead = offset * 1e-12 if check.kind == "setup" else -offset * 1e-12
+                    title = f"{check.arc} {check.table} {check.row} {check.point}, offset {offset:+.3f} ps"
+                    if number is not None:
+                        title += f", side {number}"
+                    blocks.append(block(check.cell, corner, check.kind, check.sense, lead, check.data_slew,
+                                        check.clock_slew, title, check.arc, check.table, serial,
+                                        observation_window(delay), side=levels, pin=check.pin, nonseq=check.nonseq))
         results = iter(run_blocks(top / f"round_{rounds}", corner, blocks, jobs, netlist,
                                   f"verify {corner.name}: constraint checks ({label}), round {rounds}"))
         for check, offsets in batch:
-            delay = relaxed[relaxed_key(check, storage[check.cell])]
-            # a latch's hold is judged on the glitch alone, under either criterion
-            # and a clock gate storing a 0 on GCLK staying low
+            # a latch's hold is judged on the glitch alone, under either criterion, a clock gate storing a 0 on
+            # GCLK staying low, and a non-sequential check has no pushout
             keeps = (storage[check.cell] == "latch" and check.kind == "hold") or \
                 (storage[check.cell] == "statetable" and not stores_one(check.kind, check.sense))
-            criterion = None if keeps else pushout
+            criterion = None if keeps or check.nonseq else pushout
             verdicts = []
             for _ in offsets:
-                try:
-                    verdicts.append(passes(next(results), delay, criterion))
-                except ConstraintError as error:
-                    check.problem = str(error)
+                every = []
+                for number, _ in sides[id(check)]:
+                    delay = relaxed[relaxed_key(check, storage[check.cell], number)]
+                    try:
+                        every.append(passes(next(results), delay, criterion))
+                    except ConstraintError as error:
+                        check.problem = str(error)
+                verdicts.append(all(every))
             if not check.problem:
                 check.take(offsets, verdicts)
     records = [check.finish() for check in checks]

@@ -13,7 +13,8 @@ vss vss 0 0
 
 * INPUTS
 {% for pin in inputs -%}
-v_{{ pin|lower }} {{ pin|lower }} 0 pwl(0 0 1 0)
+{% set level = levels.get(pin|lower, "0") -%}
+v_{{ pin|lower }} {{ pin|lower }} 0 pwl(0 {{ level }} 1 {{ level }})
 {% endfor %}
 * LOADS
 {% for pin in outputs -%}
