@@ -199,6 +199,24 @@ def flagged_text(rounds):
     return ", ".join(parts) or "none"
 
 
+def side_lines(fitted):
+    """What the header says of tables searched in several side states and of non-sequential ones."""
+    lines = []
+    several = sorted({(cell, arc) for cell, arc, _ in fitted
+                      if len(load_cell(cell).constraint_sides(arc.split(":")[0])) > 1})
+    if several:
+        lines.append("tables searched in several side states of other pins, each entry the larger value over them:")
+        for cell, arc in several:
+            states = "; ".join(" ".join(f"{pin}={level}" for pin, level in side.items())
+                               for side in load_cell(cell).constraint_sides(arc.split(":")[0]))
+            lines.append(f"  {cell} {arc}: {states}")
+    if any(arc.split(":")[1].startswith("non_seq_") for _, arc, _ in fitted):
+        lines.append("non-sequential checks of the preset against the clear, both asserted before and released on "
+                     "rising ramps, 50% to 50%: setup leaves the output within 10% of the swing of its low rail to the "
+                     "end of the window, hold keeps it within 10% of the swing of its high rail; no pushout applies")
+    return lines
+
+
 def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None, refined=None):
     delay_plans = [plan for plan in plans if plan["part"] == "delay"]
     lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), written by "
@@ -220,7 +238,9 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None,
                   "value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch "
                   "under 10% of the swing, a clock gate's enable judged on GCLK (a full pulse for a stored 1, a glitch "
                   "under 10% of the swing for a stored 0)",
-                  "fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):"]
+                  ]
+        lines += side_lines(fitted)
+        lines += ["fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):"]
         for (cell, arc, table), entries in sorted(fitted.items()):
             text = ", ".join(f"({data:g}, {clock:g})" for data, clock in entries)
             lines.append(f"  {cell} {arc} {table}: {text}")

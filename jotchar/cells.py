@@ -467,6 +467,8 @@ def check_cell(cell):
     for name, level in cell.idle.items():
         if name not in cell.inputs or level not in (0, 1):
             raise CellError(f"{where}: idle {name} = {level!r} must set an input pin to 0 or 1")
+    if cell.non_seq:
+        check_non_seq(cell, where)
     if cell.constraint:
         data = cell.constraint.get("data")
         if not cell.constraint_pins or not all(isinstance(pin, str) and pin in cell.inputs for pin in cell.constraint_pins) \
@@ -498,8 +500,6 @@ def check_cell(cell):
             if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                        and value > 0 for value in values):
                 raise CellError(f"{where}: constraint.{key} must be a list of positive slews in ns")
-    if cell.non_seq:
-        check_non_seq(cell, where)
     for point in cell.verify_delay:
         if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
             raise CellError(f"{where}: verify point {point} is not a positive slew and load")

@@ -1,18 +1,16 @@
 import pytest
 
-from jotchar.cells import CellError, load_cell
+from jotchar.cells import CELLS, CellError, load_cell
 from jotchar.clear_preset import ClearPresetError, both_asserted, level
 from jotchar.corners import find_corner
 from jotchar.liberty import STORAGE_ATTRIBUTES
 
-from conftest import CASES
 
-SCAN = CASES / "scan_ff"
 
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "typ_0p972V_85C"])
 def test_both_asserted_levels_of_the_kit_netlist_match_the_description(tmp_path, corner):
-    cell = load_cell("sg13g2_sdfbbp_1", SCAN)
+    cell = load_cell("sg13g2_sdfbbp_1")
     found = both_asserted(cell, find_corner(corner), tmp_path)
     assert found == {key: cell.ff[key] for key in ("clear_preset_var1", "clear_preset_var2")}
     # Q is set and Q_N cleared, so a description that swapped them would fail here
@@ -32,7 +30,7 @@ def test_a_cell_without_both_clear_and_preset_is_refused(tmp_path):
 @pytest.mark.parametrize("old, new", [('clear_preset_var1 = "H"', 'clear_preset_var1 = "Z"'),
                                       ('preset = "!SET_B"\n', '')])
 def test_a_garbled_clear_preset_var_is_refused(tmp_path, old, new):
-    text = (SCAN / "sg13g2_sdfbbp_1.toml").read_text()
+    text = (CELLS / "sg13g2_sdfbbp_1.toml").read_text()
     assert old in text
     (tmp_path / "sg13g2_sdfbbp_1.toml").write_text(text.replace(old, new))
     with pytest.raises(CellError, match="clear_preset_var1"):
@@ -49,7 +47,7 @@ def test_the_writer_carries_both_vars_in_the_ff_group():
 
     class Point:
         vdd, temp = 1.2, 25.0
-    cell = load_cell("sg13g2_sdfbbp_1", SCAN)
+    cell = load_cell("sg13g2_sdfbbp_1")
     view = CellView(cell.name, 1.0, "ff", cell.ff, [Pin("Q", "output", {"function": "IQ"}, [])])
     text = str(library_group(read_header(FIXTURES / "sg13g2_stdcell_typ_1p20V_25C.header.lib"), "jotchar_test", Point,
                              [view], "test"))
@@ -70,7 +68,7 @@ def test_when_and_sdf_cond_are_written_and_opensta_reports_each_arc(tmp_path):
 
     class Point:
         vdd, temp = 1.2, 25.0
-    cell = load_cell("sg13g2_sdfbbp_1", SCAN)
+    cell = load_cell("sg13g2_sdfbbp_1")
 
     def table(offset):
         return Table("jotchar_delay_2x2", [0.02, 0.2], [0.001, 0.01], [[0.2 + offset, 0.3 + offset],
