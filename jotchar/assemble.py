@@ -237,8 +237,7 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None,
                   "constraint offsets 50% to 50%, signed, a flip-flop's output starting at the complement of the stored "
                   "value and a latch's at the old data value, a latch's setup judged on D to Q and its hold on a glitch "
                   "under 10% of the swing, a clock gate's enable judged on GCLK (a full pulse for a stored 1, a glitch "
-                  "under 10% of the swing for a stored 0)",
-                  ]
+                  "under 10% of the swing for a stored 0)"]
         lines += side_lines(fitted)
         lines += ["fitted constraint entries, never searched, PCHIP in log slew (data slew, clock slew in ns):"]
         for (cell, arc, table), entries in sorted(fitted.items()):

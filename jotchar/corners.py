@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -85,6 +86,17 @@ def header_text(path):
 
 
 def read_header(path):
+    """The library group of a Liberty file without its cells, kept once parsed by the file's size and time; no
+    caller changes it."""
+    try:
+        status = Path(path).stat()
+    except OSError:
+        return parsed_header(str(path), None, None)
+    return parsed_header(str(path), status.st_size, status.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=64)
+def parsed_header(path, size, time):
     try:
         return parse_liberty(header_text(path))
     except CornerError:

@@ -1,3 +1,5 @@
+import functools
+import hashlib
 import json
 import math
 import os
@@ -65,7 +67,17 @@ def refine(index, ratio=INTERVAL_RATIO):
 
 
 def kit_cell(path, cell):
-    """The cell group of a shipped Liberty file, parsed alone."""
+    """The cell group of a shipped Liberty file, parsed alone. It is kept once read, by the file's size and time as
+    well, since every table's plan looks it up."""
+    try:
+        status = Path(path).stat()
+    except OSError as error:
+        raise PlanError(f"{path} cannot be read ({error.strerror or error})") from None
+    return parsed_cell(str(path), cell, status.st_size, status.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=32)
+def parsed_cell(path, cell, size, time):
     text = Path(path).read_text()
     start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text, re.M)
     if not start:
@@ -395,8 +407,16 @@ def table_tag(pin, timing_type, table, pushout):
     return f"{pin}_{timing_type}_{table.split('_')[0]}_{constraints.criterion_tag(pushout)}"
 
 
+TAG_LENGTH = 120  # a folder name's share of the 255 bytes that a file name may hold
+
+
 def arcs_tag(chosen, pushout):
-    return "_".join(table_tag(*arc, pushout) for arc in sorted(chosen))
+    """The name of the library of some tables alone: their tags joined, or where that is too long for a folder, the
+    count and a digest of the joined tags."""
+    joined = "_".join(table_tag(*arc, pushout) for arc in sorted(chosen))
+    if len(joined) <= TAG_LENGTH:
+        return joined
+    return f"{len(chosen)}_tables_{hashlib.sha256(joined.encode()).hexdigest()[:16]}"
 
 
 def cell_tables(cell, arcs=None):

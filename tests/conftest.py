@@ -20,9 +20,10 @@ def fake_kit(tmp_path, monkeypatch):
 
 
 def stored_setup_table(build, value_ns, corner="typ_1p20V_25C", arc=("D", "setup_rising", "rise_constraint"),
-                       cell="sg13g2_dfrbp_1", pushout=0.2):
+                       cell="sg13g2_dfrbp_1", pushout=0.2, side_ns=None):
     """Every round of a constraint table planned, with a made-up finished session of each in the cache, each entry
-    value_ns(data slew, clock slew); gives the round-0 folder and the table's rounds."""
+    value_ns(data slew, clock slew), plus side_ns(side, data slew, clock slew) in a table with side states; gives
+    the round-0 folder and the table's rounds."""
     from jotchar import cache as results_cache
     from jotchar.corners import find_corner
     from jotchar.ngspice import Result, Session
@@ -32,12 +33,18 @@ def stored_setup_table(build, value_ns, corner="typ_1p20V_25C", arc=("D", "setup
         rounds = plan_rounds(cell, find_corner(corner), build, arc, pushout)
         if rounds.done:
             return rounds.folders[0], rounds
-        folder = rounds.folders[-1]
-        plan = json.loads((folder / "plan.json").read_text())
-        results = [Result(name, table, i1, i2, "pushout", value_ns(plan["data_slews"][i1], plan["clock_slews"][i2]) * 1e-9, 5)
-                   for name, table, i1, i2 in plan["expected"]]
-        results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
-                            Session(results, 5 * len(results), 10.0), {"cell": cell, "corner": corner})
+        for folder in rounds.folders:
+            plan = json.loads((folder / "plan.json").read_text())
+            if results_cache.load(results_cache.cache_of(folder, plan), results_cache.cache_key(folder)) is not None:
+                continue
+
+            def value(data, clock):
+                extra = side_ns(plan["side"], data, clock) if "side" in plan else 0.0
+                return (value_ns(data, clock) + extra) * 1e-9
+            results = [Result(name, table, i1, i2, "pushout", value(plan["data_slews"][i1], plan["clock_slews"][i2]), 5)
+                       for name, table, i1, i2 in plan["expected"]]
+            results_cache.store(results_cache.cache_of(folder, plan), results_cache.cache_key(folder),
+                                Session(results, 5 * len(results), 10.0), {"cell": cell, "corner": corner})
 
 
 def searched_entries(build, cell, runs, at, corner="typ_1p20V_25C"):
