@@ -12,7 +12,11 @@ CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")  # Liberty's values of clear_pre
 # Delay sections of a description, and the keys each must have
 DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable_to_output": ("related_pin", "data", "outputs"),
                   "gate_to_output": ("related_pin", "enable", "outputs"),
-                  "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs", "sides")}
+                  "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs", "sides"),
+                  "preset_to_output": ("related_pin", "outputs", "sides")}
+ASYNCHRONOUS_SECTIONS = {"clear_to_output": ("clear", 1), "preset_to_output": ("preset", 0)}  # pin and stored value
+CONDITION_KEYS = ("when", "sdf_cond", "data", "held", "sides")  # of each clock_to_output.when entry
+SDF_TOKEN = re.compile(r"\s*(?:(?P<constant>1'b[01])|(?P<name>[A-Za-z_]\w*)|(?P<operator>==|!=|&&|\|\||[!~&|()]))")
 CLEAR_ROLES = {"clear": ("clear", "positive_unate", ("fall",)), "preset": ("preset", "negative_unate", ("rise",))}
 
 
@@ -181,9 +185,25 @@ class Cell:
     @property
     def clear_sides(self):
         """The side states tried on each clear arc, as (storage pin level, data pin level); a table holds the slowest."""
+        return self.asynchronous_sides("clear_to_output")
+
+    @property
+    def preset_sides(self):
+        return self.asynchronous_sides("preset_to_output")
+
+    def asynchronous_sides(self, section):
         data = self.clock_to_output.get("data") if self.storage == "ff" else self.latch.get("data_in")
-        sides = self.delay.get("clear_to_output", {}).get("sides", [])
+        sides = self.delay.get(section, {}).get("sides", [])
         return [(int(side[self.clock_pin]), int(side[data])) for side in sides]
+
+    @property
+    def conditions(self):
+        """The clock_to_output.when entries, each a state in which a data pin alone moves the stored value."""
+        return list(self.clock_to_output.get("when", []))
+
+    def rest_levels(self):
+        """Each input's level, 0 or 1, where no stimulus moves it."""
+        return {name: int(self.idle.get(name, 0)) for name in self.inputs}
 
     @property
     def sections(self):
@@ -205,16 +225,21 @@ class Cell:
 
 @dataclass(frozen=True)
 class DelayArc:
-    kind: str  # clock, enable, through or clear
+    kind: str  # clock, enable, gated, through, clear or preset
     related_pin: str
     output: str
     timing_type: str
     timing_sense: str
     senses: tuple  # the output edges measured, in stimulus order
+    condition: int = None  # the clock_to_output.when entry that the arc holds under
+    when: str = None
+    sdf_cond: str = None
+    over: tuple = ()  # the conditional arcs whose largest value an arc without a condition holds; it has no runs
 
     @property
     def name(self):
-        return f"{self.related_pin}:{self.output}"
+        base = f"{self.related_pin}:{self.output}"
+        return base if self.condition is None else f"{base}:when{self.condition}"
 
     @property
     def tables(self):
@@ -261,8 +286,13 @@ def delay_arcs(cell):
     for section, spec in cell.sections.items():
         for output, role in spec["outputs"].items():
             if section == "clock_to_output":
+                senses = ("rise", "fall") if role == "follows" else ("fall", "rise")
+                conditional = tuple(DelayArc("clock", spec["related_pin"], output, spec["timing_type"],
+                                             spec["timing_sense"], senses, number, entry["when"], entry["sdf_cond"])
+                                    for number, entry in enumerate(cell.conditions))
+                arcs += conditional
                 arcs.append(DelayArc("clock", spec["related_pin"], output, spec["timing_type"], spec["timing_sense"],
-                                     ("rise", "fall") if role == "follows" else ("fall", "rise")))
+                                     senses, over=conditional))
             elif section == "enable_to_output":
                 arcs.append(DelayArc("enable", spec["related_pin"], output, enable_timing_type(cell.latch["enable"]),
                                      "non_unate", ("rise", "fall") if role == "follows" else ("fall", "rise")))
@@ -277,8 +307,23 @@ def delay_arcs(cell):
                                      ("rise", "fall") if role == "follows" else ("fall", "rise")))
             else:
                 timing_type, sense, senses = CLEAR_ROLES[role]
-                arcs.append(DelayArc("clear", spec["related_pin"], output, timing_type, sense, senses))
+                kind = ASYNCHRONOUS_SECTIONS[section][0]
+                arcs.append(DelayArc(kind, spec["related_pin"], output, timing_type, sense, senses))
     return arcs
+
+
+def arc_sides(cell, arc):
+    """The side states of an arc's transients, a table holding the slowest: (storage pin level, data pin level) of
+    a clear or preset arc, the levels of the held and side pins of a conditional clock arc, and None for an arc run
+    once."""
+    if arc.kind == "clear":
+        return cell.clear_sides
+    if arc.kind == "preset":
+        return cell.preset_sides
+    if arc.condition is not None:
+        entry = cell.conditions[arc.condition]
+        return [dict(entry["held"]) | dict(side) for side in entry["sides"]]
+    return [None]
 
 
 def described_cells(folder=None):
@@ -438,7 +483,7 @@ def check_cell(cell):
         for key in ("related_pin", "data", "clear", "enable"):
             if key in spec and spec[key] not in cell.inputs:
                 raise CellError(f"{where}: {section}.{key} names no input pin")
-        roles = tuple(CLEAR_ROLES) if section == "clear_to_output" else OUTPUT_SENSES
+        roles = tuple(CLEAR_ROLES) if section in ASYNCHRONOUS_SECTIONS else OUTPUT_SENSES
         if not spec["outputs"]:
             raise CellError(f"{where}: [{section}] names no output")
         for output, role in spec["outputs"].items():
@@ -446,17 +491,23 @@ def check_cell(cell):
                 raise CellError(f"{where}: {section} output {output} = {role!r} is not an output and one of {roles}")
     if "enable_to_output" in cell.delay and cell.delay["enable_to_output"]["related_pin"] != cell.clock_pin:
         raise CellError(f"{where}: enable_to_output.related_pin is not the latch enable's pin {cell.clock_pin}")
-    if "clear_to_output" in cell.delay:
-        spec = cell.delay["clear_to_output"]
-        if spec["related_pin"] != cell.clear_pin:
-            raise CellError(f"{where}: clear_to_output.related_pin is not the pin of [{cell.storage}] clear")
+    for section, (key, _) in ASYNCHRONOUS_SECTIONS.items():
+        if section not in cell.delay:
+            continue
+        spec = cell.delay[section]
+        pin = cell.clear_pin if key == "clear" else cell.preset_pin
+        if spec["related_pin"] != pin:
+            raise CellError(f"{where}: {section}.related_pin is not the pin of [{cell.storage}] {key}")
         data = cell.clock_to_output.get("data") if cell.storage == "ff" else cell.latch["data_in"]
         sides = spec.get("sides")
         if not isinstance(sides, list) or not sides or any(
                 not isinstance(side, dict) or sorted(side) != sorted([cell.clock_pin, data])
                 or any(value not in (0, 1) for value in side.values()) for side in sides):
-            raise CellError(f"{where}: clear_to_output.sides must list side states that set {cell.clock_pin} and "
+            raise CellError(f"{where}: {section}.sides must list side states that set {cell.clock_pin} and "
                             f"{data} to 0 or 1")
+    check_asynchronous(cell, where)
+    if cell.conditions or "when" in cell.clock_to_output:
+        check_conditions(cell, where)
     for pin, states in cell.charge_states.items():
         if pin not in cell.inputs:
             raise CellError(f"{where}: charge states for {pin}, which is not an input")
@@ -530,3 +581,103 @@ def check_non_seq(cell, where):
             raise CellError(f"{where}: [non_seq] arc {arc} is not non_seq_setup_rising or non_seq_hold_rising "
                             "rise_constraint")
     check_sides(cell, where, "non_seq.sides", spec["sides"], spec["data"], {spec["data"], spec["related_pin"]})
+
+
+def check_asynchronous(cell, where):
+    """The stimuli release the clear pin at the start of every transient and leave the preset pin at rest, so both
+    must be active low and the preset pin must rest high."""
+    group = cell.storage_group
+    for key in ("clear", "preset"):
+        if key in group and cell.sections:
+            pin, active_high = parse_pin(group[key], f"[{cell.storage}] {key}")
+            if active_high:
+                raise CellError(f"{where}: [{cell.storage}] {key} {group[key]!r} is active high, and the delay "
+                                f"stimuli drive an active-low {key} pin alone")
+    preset = cell.preset_pin
+    if preset and cell.sections and cell.idle.get(preset) != 1:
+        raise CellError(f"{where}: the preset pin {preset} must rest high, so that it does not hold the cell set "
+                        f"in every other arc; add {preset} = 1 to [idle]")
+
+
+def check_conditions(cell, where):
+    """Each clock_to_output.when entry moves an input data pin, holds and sides the other pins that no stimulus
+    drives, and is the one entry whose when holds in each of its transients; in each the stored value follows
+    the moved pin."""
+    entries = cell.clock_to_output.get("when")
+    if cell.storage != "ff" or not isinstance(entries, list) or not entries \
+            or not all(isinstance(entry, dict) for entry in entries):
+        raise CellError(f"{where}: clock_to_output.when must be a list of tables ([[clock_to_output.when]]) "
+                        "on a flip-flop")
+    driven = {cell.clock_pin, cell.clear_pin, cell.preset_pin} - {None}
+    states = []
+    for number, entry in enumerate(entries):
+        key = f"clock_to_output.when entry {number}"
+        missing = [name for name in CONDITION_KEYS if name not in entry]
+        strange = sorted(set(entry) - set(CONDITION_KEYS))
+        if missing or strange:
+            raise CellError(f"{where}: {key} " + (f"lacks {', '.join(missing)}" if missing else
+                                                  f"has unknown keys {', '.join(strange)}"))
+        for name in ("when", "sdf_cond"):
+            if not isinstance(entry[name], str) or not entry[name].strip():
+                raise CellError(f"{where}: {key} {name} must be a non-empty string, not {entry[name]!r}")
+        data = entry["data"]
+        if data not in cell.inputs or data in driven:
+            raise CellError(f"{where}: {key} data {data!r} must be an input pin other than "
+                            f"{', '.join(sorted(driven))}")
+        moved = driven | {data}
+        held = entry["held"]
+        if not isinstance(held, dict):
+            raise CellError(f"{where}: {key} held must be a table of pin levels, not {held!r}")
+        check_sides(cell, where, f"{key} held", [held] if held else [{}], data, moved)
+        check_sides(cell, where, f"{key} sides", entry["sides"], data, moved)
+        for side in entry["sides"]:
+            if set(side) & set(held):
+                raise CellError(f"{where}: {key} side state {side} sets a pin that held sets")
+        try:
+            names = function_names(entry["when"])
+        except CellError as error:
+            raise CellError(f"{where}: {key} when {error}") from None
+        if not names or any(name not in cell.inputs for name in names):
+            raise CellError(f"{where}: {key} when {entry['when']!r} must read input pins of the cell")
+        check_sdf_condition(cell, where, key, entry["sdf_cond"])
+        for side in entry["sides"]:
+            levels = cell.rest_levels() | dict(held) | dict(side)
+            states.append((number, key, side, levels))
+            for level in (0, 1):
+                if function_value(entry["when"], levels | {data: level}) != 1:
+                    raise CellError(f"{where}: {key} when {entry['when']!r} does not hold with {data} = {level} in "
+                                    f"its side state {dict(held) | dict(side)}")
+            try:
+                follows = cell.stored_sense(data, dict(held) | dict(side))
+            except CellError as error:
+                raise CellError(f"{where}: {key}: {error}") from None
+            if follows != 1:
+                raise CellError(f"{where}: {key}: the stored value is the inverse of {data} in the side state "
+                                f"{dict(held) | dict(side)}, and the stimulus captures {data} as it is")
+    for number, key, side, levels in states:
+        for other, entry in enumerate(entries):
+            if other != number and any(function_value(entry["when"], levels | {entries[number]["data"]: level})
+                                       for level in (0, 1)):
+                raise CellError(f"{where}: {key} side state {side} also meets the when {entry['when']!r} of "
+                                f"entry {other}; the conditions must exclude each other")
+
+
+def check_sdf_condition(cell, where, key, text):
+    """An sdf_cond reads input pins and the constants 1'b0 and 1'b1 with SDF's operators, and its parentheses
+    close."""
+    position, depth, names = 0, 0, []
+    while position < len(text) and text[position:].strip():
+        match = SDF_TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"{where}: {key} sdf_cond {text!r} has {text[position:].strip()[:1]!r} where a pin, "
+                            "a constant or an operator belongs")
+        depth += {"(": 1, ")": -1}.get(match["operator"], 0)
+        if depth < 0:
+            break
+        if match["name"]:
+            names.append(match["name"])
+        position = match.end()
+    strange = [name for name in names if name not in cell.inputs]
+    if depth != 0 or not names or strange:
+        raise CellError(f"{where}: {key} sdf_cond {text!r} must read input pins of the cell, with its "
+                        f"parentheses closed" + (f"; {', '.join(strange)} is not one" if strange else ""))

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from . import cache as results_cache
 from . import constraint as constraints
 from . import refine as rule
-from .cells import delay_arcs, enable_pin, load_cell
+from .cells import arc_sides, delay_arcs, enable_pin, load_cell
 from .corners import find_corner, kit_root, nearest_shipped, read_header
 from .interpolate import lookup
 from .netlists import copy_cell, kit_netlist, ports
@@ -21,6 +21,9 @@ from .templates import SIDE_LOAD, STEP, environment, step_text
 REFERENCE_CAPACITANCE = 2e-15
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
 CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
+# The preset pin of a charge transient is released after the clear pin, so that the cell leaves both asserted
+# with a 1 stored and no race, and long enough before the clock pin's first edge to capture
+PRESET_RELEASE = 0.3e-9
 INTERVAL_RATIO = 3.0  # widest ratio between neighbouring delay index values
 DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 UNSEEN_MARGIN = 0.1  # least distance of an unseen point from a grid value, as a share of its interval in log terms
@@ -145,9 +148,9 @@ def window(load_pf, vdd):
     return 1.5e-9 + 20e-9 * load_pf * (1.2 / vdd) ** 2
 
 
-def storing_one(cell, vdd, fast, by, side):
-    """Sources of the storage, data and clear pins that leave a 1 stored by time by, in the side state
-    (storage pin level, data pin level) of a clear arc."""
+def storing(cell, vdd, fast, by, side, stored):
+    """Sources of the storage, data and clear pins that leave the value stored (0 or 1) by time by, in the side
+    state (storage pin level, data pin level) of a clear or preset arc."""
     sources = {}
     clear = cell.clear_pin
     if clear:
@@ -162,12 +165,13 @@ def storing_one(cell, vdd, fast, by, side):
         data = cell.latch["data_in"]
         opened, closed = gate_levels(cell, vdd)
         level = vdd * clock_level
-        if level == opened and data_level == 0:
-            raise PlanError(f"{cell.name}: a clear side state with the latch open and the data low stores no 1")
+        if level == opened and data_level != stored:
+            raise PlanError(f"{cell.name}: a side state with the latch open and the data at {data_level} stores "
+                            f"no {stored}")
         sources[cell.clock_pin] = wave([(0.0, opened), (settle, opened), (settle + fast, level)])
     # the data pin moves once the storage pin has closed the cell
     moved = settle + fast + 0.1e-9
-    sources[data] = wave([(0.0, vdd), (moved, vdd), (moved + fast, vdd * data_level)])
+    sources[data] = wave([(0.0, vdd * stored), (moved, vdd * stored), (moved + fast, vdd * data_level)])
     return sources
 
 
@@ -184,6 +188,10 @@ def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast, side=None):
         sources[cell.clear_pin] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd)])
     if arc.kind == "clock":
         data = cell.clock_to_output["data"]
+        if arc.condition is not None:
+            # the condition's data pin moves, and the held and side pins keep their levels throughout
+            data = cell.conditions[arc.condition]["data"]
+            sources.update({pin: wave([(0.0, vdd * level)]) for pin, level in side.items()})
         first_start = 1.0e-9
         first_end = first_start + ramp_time + tail
         data_fall = first_start + ramp_time + tail / 2
@@ -219,12 +227,17 @@ def arc_stimulus(cell, arc, vdd, ramp_time, tail, fast, side=None):
         sources[cell.clock_pin] = wave([(0.0, opened)])
         sources[arc.related_pin] = wave(ramp(first_start, ramp_time, 0.0, vdd) + ramp(second_start, ramp_time, vdd, 0.0))
     else:
-        # the stored 1 needs the output's whole window to settle at a large load
+        # the stored value needs the output's whole window to settle at a large load
         first_start = 1.5e-9 + tail
         first_end = first_start + ramp_time + tail
-        sources.update(storing_one(cell, vdd, fast, first_start, side))
-        sources[arc.related_pin] = wave([(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + fast, vdd)]
-                                        + ramp(first_start, ramp_time, vdd, 0.0))
+        if arc.kind == "clear":
+            sources.update(storing(cell, vdd, fast, first_start, side, 1))
+            sources[arc.related_pin] = wave([(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + fast, vdd)]
+                                            + ramp(first_start, ramp_time, vdd, 0.0))
+        else:
+            # the preset pin rests high until it falls
+            sources.update(storing(cell, vdd, fast, first_start, side, 0))
+            sources[arc.related_pin] = wave([(0.0, vdd)] + ramp(first_start, ramp_time, vdd, 0.0))
         return sources, [(first_start, first_end, arc.senses[0])]
     second_end = second_start + ramp_time + tail
     return sources, [(first_start, first_end, arc.senses[0]), (second_start, second_end, arc.senses[1])]
@@ -235,18 +248,34 @@ def side_label(arc, number):
     return f"{arc.name}#side{number}"
 
 
+def numbered_sides(cell, arc):
+    """(number, side state) of each of an arc's side states, or (None, None) for an arc run once."""
+    sides = arc_sides(cell, arc)
+    return [(None, None)] if sides == [None] else list(enumerate(sides))
+
+
+def run_names(cell, arc):
+    """The arc names of the transients whose largest value each table of the arc holds: its own, one for each
+    side state, or those of every conditional arc that an arc without a condition stands over."""
+    if arc.over:
+        return [name for one in arc.over for name in run_names(cell, one)]
+    return [arc.name if number is None else side_label(arc, number) for number, _ in numbered_sides(cell, arc)]
+
+
 def delay_blocks(cell, corner, slews, loads):
     vdd = corner.vdd
     fast = slews[0] * 1e-9 / 0.6
+    rest = {pin: wave([(0.0, vdd * level)]) for pin, level in cell.rest_levels().items()}
     blocks = []
     for arc in delay_arcs(cell):
-        sides = list(enumerate(cell.clear_sides)) if arc.kind == "clear" else [(None, None)]
-        for number, side in sides:
+        if arc.over:
+            continue
+        for number, side in numbered_sides(cell, arc):
             for i1, slew in enumerate(slews):
                 for i2, load in enumerate(loads):
                     ramp_time = slew * 1e-9 / 0.6
                     arc_sources, spans = arc_stimulus(cell, arc, vdd, ramp_time, window(load, vdd), fast, side)
-                    sources = {pin: wave([(0.0, 0.0)]) for pin in cell.inputs} | arc_sources
+                    sources = dict(rest) | arc_sources
                     sources["CREF"] = wave([(0.0, 0.0)])
                     loads_now = {pin: SIDE_LOAD for pin in cell.outputs}
                     loads_now[arc.output] = load * 1e-12
@@ -270,7 +299,7 @@ def delay_blocks(cell, corner, slews, loads):
 
 
 def charge_blocks(cell, corner, slew):
-    clock, clear = cell.clock_pin, cell.clear_pin
+    clock, clear, preset = cell.clock_pin, cell.clear_pin, cell.preset_pin
     vdd = corner.vdd
     ramp_time = slew * 1e-9 / 0.6
     fast = ramp_time
@@ -290,9 +319,11 @@ def charge_blocks(cell, corner, slew):
                     points = ramp(0.5e-9, fast, 0.0, vdd) + ramp(1.5e-9, fast, vdd, 0.0) + points
                 sources[other] = wave(points)
             elif pin == "CREF":
-                sources[other] = wave([(0.0, 0.0)])
+                sources[other] = wave([(0.0, vdd * cell.idle.get(other, 0))])
             elif other == clear:
                 sources[other] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd * state[other])])
+            elif other == preset:
+                sources[other] = wave([(PRESET_RELEASE, 0.0), (PRESET_RELEASE + fast, vdd * state[other])])
             else:
                 sources[other] = wave([(0.0, vdd * state[other])])
         sources["CREF"] = wave(measured if pin == "CREF" else [(0.0, 0.0)])

@@ -13,6 +13,9 @@ preset = "!SET_B"
 clear_preset_var1 = "H"
 clear_preset_var2 = "L"
 
+[idle]
+SET_B = 1
+
 [pins.CLK]
 direction = "input"
 clock = true
