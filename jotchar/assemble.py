@@ -4,13 +4,14 @@ from pathlib import Path
 
 from . import cache as results_cache
 from .cells import CLOCK_GATE_PINS, delay_arcs, load_cell
-from .charge import check_reference, pin_capacitance
+from .charge import ChargeError, check_reference, pin_capacitance
 from .constraint import criterion_text
 from .corners import nearest_shipped, read_header
 from .fit import written_table
 from .liberty import Arc, CellView, Pin, Table, write_library
 from .netlists import cell_area
-from .plan import PlanError, RoundMissing, arcs_tag, cell_tables, kept_tables, plan_rounds, side_label, table_tag
+from .plan import (PlanError, RoundMissing, arcs_tag, cell_tables, kept_tables, plan_rounds, run_names, side_label,
+                   table_tag)
 from .refine import at_cap
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -89,12 +90,23 @@ def capacitances(results, pin):
     for result in results:
         if result.arc == pin and result.table in by_table:
             by_table[result.table][result.i1] = result.value / FARADS_PER_UNIT
-    return pin_capacitance(by_table["rise_capacitance"], by_table["fall_capacitance"])
+    try:
+        return pin_capacitance(by_table["rise_capacitance"], by_table["fall_capacitance"])
+    except ChargeError as error:
+        raise AssembleError(f"pin {pin} has no capacitance: {error}") from None
 
 
 def slowest_side(results, arc, count):
     """A clear arc's results at each grid point, each table the largest over the side states there."""
-    labels = {side_label(arc, number): number for number in range(count)}
+    return slowest_of(results, arc, [side_label(arc, number) for number in range(count)])
+
+
+def slowest_of(results, arc, names):
+    """An arc's results at each grid point, each table the largest over the transients of the given arc names
+    there: the side states of a clear, preset or conditional arc, or every conditional arc's for the arc without
+    a condition."""
+    labels = {name: number for number, name in enumerate(names)}
+    count = len(names)
     points = {}
     for result in results:
         if result.arc in labels:
@@ -141,7 +153,8 @@ def delay_pins(cell, plan, results, left_out):
             # a miss in any table leaves the whole arc out, since OpenSTA needs a delay's slew beside it
             if any((cell.name, arc.name, kind) in left_out for kind in arc.tables):
                 continue
-            found = slowest_side(results, arc, len(cell.clear_sides)) if arc.kind == "clear" else results
+            names = run_names(cell, arc)
+            found = results if names == [arc.name] else slowest_of(results, arc, names)
             tables = {kind: delay_table(found, arc.name, kind, plan["slews"], plan["loads"], template)
                       for kind in DELAY_TABLES if kind in arc.tables}
             for table in tables.values():
@@ -149,7 +162,7 @@ def delay_pins(cell, plan, results, left_out):
             # the gated clock arc leaves timing_type to its default, combinational, as the kit writes it
             timing_type = None if arc.kind == "gated" else arc.timing_type
             if tables:
-                pin.arcs.append(Arc(arc.related_pin, timing_type, arc.timing_sense, tables))
+                pin.arcs.append(Arc(arc.related_pin, timing_type, arc.timing_sense, tables, arc.when, arc.sdf_cond))
         pins.append(pin)
     return pins
 

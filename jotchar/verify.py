@@ -15,11 +15,11 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from . import assemble as assembly
-from .cells import delay_arcs, enable_pin, load_cell
+from .cells import arc_sides, delay_arcs, enable_pin, load_cell
 from .interpolate import lookup
 from .netlists import kit_netlist, ports
 from .ngspice import Interrupted, SessionError, allow_sessions, run_deck, stop_sessions
-from .plan import spiceinit
+from .plan import run_names, spiceinit
 
 DECKS = Path(__file__).resolve().parent / "decks"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -151,9 +151,13 @@ def library_tables(library, cell, arcs):
         except KeyError:
             raise VerifyError(f"the library has no pin {arc.output} on {cell}") from None
         timings = [group for group in pin.get_groups("timing")
-                   if str(group.get("related_pin", "")).strip('"') == arc.related_pin]
+                   if str(group.get("related_pin", "")).strip('"') == arc.related_pin
+                   and (None if group.get("when") is None else str(group.get("when")).strip('"')) == arc.when]
         if len(timings) > 1:
             raise VerifyError(f"{cell} {arc.name} has {len(timings)} timing groups, one was expected")
+        if timings and arc.sdf_cond is not None and str(timings[0].get("sdf_cond", "")).strip('"') != arc.sdf_cond:
+            raise VerifyError(f"{cell} {arc.name} has sdf_cond {timings[0].get('sdf_cond')!r} in the library, where "
+                              f"the description gives {arc.sdf_cond!r}")
         for timing in timings:
             for table in TABLES:
                 found = timing.get_groups(table)
@@ -186,8 +190,9 @@ def cached_table(corner, cell, build, cache):
             plan, data = assembly.cached_session(folder, cache)
             results = data["results"]
             [delay_arc] = [one for one in delay_arcs(cell) if one.name == arc]
-            if delay_arc.kind == "clear":
-                results = assembly.slowest_side(results, delay_arc, len(cell.clear_sides))
+            names = run_names(cell, delay_arc)
+            if names != [delay_arc.name]:
+                results = assembly.slowest_of(results, delay_arc, names)
             built = assembly.delay_table(results, arc, table, plan["slews"], plan["loads"], cell.delay_template)
         except assembly.AssembleError as error:
             raise VerifyError(f"{cell.name} {arc} {table} is left out and cannot be rebuilt: {error}") from None
@@ -231,7 +236,7 @@ def wave(points):
 def arc_sources(cell, arc, vdd, ramp_time, side=None):
     """Fixed-time sources of one verify run and its measured edges, (input edge start, window end, input sense,
     output sense)."""
-    sources = {pin: [(0.0, 0.0)] for pin in cell.inputs}
+    sources = {pin: [(0.0, vdd * level)] for pin, level in cell.rest_levels().items()}
     clear = cell.clear_pin
     if clear:
         sources[clear] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd)
@@ -241,7 +246,11 @@ def arc_sources(cell, arc, vdd, ramp_time, side=None):
         opening = "rise" if open_high else "fall"
     first, second = arc.senses[0], arc.senses[-1]
     if arc.kind == "clock":
-        sources[cell.clock_to_output["data"]] = [(0.0, vdd)] + ramp(DATA_FALL, FAST_RAMP, vdd, 0.0)
+        data = cell.clock_to_output["data"]
+        if arc.condition is not None:
+            data = cell.conditions[arc.condition]["data"]
+            sources.update({pin: [(0.0, vdd * level)] for pin, level in side.items()})
+        sources[data] = [(0.0, vdd)] + ramp(DATA_FALL, FAST_RAMP, vdd, 0.0)
         sources[arc.related_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + \
             ramp(CLOCK_FALL, ramp_time, vdd, 0.0) + ramp(CAPTURE_ZERO, ramp_time, 0.0, vdd)
         edges = [(CAPTURE_ONE, DATA_FALL, "rise", first), (CAPTURE_ZERO, STOP, "rise", second)]
@@ -263,8 +272,10 @@ def arc_sources(cell, arc, vdd, ramp_time, side=None):
         sources[arc.related_pin] = [(0.0, 0.0)] + ramp(CAPTURE_ONE, ramp_time, 0.0, vdd) + \
             ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
         edges = [(CAPTURE_ONE, DATA_FALL, "rise", first), (CAPTURE_ZERO, STOP, "fall", second)]
-    elif arc.kind == "clear":
-        # a 1 is stored long before the clear pin falls, then the side state is set
+    elif arc.kind in ("clear", "preset"):
+        # a 1 is stored long before the clear pin falls, or a 0 before the preset pin falls, then the side state
+        # is set
+        stored = 1 if arc.kind == "clear" else 0
         clock_level, data_level = side
         if cell.storage == "ff":
             data = cell.clock_to_output["data"]
@@ -273,9 +284,12 @@ def arc_sources(cell, arc, vdd, ramp_time, side=None):
         else:
             data = cell.latch["data_in"]
             sources[cell.clock_pin] = [(0.0, opened)] + ramp(DATA_FALL, FAST_RAMP, opened, vdd * clock_level)
-        sources[data] = [(0.0, vdd)] + ramp(CLOCK_FALL, FAST_RAMP, vdd, vdd * data_level)
-        sources[arc.related_pin] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd) + \
-            ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
+        sources[data] = [(0.0, vdd * stored)] + ramp(CLOCK_FALL, FAST_RAMP, vdd * stored, vdd * data_level)
+        if arc.kind == "clear":
+            sources[arc.related_pin] = [(0.0, 0.0)] + ramp(RESET_RELEASE, FAST_RAMP, 0.0, vdd) + \
+                ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
+        else:
+            sources[arc.related_pin] = [(0.0, vdd)] + ramp(CAPTURE_ZERO, ramp_time, vdd, 0.0)
         edges = [(CAPTURE_ZERO, STOP, "fall", first)]
     else:
         raise VerifyError(f"{cell.name}: no verify stimulus for a {arc.kind} arc")
@@ -294,7 +308,7 @@ def deck_text(cell, corner, point, arc, kit="ihp-sg13g2", side=None, netlist=Non
     if sorted(order) != sorted(cell.inputs + cell.outputs + ["VDD", "VSS"]):
         raise VerifyError(f"{cell.name}: the kit subcircuit ports {order} differ from the description's pins")
 
-    sources, spans = arc_sources(cell, arc, vdd, ramp_time, None if side is None else cell.clear_sides[side])
+    sources, spans = arc_sources(cell, arc, vdd, ramp_time, None if side is None else arc_sides(cell, arc)[side])
     loads = {pin: f"{SIDE_LOAD:g}" for pin in cell.outputs}
     loads[arc.output] = f"{load * 1e-12:.6g}"
     edges = []
@@ -320,21 +334,35 @@ def expected_results(arc, point, side=None):
     return [[name, table, point, 0] for table in arc.tables]
 
 
+def side_names(cell, arc):
+    """The arc names of the verify runs whose largest value each table of the arc is compared with: its own, one
+    for each side state, or those of every conditional arc that an arc without a condition stands over."""
+    if arc.over:
+        return [name for one in arc.over for name in side_names(cell, one)]
+    sides = arc_sides(cell, arc)
+    return [arc.name] if sides == [None] else [f"{arc.name}#side{number}" for number in range(len(sides))]
+
+
 def slowest(results, arc, count):
     """The results of a clear arc's side states at one point, each table the largest over the sides."""
-    sides = {number: {result.table: result for result in results if result.arc == f"{arc.name}#side{number}"}
-             for number in range(count)}
-    if any(sorted(tables) != sorted(arc.tables) for tables in sides.values()):
+    return slowest_of(results, arc, [f"{arc.name}#side{number}" for number in range(count)])
+
+
+def slowest_of(results, arc, names):
+    """The results of the runs of the given arc names at one point, each table the largest over them."""
+    runs = [{result.table: result for result in results if result.arc == name} for name in names]
+    if not runs or any(sorted(tables) != sorted(arc.tables) for tables in runs):
         raise VerifyError(f"{arc.name}: a side state's verify results are missing")
     merged = []
     for table in arc.tables:
-        picked = max(sorted(sides), key=lambda number: sides[number][table].value)
-        merged.append(dataclasses.replace(sides[picked][table], arc=arc.name))
+        picked = max(range(len(runs)), key=lambda number: runs[number][table].value)
+        merged.append(dataclasses.replace(runs[picked][table], arc=arc.name))
     return merged
 
 
 def write_deck(cell, corner, point, arc, build, kit="ihp-sg13g2", side=None, netlist=None):
-    name = f"p{point}_{arc.related_pin}_{arc.output}" + ("" if side is None else f"_side{side}")
+    condition = "" if arc.condition is None else f"_when{arc.condition}"
+    name = f"p{point}_{arc.related_pin}_{arc.output}{condition}" + ("" if side is None else f"_side{side}")
     folder = records_folder(build, netlist) / corner.name / cell.name / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text(cell, corner, point, arc, kit, side, netlist))
@@ -447,9 +475,9 @@ def verify_corner(corner, cells, build, cache, jobs, netlist=None):
         for (arc, table), (_, present) in tables[cell.name].items():
             in_library[(cell.name, arc, table)] = present
         for point in range(len(cell.verify_delay)):
-            for arc in arcs:
-                sides = range(len(cell.clear_sides)) if arc.kind == "clear" else [None]
-                for side in sides:
+            for arc in (one for one in arcs if not one.over):
+                sides = arc_sides(cell, arc)
+                for side in [None] if sides == [None] else range(len(sides)):
                     folder = write_deck(cell, corner, point, arc, build, side=side, netlist=netlist)
                     runs.append((cell.name, folder, expected_results(arc, point, side)))
 
@@ -457,11 +485,16 @@ def verify_corner(corner, cells, build, cache, jobs, netlist=None):
                         f"verify {corner.name}: delay decks at unseen points")
     comparisons = []
     for cell in descriptions:
-        mine = [result for (name, _, _), batch in zip(runs, results) if name == cell.name for result in batch]
-        for arc in (one for one in delay_arcs(cell) if one.kind == "clear"):
+        runs_of_cell = [result for (name, _, _), batch in zip(runs, results) if name == cell.name for result in batch]
+        mine = []
+        for arc in delay_arcs(cell):
+            names = side_names(cell, arc)
+            if names == [arc.name]:
+                mine += [result for result in runs_of_cell if result.arc == arc.name]
+                continue
             for point in range(len(cell.verify_delay)):
-                sided = [result for result in mine if result.arc.startswith(arc.name + "#") and result.i1 == point]
-                mine = [result for result in mine if result not in sided] + slowest(sided, arc, len(cell.clear_sides))
+                mine += slowest_of([result for result in runs_of_cell if result.arc in names and result.i1 == point],
+                                   arc, names)
         arrays = {key: table for key, (table, _) in tables[cell.name].items()}
         comparisons += compare_cell(cell.name, cell.verify_delay, mine, arrays)
 
