@@ -452,3 +452,34 @@ def test_opensta_reads_the_sample_and_reports_each_condition(written, tmp_path):
     assert arcs_text.count("CLK -> Q\n") == 3 and arcs_text.count("CLK -> Q_N\n") == 3
     assert arcs_text.count("when SCE\n") == 2 and arcs_text.count("when !SCE\n") == 2
     assert "SET_B -> Q\n" in arcs_text and "SET_B -> Q_N\n" in arcs_text
+
+
+def test_verify_reads_each_condition_from_its_own_timing_group(written):
+    from jotchar.verify import library_tables, read_library
+
+    text = written.read_text()
+    cell = load_cell(CELL)
+    tables = library_tables(read_library(written), CELL, delay_arcs(cell))
+    assert len(tables) == sum(len(arc.tables) for arc in delay_arcs(cell))
+    for name, offset in (("CLK:Q:when0", 3.0), ("CLK:Q:when1", 5.0), ("CLK:Q", 5.0), ("CLK:Q_N:when0", 3.0)):
+        _, _, values = tables[(name, "cell_rise")]
+        assert values[2][3] == pytest.approx(BASE_NS["cell_rise"] * 2.2 + offset * 1e-3, abs=1e-6), name
+    garbled = written.with_name("garbled.lib")
+    garbled.write_text(text.replace('sdf_cond : "SCE == 1\'b0"', 'sdf_cond : "SCE == 1\'b1"', 1))
+    with pytest.raises(VerifyError, match="sdf_cond"):
+        library_tables(read_library(garbled), CELL, delay_arcs(cell))
+
+
+@pytest.mark.parametrize("name, side", [("CLK:Q:when0", 1), ("SET_B:Q_N", 1)])
+def test_verify_decks_of_a_condition_and_a_preset_arc_agree_with_the_characterisation(characterised, name, side):
+    from jotchar.verify import expected_results, write_deck
+
+    slew, load, values, _, build = characterised
+    cell = load_cell(CELL)
+    cell.verify_delay = [[slew, load]]
+    arc = arcs_by_name(cell)[name]
+    results = run_deck(write_deck(cell, find_corner(CORNER), 0, arc, build, side=side),
+                       expected=expected_results(arc, 0, side)).results
+    assert len(results) == len(arc.tables)
+    for result in results:
+        assert result.value == pytest.approx(values[(result.arc, result.table)], rel=0.01), result.key
