@@ -14,7 +14,7 @@ DELAY_SECTIONS = {"clock_to_output": ("related_pin", "data", "outputs"), "enable
                   "gate_to_output": ("related_pin", "enable", "outputs"),
                   "data_to_output": ("related_pin", "outputs"), "clear_to_output": ("related_pin", "outputs", "sides"),
                   "preset_to_output": ("related_pin", "outputs", "sides")}
-ASYNCHRONOUS_SECTIONS = {"clear_to_output": ("clear", 1), "preset_to_output": ("preset", 0)}  # pin and stored value
+ASYNCHRONOUS_SECTIONS = {"clear_to_output": "clear", "preset_to_output": "preset"}  # the arcs' kind and pin
 CONDITION_KEYS = ("when", "sdf_cond", "data", "held", "sides")  # of each clock_to_output.when entry
 SDF_TOKEN = re.compile(r"\s*(?:(?P<constant>1'b[01])|(?P<name>[A-Za-z_]\w*)|(?P<operator>==|!=|&&|\|\||[!~&|()]))")
 CLEAR_ROLES = {"clear": ("clear", "positive_unate", ("fall",)), "preset": ("preset", "negative_unate", ("rise",))}
@@ -307,8 +307,8 @@ def delay_arcs(cell):
                                      ("rise", "fall") if role == "follows" else ("fall", "rise")))
             else:
                 timing_type, sense, senses = CLEAR_ROLES[role]
-                kind = ASYNCHRONOUS_SECTIONS[section][0]
-                arcs.append(DelayArc(kind, spec["related_pin"], output, timing_type, sense, senses))
+                arcs.append(DelayArc(ASYNCHRONOUS_SECTIONS[section], spec["related_pin"], output, timing_type, sense,
+                                     senses))
     return arcs
 
 
@@ -491,7 +491,7 @@ def check_cell(cell):
                 raise CellError(f"{where}: {section} output {output} = {role!r} is not an output and one of {roles}")
     if "enable_to_output" in cell.delay and cell.delay["enable_to_output"]["related_pin"] != cell.clock_pin:
         raise CellError(f"{where}: enable_to_output.related_pin is not the latch enable's pin {cell.clock_pin}")
-    for section, (key, _) in ASYNCHRONOUS_SECTIONS.items():
+    for section, key in ASYNCHRONOUS_SECTIONS.items():
         if section not in cell.delay:
             continue
         spec = cell.delay[section]
