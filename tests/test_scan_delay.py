@@ -483,3 +483,37 @@ def test_verify_decks_of_a_condition_and_a_preset_arc_agree_with_the_characteris
     assert len(results) == len(arc.tables)
     for result in results:
         assert result.value == pytest.approx(values[(result.arc, result.table)], rel=0.01), result.key
+
+
+def test_verify_compares_the_plain_arc_with_the_slowest_run_of_every_condition(written, monkeypatch):
+    # direct runs stood in by the library's own lookup, each side but the last 0.1 ps faster, so that every
+    # comparison is exact only where the merge takes the slowest run of the right arcs
+    from jotchar import verify
+    from jotchar.interpolate import lookup
+
+    cell = load_cell(CELL)
+    corner = find_corner(CORNER)
+    tables = verify.library_tables(verify.read_library(written), CELL, delay_arcs(cell))
+    owners = {run: arc.name for arc in delay_arcs(cell) if not arc.over for run in side_names(cell, arc)}
+
+    def stand_in(runs, jobs, what):
+        results = []
+        for _, expected in runs:
+            batch = []
+            for name, table, point, _ in expected:
+                slew, load = cell.verify_delay[point]
+                value = lookup(*tables[(owners[name], table)], slew, load) * 1e-9
+                faster = 1e-13 if name.endswith("#side0") else 0.0
+                batch.append(Result(name, table, point, 0, "delay", value - faster, 1))
+            results.append(batch)
+        return results
+
+    monkeypatch.setattr(verify, "run_decks", stand_in)
+    build = written.parent.parent
+    left_out, absent = verify.verify_corner(corner, [CELL], build, build / "cache", jobs=1)
+    assert left_out == {} and absent == set()
+    records = json.loads((build / "verify" / CORNER / "delay.json").read_text())
+    assert len(records) == len(cell.verify_delay) * sum(len(arc.tables) for arc in delay_arcs(cell))
+    assert max(abs(one["error_ps"]) for one in records) < 1e-3
+    plain = [one for one in records if one["arc"] == "CLK:Q" and one["table"] == "cell_rise"]
+    assert len(plain) == len(cell.verify_delay)
