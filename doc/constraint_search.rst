@@ -632,12 +632,61 @@ halvings: the measure of the reviewed plan, the time at which a failing trial's
 output comes back after the clear's release, is not built (design review row
 23.1).
 
+Each entry is searched with CLK low (D at 0 and at 1) and with CLK high, and
+the largest value is written, because CLK low is the worse level for setup
+and CLK high for hold (design review row 23.3). The tables gain values by the
+index rule under either criterion, since no criterion applies to them and
+they are always written, and their sessions' names carry no criterion.
+
 The trial is tested on the stand-in of ``tests/cases/standin_nonseq.sp``, whose
 two boundaries lie 68.32 ps either side of the clear's release, with the first
-search's scan 30 ps off on either side (``tests/test_nonseq_search.py``). On the
-kit's sdfbbp_1 at 1.2 V, 25 C, 18.6 ps on both slews and CLK low, a deck of
-this trial searched 107.28 ps of setup in 13 transients and -77.33 ps of hold
-in 10, where the design review's own bisection had found 107.19 ps (0.3 ps
-wide) and -77.5 ps (0.5 ps wide); the kit's values there are 97.8 and -78.2 ps.
-These decks were run by hand from ``jotchar/constraint.py``, because no planner
-or verify row of the cell is built yet.
+search's scan 30 ps off on either side (``tests/test_nonseq_search.py``). The
+same stand-in with Q's cleared level lifted to 0.099 of the swing passes setup
+and with 0.101 fails it, and with a dip of 0.099 of the swing while SET_B ramps
+passes hold and with 0.101 fails it. On the kit's sdfbbp_1 at 1.2 V, 25 C,
+18.6 ps on both slews and CLK low, a deck of this trial searched 107.28 ps of
+setup in 13 transients and -77.33 ps of hold in 10, where the design review's
+own bisection had found 107.19 ps (0.3 ps wide) and -77.5 ps (0.5 ps wide); the
+kit's values there are 97.8 and -78.2 ps.
+
+Side states
+-----------
+
+A pin whose effect on the stored value depends on other pins is searched in
+each of its side states, the levels at which the description holds those pins,
+and each side state is a session of its own with its own relaxed runs,
+prediction chain, carried slope and tau. The written entry is the largest over
+the side states, because a larger setup or hold asks more of the data in
+either direction. The index rule runs on that largest table, and each side
+state's new entries are predicted from its own values. Verify runs every side
+state at each offset and passes the check where all pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - side states
+   * - sdfbbp_1 D
+     - SCE 0, SCD 0
+   * - sdfbbp_1 SCD
+     - SCE 1, D 0
+   * - sdfbbp_1 SCE
+     - D 1 and SCD 0 (stores SCE's inverse), D 0 and SCD 1 (stores SCE)
+   * - sdfbbp_1 SET_B non-sequential
+     - CLK 0 and D 0, CLK 0 and D 1, CLK 1 and D 0
+
+A side state in which the stored value is the pin's inverse, found by
+evaluating the ff group's next_state, takes the trial of the stored value's
+edge, the opposite of the table's, with the pin's levels mirrored: SCE
+setup_rising rise_constraint with D high and SCD low is the setup of a stored 0
+made by SCE rising. A side state in which the pin does not move the stored
+value is refused when the description is read. Pins that no trial moves rest
+at the description's idle levels (SET_B high) or at 0.
+
+The stand-in of ``tests/cases/standin_scan.sp`` puts a select ahead of a
+stand-in flip-flop whose selected value changes as SCE passes 70% of the
+supply with D high and SCD low, and 30% with D low and SCD high, so the two
+side states' boundaries lie a fifth of SCE's ramp either side of the core's.
+``tests/test_scan_search.py`` searches SCE setup rise and fall in both side
+states, finds each on its own boundary, and finds the later one written
+whichever side state comes first.

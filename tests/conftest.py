@@ -64,3 +64,28 @@ def searched_entries(build, cell, runs, at, corner="typ_1p20V_25C"):
         [result] = results_cache.load(cache, results_cache.cache_key(folder))["results"]
         values[key] = result.value * 1e12
     return corner, values
+
+
+def scan_plane_ns(data, clock):
+    """A plane in slew, so that the index rule adds nothing to a made-up table of the scan flip-flop."""
+    return 0.1 + 0.02 * data - 0.03 * clock
+
+
+def scan_side_ns(side, data, clock):
+    """Each side state of SCE is the worse one over part of the table, and the last of SET_B's three never is."""
+    if side == 2:
+        return -0.05
+    return 0.01 if (side == 0) == (data > 0.1) else 0.0
+
+
+def stored_scan_constraints(build, corner="typ_1p20V_25C"):
+    """Every constraint table of sg13g2_sdfbbp_1 planned, with made-up sessions in the cache: the plane plus a
+    thousandth of a ns for each table's place in the list, and scan_side_ns in each side state; gives the tables."""
+    from jotchar.cells import load_cell
+    from jotchar.plan import cell_tables
+
+    tables = cell_tables(load_cell("sg13g2_sdfbbp_1"))
+    for number, arc in enumerate(tables):
+        stored_setup_table(build, lambda data, clock, number=number: scan_plane_ns(data, clock) + 0.001 * number,
+                           corner=corner, arc=arc, cell="sg13g2_sdfbbp_1", side_ns=scan_side_ns)
+    return tables

@@ -4,35 +4,18 @@ import pytest
 from liberty.parser import parse_liberty
 
 from jotchar.assemble import assemble
-from jotchar.cells import load_cell
 from jotchar.corners import find_corner
-from jotchar.plan import cell_tables
 
-from conftest import stored_setup_table
+from conftest import scan_plane_ns, stored_scan_constraints
 
 CELL = "sg13g2_sdfbbp_1"
 CORNER = "typ_1p20V_25C"
 
 
-def base_ns(data, clock):
-    """A plane in slew, so that the index rule adds nothing; every table differs by its place in the list."""
-    return 0.1 + 0.02 * data - 0.03 * clock
-
-
-def side_ns(side, data, clock):
-    # each side state of SCE is the worse one over part of the table, and of SET_B's three the last is never worse
-    if side == 2:
-        return -0.05
-    return 0.01 if (side == 0) == (data > 0.1) else 0.0
-
-
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     build = tmp_path_factory.mktemp("scan")
-    tables = cell_tables(load_cell(CELL))
-    for number, arc in enumerate(tables):
-        stored_setup_table(build, lambda data, clock, number=number: base_ns(data, clock) + 0.001 * number,
-                           corner=CORNER, arc=arc, cell=CELL, side_ns=side_ns)
+    tables = stored_scan_constraints(build, CORNER)
     path = assemble(find_corner(CORNER), [CELL], build, build / "cache", pushout=0.2, arcs=set(tables))
     return path, tables
 
@@ -68,7 +51,7 @@ def test_the_worse_side_state_is_written_at_every_entry(written):
             for i2, clock in enumerate(index_2):
                 if 0.0305 in (round(data, 4), round(clock, 4)):
                     continue  # fitted, never searched
-                assert values[i1][i2] == pytest.approx(base_ns(data, clock) + 0.001 * number + worse, abs=1e-6), \
+                assert values[i1][i2] == pytest.approx(scan_plane_ns(data, clock) + 0.001 * number + worse, abs=1e-6), \
                     (pin, timing_type, table, data, clock)
 
 
