@@ -22,7 +22,8 @@ from .plan import (PlanError, cell_ports, cell_tables, follow_rounds, kept_table
                    plan_table)
 from .verify import load_misses
 
-DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1"]
+DEFAULT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1",
+                 "sg13g2_sdfbbp_1"]
 DEFAULT_CORNER = {"process": "tt", "vdd": 0.972, "temp": 85.0}
 
 

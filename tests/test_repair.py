@@ -293,7 +293,8 @@ def test_one_corner_planned_under_two_builds_from_two_folders_has_one_key_a_deck
         assert main(["plan", "--build", str(tmp_path / build), "--corner", CORNER]) == 0
         folders = sorted(path.parent for path in (tmp_path / build).rglob("plan.json"))
         keys.append([(folder.relative_to(tmp_path / build), results_cache.cache_key(folder)) for folder in folders])
-    assert len(keys[0]) == 25  # a delay deck and four tables of each of the five cells
+    # a delay deck and four tables of each of five cells, and the scan flip-flop's delay deck and 22 table sessions
+    assert len(keys[0]) == 48
     assert keys[0] == keys[1]
 
 

@@ -2,7 +2,7 @@
 
 jotchar re-characterises IHP SG13G2 flip-flops, latches and a clock gate with ngspice and writes Liberty that OpenSTA and Yosys read. It is for timing at process, voltage and temperature points that the kit's Liberty set does not ship. Every number in a written library comes from our own ngspice runs on the kit's transistor netlists, and each table is checked against direct transistor-level runs at points it was not built from.
 
-Five cells are described so far:
+Six cells are described so far:
 
 | cell | storage | tables |
 |---|---|---|
@@ -11,6 +11,7 @@ Five cells are described so far:
 | sg13g2_dlhq_1 | latch, open while GATE is high | GATE to Q, D to Q, the four setup and hold tables of D to the falling edge of GATE, pin capacitance |
 | sg13g2_dllrq_1 | latch, open while GATE_N is low, clear | GATE_N to Q, D to Q, RESET_B to Q (clear), the four setup and hold tables of D to the rising edge of GATE_N, pin capacitance |
 | sg13g2_lgcp_1 | clock gate, its latch open while CLK is low (statetable, clock_gating_integrated_cell latch_posedge) | CLK to GCLK, the four setup and hold tables of GATE to the rising edge of CLK judged on GCLK, pin capacitance |
+| sg13g2_sdfbbp_1 | scan flip-flop, clear and preset (clear_preset_var1 H, var2 L) | CLK to Q and Q_N under `when` SCE and !SCE and without a condition, RESET_B and SET_B to Q and Q_N, the four setup and hold tables of D, SCD and SCE (SCE in both side states that store it), the non-sequential setup and hold of SET_B against RESET_B, pin capacitance |
 
 Delay and output slew tables lie on a refined grid, and each setup and hold table on an index of its own, refined from a base grid by a stated rule (`doc/constraint_search.rst`). Everything else in the plan is listed in `signoff/pending`.
 
