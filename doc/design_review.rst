@@ -1172,7 +1172,8 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
        RESET_B's 50% point, as e^(-t/tau) on the failing side, which grew
        from 169 to 653 ps as the offset neared the boundary; the passing
        side has none.
-     - Not built yet; listed on ``signoff/pending``.
+     - Not built; the setup search steps by halvings, and
+       ``plan:method:nonseq_setup_measure`` on ``signoff/pending`` lists it.
    * - 23.2
      - The planned relaxed run, RESET_B alone to Q rising, has no
        transition: Q is high while both pins are asserted and never rises.
@@ -1181,7 +1182,8 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
        ahead of RESET_B, once a SET_B slew (151.3 ps at 18.6 ps), and the
        window ends at the later of 1 ns and three of it after RESET_B's
        50% point. No pushout applies to either non-sequential table.
-     - Not built yet; listed on ``signoff/pending``.
+     - Built: ``jotchar/constraint.py`` (nonseq_searches), with the
+       stand-in of ``tests/test_nonseq_search.py``.
    * - 23.3
      - CLK held low is the worse level for the non-sequential setup but
        not for its hold: at 18.6 ps SET_B and 1263 ps RESET_B, hold is
@@ -1190,7 +1192,9 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
      - Every entry is searched with CLK low and high (and D at 0 and 1
        with CLK low) and the worse is written; verify uses the same side
        states.
-     - Not built yet; listed on ``signoff/pending``.
+     - Built: every entry is searched in three side states, CLK low with D
+       at 0 and 1 and CLK high, and verify runs all three
+       (``tests/test_verify_scan.py``, ``tests/test_scan_library.py``).
    * - 23.4
      - The kit's non-sequential tables are a poor reference: at 18.6 and
        1263 ps its setup of 181.6 ps lies 70 to 93 ps from both of ours,
@@ -1199,7 +1203,7 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
      - low
      - Not changed; the closing note of the work that builds the tables
        gives the kit medians with this reason.
-     - Not built yet.
+     - Not changed, as the fix says.
    * - 23.5
      - SCE's two side states are up to 63 ps apart (setup rise 189.6 ps
        with D = 1 and SCD = 0, 126.6 ps with D = 0 and SCD = 1) and store
@@ -1208,7 +1212,9 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
      - medium
      - Each side state has its own relaxed runs, prediction chain, carried
        slope and tau, and the larger signed value is written.
-     - Not built yet; listed on ``signoff/pending``.
+     - Built: each side state is a session of its own and the largest
+       value is written (``tests/test_scan_search.py``, on a stand-in with
+       known boundaries in both side states).
    * - 23.6
      - The ``when`` split of CLK to Q is numerically empty: the unselected
        pin moves CLK to Q by at most 0.05 ps and SCE against !SCE by 0.06
@@ -1217,14 +1223,17 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
      - A swap is checked through the stimulus (in the SCE transient SCD
        moves Q and D does not) and through the written when and sdf_cond
        strings; the delay comparison stays a value check.
-     - Not built yet; listed on ``signoff/pending``.
+     - Built: ``tests/test_scan_delay.py`` checks the stimulus of each
+       condition (the unselected pin leaves Q still) and the written when and
+       sdf_cond strings, and compares the delays with its own transients.
    * - 23.7
      - Pin charge with both asynchronous pins inactive leaves out a legal
        state: with RESET_B low, SET_B's rise charge is 6.03 fF against
        5.49 fF with RESET_B high.
      - low
      - The charge states include the other asynchronous pin asserted.
-     - Not built yet; listed on ``signoff/pending``.
+     - Built: the charge states of sdfbbp_1 hold each asynchronous pin with
+       the other asserted (``cells/sg13g2_sdfbbp_1.toml``).
    * - 23.8
      - The non-sequential hold has no output transition, against the
        flip-flop rule that each trial starts at the complement of the
@@ -1232,7 +1241,8 @@ non-sequential and SCE boundaries to 0.25 to 0.5 ps.
      - low
      - It is judged by the glitch rule, as a latch's hold, with no relaxed
        delay or pushout of its own.
-     - Not built yet.
+     - Built: ``tests/test_nonseq_search.py`` passes a dip of 0.099 of the
+       swing and fails one of 0.101.
 
 The reviewer also found that held: Q is 1.2 V and Q_N 0 V with both pins
 asserted in all 16 states of CLK, D, SCD and SCE and from either history,
