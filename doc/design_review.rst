@@ -1251,3 +1251,133 @@ height is a usable measure (0.098 to 0.148 of the swing from 77.5 to
 78.75 ps); the setup pass rule has a clean boundary 0.3 ps wide; and a
 trial between the two boundaries, whose Q makes a full false pulse, is
 rejected by the rule that Q stays low to the end of the window.
+
+Review of the pin charge plan
+-----------------------------
+
+The plan for the second capacitance method (the swing in N voltage steps, a
+stepped Q(V) and its agreement with the ramp method), the OpenVAF
+known-answer test of the forum thread's capacitor, its q = C(V)·V fault and
+Verilog-A pin charge models played back in ngspice was reviewed before any of
+it was built. A reviewer who had no part in the plan ran about 6 minutes of
+one core: the ramp and a stepped run of each of the 16 pin states of the CI
+sample's pins (dfrbp_1 CLK, D and RESET_B, dlhq_1 D and GATE) at both locked
+corners, holds of 6 ns, a step-count run at N = 6 to 48, both forms of the
+capacitor compiled with openvaf, and one played-back table model. Charge was
+scored both by integrating the sampled source current, as planned, and by a
+charge meter (a current-controlled source into 1 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 24.1
+     - Integrating the sampled current fails the known-answer test on the
+       correct capacitor: with 5 ps ramps, 15 of 30 steps from -1.5 to
+       +1.5 V miss 1% (step 2 +12.9%, step 22 -8.76%), because a ramp gets
+       about one time step. The ramp method's own 2 fF reference reads
+       2.0105 and 1.9878 fF for the same reason.
+     - high
+     - Every new deck measures charge with a meter: a current-controlled
+       source copies the pin source's current into 1 fF with 1e15 ohm to
+       ground, whose voltage is the charge (every step of the correct
+       capacitor then within 0.0006%). The ramp method keeps its integral,
+       which its 1% reference check bounds.
+     - Not built yet.
+   * - 24.2
+     - Subtracting the current just before each step removes the last
+       step's unfinished tail over the whole next hold: dfrbp_1 D (CLK 0,
+       RESET_B 1) fall at 0.972 V reads 1.4062 fF stepped against 1.6781 fF
+       ramped (-16.2%), and 5 of 16 states miss 2% at 1.2 V.
+     - high
+     - No per-step subtraction; the meter's resistor takes the operating
+       point's pin current (about 1.8e-11 A). Exactly measured, the two
+       methods agree within 0.01% wherever the end states agree.
+     - Not built yet.
+   * - 24.3
+     - A 1.5 ns hold leaves mid-rail steps unsettled: 4.03 ns are needed for
+       dfrbp_1 D at 1.2 V (0.5 to 0.6 V) and 3.48 ns at 0.972 V.
+     - high
+     - Holds of 5 ns on steps between a third and two thirds of the supply,
+       1.5 ns elsewhere, and every step must settle to 0.1% of its peak
+       current or the session stops with an error line.
+     - Not built yet.
+   * - 24.4
+     - The two methods leave different end states on RESET_B's fall: stack
+       nodes under its NMOS float at -0.197 V after the ramp and -0.101 V
+       after the steps, so the fall differs by +2.11% (3.8465 against
+       3.7669 fF, CLK 0, D 0) at 1.2 V and +2.38% at 0.972 V.
+     - high
+     - Not hidden: a state that misses is a miss, the pin's capacitance is
+       left out as the specification says, and it is listed by name with
+       both values; the end-state cause is named beside it where it is
+       found.
+     - Not built yet.
+   * - 24.5
+     - A step count chosen by the whole-edge value always picks N = 6, since
+       the total does not depend on the path (N = 6 to 24 within 0.024% of
+       48) while the peak C(V) grows from 6.36 to 18.53 fF.
+     - medium
+     - The count is chosen on the Q(V) curve: the largest difference from
+       N = 48 at common voltages, below 1% of the edge's total.
+     - Not built yet.
+   * - 24.6
+     - The playback bound cannot fail by itself: a ddt(Q(V)) model gives
+       Q(VDD) - Q(0) under any ramp, and a single linear capacitor with the
+       same total gave the same 4.4991 fC as the 12-part table.
+     - medium
+     - Playback also compares the charge delivered by the ramp's end, which
+       the table's shape sets (3.36 fC of 4.50 fC from the netlist), and is
+       called a check of the model writer where it cannot tell more.
+     - Not built yet.
+   * - 24.7
+     - A table of two points makes the generated branches a bare else,
+       which openvaf refuses.
+     - low
+     - One segment is written without branches, and a two-point table is
+       tested.
+     - Not built yet.
+   * - 24.8
+     - Under q = C(V)·V the largest relative error is at step 2 (-1.3 to
+       -1.2 V, -8847%), where C(V) crosses zero and the expected dQ is
+       -0.000201 fC, not at the top step.
+     - medium
+     - The comparison divides by the magnitude of the expected dQ and the
+       fault's message names the first failing step.
+     - Not built yet.
+   * - 24.9
+     - The plan names none of the tests the specification asks for.
+     - medium
+     - They are added: the stepped integral on a linear capacitor and a
+       diode-like law, known-answer steps just inside and past 1%, and the
+       two-method bound just inside and past with each bound the larger.
+     - Not built yet.
+   * - 24.10
+     - CI time: 32 stepped transients of the sample cost about 2.3
+       core-minutes with 1.5 ns holds and 7.7 with 6 ns holds, from a CI of
+       58 minutes on 2 cores.
+     - medium
+     - The selective holds of row 24.3, and the cost measured before the
+       sample grows.
+     - Not built yet.
+   * - 24.11
+     - The cache key resolves a deck's OSDI paths against the working
+       directory, where ngspice runs in the deck's folder: a deck-relative
+       ``pre_osdi`` fails to hash from elsewhere.
+     - low
+     - OSDI paths resolve against the deck's folder and count by name and
+       content, as included files do.
+     - Not built yet.
+
+The reviewer also found that held: q = C(V)·V misses every one of the 30
+steps by at least 5.56% (step 15, 0 to +0.1 V), 5.6 times the bound; openvaf
+compiles both forms and ngspice loads them with ``pre_osdi`` in ``.control``;
+stepping CLK through its threshold or opening dlhq_1's latch at mid-rail
+changes no stored state; and exactly measured, stepped and ramp values agree
+within 0.01% for every state of dfrbp_1 CLK, dfrbp_1 D with RESET_B high and
+dlhq_1 D and GATE at both corners.
