@@ -15,7 +15,7 @@ CHECK_NETLIST = build/check/sg13g2_dfrbp_1.sp
 # even when its environment was installed from another folder.
 JOTCHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m jotchar
 
-.PHONY: venv characterise library check assemble netlist-check swap-check shipped clean
+.PHONY: venv characterise library check assemble netlist-check swap-check charge-check shipped clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -82,6 +82,12 @@ netlist-check: venv
 swap-check: venv
 	$(JOTCHAR) characterise $(SWAPPED) --jobs $(JOBS)
 	$(JOTCHAR) verify $(SWAPPED) --jobs $(JOBS)
+
+# The thread's capacitor compiled with openvaf and stepped from -1.5 to +1.5 V
+# in ngspice, each step's charge against the closed form within 1%; the
+# charge_cv fault patches its Verilog-A source
+charge-check: venv
+	$(JOTCHAR) known-answer --build build
 
 # sg13g2_dfrbp_1 at every shipped corner and the new one, checked against
 # direct runs, for the kit medians of signoff/shipped.toml

@@ -625,6 +625,24 @@ def command_benchmark(arguments):
     print(f"benchmark written to {out}")
 
 
+def command_known_answer(arguments):
+    from .known_answer import SOURCE, STEPS, first_miss, known_answer, step_line, worst
+    check_writable(arguments.build)
+    source = Path(arguments.source) if arguments.source else SOURCE
+    steps, session = known_answer(arguments.build, source)
+    for step in steps:
+        print(step_line(step))
+    largest, first = worst(steps), first_miss(steps)
+    if first is None:
+        print(f"jotchar known-answer: every one of the {STEPS} steps within 1%, the worst step {largest.number} at "
+              f"{100 * largest.error:+.4g}%; {source} in {session.seconds:.2f} s of ngspice")
+        return 0
+    missed = sum(not step.passed for step in steps)
+    print(f"jotchar known-answer: {missed} of {STEPS} steps miss 1%, the first step {first.number} at "
+          f"{100 * first.error:+.4g}% and the worst step {largest.number} at {100 * largest.error:+.4g}%; {source}")
+    return 1
+
+
 def command_library(arguments):
     from .library import build_library
     return build_library(arguments)
@@ -649,6 +667,7 @@ OPTIONS = {
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
     "library": ("library_build", "cache", "jobs", "cells", "library"),
+    "known-answer": ("build", "source"),
 }
 
 
@@ -710,6 +729,9 @@ def add_options(command, names):
         command.add_argument("--pending", default="signoff/pending", help="open items (default: signoff/pending)")
         command.add_argument("--readme", default="release/README.md",
                              help="the generated record of the run (default: release/README.md)")
+    if "source" in names:
+        command.add_argument("--source", help="Verilog-A source of the thread's capacitor (default: "
+                                              "va/thread_capacitor.va of the checkout that jotchar runs from)")
     if "folders" in names:
         command.add_argument("folders", nargs="+", help="run folders that jotchar plan wrote")
 
@@ -726,6 +748,8 @@ def parser():
             ("verify", command_verify, "direct runs at unseen points and the timed path"),
             ("benchmark", command_benchmark, "searches against a cold bisection of the same tables"),
             ("report", command_report, "the short Markdown report of a finished run"),
+            ("known-answer", command_known_answer, "the thread's capacitor compiled with openvaf, stepped in ngspice "
+                                                   "and checked against its closed-form charge"),
             ("library", command_library, "every cell at every corner of the signoff configuration, verified, "
                                          "written to release/ and signed off")):
         command = commands.add_parser(name, help=help_text, description=help_text)

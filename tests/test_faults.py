@@ -96,8 +96,11 @@ def test_feedback_script_doubles_xn6_alone(tmp_path):
 
 def test_fault_entries_name_their_catch():
     names = {entry["name"]: entry for entry in entries()}
-    assert set(names) == {"xn6_double_length", "swapped_setup_hold_arcs", "swapped_setup_hold_verify", "latch_wrong_edge"}
+    assert set(names) == {"xn6_double_length", "swapped_setup_hold_arcs", "swapped_setup_hold_verify", "latch_wrong_edge",
+                          "charge_cv"}
     assert names["swapped_setup_hold_arcs"]["fails"] == "arcs"
     assert names["latch_wrong_edge"]["fails"] == "liberty"
     for name in ("xn6_double_length", "swapped_setup_hold_verify"):
         assert names[name]["says"].startswith("miss sg13g2_dfrbp_1 D:")
+    assert names["charge_cv"]["command"] == "make charge-check"
+    assert names["charge_cv"]["says"].startswith("miss known-answer step ")
