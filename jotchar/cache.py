@@ -95,10 +95,18 @@ def cache_key(folder, deck="deck.sp", environment=None, binary=None, kit="ihp-sg
     digest = hashlib.sha256()
     digest.update(b"deck\0" + deck_text.encode())
     digest.update(b"spiceinit\0" + expanded.encode())
-    for path in osdi + [Path(unquote(match["path"])) for match in OSDI.finditer(deck_text)]:
-        if not path.is_file():
+    for path in osdi:
+        if not (folder / path).is_file():
             raise CacheError(f"OSDI file {path} is missing")
-        digest.update(f"osdi\0{path}\0{file_digest(path)}".encode())
+        digest.update(f"osdi\0{path}\0{file_digest(folder / path)}".encode())
+    # ngspice runs in the deck's folder, so an OSDI file that the deck names lies against that folder, and it counts
+    # by the name given and its content, as included files do
+    for match in OSDI.finditer(deck_text):
+        name = unquote(match["path"])
+        path = folder / name
+        if not path.is_file():
+            raise CacheError(f"OSDI file {name} of {folder / deck} is missing (looked for {path})")
+        digest.update(f"osdi\0{name}\0{file_digest(path)}".encode())
     # Included files count by the name the deck gives them and by content, not by where the build lies, so that
     # copies of a build and folders that share a cache find each other's results.
     for name, path in included_files(folder / deck, folders):

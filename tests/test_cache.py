@@ -95,3 +95,59 @@ def test_copied_build_gives_the_same_key(tree, tmp_path):
     assert cache_key(copy / "runs" / "one", environment={"TREE": str(tree)}, binary=tree / "ngspice") == before
     (copy / "netlists" / "cell.sp").write_text(".subckt cell a b c\n.ends\n")
     assert cache_key(copy / "runs" / "one", environment={"TREE": str(tree)}, binary=tree / "ngspice") != before
+
+
+@pytest.fixture
+def osdi_deck(tree):
+    """The run's deck loading an OSDI file by a path from its own folder, as ngspice, which runs there, reads it."""
+    (tree / "va").mkdir()
+    (tree / "va" / "cap.osdi").write_bytes(b"\x7fELF cap")
+    deck = tree / "run" / "deck.sp"
+    deck.write_text(deck.read_text().replace(".end\n", ".control\npre_osdi ../va/cap.osdi\n.endc\n.end\n"))
+    return tree
+
+
+def test_deck_osdi_hashes_from_any_folder(osdi_deck, monkeypatch):
+    monkeypatch.chdir(osdi_deck / "run")
+    here = key(osdi_deck)
+    for elsewhere in (osdi_deck, osdi_deck / "models"):
+        monkeypatch.chdir(elsewhere)
+        assert key(osdi_deck) == here
+
+
+def test_deck_osdi_content_changes_the_key(osdi_deck):
+    before = key(osdi_deck)
+    (osdi_deck / "va" / "cap.osdi").write_bytes(b"\x7fELF cap, compiled again")
+    assert key(osdi_deck) != before
+
+
+def test_deck_osdi_counts_by_name_not_place(osdi_deck, tmp_path_factory):
+    before = key(osdi_deck)
+    other = tmp_path_factory.mktemp("moved")
+    for part in ("va", "run"):
+        shutil.copytree(osdi_deck / part, other / part)
+    moved = cache_key(other / "run", environment={"TREE": str(osdi_deck)}, binary=osdi_deck / "ngspice")
+    assert moved == before
+
+
+def test_missing_deck_osdi_fails_naming_it(osdi_deck):
+    (osdi_deck / "va" / "cap.osdi").unlink()
+    with pytest.raises(CacheError, match=r"OSDI file \.\./va/cap\.osdi"):
+        key(osdi_deck)
+
+
+def test_deck_without_osdi_keeps_its_key(tree):
+    # the key of this deck as the cache computed it before deck OSDI files were resolved against the deck's folder
+    import hashlib
+    from jotchar.cache import file_digest, included_files, spiceinit_parts
+    environment = {"TREE": str(tree), "PDK": "ihp-sg13g2"}
+    expanded, osdi, folders = spiceinit_parts((tree / "run" / ".spiceinit").read_text(), environment)
+    digest = hashlib.sha256()
+    digest.update(b"deck\0" + (tree / "run" / "deck.sp").read_text().encode())
+    digest.update(b"spiceinit\0" + expanded.encode())
+    for path in osdi:
+        digest.update(f"osdi\0{path}\0{file_digest(path)}".encode())
+    for name, path in included_files(tree / "run" / "deck.sp", folders):
+        digest.update(f"include\0{name}\0{file_digest(path)}".encode())
+    digest.update(f"ngspice\0{file_digest(tree / 'ngspice')}".encode())
+    assert key(tree) == digest.hexdigest()
