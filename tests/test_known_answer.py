@@ -205,6 +205,28 @@ def test_rendered_deck_hashes_from_any_folder(tmp_path, monkeypatch):
     assert cache_key(folder) != here
 
 
+def run_command(tmp_path, *options):
+    return subprocess.run([sys.executable, "-m", "jotchar", "known-answer", "--build", str(tmp_path / "build"),
+                           *options], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+def test_command_passes_on_the_charge_form(tmp_path):
+    run = run_command(tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == STEPS + 1 and all(line.startswith("known-answer step ") for line in lines[:-1])
+    assert lines[-1].startswith(f"jotchar known-answer: every one of the {STEPS} steps within 1%")
+
+
+def test_command_fails_on_a_refused_source(tmp_path):
+    source = tmp_path / "refused.va"
+    source.write_text(SOURCE.read_text().replace("endmodule", ""))
+    run = run_command(tmp_path, "--source", str(source))
+    assert run.returncode == 1 and not run.stdout
+    assert run.stderr.startswith("jotchar: openvaf refused")
+
+
 def test_cv_fault_misses_at_the_step_it_says(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "va", copy / "va")
@@ -212,9 +234,7 @@ def test_cv_fault_misses_at_the_step_it_says(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     source = copy / "va" / "thread_capacitor.va"
     assert "ddt((c0 + c1 * tanh(V(p, n))) * V(p, n))" in source.read_text()
-    run = subprocess.run([sys.executable, "-m", "jotchar", "known-answer", "--build", str(tmp_path / "build"),
-                          "--source", str(source)], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    run = run_command(tmp_path, "--source", str(source))
     assert run.returncode == 1, run.stdout + run.stderr
     misses = [line for line in run.stdout.splitlines() if line.startswith("miss known-answer")]
     assert misses and misses[0].startswith(says() + ":"), run.stdout
