@@ -1288,7 +1288,9 @@ charge meter (a current-controlled source into 1 fF).
        ground, whose voltage is the charge (every step of the correct
        capacitor then within 0.0006%). The ramp method keeps its integral,
        which its 1% reference check bounds.
-     - Not built yet.
+     - The known-answer deck measures with the meter, and every step of the
+       charge form is within 0.00033% (tests/test_known_answer.py). The
+       stepped pin decks are not built yet.
    * - 24.2
      - Subtracting the current just before each step removes the last
        step's unfinished tail over the whole next hold: dfrbp_1 D (CLK 0,
@@ -1349,7 +1351,10 @@ charge meter (a current-controlled source into 1 fF).
      - medium
      - The comparison divides by the magnitude of the expected dQ and the
        fault's message names the first failing step.
-     - Not built yet.
+     - tests/test_known_answer.py, with steps just inside and past 1% of
+       a negative and a positive expected dQ. Under the charge_cv fault
+       every step misses, the first at step 0 (-557.7%) and the worst at
+       step 2 (-8847%).
    * - 24.9
      - The plan names none of the tests the specification asks for.
      - medium
@@ -1372,7 +1377,8 @@ charge meter (a current-controlled source into 1 fF).
      - low
      - OSDI paths resolve against the deck's folder and count by name and
        content, as included files do.
-     - Not built yet.
+     - tests/test_cache.py, and the rendered known-answer deck in
+       tests/test_known_answer.py.
 
 The reviewer also found that held: q = C(V)·V misses every one of the 30
 steps by at least 5.56% (step 15, 0 to +0.1 V), 5.6 times the bound; openvaf

@@ -63,6 +63,7 @@ The corners and the release file names are read from `signoff/library.toml`, who
 | `jotchar characterise --tables sg13g2_dlhq_1:D:setup_falling:rise` | the corner's library with only those setup and hold tables of the named cells (the CI sample uses it); `CELL:none` keeps none of a cell's tables, cells not named keep all of theirs, and the header comment names the limit |
 | `jotchar benchmark` | each setup and hold table's search against a cold bisection of the same table in one run, for every table of the named cells (or those of `--arcs`, or as `--tables` limits them), written to `build/benchmark.json` |
 | `jotchar library` | every described cell at each corner of `signoff/library.toml`, verified and written to `release/`, then judged by signoff, with `release/README.md` generated; a cell whose sessions fail and a table that misses are left out and listed (`make library`) |
+| `jotchar known-answer` | compiles the forum thread's capacitor (`va/thread_capacitor.va`) with openvaf, steps it from -1.5 V to +1.5 V in ngspice and checks each step's charge against the closed form within 1% (`make charge-check`, doc/pin_charge.rst) |
 | `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians, written to `build/report.md` unless `--out` names another file |
 
 Each cell and corner runs one ngspice session for its delays and pin charge and one for each setup or hold table. The specification asks for one session per cell and corner, and this is a departure from it (row `plan:doc:architecture_sessions`): a whole flip-flop in one session is about 80 core-minutes at one corner on one core, which alone passes the CI hour on 2 cores, and a session per table lets `--arcs` and the full flow share decks and cache entries. Models still load once per session.
