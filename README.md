@@ -17,7 +17,7 @@ Delay and output slew tables lie on a refined grid, and each setup and hold tabl
 
 ## On a fresh machine
 
-The machine needs Python 3.11, GNU make, ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. jotchar always reads the kit at `$PDK_ROOT/ihp-sg13g2` and sets `PDK=ihp-sg13g2` for ngspice itself, so a `PDK` in the environment is not read; `jotchar corners` prints the kit path in its first line. `signoff` is the project's sign-off tool. It rebuilds and re-simulates what we ship, compares it with the kit and the locked limits, and plants the faults of `signoff/jotchar.toml` to show that our checks catch them. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The machine needs Python 3.11, GNU make, ngspice, OpenVAF (`openvaf`), OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. jotchar always reads the kit at `$PDK_ROOT/ihp-sg13g2` and sets `PDK=ihp-sg13g2` for ngspice itself, so a `PDK` in the environment is not read; `jotchar corners` prints the kit path in its first line. `signoff` is the project's sign-off tool. It rebuilds and re-simulates what we ship, compares it with the kit and the locked limits, and plants the faults of `signoff/jotchar.toml` to show that our checks catch them. Only a run whose last line is `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 The main job characterises and verifies every described cell at the default new corner (typical process, 0.972 V, 85 C):
 
