@@ -36,6 +36,9 @@ def timing_tables(cell):
         for timing in pin.get_groups("timing"):
             key = (text(pin.args[0]), text(timing.get("related_pin")), text(timing.get("timing_type")),
                    text(timing.get("when")))
+            # a pulse width table has one axis, and jotchar writes none
+            if key[2] == "min_pulse_width":
+                continue
             for group in timing.groups:
                 if group.group_name in TABLES:
                     if key + (group.group_name,) in found:

@@ -59,3 +59,22 @@ def test_a_missing_cell_or_garbled_table_fails(tmp_path):
         key = ("Q", "CLK", "rising_edge", "", "cell_rise")
         compare({key: ([0.1, 1.0], [0.01, 0.1], [[1.0, 1.0], [1.0, 1.0]])},
                 {key: ([0.1, 1.0], [0.01, 0.1], [[0.0, 0.0], [0.0, 0.0]])})
+
+
+def test_a_pulse_width_table_of_one_axis_is_passed_over_and_any_other_without_index_2_fails(tmp_path, capsys):
+    pulse = """timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (m) {
+          index_1 ("0.1, 1");
+          values ("0.5, 0.6");
+        }
+      }"""
+    (tmp_path / "kit.lib").write_text(library([[1.0, 2.0], [3.0, 4.0]], "kit", pulse))
+    (tmp_path / "ours.lib").write_text(library([[1.0, 2.0], [3.0, 4.0]]))
+    assert main([str(tmp_path / "ours.lib"), str(tmp_path / "kit.lib"), CELL]) == 0
+    assert len(capsys.readouterr().out.splitlines()) == 3
+    (tmp_path / "kit.lib").write_text(library([[1.0, 2.0], [3.0, 4.0]], "kit",
+                                              pulse.replace("min_pulse_width", "setup_rising")))
+    assert main([str(tmp_path / "ours.lib"), str(tmp_path / "kit.lib"), CELL]) == 1
+    assert "cannot be read" in capsys.readouterr().err
