@@ -50,8 +50,11 @@ transition.
      - 1, falling at the offset
 
 Reset is released at 0.2 ns, the pulse lasts from 0.5 to 1.0 ns and D falls
-to the old 0 at 1.1 ns, all with 18.6 ps edges. From 1.5 ns only the searched
-data edge and the clock edge move. A trial passes when
+to the old 0 at 1.1 ns, all with 18.6 ps edges. From 2.5 ns only the searched
+data edge and the clock edge move. The gap was 0.5 ns shorter until the
+scan flip-flop's library run, where sdfbbp_1's select and dfrbp_1's master
+had not settled from the pulse at 0.972 V (design review row L1); a further
+nanosecond now moves nothing (``tests/test_settling.py``). A trial passes when
 
 * Q reaches within 10% of the stored value's rail after the clock ramp
   starts and does not come back past that level before the window ends, the

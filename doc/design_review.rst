@@ -1387,3 +1387,37 @@ stepping CLK through its threshold or opening dlhq_1's latch at mid-rail
 changes no stored state; and exactly measured, stepped and ramp values agree
 within 0.01% for every state of dfrbp_1 CLK, dfrbp_1 D with RESET_B high and
 dlhq_1 D and GATE at both corners.
+
+Found in the scan flip-flop's library run
+-----------------------------------------
+
+``make library`` at commit cb320dc left sdfbbp_1's SCD hold_rising
+rise_constraint out at 0.972 V: verify failed it at value plus 3 ps at nine
+points of small slews. Direct runs with the searched edges moved later found
+the cause in the stimulus that the search and verify share, not in the
+search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - L1
+     - 0.5 ns between the end of the clock pulse and old value (1.0 and
+       1.1 ns) and the searched edges (from 1.5 ns) leave the cell
+       unsettled at 0.972 V and 85 C. For SCD hold rise at 18.6 ps slews the
+       relaxed delay was 392.6 ps from 1.5 ns and 376.9 ps from 2.5 and
+       3.5 ns, and a trial at -166 ps took 556 ps against 383 ps. For
+       dfrbp_1 D hold rise the settled boundary lies 4 to 6 ps below the
+       released table's -85.18 ps.
+     - high
+     - The searched edges move from 2.5 ns in the search and in verify
+       (``QUIET`` and ``READY``). The libraries made before are withdrawn
+       from ``release/`` until ``make library`` runs again.
+     - ``tests/test_settling.py`` (a further nanosecond moves the relaxed
+       delay by under 0.5 ps and a trial by under 2 ps, and the former gap
+       fails); ``tests/test_search.py``.

@@ -15,7 +15,9 @@ RESET_RELEASE = 0.2e-9
 PULSE_RISE = 0.5e-9
 PULSE_FALL = 1.0e-9
 OLD_VALUE = 1.1e-9  # hold of D rising: D falls to the old 0 after the pulse
-QUIET = 1.5e-9
+# 1.5 ns left the scan flip-flop's select and dfrbp_1's master unsettled at 0.972 V after the pulse, moving a
+# hold rise boundary by 4 ps; 2.5 ns and 3.5 ns agree
+QUIET = 2.5e-9
 RELAXED_GAP = 1e-9  # beyond a whole data ramp, on the side that does not disturb
 RELAXED_WINDOW = 5e-9
 LEAST_WINDOW = 1e-9

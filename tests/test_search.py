@@ -103,13 +103,14 @@ def test_search_that_needs_a_25th_transient_fails_by_name(tmp_path):
 
 def test_the_initial_sequence_of_a_flip_flop_trial_is_not_shortened():
     # 80 ps later, the old value's D edge moved hold of D rising at 0.972 V from -85.1 to -73.9 ps while Q sat at
-    # its rail before every clock edge (doc/design_review.rst, row 20)
+    # its rail before every clock edge (doc/design_review.rst, row 20), and 1.5 ns before the searched edges left
+    # the cell unsettled (row L1, tests/test_settling.py)
     from jotchar.constraint import QUIET, table_waves
     fast = 0.0186e-9 / 0.6
     waves = table_waves("hold", "rise", 0.972, fast)
     assert waves["clock_prefix"] == "0 0 5e-10 0 5.31e-10 0.972 1e-09 0.972 1.031e-09 0"
     assert waves["data_prefix"] == "0 0.972 1.1e-09 0.972 1.131e-09 0"
-    assert QUIET == 1.5e-9
+    assert QUIET == 2.5e-9
     assert table_waves("setup", "rise", 0.972, fast)["clock_prefix"] == "0 0"
 
 

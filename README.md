@@ -29,7 +29,7 @@ The tests characterise the CI sample, run verify, the timed path and the XN6 fau
 
 The CI sample is the delay tables of dfrbp_1 and dlhq_1 at both locked corners, dfrbp_1's D setup_rising and hold_rising rise_constraint at typ_1p20V_25C, and at typ_0p972V_85C dfrbp_1's D setup_rising rise_constraint and hold_rising fall_constraint, dlhq_1's D setup_falling rise_constraint, and dfrbp_1's D setup_rising rise_constraint under capture alone. The main job makes every other table.
 
-Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores the process may use (`make characterise JOBS=4`). On this machine, on 2 cores with an empty HOME (`taskset`), the whole of `.ci/run` took 56.6 minutes on a fresh clone of commit de75d69 and ended in SIGNOFF PASS, and the main job (`make characterise JOBS=2`, the five cells at 0.972 V) took 85.6 minutes at commit abba979 (68.6 minutes to characterise, 17 to verify), with every check passed. One cell at a new corner, dfrbp_1 at slow_1p08V_m40C, took 19.0 minutes to characterise and 5.3 to verify on 2 cores at commit bf06b8a, before the constraint index rule. `make library` took 66.1 minutes on 6 cores (`reports/library.md`).
+Both first install the package and its test tools into `.venv` (`make venv`). `JOBS` sets how many ngspice sessions run at a time, one thread each, and defaults to the number of cores the process may use (`make characterise JOBS=4`). On this machine, on 2 cores with an empty HOME (`taskset`), the whole of `.ci/run` took 56.6 minutes on a fresh clone of commit de75d69 and ended in SIGNOFF PASS, and the main job (`make characterise JOBS=2`, the five cells at 0.972 V) took 85.6 minutes at commit abba979 (68.6 minutes to characterise, 17 to verify), with every check passed. One cell at a new corner, dfrbp_1 at slow_1p08V_m40C, took 19.0 minutes to characterise and 5.3 to verify on 2 cores at commit bf06b8a, before the constraint index rule. `make library` took 66.1 minutes on 6 cores for five cells, and 76.8 minutes on 5 cores with the scan flip-flop added and the other cells' sessions cached (`reports/library.md`); both libraries were made before the settling fix of design review row L1 and are withdrawn until it runs again.
 
 The main job writes its library to `build/lib/jotchar_typ_0p972V_85C.lib`, and its last line names it. Verify writes its records under `build/verify/CORNER/` (`delay.json` for the delay tables, `constraint_*/records.json` for setup and hold, `paths.json` for the timed path) and a list of left-out tables to `build/verify/CORNER.misses.json` when any table misses. Run folders lie under `build/runs/`, and finished sessions under `build/cache/`.
 
