@@ -5,6 +5,7 @@ from pathlib import Path
 from . import cache as results_cache
 from .cells import CLOCK_GATE_PINS, delay_arcs, load_cell
 from .charge import ChargeError, check_reference, pin_capacitance
+from .charge_steps import STEPS, StepsError, compare_cell, missed_pins, row_text, steps_folder
 from .constraint import criterion_text
 from .corners import nearest_shipped, read_header
 from .fit import written_table
@@ -129,7 +130,25 @@ def internal_pins(cell):
     return [Pin(name, "internal", described_attributes(cell.pins[name], LOGIC_ATTRIBUTES)) for name in cell.internal]
 
 
-def delay_pins(cell, plan, results, left_out):
+def stepped_rows(cell, corner, build, cache, delay_results):
+    """The two capacitance methods compared for each pin, state and edge of the cell, or None where no stepped session
+    of the cell and corner is in the cache."""
+    folder = steps_folder(build, corner, cell.name)
+    if not (folder / "plan.json").is_file():
+        return None
+    try:
+        plan, data = cached_session(folder, cache)
+    except NoSession:
+        return None
+    try:
+        return compare_cell(cell, corner, delay_results, plan, data["results"])
+    except StepsError as error:
+        raise AssembleError(f"{folder}: {error}") from None
+
+
+def delay_pins(cell, plan, results, left_out, capacitance_out=()):
+    """The cell's pins with their delay arcs; the pins of capacitance_out are written without capacitance, since the
+    two methods disagree on them."""
     check_reference({result.table: result.value for result in results if result.arc == "CREF"}, plan["reference_capacitance"])
     pins = internal_pins(cell)
     for name in cell.inputs:
@@ -139,7 +158,9 @@ def delay_pins(cell, plan, results, left_out):
         attributes.update(described_attributes(cell.pins[name], CLOCK_GATE_PINS))
         if "nextstate_type" in cell.pins[name]:
             attributes["nextstate_type"] = cell.pins[name]["nextstate_type"]
-        attributes.update(capacitances(results, name))
+        measured = capacitances(results, name)
+        if name not in capacitance_out:
+            attributes.update(measured)
         attributes["max_transition"] = max(plan["slews"])
         pins.append(Pin(name, "input", attributes))
     template = cell.delay_template
@@ -230,7 +251,23 @@ def side_lines(fitted):
     return lines
 
 
-def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None, refined=None):
+def charge_lines(corner, checked, not_run):
+    """What the header says of the second capacitance method: where it was not run, and the pins it left out."""
+    lines = []
+    if not_run:
+        lines.append(f"pin capacitance by stepped Q(V), the second method, not run for {', '.join(not_run)} at "
+                     f"{corner.name}; their capacitance is the ramp method's alone")
+    if checked:
+        lines.append(f"pin capacitance of {', '.join(sorted(checked))} checked against stepped Q(V) ({STEPS} steps an "
+                     "edge), within 2% or 0.05 fF in every state and edge")
+        missed = [row for rows in checked.values() for row in rows if not row.passed]
+        if missed:
+            lines.append("capacitance left out of pins on which the two methods disagree:")
+            lines += ["  " + row_text(row) for row in missed]
+    return lines
+
+
+def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None, refined=None, charge=()):
     delay_plans = [plan for plan in plans if plan["part"] == "delay"]
     lines = [f"jotchar library at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), written by "
              "jotchar assemble (jotchar/assemble.py)"]
@@ -242,6 +279,7 @@ def header_lines(corner, plans, fitted, pushout, partial, left_out, tables=None,
                         for value in plan[name] if value not in plan[kit_name]})
         lines += ["delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured",
                   "pin capacitance from charge, the largest over the other pins' static states",
+                  *charge,
                   "delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:",
                   "  input slew (ns) " + (", ".join(f"{value:g}" for name, value in added if name == "slews") or "none")
                   + ", load (pF) " + (", ".join(f"{value:g}" for name, value in added if name == "loads") or "none")]
@@ -290,13 +328,19 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
         raise AssembleError("--arcs and --tables cannot be given together")
     left_out = left_out or {}
     views, plans, fitted, refined = [], [], {}, {}
+    checked, not_run = {}, []
     for name in cells:
         cell = load_cell(name)
         folder = Path(build) / "runs" / corner.name / name
         if arcs is None:
             plan, data = cached_session(folder, cache)
             plans.append(plan)
-            pins = delay_pins(cell, plan, data["results"], left_out)
+            rows = stepped_rows(cell, corner, build, cache, data["results"])
+            if rows is None:
+                not_run.append(name)
+            else:
+                checked[name] = rows
+            pins = delay_pins(cell, plan, data["results"], left_out, missed_pins(rows or []))
         else:
             pins = bare_pins(cell)
         found_tables = []
@@ -312,7 +356,12 @@ def assemble(corner, cells, build, cache=None, left_out=None, pushout=None, arcs
         views.append(CellView(cell.name, cell_area(cell.name, kit), cell.storage, cell.storage_group, pins,
                               cell.clock_gating))
     header = read_header(corner.shipped or nearest_shipped(corner, kit).shipped)
-    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out, tables, refined)
+    lines = header_lines(corner, plans, fitted, pushout, arcs is not None, left_out, tables, refined,
+                         charge_lines(corner, checked, not_run))
+    for rows in checked.values():
+        for row in rows:
+            if not row.passed:
+                print(f"capacitance left out: {row_text(row)}")
     path = library_path(build, corner, arcs, pushout)
     path.parent.mkdir(parents=True, exist_ok=True)
     # Written beside and renamed, so that a failure leaves the last good library in place

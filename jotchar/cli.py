@@ -625,6 +625,22 @@ def command_benchmark(arguments):
     print(f"benchmark written to {out}")
 
 
+def command_charge(arguments):
+    """The second capacitance method and the pin charge models of the named cells; a miss is listed and recorded,
+    and the command then exits 1, as verify does."""
+    from .charge_steps import characterise_charge, step_convergence
+    check_build(arguments.build)
+    corners = corners_from(arguments)
+    if arguments.convergence:
+        for corner in corners:
+            step_convergence(corner, arguments.build, arguments.cache, arguments.jobs)
+        return 0
+    passed = characterise_charge(corners, cells_from(arguments), arguments.build, arguments.cache, arguments.jobs)
+    print("jotchar charge: " + ("every pin agreed and every model played back within its bound" if passed else
+                                "a pin or a model missed its bound, and is left out (named above)"))
+    return 0 if passed else 1
+
+
 def command_library(arguments):
     from .library import build_library
     return build_library(arguments)
@@ -649,6 +665,7 @@ OPTIONS = {
     "report": ("build", "cache", "corner", "cells", "report"),
     "run": ("cache", "jobs", "folders"),
     "library": ("library_build", "cache", "jobs", "cells", "library"),
+    "charge": ("build", "cache", "jobs", "corner", "cells", "convergence"),
 }
 
 
@@ -710,6 +727,9 @@ def add_options(command, names):
         command.add_argument("--pending", default="signoff/pending", help="open items (default: signoff/pending)")
         command.add_argument("--readme", default="release/README.md",
                              help="the generated record of the run (default: release/README.md)")
+    if "convergence" in names:
+        command.add_argument("--convergence", action="store_true",
+                             help="run the step-count convergence run (dfrbp_1 CLK at 6 to 48 steps) instead")
     if "folders" in names:
         command.add_argument("folders", nargs="+", help="run folders that jotchar plan wrote")
 
@@ -726,6 +746,8 @@ def parser():
             ("verify", command_verify, "direct runs at unseen points and the timed path"),
             ("benchmark", command_benchmark, "searches against a cold bisection of the same tables"),
             ("report", command_report, "the short Markdown report of a finished run"),
+            ("charge", command_charge, "pin capacitance by stepped Q(V) against the ramp method, and the pin charge "
+                                       "models played back"),
             ("library", command_library, "every cell at every corner of the signoff configuration, verified, "
                                          "written to release/ and signed off")):
         command = commands.add_parser(name, help=help_text, description=help_text)

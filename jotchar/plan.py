@@ -22,6 +22,7 @@ from .templates import SIDE_LOAD, STEP, environment, step_text
 
 REFERENCE_CAPACITANCE = 2e-15
 SETTLE_TOLERANCE = 0.01  # of the supply, at the end of each window
+CHARGE_START = 3e-9  # the first measured charge edge, after the clock pulses and the clear release
 CHARGE_PHASE = 4e-9  # from a charge ramp to the next event
 # The preset pin of a charge transient is released after the clear pin, so that the cell leaves both asserted
 # with a 1 stored and no race, and long enough before the clock pin's first edge to capture
@@ -151,12 +152,12 @@ def ramp(start, duration, low, high):
     return [(start, low), (start + duration, high)]
 
 
-def wave(points):
-    """A PWL list in seconds and volts, held from time 0."""
+def wave(points, digits=6):
+    """A PWL list in seconds and volts, held from time 0, with times to the given significant digits."""
     points = sorted(points)
     if points[0][0] > 0:
         points.insert(0, (0.0, points[0][1]))
-    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    return " ".join(f"{time:.{digits}g} {volts:.6g}" for time, volts in points)
 
 
 def window(load_pf, vdd):
@@ -314,12 +315,34 @@ def delay_blocks(cell, corner, slews, loads):
     return blocks
 
 
-def charge_blocks(cell, corner, slew):
+def charge_sources(cell, pin, state, vdd, fast, measured, digits=6):
+    """Sources of the cell's inputs while pin follows the measured points in the static state of the others: a clock
+    pin pulses twice first, and the clear and preset pins are released to their levels, so that the cell holds a
+    defined value. The pin's times are written to the given significant digits."""
     clock, clear, preset = cell.clock_pin, cell.clear_pin, cell.preset_pin
+    sources = {}
+    for other in cell.inputs:
+        if other == pin:
+            points = list(measured)
+            if other == clock:
+                points = ramp(0.5e-9, fast, 0.0, vdd) + ramp(1.5e-9, fast, vdd, 0.0) + points
+            sources[other] = wave(points, digits)
+        elif pin == "CREF":
+            sources[other] = wave([(0.0, vdd * cell.idle.get(other, 0))])
+        elif other == clear:
+            sources[other] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd * state[other])])
+        elif other == preset:
+            sources[other] = wave([(PRESET_RELEASE, 0.0), (PRESET_RELEASE + fast, vdd * state[other])])
+        else:
+            sources[other] = wave([(0.0, vdd * state[other])])
+    return sources
+
+
+def charge_blocks(cell, corner, slew):
     vdd = corner.vdd
     ramp_time = slew * 1e-9 / 0.6
     fast = ramp_time
-    rise_start = 3e-9
+    rise_start = CHARGE_START
     fall_start = rise_start + CHARGE_PHASE
     stop = fall_start + CHARGE_PHASE
     measured = ramp(rise_start, ramp_time, 0.0, vdd) + ramp(fall_start, ramp_time, vdd, 0.0)
@@ -327,21 +350,7 @@ def charge_blocks(cell, corner, slew):
     jobs = [(pin, index, state) for pin, states in cell.charge_states.items() for index, state in enumerate(states)]
     jobs.append(("CREF", 0, {}))
     for pin, index, state in jobs:
-        sources = {}
-        for other in cell.inputs:
-            if other == pin:
-                points = list(measured)
-                if other == clock:
-                    points = ramp(0.5e-9, fast, 0.0, vdd) + ramp(1.5e-9, fast, vdd, 0.0) + points
-                sources[other] = wave(points)
-            elif pin == "CREF":
-                sources[other] = wave([(0.0, vdd * cell.idle.get(other, 0))])
-            elif other == clear:
-                sources[other] = wave([(0.2e-9, 0.0), (0.2e-9 + fast, vdd * state[other])])
-            elif other == preset:
-                sources[other] = wave([(PRESET_RELEASE, 0.0), (PRESET_RELEASE + fast, vdd * state[other])])
-            else:
-                sources[other] = wave([(0.0, vdd * state[other])])
+        sources = charge_sources(cell, pin, state, vdd, fast, measured)
         sources["CREF"] = wave(measured if pin == "CREF" else [(0.0, 0.0)])
         blocks.append({"pin": pin, "state": index, "state_text": " ".join(f"{k}={v}" for k, v in state.items()) or "alone",
                        "sources": sources, "branch": f"i(v_{pin.lower()})", "stop": f"{stop:.6g}",
