@@ -19,9 +19,10 @@ from .templates import SIDE_LOAD, STEP, environment, step_text
 STEPS = 48
 STEP_RAMP_PS = 5
 SHORT_HOLD_PS = 1500
-# Steps between a third and two thirds of the supply settle slowest, since the cell's inverters switch there:
-# dfrbp_1 D needs 4.03 ns at 1.2 V from 0.5 to 0.6 V
-LONG_HOLD_PS = 5000
+# Steps between a third and two thirds of the supply settle slowest, since the cell's inverters switch there. At
+# 48 steps dfrbp_1 D (CLK 0, RESET_B 1) needs 5.22 ns at 1.2 V and 7.12 ns at 0.972 V, past the 5 ns that 12
+# steps needed
+LONG_HOLD_PS = 10000
 SETTLE_SHARE = 1e-3  # of a step's peak current, by the end of its hold
 SETTLE_MARGIN = 0.1e-9  # quiet time that every hold must end with
 METER_CAPACITANCE = 1e-15
@@ -31,7 +32,7 @@ ABSOLUTE_BOUND = 0.05e-15
 PLAYBACK_BOUND = 0.02
 NODE_TOLERANCE = 0.02  # V, between the end states of the two methods
 # Seconds of one thread per nanosecond of stepped transient, from the session of dfrbp_1 at typ_1p20V_25C
-SECONDS_PER_NANOSECOND = 0.075
+SECONDS_PER_NANOSECOND = 0.09
 EDGES = ("rise", "fall")
 
 
@@ -125,7 +126,7 @@ def stepped_block(pin, state, number, state_text, sources, steps, ramp=None):
     rise_end = max(one["end_ps"] for one in steps if one["edge"] == "rise")
     return {
         "pin": pin, "state": state, "number": number, "state_text": state_text, "sources": sources,
-        "meter": f"v(m_{pin.lower()})", "branch": f"i(v_{pin.lower()})", "start": seconds(steps[0]["start_ps"]),
+        "meter": f"v(meter_{pin.lower()})", "branch": f"i(v_{pin.lower()})", "start": seconds(steps[0]["start_ps"]),
         "rise_end": seconds(rise_end), "stop": seconds(steps[-1]["end_ps"]),
         "steps": [dict(one, start=seconds(one["start_ps"]), end=seconds(one["end_ps"]), low=f"{one['low']:.6g}",
                        high=f"{one['high']:.6g}", hold=seconds(one["hold_ps"]),
@@ -481,8 +482,8 @@ def playback_blocks(cell, corner, slew, states, pins):
             for edge in EDGES:
                 sources[f"{other}_{edge}"] = block["sources"][pin] if other == pin else wave([(0.0, 0.0)])
         blocks.append(dict(block, sources=sources,
-                           meters={"netlist": f"m_{pin.lower()}", "rise_model": f"m_{pin.lower()}_rise",
-                                   "fall_model": f"m_{pin.lower()}_fall"}))
+                           meters={"netlist": f"meter_{pin.lower()}", "rise_model": f"meter_{pin.lower()}_rise",
+                                   "fall_model": f"meter_{pin.lower()}_fall"}))
     return blocks
 
 

@@ -1,4 +1,23 @@
 {%- import "measure.sp" as measure -%}
+{#- Level of a signal at time t, interpolated between the time points around it, since a model's charge follows
+    the ramp with no lag and the point before a ramp's end reads short -#}
+{% macro level_at(result, signal, t) -%}
+let m_c = time le {{ t }}
+let m_b = vecmax(m_c * m_ix)
+let m_n = m_b + 1
+if m_n > length(time) - 1
+  let m_n = m_b
+end
+let m_t0 = time[$&m_b]
+let m_t1 = time[$&m_n]
+let m_v0 = {{ signal }}[$&m_b]
+let m_v1 = {{ signal }}[$&m_n]
+if m_t1 > m_t0
+  let {{ result }} = m_v0 + ({{ t }} - m_t0) * (m_v1 - m_v0) / (m_t1 - m_t0)
+else
+  let {{ result }} = m_v0
+end
+{%- endmacro %}
 * jotchar pin charge models played back against the netlist: {{ cell }} at {{ corner }}
 .lib cornerMOSlv.lib mos_{{ process }}
 .include {{ netlist }}
@@ -31,9 +50,9 @@ n_{{ model.pin|lower }}_fall {{ model.pin|lower }}_fall 0 {{ model.module }}_fal
 {% endfor %}
 * CHARGE METERS
 {% for name in meters -%}
-f_m_{{ name }} 0 m_{{ name }} v_{{ name }} 1
-c_m_{{ name }} m_{{ name }} 0 {{ meter_capacitance }}
-r_m_{{ name }} m_{{ name }} 0 {{ meter_resistance }}
+f_meter_{{ name }} 0 meter_{{ name }} v_{{ name }} 1
+c_meter_{{ name }} meter_{{ name }} 0 {{ meter_capacitance }}
+r_meter_{{ name }} meter_{{ name }} 0 {{ meter_resistance }}
 {% endfor %}
 .control
 {%- for model in models %}
@@ -52,15 +71,15 @@ echo TRANSIENT {{ block.pin }} {{ block.state }} playback
 {{ measure.reached(block.stop, "playback of " ~ block.pin ~ " " ~ block.state) }}
 {{ measure.index_vector() }}
 {%- for source, meter in block.meters.items() %}
-{{ measure.level_at("m_a", "v(" ~ meter ~ ")", block.rise_start) }}
-{{ measure.level_at("m_b", "v(" ~ meter ~ ")", block.rise_end) }}
-{{ measure.level_at("m_c", "v(" ~ meter ~ ")", block.fall_start) }}
-{{ measure.level_at("m_d", "v(" ~ meter ~ ")", block.fall_end) }}
-{{ measure.level_at("m_e", "v(" ~ meter ~ ")", block.stop) }}
-let m_rise_ramp = -{{ meter_capacitance }} * (m_b - m_a)
-let m_rise_whole = -{{ meter_capacitance }} * (m_c - m_a)
-let m_fall_ramp = {{ meter_capacitance }} * (m_d - m_c)
-let m_fall_whole = {{ meter_capacitance }} * (m_e - m_c)
+{{ level_at("w_start", "v(" ~ meter ~ ")", block.rise_start) }}
+{{ level_at("w_risen", "v(" ~ meter ~ ")", block.rise_end) }}
+{{ level_at("w_high", "v(" ~ meter ~ ")", block.fall_start) }}
+{{ level_at("w_fallen", "v(" ~ meter ~ ")", block.fall_end) }}
+{{ level_at("w_end", "v(" ~ meter ~ ")", block.stop) }}
+let m_rise_ramp = -{{ meter_capacitance }} * (w_risen - w_start)
+let m_rise_whole = -{{ meter_capacitance }} * (w_high - w_start)
+let m_fall_ramp = {{ meter_capacitance }} * (w_fallen - w_high)
+let m_fall_whole = {{ meter_capacitance }} * (w_end - w_high)
 {%- for edge in ("rise", "fall") %}
 {%- for part in ("ramp", "whole") %}
 echo RESULT arc={{ block.pin }} table={{ source }}_{{ edge }}_{{ part }} i1={{ block.state }} i2=0 criterion=charge value=$&m_{{ edge }}_{{ part }} transients=1

@@ -27,9 +27,9 @@ c_ref cref 0 {{ reference_capacitance }}
 * Each copies its source's current into 1 fF, so that its voltage in V is the charge in fC. The 1e15 ohm
 * carries the operating point's standing pin current, so that no standing value is subtracted.
 {% for pin in inputs + ["CREF"] -%}
-f_m_{{ pin|lower }} 0 m_{{ pin|lower }} v_{{ pin|lower }} 1
-c_m_{{ pin|lower }} m_{{ pin|lower }} 0 {{ meter_capacitance }}
-r_m_{{ pin|lower }} m_{{ pin|lower }} 0 {{ meter_resistance }}
+f_meter_{{ pin|lower }} 0 meter_{{ pin|lower }} v_{{ pin|lower }} 1
+c_meter_{{ pin|lower }} meter_{{ pin|lower }} 0 {{ meter_capacitance }}
+r_meter_{{ pin|lower }} meter_{{ pin|lower }} 0 {{ meter_resistance }}
 {% endfor %}
 {{ device }}
 
@@ -80,9 +80,9 @@ end
 echo RESULT arc={{ block.pin }} table=step_{{ one.edge }} i1={{ block.state }} i2={{ one.number }} criterion=charge value=$&m_q transients=1
 echo RESULT arc={{ block.pin }} table=settle_{{ one.edge }} i1={{ block.state }} i2={{ one.number }} criterion=settle value=$&m_settle transients=1
 {%- endfor %}
-{{ measure.level_at("m_start", "v(m_cref)", block.start) }}
-{{ measure.level_at("m_top", "v(m_cref)", block.rise_end) }}
-{{ measure.level_at("m_end", "v(m_cref)", block.stop) }}
+{{ measure.level_at("m_start", "v(meter_cref)", block.start) }}
+{{ measure.level_at("m_top", "v(meter_cref)", block.rise_end) }}
+{{ measure.level_at("m_end", "v(meter_cref)", block.stop) }}
 let m_rise = -{{ meter_capacitance }} * (m_top - m_start) / {{ vdd }}
 let m_fall = {{ meter_capacitance }} * (m_end - m_top) / {{ vdd }}
 echo RESULT arc=CREF table=rise_capacitance i1={{ block.number }} i2=0 criterion=charge value=$&m_rise transients=1
