@@ -18,7 +18,9 @@ from .templates import SIDE_LOAD, STEP, environment, step_text
 # Steps an edge, from the convergence run on dfrbp_1 CLK at 1.2 V (doc/pin_charge.rst)
 STEPS = 48
 STEP_RAMP_PS = 5
-SHORT_HOLD_PS = 1500
+# Holds of 1.5 ns left dfrbp_1 RESET_B (CLK 0, D 0) unsettled at 0.325 V to 0.35 V, where 3 ns holds settle every
+# step within 0.5 ns at both locked corners
+SHORT_HOLD_PS = 3000
 # Steps between a third and two thirds of the supply settle slowest, since the cell's inverters switch there. At
 # 48 steps dfrbp_1 D (CLK 0, RESET_B 1) needs 5.22 ns at 1.2 V and 7.12 ns at 0.972 V, past the 5 ns that 12
 # steps needed
@@ -32,7 +34,7 @@ ABSOLUTE_BOUND = 0.05e-15
 PLAYBACK_BOUND = 0.02
 NODE_TOLERANCE = 0.02  # V, between the end states of the two methods
 # Seconds of one thread per nanosecond of stepped transient, from the session of dfrbp_1 at typ_1p20V_25C
-SECONDS_PER_NANOSECOND = 0.09
+SECONDS_PER_NANOSECOND = 0.08
 EDGES = ("rise", "fall")
 
 

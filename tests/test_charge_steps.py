@@ -82,7 +82,7 @@ def test_holds_are_long_between_a_third_and_two_thirds_of_the_supply():
     long = [(one["edge"], round(one["low"], 3), round(one["high"], 3)) for one in steps if one["hold_ps"] == 10000]
     assert long == [("rise", 0.4, 0.5), ("rise", 0.5, 0.6), ("rise", 0.6, 0.7), ("rise", 0.7, 0.8),
                     ("fall", 0.8, 0.7), ("fall", 0.7, 0.6), ("fall", 0.6, 0.5), ("fall", 0.5, 0.4)]
-    assert all(one["hold_ps"] == 1500 for one in steps if one["hold_ps"] != 10000)
+    assert all(one["hold_ps"] == 3000 for one in steps if one["hold_ps"] != 10000)
     assert all(after["start_ps"] == before["end_ps"] for before, after in zip(steps, steps[1:]))
 
 

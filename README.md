@@ -62,6 +62,7 @@ The corners and the release file names are read from `signoff/library.toml`, who
 | `jotchar characterise --arcs D:setup_rising:rise --at 0.0186,0.0186` | one entry alone (data slew, clock slew in ns), printed |
 | `jotchar characterise --tables sg13g2_dlhq_1:D:setup_falling:rise` | the corner's library with only those setup and hold tables of the named cells (the CI sample uses it); `CELL:none` keeps none of a cell's tables, cells not named keep all of theirs, and the header comment names the limit |
 | `jotchar benchmark` | each setup and hold table's search against a cold bisection of the same table in one run, for every table of the named cells (or those of `--arcs`, or as `--tables` limits them), written to `build/benchmark.json` |
+| `jotchar charge` | the second capacitance method (each pin stepped in 48 voltage steps an edge, one session per cell and corner under `build/runs/CORNER/CELL/charge_steps/`) against the ramp values of the cell's delay session, and a Verilog-A charge model of each pin written to `build/va/CORNER/`, compiled with openvaf and played back against the netlist; it prints a row per pin, state and edge, writes `build/charge/CORNER.json`, and exits 1 when a pin or a model misses (`doc/pin_charge.rst`). `assemble` then leaves the capacitance of a pin that missed out of the library and names it in the header |
 | `jotchar library` | every described cell at each corner of `signoff/library.toml`, verified and written to `release/`, then judged by signoff, with `release/README.md` generated; a cell whose sessions fail and a table that misses are left out and listed (`make library`) |
 | `jotchar report --run "..."` | the short Markdown report of a finished run, with signoff's kit medians, written to `build/report.md` unless `--out` names another file |
 
