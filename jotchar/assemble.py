@@ -259,11 +259,13 @@ def charge_lines(corner, checked, not_run):
                      f"{corner.name}; their capacitance is the ramp method's alone")
     if checked:
         lines.append(f"pin capacitance of {', '.join(sorted(checked))} checked against stepped Q(V) ({STEPS} steps an "
-                     "edge), within 2% or 0.05 fF in every state and edge")
+                     "edge) in every state and edge, bound 2% or 0.05 fF, whichever is larger")
         missed = [row for rows in checked.values() for row in rows if not row.passed]
         if missed:
             lines.append("capacitance left out of pins on which the two methods disagree:")
             lines += ["  " + row_text(row) for row in missed]
+        else:
+            lines.append("  every pin within the bound")
     return lines
 
 

@@ -230,7 +230,7 @@ def test_a_pin_the_methods_disagree_on_loses_its_capacitance(delay_only):
 def test_no_stepped_session_line_when_every_cell_was_checked():
     rows = [Row("sg13g2_dlhq_1", CORNER, "D", 0, "GATE=0", "rise", 2e-15, 2e-15)]
     lines = charge_lines(find_corner(CORNER), {"sg13g2_dlhq_1": rows}, [])
-    assert len(lines) == 1 and "not run" not in lines[0]
+    assert len(lines) == 2 and "not run" not in lines[0] and lines[1] == "  every pin within the bound"
 
 
 # VERILOG-A MODELS
