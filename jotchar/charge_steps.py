@@ -10,7 +10,7 @@ from pathlib import Path
 from .cells import load_cell
 from .charge import ChargeError, check_reference, worst_over_states
 from .corners import nearest_shipped, read_header
-from .netlists import copy_cell, subcircuit
+from .netlists import copy_cell, kit_netlist, subcircuit
 from .plan import (CHARGE_START, REFERENCE_CAPACITANCE, PlanError, cell_ports, charge_blocks, charge_sources,
                    corner_plan, kit_delay_index, planned_cache, refine, wave, write_folder)
 from .templates import SIDE_LOAD, STEP, environment, step_text
@@ -54,10 +54,11 @@ def step_schedule(vdd, count, start_ps):
     now = start_ps
     for edge in EDGES:
         for number in range(count):
-            low, high = (number, number + 1) if edge == "rise" else (count - number, count - number - 1)
-            middle = (low + high) / 2 / count
+            first, last = (number, number + 1) if edge == "rise" else (count - number, count - number - 1)
+            middle = (first + last) / 2 / count
             hold = LONG_HOLD_PS if 1 / 3 <= middle <= 2 / 3 else SHORT_HOLD_PS
-            steps.append({"edge": edge, "number": number, "low": vdd * low / count, "high": vdd * high / count,
+            steps.append({"edge": edge, "number": number, "from_volts": vdd * first / count,
+                          "to_volts": vdd * last / count,
                           "start_ps": now, "end_ps": now + STEP_RAMP_PS + hold, "hold_ps": hold})
             now += STEP_RAMP_PS + hold
     return steps
@@ -70,14 +71,14 @@ def seconds(picoseconds):
 def step_points(steps):
     points = []
     for one in steps:
-        points += [(one["start_ps"] * 1e-12, one["low"]), ((one["start_ps"] + STEP_RAMP_PS) * 1e-12, one["high"])]
+        points += [(one["start_ps"] * 1e-12, one["from_volts"]),
+                   ((one["start_ps"] + STEP_RAMP_PS) * 1e-12, one["to_volts"])]
     return points
 
 
-def internal_nodes(cell, kit="ihp-sg13g2", text=None):
+def internal_nodes(cell, kit="ihp-sg13g2"):
     """The cell's internal nets as ngspice names them under xdut, from the device lines of its subcircuit."""
-    from .netlists import kit_netlist
-    body = subcircuit(text if text is not None else kit_netlist(kit).read_text(), cell.name)
+    body = subcircuit(kit_netlist(kit).read_text(), cell.name)
     outside = {port.lower() for port in cell_ports(cell, kit)}
     nodes = []
     for line in body.splitlines()[1:]:
@@ -130,8 +131,8 @@ def stepped_block(pin, state, number, state_text, sources, steps, ramp=None):
         "pin": pin, "state": state, "number": number, "state_text": state_text, "sources": sources,
         "meter": f"v(meter_{pin.lower()})", "branch": f"i(v_{pin.lower()})", "start": seconds(steps[0]["start_ps"]),
         "rise_end": seconds(rise_end), "stop": seconds(steps[-1]["end_ps"]),
-        "steps": [dict(one, start=seconds(one["start_ps"]), end=seconds(one["end_ps"]), low=f"{one['low']:.6g}",
-                       high=f"{one['high']:.6g}", hold=seconds(one["hold_ps"]),
+        "steps": [dict(one, start=seconds(one["start_ps"]), end=seconds(one["end_ps"]),
+                       from_text=f"{one['from_volts']:.6g}", to_text=f"{one['to_volts']:.6g}", hold=seconds(one["hold_ps"]),
                        limit=f"{(one['end_ps'] - one['start_ps']) * 1e-12 - SETTLE_MARGIN:.6g}")
                   for one in steps],
         "ramp": {"sources": ramp["sources"], "stop": ramp["stop"], "rise_end": ramp["fall_start"]} if ramp else None}

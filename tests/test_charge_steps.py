@@ -8,8 +8,9 @@ from jotchar.assemble import assemble, charge_lines
 from jotchar.cells import load_cell
 from jotchar.charge_steps import (ABSOLUTE_BOUND, EDGES, STEPS, ModelError, Row, StepsError, agrees, bound,
                                   charge_table, check_table, compare_cell, compile_model, curve_difference,
-                                  end_state_cause, expected_steps, model_text, plan_steps, render_steps, step_charges,
-                                  step_points, step_schedule, stepped_block, stepped_capacitance, write_models)
+                                  end_state_cause, expected_steps, model_text, plan_steps, playback_rows, render_steps,
+                                  step_charges, step_points, step_schedule, stepped_block, stepped_capacitance,
+                                  write_models)
 from jotchar.corners import find_corner
 from jotchar.ngspice import Result, Session, run_deck
 from jotchar.plan import plan_delay, spiceinit, wave
@@ -79,7 +80,8 @@ def test_fall_table_runs_up_from_zero_volts():
 
 def test_holds_are_long_between_a_third_and_two_thirds_of_the_supply():
     steps = step_schedule(1.2, 12, 3000)
-    long = [(one["edge"], round(one["low"], 3), round(one["high"], 3)) for one in steps if one["hold_ps"] == 10000]
+    long = [(one["edge"], round(one["from_volts"], 3), round(one["to_volts"], 3)) for one in steps
+            if one["hold_ps"] == 10000]
     assert long == [("rise", 0.4, 0.5), ("rise", 0.5, 0.6), ("rise", 0.6, 0.7), ("rise", 0.7, 0.8),
                     ("fall", 0.8, 0.7), ("fall", 0.7, 0.6), ("fall", 0.6, 0.5), ("fall", 0.5, 0.4)]
     assert all(one["hold_ps"] == 3000 for one in steps if one["hold_ps"] != 10000)
@@ -292,3 +294,25 @@ def test_curve_difference_is_the_interpolation_between_points():
     coarse = ([0.0, 0.6, 1.2], [0.0, 3e-15, 4e-15])
     # at 0.3 V the coarse curve reads 1.5 fC, 0.5 fC off of 4 fC, and at 0.9 V 3.5 fC exactly
     assert curve_difference(coarse, fine) == pytest.approx(0.125)
+
+
+# PLAYBACK
+
+def test_playback_judges_the_whole_edge_and_the_ramp_end_in_the_states_of_the_library():
+    plan = {"states": {"D": {"rise": 1, "fall": 0}}}
+    values = {"whole": (3.36e-15, 3.30e-15), "ramp": (2.54e-15, 3.30e-15)}
+    results = []
+    for edge, state in (("rise", 1), ("fall", 0)):
+        for part, (netlist, model) in values.items():
+            results += [Result("D", f"netlist_{edge}_{part}", state, 0, "charge", netlist, 1),
+                        Result("D", f"{edge}_model_{edge}_{part}", state, 0, "charge", model, 1),
+                        Result("D", f"netlist_{edge}_{part}", 1 - state, 0, "charge", 1.0, 1)]
+    rows = playback_rows("sg13g2_dlhq_1", CORNER, plan, results)
+    assert [(row.edge, row.state, row.part, row.passed) for row in rows] == [
+        ("rise", 1, "whole", True), ("rise", 1, "ramp", False), ("fall", 0, "whole", True), ("fall", 0, "ramp", False)]
+    assert rows[0].difference / rows[0].netlist == pytest.approx(-0.0179, abs=1e-4)
+
+
+def test_playback_missing_a_result_fails():
+    with pytest.raises(StepsError, match="lacks"):
+        playback_rows("sg13g2_dlhq_1", CORNER, {"states": {"D": {"rise": 0, "fall": 0}}}, [])

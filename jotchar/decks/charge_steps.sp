@@ -75,7 +75,7 @@ let m_late = (m_current gt ({{ settle_share }} * m_peak)) * m_ix
 let m_last = vecmax(m_late)
 let m_settle = time[$&m_last] - {{ one.start }}
 if m_settle > {{ one.limit }}
-  echo Error: jotchar step {{ one.number }} of {{ block.pin }} {{ one.edge }} ({{ one.low }} V to {{ one.high }} V) in state {{ block.state }} is above {{ settle_share }} of its peak current $&m_settle s into its hold of {{ one.hold }} s
+  echo Error: jotchar step {{ one.number }} of {{ block.pin }} {{ one.edge }} ({{ one.from_text }} V to {{ one.to_text }} V) in state {{ block.state }} is above {{ settle_share }} of its peak current $&m_settle s into its hold of {{ one.hold }} s
 end
 echo RESULT arc={{ block.pin }} table=step_{{ one.edge }} i1={{ block.state }} i2={{ one.number }} criterion=charge value=$&m_q transients=1
 echo RESULT arc={{ block.pin }} table=settle_{{ one.edge }} i1={{ block.state }} i2={{ one.number }} criterion=settle value=$&m_settle transients=1
