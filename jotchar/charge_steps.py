@@ -11,6 +11,7 @@ from .cells import load_cell
 from .charge import ChargeError, check_reference, worst_over_states
 from .corners import nearest_shipped, read_header
 from .netlists import copy_cell, kit_netlist, subcircuit
+from .ngspice import SessionError
 from .plan import (CHARGE_START, REFERENCE_CAPACITANCE, PlanError, cell_ports, charge_blocks, charge_sources,
                    corner_plan, kit_delay_index, planned_cache, refine, wave, write_folder)
 from .templates import SIDE_LOAD, STEP, environment, step_text
@@ -572,9 +573,21 @@ def records_path(build, corner):
     return Path(build) / "charge" / f"{corner.name}.json"
 
 
+def sessions_failed(run, folders, cache, jobs, out):
+    """The folders whose sessions failed, each named; the others are in the cache."""
+    try:
+        run(folders, cache, jobs)
+    except SessionError as error:
+        if not hasattr(error, "failed"):
+            raise
+        out(f"jotchar charge: {error}")
+        return {Path(folder) for folder in error.failed}
+    return set()
+
+
 def characterise_charge(corners, cells, build, cache=None, jobs=1, kit="ihp-sg13g2", out=print):
     """Stepped sessions beside each cell's delay session, the two methods compared, and the pin charge models written,
-    compiled and played back; gives whether everything agreed."""
+    compiled and played back; gives whether every session ran and everything agreed."""
     from .assemble import cached_session
     from .cli import run_folders
     from .plan import plan_delay
@@ -583,13 +596,20 @@ def characterise_charge(corners, cells, build, cache=None, jobs=1, kit="ihp-sg13
         for name in cells:
             delay[(corner.name, name)] = plan_delay(name, corner, build, kit, cache=cache)
             steps[(corner.name, name)] = plan_steps(name, corner, build, kit, cache=cache)
-    run_folders(list(delay.values()) + list(steps.values()), cache, jobs)
+    failed = sessions_failed(run_folders, list(delay.values()) + list(steps.values()), cache, jobs, out)
 
-    passed = True
-    records = {corner.name: {"comparison": [], "playback": [], "models": [], "left_out": []} for corner in corners}
+    passed = not failed
+    records = {corner.name: {"comparison": [], "playback": [], "models": [], "left_out": [], "failed": []}
+               for corner in corners}
     pending = {}
     for corner in corners:
         for name in cells:
+            broken = [str(folder) for folder in (delay[(corner.name, name)], steps[(corner.name, name)])
+                      if folder in failed]
+            if broken:
+                records[corner.name]["failed"] += broken
+                out(f"{corner.name} {name}: not compared, since its session failed ({', '.join(broken)})")
+                continue
             cell = load_cell(name)
             _, delay_data = cached_session(delay[(corner.name, name)], cache)
             steps_plan, steps_data = cached_session(steps[(corner.name, name)], cache)
@@ -603,16 +623,26 @@ def characterise_charge(corners, cells, build, cache=None, jobs=1, kit="ihp-sg13
             tables, states = pin_tables(cell, delay_data["results"], steps_plan, steps_data["results"])
             pending[(corner.name, name)] = (corner, tables, states)
 
-    # every table is checked and every model compiled before any playback
+    # every table is checked before any model is written, and every model compiled before any playback
+    for key, (_, tables, _) in pending.items():
+        for pin, by_edge in tables.items():
+            model_text(module_name(key[1], pin), by_edge)
     compiled = {}
-    for key, (corner, tables, states) in pending.items():
+    for key, (corner, tables, _) in pending.items():
         paths = write_models(build, corner, key[1], tables)
         compiled[key] = {pin: compile_model(path) for pin, path in paths.items()}
     playback = {key: plan_playback(key[1], corner, build, compiled[key], pending[key][2], kit, cache)
                 for key, (corner, _, _) in pending.items()}
-    run_folders(list(playback.values()), cache, jobs)
+    broken = sessions_failed(run_folders, list(playback.values()), cache, jobs, out) if playback else set()
+    passed &= not broken
     for key, folder in playback.items():
-        corner = pending[key][0]
+        if folder in broken:
+            records[key[0]]["failed"].append(str(folder))
+            for osdi in compiled[key].values():
+                remove_model(osdi.with_suffix(".va"))
+                records[key[0]]["left_out"].append(str(osdi.with_suffix(".va")))
+            out(f"{key[0]} {key[1]}: its models are not written, since their playback failed")
+            continue
         plan, data = cached_session(folder, cache)
         rows = playback_rows(key[1], key[0], plan, data["results"])
         records[key[0]]["playback"] += [row.record() for row in rows]

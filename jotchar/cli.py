@@ -637,7 +637,7 @@ def command_charge(arguments):
         return 0
     passed = characterise_charge(corners, cells_from(arguments), arguments.build, arguments.cache, arguments.jobs)
     print("jotchar charge: " + ("every pin agreed and every model played back within its bound" if passed else
-                                "a pin or a model missed its bound, and is left out (named above)"))
+                                "a session failed, or a pin or a model missed its bound and is left out (named above)"))
     return 0 if passed else 1
 
 
