@@ -148,6 +148,16 @@ def ngspice_binary():
     return Path(path).resolve()
 
 
+def session_command(deck):
+    """ngspice in batch mode on the deck, with its stdout line-buffered by coreutils' stdbuf where it is found. A note
+    that ngspice writes to stderr while a block-buffered stdout holds part of a line lands inside that line, which a
+    stepped charge session (20 kB of RESULT lines between two transients) meets at every transient. Without stdbuf
+    such a line fails to parse, so nothing is read wrong."""
+    command = [str(ngspice_binary()), "-b", deck]
+    stdbuf = shutil.which("stdbuf")
+    return [stdbuf, "-oL", *command] if stdbuf else command
+
+
 # Running ngspice processes, each in a session of its own so that an interrupt reaches jotchar alone and
 # stop_sessions ends them and whatever they started
 RUNNING = set()
@@ -179,7 +189,7 @@ def run_deck(folder, deck="deck.sp", expected=None, on_line=None, kit="ihp-sg13g
     lines = []
     stopped = None
     with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen([str(ngspice_binary()), "-b", deck], cwd=folder, env=environment, text=True,
+        process = subprocess.Popen(session_command(deck), cwd=folder, env=environment, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                    start_new_session=True, pass_fds=(keep.fileno(),) if keep else ())
         with RUNNING_LOCK:
