@@ -98,3 +98,23 @@ def test_an_abort_at_the_stop_that_the_deck_finds_reached_stands():
 def test_an_abort_that_no_reached_follows_fails(after):
     with pytest.raises(SessionError, match="Timestep too small; time = 1.891e-08"):
         read_output([*SLIVER, *after])
+
+
+def test_a_note_inside_a_result_line_fails_to_parse():
+    with pytest.raises(SessionError, match="garbled field"):
+        parse_result("RESULT arc=CLK table=settle_fall i1=0 i2=Note: Starting dynamic gmin stepping")
+
+
+def test_session_stdout_is_line_buffered(tmp_path):
+    # 20 kB of echo lines and then a note on stderr, as a stepped charge session prints between transients
+    from jotchar.ngspice import session_command
+    import subprocess
+    lines = "\n".join(f"echo RESULT line {number} of a long block of results, padded to a realistic length"
+                      for number in range(300))
+    (tmp_path / "deck.sp").write_text(f"* buffering\nv1 a 0 1\nr1 a 0 1k\n.control\n{lines}\nshell echo NOTE 1>&2\n"
+                                      "echo DONE\n.endc\n.end\n")
+    done = subprocess.run(session_command("deck.sp"), cwd=tmp_path, capture_output=False, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    echoed = [line for line in done.stdout.splitlines() if line.startswith("RESULT")]
+    assert len(echoed) == 300 and all(line.endswith("realistic length") for line in echoed)
+    assert done.stdout.index("NOTE") > done.stdout.index("RESULT line 299 ")
