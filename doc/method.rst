@@ -163,6 +163,9 @@ capacitance (forum thread), replies 2 and 4).
 
 A 2 fF capacitor on its own source is measured the same way in every session.
 The assemble stage refuses a session in which it reads more than 1% off.
+``jotchar charge`` checks the values against a second, stepped method and
+writes a Verilog-A charge model of each pin, as described in
+``doc/pin_charge.rst``.
 
 Setup and hold
 --------------
