@@ -73,33 +73,362 @@ dfrbp_1 CLK (D 0, RESET_B 1) at typ_1p20V_25C with 6, 12, 24 and 48 steps an
 edge, took each Q(V) as the piecewise-linear curve that a model plays back,
 and compared it with the 48-step curve at the 48-step voltages, which hold
 every coarser count's own points. At those own points every count agrees
-within 0.2%, because Q is a function of V once each step has settled, so the
-whole difference lies between the points.
+with the finer curve within 0.1% of the total, because Q is a function of V
+once each step has settled, so the whole difference lies between the points.
 
-CONVERGENCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - steps an edge
+     - whole edge, rise and fall (fF)
+     - peak C(V), rise (fF)
+     - largest Q(V) difference from 48 steps, rise and fall
+     - session (2 transients)
+   * - 6
+     - 3.7495, 3.7486
+     - 6.270
+     - 9.43%, 9.37%
+     - 7.3 s
+   * - 12
+     - 3.7500, 3.7482
+     - 9.475
+     - 5.87%, 5.81%
+     - 12.9 s
+   * - 24
+     - 3.7509, 3.7472
+     - 14.729
+     - 2.60%, 2.64%
+     - 22.6 s
+   * - 48
+     - 3.7528, 3.7454
+     - 18.831
+     - 0
+     - 39.5 s
 
 No count below 48 comes within 1% of the edge's total, so the count is 48
-(``STEPS`` in ``jotchar/charge_steps.py``), and the peak C(V) is still
-growing at 48 steps. COST_TEXT
+(``STEPS`` in ``jotchar/charge_steps.py``). The same rule applied to 48
+against 96 steps gives 0.88% on the rise and 0.80% on the fall, with a peak
+C(V) of 19.57 fF at 96 steps, so 48 steps also lie within 1% of a finer
+curve (96 steps cost 112 s a session). A stepped transient of
+48 steps covers 515 ns and costs about 38 s of one core, against 11 s at
+12 steps and about 1.5 s for the ramp method's transient. The stepped sessions
+of this run took 575 s (dfrbp_1, 12 states) and 90 s (dlhq_1, 4 states) at
+typ_1p20V_25C and 581 s and 102 s at typ_0p972V_85C, 22 core-minutes in all.
+
+The whole-edge value moves by 0.09% from 6 to 48 steps (0.19% to 96),
+upward on the rise and downward on the fall. This is most likely the meter
+taking the small change of the standing pin current with the pin's voltage
+over a longer transient, and it is far below the bound.
 
 Holds
 ~~~~~
 
 The review sized the holds at 12 steps (5 ns and 1.5 ns). At 48 steps a step
 can land where an inverter's gain is highest. dfrbp_1 D (CLK 0, RESET_B 1)
-needed 5.22 ns at 1.2 V (0.575 V to 0.6 V) and 7.12 ns at 0.972 V (0.506 V to
-0.486 V), so the long hold is 10 ns. With 1.5 ns holds elsewhere, RESET_B
-(CLK 0, D 0) at 1.2 V had not settled at 0.325 V to 0.35 V, because the
-floating stack nodes under its NMOS were still drifting from earlier steps.
-With 3 ns holds every step of that state settled within 0.5 ns at both
-corners, and with 10 ns holds everywhere within 1 ns.
+needed 5.22 ns at 1.2 V (0.575 V to 0.6 V on the rise) and 7.12 ns at
+0.972 V (0.486 V to 0.466 V on the fall), so the long hold is 10 ns. With
+1.5 ns holds elsewhere, RESET_B (CLK 0, D 0) at 1.2 V had not settled at
+0.325 V to 0.35 V, most likely because the floating stack nodes under its
+NMOS were still drifting from earlier steps. With 3 ns holds every step of
+that state settled within 0.5 ns at both corners, and with 10 ns holds
+everywhere within 1 ns. Every step of every session of this run settled
+within its hold.
 
 Results
 ~~~~~~~
 
-RESULTS_TEXT
+The two methods agree within the bound on every pin, state and edge of
+dfrbp_1 CLK and D and dlhq_1 D and GATE at both corners, mostly within 0.35%.
+dfrbp_1 D with RESET_B low rises 1.5% (1.2 V) and 2.5% (0.972 V) lower
+stepped than ramped, and passes on the 0.05 fF bound, since its capacitance
+is below 1 fF.
 
-RESULTS_TABLE
+dfrbp_1 RESET_B misses on its fall, in two states at 1.2 V (+2.35%) and in all
+four at 0.972 V (+2.12% to +2.84%), and its rise agrees within 0.45%. The miss
+is the end-state difference that the design review found. The stack nodes
+under RESET_B's NMOS devices float after the fall and end it at a different
+voltage under each method, so the last charge through the gate is not the
+same. The session names them beside each miss:
+
+* typ_1p20V_25C, CLK=0 D=0 and CLK=1 D=0: xdut.net8, xdut.net10 and
+  xdut.net11 end at -0.198 V to -0.210 V after the ramp and at -0.076 V
+  after the steps.
+* typ_0p972V_85C, all four states: xdut.net8, xdut.net10 and xdut.net11 end
+  at -0.143 V to -0.186 V after the ramp and at -0.044 V to -0.051 V after the
+  steps (xdut.net9 -0.169 V against -0.019 V with CLK=0 D=1).
+
+RESET_B's capacitance is therefore left out of both libraries of this run and
+named in their header comments. The remedy lies in the method rather than in
+the bound (for example a longer settling window on the ramp's fall or a
+defined stack voltage before each edge), and it is not part of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pin
+     - state
+     - rise: ramp, stepped (fF)
+     - rise difference
+     - fall: ramp, stepped (fF)
+     - fall difference
+     - verdict
+   * - typ_1p20V_25C
+     - dfrbp_1 CLK
+     - D=0 RESET_B=1
+     - 3.7427, 3.7528
+     - +0.0101 fF (+0.27%)
+     - 3.7487, 3.7454
+     - -0.0034 fF (-0.09%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 CLK
+     - D=1 RESET_B=1
+     - 3.7446, 3.7528
+     - +0.0082 fF (+0.22%)
+     - 3.7483, 3.7454
+     - -0.0030 fF (-0.08%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 CLK
+     - D=0 RESET_B=0
+     - 3.7456, 3.7528
+     - +0.0072 fF (+0.19%)
+     - 3.7485, 3.7454
+     - -0.0032 fF (-0.08%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 CLK
+     - D=1 RESET_B=0
+     - 3.7439, 3.7528
+     - +0.0089 fF (+0.24%)
+     - 3.7501, 3.7454
+     - -0.0047 fF (-0.13%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 D
+     - CLK=0 RESET_B=1
+     - 1.7187, 1.7217
+     - +0.0030 fF (+0.18%)
+     - 1.7216, 1.7192
+     - -0.0024 fF (-0.14%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 D
+     - CLK=1 RESET_B=1
+     - 1.7194, 1.7217
+     - +0.0023 fF (+0.13%)
+     - 1.7191, 1.7192
+     - +0.0001 fF (+0.01%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 D
+     - CLK=0 RESET_B=0
+     - 0.9625, 0.9478
+     - -0.0147 fF (-1.53%)
+     - 1.0353, 1.0361
+     - +0.0008 fF (+0.08%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 D
+     - CLK=1 RESET_B=0
+     - 0.9621, 0.9478
+     - -0.0142 fF (-1.48%)
+     - 1.0374, 1.0361
+     - -0.0013 fF (-0.12%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 RESET_B
+     - CLK=0 D=0
+     - 3.9270, 3.9391
+     - +0.0121 fF (+0.31%)
+     - 3.7713, 3.8600
+     - +0.0887 fF (+2.35%)
+     - miss (fall)
+   * - typ_1p20V_25C
+     - dfrbp_1 RESET_B
+     - CLK=0 D=1
+     - 4.4775, 4.4915
+     - +0.0140 fF (+0.31%)
+     - 4.3220, 4.4066
+     - +0.0846 fF (+1.96%)
+     - pass
+   * - typ_1p20V_25C
+     - dfrbp_1 RESET_B
+     - CLK=1 D=0
+     - 3.9336, 3.9447
+     - +0.0110 fF (+0.28%)
+     - 3.7716, 3.8601
+     - +0.0885 fF (+2.35%)
+     - miss (fall)
+   * - typ_1p20V_25C
+     - dfrbp_1 RESET_B
+     - CLK=1 D=1
+     - 4.3048, 4.3196
+     - +0.0147 fF (+0.34%)
+     - 4.1539, 4.2296
+     - +0.0757 fF (+1.82%)
+     - pass
+   * - typ_1p20V_25C
+     - dlhq_1 D
+     - GATE=0
+     - 2.7923, 2.8013
+     - +0.0091 fF (+0.32%)
+     - 2.7959, 2.7960
+     - +0.0000 fF (+0.00%)
+     - pass
+   * - typ_1p20V_25C
+     - dlhq_1 D
+     - GATE=1
+     - 2.7944, 2.8013
+     - +0.0069 fF (+0.25%)
+     - 2.7978, 2.7960
+     - -0.0018 fF (-0.07%)
+     - pass
+   * - typ_1p20V_25C
+     - dlhq_1 GATE
+     - D=0
+     - 3.2210, 3.2273
+     - +0.0062 fF (+0.19%)
+     - 3.2233, 3.2216
+     - -0.0017 fF (-0.05%)
+     - pass
+   * - typ_1p20V_25C
+     - dlhq_1 GATE
+     - D=1
+     - 3.2202, 3.2273
+     - +0.0071 fF (+0.22%)
+     - 3.2250, 3.2216
+     - -0.0034 fF (-0.11%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 CLK
+     - D=0 RESET_B=1
+     - 3.6522, 3.6612
+     - +0.0090 fF (+0.25%)
+     - 3.6572, 3.6556
+     - -0.0016 fF (-0.04%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 CLK
+     - D=1 RESET_B=1
+     - 3.6547, 3.6612
+     - +0.0066 fF (+0.18%)
+     - 3.6570, 3.6556
+     - -0.0014 fF (-0.04%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 CLK
+     - D=0 RESET_B=0
+     - 3.6538, 3.6612
+     - +0.0074 fF (+0.20%)
+     - 3.6570, 3.6556
+     - -0.0014 fF (-0.04%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 CLK
+     - D=1 RESET_B=0
+     - 3.6543, 3.6612
+     - +0.0069 fF (+0.19%)
+     - 3.6568, 3.6556
+     - -0.0013 fF (-0.03%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 D
+     - CLK=0 RESET_B=1
+     - 1.6743, 1.6781
+     - +0.0038 fF (+0.23%)
+     - 1.6774, 1.6762
+     - -0.0012 fF (-0.07%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 D
+     - CLK=1 RESET_B=1
+     - 1.6751, 1.6781
+     - +0.0030 fF (+0.18%)
+     - 1.6763, 1.6762
+     - -0.0001 fF (-0.01%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 D
+     - CLK=0 RESET_B=0
+     - 0.9543, 0.9305
+     - -0.0238 fF (-2.50%)
+     - 1.0223, 1.0192
+     - -0.0031 fF (-0.30%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 D
+     - CLK=1 RESET_B=0
+     - 0.9536, 0.9305
+     - -0.0231 fF (-2.43%)
+     - 1.0236, 1.0192
+     - -0.0044 fF (-0.43%)
+     - pass
+   * - typ_0p972V_85C
+     - dfrbp_1 RESET_B
+     - CLK=0 D=0
+     - 3.7852, 3.8002
+     - +0.0150 fF (+0.40%)
+     - 3.6263, 3.7292
+     - +0.1029 fF (+2.84%)
+     - miss (fall)
+   * - typ_0p972V_85C
+     - dfrbp_1 RESET_B
+     - CLK=0 D=1
+     - 4.3376, 4.3530
+     - +0.0154 fF (+0.36%)
+     - 4.1720, 4.2807
+     - +0.1086 fF (+2.60%)
+     - miss (fall)
+   * - typ_0p972V_85C
+     - dfrbp_1 RESET_B
+     - CLK=1 D=0
+     - 3.7906, 3.8069
+     - +0.0163 fF (+0.43%)
+     - 3.6286, 3.7302
+     - +0.1016 fF (+2.80%)
+     - miss (fall)
+   * - typ_0p972V_85C
+     - dfrbp_1 RESET_B
+     - CLK=1 D=1
+     - 4.1654, 4.1795
+     - +0.0140 fF (+0.34%)
+     - 4.0168, 4.1019
+     - +0.0851 fF (+2.12%)
+     - miss (fall)
+   * - typ_0p972V_85C
+     - dlhq_1 D
+     - GATE=0
+     - 2.7237, 2.7330
+     - +0.0093 fF (+0.34%)
+     - 2.7283, 2.7289
+     - +0.0006 fF (+0.02%)
+     - pass
+   * - typ_0p972V_85C
+     - dlhq_1 D
+     - GATE=1
+     - 2.7266, 2.7330
+     - +0.0063 fF (+0.23%)
+     - 2.7294, 2.7289
+     - -0.0005 fF (-0.02%)
+     - pass
+   * - typ_0p972V_85C
+     - dlhq_1 GATE
+     - D=0
+     - 3.1389, 3.1464
+     - +0.0075 fF (+0.24%)
+     - 3.1430, 3.1421
+     - -0.0009 fF (-0.03%)
+     - pass
+   * - typ_0p972V_85C
+     - dlhq_1 GATE
+     - D=1
+     - 3.1406, 3.1464
+     - +0.0058 fF (+0.19%)
+     - 3.1456, 3.1421
+     - -0.0035 fF (-0.11%)
+     - pass
 
 Verilog-A playback
 ------------------
@@ -135,11 +464,167 @@ inverters still flows after a fast edge. The ramp's end check therefore
 measures the share of the charge that arrives after the ramp, and no Q(V)
 model can pass it where that share passes 2%.
 
-PLAYBACK_TEXT
+Every model agrees with the netlist within 0.25% over the whole edge, except
+RESET_B's fall (+1.76% at 1.2 V, +1.66% at 0.972 V), whose table comes from a
+state in which the two capacitance methods differ by 2%. Every model misses by
+the ramp's end, by 14% to 55%, so no model of this run is written and all ten
+are listed as misses. The share that arrives after the ramp is largest on
+dfrbp_1 D (a third of its charge at 1.2 V) and smallest on RESET_B. A quasi-static Q(V)
+model cannot be made to pass this check. Either the check is dropped, or the
+model is given a delay of its own (for example a charge relaxing towards Q(V)
+with a time constant fitted to the netlist's tail), and that choice is left
+open.
 
-PLAYBACK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pin
+     - edge (state)
+     - whole edge: netlist, model (fC)
+     - by the ramp's end: netlist, model (fC)
+     - verdict
+   * - typ_1p20V_25C
+     - dfrbp_1 CLK
+     - rise (D=0 RESET_B=0)
+     - 4.4990, 4.5034 (+0.10%)
+     - 3.3666, 4.5034 (+33.76%)
+     - miss
+   * - typ_1p20V_25C
+     - dfrbp_1 CLK
+     - fall (D=1 RESET_B=0)
+     - 4.4838, 4.4944 (+0.24%)
+     - 3.2790, 4.4944 (+37.07%)
+     - miss
+   * - typ_1p20V_25C
+     - dfrbp_1 D
+     - rise (CLK=1 RESET_B=1)
+     - 2.0646, 2.0661 (+0.07%)
+     - 1.4104, 2.0661 (+46.49%)
+     - miss
+   * - typ_1p20V_25C
+     - dfrbp_1 D
+     - fall (CLK=0 RESET_B=1)
+     - 2.0645, 2.0630 (-0.07%)
+     - 1.4961, 2.0630 (+37.89%)
+     - miss
+   * - typ_1p20V_25C
+     - dfrbp_1 RESET_B
+     - rise (CLK=0 D=1)
+     - 5.3969, 5.3898 (-0.13%)
+     - 4.7143, 5.3898 (+14.33%)
+     - miss
+   * - typ_1p20V_25C
+     - dfrbp_1 RESET_B
+     - fall (CLK=0 D=1)
+     - 5.1967, 5.2879 (+1.76%)
+     - 4.4513, 5.2879 (+18.79%)
+     - miss
+   * - typ_1p20V_25C
+     - dlhq_1 D
+     - rise (GATE=1)
+     - 3.3584, 3.3616 (+0.09%)
+     - 2.5438, 3.3616 (+32.15%)
+     - miss
+   * - typ_1p20V_25C
+     - dlhq_1 D
+     - fall (GATE=1)
+     - 3.3583, 3.3552 (-0.09%)
+     - 2.4811, 3.3552 (+35.23%)
+     - miss
+   * - typ_1p20V_25C
+     - dlhq_1 GATE
+     - rise (D=0)
+     - 3.8694, 3.8727 (+0.09%)
+     - 2.9255, 3.8727 (+32.38%)
+     - miss
+   * - typ_1p20V_25C
+     - dlhq_1 GATE
+     - fall (D=1)
+     - 3.8692, 3.8659 (-0.09%)
+     - 2.8230, 3.8659 (+36.94%)
+     - miss
+   * - typ_0p972V_85C
+     - dfrbp_1 CLK
+     - rise (D=1 RESET_B=1)
+     - 3.5560, 3.5587 (+0.08%)
+     - 2.5410, 3.5587 (+40.05%)
+     - miss
+   * - typ_0p972V_85C
+     - dfrbp_1 CLK
+     - fall (D=0 RESET_B=1)
+     - 3.5559, 3.5532 (-0.08%)
+     - 2.4941, 3.5532 (+42.46%)
+     - miss
+   * - typ_0p972V_85C
+     - dfrbp_1 D
+     - rise (CLK=1 RESET_B=1)
+     - 1.6302, 1.6311 (+0.06%)
+     - 1.0520, 1.6311 (+55.05%)
+     - miss
+   * - typ_0p972V_85C
+     - dfrbp_1 D
+     - fall (CLK=0 RESET_B=1)
+     - 1.6301, 1.6293 (-0.05%)
+     - 1.1502, 1.6293 (+41.65%)
+     - miss
+   * - typ_0p972V_85C
+     - dfrbp_1 RESET_B
+     - rise (CLK=0 D=1)
+     - 4.2287, 4.2312 (+0.06%)
+     - 3.5543, 4.2312 (+19.04%)
+     - miss
+   * - typ_0p972V_85C
+     - dfrbp_1 RESET_B
+     - fall (CLK=0 D=1)
+     - 4.0930, 4.1608 (+1.66%)
+     - 3.4319, 4.1608 (+21.24%)
+     - miss
+   * - typ_0p972V_85C
+     - dlhq_1 D
+     - rise (GATE=1)
+     - 2.6545, 2.6564 (+0.07%)
+     - 1.8930, 2.6564 (+40.33%)
+     - miss
+   * - typ_0p972V_85C
+     - dlhq_1 D
+     - fall (GATE=1)
+     - 2.6544, 2.6525 (-0.07%)
+     - 1.8622, 2.6525 (+42.44%)
+     - miss
+   * - typ_0p972V_85C
+     - dlhq_1 GATE
+     - rise (D=1)
+     - 3.0562, 3.0583 (+0.07%)
+     - 2.1851, 3.0583 (+39.96%)
+     - miss
+   * - typ_0p972V_85C
+     - dlhq_1 GATE
+     - fall (D=1)
+     - 3.0562, 3.0541 (-0.07%)
+     - 2.1438, 3.0541 (+42.46%)
+     - miss
 
 The run
 -------
 
-RUN_TEXT
+Every figure above comes from runs on 21 December 2026 of branch
+charge-steps at commit ad0a8b3, ngspice-45 and OpenVAF-reloaded, one session
+at a time on one core. The delay sessions that give the ramp values are those
+of the library run at commit fbde814, copied by cache key into the run's own
+cache (``jotchar charge`` planned the same delay decks and found them
+there):
+
+.. code-block:: sh
+
+   jotchar charge --build B --corner typ_1p20V_25C --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --jobs 1
+   jotchar charge --build B --corner typ_0p972V_85C --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --jobs 1
+   jotchar charge --build C --corner typ_1p20V_25C --convergence --jobs 1
+   python -c 'from jotchar.charge_steps import step_convergence; from jotchar.corners import find_corner; \
+       step_convergence(find_corner("typ_1p20V_25C"), "C", counts=(48, 96))'
+   jotchar assemble --build B --corner typ_1p20V_25C --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 \
+       --tables sg13g2_dfrbp_1:none,sg13g2_dlhq_1:none
+
+Both ``jotchar charge`` runs exit 1, because RESET_B and every model missed.
+The last command writes the header comment that lists RESET_B's misses and the
+library without its capacitance.
