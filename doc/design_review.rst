@@ -1288,7 +1288,10 @@ charge meter (a current-controlled source into 1 fF).
        ground, whose voltage is the charge (every step of the correct
        capacitor then within 0.0006%). The ramp method keeps its integral,
        which its 1% reference check bounds.
-     - Not built yet.
+     - Built: the stepped and playback decks read charge from meters
+       (``jotchar/decks/charge_steps.sp``, ``charge_playback.sp``).
+       ``tests/test_charge_steps.py`` steps a 1.5 fF capacitor and a reverse
+       biased junction and matches every step's hand value within 0.01%.
    * - 24.2
      - Subtracting the current just before each step removes the last
        step's unfinished tail over the whole next hold: dfrbp_1 D (CLK 0,
@@ -1298,7 +1301,8 @@ charge meter (a current-controlled source into 1 fF).
      - No per-step subtraction; the meter's resistor takes the operating
        point's pin current (about 1.8e-11 A). Exactly measured, the two
        methods agree within 0.01% wherever the end states agree.
-     - Not built yet.
+     - Built: no step subtracts anything. At 48 steps the methods agree
+       within 0.35% wherever the end states agree (``doc/pin_charge.rst``).
    * - 24.3
      - A 1.5 ns hold leaves mid-rail steps unsettled: 4.03 ns are needed for
        dfrbp_1 D at 1.2 V (0.5 to 0.6 V) and 3.48 ns at 0.972 V.
@@ -1306,7 +1310,10 @@ charge meter (a current-controlled source into 1 fF).
      - Holds of 5 ns on steps between a third and two thirds of the supply,
        1.5 ns elsewhere, and every step must settle to 0.1% of its peak
        current or the session stops with an error line.
-     - Not built yet.
+     - Built, with longer holds: at 48 steps dfrbp_1 D needed 5.22 ns at
+       1.2 V and 7.12 ns at 0.972 V, and RESET_B was unsettled at 0.33 V after
+       1.5 ns holds, so the holds are 10 ns and 3 ns. Every step of the run
+       settled; an unsettled one stops the session with an error line.
    * - 24.4
      - The two methods leave different end states on RESET_B's fall: stack
        nodes under its NMOS float at -0.197 V after the ramp and -0.101 V
@@ -1317,7 +1324,11 @@ charge meter (a current-controlled source into 1 fF).
        left out as the specification says, and it is listed by name with
        both values; the end-state cause is named beside it where it is
        found.
-     - Not built yet.
+     - Built: RESET_B's fall misses at both corners (+2.35% at 1.2 V,
+       +2.12% to +2.84% at 0.972 V), its capacitance is left out and the
+       floating nets are named beside each miss. ``tests/test_charge_steps.py``
+       checks a miss with its named cause and the library without the pin's
+       capacitance.
    * - 24.5
      - A step count chosen by the whole-edge value always picks N = 6, since
        the total does not depend on the path (N = 6 to 24 within 0.024% of
@@ -1325,7 +1336,8 @@ charge meter (a current-controlled source into 1 fF).
      - medium
      - The count is chosen on the Q(V) curve: the largest difference from
        N = 48 at common voltages, below 1% of the edge's total.
-     - Not built yet.
+     - Built: 48 steps, the fewest within 1% of the 48-step curve (24 steps
+       2.64%); 48 is within 0.88% of 96 steps (``doc/pin_charge.rst``).
    * - 24.6
      - The playback bound cannot fail by itself: a ddt(Q(V)) model gives
        Q(VDD) - Q(0) under any ramp, and a single linear capacitor with the
@@ -1334,14 +1346,18 @@ charge meter (a current-controlled source into 1 fF).
      - Playback also compares the charge delivered by the ramp's end, which
        the table's shape sets (3.36 fC of 4.50 fC from the netlist), and is
        called a check of the model writer where it cannot tell more.
-     - Not built yet.
+     - Built: every model passes the whole edge within 0.25% (RESET_B's fall
+       1.76%) and misses by the ramp's end by 14% to 55%, since a Q(V) model
+       delivers its whole charge by then and the netlist does not, so no
+       model of the run is written. Which check is to stand is left open.
    * - 24.7
      - A table of two points makes the generated branches a bare else,
        which openvaf refuses.
      - low
      - One segment is written without branches, and a two-point table is
        tested.
-     - Not built yet.
+     - Built: ``tests/test_charge_steps.py`` writes a two-point table as
+       one segment and compiles it with openvaf.
    * - 24.8
      - Under q = C(V)·V the largest relative error is at step 2 (-1.3 to
        -1.2 V, -8847%), where C(V) crosses zero and the expected dQ is
@@ -1356,7 +1372,10 @@ charge meter (a current-controlled source into 1 fF).
      - They are added: the stepped integral on a linear capacitor and a
        diode-like law, known-answer steps just inside and past 1%, and the
        two-method bound just inside and past with each bound the larger.
-     - Not built yet.
+     - Built: ``tests/test_charge_steps.py`` holds the stepped integrals,
+       the two-method bound just inside and past 2.0 fF and 3.0 fF, garbled
+       tables, an openvaf refusal and the header line of a cell that was not
+       stepped.
    * - 24.10
      - CI time: 32 stepped transients of the sample cost about 2.3
        core-minutes with 1.5 ns holds and 7.7 with 6 ns holds, from a CI of
@@ -1364,7 +1383,9 @@ charge meter (a current-controlled source into 1 fF).
      - medium
      - The selective holds of row 24.3, and the cost measured before the
        sample grows.
-     - Not built yet.
+     - Built: 48 steps with these holds cost about 38 s a stepped
+       transient; the four stepped sessions of the sample took 22 core-minutes
+       in all. The sample does not run them.
    * - 24.11
      - The cache key resolves a deck's OSDI paths against the working
        directory, where ngspice runs in the deck's folder: a deck-relative
