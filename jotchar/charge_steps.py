@@ -59,8 +59,8 @@ def step_schedule(vdd, count, start_ps):
             middle = (first + last) / 2 / count
             hold = LONG_HOLD_PS if 1 / 3 <= middle <= 2 / 3 else SHORT_HOLD_PS
             steps.append({"edge": edge, "number": number, "from_volts": vdd * first / count,
-                          "to_volts": vdd * last / count,
-                          "start_ps": now, "end_ps": now + STEP_RAMP_PS + hold, "hold_ps": hold})
+                          "to_volts": vdd * last / count, "start_ps": now, "end_ps": now + STEP_RAMP_PS + hold,
+                          "hold_ps": hold})
             now += STEP_RAMP_PS + hold
     return steps
 
@@ -100,7 +100,7 @@ def smallest_slew(cell, corner, kit="ihp-sg13g2"):
     return refine(slews)[0]
 
 
-def step_blocks(cell, corner, slew, count, pins=None, states=None, ramps=True):
+def step_blocks(cell, corner, slew, count, pins=None, states=None):
     """The stepped transient of each pin and state, with the ramp method's transient before it for the end state."""
     vdd = corner.vdd
     fast = slew * 1e-9 / 0.6
@@ -119,8 +119,7 @@ def step_blocks(cell, corner, slew, count, pins=None, states=None, ramps=True):
             sources["CREF"] = wave(measured, digits=12)
             ramp = ramped[(pin, index)]
             text = " ".join(f"{name}={level}" for name, level in state.items()) or "alone"
-            blocks.append(stepped_block(pin, index, len(blocks), text, sources, steps,
-                                        ramp if ramps else None))
+            blocks.append(stepped_block(pin, index, len(blocks), text, sources, steps, ramp))
     return blocks, stop * 1e-12
 
 
@@ -133,7 +132,8 @@ def stepped_block(pin, state, number, state_text, sources, steps, ramp=None):
         "meter": f"v(meter_{pin.lower()})", "branch": f"i(v_{pin.lower()})", "start": seconds(steps[0]["start_ps"]),
         "rise_end": seconds(rise_end), "stop": seconds(steps[-1]["end_ps"]),
         "steps": [dict(one, start=seconds(one["start_ps"]), end=seconds(one["end_ps"]),
-                       from_text=f"{one['from_volts']:.6g}", to_text=f"{one['to_volts']:.6g}", hold=seconds(one["hold_ps"]),
+                       from_text=f"{one['from_volts']:.6g}", to_text=f"{one['to_volts']:.6g}",
+                       hold=seconds(one["hold_ps"]),
                        limit=f"{(one['end_ps'] - one['start_ps']) * 1e-12 - SETTLE_MARGIN:.6g}")
                   for one in steps],
         "ramp": {"sources": ramp["sources"], "stop": ramp["stop"], "rise_end": ramp["fall_start"]} if ramp else None}
@@ -153,8 +153,9 @@ def expected_steps(blocks, count, nodes):
         for edge in EDGES:
             keys += [[block["pin"], f"{kind}_{edge}", block["state"], number]
                      for kind in ("step", "settle") for number in range(count)]
+            kinds = ("node", "ramp_node") if block["ramp"] else ("node",)
             keys += [[block["pin"], f"{kind}_{edge}", block["state"], number]
-                     for kind in (("node", "ramp_node") if block["ramp"] else ("node",)) for number in range(len(nodes))]
+                     for kind in kinds for number in range(len(nodes))]
             keys.append(["CREF", f"{edge}_capacitance", block["number"], 0])
     return keys
 
@@ -321,8 +322,9 @@ def compare_cell(cell, corner, delay_results, steps_plan, steps_results):
                 stepped = stepped_capacitance(vdd, step_charges(steps_results, pin, state, edge, count), edge)
                 row = Row(cell.name, corner.name, pin, state, text, edge, ramp[edge][state], stepped)
                 if not row.passed:
-                    row.cause = end_state_cause(nodes, levels(steps_results, pin, state, f"ramp_node_{edge}", len(nodes)),
-                                                levels(steps_results, pin, state, f"node_{edge}", len(nodes)))
+                    ramped = levels(steps_results, pin, state, f"ramp_node_{edge}", len(nodes))
+                    row.cause = end_state_cause(nodes, ramped, levels(steps_results, pin, state, f"node_{edge}",
+                                                                      len(nodes)))
                 rows.append(row)
     return rows
 
