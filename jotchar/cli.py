@@ -675,7 +675,7 @@ def add_options(command, names):
     if "library_build" in names:
         command.add_argument("--build", default="build/library", help="build folder (default: build/library)")
     if "cache" in names:
-        planned = "at" in names or "library_build" in names
+        planned = "at" in names or "library_build" in names or "convergence" in names
         command.add_argument("--cache", help="results cache, named in every plan (default: BUILD/cache)" if planned
                              else "results cache (default: the one each run folder's plan names)")
     if "jobs" in names:
