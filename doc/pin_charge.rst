@@ -466,14 +466,14 @@ model can pass it where that share passes 2%.
 
 Every model agrees with the netlist within 0.25% over the whole edge, except
 RESET_B's fall (+1.76% at 1.2 V, +1.66% at 0.972 V), whose table comes from a
-state in which the two capacitance methods differ by 2%. Every model misses by
+state in which the two capacitance methods differ by about 2%. Every model misses by
 the ramp's end, by 14% to 55%, so no model of this run is written and all ten
 are listed as misses. The share that arrives after the ramp is largest on
-dfrbp_1 D (a third of its charge at 1.2 V) and smallest on RESET_B. A quasi-static Q(V)
-model cannot be made to pass this check. Either the check is dropped, or the
-model is given a delay of its own (for example a charge relaxing towards Q(V)
-with a time constant fitted to the netlist's tail), and that choice is left
-open.
+dfrbp_1 D (a third of its charge at 1.2 V) and smallest on RESET_B (an
+eighth). A quasi-static Q(V) model cannot be made to pass this check. Either
+the check is dropped, or the model is given a lag of its own (for example a
+charge relaxing towards Q(V) with a time constant fitted to the netlist's
+tail), and that choice is left open.
 
 .. list-table::
    :header-rows: 1
