@@ -643,6 +643,22 @@ def command_known_answer(arguments):
     return 1
 
 
+def command_charge(arguments):
+    """The second capacitance method and the pin charge models of the named cells; a miss is listed and recorded,
+    and the command then exits 1, as verify does."""
+    from .charge_steps import characterise_charge, step_convergence
+    check_build(arguments.build)
+    corners = corners_from(arguments)
+    if arguments.convergence:
+        for corner in corners:
+            step_convergence(corner, arguments.build, arguments.cache, arguments.jobs)
+        return 0
+    passed = characterise_charge(corners, cells_from(arguments), arguments.build, arguments.cache, arguments.jobs)
+    print("jotchar charge: " + ("every pin agreed and every model played back within its bound" if passed else
+                                "a session failed, or a pin or a model missed its bound and is left out (named above)"))
+    return 0 if passed else 1
+
+
 def command_library(arguments):
     from .library import build_library
     return build_library(arguments)
@@ -668,6 +684,7 @@ OPTIONS = {
     "run": ("cache", "jobs", "folders"),
     "library": ("library_build", "cache", "jobs", "cells", "library"),
     "known-answer": ("build", "source"),
+    "charge": ("build", "cache", "jobs", "corner", "cells", "convergence"),
 }
 
 
@@ -677,7 +694,7 @@ def add_options(command, names):
     if "library_build" in names:
         command.add_argument("--build", default="build/library", help="build folder (default: build/library)")
     if "cache" in names:
-        planned = "at" in names or "library_build" in names
+        planned = "at" in names or "library_build" in names or "convergence" in names
         command.add_argument("--cache", help="results cache, named in every plan (default: BUILD/cache)" if planned
                              else "results cache (default: the one each run folder's plan names)")
     if "jobs" in names:
@@ -732,6 +749,9 @@ def add_options(command, names):
     if "source" in names:
         command.add_argument("--source", help="Verilog-A source of the thread's capacitor (default: "
                                               "va/thread_capacitor.va of the checkout that jotchar runs from)")
+    if "convergence" in names:
+        command.add_argument("--convergence", action="store_true",
+                             help="run the step-count convergence run (dfrbp_1 CLK at 6 to 48 steps) instead")
     if "folders" in names:
         command.add_argument("folders", nargs="+", help="run folders that jotchar plan wrote")
 
@@ -750,6 +770,8 @@ def parser():
             ("report", command_report, "the short Markdown report of a finished run"),
             ("known-answer", command_known_answer, "the thread's capacitor compiled with openvaf, stepped in ngspice "
                                                    "and checked against its closed-form charge"),
+            ("charge", command_charge, "pin capacitance by stepped Q(V) against the ramp method, and the pin charge "
+                                       "models played back"),
             ("library", command_library, "every cell at every corner of the signoff configuration, verified, "
                                          "written to release/ and signed off")):
         command = commands.add_parser(name, help=help_text, description=help_text)
