@@ -186,18 +186,18 @@ library (jotchar_typ_0p972V_85C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.5, 1.78, 2.11, 2.5074" \
           );
           values ( \
-            "0.192146, 0.185694, 0.176146, 0.143071, 0.131474, 0.118528, 0.103513, 0.0864206, 0.0684462, 0.047823, 0.023667, 0.0080547, -0.00853903, -0.0266356, -0.0463808", \
-            "0.196149, 0.189758, 0.18024, 0.147061, 0.135529, 0.122621, 0.107573, 0.0905514, 0.07252, 0.0518244, 0.0276815, 0.0121829, -0.00451428, -0.0225999, -0.0422476", \
-            "0.204494, 0.198151, 0.18866, 0.155418, 0.143909, 0.131005, 0.115912, 0.0988978, 0.0808147, 0.0600417, 0.0358979, 0.0204873, 0.00369185, -0.0143653, -0.033974", \
-            "0.242689, 0.236331, 0.226855, 0.19379, 0.182041, 0.168933, 0.153704, 0.136309, 0.118189, 0.0972805, 0.0730491, 0.0575978, 0.040701, 0.022791, 0.00287262", \
-            "0.293737, 0.287398, 0.277903, 0.244613, 0.232685, 0.219209, 0.203435, 0.185492, 0.166837, 0.145501, 0.12095, 0.105326, 0.0882951, 0.0701259, 0.0501693", \
-            "0.334618, 0.328315, 0.318831, 0.285435, 0.273104, 0.259089, 0.242697, 0.224025, 0.204812, 0.182935, 0.158102, 0.141958, 0.124852, 0.10652, 0.0864193", \
-            "0.388562, 0.382407, 0.37288, 0.338414, 0.325256, 0.310176, 0.292772, 0.272949, 0.252846, 0.230085, 0.204227, 0.187989, 0.170468, 0.151818, 0.131465", \
-            "0.446898, 0.440922, 0.431317, 0.395347, 0.381279, 0.365227, 0.346668, 0.325717, 0.304491, 0.28076, 0.254071, 0.237284, 0.219439, 0.200475, 0.179831", \
-            "0.515374, 0.509381, 0.499574, 0.462259, 0.447208, 0.429938, 0.409915, 0.387514, 0.364955, 0.339913, 0.312005, 0.294561, 0.276169, 0.256692, 0.235666", \
-            "0.595258, 0.589286, 0.579283, 0.540445, 0.524373, 0.505807, 0.484292, 0.460186, 0.435973, 0.40936, 0.380032, 0.361767, 0.342536, 0.322384, 0.300673", \
-            "0.701744, 0.695574, 0.685217, 0.644938, 0.627697, 0.607496, 0.583982, 0.557774, 0.531676, 0.503127, 0.471619, 0.452236, 0.432023, 0.410965, 0.388287", \
-            "0.824586, 0.81824, 0.807525, 0.76564, 0.747185, 0.725574, 0.700271, 0.671749, 0.643627, 0.61277, 0.579068, 0.558549, 0.537107, 0.514951, 0.491245" \
+            "0.192149, 0.185697, 0.176149, 0.14307, 0.131471, 0.118524, 0.103512, 0.0864239, 0.0684441, 0.0478282, 0.0236683, 0.008056, -0.00853794, -0.0266362, -0.0463844", \
+            "0.19615, 0.18975, 0.18024, 0.147161, 0.135533, 0.122543, 0.107574, 0.0904807, 0.0725187, 0.0518815, 0.027762, 0.012138, -0.00444423, -0.0225194, -0.0422907", \
+            "0.204493, 0.198135, 0.188657, 0.155578, 0.143916, 0.130882, 0.115915, 0.0987822, 0.0808141, 0.0601298, 0.0360267, 0.0204144, 0.00382041, -0.0142354, -0.0340261", \
+            "0.242686, 0.236328, 0.22685, 0.193771, 0.182038, 0.168929, 0.153706, 0.136313, 0.118188, 0.0972801, 0.07305, 0.0575994, 0.0408437, 0.0227911, 0.00299723", \
+            "0.293733, 0.287392, 0.277896, 0.244615, 0.232688, 0.219223, 0.203436, 0.185507, 0.166838, 0.145502, 0.120939, 0.105328, 0.0882963, 0.0701225, 0.050172", \
+            "0.334615, 0.32831, 0.318825, 0.285434, 0.273098, 0.259259, 0.242696, 0.224022, 0.204812, 0.183088, 0.157912, 0.141958, 0.124854, 0.106517, 0.0864165", \
+            "0.388562, 0.382408, 0.372879, 0.338398, 0.325255, 0.310177, 0.292772, 0.272947, 0.25285, 0.230079, 0.204232, 0.187987, 0.17054, 0.151937, 0.131476", \
+            "0.446897, 0.440922, 0.431317, 0.395345, 0.381373, 0.365228, 0.346666, 0.325717, 0.30449, 0.280759, 0.254074, 0.237288, 0.219439, 0.200478, 0.179842", \
+            "0.515378, 0.509383, 0.499574, 0.46226, 0.447206, 0.429939, 0.409914, 0.387515, 0.364953, 0.339898, 0.312005, 0.294565, 0.276151, 0.256684, 0.23563", \
+            "0.595258, 0.589284, 0.57928, 0.540446, 0.524487, 0.505807, 0.484289, 0.460184, 0.435973, 0.409359, 0.379992, 0.361682, 0.342543, 0.322384, 0.300668", \
+            "0.701743, 0.695579, 0.685212, 0.644824, 0.62768, 0.607496, 0.583987, 0.557768, 0.531674, 0.503121, 0.471618, 0.452237, 0.432024, 0.410967, 0.388292", \
+            "0.824585, 0.818258, 0.807524, 0.765391, 0.747232, 0.725575, 0.700152, 0.671747, 0.64363, 0.61277, 0.579068, 0.558549, 0.537106, 0.514952, 0.491248" \
           );
         }
       }
@@ -212,21 +212,21 @@ library (jotchar_typ_0p972V_85C) {
             "0.0186, 0.0305, 0.05, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.646, 0.808, 1.01, 1.263, 1.5, 1.78, 2.5074" \
           );
           values ( \
-            "-0.0434371, -0.0388987, -0.0306719, 0.00339435, 0.0199745, 0.0401363, 0.0650646, 0.0948256, 0.117734, 0.143094, 0.17116, 0.202157, 0.228355, 0.256634, 0.320647", \
-            "-0.0480891, -0.0435556, -0.0353239, -0.00119239, 0.0153454, 0.035328, 0.0602169, 0.0900334, 0.112884, 0.138316, 0.166353, 0.197487, 0.223662, 0.25195, 0.316034", \
-            "-0.0576098, -0.0530879, -0.0448446, -0.0105599, 0.00599237, 0.0258525, 0.0507158, 0.0805418, 0.103359, 0.12884, 0.156858, 0.188095, 0.214262, 0.242572, 0.306747", \
-            "-0.100656, -0.0961908, -0.0878909, -0.0528542, -0.0359293, -0.0158886, 0.00902224, 0.0385814, 0.0615059, 0.0869026, 0.114964, 0.146135, 0.172375, 0.200801, 0.265228", \
-            "-0.154774, -0.15057, -0.1424, -0.106767, -0.0896038, -0.0692158, -0.0440918, -0.0143129, 0.00878795, 0.0342284, 0.0623934, 0.0937208, 0.120187, 0.148799, 0.213886", \
-            "-0.193719, -0.189613, -0.181634, -0.146832, -0.130012, -0.109777, -0.0847197, -0.0548875, -0.0317774, -0.00621502, 0.022124, 0.0535337, 0.0802594, 0.108968, 0.174292", \
-            "-0.238952, -0.23513, -0.227596, -0.194395, -0.177918, -0.158233, -0.133724, -0.10425, -0.0814388, -0.0562272, -0.0281858, 0.00323613, 0.0297348, 0.0584996, 0.124118", \
-            "-0.266234, -0.262629, -0.255438, -0.223496, -0.207492, -0.188261, -0.164153, -0.135154, -0.112505, -0.0873794, -0.0595042, -0.0283265, -0.00184951, 0.0268795, 0.0924395", \
-            "-0.295064, -0.291578, -0.284712, -0.254484, -0.238981, -0.220426, -0.1969, -0.168432, -0.146108, -0.12123, -0.093576, -0.0625964, -0.0362433, -0.00757878, 0.0579834", \
-            "-0.325847, -0.322708, -0.316391, -0.288149, -0.273441, -0.255579, -0.232836, -0.205063, -0.183174, -0.15871, -0.131322, -0.100633, -0.0744519, -0.0459196, 0.0195331", \
-            "-0.35889, -0.356059, -0.350342, -0.324721, -0.310979, -0.294139, -0.27235, -0.245533, -0.224233, -0.200306, -0.173406, -0.143033, -0.117115, -0.0888011, -0.0236163", \
-            "-0.392163, -0.389606, -0.384525, -0.36201, -0.349223, -0.333675, -0.313018, -0.287342, -0.266764, -0.24351, -0.217057, -0.187298, -0.161689, -0.133571, -0.0687134", \
-            "-0.425978, -0.423909, -0.419693, -0.400687, -0.389122, -0.374785, -0.355531, -0.331282, -0.31154, -0.288936, -0.26356, -0.234359, -0.20912, -0.181205, -0.117164", \
-            "-0.46141, -0.459694, -0.456279, -0.441125, -0.430998, -0.418423, -0.4007, -0.37776, -0.359117, -0.337596, -0.31297, -0.284636, -0.25996, -0.232473, -0.1691", \
-            "-0.536619, -0.535723, -0.534186, -0.528093, -0.521464, -0.512605, -0.498814, -0.47967, -0.4634, -0.444382, -0.42208, -0.39596, -0.372716, -0.346842, -0.285263" \
+            "-0.0436925, -0.0391607, -0.0309378, 0.00313837, 0.0197374, 0.0399264, 0.0647966, 0.094494, 0.11749, 0.142865, 0.170977, 0.202108, 0.228233, 0.256528, 0.320602", \
+            "-0.0483958, -0.0438628, -0.0356288, -0.00147711, 0.0150877, 0.0351246, 0.0599421, 0.0896247, 0.112698, 0.138084, 0.166154, 0.197373, 0.22351, 0.251843, 0.315984", \
+            "-0.0579337, -0.0534197, -0.045179, -0.0108664, 0.005716, 0.0256543, 0.0504348, 0.0800995, 0.103207, 0.128605, 0.156646, 0.187925, 0.214095, 0.242462, 0.306691", \
+            "-0.100791, -0.0964274, -0.088206, -0.0531466, -0.0362195, -0.0160875, 0.00873656, 0.0383577, 0.0612482, 0.086667, 0.114748, 0.145946, 0.172287, 0.200669, 0.26515", \
+            "-0.155068, -0.15087, -0.142718, -0.107176, -0.0900343, -0.0695326, -0.0444057, -0.0146149, 0.0084908, 0.0339533, 0.0621443, 0.0934962, 0.119993, 0.148632, 0.213722", \
+            "-0.194021, -0.189914, -0.181952, -0.14728, -0.130363, -0.110137, -0.0850761, -0.0552363, -0.0321074, -0.00652694, 0.021776, 0.0532808, 0.0800119, 0.108795, 0.174203", \
+            "-0.239408, -0.235563, -0.228007, -0.194793, -0.178324, -0.158693, -0.134144, -0.104683, -0.0818468, -0.0566048, -0.0283487, 0.00291273, 0.0294547, 0.058337, 0.12395", \
+            "-0.266801, -0.263119, -0.255865, -0.223912, -0.207919, -0.188688, -0.164582, -0.135589, -0.112935, -0.0877983, -0.0598942, -0.028678, -0.00216785, 0.026592, 0.0922204", \
+            "-0.295575, -0.292148, -0.285314, -0.254954, -0.239514, -0.220796, -0.19737, -0.168904, -0.146575, -0.121696, -0.0940169, -0.0629923, -0.0366011, -0.00790502, 0.0577292", \
+            "-0.326353, -0.323221, -0.316905, -0.288637, -0.273832, -0.256072, -0.233337, -0.205558, -0.183676, -0.159198, -0.13181, -0.10108, -0.0748632, -0.046295, 0.0192416", \
+            "-0.359585, -0.35672, -0.35097, -0.325314, -0.311512, -0.294671, -0.272881, -0.246075, -0.224773, -0.200837, -0.173932, -0.143545, -0.117584, -0.0892251, -0.0239534", \
+            "-0.392729, -0.390293, -0.385287, -0.362595, -0.349804, -0.334233, -0.313585, -0.287906, -0.26732, -0.24407, -0.217778, -0.187849, -0.162048, -0.134149, -0.0691662", \
+            "-0.426843, -0.424722, -0.420445, -0.401301, -0.389843, -0.375556, -0.356133, -0.33188, -0.311951, -0.289525, -0.264149, -0.234943, -0.209529, -0.181733, -0.1176", \
+            "-0.462164, -0.460497, -0.4571, -0.441786, -0.431664, -0.419051, -0.401347, -0.378479, -0.359634, -0.338246, -0.31359, -0.285245, -0.260564, -0.233044, -0.169605", \
+            "-0.537306, -0.536485, -0.534991, -0.528784, -0.522216, -0.513375, -0.499608, -0.480455, -0.464099, -0.445167, -0.422761, -0.396618, -0.373316, -0.347388, -0.285884" \
           );
         }
       }

@@ -174,19 +174,19 @@ library (jotchar_typ_1p20V_25C) {
             "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.5, 1.78, 2.5074" \
           );
           values ( \
-            "0.10641, 0.100608, 0.0934237, 0.083894, 0.0731823, 0.0660885, 0.058343, 0.0489868, 0.0381982, 0.0271272, 0.0146471, 0.000184607, -0.00887096, -0.0183103, -0.0395008", \
-            "0.110313, 0.1045, 0.0973264, 0.0878407, 0.0771123, 0.0699907, 0.0621806, 0.0528726, 0.0421792, 0.0310028, 0.0184602, 0.00407117, -0.00490472, -0.0144912, -0.035562", \
-            "0.118273, 0.112454, 0.105286, 0.0958218, 0.085045, 0.0778717, 0.0699617, 0.0606406, 0.04997, 0.0386835, 0.0260648, 0.0117224, 0.00279081, -0.00693207, -0.0279576", \
-            "0.154178, 0.148387, 0.141191, 0.131615, 0.120577, 0.113186, 0.104922, 0.095204, 0.0841213, 0.0726527, 0.0598462, 0.0454034, 0.0363188, 0.0264696, 0.00505471", \
-            "0.173252, 0.167494, 0.160321, 0.150751, 0.139397, 0.131758, 0.123174, 0.113023, 0.101591, 0.0899367, 0.0769287, 0.0623075, 0.0532159, 0.0432915, 0.0216836", \
-            "0.198151, 0.192628, 0.185308, 0.174999, 0.1629, 0.154849, 0.145785, 0.135218, 0.123506, 0.111315, 0.0980253, 0.083179, 0.0739512, 0.0639532, 0.0422114", \
-            "0.228972, 0.223429, 0.215919, 0.205147, 0.192202, 0.183541, 0.173951, 0.162796, 0.150309, 0.137817, 0.124106, 0.108944, 0.0994802, 0.0894789, 0.0675536", \
-            "0.265777, 0.260238, 0.252514, 0.24117, 0.227121, 0.217768, 0.207356, 0.195457, 0.18217, 0.169004, 0.154724, 0.139143, 0.129291, 0.119215, 0.0969794", \
-            "0.304151, 0.298637, 0.290679, 0.278674, 0.263782, 0.25369, 0.242556, 0.229804, 0.215703, 0.201818, 0.186824, 0.170565, 0.16052, 0.150099, 0.127569", \
-            "0.347479, 0.341775, 0.333595, 0.321314, 0.305374, 0.294593, 0.282682, 0.269038, 0.25403, 0.239339, 0.223596, 0.206609, 0.196141, 0.18542, 0.162274", \
-            "0.396098, 0.390335, 0.381961, 0.369259, 0.352504, 0.340999, 0.328292, 0.313849, 0.29788, 0.282296, 0.265673, 0.247821, 0.237057, 0.225869, 0.202081", \
-            "0.458796, 0.452877, 0.444237, 0.431089, 0.413463, 0.401317, 0.387625, 0.372086, 0.355021, 0.338448, 0.320918, 0.302188, 0.29087, 0.279228, 0.25458", \
-            "0.528817, 0.522658, 0.513679, 0.500025, 0.48164, 0.468824, 0.454396, 0.437982, 0.419848, 0.402347, 0.383863, 0.364239, 0.352579, 0.340533, 0.315049" \
+            "0.10641, 0.100608, 0.0934237, 0.083894, 0.0731823, 0.0660885, 0.058343, 0.0489868, 0.0381982, 0.0271272, 0.0146467, 0.000184607, -0.00887096, -0.0183103, -0.0395008", \
+            "0.110313, 0.1045, 0.0973263, 0.0878407, 0.0771122, 0.0699909, 0.0621804, 0.0528727, 0.0421792, 0.0310028, 0.0184599, 0.0040711, -0.00490215, -0.0144912, -0.0355621", \
+            "0.118273, 0.112454, 0.105286, 0.0958218, 0.0850449, 0.0778716, 0.0699616, 0.0606405, 0.0499699, 0.0386834, 0.0260645, 0.0117223, 0.00279483, -0.00693218, -0.0279578", \
+            "0.154178, 0.148387, 0.141192, 0.131616, 0.120577, 0.113182, 0.104923, 0.0952023, 0.0841215, 0.0726526, 0.0598452, 0.0454035, 0.0363181, 0.0264697, 0.00505477", \
+            "0.173252, 0.167495, 0.160322, 0.150752, 0.139397, 0.131756, 0.123175, 0.113022, 0.101591, 0.0899367, 0.0771022, 0.0623069, 0.0532144, 0.0432923, 0.021684", \
+            "0.198151, 0.192628, 0.185308, 0.174999, 0.1629, 0.15485, 0.145785, 0.135218, 0.123506, 0.111315, 0.0980252, 0.0831789, 0.0739507, 0.063953, 0.0422112", \
+            "0.228972, 0.223428, 0.215918, 0.205146, 0.192204, 0.183542, 0.174047, 0.162799, 0.150312, 0.137813, 0.124105, 0.108944, 0.0994796, 0.0894788, 0.0675554", \
+            "0.265776, 0.260237, 0.252512, 0.241168, 0.22712, 0.217766, 0.207356, 0.195457, 0.18217, 0.169005, 0.15472, 0.139136, 0.129286, 0.119213, 0.096978", \
+            "0.304151, 0.298638, 0.290679, 0.27867, 0.263773, 0.253688, 0.242558, 0.229802, 0.215702, 0.201827, 0.186827, 0.170568, 0.160512, 0.150106, 0.127565", \
+            "0.347479, 0.341803, 0.333602, 0.32122, 0.305379, 0.294596, 0.282656, 0.269032, 0.254029, 0.23933, 0.223604, 0.206605, 0.196141, 0.185323, 0.162221", \
+            "0.396093, 0.390478, 0.382151, 0.369323, 0.352507, 0.34112, 0.328289, 0.313849, 0.297879, 0.282297, 0.265675, 0.247826, 0.237064, 0.225878, 0.202083", \
+            "0.458797, 0.452834, 0.444181, 0.431073, 0.413464, 0.401318, 0.387626, 0.372085, 0.35502, 0.338449, 0.320913, 0.302202, 0.290873, 0.279231, 0.254581", \
+            "0.528817, 0.522606, 0.513614, 0.500015, 0.48164, 0.468823, 0.454395, 0.437981, 0.419849, 0.402348, 0.383862, 0.364239, 0.352576, 0.340537, 0.315047" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (jotchar_typ_1p20V_25C) {
             "0.0186, 0.0305, 0.05, 0.0846, 0.143, 0.195, 0.267, 0.371, 0.51636, 0.696, 0.937, 1.263, 1.78, 2.5074" \
           );
           values ( \
-            "-0.0552942, -0.0520349, -0.0478503, -0.0421163, -0.0352608, -0.0303485, -0.0245641, -0.0174664, -0.00898143, -8.78863e-05, 0.0103342, 0.0224721, 0.0389348, 0.0579021", \
-            "-0.0592211, -0.0559784, -0.0517996, -0.0460546, -0.0391784, -0.0342688, -0.0284208, -0.021409, -0.0129655, -0.0040401, 0.00640286, 0.0185541, 0.0350036, 0.0540514", \
-            "-0.0671713, -0.0639288, -0.0597274, -0.053924, -0.0469712, -0.0420237, -0.0361016, -0.0291146, -0.0206771, -0.0117083, -0.00123417, 0.010949, 0.0274117, 0.0465609", \
-            "-0.102855, -0.0995109, -0.0951038, -0.0889272, -0.0815257, -0.0762768, -0.070188, -0.0628621, -0.0542167, -0.0451168, -0.0345361, -0.0221943, -0.00555386, 0.0138669", \
-            "-0.119831, -0.116502, -0.112092, -0.105886, -0.0985995, -0.093323, -0.0871427, -0.0796135, -0.0709654, -0.061782, -0.051146, -0.0387248, -0.02182, -0.00246478", \
-            "-0.139486, -0.136099, -0.131735, -0.125737, -0.118467, -0.11322, -0.106966, -0.0996435, -0.0908487, -0.0817501, -0.0711072, -0.058634, -0.0419936, -0.0223229", \
-            "-0.154967, -0.151679, -0.147434, -0.141587, -0.134367, -0.12911, -0.122922, -0.115438, -0.106705, -0.0975479, -0.0869764, -0.0746278, -0.0579621, -0.0384473", \
-            "-0.171438, -0.16854, -0.164529, -0.158676, -0.15166, -0.14645, -0.140261, -0.132734, -0.12392, -0.114692, -0.104055, -0.0917158, -0.0751183, -0.0556981", \
-            "-0.189604, -0.186874, -0.18306, -0.177451, -0.170689, -0.16575, -0.159597, -0.151966, -0.143335, -0.13399, -0.123265, -0.110884, -0.0941171, -0.0747819", \
-            "-0.21562, -0.213282, -0.210041, -0.205305, -0.199449, -0.194728, -0.188839, -0.181476, -0.172653, -0.163313, -0.152472, -0.139893, -0.123122, -0.103753", \
-            "-0.243696, -0.241634, -0.239015, -0.23546, -0.230855, -0.226711, -0.221309, -0.214281, -0.205639, -0.196377, -0.185504, -0.172852, -0.15616, -0.136511", \
-            "-0.273743, -0.272093, -0.270157, -0.267715, -0.264895, -0.261754, -0.25729, -0.250838, -0.242661, -0.233761, -0.223074, -0.210459, -0.193491, -0.173985", \
-            "-0.310056, -0.308698, -0.307584, -0.306669, -0.306589, -0.305065, -0.302147, -0.29711, -0.290039, -0.281647, -0.271425, -0.259244, -0.242504, -0.222867", \
-            "-0.347514, -0.346451, -0.346092, -0.346472, -0.349512, -0.3504, -0.349727, -0.346821, -0.341523, -0.334444, -0.325292, -0.313798, -0.297687, -0.278555" \
+            "-0.055586, -0.0523008, -0.0480905, -0.0423304, -0.035317, -0.030487, -0.0246816, -0.0173964, -0.00918809, -0.000194214, 0.0102435, 0.0224168, 0.0388205, 0.0578483", \
+            "-0.0594696, -0.0561898, -0.0519967, -0.0462725, -0.0392713, -0.0344122, -0.0286175, -0.0214438, -0.0130389, -0.00412721, 0.00632269, 0.0185312, 0.0349169, 0.0540079", \
+            "-0.0673667, -0.0640755, -0.0598711, -0.0541352, -0.0470976, -0.042165, -0.0363375, -0.0292343, -0.0206607, -0.0117834, -0.00130912, 0.0109442, 0.0273478, 0.0465245", \
+            "-0.102917, -0.0995065, -0.0951104, -0.0890655, -0.0816788, -0.0763726, -0.0702331, -0.0629806, -0.0543392, -0.0452187, -0.0346359, -0.0222616, -0.00561427, 0.0138212", \
+            "-0.11989, -0.116626, -0.112279, -0.106131, -0.0986534, -0.0934747, -0.0872858, -0.0798277, -0.0710792, -0.0618837, -0.0512287, -0.0388005, -0.0220621, -0.00250959", \
+            "-0.139673, -0.13645, -0.132074, -0.125784, -0.118642, -0.113377, -0.107197, -0.0997281, -0.0910825, -0.0818863, -0.0712233, -0.0588332, -0.0419657, -0.0223769", \
+            "-0.15512, -0.152063, -0.147802, -0.141545, -0.134512, -0.129257, -0.12305, -0.115574, -0.106829, -0.0976592, -0.0870679, -0.0746978, -0.0580276, -0.0383516", \
+            "-0.171788, -0.168618, -0.164518, -0.158862, -0.15181, -0.146601, -0.140393, -0.132877, -0.124045, -0.114806, -0.104157, -0.091786, -0.0751806, -0.0557479", \
+            "-0.189723, -0.187016, -0.183244, -0.177706, -0.171036, -0.165771, -0.159824, -0.152135, -0.143471, -0.134105, -0.123352, -0.110973, -0.0943004, -0.0748685", \
+            "-0.215857, -0.213532, -0.210292, -0.205536, -0.199647, -0.194915, -0.189009, -0.181619, -0.172789, -0.163444, -0.152596, -0.140004, -0.123152, -0.103797", \
+            "-0.243989, -0.241945, -0.239309, -0.235684, -0.231068, -0.226923, -0.22149, -0.214435, -0.205786, -0.196492, -0.185653, -0.172954, -0.156211, -0.136583", \
+            "-0.274018, -0.272354, -0.270412, -0.267977, -0.265126, -0.261965, -0.257471, -0.251003, -0.242812, -0.233895, -0.223184, -0.210565, -0.193683, -0.174047", \
+            "-0.310349, -0.308963, -0.307852, -0.306973, -0.306934, -0.305399, -0.302426, -0.297281, -0.290098, -0.281742, -0.271532, -0.259263, -0.242594, -0.222958", \
+            "-0.347932, -0.346752, -0.346384, -0.346942, -0.349898, -0.350703, -0.349926, -0.346991, -0.341679, -0.334627, -0.325387, -0.313891, -0.297708, -0.278609" \
           );
         }
       }

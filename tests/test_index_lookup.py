@@ -8,9 +8,10 @@ from liberty.types import select_cell, select_pin
 
 from jotchar.interpolate import lookup
 
-from conftest import CASES, ROOT
+from conftest import CASES
 
-RELEASE = ROOT / "release" / "jotchar_typ_0p972V_85C.lib"
+# a refined table of a whole library, kept as written (its first lines say where it comes from)
+RELEASE = CASES / "lookup_sample.lib"
 
 
 def setup_table(text, edge):
