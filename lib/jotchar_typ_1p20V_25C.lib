@@ -2,6 +2,7 @@
  jotchar library at typ_1p20V_25C (tt, 1.2 V, 25 C), written by jotchar assemble (jotchar/assemble.py)
  delays 50% to 50%, output slews 20% to 80%, straight-ramp inputs, 1 fF on the output not measured
  pin capacitance from charge, the largest over the other pins' static states
+ pin capacitance by stepped Q(V), the second method, not run for sg13g2_dfrbp_1, sg13g2_dlhq_1 at typ_1p20V_25C; their capacitance is the ramp method's alone
  delay index: the kit's values, with each interval wider than a factor of 3 split in equal ratios; added:
    input slew (ns) 0.0424, load (pF) 0.00286, 0.00818
  setup and hold criterion: capture with clock-to-output pushout of at most 0.2 of the relaxed delay (f = 0.2)
