@@ -21,8 +21,9 @@ Trial
 
 A setup value is how far the data edge's 50% point leads the clock's 50%
 point, and a hold value how far it lags it. Both are signed, and a larger
-offset is always the passing side. Q starts at the complement of the value
-that the clock edge must store, so that a passing trial is an output
+offset is always the passing side. Every output carries 1 fF, the kit's
+min_capacitance, in each trial and relaxed run. Q starts at the complement of
+the value that the clock edge must store, so that a passing trial is an output
 transition.
 
 .. list-table::

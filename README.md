@@ -69,7 +69,7 @@ The corners and the release file names are read from `signoff/library.toml`, who
 
 Each cell and corner runs one ngspice session for its delays and pin charge and one for each setup or hold table. The specification asks for one session per cell and corner, and this is a departure from it (row `plan:doc:architecture_sessions`): a whole flip-flop in one session is about 80 core-minutes at one corner on one core, which alone passes the CI hour on 2 cores, and a session per table lets `--arcs` and the full flow share decks and cache entries. Models still load once per session.
 
-Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with the flip-flop's output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. For a latch the edge is the one that closes it. Setup is judged on the D to Q delay, because the latch is open while D moves, and hold on Q keeping its value within 10% of the swing. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. A capture-alone table is searched on the 8-value base grid, and verify checks its fitted entries only. Each search starts from a prediction out of the entries already solved (the parallelogram v(i, j-1) + v(i-1, j) - v(i-1, j-1) inside the table), takes a Newton step on the trial's continuous measure (the pushout margin, the capture delay's exponential, or a latch's hold glitch), and closes in by false position to 0.25 ps (`doc/constraint_search.rst`). The library's header comment names the criterion and lists the entries that were fitted rather than searched.
+Setup and hold are searched as signed offsets of the data edge from the clock edge (50% to 50%), with 1 fF on every output and the flip-flop's output starting at the complement of the value that the clock edge must store. A trial passes when the flip-flop captures and its clock-to-output delay is at most (1 + f) times the delay with the data edge far away. For a latch the edge is the one that closes it. Setup is judged on the D to Q delay, because the latch is open while D moves, and hold on Q keeping its value within 10% of the swing. `--pushout F` sets f (default 0.2, a fraction above 0 and below 1), and `--pushout off` judges capture alone. A capture-alone table is searched on the 8-value base grid, and verify checks its fitted entries only. Each search starts from a prediction out of the entries already solved (the parallelogram v(i, j-1) + v(i-1, j) - v(i-1, j-1) inside the table), takes a Newton step on the trial's continuous measure (the pushout margin, the capture delay's exponential, or a latch's hold glitch), and closes in by false position to 0.25 ps (`doc/constraint_search.rst`). The library's header comment names the criterion and lists the entries that were fitted rather than searched.
 
 A corner is named as the kit's Liberty files name theirs (`typ_1p20V_25C`, `slow_1p08V_m40C`) or as signoff names it (`tt_1p20v_25c`, `ss_1p08v_m40c`), shipped or new, or given as a new point (`--process tt --vdd 0.972 --temp 85`). The process words are the model sections tt, ss and ff or the kit's typ, slow and fast, and both spellings work everywhere. Several names can be given comma-separated. `--cells` takes a comma-separated list of cells that have a description under `cells/`.
 
